@@ -1,0 +1,68 @@
+// Lock flag and loss-of-lock detection of the biome-pulse loop.
+
+`timescale 1ps/1ps
+
+module biome_lock (
+  input  logic clk,             // reference, acts on its falling edge
+  input  logic rst_n,
+  input  logic in_win,
+  input  logic vc_hi,           // range monitor, asynchronous
+  input  logic vc_lo,
+  input  logic tracking,        // injection on
+  input  logic first_reversal,
+  input  logic same_decision,
+  input  logic slewing,
+  output logic lose,
+  output logic lock
+);
+
+  localparam int RUN_LIMIT = 64;
+
+  logic [1:0] high_sync;
+  logic [1:0] low_sync;
+  logic [6:0] misses;           // IN_WIN low at each of the last 7 edges
+  logic [5:0] run_count;        // equal decisions since the gain went back up
+  logic       lose_window;
+  logic       lose_run;
+  logic       lose_range;
+
+  // RANGE MONITOR SYNC
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      high_sync <= '0;
+      low_sync  <= '0;
+    end else begin
+      high_sync <= {high_sync[0], vc_hi};
+      low_sync  <= {low_sync[0], vc_lo};
+    end
+  end
+
+  // LOSS OF LOCK
+  assign lose_window = tracking && !in_win && |misses;
+  assign lose_run    = slewing && same_decision && run_count == 6'(RUN_LIMIT - 1);
+  assign lose_range  = tracking && (high_sync[1] || low_sync[1]);
+  assign lose        = lose_window || lose_run || lose_range;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      misses    <= '0;
+      run_count <= '0;
+    end else begin
+      if (tracking && !lose) misses <= {misses[5:0], !in_win};
+      else misses <= '0;
+
+      if (slewing && !lose) run_count <= run_count + 6'(same_decision);
+      else run_count <= '0;
+    end
+  end
+
+  // LOCK FLAG
+  // Lock is declared with the drop to low gain, once the decisions first reverse
+  // after handover, and holds until loss of lock.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) lock <= 1'b0;
+    else if (lose) lock <= 1'b0;
+    else if (first_reversal) lock <= 1'b1;
+  end
+
+endmodule
