@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import kit  # noqa: E402
 import ring as ring_bench  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import ring as ring_measure  # noqa: E402
@@ -26,12 +27,18 @@ VCTRL_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)
 PHASE_STEP = T_REF * 30 / 360       # the reference steps this much late
 CYCLES = 60
 
+# The strobe delay that balances the sampler, estimated from the block runs of
+# the ring, window generator and sampler at each corner: the ring's own edge plus
+# its tap, plus the sampler's flip point (24 ps tt, 34 ps ss, 18 ps ff), less the
+# strobe's delay at code 0 (21, 25.6, 17.3 ps) over its step (0.74, 0.86, 0.74 ps).
+TRIM_ESTIMATE = {"tt": 11, "ss_hot": 14, "ff_cold": 10}
+
 # RUN TIMING (s)
 EDGE = 20e-12
 REF_START = 1e-9                    # first rising reference edge
 RST_RELEASE = 0.5e-9
 SUPPLY_RAMP = 1e-9
-STEP_LIMIT = 5e-12
+STEP_LIMIT = 2e-12
 PRE_RUN_AFTER_RELEASE = 6e-9        # long enough for the first FB edge
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
 
@@ -89,19 +96,6 @@ def target_voltage(voltages, frequencies, target):
 
 # TRANSISTOR LOOP DECK
 
-def kit_cells(env, workdir):
-    """The cells netlist, with the kit cells' 10 micro-ohm resistors raised to 1 ohm.
-
-    Those resistors make ngspice cut its time step to femtoseconds whenever a kit
-    cell switches. 1 ohm in series with the cell's wiring changes no delay that
-    the bench reads.
-    """
-    text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    path = workdir / "cells_bench.spice"
-    path.write_text(re.sub(r"(?m)^(r\S+ \S+ \S+) 1e-05 ", r"\1 1 ", text))
-    return path
-
-
 def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit):
     codes = {f"ndiv{bit}": (N_DIV >> bit) & 1 for bit in range(5)}
     codes |= {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
@@ -112,12 +106,13 @@ def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit)
     band_ties = " ".join("one" if (band >> bit) & 1 else "zero" for bit in range(4, -1, -1))
     trim_ties = " ".join("one" if (trim >> bit) & 1 else "zero" for bit in range(5, -1, -1))
     controls = ["preset", "ring_hold", "inj_en", "cp_mode", "skip", "g1", "g0"]
-    buffers = "\n".join(f"xbuf_{name} 0 vb {name}_logic {name} BUFx2_ASAP7_75t_R" for name in controls)
-    loads = "\n".join(f"xload_{name} 0 vb {name} {name}_load INVx1_ASAP7_75t_R"
+    buffers = "\n".join(f"xbuf_{name} {name}_logic vb 0 {name} BUFx2_ASAP7_75t_R" for name in controls)
+    loads = "\n".join(f"xload_{name} {name} vb 0 {name}_load INVx1_ASAP7_75t_R"
                       for name in ("fb", "early", "in_win", "vc_hi", "vc_lo"))
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
-.include {env['CELLS']}
+.include {env['SIGNOFF_NETLIST']}
+.include {env['KIT_CELLS']}
 .include {ROOT / 'spice' / 'ring.spice'}
 .include {ROOT / 'spice' / 'mdll.spice'}
 
@@ -133,7 +128,7 @@ vvb vb 0 {{vdd}}
 
 * REFERENCE THROUGH A KIT BUFFER
 vrefsrc refsrc 0 {reference}
-xrefbuf 0 vb refsrc ref BUFx2_ASAP7_75t_R
+xrefbuf refsrc vb 0 ref BUFx2_ASAP7_75t_R
 
 * LOGIC IN ICARUS
 * d_cosim opens the .vvp in the folder that ngspice runs in. Equal bridge
@@ -164,7 +159,9 @@ cload_n clk_n 0 50f
 {loads}
 
 .ic v(xdut.vctrl)={vctrl:.6g} v(xdut.vc1)={vctrl:.6g}
-.options method=trap
+* At a 4 or 5 ps step limit ngspice lost convergence on the reference net a
+* few picoseconds after a source edge, with either integration method. 2 ps holds.
+.options method=gear abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames
@@ -225,12 +222,12 @@ def periodic_reference(count):
     return points
 
 
-def first_feedback(env, workdir, vdd, band, trim, vctrl):
+def first_feedback(env, workdir, vdd, band, trim, vctrl, step):
     """Pre-run with a steady reference: the ring's release, the second FB edge after it, and the buffer's delay."""
     stop = REF_START + 10 * T_REF
     reference = pwl(periodic_reference(11))
     text = loop_deck(env, "biome-pulse loop start, steady reference", reference, band, trim, vctrl, stop, 0.0,
-                     STEP_LIMIT)
+                     step)
     table = run_deck("prerun", text, stop, workdir, COLUMNS)
     level = vdd / 2
     time = table["time"]
@@ -269,11 +266,13 @@ def stepped_reference(release_edge, second_fb, buffer_delay):
 # FIGURES
 
 def report(result):
+    """Every figure that the run shows. One that it can't show is left out, so its row has no value and fails."""
     for name in loop_measure.FIGURES:
         value = result[name]
         if value is None:
-            raise BenchError(f"the run does not show {name}")
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+            print(f"note: the run does not show {name}")
+        else:
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for flag in result["flags"]:
         print(f"note: {flag}")
     print(f"note: {result['decisions']} tracking decisions judged")
@@ -282,16 +281,17 @@ def report(result):
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
     parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--trim", type=int, default=32)
+    parser.add_argument("--trim", type=int, help="trim code in place of the block-run estimate")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--preset", help="BAND,VCTRL in place of the ring runs, for runs by hand")
+    parser.add_argument("--step", type=float, default=STEP_LIMIT, help="time step limit (s)")
     args = parser.parse_args()
 
     env = environment()
     workdir = Path(env["SIGNOFF_DIR"])
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(env["SIGNOFF_VDD"])
-    env["CELLS"] = str(kit_cells(env, workdir))
+    env["KIT_CELLS"] = str(kit.cells(workdir))
 
     if args.preset:
         band, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
@@ -299,16 +299,23 @@ def main():
     else:
         band, vctrl, kvco, _, _ = operating_point(env, workdir, vdd)
         print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
-    trim = args.trim
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if args.trim is not None:
+        trim = args.trim
+    elif corner in TRIM_ESTIMATE:
+        trim = TRIM_ESTIMATE[corner]
+    else:
+        raise BenchError(f"no trim estimate for corner {corner or '(unset)'}")
+    print(f"note: TRIM preset to {trim}, estimated from block runs, not measured here")
 
-    release_edge, second_fb, delay = first_feedback(env, workdir, vdd, band, trim, vctrl)
+    release_edge, second_fb, delay = first_feedback(env, workdir, vdd, band, trim, vctrl, args.step)
     reference, first = stepped_reference(release_edge, second_fb, delay)
     acquisition = first + 1.5 * T_REF + 0.1e-9
     stop = acquisition + args.cycles * T_REF
     print(f"note: ring released at {release_edge * 1e9:.3f} ns, acquisition from {acquisition * 1e9:.3f} ns")
 
     text = loop_deck(env, "biome-pulse closed loop, reference 30 degrees late", reference, band, trim, vctrl,
-                     stop, acquisition, STEP_LIMIT)
+                     stop, acquisition, args.step)
     table = run_deck("loop", text, stop, workdir, COLUMNS)
     report(loop_measure.analyse_table(table, vdd, N_DIV, args.cycles))
 
@@ -316,6 +323,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, kit.KitError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.edges import MeasureError, read_table  # noqa: E402
 from measure import ring  # noqa: E402
+import kit  # noqa: E402
 
 # TIMING (s)
 RAMP = 1.0e-9            # supply ramp from 0
@@ -76,6 +77,7 @@ def deck(title, env, vctrl, codes, switch_times, stop, data):
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
+.include {env['KIT_CELLS']}
 .include {ring_spice}
 
 * SUPPLY RAMP AND CONTROLS
@@ -87,7 +89,7 @@ Vctrl vctrl 0 {vctrl}
 
 * REFERENCE HELD LOW THROUGH A KIT BUFFER
 Vrefsrc refsrc 0 0
-xrefbuf 0 vdd refsrc ref BUFx2_ASAP7_75t_R
+xrefbuf refsrc vdd 0 ref BUFx2_ASAP7_75t_R
 
 * RING, TAPS LOADED AS IN THE LOOP
 xr ref sel hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
@@ -197,6 +199,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     spice_init(workdir)
+    env["KIT_CELLS"] = str(kit.cells(workdir))
 
     check_start(env, workdir, vdd)
     f_low, i_low = sweep(env, workdir, vdd, VCTRL_LOW, "low")
@@ -218,7 +221,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, kit.KitError) as error:
         # Only the three figure lines may hold an equals sign.
         print("ring bench failed: " + str(error).replace("=", " is "))
         sys.exit(1)

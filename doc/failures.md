@@ -2,17 +2,82 @@
 
 Each entry is a failure met while designing, with its cause and the fix that was adopted.
 
-## Logic
+## Ring
 
-- **Missing .vvp hangs ngspice.** d_cosim opens the compiled logic relative to the folder that
-  ngspice runs in. When the file was missing, ngspice printed `Unable to open input file` and then
-  hung. The benches now link the file into each run folder and stop before ngspice starts when it
-  is missing.
-- **Reset values reached the analog late.** d_cosim posts nothing until its first input changes,
-  so the reset values of PRESET, RING_HOLD and CP_MODE appeared only at the first reference edge.
-  The benches now drop `rst_n` at 20 ps, which posts them at once.
-- **PFD paired the wrong edges after the ring's release.** While the ring is held, reference edges
-  reach the PFD with no feedback edge, so UP is latched. The first FB edge after the release then
-  only clears it, and the next reference edge was taken as leading the following FB edge by
-  almost a whole period. The sequencer now keeps the pump parked for two reference cycles after
-  the release, and the loop bench starts the stepped reference after the second FB edge.
+- **Range not covered.** The first cut (3-fin inverters, 60 aF bank LSB, bands 14% wide) had a
+  bank ratio of 1.8 against a 2.3 speed spread between ff and ss. The bank ratio was raised to
+  about 5, the bands to about 22% (VCTRL footer twice the always-on one) and the inverters to 6
+  fins.
+- **Bank not binary.** Wire load and switch junction on each switch node weakened the small bits
+  (effective weights 1 : 2.2 : 4.7 : 10 : 20.5), and the 7 to 8 step at ss with doubled wire load
+  overlapped only 30%. The capacitors were resized against their measured weights.
+- **Inject stage 23% slow.** The REF tri-state's inner node hung on the output through its on
+  data device, and the 40 nm stack was weak. The enables were moved to the output side and the
+  data devices cut to 20 nm.
+- **HOLD did not hold.** 3-fin start switches lost to the ring tri-state, stage 1 sat near mid
+  rail and the ring ran on under HOLD. The switches are now 12 fins, and the ring bench fails when
+  stage 1 is not held.
+- **Resting decks crawled.** With nothing switching, ngspice took femtosecond steps at the default
+  abstol. The benches set abstol to 1e-10 A.
+
+## Divider and window generator
+
+- **Counter miscounted.** In the first TSPC stage the clock PMOS sat at the VDD end of a four-deep
+  pull-up stack. While the clock was high, the stack shared charge into the floating node, which
+  rose to 0.31 V and partly discharged the next one. The clock device was moved next to the
+  floating node, in the counter and in the FB flop.
+- **Trim step spread too wide.** With switched capacitors the delay a femtofarad moved 2.9 to 1
+  between ss and ff. The trim is now a resistor into PMOS varactors, so that the delay follows
+  rscale while the transistor and capacitance effects partly cancel.
+- **No operating point at some trim codes.** With the varactor bodies on VDD, ngspice found no
+  operating point at codes 2, 4, 6 and 31. Decks holding the window generator start from a supply
+  ramp with uic.
+
+## Sampler and output buffer
+
+- **SR latch memory.** A NAND latch straight on the StrongARM outputs loaded them differently in
+  each state, so the flip point moved by more than 1 ps with the previous decision. An inverter now
+  buffers each comparator output into a NOR latch.
+- **StrongARM stuck at half levels.** When the edge crossed during evaluation, the winning input
+  device turned off mid-regeneration and the outputs stayed at 0.57 and 0.34 V, a 0.23 ps
+  hysteresis band. A 1-fin cross-coupled pair from the outputs to the tail now completes the
+  regeneration.
+- **Balance below the trim range.** The loop balances where the strobe meets the ring's edge as
+  the sampler sees it, which needed a strobe only 5 to 15 ps after REF, below trim code 0. Four
+  small inverters a side in the sampler's data path moved the flip point by 26 ps at tt.
+- **Buffer duty at ss.** With one latch at stage 3, ss at 4.5 GHz gave 48.4%. A second latch at
+  stage 1 raised it to 49.1%.
+
+## Pump and bias
+
+- **Pump current 20% low.** The source switch's drop lowered the gate drive of the source device
+  in weak inversion. Each bias diode leg now carries a replica switch.
+- **PMOS current at ss fell 14% at 0.50 V.** There was no headroom below 0.665 V. Current density
+  was halved and the switches doubled, on both polarities.
+- **Gain 11 gave 2.5% more than 10.** The 5 µA branch had two gain switches in parallel. A single
+  switch driven by NOR(G0, G1) replaced them.
+- **VMID too slow to settle C1.** The divider's time constant was about 1.7 µs. Its total
+  resistance was cut to 8.75 kΩ.
+
+## Logic and the closed-loop bench
+
+- **Missing .vvp hung ngspice.** d_cosim opens the compiled logic relative to the folder that
+  ngspice runs in, and ngspice hung after `Unable to open input file`. The loop bench links the
+  file into its run folder and stops before ngspice when it is missing.
+- **Reset values reached the analog late.** d_cosim posts nothing until its first input changes.
+  The benches drop `rst_n` at 20 ps, which posts the reset values at once.
+- **PFD could pair the wrong edges after the ring's release.** While the ring is held, reference
+  edges reach the PFD with no feedback edge and latch UP. The first FB edge only clears it, so the
+  next reference edge would be taken as leading the following FB edge by almost a period. This was
+  found by tracing the PFD's states while planning the bench. The sequencer keeps the pump parked
+  for two reference cycles after the release, and the loop bench starts its stepped reference
+  after the second FB edge.
+- **Kit cells stopped the time step.** The kit's extracted cell netlists hold 10 µΩ resistors and
+  femtofarad RC ladders on the input pin. A kit buffer driving the PFD made ngspice cut its step
+  to 1e-23 s at the first reference edge. The benches drive through the kit cells' schematic
+  netlists instead.
+- **Time step lost at 4 and 5 ps limits.** A few picoseconds after a source edge, ngspice failed
+  to converge on the reference net and cut its step below 1e-23 s, with trapezoidal and with gear
+  integration. A PFD alone driven through a kit buffer showed it too, and lengthening or
+  shortening devices moved it about. The loop bench runs at a 2 ps limit, which costs about
+  70 CPU-minutes a corner for 60 reference cycles.

@@ -1,0 +1,76 @@
+# biome-pulse
+
+biome-pulse is a multiplying DLL on the ASAP7 predictive FinFET kit that clocks the cores of a
+many-core accelerator at 4 GHz from a 250 MHz reference. It runs at 0.7 V (5% either way) from
+-20 to 105 °C, and multiplies by N = 10 to 18 for outputs from 2.5 to 4.5 GHz.
+
+A four-stage pseudo-differential inverter ring runs free for N cycles, and then the reference
+edge replaces the ring's own edge through a mux in the first stage. The ring's jitter is cleared
+every reference cycle instead of accumulating, and the loop only has to hold the ring's free
+period at T_ref/N. Frequency is acquired by a PFD and charge pump at a 5 MHz bandwidth with
+injection off. After four reference edges inside the select window the sequencer enables
+injection and hands the pump to a sampling detector, which compares the ring's own stage-4 edge
+with a trimmed strobe in every injected cycle and nulls the injected cycle's period error.
+
+```
+  REF ─┬───────────────────────────┬─────────────────────┐
+       │   ┌─────────┐  SEL   ┌────┴──────┐        STB  ┌┴────────┐
+       │   │ window  ├───────►│ ring      │            │ sampler │
+       │   │ gen     ├────────┼───────────┼───────────►│ EARLY   │
+       │   │ + trim  │        │ mux in    │  stage 4   │         │
+       │   └───▲─────┘        │ stage 1   ├───────────►└────┬────┘
+       │    TC │ phase        │ band bank │                 │
+       │   ┌───┴─────┐        └──┬───▲────┘                 │
+       │   │ divider │◄──────────┤   │ VCTRL                │
+       │   │ TSPC ÷N │           │ ┌─┴──────┐  ┌────────────▼──┐
+       │   └───┬─────┘           │ │ loop   │◄─┤ charge pump   │
+       │    FB │                 │ │ filter │  │ preset, range │
+       │   ┌───▼─────┐  UP DN    │ └────────┘  │ monitor       │
+       └──►│ PFD     ├───────────┼────────────►└───────────────┘
+           └─────────┘      ┌────▼─────┐           ▲ bias
+                            │ out buf  ├──► CLK_P CLK_N
+                            └──────────┘
+  logic on the reference's falling edge: sequencer, lock detection, tracking gain
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated
+wire loads, no layout). The run that made each is named; `doc/datasheet.md` has the tables by
+corner and wire load.
+
+RESULTS_TABLE
+
+Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
+prints.
+
+## Tools
+
+The project needs ngspice 45 with OSDI and XSPICE (d_cosim with Icarus), xschem, Icarus Verilog,
+Yosys, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the project's
+sign-off command. Only `SIGNOFF PASS`, the last line that `signoff run` prints, is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` |
+| `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `xschem/cells/` | the ten leaf cells |
+| `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
+| `spice/ring.spice`, `spice/mdll.spice` | the levels above the leaf cells |
+| `rtl/` | control logic (SystemVerilog) |
+| `benches/` | the ring and loop command benches, and block testbenches |
+| `measure/` | the measurement code that the benches use, tested in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review table, design failures |
+
+## CPU time
+
+CPU_TABLE

@@ -1,0 +1,110 @@
+# biome-pulse datasheet
+
+All figures are from schematic netlists (xschem leaf cells, estimated wire load of {cwire} on every
+local net, ideal R and C scaled by rscale and cscale). Nothing analog is drawn. Each table names
+the run that made it. Corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 105 °C, R and C 20% high)
+and ff_cold (0.735 V, -20 °C, R and C 20% low).
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| REF | in | 250 MHz reference |
+| CLK_P, CLK_N | out | 2.5 to 4.5 GHz clock, 50 fF load each |
+| BAND[4:0] | in | band code, frequency falls as the code rises |
+| NDIV[4:0] | in | division ratio, 10 to 18 |
+| TRIM[5:0] | in | strobe delay trim |
+| PRESET | in | holds VCTRL and C1 at VMID |
+| RING_HOLD | in | holds ring stage 1 differential, and stops the ring |
+| INJ_EN, SKIP | in | enable injection, and skip one injection |
+| CP_MODE | in | 0 acquisition (PFD into VCTRL), 1 tracking (sampler into C1) |
+| CP_GAIN[1:0] | in | tracking current: 00 off, 01 5 µA, 10 and 11 20 µA |
+| FB, EARLY, IN_WIN, VC_HI, VC_LO | out | to the logic |
+| VDD, VSS | | 0.665 to 0.735 V |
+
+The logic drives PRESET, RING_HOLD, INJ_EN, CP_MODE, SKIP and CP_GAIN, changing them only on the
+reference's falling edge.
+
+## Ring
+
+Four pseudo-differential stages with crossed feedback. Each stage has 6-fin inverters at 40 nm
+on each rail, a 2-fin latch across the rails, an always-on footer in parallel with a
+VCTRL-gated footer, a 5-bit capacitor bank on each output and a 1-fin tap inverter on each
+output. Stage 1 replaces its inverters with two tri-state inverters a rail, one from the ring and
+one from REF, selected by SEL.
+
+Ring bench (`benches/ring.py`, command bench `ring` of `signoff/biome_pulse.toml`), VCTRL 0.20 V
+for the lowest and 0.45 V for the highest frequency:
+
+RING_TABLE
+
+## Blocks
+
+The block figures below come from block testbenches run at tt with cwire 0.15 fF: the deck
+named in each table, run as committed at tt, and at ss and ff as copies of the same deck with the
+corner's model, supply, temperature and scale lines changed. They were run once while designing
+and are not part of CI, which judges the blocks through the ring and loop benches.
+
+### Divider and window generator
+
+TSPC 5-bit down-counter with synchronous reload (151 transistors) and a window generator of 56
+transistors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
+These runs used a test ring at 4.19 GHz in `benches/divider_window.sp`, and the divider and
+window generator alone with clocks from a kit buffer.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| FB period at N = 18, CLK at 5.4 GHz | 18.000 cycles | 18.000 | 18.000 |
+| CLK rising to FB rising | 25.3 ps | 32.8 ps | 20.5 ps |
+| STB delay from REF, code 0 and 63 | 21.0, 67.9 ps | 25.6, 79.5 ps | 17.3, 63.6 ps |
+| Trim step (mean) and range | 0.744, 46.9 ps | 0.856, 53.9 ps | 0.735, 46.3 ps |
+| PB start after STB and width | 45 to 50, 202 to 210 ps | 76, 310 ps | 30 to 34, 120 ps |
+
+Monotonic trim was checked at 15 of the 64 codes at tt only. The SEL window's margin to the
+ring's edges was measured on the test ring with PH taken from stage 2. PH now comes from stage 1's
+N tap, whose margin was worked out but not simulated.
+
+### Sampler and output buffer
+
+`benches/sampler_buffer.sp`. The sampler is a StrongARM comparator behind five small inverters a
+side, with a NOR latch holding EARLY. Its flip point is given as STB minus the time at which the
+stage-4 taps cross.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Sampler flip point | 24.3 ps | 34.3 ps | 18.5 ps |
+| Decisions right at 1, 2 and 5 ps either side | yes | yes | yes |
+| Hysteresis | 0 | 0 | 0 |
+| STB to EARLY | 24 to 38 ps | 33 to 52 ps | 18 to 30 ps |
+| Buffer duty at 4.5 GHz, 50 fF loads | 49.6% | 49.1% | 49.9% |
+| Buffer power at 4.5 GHz with loads | 0.29 mW | 0.26 mW | 0.33 mW |
+
+The sampler's offset over mismatch was not run. The buffer uses 0.26 mW at 4 GHz at tt.
+
+### PFD, charge pump and bias
+
+Currents from DC sweeps of the pump output (bias and pump together, ideal control levels) at
+0.665 V, and reference voltages from the operating point of `benches/pump.sp` at tt.
+
+| Figure | tt, 0.665 V | ss |
+|---|---|---|
+| Acquisition up and down, 0.15 to 0.50 V | 18.4 to 20.3 µA | 18.9 to 21.6 µA |
+| Tracking low gain, push and pull | 4.6 to 5.1 µA | 4.7 to 5.4 µA |
+| Leakage with the pump parked | 0.03 µA or less | |
+| VMID, VTH_HI, VTH_LO (tt, 0.7 V) | 0.325, 0.480, 0.170 V | |
+| Bias current from a 100 ns supply ramp, 90% reached | 90 ns | 117 ns |
+
+The transient part of `benches/pump.sp` (charge per pulse, PFD dead zone) did not run to its end,
+because a kit buffer driving the PFD stopped ngspice's time step. The monitor's offset over
+mismatch was not run.
+
+### Loop filter
+
+R = 4.6 kΩ, C1 = 25 pF, C2 = 1.5 pF, each times rscale or cscale. With the ring's measured gain
+of about 5 GHz/V at 4 GHz and a 20 µA pump, the acquisition loop has a natural frequency of about
+16 Mrad/s and a damping of 0.9, and a tracking decision at 20 µA and 200 ps moves the injected
+cycle by about 0.8 ps. These are hand figures from the measured gain.
+
+## Closed loop
+
+LOOP_SECTION
