@@ -67,8 +67,8 @@ let half = supply/2
 set half = "$&half"
 
 * SAMPLER COARSE SWEEP
-* lead is the data source's lead on the strobe source; delta is the lead of the tap crossing
-* (TP4 = TN4) on STB at the sampler, as measured.
+* lead: how far the data source leads the strobe source. delta: how far the tap crossing
+* (TP4 = TN4) leads STB at the sampler, as measured.
 echo
 echo "SAMPLER: lead_ps delta_ps early delay_ps"
 set prior = 0

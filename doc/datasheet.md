@@ -36,7 +36,28 @@ one from REF, selected by SEL.
 Ring bench (`benches/ring.py`, command bench `ring` of `signoff/biome_pulse.toml`), VCTRL 0.20 V
 for the lowest and 0.45 V for the highest frequency:
 
-RING_TABLE
+| Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap |
+|---|---|---|---|---|
+| tt | 0.15 fF | 1.341 | 9.344 | 40.7% |
+| tt | 0.30 fF | 1.325 | 7.465 | 58.0% |
+| ss_hot | 0.15 fF | 0.801 | 6.986 | 15.5% |
+| ss_hot | 0.30 fF | 0.793 | 5.440 | 42.0% |
+| ff_cold | 0.15 fF | 2.252 | 11.781 | 61.1% |
+| ff_cold | 0.30 fF | 2.222 | 9.727 | 63.5% |
+
+The specification asks for 2.5 GHz or lower, 4.5 GHz or higher and 10% overlap. The thinnest
+margin is the overlap at ss_hot with 1x wire load, between bands 0 and 1. Doubling the wire load
+moves the highest frequency down by 20 to 22% and the lowest by about 1%, and every margin still
+holds. Each run starts the ring from a supply ramp with stage 1 held, and fails unless the two
+rails of every stage run 0.50 ± 0.05 of a period apart. All six passed that check.
+
+The loop bench's own ring runs put 4.000 GHz at tt in band 8 at VCTRL 0.3305 V, with a gain of
+4.93 GHz/V there (3.70 GHz/V in band 4 at ss_hot, 5.10 GHz/V in band 16 at ff_cold). The band width
+over VCTRL 0.20 to 0.45 V is about 22%, so the gain is about 2.5 times the plan's 2 GHz/V, and the
+loop filter was set again from it. Band 8 draws 189 µA at 0.20 V and 225 µA at 0.45 V at tt.
+
+The corner crossings (ss at -20 °C, ff at 105 °C at 0.665 V, and passives moved the other way)
+were not run.
 
 ## Blocks
 
