@@ -24,7 +24,8 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - High tracking gain (0.8 ps a decision) until the first reversal of the decisions. The
        loop bench presets TRIM with band and VCTRL, runs 60 cycles and needs 16 settled cycles
        after lock.
-     - loop bench at every corner (lock, lock_typical, lock_hold)
+     - loop bench at every corner (lock, lock_typical, lock_hold); the transistor run does not
+       reach handover yet, so it stands in ``signoff/pending``
    * - 2
      - The trim read its decision at the skipped edge R1, which is ordinary dither. Skipping
        while tracking still slews reads e - 2x and walks D the wrong way.
@@ -46,13 +47,14 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - Start switches hold stage 1 differential while RING_HOLD is asserted. Band search treats
        a zero count as a stall.
      - ring bench from a supply ramp with no initial conditions, checking that the rails run
-       180 degrees apart
+       180 degrees apart (passed at every corner and wire load)
    * - 5
      - 32 bands 3% apart span 2.8 to 1, which covers 2.3 to 4.9 GHz only if the fast corner is
        at most 1.31 times the slow one. Process, supply and temperature bring 1.35 to 1.5.
      - range rows fail at ss or ff
      - Bands about 4.5% apart, so that the bank spans about 4.4 to 1 at one corner.
-     - ring bench at every corner and both wire loads
+     - ring bench at every corner and both wire loads (met, least overlap 15.5%); the
+       crossings are not run
    * - 6
      - A 32-cycle count resolves 3.1%, wider than the band step, so VCTRL can start near a
        range monitor whose own offset is 28 mV rms, and loss of lock fires in ordinary use.
@@ -86,7 +88,8 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - CI passes its aim or its limit
      - One ring run for each VCTRL end and wire load with the bands stepped inside it. The loop
        is timed on 10 cycles first and split if 60 cycles pass 30 minutes.
-     - CPU minutes of each bench in the README
+     - CPU minutes of each bench in the README. 60 loop cycles take about 70 CPU-minutes a
+       corner at the 2 ps step that ngspice needs, and the split run is not built
    * - S1
      - One PRESET pin both stops the ring and holds VCTRL, so band search counts a stopped ring,
        or counts at the wrong VCTRL if PRESET is released.

@@ -39,7 +39,23 @@ Every figure below comes from the schematic (xschem netlists of the leaf cells w
 wire loads, no layout). The run that made each is named; `doc/datasheet.md` has the tables by
 corner and wire load.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Run |
+|---|---|---|---|
+| Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
+| Highest ring frequency, same | at least 4.5 GHz | 5.44 GHz (ss_hot, 2x) | ring bench, schematic |
+| Least overlap of neighbouring bands, same | at least 10% | 15.5% (ss_hot, 1x) | ring bench, schematic |
+| Lock in injection mode from preset band, trim and voltage, 30° late | 40 cycles | not shown | loop bench, schematic: ngspice stops at 46.7 ns at tt |
+| Power at 4 GHz in injection mode, typical | 12 mW | not shown | loop bench; 0.54 mW in a 10-cycle acquisition run by hand, without injection |
+| Injected-cycle period error after trim | 2 ps | not built | period bench |
+| Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
+| Reference spur, typical | -35 dBc | not built | model bench |
+| Cold start | 20 µs | not built | model bench |
+
+The ring meets its three rows at every corner and at both wire loads. The closed loop on
+transistors runs its start, the ring's release and PFD acquisition, but ngspice stops with
+"Timestep too small" before handover at tt (46.7 ns) and ff_cold (99 ns), so no lock figure
+exists yet. In a 10-cycle run of the same deck at tt the PFD pulled the 321 ps initial phase
+error down to 80 ps, about 25 ps a cycle.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -55,7 +71,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` |
+| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (no `doc/lock.png` is committed yet, because the typical run stops before lock) |
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
 ## Layout

@@ -45,6 +45,12 @@ for the lowest and 0.45 V for the highest frequency:
 | ff_cold | 0.15 fF | 2.252 | 11.781 | 61.1% |
 | ff_cold | 0.30 fF | 2.222 | 9.727 | 63.5% |
 
+![Band spans](tuning.png)
+
+The plot shows each band's span from VCTRL 0.20 to 0.45 V at the two extreme cases and at tt,
+from the ring bench's `ring_bands.csv` of a `signoff run` (schematic). It was written by
+`python3 -m measure.tuning LABEL=CSV ... --out doc/tuning.png`.
+
 The specification asks for 2.5 GHz or lower, 4.5 GHz or higher and 10% overlap. The thinnest
 margin is the overlap at ss_hot with 1x wire load, between bands 0 and 1. Doubling the wire load
 moves the highest frequency down by 20 to 22% and the lowest by about 1%, and every margin still
@@ -128,4 +134,24 @@ cycle by about 0.8 ps. These are hand figures from the measured gain.
 
 ## Closed loop
 
-LOOP_SECTION
+The loop bench (`benches/loop.py`, command bench `loop`) first runs the ring alone at the corner
+to choose the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it. TRIM is preset
+from estimates of the block runs (11 at tt, 14 at ss_hot, 10 at ff_cold), which the bench does
+not measure. A pre-run with a steady reference finds the second FB edge after the logic releases
+the ring. The main run then steps the reference to 30° (333 ps) late on that edge, and runs the
+whole transistor deck at N = 16 with the logic in d_cosim on Icarus, through 60 reference cycles
+of acquisition, handover and tracking. The MDLL starts from a supply ramp with VCTRL and C1 at the
+measured voltage, and the logic's outputs reach it through kit buffers.
+
+| Corner | Band | VCTRL for 4 GHz | Ring gain | Result |
+|---|---|---|---|---|
+| tt | 8 | 0.3305 V | 4.93 GHz/V | ngspice stops at 46.7 ns, 5.6 ns into acquisition |
+| ss_hot | 4 | 0.3644 V | 3.70 GHz/V | SS_RESULT |
+| ff_cold | 16 | 0.3333 V | 5.10 GHz/V | ngspice stops at 99 ns |
+
+A 10-cycle run of the same deck at tt (band 8 and VCTRL 0.331 V given by hand, TRIM 11, run by
+hand outside CI) reached its end. The PFD pulled the initial error of 321 ps between REF and FB
+down by about 25 ps a cycle, to 80 ps after 10 cycles, with VCTRL dipping to 0.324 V and the ring
+slowing from 250.1 to 251.4 ps. Injection had not started. The MDLL drew 0.78 mA (0.54 mW) on
+average over those 10 acquisition cycles, with the output buffer and its 50 fF loads. No lock,
+hold, count or sign figure exists yet, and no model run was compared.
