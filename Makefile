@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt clean
+.PHONY: all setup netlists rtl test check ci loop-tt block-benches clean
 
 all: netlists rtl
 
@@ -44,6 +44,19 @@ ci: setup
 	$(MAKE) test
 	status=0; signoff run signoff/biome_pulse.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Block testbenches in benches/*.sp run from benches/ with ngspice -b, once these exist.
+# Their kit cells come from the kit's extracted netlist, renamed for OSDI, with its
+# 10 micro-ohm resistors raised to 1 ohm, which otherwise stall the time step.
+KIT_SP := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
+block-benches: netlists build/spice/asap7sc7p5t_28_R.sp build/spice/asap7_bufx2.spice
+
+build/spice/asap7sc7p5t_28_R.sp: $(KIT_SP)
+	@mkdir -p $(@D)
+	sed -E -e 's/^M/N/' -e '/^N/s/ W=[^ ]*//' -e '/^N/s/ \$$X=.*//' -e 's/^(r[0-9]+ [^ ]+ [^ ]+) 1e-05 /\1 1 /' $< > $@
+
+build/spice/asap7_bufx2.spice: build/spice/asap7sc7p5t_28_R.sp
+	awk '/^\.subckt (PM_)?BUFx2_ASAP7_75t_R[ %]/,/^\.ends/' $< > $@
 
 # The typical closed loop, and its lock transient for the datasheet
 LOOP_TT := build/signoff/biome_pulse.sim.loop/spec/loop/tt

@@ -74,6 +74,10 @@ Two commands do all the set-up on a fresh machine:
 | `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (no `doc/lock.png` is committed yet, because the typical run stops before lock) |
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
+Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from
+`benches/` with `ngspice -b` after `make block-benches`, with a `.spiceinit` that loads the
+kit's OSDI model). They are not part of CI.
+
 ## Layout
 
 | Path | Contents |
@@ -89,4 +93,15 @@ Two commands do all the set-up on a fresh machine:
 
 ## CPU time
 
-CPU_TABLE
+Measured in the `signoff run` of CI on this machine (8 cores, one ngspice thread a run):
+
+| Bench | Runs | CPU time |
+|---|---|---|
+| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 4.2 to 4.7 minutes a run |
+| loop, ring runs and pre-run | 3 corners | 8.3 to 9.5 minutes a corner |
+| loop, 60 cycles | 3 corners | tt stops after 8.8 minutes, ff_cold after 18.2 minutes; SS_CPU |
+| fault (band bit miswired) | 6 ring runs | as the ring bench |
+
+At the 2 ps step limit that the closed loop needs, 60 cycles take about an hour a corner, over the
+30 minutes that the specification allows before the loop is split into a behavioural settling run
+and a 10-cycle transistor run. That split is not built yet. CI_WALL
