@@ -54,8 +54,9 @@ corner and wire load.
 The ring meets its three rows at every corner and at both wire loads. The closed loop on
 transistors runs its start, the ring's release and PFD acquisition, but ngspice stops with
 "Timestep too small" before handover at tt (46.7 ns) and ff_cold (99 ns), so no lock figure
-exists yet. In a 10-cycle run of the same deck at tt the PFD pulled the 321 ps initial phase
-error down to 80 ps, about 25 ps a cycle.
+exists there yet. At ss_hot the run reached its end without lock: injection started with no count
+error, but 30 of 41 tracking decisions moved C1 the wrong way. In a 10-cycle run of the same deck
+at tt the PFD pulled the 321 ps initial phase error down to 80 ps, about 25 ps a cycle.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -99,9 +100,12 @@ Measured in the `signoff run` of CI on this machine (8 cores, one ngspice thread
 |---|---|---|
 | ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 4.2 to 4.7 minutes a run |
 | loop, ring runs and pre-run | 3 corners | 8.3 to 9.5 minutes a corner |
-| loop, 60 cycles | 3 corners | tt stops after 8.8 minutes, ff_cold after 18.2 minutes; SS_CPU |
+| loop, 60 cycles | 3 corners | tt stops after 8.8 minutes, ff_cold after 18.2 minutes; ss_hot ran all 60 cycles in 46 minutes |
 | fault (band bit miswired) | 6 ring runs | as the ring bench |
 
 At the 2 ps step limit that the closed loop needs, 60 cycles take about an hour a corner, over the
 30 minutes that the specification allows before the loop is split into a behavioural settling run
-and a 10-cycle transistor run. That split is not built yet. CI_WALL
+and a 10-cycle transistor run. That split is not built yet.
+
+`.ci/run` in a fresh clone with an empty HOME took 60.5 minutes of wall time (152 CPU-minutes)
+and ended `SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught.

@@ -146,11 +146,17 @@ measured voltage, and the logic's outputs reach it through kit buffers.
 | Corner | Band | VCTRL for 4 GHz | Ring gain | Result |
 |---|---|---|---|---|
 | tt | 8 | 0.3305 V | 4.93 GHz/V | ngspice stops at 46.7 ns, 5.6 ns into acquisition |
-| ss_hot | 4 | 0.3644 V | 3.70 GHz/V | SS_RESULT |
+| ss_hot | 4 | 0.3644 V | 3.70 GHz/V | 60 cycles run: no lock, count errors 0, sign errors 30 of 41 decisions, last 16 injected cycles up to 14.0 ps, 0.42 mW |
 | ff_cold | 16 | 0.3333 V | 5.10 GHz/V | ngspice stops at 99 ns |
 
 A 10-cycle run of the same deck at tt (band 8 and VCTRL 0.331 V given by hand, TRIM 11, run by
-hand outside CI) reached its end. The PFD pulled the initial error of 321 ps between REF and FB
+hand outside CI) reached its end.
+
+At ss_hot the whole run reached its end. Injection started and every injected cycle came exactly
+16 ring cycles after the one before, but the loop did not lock: the last 16 injected cycles were
+off by up to 14 ps, and 30 of the 41 tracking decisions judged moved C1 the wrong way for the
+order of the ring's edge and the strobe. Whether that is the pump's polarity in tracking or the
+timing of EARLY against PB was not found yet. The PFD pulled the initial error of 321 ps between REF and FB
 down by about 25 ps a cycle, to 80 ps after 10 cycles, with VCTRL dipping to 0.324 V and the ring
 slowing from 250.1 to 251.4 ps. Injection had not started. The MDLL drew 0.78 mA (0.54 mW) on
 average over those 10 acquisition cycles, with the output buffer and its 50 fF loads. No lock,
