@@ -56,7 +56,10 @@ transistors runs its start, the ring's release and PFD acquisition, but ngspice 
 "Timestep too small" before handover at tt (46.7 ns) and ff_cold (99 ns), so no lock figure
 exists there yet. At ss_hot the run reached its end without lock: injection started with no count
 error, but 30 of 41 tracking decisions moved C1 the wrong way. In a 10-cycle run of the same deck
-at tt the PFD pulled the 321 ps initial phase error down to 80 ps, about 25 ps a cycle.
+at tt the PFD pulled the 321 ps initial phase error down to 80 ps, about 25 ps a cycle. A run by
+hand of the tt deck with trapezoidal integration reached its end: the loop handed over at cycle 18
+and tracked, but settled 8.3 ps from a zero period error, because the estimated TRIM preset is
+about 11 codes short (`doc/lock.png`, details in the datasheet).
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -72,7 +75,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (no `doc/lock.png` is committed yet, because the typical run stops before lock) |
+| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (the committed `doc/lock.png` comes from a run by hand, because the CI run at tt stops early) |
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
 Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from

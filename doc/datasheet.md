@@ -155,8 +155,19 @@ hand outside CI) reached its end.
 At ss_hot the whole run reached its end. Injection started and every injected cycle came exactly
 16 ring cycles after the one before, but the loop did not lock: the last 16 injected cycles were
 off by up to 14 ps, and 30 of the 41 tracking decisions judged moved C1 the wrong way for the
-order of the ring's edge and the strobe. Whether that is the pump's polarity in tracking or the
-timing of EARLY against PB was not found yet. The PFD pulled the initial error of 321 ps between REF and FB
+order of the ring's edge and the strobe. A run by hand of the loop bench's tt deck (trapezoidal integration at the same 2 ps limit, VCTRL
+0.331 V, outside CI) reached its end and shows why. Handover came at reference cycle 18 with the
+injected cycle 6.6 ps short. High-gain tracking then moved it by 0.85 ps a cycle, through zero,
+to +9.6 ps, and the loop settled at +8.3 ps in low gain (`doc/lock.png`). The loop tracks, but
+the sampler's balance lies 8.3 ps from a zero period error with the estimated TRIM of 11, about
+11 codes short, so the 5 ps lock band is never held. The sign-error count (27 of 43 there, 30 of
+41 at ss_hot) takes the ring's edge at node n4, while the sampler sees it through its tap and its
+delay chain some 25 to 30 ps later. Our reading is that this counts the dither around the
+sampler's own balance as wrong; the count must take the edge as the sampler sees it.
+
+![Lock transient](lock.png)
+
+`doc/lock.png` was written by `python3 -m measure.plot` from that run by hand. The PFD pulled the initial error of 321 ps between REF and FB
 down by about 25 ps a cycle, to 80 ps after 10 cycles, with VCTRL dipping to 0.324 V and the ring
 slowing from 250.1 to 251.4 ps. Injection had not started. The MDLL drew 0.78 mA (0.54 mW) on
 average over those 10 acquisition cycles, with the output buffer and its 50 fF loads. No lock,
