@@ -81,3 +81,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
   integration. A PFD alone driven through a kit buffer showed it too, and lengthening or
   shortening devices moved it about. The loop bench runs at a 2 ps limit, which costs about
   70 CPU-minutes a corner for 60 reference cycles.
+- **Loop settled off the lock band.** In a run by hand at tt the loop handed over and tracked, but
+  settled with the injected cycle 8.3 ps long, because the TRIM preset (an estimate from block
+  runs) is about 11 codes short of the sampler's balance. Open: the preset must come from a
+  measurement of the balance at the corner, which the period bench will make.
+- **Sign errors counted against the wrong edge.** The count takes the ring's edge at node n4, but
+  the sampler sees it 25 to 30 ps later through its tap and its delay chain, so dither around the
+  sampler's balance counts as wrong. Open: the count must take the edge as the sampler sees it.
