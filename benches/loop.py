@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -39,7 +38,6 @@ REF_START = 1e-9                    # first rising reference edge
 RST_RELEASE = 0.5e-9
 SUPPLY_RAMP = 1e-9
 STEP_LIMIT = 2e-12
-PRE_RUN_AFTER_RELEASE = 6e-9        # long enough for the first FB edge
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
 
 
@@ -160,7 +158,8 @@ cload_n clk_n 0 50f
 
 .ic v(xdut.vctrl)={vctrl:.6g} v(xdut.vc1)={vctrl:.6g}
 * At a 4 or 5 ps step limit ngspice lost convergence on the reference net a
-* few picoseconds after a source edge, with either integration method. 2 ps holds.
+* few picoseconds after a source edge, with either integration method. 2 ps runs
+* further, but still stops at some corners.
 .options method=gear abstol=1e-10
 .control
 set wr_singlescale

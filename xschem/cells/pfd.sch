@@ -197,25 +197,25 @@ C {lab_pin.sym} 1820 1150 0 1 {name=l121 lab=VDD}
 C {lab_pin.sym} 1820 1210 0 1 {name=l122 lab=RSTB}
 C {lab_pin.sym} 1780 1180 0 0 {name=l123 lab=UP}
 C {lab_pin.sym} 1820 1180 0 1 {name=l124 lab=VDD}
-T {lmin, 2x lmin stalled ngspice} 1860 1220 0 0 0.2 0.2 {}
+T {lmin, reset delay not rechecked} 1860 1220 0 0 0.2 0.2 {}
 C {pfet.sym} 2100 1180 0 0 {name=Mr1pb model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2120 1150 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 2120 1210 0 1 {name=l126 lab=RSTB}
 C {lab_pin.sym} 2080 1180 0 0 {name=l127 lab=DN}
 C {lab_pin.sym} 2120 1180 0 1 {name=l128 lab=VDD}
-T {lmin, 2x lmin stalled ngspice} 2160 1220 0 0 0.2 0.2 {}
+T {lmin, reset delay not rechecked} 2160 1220 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1440 0 0 {name=Mr1na model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 1410 0 1 {name=l129 lab=RSTB}
 C {lab_pin.sym} 20 1470 0 1 {name=l130 lab=Mr1_x}
 C {lab_pin.sym} -20 1440 0 0 {name=l131 lab=UP}
 C {lab_pin.sym} 20 1440 0 1 {name=l132 lab=VSS}
-T {lmin, 2x lmin stalled ngspice} 60 1480 0 0 0.2 0.2 {}
+T {lmin, reset delay not rechecked} 60 1480 0 0 0.2 0.2 {}
 C {nfet.sym} 300 1440 0 0 {name=Mr1nb model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 320 1410 0 1 {name=l133 lab=Mr1_x}
 C {lab_pin.sym} 320 1470 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 280 1440 0 0 {name=l135 lab=DN}
 C {lab_pin.sym} 320 1440 0 1 {name=l136 lab=VSS}
-T {lmin, 2x lmin stalled ngspice} 360 1480 0 0 0.2 0.2 {}
+T {lmin, reset delay not rechecked} 360 1480 0 0 0.2 0.2 {}
 C {pfet.sym} 600 1440 0 0 {name=Mr5p model=pmos_lvt l=40n nfin=2}
 C {lab_pin.sym} 620 1410 0 1 {name=l137 lab=VDD}
 C {lab_pin.sym} 620 1470 0 1 {name=l138 lab=RST}

@@ -67,17 +67,18 @@ were not run.
 
 ## Blocks
 
-The block figures below come from block testbenches run at tt with cwire 0.15 fF: the deck
-named in each table, run as committed at tt, and at ss and ff as copies of the same deck with the
-corner's model, supply, temperature and scale lines changed. They were run once while designing
-and are not part of CI, which judges the blocks through the ring and loop benches.
+The block figures below come from runs made once while designing, at cwire 0.15 fF, and are not
+part of CI, which judges the blocks through the ring and loop benches. Some come from the
+committed deck that each table names, and some from scratch decks that are not in the project.
+Each table says which.
 
 ### Divider and window generator
 
 TSPC 5-bit down-counter with synchronous reload (151 transistors) and a window generator of 56
 transistors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
-These runs used a test ring at 4.19 GHz in `benches/divider_window.sp`, and the divider and
-window generator alone with clocks from a kit buffer.
+These runs used scratch decks: a test ring at 4.19 GHz around the divider and window generator,
+and each block alone with clocks from a kit buffer. `benches/divider_window.sp` as committed was
+not run to its end.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -93,7 +94,8 @@ N tap, whose margin was worked out but not simulated.
 
 ### Sampler and output buffer
 
-`benches/sampler_buffer.sp`. The sampler is a StrongARM comparator behind five small inverters a
+`benches/sampler_buffer.sp`, at tt as committed and at ss and ff as copies with the corner's
+lines changed. The sampler is a StrongARM comparator behind five small inverters a
 side, with a NOR latch holding EARLY. Its flip point is given as STB minus the time at which the
 stage-4 taps cross.
 
@@ -110,8 +112,10 @@ The sampler's offset over mismatch was not run. The buffer uses 0.26 mW at 4 GHz
 
 ### PFD, charge pump and bias
 
-Currents from DC sweeps of the pump output (bias and pump together, ideal control levels) at
-0.665 V, and reference voltages from the operating point of `benches/pump.sp` at tt.
+Currents come from scratch DC sweeps of the pump output (bias and pump together, ideal control
+levels) at 0.665 V, and the start-up from scratch supply-ramp decks. The reference voltages come
+from the operating point of `benches/pump.sp` at tt. The PFD's reset NAND was later cut to minimum
+length, and its reset delay against the pump's switch turn-on was not measured again.
 
 | Figure | tt, 0.665 V | ss |
 |---|---|---|

@@ -79,8 +79,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Time step lost at 4 and 5 ps limits.** A few picoseconds after a source edge, ngspice failed
   to converge on the reference net and cut its step below 1e-23 s, with trapezoidal and with gear
   integration. A PFD alone driven through a kit buffer showed it too, and lengthening or
-  shortening devices moved it about. The loop bench runs at a 2 ps limit, which costs about
-  70 CPU-minutes a corner for 60 reference cycles.
+  shortening devices moved it about. Shortening the PFD's reset NAND to minimum length cleared
+  the PFD test but not the loop. The loop bench runs at a 2 ps limit, which costs about an hour a
+  corner for 60 reference cycles, and still stops at tt (46.7 ns) and ff_cold (99 ns). Open.
 - **Loop settled off the lock band.** In a run by hand at tt the loop handed over and tracked, but
   settled with the injected cycle 8.3 ps long, because the TRIM preset (an estimate from block
   runs) is about 11 codes short of the sampler's balance. Open: the preset must come from a
