@@ -24,6 +24,7 @@ module biome_seq (
   // STATES
   localparam logic [2:0] HOLD    = 3'd0;  // ring held, VCTRL at VMID
   localparam logic [2:0] ACQUIRE = 3'd1;  // PFD drives VCTRL
+  localparam logic [2:0] ENGAGE  = 3'd6;  // first injected edge, decision discarded, pump off
   localparam logic [2:0] PULL_IN = 3'd2;  // injecting, high gain until the first reversal
   localparam logic [2:0] TRACK   = 3'd3;  // injecting, low gain
   localparam logic [2:0] SLEW    = 3'd4;  // injecting, high gain until the next reversal
@@ -66,7 +67,8 @@ module biome_seq (
     case (state)
       HOLD:    if (start && hold_done) state_next = START;
       START:   if (start_count == 1'(START_CYCLES - 1)) state_next = ACQUIRE;
-      ACQUIRE: if (in_win && win_count == 2'(WIN_CYCLES - 1)) state_next = PULL_IN;
+      ACQUIRE: if (in_win && win_count == 2'(WIN_CYCLES - 1)) state_next = ENGAGE;
+      ENGAGE:  state_next = PULL_IN;
       PULL_IN: if (reversal) state_next = TRACK;
       TRACK:   if (same_decision && run_length == 3'(SLEW_RUN - 2)) state_next = SLEW;
       SLEW:    if (reversal) state_next = TRACK;
@@ -76,7 +78,8 @@ module biome_seq (
     if (lose) state_next = ACQUIRE;
   end
 
-  assign tracking_next = state_next == PULL_IN || state_next == TRACK || state_next == SLEW;
+  assign tracking_next = state_next == ENGAGE || state_next == PULL_IN || state_next == TRACK ||
+                         state_next == SLEW;
 
   // STATE AND COUNTERS
   always_ff @(negedge clk or negedge rst_n) begin
@@ -98,8 +101,10 @@ module biome_seq (
     end
   end
 
-  // The first injected decision arrives at the edge after handover, so the
-  // decision history starts there and is dropped whenever injection stops.
+  // The decision read in ENGAGE is that of the first injected edge, which still
+  // finds the ring's own edge where the PFD left it and so reads early whatever
+  // the error. It is dropped, and the history starts with the second injected
+  // edge. The history is cleared whenever injection stops.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       decided    <= 1'b0;
@@ -108,7 +113,7 @@ module biome_seq (
     end else if (!tracking_next) begin
       decided    <= 1'b0;
       run_length <= '0;
-    end else if (inj_en) begin
+    end else if (inj_en && state != ENGAGE) begin
       decided    <= 1'b1;
       last_early <= early;
       if (same_decision && run_length != 3'(SLEW_RUN - 1)) run_length <= run_length + 3'd1;
@@ -122,6 +127,8 @@ module biome_seq (
   // ring is held, so with start_locked the filter keeps the voltage it was given.
   // It stays parked for START_CYCLES after the ring is released, because the PFD
   // has seen reference edges with no feedback and must first be cleared by FB.
+  // It is parked again over the first injected edge, whose decision is dropped,
+  // so the first pulse that moves C1 is that of the second injected edge.
   logic hold_q;
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -137,9 +144,9 @@ module biome_seq (
       inj_en    <= tracking_next;
       cp_mode   <= state_next != ACQUIRE;
       case (state_next)
-        HOLD, START: cp_gain <= GAIN_OFF;
-        TRACK:       cp_gain <= GAIN_LOW;
-        default:     cp_gain <= GAIN_HIGH;
+        HOLD, START, ENGAGE: cp_gain <= GAIN_OFF;
+        TRACK:               cp_gain <= GAIN_LOW;
+        default:             cp_gain <= GAIN_HIGH;
       endcase
     end
   end

@@ -59,7 +59,7 @@ module reset_tb;
 
     $display("reset_unknowns = %0d", unknowns);
     if (unknowns > 0) $fatal(1, "outputs unknown after reset");
-    $finish;
+    $finish(0);
   end
 
 endmodule
