@@ -11,8 +11,8 @@ from .edges import MeasureError
 from .loop import LOCK_ERROR_PS, read_run
 
 
-def plot_lock(path, vdd, n_div, cycles, output):
-    table, result = read_run(path, vdd, n_div, cycles)
+def plot_lock(path, vdd, n_div, cycles, step_time, output):
+    table, result = read_run(path, vdd, n_div, cycles, step_time)
     lock = result["lock_cycles"]
     figure, (voltages, errors) = plt.subplots(2, 1, figsize=(8, 5), dpi=100)
 
@@ -21,7 +21,7 @@ def plot_lock(path, vdd, n_div, cycles, output):
     voltages.plot(time_ns, table["vctrl"], linewidth=0.8, label="VCTRL")
     voltages.plot(time_ns, table["vc1"], linewidth=0.8, label="C1 node")
     if result["locked"]:
-        voltages.axvline(result["reference_times"][lock - 1] * 1e9, color="black", linestyle="--", linewidth=0.8)
+        voltages.axvline(result["lock_time"] * 1e9, color="black", linestyle="--", linewidth=0.8)
     voltages.set_xlabel("time (ns)")
     voltages.set_ylabel("V")
     voltages.legend(loc="best", fontsize="small")
@@ -38,11 +38,11 @@ def plot_lock(path, vdd, n_div, cycles, output):
     errors.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     errors.yaxis.set_minor_locator(FixedLocator([]))
     if result["locked"]:
-        errors.axvline(lock, color="black", linestyle="--", linewidth=0.8, label=f"lock at cycle {lock}")
+        errors.axvline(lock, color="black", linestyle="--", linewidth=0.8, label=f"LOCK in cycle {lock}")
         errors.legend(loc="best", fontsize="small")
     else:
         errors.set_title("no lock", fontsize="small")
-    errors.set_xlabel("reference cycle")
+    errors.set_xlabel("reference cycle from the step")
     errors.set_ylabel("injected-cycle error (ps)")
     errors.grid(alpha=0.3)
 
@@ -56,11 +56,13 @@ def main(argv=None):
     parser.add_argument("file", help="wrdata file of the run")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--n", type=int, required=True, dest="n_div")
-    parser.add_argument("--cycles", type=int, required=True, help="reference cycles simulated")
+    parser.add_argument("--cycles", type=int, required=True, help="reference cycles simulated from the stepped edge")
+    parser.add_argument("--step-time", type=float, required=True, dest="step_time",
+                        help="time of the stepped reference edge at ref (s)")
     parser.add_argument("--out", default="doc/lock.png")
     args = parser.parse_args(argv)
     try:
-        plot_lock(args.file, args.vdd, args.n_div, args.cycles, args.out)
+        plot_lock(args.file, args.vdd, args.n_div, args.cycles, args.step_time, args.out)
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

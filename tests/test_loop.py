@@ -6,77 +6,111 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from measure.loop import COLUMNS, analyse
+from measure.loop import COLUMNS, LOCK_ERROR_PS, analyse, analyse_table
 from measure.plot import plot_lock
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
 N = 16
 CYCLES = 30
+BEFORE = 2                          # reference edges saved ahead of the stepped one
 T_REF = 4e-9
 T_RING = T_REF / N
 EDGE = 10e-12                       # transition time of every logic waveform
 FIRST_REF = 0.5e-9
 D_REF = 30e-12                      # reference edge to injected p1 fall
+LOGIC_DELAY = 50e-12                # falling reference edge to a logic output
+LOCK_CYCLE = 3
 
 
 # SYNTHETIC RUN
 
+def start(c):
+    """Rising reference edge that begins cycle c, the stepped edge beginning cycle 1."""
+    return FIRST_REF + T_REF * (c - 1 + BEFORE)
+
+
+STEP_TIME = start(1)
+
+
 def pulses(starts, ends):
     """Breakpoints of a logic waveform that is high from each start to its end."""
     times, values = [], []
-    for start, end in zip(starts, ends):
-        times += [start - EDGE / 2, start + EDGE / 2, end - EDGE / 2, end + EDGE / 2]
+    for begin, end in sorted(zip(starts, ends)):
+        times += [begin - EDGE / 2, begin + EDGE / 2, end - EDGE / 2, end + EDGE / 2]
         values += [0.0, VDD, VDD, 0.0]
     return np.array(times), np.array(values)
 
 
-def run_file(folder, error_ps=lambda c: 0.0, count=lambda c: N, offset_ps=None, step=None,
-             inject_from=1, track_from=1, skip=(), tail=T_REF - 0.1e-9, ivdd=lambda t: 5e-3 + 0 * t,
-             cycles=CYCLES):
+def logic(level, cycles):
+    """Logic waveform at level(c) from the falling reference edge before cycle c to the next one."""
+    first = 1 - BEFORE
+    times, values = [0.0], [VDD * level(first)]
+    for c in range(first + 1, cycles + 2):
+        change = start(c) - T_REF / 2 + LOGIC_DELAY
+        times += [change - EDGE / 2, change + EDGE / 2]
+        values += [values[-1], VDD * level(c)]
+    return np.array(times), np.array(values)
+
+
+def run_file(folder, error_ps=lambda c: 2.0, count=lambda c: N, step=None, lock=((LOCK_CYCLE, None),),
+             inject=(1, None), track_from=1, gain=lambda c: (1, 0), skip=(), twice=(),
+             tail=T_REF - 0.1e-9, ivdd=lambda t: 5e-3 + 0 * t, cycles=CYCLES):
     """The injected cycle that ends in reference cycle c is error_ps(c) longer than a free one, and the
-    span that starts in cycle c holds count(c) ring cycles. In cycle c, n4 rises offset_ps(c) after the
-    strobe and C1 moves by step(c) volts over the pump pulse. INJ_EN and CP_MODE rise on the falling
-    reference edge before cycles inject_from and track_from. SEL stays low in the skip cycles, and the
-    run ends tail after the last reference edge."""
-    if offset_ps is None:
-        offset_ps = lambda c: -3.0 if c % 2 else 3.0
+    span that starts in cycle c holds count(c) ring cycles. C1 moves by step(c) volts over the pump pulse
+    of cycle c, by default 1 mV the right way. LOCK rises on the falling reference edge of each cycle pair
+    (rise, fall) of lock and falls on that of its fall cycle (None: never). INJ_EN is high from the falling
+    edge before cycle inject[0] to the one before inject[1], CP_MODE from the one before track_from, and
+    CP_GAIN is gain(c) = (g1, g0). SEL stays shut in the skip cycles and opens twice in the twice cycles.
+    The run ends tail after the last reference edge."""
     if step is None:
-        step = lambda c: 1e-3 * np.sign(offset_ps(c))
-    refs = FIRST_REF + T_REF * np.arange(cycles)
+        step = lambda c: -1e-3 * np.sign(error_ps(c))
+    cycle_numbers = range(1 - BEFORE, cycles + 1)
+    refs = np.array([start(c) for c in cycle_numbers])
     stop = refs[-1] + tail
 
     # ring falls, one span a reference cycle
     falls = []
-    for c, edge in enumerate(refs + D_REF, start=1):
+    for c, edge in zip(cycle_numbers, refs + D_REF):
         cycles_in_span = count(c)
         period = (T_REF - error_ps(c + 1) * 1e-12) / N if cycles_in_span == N else T_REF / cycles_in_span
         falls += list(edge + period * np.arange(cycles_in_span))
     falls = np.array(falls)
     falls = falls[falls < stop - EDGE]
-    injected = np.array([edge for c, edge in enumerate(refs + D_REF, start=1) if c not in skip])
 
-    # strobe, pump pulse and the ring's stage-4 edges around each strobe
-    strobes = refs + 60e-12
+    # select window
+    opened = [(edge, c) for c, edge in zip(cycle_numbers, refs + D_REF) if c not in skip]
+    sel_starts = [edge - T_RING / 4 for edge, _ in opened]
+    sel_ends = [edge + T_RING / 4 for edge, _ in opened]
+    sel_starts += [edge - 0.45 * T_RING for edge, c in opened if c in twice]
+    sel_ends += [edge - 0.3 * T_RING for edge, c in opened if c in twice]
+
+    # pump pulses and the C1 node
     pumps = refs + 200e-12
-    n4 = np.array([s + offset_ps(c) * 1e-12 + k * T_RING
-                   for c, s in enumerate(strobes, start=1) for k in (-1, 0, 1)])
     vc1_times, vc1_values, level = [0.0], [0.3], 0.3
-    for c, pump in enumerate(pumps, start=1):
+    for c, pump in zip(cycle_numbers, pumps):
         vc1_times += [pump, pump + 200e-12]
         vc1_values += [level, level + step(c)]
         level += step(c)
 
+    def injecting(c):
+        return inject[0] <= c and (inject[1] is None or c < inject[1])
+
+    def locked(c):
+        return any(rise < c and (fall is None or c <= fall) for rise, fall in lock)
+
     waves = {
         "ref": pulses(refs, refs + T_REF / 2),
-        "sel": pulses(injected - T_RING / 4, injected + T_RING / 4),
-        "inj_en": pulses([FIRST_REF + T_REF * (inject_from - 1.5)], [stop + 1e-9]),
-        "cp_mode": pulses([FIRST_REF + T_REF * (track_from - 1.5)], [stop + 1e-9]),
+        "sel": pulses(sel_starts, sel_ends),
+        "inj_en": logic(injecting, cycles),
+        "cp_mode": logic(lambda c: c >= track_from, cycles),
         "p1": pulses(falls - np.diff(falls, prepend=falls[0] - T_RING) / 2, falls),
-        "n4": pulses(n4, n4 + T_RING / 2),
-        "stb": pulses(strobes, strobes + 100e-12),
         "pb": pulses(pumps, pumps + 200e-12),
         "vc1": (np.array(vc1_times), np.array(vc1_values)),
+        "lock": logic(locked, cycles),
+        "g1": logic(lambda c: gain(c)[0], cycles),
+        "g0": logic(lambda c: gain(c)[1], cycles),
     }
     grid = np.concatenate([times for times, _ in waves.values()] + [[0.0, stop]])
     grid = np.unique(grid[(grid >= 0) & (grid <= stop)])
@@ -93,8 +127,12 @@ def write(path, table, names=COLUMNS):
     return path
 
 
-def figures(path, cycles=CYCLES):
-    return analyse(path, VDD, N, cycles)
+def load(path):
+    return dict(zip(COLUMNS, np.loadtxt(path, skiprows=1, unpack=True)))
+
+
+def figures(path, cycles=CYCLES, step_time=STEP_TIME):
+    return analyse(path, VDD, N, cycles, step_time)
 
 
 # INJECTED-CYCLE ERROR
@@ -105,8 +143,9 @@ def test_error_sign_and_size(tmp_path, error):
     cycles, errors = zip(*result["errors"])
     assert cycles == tuple(range(2, CYCLES + 1))
     assert np.allclose(errors, error, atol=1e-3)
-    assert result["lock_cycles"] == 1
-    assert result["injected_cycles"] == CYCLES - 1
+    assert result["locked"]
+    assert result["lock_cycles"] == LOCK_CYCLE
+    assert result["injected_cycles"] == CYCLES - LOCK_CYCLE
     assert result["hold_error_ps"] == pytest.approx(3.0, abs=1e-3)
     assert result["count_errors"] == 0
     assert result["flags"] == []
@@ -116,88 +155,177 @@ def test_error_sign_and_size(tmp_path, error):
 def test_hold_error_picks_worst_in_either_order(tmp_path, early, late):
     error = {5: early, 25: late}
     result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 1.0)))
-    assert result["lock_cycles"] == 1
+    assert result["lock_cycles"] == LOCK_CYCLE
     assert result["hold_error_ps"] == pytest.approx(4.5, abs=1e-3)
 
 
-# LOCK
+# LOCK AND HOLD
 
-def test_lock_after_last_excursion(tmp_path):
-    error = {2: 30.0, 3: -20.0, 4: 12.0, 5: 8.0, 6: 4.0, 7: -6.0}
-    result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 2.0)))
+def test_lock_rising_at_a_large_error_fails_hold(tmp_path):
+    error = {5: 12.0, 6: 8.0}
+    result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 20.0 if c < 5 else 2.0),
+                              lock=((5, None),)))
+    assert result["lock_cycles"] == 5
+    assert result["injected_cycles"] == CYCLES - 5
+    assert result["hold_error_ps"] == pytest.approx(8.0, abs=1e-3)
+    assert result["hold_error_ps"] > LOCK_ERROR_PS
+
+
+def test_error_settling_under_the_limit_after_lock(tmp_path):
+    result = figures(run_file(tmp_path, error_ps=lambda c: 30.0 if c <= 5 else 4.9, lock=((5, None),)))
+    assert result["lock_cycles"] == 5
+    assert result["hold_error_ps"] == pytest.approx(4.9, abs=1e-3)
+
+
+def test_last_lock_rise_counts(tmp_path):
+    error = {8: 7.0, 9: -7.0}
+    result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 2.0), lock=((4, 7), (9, None))))
     assert result["locked"]
-    assert result["lock_cycles"] == 7
-    assert result["injected_cycles"] == CYCLES - 7
+    assert result["lock_cycles"] == 9
+    assert result["injected_cycles"] == CYCLES - 9
     assert result["hold_error_ps"] == pytest.approx(2.0, abs=1e-3)
 
 
-def test_lock_needs_sixteen_cycles_after(tmp_path):
-    result = figures(run_file(tmp_path, error_ps=lambda c: 9.0 if c <= 14 else 2.0))
-    assert result["locked"] and result["lock_cycles"] == 14 and result["injected_cycles"] == 16
-
-    error = {14: 20.0, 15: 9.0, 16: -7.0}
-    result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 2.0) if c >= 14 else 30.0))
+def test_lock_that_falls_is_no_lock(tmp_path):
+    result = figures(run_file(tmp_path, lock=((4, 20),)))
     assert not result["locked"]
     assert result["flags"][0] == "no lock"
+    assert "falls" in result["flags"][1]
     assert result["lock_cycles"] == CYCLES + 1
     assert result["injected_cycles"] == 0
-    assert result["hold_error_ps"] == pytest.approx(9.0, abs=1e-3)
+    assert result["hold_error_ps"] is None
 
 
-def test_lock_waits_for_injection(tmp_path):
-    result = figures(run_file(tmp_path, error_ps=lambda c: 1.0, inject_from=6))
-    assert result["errors"][0][0] == 7
-    assert result["lock_cycles"] == 6
-    assert result["injected_cycles"] == CYCLES - 6
+def test_lock_needs_sixteen_injected_cycles_after(tmp_path):
+    result = figures(run_file(tmp_path, lock=((CYCLES - 16, None),)))
+    assert result["locked"]
+    assert result["lock_cycles"] == CYCLES - 16 and result["injected_cycles"] == 16
 
-
-def test_lock_needs_every_edge_injected(tmp_path):
-    result = figures(run_file(tmp_path, error_ps=lambda c: 1.0, skip=(29, 30)))
+    result = figures(run_file(tmp_path, lock=((CYCLES - 15, None),)))
     assert not result["locked"]
-    assert result["lock_cycles"] == CYCLES + 1
-    assert result["count_errors"] == 0
+    assert result["lock_cycles"] == CYCLES + 1 and result["hold_error_ps"] is None
+    assert "15 injected cycles" in result["flags"][1]
 
 
-def test_edge_past_the_run_end_is_not_judged(tmp_path):
-    result = figures(run_file(tmp_path, error_ps=lambda c: 1.0, tail=D_REF - EDGE))
-    assert result["lock_cycles"] == 1
-    assert result["injected_cycles"] == CYCLES - 2
+def test_lock_counts_only_with_injection_on(tmp_path):
+    result = figures(run_file(tmp_path, inject=(6, None), lock=((4, None),)))
+    assert not result["locked"]
+    assert result["flags"] == ["no lock", "LOCK never rises with injection on"]
+
+    result = figures(run_file(tmp_path, inject=(6, None), lock=((7, None),)))
+    assert result["errors"][0][0] == 7
+    assert result["lock_cycles"] == 7
+    assert result["injected_cycles"] == CYCLES - 7
+
+
+def test_lock_before_the_step_is_no_lock(tmp_path):
+    result = figures(run_file(tmp_path, inject=(0, None), lock=((0, None),)))
+    assert not result["locked"]
+    assert "before the stepped reference edge" in result["flags"][1]
+
+
+def test_edge_past_the_run_end_is_not_counted(tmp_path):
+    result = figures(run_file(tmp_path, tail=D_REF - EDGE))
+    assert result["lock_cycles"] == LOCK_CYCLE
+    assert result["injected_cycles"] == CYCLES - LOCK_CYCLE - 1
+
+
+# STEPPED EDGE
+
+@pytest.mark.parametrize("step_time, cycles, lock", [(STEP_TIME, CYCLES, 5), (STEP_TIME + 40e-12, CYCLES, 5),
+                                                    (STEP_TIME - 40e-12, CYCLES, 5), (start(0), CYCLES, 6),
+                                                    (start(2), CYCLES - 1, 4)])
+def test_cycles_count_from_the_stepped_edge(tmp_path, step_time, cycles, lock):
+    result = figures(run_file(tmp_path, lock=((5, None),)), cycles=cycles, step_time=step_time)
+    assert result["lock_cycles"] == lock
+    assert result["reference_times"][0] == pytest.approx(step_time, abs=50e-12)
+
+
+@pytest.mark.parametrize("offset", [60e-12, -60e-12, T_REF / 2])
+def test_step_time_off_every_edge(tmp_path, offset):
+    with pytest.raises(MeasureError, match="within 50 ps"):
+        figures(run_file(tmp_path), step_time=STEP_TIME + offset)
 
 
 # COUNT ERRORS
 
 @pytest.mark.parametrize("cycles_in_span", [N + 1, N - 1])
-def test_count_error(tmp_path, cycles_in_span):
+def test_span_count_error(tmp_path, cycles_in_span):
     result = figures(run_file(tmp_path, count=lambda c: cycles_in_span if c == 10 else N))
     assert result["count_errors"] == 1
-    assert result["lock_cycles"] == 11
+    assert (result["span_errors"], result["sel_errors"]) == (1, 0)
+    assert result["hold_error_ps"] == pytest.approx(T_REF / cycles_in_span * 1e12, rel=1e-6)
 
 
-def test_skipped_edge_is_a_count_error(tmp_path):
-    result = figures(run_file(tmp_path, error_ps=lambda c: 1.0, skip=(12,)))
+def test_skipped_edge_is_a_span_and_a_sel_error(tmp_path):
+    result = figures(run_file(tmp_path, skip=(12,)))
+    assert (result["span_errors"], result["sel_errors"]) == (1, 1)
+    assert result["count_errors"] == 2
+
+
+def test_second_sel_opening_is_a_count_error(tmp_path):
+    result = figures(run_file(tmp_path, twice=(14,)))
+    assert (result["span_errors"], result["sel_errors"]) == (0, 1)
     assert result["count_errors"] == 1
-    assert result["lock_cycles"] == 13
+    assert result["hold_error_ps"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_skipped_edges_at_the_end_count(tmp_path):
+    result = figures(run_file(tmp_path, skip=(CYCLES - 1, CYCLES)))
+    assert (result["span_errors"], result["sel_errors"]) == (0, 2)
+    assert result["injected_cycles"] == CYCLES - LOCK_CYCLE - 2
+
+
+def test_sel_counted_only_with_injection_on(tmp_path):
+    result = figures(run_file(tmp_path, inject=(1, 26), twice=(0,), skip=(27,)))
+    assert result["count_errors"] == 0
+    assert result["injected_cycles"] == 25 - LOCK_CYCLE
 
 
 # SIGN ERRORS
 
-def test_no_sign_error_when_pump_corrects(tmp_path):
-    result = figures(run_file(tmp_path))
-    assert result["sign_errors"] == 0
-    assert result["decisions"] == CYCLES
+@pytest.mark.parametrize("error, step, wrong", [(3.0, -1e-3, False), (3.0, 1e-3, True),
+                                                (-3.0, 1e-3, False), (-3.0, -1e-3, True)])
+def test_sign_of_a_decision(tmp_path, error, step, wrong):
+    result = figures(run_file(tmp_path, error_ps=lambda c: error, step=lambda c: step))
+    assert result["decisions"] == CYCLES - 1
+    assert result["sign_errors"] == (CYCLES - 1 if wrong else 0)
 
 
-def test_sign_error_when_pump_moves_wrong_way(tmp_path):
-    def offset(c):
-        return 0.5 if c == 20 else (-3.0 if c % 2 else 3.0)
+def test_decision_judged_on_its_own_cycle(tmp_path):
+    def error(c):
+        return 3.0 if c % 2 else -3.0
 
     def step(c):
-        right = 1e-3 * np.sign(offset(c))
-        return -right if c in (3, 12, 13, 20) else right
+        right = -1e-3 * np.sign(error(c))
+        return -right if c in (6, 11, 12) else right
 
-    result = figures(run_file(tmp_path, offset_ps=offset, step=step, track_from=5))
-    assert result["decisions"] == CYCLES - 4 - 1
+    result = figures(run_file(tmp_path, error_ps=error, step=step))
+    assert result["decisions"] == CYCLES - 1
+    assert result["sign_errors"] == 3
+
+
+def test_only_errors_above_one_ps_are_judged(tmp_path):
+    error = {20: 0.5, 21: -0.9, 22: 1.5, 23: -1.2}
+    result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 3.0),
+                              step=lambda c: 1e-3 * np.sign(error[c]) if c in error else -1e-3))
+    assert result["decisions"] == CYCLES - 3
     assert result["sign_errors"] == 2
+
+
+def test_only_tracking_pulses_with_gain_count(tmp_path):
+    gains = {10: (0, 0), 11: (0, 0), 20: (0, 1), 21: (1, 1)}
+    result = figures(run_file(tmp_path, error_ps=lambda c: 3.0, gain=lambda c: gains.get(c, (1, 0)),
+                              step=lambda c: 1e-3 if c in gains else -1e-3, track_from=5))
+    assert result["tracking_decisions"] == CYCLES - 4 - 2
+    assert result["decisions"] == CYCLES - 4 - 2
+    assert result["sign_errors"] == 2
+
+
+def test_no_decision_judged_gives_no_sign_figure(tmp_path):
+    result = figures(run_file(tmp_path, error_ps=lambda c: 0.8))
+    assert result["decisions"] == 0 and result["tracking_decisions"] == CYCLES
+    assert result["sign_errors"] is None
 
 
 # POWER
@@ -209,8 +337,14 @@ def test_power_of_constant_current(tmp_path):
 
 def test_power_window_is_last_eight_cycles(tmp_path):
     result = figures(run_file(tmp_path, ivdd=lambda t: 2e-3 + 1e4 * t))
-    start, end = FIRST_REF + T_REF * (CYCLES - 9), FIRST_REF + T_REF * (CYCLES - 1)
-    assert result["power_mw"] == pytest.approx(VDD * (2e-3 + 1e4 * (start + end) / 2) * 1e3, rel=1e-9)
+    begin, end = start(CYCLES - 8), start(CYCLES)
+    assert result["power_mw"] == pytest.approx(VDD * (2e-3 + 1e4 * (begin + end) / 2) * 1e3, rel=1e-9)
+
+
+def test_no_power_without_injection(tmp_path):
+    result = figures(run_file(tmp_path, inject=(1, CYCLES - 2)))
+    assert result["power_mw"] is None
+    assert any("injection is off" in flag for flag in result["flags"])
 
 
 # BAD INPUT
@@ -227,6 +361,12 @@ def test_empty_file(tmp_path):
         figures(path)
 
 
+@pytest.mark.parametrize("name", ["loop_garbled.dat", "loop_short_row.dat"])
+def test_garbled_file(name):
+    with pytest.raises(MeasureError, match="unreadable"):
+        figures(CASES / name)
+
+
 def test_header_and_columns_disagree(tmp_path):
     path = run_file(tmp_path)
     lines = path.read_text().splitlines()
@@ -235,27 +375,35 @@ def test_header_and_columns_disagree(tmp_path):
         figures(path)
 
 
-def test_missing_column(tmp_path):
+@pytest.mark.parametrize("name", ["vc1", "lock", "g0"])
+def test_missing_column(tmp_path, name):
     path = run_file(tmp_path)
-    table = dict(zip(COLUMNS, np.loadtxt(path, skiprows=1, unpack=True)))
-    write(path, table, [name for name in COLUMNS if name != "vc1"])
-    with pytest.raises(MeasureError, match="no column vc1"):
+    table = load(path)
+    write(path, table, [column for column in COLUMNS if column != name])
+    with pytest.raises(MeasureError, match=f"no column {name}"):
         figures(path)
 
+    del table[name]
+    with pytest.raises(MeasureError, match=f"no column {name}"):
+        analyse_table(table, VDD, N, CYCLES, STEP_TIME)
 
-def test_not_a_number(tmp_path):
+
+@pytest.mark.parametrize("name", ["ivdd", "lock"])
+def test_not_a_number(tmp_path, name):
     path = run_file(tmp_path)
-    table = dict(zip(COLUMNS, np.loadtxt(path, skiprows=1, unpack=True)))
-    table["ivdd"][40] = np.nan
+    table = load(path)
+    table[name][40] = np.nan
     write(path, table)
-    with pytest.raises(MeasureError, match="ivdd"):
+    with pytest.raises(MeasureError, match=f"column {name}"):
         figures(path)
+    with pytest.raises(MeasureError, match=f"column {name}"):
+        analyse_table(table, VDD, N, CYCLES, STEP_TIME)
 
 
 @pytest.mark.parametrize("name, message", [("ref", "reference"), ("p1", "ring")])
 def test_flat_waveform(tmp_path, name, message):
     path = run_file(tmp_path)
-    table = dict(zip(COLUMNS, np.loadtxt(path, skiprows=1, unpack=True)))
+    table = load(path)
     table[name][:] = 0.0
     write(path, table)
     with pytest.raises(MeasureError, match=message):
@@ -264,7 +412,14 @@ def test_flat_waveform(tmp_path, name, message):
 
 def test_run_ended_early(tmp_path):
     with pytest.raises(MeasureError, match="ended early"):
-        figures(run_file(tmp_path), cycles=CYCLES + 5)
+        figures(run_file(tmp_path), cycles=CYCLES + 1)
+
+    path = run_file(tmp_path)
+    table = load(path)
+    half = table["time"] < start(CYCLES // 2)
+    write(path, {name: column[half] for name, column in table.items()})
+    with pytest.raises(MeasureError, match="ended early"):
+        figures(path)
 
 
 # COMMAND LINE
@@ -274,33 +429,48 @@ def command(*arguments):
                           cwd=ROOT, capture_output=True, text=True)
 
 
+def options(step_time=STEP_TIME):
+    return ["--vdd", VDD, "--n", N, "--cycles", CYCLES, "--step-time", repr(step_time)]
+
+
 def test_command_prints_figures(tmp_path):
-    done = command(run_file(tmp_path, error_ps=lambda c: 3.0), "--vdd", VDD, "--n", N, "--cycles", CYCLES)
+    done = command(run_file(tmp_path, error_ps=lambda c: 3.0), *options())
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert printed == {"lock_cycles": "1", "injected_cycles": str(CYCLES - 1), "hold_error_ps": "3.000",
-                       "count_errors": "0", "sign_errors": "0", "power_mw": "3.500"}
+    assert printed == {"lock_cycles": str(LOCK_CYCLE), "injected_cycles": str(CYCLES - LOCK_CYCLE),
+                       "hold_error_ps": "3.000", "count_errors": "0", "sign_errors": "0", "power_mw": "3.500"}
+    assert f"{CYCLES - 1} of {CYCLES} tracking decisions judged" in done.stderr
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    done = command(tmp_path / "absent.txt", "--vdd", VDD, "--n", N, "--cycles", CYCLES)
+    done = command(tmp_path / "absent.txt", *options())
     assert done.returncode != 0
     assert "no such file" in done.stderr and done.stdout == ""
 
 
+def test_command_fails_on_a_step_time_off_every_edge(tmp_path):
+    done = command(run_file(tmp_path), *options(STEP_TIME + T_REF / 2))
+    assert done.returncode != 0
+    assert "stepped edge" in done.stderr and done.stdout == ""
+
+
 def test_command_leaves_out_what_it_cannot_measure(tmp_path):
-    done = command(run_file(tmp_path, track_from=CYCLES + 1), "--vdd", VDD, "--n", N, "--cycles", CYCLES)
+    done = command(run_file(tmp_path, track_from=CYCLES + 1, lock=((4, 20),)), *options())
     assert done.returncode != 0
     assert "sign_errors" in done.stderr and "sign_errors" not in done.stdout
-    assert "lock_cycles = 1" in done.stdout
+    assert "hold_error_ps" in done.stderr and "hold_error_ps" not in done.stdout
+    assert f"lock_cycles = {CYCLES + 1}" in done.stdout
+    assert "no lock" in done.stderr
 
 
 # LOCK PLOT
 
-def test_lock_plot(tmp_path):
+@pytest.mark.parametrize("lock", [((5, None),), ((5, 20),)])
+def test_lock_plot(tmp_path, lock):
     output = tmp_path / "lock.png"
     error = {2: 30.0, 3: -20.0, 4: 12.0, 5: 8.0}
-    plot_lock(run_file(tmp_path, error_ps=lambda c: error.get(c, 2.0)), VDD, N, CYCLES, output)
+    plot_lock(run_file(tmp_path, error_ps=lambda c: error.get(c, 2.0), lock=lock), VDD, N, CYCLES, STEP_TIME,
+              output)
     data = output.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert int.from_bytes(data[16:20], "big") == 800 and int.from_bytes(data[20:24], "big") == 500
