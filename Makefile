@@ -33,14 +33,14 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 	@mkdir -p $(HOME)/.xschem
 
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 check: all
 	signoff run signoff/biome_pulse.toml
 
 # The sign-off verdict decides, and the open items are printed either way.
-ci: setup
+ci:
 	$(MAKE) test
 	status=0; signoff run signoff/biome_pulse.toml || status=$$?; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -49,7 +49,10 @@ ci: setup
 # Their kit cells come from the kit's extracted netlist, renamed for OSDI, with its
 # 10 micro-ohm resistors raised to 1 ohm, which otherwise stall the time step.
 KIT_SP := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
-block-benches: netlists build/spice/asap7sc7p5t_28_R.sp build/spice/asap7_bufx2.spice
+block-benches: netlists build/spice/asap7sc7p5t_28_R.sp build/spice/asap7_bufx2.spice benches/.spiceinit
+
+benches/.spiceinit:
+	printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "$(PDK_ROOT)" > $@
 
 build/spice/asap7sc7p5t_28_R.sp: $(KIT_SP)
 	@mkdir -p $(@D)
@@ -62,7 +65,8 @@ build/spice/asap7_bufx2.spice: build/spice/asap7sc7p5t_28_R.sp
 LOOP_TT := build/signoff/biome_pulse.sim.loop/spec/loop/tt
 loop-tt: setup all
 	signoff sim signoff/biome_pulse.toml loop --corner tt
-	$(PYTHON) -m measure.plot $(LOOP_TT)/loop.dat --vdd 0.7 --n 16 --cycles 60 --out doc/lock.png
+	$(PYTHON) -m measure.plot $(LOOP_TT)/loop.dat --vdd 0.7 --n 16 --cycles 60 \
+		--step-time $$(cat $(LOOP_TT)/step_time.txt) --out doc/lock.png
 
 clean:
 	rm -rf build

@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import balance as balance_bench  # noqa: E402
 import kit  # noqa: E402
 import ring as ring_bench  # noqa: E402
+import session as ngspice_session  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import ring as ring_measure  # noqa: E402
 from measure.edges import MeasureError, crossings, read_table  # noqa: E402
@@ -25,23 +27,24 @@ VMID = 0.325
 VCTRL_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)
 PHASE_STEP = T_REF * 30 / 360       # the reference steps this much late
 CYCLES = 60
-
-# The strobe delay that balances the sampler, estimated from the block runs of
-# the ring, window generator and sampler at each corner: the ring's own edge plus
-# its tap, plus the sampler's flip point (24 ps tt, 34 ps ss, 18 ps ff), less the
-# strobe's delay at code 0 (21, 25.6, 17.3 ps) over its step (0.74, 0.86, 0.74 ps).
-TRIM_ESTIMATE = {"tt": 11, "ss_hot": 14, "ff_cold": 10}
+FIRST_LOOK = 24                     # cycles before the run is first read for lock
+LOOK_EVERY = 4                      # cycles between later reads
 
 # RUN TIMING (s)
 EDGE = 20e-12
 REF_START = 1e-9                    # first rising reference edge
 RST_RELEASE = 0.5e-9
 SUPPLY_RAMP = 1e-9
-STEP_LIMIT = 2e-12
+# A run that dies of the model's Newton runaway is repeated once at the next limit.
+STEP_LIMITS = (2.0e-12, 1.7e-12)
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class Runaway(BenchError):
     pass
 
 
@@ -94,7 +97,28 @@ def target_voltage(voltages, frequencies, target):
 
 # TRANSISTOR LOOP DECK
 
-def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit):
+# Saved vectors by column. The supply current is saved as ngspice gives it and turned
+# into the current drawn by the MDLL when the table is read.
+VECTORS = {"ref": "v(ref)", "sel": "v(xdut.sel)", "inj_en": "v(inj_en)", "cp_mode": "v(cp_mode)",
+           "p1": "v(xdut.xring.p1)", "n4": "v(xdut.xring.n4)", "stb": "v(xdut.stb)", "pb": "v(xdut.pb)",
+           "vc1": "v(xdut.vc1)", "vctrl": "v(xdut.vctrl)", "ivdd": "i(vvdd)", "lock": "v(lock)", "g0": "v(g0)",
+           "g1": "v(g1)", "ring_hold": "v(ring_hold)", "fb": "v(fb)", "refsrc": "v(refsrc)"}
+
+
+def batch_control(stop, start, step_limit):
+    vectors = "\n".join(f"let {name} = {vector}" for name, vector in VECTORS.items())
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.9g} {start:.9g} {step_limit:.6g} uic
+{vectors}
+wrdata DATAFILE {' '.join(VECTORS)}
+quit
+.endc
+"""
+
+
+def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit, batch=True):
     codes = {f"ndiv{bit}": (N_DIV >> bit) & 1 for bit in range(5)}
     codes |= {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
     codes |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
@@ -107,6 +131,7 @@ def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit)
     buffers = "\n".join(f"xbuf_{name} {name}_logic vb 0 {name} BUFx2_ASAP7_75t_R" for name in controls)
     loads = "\n".join(f"xload_{name} {name} vb 0 {name}_load INVx1_ASAP7_75t_R"
                       for name in ("fb", "early", "in_win", "vc_hi", "vc_lo"))
+    control = batch_control(stop, start, step_limit) if batch else ""
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -157,32 +182,10 @@ cload_n clk_n 0 50f
 {loads}
 
 .ic v(xdut.vctrl)={vctrl:.6g} v(xdut.vc1)={vctrl:.6g}
-* At a 4 or 5 ps step limit ngspice lost convergence on the reference net a
-* few picoseconds after a source edge, with either integration method. 2 ps runs
-* further, but still stops at some corners.
-.options method=gear abstol=1e-10
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.9g} {start:.9g} {step_limit:.6g} uic
-let sel = v(xdut.sel)
-let p1 = v(xdut.xring.p1)
-let n4 = v(xdut.xring.n4)
-let stb = v(xdut.stb)
-let pb = v(xdut.pb)
-let vc1 = v(xdut.vc1)
-let vctrl = v(xdut.vctrl)
-let ivdd = -i(vvdd)
-let ref = v(ref)
-let inj_en = v(inj_en)
-let cp_mode = v(cp_mode)
-let ring_hold = v(ring_hold)
-let fb = v(fb)
-let refsrc = v(refsrc)
-wrdata DATAFILE ref sel inj_en cp_mode p1 n4 stb pb vc1 vctrl ivdd ring_hold fb refsrc
-quit
-.endc
-.end
+* The kit's BSIM-CMG has no voltage limiting, so a fast dynamic node can run
+* away in Newton. Trapezoidal integration at a 2 ps limit reached the end most often.
+.options method=trap abstol=1e-10
+{control}.end
 """
 
 
@@ -201,16 +204,34 @@ def run_deck(name, text, stop, workdir, columns):
     log_text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
-    for failure in ("Timestep too small", "doAnalyses: ", "simulation(s) aborted", "Unable to open", "mismatched"):
+    for failure in ("Unable to open", "mismatched"):
         if failure in log_text:
             raise BenchError(f"ngspice stopped on {deck_path.name} ({failure.strip()}), see {log_path}")
     table = read_table(data_path, ["time", *columns])
-    if table["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{deck_path.name} stopped at {table['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
+    table["ivdd"] = -table["ivdd"]
+    end = table["time"][-1]
+    for failure in ("Timestep too small", "doAnalyses: ", "simulation(s) aborted"):
+        if failure in log_text:
+            raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns ({failure.strip()}), see {log_path}")
+    if end < stop * (1 - 1e-6):
+        raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     return table
 
 
-COLUMNS = list(loop_measure.COLUMNS[1:]) + ["ring_hold", "fb", "refsrc"]
+def run_attempts(name, make_text, stop, workdir, columns, limits):
+    """The deck at each step limit in turn until one attempt reaches its end. Every attempt is printed."""
+    for attempt, limit in enumerate(limits, 1):
+        try:
+            table = run_deck(f"{name}_{attempt}", make_text(limit), stop, workdir, columns)
+        except Runaway as error:
+            print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
+            continue
+        print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
+        return table, limit
+    raise BenchError(f"every attempt of {name} stopped early ({len(limits)} step limits tried)")
+
+
+COLUMNS = list(VECTORS)
 
 
 def periodic_reference(count):
@@ -221,13 +242,13 @@ def periodic_reference(count):
     return points
 
 
-def first_feedback(env, workdir, vdd, band, trim, vctrl, step):
+def first_feedback(env, workdir, vdd, band, trim, vctrl, limits):
     """Pre-run with a steady reference: the ring's release, the second FB edge after it, and the buffer's delay."""
     stop = REF_START + 10 * T_REF
     reference = pwl(periodic_reference(11))
-    text = loop_deck(env, "biome-pulse loop start, steady reference", reference, band, trim, vctrl, stop, 0.0,
-                     step)
-    table = run_deck("prerun", text, stop, workdir, COLUMNS)
+    table, _ = run_attempts("prerun", lambda limit: loop_deck(env, "biome-pulse loop start, steady reference",
+                                                              reference, band, trim, vctrl, stop, 0.0, limit),
+                            stop, workdir, COLUMNS, limits)
     level = vdd / 2
     time = table["time"]
     release = crossings(time, table["ring_hold"], level, "fall")
@@ -262,6 +283,24 @@ def stepped_reference(release_edge, second_fb, buffer_delay):
     return pwl(points), first
 
 
+def settle(name, text, workdir, limit, stop, saved, first, vdd, cycles, step_time):
+    """The loop from the stepped edge, read every few cycles and ended once LOCK has held its 16 cycles."""
+    run = ngspice_session.Session(name, text, workdir, limit, stop, VECTORS, saved)
+    try:
+        look = FIRST_LOOK
+        while True:
+            look = min(look, cycles)
+            table = run.run_to(first + (look + 0.5) * T_REF)
+            table["ivdd"] = -table["ivdd"]
+            result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
+            if result["locked"] or look == cycles:
+                print(f"note: the run ended after {look} reference cycles of {cycles}")
+                return table, result
+            look += LOOK_EVERY
+    finally:
+        run.close()
+
+
 # FIGURES
 
 def report(result):
@@ -274,17 +313,31 @@ def report(result):
             print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for flag in result["flags"]:
         print(f"note: {flag}")
-    print(f"note: {result['decisions']} tracking decisions judged")
+    print(f"note: count errors: {result['span_errors']} injected spans not of {N_DIV} ring cycles, "
+          f"{result['sel_errors']} reference cycles in which SEL did not open exactly once")
+    print(f"note: {result['decisions']} of {result['tracking_decisions']} tracking decisions judged "
+          "(own injected cycle off by more than 1 ps)")
+    if result["locked"]:
+        print(f"note: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
+
+
+def period_error(found):
+    """Worst of the two codes around the sampler's sign change, at nominal devices."""
+    errors = found["errors_ps"]
+    print(f"error_ps = {max(abs(errors[code]) for code in found['codes']):.3f}")
+    print("note: nominal devices only; the mismatch seeds are not run, so period.seeds and period.sigma_mv "
+          "are not printed")
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
-    parser.add_argument("mode", choices=["loop"])
-    parser.add_argument("--trim", type=int, help="trim code in place of the block-run estimate")
+    parser.add_argument("mode", choices=["loop", "period"])
+    parser.add_argument("--trim", type=int, help="trim code in place of the balance run, for runs by hand")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--preset", help="BAND,VCTRL in place of the ring runs, for runs by hand")
-    parser.add_argument("--step", type=float, default=STEP_LIMIT, help="time step limit (s)")
+    parser.add_argument("--step", type=float, action="append", help="time step limit (s), repeated for retries")
     args = parser.parse_args()
+    limits = tuple(args.step) if args.step else STEP_LIMITS
 
     env = environment()
     workdir = Path(env["SIGNOFF_DIR"])
@@ -298,30 +351,48 @@ def main():
     else:
         band, vctrl, kvco, _, _ = operating_point(env, workdir, vdd)
         print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if args.mode == "period":
+        period_error(balance_bench.balance(env, workdir, vdd, band, vctrl))
+        return
     if args.trim is not None:
         trim = args.trim
-    elif corner in TRIM_ESTIMATE:
-        trim = TRIM_ESTIMATE[corner]
+        print(f"note: TRIM preset to {trim} by hand, not measured")
     else:
-        raise BenchError(f"no trim estimate for corner {corner or '(unset)'}")
-    print(f"note: TRIM preset to {trim}, estimated from block runs, not measured here")
+        trim = balance_bench.balance(env, workdir, vdd, band, vctrl)["code"]
+        print(f"note: TRIM preset to the balance code {trim} measured at this corner")
 
-    release_edge, second_fb, delay = first_feedback(env, workdir, vdd, band, trim, vctrl, args.step)
+    release_edge, second_fb, delay = first_feedback(env, workdir, vdd, band, trim, vctrl, limits)
     reference, first = stepped_reference(release_edge, second_fb, delay)
-    acquisition = first + 1.5 * T_REF + 0.1e-9
-    stop = acquisition + args.cycles * T_REF
-    print(f"note: ring released at {release_edge * 1e9:.3f} ns, acquisition from {acquisition * 1e9:.3f} ns")
+    saved = first - T_REF / 4
+    stop = first + (args.cycles + 0.5) * T_REF
+    print(f"note: ring released at {release_edge * 1e9:.3f} ns, reference stepped at {first * 1e9:.3f} ns")
 
-    text = loop_deck(env, "biome-pulse closed loop, reference 30 degrees late", reference, band, trim, vctrl,
-                     stop, acquisition, args.step)
-    table = run_deck("loop", text, stop, workdir, COLUMNS)
-    report(loop_measure.analyse_table(table, vdd, N_DIV, args.cycles))
+    step_time = first + delay
+    make_text = lambda limit: loop_deck(env, "biome-pulse closed loop, reference 30 degrees late", reference, band,
+                                        trim, vctrl, stop, saved, limit, batch=False)
+    for attempt, limit in enumerate(limits, 1):
+        try:
+            table, result = settle(f"loop_{attempt}", make_text(limit), workdir, limit, stop, saved, first, vdd,
+                                   args.cycles, step_time)
+        except ngspice_session.Runaway as error:
+            print(f"note: loop attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
+            continue
+        print(f"note: loop attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
+        break
+    else:
+        raise BenchError(f"every attempt of loop stopped early ({len(limits)} step limits tried)")
+
+    # the run that reached its end, for the lock plot
+    (workdir / "loop.dat").unlink(missing_ok=True)
+    (workdir / "loop.dat").symlink_to(f"loop_{attempt}.dat")
+    (workdir / "step_time.txt").write_text(f"{step_time:.12g}\n")
+    report(result)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, kit.KitError) as error:
+    except (BenchError, balance_bench.BenchError, ring_bench.BenchError, ngspice_session.SessionError, MeasureError,
+            kit.KitError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)
