@@ -112,3 +112,113 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
        an up/down count of R2 decisions reaches 8. Take the period error over the codes visited
        with noise.
      - the background trim and the period bench with noise (not built yet)
+
+Review of the first closed loop
+-------------------------------
+
+The landed cells, logic, benches and results of the first closed loop were reviewed in the same
+way, with short decks of the whole MDLL and the logic replaced by fixed sources, and with a trace
+of the simulator's Newton iterations through the loop deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The divider's bit-0 stage left the node between its TC and NDIV0 pull-down devices
+       floating whenever N is even. In the reload cycle TC shared that charge into the
+       precharged node, the next stage bled and the count went from 1 to 31 instead of 10 (tt,
+       N = 10, and ff_cold, N = 16). The other bits had the same pattern.
+     - count errors, N = 10 unusable
+     - The reload code leaves the dynamic stages. Each bit's reload device is driven by a static
+       level equal to TC and NDIVx, made by a transmission gate and a hold-low device, so no
+       stack node sits beside a device that never turns on. The PFD's input stacks were checked
+       for the same pattern and need no change.
+     - divider bench (row ``divider_count`` of the project's own configuration) at every corner,
+       N = 10, 11, 16, 17 and 18 from the ring's own clock
+   * - 12
+     - Lock was the last cycle with an error above 5 ps and the hold error the largest error
+       after it, so lock_hold could not fail once lock was found.
+     - a lock row that cannot fail
+     - Lock is the reference cycle in which the IP's LOCK output rises for the last time with
+       injection on. The hold error is the largest injected-cycle error after it, over at least
+       16 injected cycles.
+     - ``tests/test_loop.py``: LOCK rising at 8 ps fails hold, 4.9 ps after LOCK passes, the
+       last of two rises counts
+   * - 13
+     - Lock cycles were counted from the first saved reference edge, about two edges after the
+       step.
+     - lock optimistic by 1 to 2 cycles
+     - Cycles are counted from the stepped reference edge, which the loop bench saves and names.
+     - ``tests/test_loop.py`` with a known step edge, and a step time matching no edge that fails
+   * - 14
+     - A sign error was judged on node n4 against the strobe, which the sampler never compares.
+     - lock_sign measured nothing
+     - A decision is wrong when its change of C1 has the sign that lengthens its own injected
+       cycle's measured error, counting cycles with an error above 1 ps.
+     - ``tests/test_loop.py`` with right and wrong decisions in both orders; loop bench
+   * - 15
+     - TRIM was preset from estimates kept per corner name, and the loop settled 8.3 ps from a
+       zero period error at tt, about 11 codes away.
+     - lock and hold fail
+     - The loop bench measures the balance code at its corner on transistors (ring, divider,
+       window generator and sampler, injection on, VCTRL at the 4 GHz value) and presets TRIM
+       from it.
+     - loop bench at every corner (``benches/balance.py``)
+   * - 16
+     - The select window was closed by the edge it selects. With REF already high as the window
+       opened, SEL closed, the ring path lifted stage 1, SEL reopened and stage 2 saw two runts.
+     - runts into the ring and divider
+     - A latch holds SEL open from the window's opening until a fixed delay after the stage-1
+       edge inside it, and a second latch, re-armed only when TC falls, keeps SEL from opening
+       again in the same reference cycle.
+     - loop bench counts SEL openings a reference cycle as count errors;
+       ``benches/select_window.sp`` with REF 60 ps early at SEL's opening
+   * - 17
+     - The loop deck died of a Newton runaway in fast dynamic nodes (the kit's model has no
+       voltage limiting), at tt at 46.7 ns and at ff_cold at 99 ns.
+     - no lock figure at tt and ff
+     - Floating nodes removed (finding 11). Trapezoidal integration. A run that dies is repeated
+       once at the next step limit (2.0, then 1.7 ps), and every attempt is printed. The split
+       run of the specification is not built yet.
+     - loop bench at every corner; the split run stands in ``signoff/pending``
+   * - 18
+     - The pump pulse PB is 120 ps wide at ff and 310 ps at ss, so a decision moves the injected
+       cycle 0.61 ps at ff and about 1.2 ps at ss.
+     - slower pull-in at ff
+     - None now. The model will take the measured width at each corner, and lock time at ff
+       shows whether it matters.
+     - loop bench lock at ff_cold; model bench (not built yet)
+   * - 19
+     - The first decision after handover read where the PFD left the ring's own edge, so EARLY
+       was 1 whatever the error, and LOCK rose at the second injected edge with the handover
+       error still there.
+     - false LOCK
+     - A state (ENGAGE) holds CP_GAIN at 00 over the first injected edge and drops its decision,
+       so that decisions start at the second injected edge.
+     - ``tests/logic/first_decision_tb.sv`` (no reversal, no LOCK), ``reversal_tb.sv``,
+       ``reentry_tb.sv``; loop bench
+   * - 20
+     - The charge per decision moves from 0.38 ps at ff with R and C high to 1.54 ps at ss with
+       R and C low, and the three corners hide it.
+     - about 50 cycles to lock at a crossing
+     - Not fixed yet. The charge per decision must track the corners or the logic must adapt
+       the high gain.
+     - the crossings' loop runs (not run yet)
+   * - 21
+     - PRESET settles C1 with a time constant of 90 ns at tt and 130 ns at ss, while the
+       sequencer held it 16 ns.
+     - cold start counts bands at the wrong voltage
+     - Not fixed yet. PRESET must be held five time constants before band search counts.
+     - model cold start and logic bench starting VCTRL (not built yet)
+   * - 22
+     - At ss_hot and 4.5 GHz, TC falls only 13 ps (1x wire) and 6 ps (2x wire) before the next
+       stage-1 rise, against a planned T/8.
+     - thin select-window margin
+     - Not fixed yet. The margin must be widened or shown at both wire loads at every corner.
+     - doubled-wire table (not run yet)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .edges import MeasureError, crossings
+from .edges import MeasureError, check_columns, crossings
 
 CODES = 64
 ENDS = (0, CODES - 1)
@@ -16,12 +16,7 @@ REF_WINDOW = 100e-12     # source edge to the buffered reference
 # EDGES
 
 def check_table(table):
-    missing = [name for name in COLUMNS if name not in table]
-    if missing:
-        raise MeasureError(f"no column {', '.join(missing)}")
-    for name in COLUMNS:
-        if not np.all(np.isfinite(table[name])):
-            raise MeasureError(f"column {name} holds a value that is not a number")
+    check_columns(table, COLUMNS)
 
 
 def edges(table, vdd):

@@ -47,3 +47,13 @@ def read_table(path, names):
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     return {name: rows[:, header.index(name)] for name in names}
+
+
+def check_columns(table, names):
+    """Every named column is present and holds numbers only."""
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"no column {', '.join(missing)}")
+    for name in names:
+        if not np.all(np.isfinite(table[name])):
+            raise MeasureError(f"column {name} holds a value that is not a number")

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from .edges import MeasureError, crossings, read_table
+from .edges import MeasureError, check_columns, crossings, read_table
 
 COLUMNS = ("time", "ref", "sel", "inj_en", "cp_mode", "p1", "pb", "vc1", "vctrl", "ivdd", "lock", "g0", "g1")
 FIGURES = ("lock_cycles", "injected_cycles", "hold_error_ps", "count_errors", "sign_errors", "power_mw")
@@ -17,12 +17,7 @@ LOCK_ERROR_PS = 5.0                 # lock_hold limit, drawn as the plot's band
 # INPUT
 
 def check_table(table):
-    missing = [name for name in COLUMNS if name not in table]
-    if missing:
-        raise MeasureError(f"no column {', '.join(missing)}")
-    for name in COLUMNS:
-        if not np.all(np.isfinite(table[name])):
-            raise MeasureError(f"column {name} holds a value that is not a number")
+    check_columns(table, COLUMNS)
 
 
 def high_at(table, name, times, vdd):

@@ -33,6 +33,23 @@ Each entry is a failure met while designing, with its cause and the fix that was
   operating point at codes 2, 4, 6 and 31. Decks holding the window generator start from a supply
   ramp with uic.
 
+- **Divider counted 31 for 10.** With N even, the node between bit 0's TC and NDIV0 pull-down
+  devices had no path while NDIV0 was off, and in the reload cycle TC shared its charge into the
+  precharged node, so the next stage bled. In a scratch run at tt, N = 10 and 2.496 GHz, the spans
+  were 31, 10 and 10. Every bit had the same pattern. The reload now drives each bit's single
+  reload device from a static level equal to TC and NDIVx, and the same run counts six spans
+  of 10.
+- **Select window reopened.** SEL was TC and the stage-1 tap together, so the edge it selected
+  closed it, and with REF already high at the opening SEL closed, the ring path lifted stage 1
+  and SEL reopened, sending two runts into stage 2. SEL is now held by a latch until a fixed
+  delay after the stage-1 edge and cannot open again until TC falls. `benches/select_window.sp`
+  with REF about 57 ps early shows one clean edge at stage 2 at tt and ff_cold, where the earlier
+  generator showed two SEL openings and extra stage-2 crossings.
+- **FB rests at mid-rail while the ring is held.** With no clock after power-up the divider's
+  dynamic nodes settle where leakage leaves them, and FB sat at 0.34 to 0.37 V at ss_hot, then
+  crossed vdd/2 at the ring's first edge (divider bench). Open: it is listed with the count of FB
+  under PRESET.
+
 ## Sampler and output buffer
 
 - **SR latch memory.** A NAND latch straight on the StrongARM outputs loaded them differently in
@@ -77,15 +94,27 @@ Each entry is a failure met while designing, with its cause and the fix that was
   to 1e-23 s at the first reference edge. The benches drive through the kit cells' schematic
   netlists instead.
 - **Time step lost at 4 and 5 ps limits.** A few picoseconds after a source edge, ngspice failed
-  to converge on the reference net and cut its step below 1e-23 s, with trapezoidal and with gear
-  integration. A PFD alone driven through a kit buffer showed it too, and lengthening or
-  shortening devices moved it about. Shortening the PFD's reset NAND to minimum length cleared
-  the PFD test but not the loop. The loop bench runs at a 2 ps limit, which costs about an hour a
-  corner for 60 reference cycles, and still stops at tt (46.7 ns) and ff_cold (99 ns). Open.
+  to converge and cut its step below 1e-23 s, with trapezoidal and with gear integration. The
+  cause is a Newton runaway in a fast dynamic node (the divider's stacks, FB at the PFD's input),
+  because the kit's BSIM-CMG Verilog-A has no voltage limiting, and where it strikes moves with
+  the step limit and with any change of the deck. The divider's floating stack nodes were
+  removed, the loop bench uses trapezoidal integration at a 2 ps limit, and a run that dies is
+  repeated once at 1.7 ps, with every attempt printed. In a run by hand at tt the pre-run died at
+  30.7 ns at 2 ps (at an FB rising edge) and reached its end at 1.7 ps. Not cured, only retried.
 - **Loop settled off the lock band.** In a run by hand at tt the loop handed over and tracked, but
-  settled with the injected cycle 8.3 ps long, because the TRIM preset (an estimate from block
-  runs) is about 11 codes short of the sampler's balance. Open: the preset must come from a
-  measurement of the balance at the corner, which the period bench will make.
-- **Sign errors counted against the wrong edge.** The count takes the ring's edge at node n4, but
+  settled with the injected cycle 8.3 ps long, because the TRIM preset was an estimate from block
+  runs kept per corner name, about 11 codes short of the sampler's balance. The loop bench now
+  measures the balance code at its corner on transistors (`benches/balance.py`) and presets TRIM
+  from it.
+- **Sign errors counted against the wrong edge.** The count took the ring's edge at node n4, but
   the sampler sees it 25 to 30 ps later through its tap and its delay chain, so dither around the
-  sampler's balance counts as wrong. Open: the count must take the edge as the sampler sees it.
+  sampler's balance counted as wrong. A decision is now judged by the measured error of its own
+  injected cycle and the change of C1 over its pump pulse.
+- **False LOCK at the second injected edge.** The first decision after handover finds the ring's
+  own edge where the PFD left it, so EARLY was 1 whatever the error, the second decision looked
+  like a reversal and LOCK rose with the handover error still there. The sequencer now holds
+  CP_GAIN at 00 over the first injected edge and drops its decision (state ENGAGE).
+- **Lock judged on a figure that could not fail.** Lock was the last cycle with an error above
+  5 ps, counted from the first saved edge, so the hold error after it could not exceed 5 ps. Lock
+  is now the last rise of the IP's own LOCK output with injection on, counted from the stepped
+  reference edge, and the bench saves that edge.
