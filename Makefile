@@ -65,7 +65,7 @@ build/spice/asap7_bufx2.spice: build/spice/asap7sc7p5t_28_R.sp
 LOOP_TT := build/signoff/biome_pulse.sim.loop/spec/loop/tt
 loop-tt: setup all
 	signoff sim signoff/biome_pulse.toml loop --corner tt
-	$(PYTHON) -m measure.plot $(LOOP_TT)/loop.dat --vdd 0.7 --n 16 --cycles 60 \
+	$(PYTHON) -m measure.plot $(LOOP_TT)/loop.dat --vdd 0.7 --n 16 --cycles $$(cat $(LOOP_TT)/cycles.txt) \
 		--step-time $$(cat $(LOOP_TT)/step_time.txt) --out doc/lock.png
 
 clean:

@@ -295,7 +295,7 @@ def settle(name, text, workdir, limit, stop, saved, first, vdd, cycles, step_tim
             result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
             if result["locked"] or look == cycles:
                 print(f"note: the run ended after {look} reference cycles of {cycles}")
-                return table, result
+                return table, result, look
             look += LOOK_EVERY
     finally:
         run.close()
@@ -372,8 +372,8 @@ def main():
                                         trim, vctrl, stop, saved, limit, batch=False)
     for attempt, limit in enumerate(limits, 1):
         try:
-            table, result = settle(f"loop_{attempt}", make_text(limit), workdir, limit, stop, saved, first, vdd,
-                                   args.cycles, step_time)
+            table, result, ran = settle(f"loop_{attempt}", make_text(limit), workdir, limit, stop, saved, first,
+                                        vdd, args.cycles, step_time)
         except ngspice_session.Runaway as error:
             print(f"note: loop attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
             continue
@@ -382,10 +382,13 @@ def main():
     else:
         raise BenchError(f"every attempt of loop stopped early ({len(limits)} step limits tried)")
 
-    # the run that reached its end, for the lock plot
+    # the run that reached its end, by column name, for the lock plot
+    names = ["time", *VECTORS]
     (workdir / "loop.dat").unlink(missing_ok=True)
-    (workdir / "loop.dat").symlink_to(f"loop_{attempt}.dat")
+    np.savetxt(workdir / "loop.dat", np.column_stack([table[name] for name in names]), fmt="%.9e",
+               header=" ".join(names), comments="")
     (workdir / "step_time.txt").write_text(f"{step_time:.12g}\n")
+    (workdir / "cycles.txt").write_text(f"{ran}\n")
     report(result)
 
 
