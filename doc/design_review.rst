@@ -140,7 +140,9 @@ of the simulator's Newton iterations through the loop deck.
        stack node sits beside a device that never turns on. The PFD's input stacks were checked
        for the same pattern and need no change.
      - divider bench (row ``divider_count`` of the project's own configuration) at every corner,
-       N = 10, 11, 16, 17 and 18 from the ring's own clock
+       N = 10, 11, 16, 17 and 18 from the ring's own clock: no miscount in ``signoff sim`` at tt,
+       ss_hot and ff_cold; a scratch run at tt, N = 10, gave spans of 31, 10, 10 before the fix and
+       six of 10 after
    * - 12
      - Lock was the last cycle with an error above 5 ps and the hold error the largest error
        after it, so lock_hold could not fail once lock was found.
@@ -169,7 +171,9 @@ of the simulator's Newton iterations through the loop deck.
      - The loop bench measures the balance code at its corner on transistors (ring, divider,
        window generator and sampler, injection on, VCTRL at the 4 GHz value) and presets TRIM
        from it.
-     - loop bench at every corner (``benches/balance.py``)
+     - loop and period benches at every corner (``benches/balance.py``): balance codes 21, 27
+       and 15 at tt, ss_hot and ff_cold against the old estimates 11, 14 and 10, with the error at
+       both codes around the sign change under 0.7 ps at nominal devices
    * - 16
      - The select window was closed by the edge it selects. With REF already high as the window
        opened, SEL closed, the ring path lifted stage 1, SEL reopened and stage 2 saw two runts.
@@ -178,7 +182,9 @@ of the simulator's Newton iterations through the loop deck.
        edge inside it, and a second latch, re-armed only when TC falls, keeps SEL from opening
        again in the same reference cycle.
      - loop bench counts SEL openings a reference cycle as count errors;
-       ``benches/select_window.sp`` with REF 60 ps early at SEL's opening
+       ``benches/select_window.sp`` with REF about 57 ps early at SEL's opening shows one clean
+       stage-2 edge and one opening a cycle at tt and ff_cold (the earlier generator showed two
+       openings); ss_hot and frequencies other than 4 GHz not run
    * - 17
      - The loop deck died of a Newton runaway in fast dynamic nodes (the kit's model has no
        voltage limiting), at tt at 46.7 ns and at ff_cold at 99 ns.

@@ -44,22 +44,24 @@ corner and wire load.
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
 | Highest ring frequency, same | at least 4.5 GHz | 5.44 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.5% (ss_hot, 1x) | ring bench, schematic |
-| Lock in injection mode from preset band, trim and voltage, 30° late | 40 cycles | not shown | loop bench, schematic: ngspice stops at 46.7 ns at tt |
-| Power at 4 GHz in injection mode, typical | 12 mW | not shown | loop bench; 0.54 mW in a 10-cycle acquisition run by hand, without injection |
-| Injected-cycle period error after trim | 2 ps | not built | period bench |
+| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 29 cycles | loop bench, whole transistor deck, schematic |
+| Lock, every corner | 40 cycles | LOCK_ALL | loop bench, whole transistor deck, schematic |
+| Largest injected-cycle error after lock | 5 ps | HOLD_ALL | loop bench, schematic |
+| Count and sign errors in the loop run | 0 | COUNT_SIGN_ALL | loop bench, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW | loop bench, schematic |
+| Injected-cycle period error after trim | 2 ps | PERIOD_ALL at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
 
-The ring meets its three rows at every corner and at both wire loads. The closed loop on
-transistors runs its start, the ring's release and PFD acquisition, but ngspice stops with
-"Timestep too small" before handover at tt (46.7 ns) and ff_cold (99 ns), so no lock figure
-exists there yet. At ss_hot the run reached its end without lock: injection started with no count
-error, but 30 of 41 tracking decisions moved C1 the wrong way. In a 10-cycle run of the same deck
-at tt the PFD pulled the 321 ps initial phase error down to 80 ps, about 25 ps a cycle. A run by
-hand of the tt deck with trapezoidal integration reached its end: the loop handed over at cycle 18
-and tracked, but settled 8.3 ps from a zero period error, because the estimated TRIM preset is
-about 11 codes short (`doc/lock.png`, details in the datasheet).
+The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
+corner (divider bench, a row of the project's own configuration). The closed loop on transistors
+locks at tt in 29 reference cycles: the balance run presets TRIM to 21, injection starts in cycle
+16, the first injected decision is dropped, and high-gain tracking pulls the 8.9 ps handover error
+in until the decisions reverse and LOCK rises (`doc/lock.png`). LOOP_CORNERS
+
+Every analog block is transistors in these runs, and the logic runs in Icarus through d_cosim. The settling run with a behavioural oscillator and divider that the
+specification allows in place of long transistor runs is not built yet.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -75,7 +77,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (the committed `doc/lock.png` comes from a run by hand, because the CI run at tt stops early) |
+| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (the committed one comes from this target's `signoff sim` run) |
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 
 Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from
@@ -90,7 +92,7 @@ kit's OSDI model). They are not part of CI.
 | `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
 | `spice/ring.spice`, `spice/mdll.spice` | the levels above the leaf cells |
 | `rtl/` | control logic (SystemVerilog) |
-| `benches/` | the ring and loop command benches, and block testbenches |
+| `benches/` | the ring, divider, period and loop command benches, the balance run they share, the ngspice session module, and block testbenches |
 | `measure/` | the measurement code that the benches use, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |

@@ -74,23 +74,65 @@ Each table says which.
 
 ### Divider and window generator
 
-TSPC 5-bit down-counter with synchronous reload (151 transistors) and a window generator of 56
+TSPC 5-bit down-counter with synchronous reload (166 transistors) and a window generator of 82
 transistors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
-These runs used scratch decks: a test ring at 4.19 GHz around the divider and window generator,
-and each block alone with clocks from a kit buffer. `benches/divider_window.sp` as committed was
-not run to its end.
+Each bit's reload device is driven by a static level equal to TC and NDIVx, so no stack node of
+the counter is left floating by the division code. SEL is held by a latch from the window's
+opening until a fixed delay after the stage-1 edge inside it, and cannot open again until TC falls.
 
-| Figure | tt | ss | ff |
+The divider bench (`benches/divider.py`, command bench `divider`, row `divider_count` of the
+project's own configuration) runs the ring and divider together and steps N, band and VCTRL in
+one run, so that each N counts from the ring's own clock at N x 250 MHz. In the `signoff sim`
+runs every span was exactly N at every corner.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Spans not of N, N = 10, 11, 16, 17, 18 at N x 250 MHz | 0 | 0 | 0 | divider bench |
+| Every N at 5.00 GHz counts right | not run | yes | yes | scratch decks |
+| CLK falling to TC rising, N = 16 | 24.7 ps | | | scratch deck |
+| CLK rising to FB rising, N = 16 | 30.4 ps | | | scratch deck |
+
+A scratch run at tt, N = 10 and 2.496 GHz, reproduced the earlier counter's fault (spans of 31,
+10 and 10) and counts six spans of 10 with the repaired one. The reload change moved TC up to
+1.7 ps earlier and FB by less than 0.1 ps at tt.
+
+The window was measured with `benches/select_window.sp` (ring, divider and window generator at
+N = 16 and 4 GHz, injection on), which also places one reference edge about 57 ps before SEL
+opens.
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| Window opens before the injected edge | 66.5 ps | 75.5 ps |
+| Window closes after it | 61.2 ps | 48.5 ps |
+| Closing after stage 2's edge | 26.2 ps | 12.3 ps |
+| SEL openings a reference cycle, early edge included | 1 | 1 |
+| Crossings of stage 2's rails in the early-edge run | one clean edge each cycle | one clean edge each cycle |
+
+The same bench on the earlier generator showed two SEL openings in the early cycle, extra
+stage-2 crossings, and a window that closed 6 to 13 ps before the injected edge had passed
+stage 2. ss_hot, 2.5 and 4.5 GHz and doubled wire load were not run with this bench. The close
+is a fixed gate delay, so below about 3 GHz it may come before stage 2 has switched (scaled from
+the 4 GHz runs, not simulated, listed in `signoff/pending`).
+
+The strobe trim was measured by the balance run of the loop and period benches
+(`benches/balance.py`), which finds the code at which the sampler's decision changes sign with
+the ring, divider, window generator and sampler on transistors, injection on and VCTRL at the
+corner's 4 GHz value.
+
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| FB period at N = 18, CLK at 5.4 GHz | 18.000 cycles | 18.000 | 18.000 |
-| CLK rising to FB rising | 25.3 ps | 32.8 ps | 20.5 ps |
-| STB delay from REF, code 0 and 63 | 21.0, 67.9 ps | 25.6, 79.5 ps | 17.3, 63.6 ps |
-| Trim step (mean) and range | 0.744, 46.9 ps | 0.856, 53.9 ps | 0.735, 46.3 ps |
-| PB start after STB and width | 45 to 50, 202 to 210 ps | 76, 310 ps | 30 to 34, 120 ps |
+| Balance code (pair around the sign change) | 21 (21/22) | 27 (27/28) | 15 (15/16) |
+| Injected-cycle error at the pair, nominal devices | +0.10, -0.68 ps | +0.39, -0.47 ps | +0.27, -0.50 ps |
+| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.3 ps |
+| d_ref, d_ring | 31.7, 30.0 ps | 33.3, 30.0 ps | 30.7, 30.3 ps |
+| Sampler flip after the ring's own stage-4 edge (t_os) | 40.1 ps | 52.1 ps | 32.3 ps |
 
-Monotonic trim was checked at 15 of the 64 codes at tt only. The SEL window's margin to the
-ring's edges was measured on the test ring with PH taken from stage 2. PH now comes from stage 1's
-N tap, whose margin was worked out but not simulated.
+These come from balance runs by hand on the committed netlists (band and VCTRL taken from the
+loop bench's ring runs). The errors hold within 0.24 ps, the bound that the bracket of the
+sampler's flip point leaves. At ff_cold the first attempt at a 2.0 ps step limit died of the
+simulator's runaway at the first injection, and the 1.7 ps retry reached its end. PB's start and
+width are as measured before the window's repair (45 to 50 ps and about 205 ps after STB at tt,
+310 ps at ss, 120 ps at ff).
 
 ### Sampler and output buffer
 
@@ -136,43 +178,69 @@ of about 5 GHz/V at 4 GHz and a 20 µA pump, the acquisition loop has a natural 
 16 Mrad/s and a damping of 0.9, and a tracking decision at 20 µA and 200 ps moves the injected
 cycle by about 0.8 ps. These are hand figures from the measured gain.
 
+## Logic
+
+The sequencer (`rtl/biome_seq.sv`) acts on the reference's falling edge. Its state is read on the
+STATE output.
+
+| Code | State | Pump | Injection | Leaves when |
+|---|---|---|---|---|
+| 0 | HOLD | parked | off | 4 cycles after reset, with START |
+| 5 | START | parked, ring released | off | 2 cycles later |
+| 1 | ACQUIRE | PFD into VCTRL | off | IN_WIN in 4 cycles in a row |
+| 6 | ENGAGE | tracking, CP_GAIN 00 | on | next cycle, its decision dropped |
+| 2 | PULL_IN | tracking, high gain | on | first reversal of the decisions (LOCK rises) |
+| 3 | TRACK | tracking, low gain | on | 8 equal decisions |
+| 4 | SLEW | tracking, high gain | on | next reversal |
+
+Loss of lock (IN_WIN low twice in 8 cycles, 64 equal decisions in SLEW, or the range monitor)
+returns the sequencer to ACQUIRE and clears LOCK. Band search, the background trim and the
+register block are not built yet.
+
+The Icarus benches in `tests/logic/` (run by `tests/test_logic.py`) check the handover: with the
+first decision early and every later one late there is no reversal and no LOCK, and CP_GAIN is
+00 over the first injected edge; with three early decisions and then a late one, LOCK rises at
+the fourth injected edge; after a loss of lock the second handover drops its first decision too;
+and no output is unknown after reset.
+
 ## Closed loop
 
 The loop bench (`benches/loop.py`, command bench `loop`) first runs the ring alone at the corner
-to choose the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it. TRIM is preset
-from estimates of the block runs (11 at tt, 14 at ss_hot, 10 at ff_cold), which the bench does
-not measure. A pre-run with a steady reference finds the second FB edge after the logic releases
-the ring. The main run then steps the reference to 30° (333 ps) late on that edge, and runs the
-whole transistor deck at N = 16 with the logic in d_cosim on Icarus, through 60 reference cycles
-of acquisition, handover and tracking. The MDLL starts from a supply ramp with VCTRL and C1 at the
-measured voltage, and the logic's outputs reach it through kit buffers.
+to choose the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it. The balance run
+then measures the trim code at which the sampler's decision changes sign (ring, divider, window
+generator and sampler on transistors, injection on, VCTRL at that value), and TRIM is preset to
+it. A pre-run with a steady reference finds the second FB edge after the logic releases the ring.
+The main run steps the reference to 30° (333 ps) late on that edge and runs the whole transistor
+deck at N = 16 with the logic in d_cosim on Icarus, through acquisition, handover and tracking.
+The MDLL starts from a supply ramp with VCTRL and C1 at the measured voltage, and the logic's
+outputs reach it through kit buffers. Every run uses trapezoidal integration at a 2 ps step limit,
+and a run that dies of the simulator's runaway is repeated once at 1.7 ps. The main run is read
+every 4 reference cycles from cycle 24 on and ends once LOCK has held 16 injected cycles, or after
+60 cycles. No block is behavioural in these runs.
 
-| Corner | Band | VCTRL for 4 GHz | Ring gain | Result |
-|---|---|---|---|---|
-| tt | 8 | 0.3305 V | 4.93 GHz/V | ngspice stops at 46.7 ns, 5.6 ns into acquisition |
-| ss_hot | 4 | 0.3644 V | 3.70 GHz/V | 60 cycles run: no lock, count errors 0, sign errors 30 of 41 decisions, last 16 injected cycles up to 14.0 ps, 0.42 mW |
-| ff_cold | 16 | 0.3333 V | 5.10 GHz/V | ngspice stops at 99 ns |
+Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
+the last time with injection on. The hold error is the largest injected-cycle error after it. A
+count error is an injected span other than 16 ring cycles, or a reference cycle with injection on
+in which SEL did not open exactly once. A sign error is a tracking decision whose change of C1
+lengthens its own injected cycle's measured error, judged where that error is above 1 ps.
 
-A 10-cycle run of the same deck at tt (band 8 and VCTRL 0.331 V given by hand, TRIM 11, run by
-hand outside CI) reached its end.
+LOOP_TABLE
 
-At ss_hot the whole run reached its end. Injection started and every injected cycle came exactly
-16 ring cycles after the one before, but the loop did not lock: the last 16 injected cycles were
-off by up to 14 ps, and 30 of the 41 tracking decisions judged moved C1 the wrong way for the
-order of the ring's edge and the strobe. A run by hand of the loop bench's tt deck (trapezoidal integration at the same 2 ps limit, VCTRL
-0.331 V, outside CI) reached its end and shows why. Handover came at reference cycle 18 with the
-injected cycle 6.6 ps short. High-gain tracking then moved it by 0.85 ps a cycle, through zero,
-to +9.6 ps, and the loop settled at +8.3 ps in low gain (`doc/lock.png`). The loop tracks, but
-the sampler's balance lies 8.3 ps from a zero period error with the estimated TRIM of 11, about
-11 codes short, so the 5 ps lock band is never held. The sign-error count (27 of 43 there, 30 of
-41 at ss_hot) takes the ring's edge at node n4, while the sampler sees it through its tap and its
-delay chain some 25 to 30 ps later. Our reading is that this counts the dither around the
-sampler's own balance as wrong; the count must take the edge as the sampler sees it.
+At tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic) the pre-run and the
+main run reached their ends at the 2 ps limit. Injection was enabled in cycle 16, the decision
+of the first injected edge (cycle 17) was dropped with its pump pulse, and the first injected
+cycle that could be measured (cycle 18) was 8.9 ps short. High-gain tracking moved it about
+0.85 ps a cycle, the decisions first reversed in cycle 29, where LOCK rose, and the loop then held
+within 1.2 ps in low gain, with one cycle of high gain after eight equal decisions (cycle 36). The run ended after 44 cycles. 13 of the 28 tracking decisions fell on cycles off by
+more than 1 ps, and none of them moved C1 the wrong way.
 
 ![Lock transient](lock.png)
 
-`doc/lock.png` was written by `python3 -m measure.plot` from that run by hand. The PFD pulled the initial error of 321 ps between REF and FB
-down by about 25 ps a cycle, to 80 ps after 10 cycles, with VCTRL dipping to 0.324 V and the ring
-slowing from 250.1 to 251.4 ps. Injection had not started. The MDLL drew 0.78 mA (0.54 mW) on
-average over those 10 acquisition cycles, with the output buffer and its 50 fF loads. No lock,
-hold, count or sign figure exists yet, and no model run was compared.
+`doc/lock.png` was written by `python3 -m measure.plot` from that tt run (`make loop-tt` repeats
+both). The upper plot shows VCTRL and the C1 node, the lower one the error of each injected cycle
+and the cycle in which LOCK rose. Power is the MDLL's mean supply power over the last 8 reference
+cycles, with the output buffer and its 50 fF loads, in injection mode.
+
+The settling run with a behavioural oscillator and divider, the 10-cycle transistor run started in
+lock, and the comparison with the real-number model are not built. No random jitter is given:
+these runs are noiseless.
