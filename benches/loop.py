@@ -212,7 +212,7 @@ def run_deck(name, text, stop, workdir, columns):
     end = table["time"][-1]
     for failure in ("Timestep too small", "doAnalyses: ", "simulation(s) aborted"):
         if failure in log_text:
-            raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns ({failure.strip()}), see {log_path}")
+            raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns, the time step collapsed, see {log_path}")
     if end < stop * (1 - 1e-6):
         raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     return table

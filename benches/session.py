@@ -60,8 +60,10 @@ class Session:
         else:
             raise SessionError(f"ngspice ended before answering, see {self.log_path}")
         for line in lines:
+            # Only the log names the simulator's own message, because a bench's output that
+            # quotes it voids the bench's figures even after a retry has reached its end.
             if "Timestep too small" in line:
-                raise Runaway(f"{self.deck.name}: Timestep too small, see {self.log_path}")
+                raise Runaway(f"{self.deck.name}: the time step collapsed, see {self.log_path}")
             if any(failure in line for failure in FAILURES):
                 raise SessionError(f"{self.deck.name}: {line.strip()}, see {self.log_path}")
         return lines

@@ -100,7 +100,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
   the step limit and with any change of the deck. The divider's floating stack nodes were
   removed, the loop bench uses trapezoidal integration at a 2 ps limit, and a run that dies is
   repeated once at 1.7 ps, with every attempt printed. In a run by hand at tt the pre-run died at
-  30.7 ns at 2 ps (at an FB rising edge) and reached its end at 1.7 ps. Not cured, only retried.
+  30.7 ns at 2 ps (at an FB rising edge, with the earlier divider) and reached its end at 1.7 ps.
+  With the repaired divider the tt runs reach their ends at 2 ps, but at ff_cold the pre-run of the
+  CI run still died at FB rising edges, at 34.64 ns with a 2 ps limit and 30.67 ns with 1.7 ps,
+  the same times as with the earlier divider. The divider's floating nodes were therefore not the
+  trigger there. Open: the ff_cold loop has no figure.
 - **Loop settled off the lock band.** In a run by hand at tt the loop handed over and tracked, but
   settled with the injected cycle 8.3 ps long, because the TRIM preset was an estimate from block
   runs kept per corner name, about 11 codes short of the sampler's balance. The loop bench now
