@@ -45,11 +45,11 @@ corner and wire load.
 | Highest ring frequency, same | at least 4.5 GHz | 5.44 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.5% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 29 cycles | loop bench, whole transistor deck, schematic |
-| Lock, every corner | 40 cycles | LOCK_ALL | loop bench, whole transistor deck, schematic |
-| Largest injected-cycle error after lock | 5 ps | HOLD_ALL | loop bench, schematic |
-| Count and sign errors in the loop run | 0 | COUNT_SIGN_ALL | loop bench, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW | loop bench, schematic |
-| Injected-cycle period error after trim | 2 ps | PERIOD_ALL at nominal devices; the mismatch seeds are not run | period bench, schematic |
+| Lock, every corner | 40 cycles | 29 (tt), 28 (ss_hot); none at ff_cold, where the pre-run dies of the simulator's runaway | loop bench, whole transistor deck, schematic |
+| Largest injected-cycle error after lock | 5 ps | 1.19 ps (tt), 1.96 ps (ss_hot) | loop bench, schematic |
+| Count and sign errors in the loop run | 0 | 0 and 0 at tt and ss_hot | loop bench, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot) | loop bench, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.68 ps (tt), 0.47 ps (ss_hot), 0.51 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -58,7 +58,10 @@ The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 an
 corner (divider bench, a row of the project's own configuration). The closed loop on transistors
 locks at tt in 29 reference cycles: the balance run presets TRIM to 21, injection starts in cycle
 16, the first injected decision is dropped, and high-gain tracking pulls the 8.9 ps handover error
-in until the decisions reverse and LOCK rises (`doc/lock.png`). LOOP_CORNERS
+in until the decisions reverse and LOCK rises (`doc/lock.png`). At ss_hot it locks in 28 cycles
+with TRIM 27. At ff_cold the balance run presets TRIM to 15, but the pre-run dies of the kit
+model's Newton runaway at an FB rising edge at both step limits (34.64 ns at 2.0 ps, 30.67 ns at
+1.7 ps), so there is no lock figure there.
 
 Every analog block is transistors in these runs, and the logic runs in Icarus through d_cosim. The settling run with a behavioural oscillator and divider that the
 specification allows in place of long transistor runs is not built yet.
@@ -99,18 +102,21 @@ kit's OSDI model). They are not part of CI.
 
 ## CPU time
 
-Measured in the `signoff run` of CI on this machine (8 cores, one ngspice thread a run):
+Measured in the `signoff run` of CI on this machine (8 cores, one ngspice thread a run). Each
+bench run keeps one core busy, so the times below are the wall times of the runs, taken from the
+times of their files.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 4.2 to 4.7 minutes a run |
-| loop, ring runs and pre-run | 3 corners | 8.3 to 9.5 minutes a corner |
-| loop, 60 cycles | 3 corners | tt stops after 8.8 minutes, ff_cold after 18.2 minutes; ss_hot ran all 60 cycles in 46 minutes |
-| fault (band bit miswired) | 6 ring runs | as the ring bench |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 4.4 to 4.6 minutes a run |
+| divider | 3 corners, a band run and one 90 ns count run each | 5.9 to 6.1 minutes a corner |
+| period | 3 corners, the ring runs and the balance run | 6.5 to 8.9 minutes a corner |
+| loop | 3 corners: ring runs, balance run, pre-run, then the loop until LOCK has held 16 injected cycles | 41.8 (tt) and 40.1 (ss_hot) minutes; ff_cold stopped after 16.2 minutes |
+| fault (band bit miswired) | 6 ring runs | 2.8 to 3.1 minutes a run |
 
-At the 2 ps step limit that the closed loop needs, 60 cycles take about an hour a corner, over the
-30 minutes that the specification allows before the loop is split into a behavioural settling run
-and a 10-cycle transistor run. That split is not built yet.
+In all about 183 CPU-minutes. The tt and ss_hot loop runs ended after 44 of their 60 cycles,
+once LOCK had held. The split into a behavioural settling run and a 10-cycle transistor run,
+which would bring the loop to the budget of the specification, is not built yet.
 
-`.ci/run` in a fresh clone with an empty HOME took 60.5 minutes of wall time (152 CPU-minutes)
-and ended `SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught.
+`.ci/run` in a fresh clone with an empty HOME took CI_WALL minutes of wall time and ended
+`SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught.

@@ -224,15 +224,29 @@ count error is an injected span other than 16 ring cycles, or a reference cycle 
 in which SEL did not open exactly once. A sign error is a tracking decision whose change of C1
 lengthens its own injected cycle's measured error, judged where that error is above 1 ps.
 
-LOOP_TABLE
+| Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors | Power | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 29 cycles | 16 cycles | 1.19 ps | 0, 0 (13 judged) | 0.519 mW | CI and `signoff sim`, 2.0 ps |
+| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 28 cycles | 17 cycles | 1.96 ps | 0, 0 (14 judged) | 0.424 mW | CI, 2.0 ps |
+| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | none | | | | | CI: pre-run died at 34.64 ns (2.0 ps) and 30.67 ns (1.7 ps) |
 
-At tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic) the pre-run and the
-main run reached their ends at the 2 ps limit. Injection was enabled in cycle 16, the decision
+Every figure comes from the schematic. At ff_cold both attempts of the pre-run died of the kit
+model's Newton runaway at an FB rising edge, at the same times as with the divider before its
+repair, so no lock figure exists there. A smaller limit (1.4 ps) may reach the end, but a third
+attempt would cost about 45 CPU-minutes more and is left to the split run.
+
+At tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic, and again in CI with
+the same figures) the pre-run and the main run reached their ends at the 2 ps limit. Injection was enabled in cycle 16, the decision
 of the first injected edge (cycle 17) was dropped with its pump pulse, and the first injected
 cycle that could be measured (cycle 18) was 8.9 ps short. High-gain tracking moved it about
 0.85 ps a cycle, the decisions first reversed in cycle 29, where LOCK rose, and the loop then held
 within 1.2 ps in low gain, with one cycle of high gain after eight equal decisions (cycle 36). The run ended after 44 cycles. 13 of the 28 tracking decisions fell on cycles off by
 more than 1 ps, and none of them moved C1 the wrong way.
+
+The balance run composes the error at the preset code 21 as +0.10 ps at tt (nominal devices,
+from the measured d_ref, d_ring, D and t_os). In the tt loop run the 16 injected cycles after lock
+lay between +0.16 and +1.19 ps, +0.58 ps on average, so the composed figure and the closed loop
+agree within the loop's own tracking dither of about one decision step.
 
 ![Lock transient](lock.png)
 
