@@ -245,8 +245,8 @@ more than 1 ps, and none of them moved C1 the wrong way.
 
 The balance run composes the error at the preset code 21 as +0.10 ps at tt (nominal devices,
 from the measured d_ref, d_ring, D and t_os). In the tt loop run the 16 injected cycles after lock
-lay between +0.16 and +1.19 ps, +0.58 ps on average, so the composed figure and the closed loop
-agree within the loop's own tracking dither of about one decision step.
+lay between +0.16 and +1.19 ps, +0.58 ps on average, so the closed loop sat 0.48 ps above the
+composed figure on average, about two low-gain decision steps.
 
 ![Lock transient](lock.png)
 
