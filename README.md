@@ -108,15 +108,15 @@ times of their files.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 4.4 to 4.6 minutes a run |
-| divider | 3 corners, a band run and one 90 ns count run each | 5.9 to 6.1 minutes a corner |
-| period | 3 corners, the ring runs and the balance run | 6.5 to 8.9 minutes a corner |
-| loop | 3 corners: ring runs, balance run, pre-run, then the loop until LOCK has held 16 injected cycles | 41.8 (tt) and 40.1 (ss_hot) minutes; ff_cold stopped after 16.2 minutes |
-| fault (band bit miswired) | 6 ring runs | 2.8 to 3.1 minutes a run |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 2.9 to 3.1 minutes a run |
+| divider | 3 corners, a band run and one 90 ns count run each | 5.4 to 5.7 minutes a corner |
+| period | 3 corners, the ring runs and the balance run | 4.4 to 7.6 minutes a corner |
+| loop | 3 corners: ring runs, balance run, pre-run, then the loop until LOCK has held 16 injected cycles | 40.2 (tt) and 38.0 (ss_hot) minutes; ff_cold stopped after 15.9 minutes |
+| fault (band bit miswired) | 6 ring runs | 3.3 to 3.5 minutes a run |
 
-In all about 183 CPU-minutes. The tt and ss_hot loop runs ended after 44 of their 60 cycles,
+In all about 165 CPU-minutes. The tt and ss_hot loop runs ended after 44 of their 60 cycles,
 once LOCK had held. The split into a behavioural settling run and a 10-cycle transistor run,
 which would bring the loop to the budget of the specification, is not built yet.
 
-`.ci/run` in a fresh clone with an empty HOME took CI_WALL minutes of wall time and ended
+`.ci/run` in a fresh clone with an empty HOME took 46.8 minutes of wall time and ended
 `SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught.
