@@ -192,14 +192,17 @@ of the simulator's Newton iterations through the loop deck.
      - Floating nodes removed (finding 11). Trapezoidal integration. A run that dies is repeated
        once at the next step limit (2.0, then 1.7 ps), and every attempt is printed. The split
        run of the specification is not built yet.
-     - loop bench at every corner; the split run stands in ``signoff/pending``
+     - loop bench at every corner: tt and ss_hot reach their ends at 2.0 ps, while the ff_cold
+       pre-run still dies at an FB rising edge at both limits (34.64 and 30.67 ns), as it did
+       before the divider's repair; the split run stands in ``signoff/pending``
    * - 18
      - The pump pulse PB is 120 ps wide at ff and 310 ps at ss, so a decision moves the injected
        cycle 0.61 ps at ff and about 1.2 ps at ss.
      - slower pull-in at ff
      - None now. The model will take the measured width at each corner, and lock time at ff
        shows whether it matters.
-     - loop bench lock at ff_cold; model bench (not built yet)
+     - loop bench lock at ff_cold (no figure yet, the pre-run dies of the runaway); model bench
+       (not built yet)
    * - 19
      - The first decision after handover read where the PFD left the ring's own edge, so EARLY
        was 1 whatever the error, and LOCK rose at the second injected edge with the handover
