@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt block-benches clean
+.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt block-benches clean
 
 all: netlists rtl
 
@@ -46,27 +46,31 @@ ci:
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Block testbenches in benches/*.sp run from benches/ with ngspice -b, once these exist.
-# Their kit cells come from the kit's extracted netlist, renamed for OSDI, with its
-# 10 micro-ohm resistors raised to 1 ohm, which otherwise stall the time step.
-KIT_SP := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.sp
-block-benches: netlists build/spice/asap7sc7p5t_28_R.sp build/spice/asap7_bufx2.spice benches/.spiceinit
+# Their kit cells are the command benches' own: the schematic netlists, renamed for OSDI.
+KIT_CDL := $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_R.cdl
+block-benches: netlists build/spice/kit_cells.spice benches/.spiceinit
 
 benches/.spiceinit:
 	printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "$(PDK_ROOT)" > $@
 
-build/spice/asap7sc7p5t_28_R.sp: $(KIT_SP)
-	@mkdir -p $(@D)
-	sed -E -e 's/^M/N/' -e '/^N/s/ W=[^ ]*//' -e '/^N/s/ \$$X=.*//' -e 's/^(r[0-9]+ [^ ]+ [^ ]+) 1e-05 /\1 1 /' $< > $@
+build/spice/kit_cells.spice: benches/spicebench.py $(KIT_CDL)
+	$(PYTHON) benches/spicebench.py kit-cells $@
 
-build/spice/asap7_bufx2.spice: build/spice/asap7sc7p5t_28_R.sp
-	awk '/^\.subckt (PM_)?BUFx2_ASAP7_75t_R[ %]/,/^\.ends/' $< > $@
-
-# The typical closed loop, and its lock transient for the datasheet
+# LOOP AT TT
+# loop-tt: the settling run on transistors alone for up to 60 cycles, the run that the
+# split stands in for. loop-split-tt: the loop bench as CI runs it, with its lock transient.
 LOOP_TT := build/signoff/biome_pulse.sim.loop/spec/loop/tt
+lock_plot = $(PYTHON) -m measure.plot $(LOOP_TT)/$(1).dat --vdd 0.7 --n 16 --cycles $$(cat $(LOOP_TT)/$(1)_cycles.txt) \
+	--step-time $$(cat $(LOOP_TT)/$(1)_step_time.txt) --out $(2)
+
+# signoff sim fails while a row of the bench is pending, so the plot is drawn either way.
 loop-tt: setup all
-	signoff sim signoff/biome_pulse.toml loop --corner tt
-	$(PYTHON) -m measure.plot $(LOOP_TT)/loop.dat --vdd 0.7 --n 16 --cycles $$(cat $(LOOP_TT)/cycles.txt) \
-		--step-time $$(cat $(LOOP_TT)/step_time.txt) --out doc/lock.png
+	status=0; LOOP_WHOLE=1 signoff sim signoff/biome_pulse.toml loop --corner tt || status=$$?; \
+	$(call lock_plot,whole,doc/lock_whole.png) && exit $$status
+
+loop-split-tt: setup all
+	status=0; signoff sim signoff/biome_pulse.toml loop --corner tt || status=$$?; \
+	$(call lock_plot,settle,doc/lock.png) && exit $$status
 
 clean:
 	rm -rf build

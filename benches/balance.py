@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -12,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import kit  # noqa: E402
 import ring as ring_bench  # noqa: E402
 import session as ngspice_session  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, pwl  # noqa: E402
 from measure import balance as balance_measure  # noqa: E402
 from measure.edges import MeasureError, crossings  # noqa: E402
 
@@ -33,7 +33,8 @@ PAUSE = 1.0e-9           # source edge to the pause that reads an injected cycle
 DECISION = 0.3e-9        # buffered reference edge to the read of EARLY
 GUARD = 1.0e-9           # least time from INJ_EN to the window it serves
 STOP_BOUND = 200e-9      # nominal end of the transient, which the bench always leaves earlier
-STEP_LIMITS = (2.0e-12, 1.7e-12)
+# At ff_cold the run lost its time step at 21 ns with a 2.0 ps limit, so it starts at 1.7 ps.
+STEP_LIMITS = (1.7e-12, 1.4e-12)
 
 # First guesses, used only to aim the first probes
 BUFFER_GUESS = 15e-12
@@ -51,13 +52,10 @@ EXTRA_PROBES = 3         # while waiting for the window to inject in
 CYCLES = 6               # injected reference cycles judged, the first included
 VERNIERS = 1
 
-# ngspice prints "doAnalyses: pause requested" at every pause, so unlike the ring bench's
-# scan this list leaves out "doAnalyses: " and relies on the aborts and errors.
-class BenchError(RuntimeError):
-    pass
+# Saved as well for the loop bench, which fits its behavioural ring and divider to this run.
+FIT_COLUMNS = (tuple(f"v(xr.{rail}{k})" for k in (2, 3) for rail in "pn")
+               + tuple(f"v(t{rail}{k})" for k in (1, 2, 3, 4) for rail in "pn") + ("v(fb)", "v(ring_hold)"))
 
-
-Runaway = ngspice_session.Runaway
 
 
 # DECK
@@ -67,7 +65,7 @@ def deck(env, band, vctrl):
     ndiv = "\n".join(f"Vndiv{bit} ndiv{bit} 0 {'{vdd}' if (N_DIV >> bit) & 1 else 0}" for bit in range(5))
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 PWL(0 {'{vdd}' if (FIRST_CODE >> bit) & 1 else 0})"
                      for bit in range(6))
-    hold = ring_bench.pwl([(0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + EDGE, 0)])
+    hold = pwl([(0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + EDGE, 0)])
     return f"""biome-pulse sampler balance against the trim code
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -77,7 +75,7 @@ def deck(env, band, vctrl):
 * SUPPLIES
 * The window generator has no operating point at some trim codes, so the
 * blocks power up from a ramp. The bench's buffers have a supply of their own.
-Vdd vdd 0 {ring_bench.pwl([(0, 0), (RAMP, "{vdd}")])}
+Vdd vdd 0 {pwl([(0, 0), (RAMP, "{vdd}")])}
 Vvb vb 0 {{vdd}}
 Vctrl vctrl 0 {vctrl:.6g}
 
@@ -151,7 +149,7 @@ class Session(ngspice_session.Session):
 
     def __init__(self, name, text, workdir, step_limit):
         super().__init__(name, text, workdir, step_limit, STOP_BOUND,
-                         {column: column for column in balance_measure.COLUMNS[1:]})
+                         {column: column for column in balance_measure.COLUMNS[1:] + FIT_COLUMNS})
 
     def table(self):
         table = super().table()
@@ -381,7 +379,7 @@ def search(env, workdir, vdd, band, vctrl, step_limit, name):
             found = injected_cycle(session, stimulus, vdd, samples, rise, period, **flags)
 
         edges = [s["edge"] for s in samples if s["injected"]]
-        return samples, balance_measure.spans(found, edges, N_DIV), reference_period
+        return samples, balance_measure.spans(found, edges, N_DIV), reference_period, session.table()
     finally:
         session.close()
 
@@ -396,21 +394,13 @@ def balance(env, workdir, vdd, band, vctrl):
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    ring_bench.spice_init(workdir)
+    spicebench.spice_init(workdir)
     if "KIT_CELLS" not in env:
-        env = dict(env, KIT_CELLS=str(kit.cells(workdir)))
+        env = dict(env, KIT_CELLS=str(spicebench.kit_cells(workdir)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for attempt, limit in enumerate(STEP_LIMITS, 1):
-        try:
-            samples, spans, reference_period = search(env, workdir, vdd, band, vctrl, limit, f"balance_{attempt}")
-        except Runaway as error:
-            print(f"note: balance attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
-            continue
-        print(f"note: balance attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
-        break
-    else:
-        raise BenchError(f"every balance attempt stopped early ({len(STEP_LIMITS)} step limits tried)")
+    samples, spans, reference_period, table = spicebench.attempts(
+        "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -441,6 +431,7 @@ def balance(env, workdir, vdd, band, vctrl):
         "lags_ps": [value * 1e12 for value in found["lags"]],
         "cycles": len(samples),
         "cpu_s": cpu,
+        "table": table,
     }
     report(result)
     return result
@@ -475,18 +466,15 @@ def main():
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
     args = parser.parse_args()
-    env = ring_bench.environment()
-    if not os.environ.get("SIGNOFF_VDD"):
-        raise BenchError("environment lacks SIGNOFF_VDD")
-    workdir = Path(env["SIGNOFF_DIR"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    env["KIT_CELLS"] = str(kit.cells(workdir))
-    balance(env, workdir, float(os.environ["SIGNOFF_VDD"]), args.band, args.vctrl)
+    env = spicebench.environment()
+    workdir = spicebench.workdir(env)
+    env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
+    balance(env, workdir, spicebench.vdd(env), args.band, args.vctrl)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ring_bench.BenchError, ngspice_session.SessionError, MeasureError, kit.KitError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"balance failed: {error}")
         sys.exit(1)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import resource
 import sys
 from pathlib import Path
@@ -10,11 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import kit  # noqa: E402
 import ring as ring_bench  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, level_pwl, pwl  # noqa: E402
 from measure import divider as count  # noqa: E402
 from measure import ring as ring_measure  # noqa: E402
-from measure.edges import MeasureError, read_table  # noqa: E402
+from measure.edges import MeasureError  # noqa: E402
 
 # DIVISION RATIOS
 RATIOS = (18, 17, 16, 11, 10)    # falling, so the power-up count runs out at the fastest clock
@@ -46,10 +46,6 @@ WIRED = [f"t{rail}{k}" for k in (1, 2, 3, 4) for rail in "pn"] + ["tc"]
 COLUMNS = ["v(tn3)", "v(fb)"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # RING AT THIS CORNER
 
 def choose(env, workdir, vdd):
@@ -60,9 +56,9 @@ def choose(env, workdir, vdd):
     points = [(0.0, VMID)]
     for time, (_, volts) in zip(times[1:], segments[1:]):
         points += [(time, points[-1][1]), (time + ring_bench.EDGE, volts)]
-    text = ring_bench.deck("ring bands at VMID and one band over VCTRL", env, ring_bench.pwl(points),
-                           [band for band, _ in segments], times, stop, "DATAFILE")
-    table = ring_bench.simulate("bands", text, stop, workdir)
+    text = ring_bench.deck("ring bands at VMID and one band over VCTRL", env, pwl(points),
+                           [band for band, _ in segments], times, stop, "DATAFILE", ring_bench.SWEEP_STEP_LIMIT)
+    table = spicebench.simulate("bands", text, stop, workdir, ring_bench.COLUMNS)
 
     # Inverted rails add the periods between falling edges.
     rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
@@ -108,20 +104,12 @@ def schedule(chosen):
     return times[:-1], times[-1]
 
 
-def level_pwl(levels, times):
-    """Codes at 0 or vdd from time 0, each changing with an EDGE-long transition."""
-    value = ["0", "{vdd}"]
-    points = [(0.0, value[levels[0]])]
-    for time, before, after in zip(times[1:], levels, levels[1:]):
-        if after != before:
-            points += [(time, value[before]), (time + ring_bench.EDGE, value[after])]
-    return ring_bench.pwl(points)
-
-
 def count_deck(env, chosen, times, stop):
     bands = [chosen[n][0] for n in RATIOS]
-    codes = [f"VB{bit} b{bit} 0 {level_pwl([(b >> bit) & 1 for b in bands], times)}" for bit in range(5)]
-    codes += [f"VN{bit} ndiv{bit} 0 {level_pwl([(n >> bit) & 1 for n in RATIOS], times)}" for bit in range(5)]
+    edge = ring_bench.EDGE
+    codes = [f"VB{bit} b{bit} 0 {level_pwl([(b >> bit) & 1 for b in bands], times, edge)}" for bit in range(5)]
+    codes += [f"VN{bit} ndiv{bit} 0 {level_pwl([(n >> bit) & 1 for n in RATIOS], times, edge)}"
+              for bit in range(5)]
     points = [(0.0, chosen[RATIOS[0]][1])]
     for time, n in zip(times[1:], RATIOS[1:]):
         points += [(time, points[-1][1]), (time + ring_bench.EDGE, chosen[n][1])]
@@ -137,10 +125,10 @@ def count_deck(env, chosen, times, stop):
 .include {ROOT / 'spice' / 'ring.spice'}
 
 * SUPPLY RAMP AND CODES
-Vdd vdd 0 {ring_bench.pwl([(0, 0), (ring_bench.RAMP, "{vdd}")])}
-Vhold hold 0 {ring_bench.pwl(hold)}
+Vdd vdd 0 {pwl([(0, 0), (ring_bench.RAMP, "{vdd}")])}
+Vhold hold 0 {pwl(hold)}
 Vsel sel 0 0
-Vctrl vctrl 0 {ring_bench.pwl(points)}
+Vctrl vctrl 0 {pwl(points)}
 {chr(10).join(codes)}
 
 * REFERENCE HELD LOW THROUGH A KIT BUFFER
@@ -168,9 +156,9 @@ quit
 
 def run_count(env, workdir, chosen):
     times, stop = schedule(chosen)
-    ring_bench.simulate("count", count_deck(env, chosen, times, stop), stop, workdir)
+    table = spicebench.simulate("count", count_deck(env, chosen, times, stop), stop, workdir, COLUMNS)
     print(f"note: count run of {stop * 1e9:.1f} ns at a {STEP_LIMIT * 1e12:.0f} ps step limit reached its end")
-    return read_table(workdir / "count.dat", ["time", *COLUMNS]), times, stop
+    return table, times, stop
 
 
 # FIGURES
@@ -198,12 +186,11 @@ def report(result, chosen, times):
 
 
 def main():
-    env = ring_bench.environment()
-    workdir = Path(env["SIGNOFF_DIR"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    ring_bench.spice_init(workdir)
-    env["KIT_CELLS"] = str(kit.cells(workdir))
+    env = spicebench.environment()
+    workdir = spicebench.workdir(env)
+    vdd = spicebench.vdd(env)
+    spicebench.spice_init(workdir)
+    env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
 
     chosen = choose(env, workdir, vdd)
     table, times, stop = run_count(env, workdir, chosen)
@@ -224,7 +211,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ring_bench.BenchError, MeasureError, kit.KitError) as error:
+    except (BenchError, MeasureError) as error:
         # Only the figure line may hold an equals sign.
         print("divider bench failed: " + str(error).replace("=", " is "))
         sys.exit(1)

@@ -6,7 +6,7 @@ divider and window generator with the ring, tt
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=1
 
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.include ../build/spice/asap7_bufx2.spice
+.include ../build/spice/kit_cells.spice
 .include ../build/spice/ring_stage.spice
 .include ../build/spice/inject_stage.spice
 .include ../build/spice/divider.spice
@@ -35,7 +35,7 @@ vt5 trim5 0 pwl(0 0 {ramp} {vdd*t5})
 
 * REFERENCE THROUGH A KIT BUFFER
 vsrc ref_src 0 pulse(0 {vdd} {tfirst} 20p 20p {tref/2-20p} {tref})
-xbuf VSS vdd ref_src ref BUFx2_ASAP7_75t_R
+xbuf ref_src vdd VSS ref BUFx2_ASAP7_75t_R
 vss VSS 0 0
 
 * RING, DIVIDER, WINDOW

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +12,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import balance as balance_bench  # noqa: E402
-import kit  # noqa: E402
 import ring as ring_bench  # noqa: E402
 import session as ngspice_session  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, pwl  # noqa: E402
+from measure import acquisition  # noqa: E402
+from measure import divider_fit  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import ring as ring_measure  # noqa: E402
-from measure.edges import MeasureError, crossings, read_table  # noqa: E402
+from measure import ring_fit  # noqa: E402
+from measure.edges import MeasureError, crossings  # noqa: E402
 
 # OPERATING POINT
 N_DIV = 16
@@ -25,39 +29,38 @@ T_REF = 4e-9
 F_TARGET = N_DIV / T_REF
 VMID = 0.325
 VCTRL_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)
-PHASE_STEP = T_REF * 30 / 360       # the reference steps this much late
-CYCLES = 60
-FIRST_LOOK = 24                     # cycles before the run is first read for lock
-LOOK_EVERY = 4                      # cycles between later reads
+
+# RUNS
+PHASE_STEP = T_REF * 30 / 360       # the settling run's reference steps this much late
+CYCLES = 60                         # longest settling run, in reference cycles from the step
+FIRST_LOOK = 32                     # cycles before the settling run is first read for lock
+LOOK_EVERY = 2                      # cycles between later reads
+INJECTED = 10                       # injected cycles of the transistor run
+OFF_BALANCE = 3e-12                 # injected-cycle error that the transistor run starts from
+HOLD_FALLS = 6                      # reference falls from reset to the ring's release (rtl/biome_ctrl.sv)
 
 # RUN TIMING (s)
 EDGE = 20e-12
-REF_START = 1e-9                    # first rising reference edge
 RST_RELEASE = 0.5e-9
 SUPPLY_RAMP = 1e-9
-# A run that dies of the model's Newton runaway is repeated once at the next limit.
-STEP_LIMITS = (2.0e-12, 1.7e-12)
+REF_START = 1e-9                    # first reference rise
+# The transistor run starts in phase, so its PFD has next to nothing to correct, and a faster
+# reference while the logic holds the ring shortens it by 16 ns. The settling run keeps the
+# reference's own period there, since its acquisition needs a settled bias.
+FAST_HOLD_PERIOD = 1e-9
+LOOK_STEP = 1e-9                    # pause spacing while waiting for FB
+FB_LOW = 1e-9                       # FB low at least this long before the rise that counts
+SETTLE = 0.5e-9                     # ring start-up left out of its free period
+PERIOD_CYCLES = 4                   # ring cycles that give the free period
+# A run that dies of the model's Newton runaway is repeated from the start at the next limit.
+STEP_LIMITS = (2.0e-12, 1.4e-12)
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
 
-
-class BenchError(RuntimeError):
-    pass
-
-
-class Runaway(BenchError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+# HAND FIGURES OF THE ACQUISITION LOOP
+PUMP_CURRENT = 20e-6                # pump bench, tt
+FILTER_R = 4.6e3
+FILTER_C1 = 25e-12
+FILTER_C2 = 1.5e-12
 
 
 # RING AT THIS CORNER
@@ -74,11 +77,11 @@ def operating_point(env, workdir, vdd):
     for time, level in zip(times[1:], VCTRL_POINTS[1:]):
         points += [(time, points[-1][1]), (time + EDGE, level)]
     text = ring_bench.deck(f"ring band {band} over vctrl", env, pwl(points), [band], [0.0], stop, "DATAFILE")
-    table = ring_bench.simulate("op_vctrl", text, stop, workdir)
+    table = spicebench.simulate("op_vctrl", text, stop, workdir, ring_bench.COLUMNS)
     rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
     tuning = ring_measure.band_frequencies(table["time"], rails, vdd / 2, times + [stop], ring_bench.SETTLE)
     vctrl, kvco = target_voltage(VCTRL_POINTS, tuning, F_TARGET)
-    return band, vctrl, kvco, frequencies, tuning
+    return band, vctrl, kvco, tuning
 
 
 def target_voltage(voltages, frequencies, target):
@@ -95,230 +98,321 @@ def target_voltage(voltages, frequencies, target):
     return float(voltages[k] + (target - frequencies[k]) / slope), float(slope)
 
 
-# TRANSISTOR LOOP DECK
+def off_balance_voltage(vctrl, kvco, free_period, target):
+    """VCTRL at which the injected cycle is target longer than a free one.
+
+    free_period is the ring's own period at vctrl with injection on. A reference period
+    holds N - 1 free cycles and the injected one, and a faster ring lengthens the injected
+    cycle by N free periods times the relative change of frequency.
+    """
+    error = T_REF - N_DIV * free_period
+    return vctrl + (target - error) / (N_DIV * free_period ** 2 * kvco), error
+
+
+# LOOP DECK
 
 # Saved vectors by column. The supply current is saved as ngspice gives it and turned
 # into the current drawn by the MDLL when the table is read.
 VECTORS = {"ref": "v(ref)", "sel": "v(xdut.sel)", "inj_en": "v(inj_en)", "cp_mode": "v(cp_mode)",
-           "p1": "v(xdut.xring.p1)", "n4": "v(xdut.xring.n4)", "stb": "v(xdut.stb)", "pb": "v(xdut.pb)",
-           "vc1": "v(xdut.vc1)", "vctrl": "v(xdut.vctrl)", "ivdd": "i(vvdd)", "lock": "v(lock)", "g0": "v(g0)",
-           "g1": "v(g1)", "ring_hold": "v(ring_hold)", "fb": "v(fb)", "refsrc": "v(refsrc)"}
+           "p1": "v(xdut.xring.p1)", "n4": "v(xdut.xring.n4)", "stb": "v(xdut.xcore.stb)",
+           "pb": "v(xdut.xcore.pb)", "vc1": "v(xdut.xcore.vc1)", "vctrl": "v(xdut.vctrl)", "ivdd": "i(vvdd)",
+           "lock": "v(lock)", "g0": "v(g0)", "g1": "v(g1)", "ring_hold": "v(ring_hold)", "fb": "v(fb)",
+           "refsrc": "v(refsrc)"}
+
+LOCK_COLUMNS = ("ref", "inj_en", "lock")
+
+VIEWS = {
+    "transistor": ["ring.spice", "mdll_core.spice", "mdll.spice"],
+    "model": ["ring_model.spice", "divider_model.spice", "mdll_core.spice", "mdll_model.spice"],
+}
 
 
-def batch_control(stop, start, step_limit):
-    vectors = "\n".join(f"let {name} = {vector}" for name, vector in VECTORS.items())
-    return f""".control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.9g} {start:.9g} {step_limit:.6g} uic
-{vectors}
-wrdata DATAFILE {' '.join(VECTORS)}
-quit
-.endc
-"""
-
-
-def loop_deck(env, title, reference, band, trim, vctrl, stop, start, step_limit, batch=True):
-    codes = {f"ndiv{bit}": (N_DIV >> bit) & 1 for bit in range(5)}
-    codes |= {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
-    codes |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
-    ties = "\n".join(f"V{name} {name} 0 {'{vdd}' if level else 0}" for name, level in codes.items())
-    band_bits = " ".join(f"d_b{bit}" for bit in range(4, -1, -1))
-    trim_bits = " ".join(f"d_t{bit}" for bit in range(5, -1, -1))
-    band_ties = " ".join("one" if (band >> bit) & 1 else "zero" for bit in range(4, -1, -1))
-    trim_ties = " ".join("one" if (trim >> bit) & 1 else "zero" for bit in range(5, -1, -1))
-    controls = ["preset", "ring_hold", "inj_en", "cp_mode", "skip", "g1", "g0"]
-    buffers = "\n".join(f"xbuf_{name} {name}_logic vb 0 {name} BUFx2_ASAP7_75t_R" for name in controls)
-    loads = "\n".join(f"xload_{name} {name} vb 0 {name}_load INVx1_ASAP7_75t_R"
-                      for name in ("fb", "early", "in_win", "vc_hi", "vc_lo"))
-    control = batch_control(stop, start, step_limit) if batch else ""
+def loop_deck(env, title, view, reference, band, trim, vctrl, parameters=""):
+    includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["KIT_CELLS"]]
+    includes += [ROOT / "spice" / name for name in VIEWS[view] + ["loop.spice"]]
+    lines = "\n".join(f".include {path}" for path in includes)
     return f"""{title}
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {env['KIT_CELLS']}
-.include {ROOT / 'spice' / 'ring.spice'}
-.include {ROOT / 'spice' / 'mdll.spice'}
+{lines}
 
-* SUPPLIES
-* Only the MDLL's own supply is measured. The bench's buffers have their own.
-* The MDLL powers up from a ramp because its operating point does not
-* converge at every trim code (varactor nodes in the strobe delay).
-vvdd vdd 0 PWL(0 0 {SUPPLY_RAMP:.6g} {{vdd}})
-vvb vb 0 {{vdd}}
-
-* STATIC CODES
-{ties}
-
-* REFERENCE THROUGH A KIT BUFFER
+* PARAMETERS
+.param ndiv={N_DIV} band={band} trim={trim} ramp={SUPPLY_RAMP:.6g}
+{parameters}
+* STIMULUS
 vrefsrc refsrc 0 {reference}
-xrefbuf refsrc vb 0 ref BUFx2_ASAP7_75t_R
-
-* LOGIC IN ICARUS
-* d_cosim opens the .vvp in the folder that ngspice runs in. Equal bridge
-* thresholds keep x off the clock, which Verilog would count as an edge.
 vrst rst_n 0 PWL(0 {{vdd}} 10p {{vdd}} 30p 0 {RST_RELEASE:.6g} 0 {RST_RELEASE + EDGE:.6g} {{vdd}})
-aadc [ref rst_n vb vb in_win early vc_hi vc_lo] [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo] adc
-.model adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
-aone one pullup
-azero zero pulldown
-.model pullup d_pullup
-.model pulldown d_pulldown
-actrl [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo {band_ties} {trim_ties}]
-+ [d_preset d_hold d_inj d_mode d_skip d_g1 d_g0 d_lock {band_bits} {trim_bits} d_s2 d_s1 d_s0] biome
-.model biome d_cosim simulation="ivlng" sim_args=["biome_ctrl.vvp"] delay=1p
-adac [d_preset d_hold d_inj d_mode d_skip d_g1 d_g0 d_lock]
-+ [preset_logic ring_hold_logic inj_en_logic cp_mode_logic skip_logic g1_logic g0_logic lock] dac
-.model dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p
-{buffers}
+.ic v(xdut.vctrl)={vctrl:.6g} v(xdut.xcore.vc1)={vctrl:.6g}
 
-* MDLL
-xdut ref ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 band0 band1 band2 band3 band4
-+ trim0 trim1 trim2 trim3 trim4 trim5 preset ring_hold inj_en cp_mode skip g0 g1
-+ clk_p clk_n fb early in_win vc_hi vc_lo vdd 0 mdll
-
-* LOADS
-cload_p clk_p 0 50f
-cload_n clk_n 0 50f
-{loads}
-
-.ic v(xdut.vctrl)={vctrl:.6g} v(xdut.vc1)={vctrl:.6g}
-* The kit's BSIM-CMG has no voltage limiting, so a fast dynamic node can run
-* away in Newton. Trapezoidal integration at a 2 ps limit reached the end most often.
-.options method=trap abstol=1e-10
-{control}.end
+* LOGIC
+.model biome d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p
+.end
 """
 
 
-def run_deck(name, text, stop, workdir, columns):
-    deck_path, data_path, log_path = (workdir / f"{name}{suffix}" for suffix in (".cir", ".dat", ".log"))
-    if data_path.exists():
-        data_path.unlink()
-    if not VVP.exists():
-        raise BenchError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
-    link = workdir / VVP.name
-    if not link.exists():
-        link.symlink_to(VVP)
-    deck_path.write_text(text.replace("DATAFILE", str(data_path)))
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
-    for failure in ("Unable to open", "mismatched"):
-        if failure in log_text:
-            raise BenchError(f"ngspice stopped on {deck_path.name} ({failure.strip()}), see {log_path}")
-    table = read_table(data_path, ["time", *columns])
+# REFERENCE
+
+class Reference:
+    """The reference source: steady while the logic holds the ring, then placed edges.
+
+    Once the ring is released the reference stays low until the bench places its edges
+    against the feedback edge that the run shows.
+    """
+
+    def __init__(self, vdd, hold_period=T_REF):
+        self.vdd = vdd
+        self.points = [(0.0, 0.0)]
+        for k in range(HOLD_FALLS):
+            self.pulse(REF_START + k * hold_period, hold_period / 2)
+        self.release = REF_START + (HOLD_FALLS - 1) * hold_period + hold_period / 2
+
+    def pulse(self, rise, width):
+        self.points += [(rise, 0.0), (rise + EDGE, self.vdd), (rise + width, self.vdd), (rise + width + EDGE, 0.0)]
+
+    def place(self, first, count):
+        for k in range(count):
+            self.pulse(first + k * T_REF, T_REF / 2)
+
+    def text(self):
+        return pwl(self.points)
+
+
+def buffer_delay(table, vdd):
+    source = crossings(table["time"], table["refsrc"], vdd / 2, "rise")
+    buffered = crossings(table["time"], table["ref"], vdd / 2, "rise")
+    count = min(source.size, buffered.size)
+    if count == 0:
+        raise BenchError("the reference never rose before the ring's release")
+    return float(np.median(buffered[:count] - source[:count]))
+
+
+def first_feedback(table, vdd, release):
+    """First FB rise after the release that follows at least FB_LOW of FB low, or None."""
+    time, fb = table["time"], table["fb"]
+    for rise in crossings(time, fb, vdd / 2, "rise"):
+        if rise <= release + FB_LOW:
+            continue
+        before = (time > rise - FB_LOW) & (time < rise)
+        if np.all(fb[before] < vdd / 2):
+            return float(rise)
+    return None
+
+
+def stage_falls(table, vdd, start, stop):
+    falls = crossings(table["time"], table["p1"], vdd / 2, "fall")
+    return falls[(falls > start) & (falls < stop)]
+
+
+def ring_cycles(table, vdd, start, stop):
+    return max(stage_falls(table, vdd, start, stop).size - 1, 0)
+
+
+def free_period(table, vdd, start, stop):
+    """Median of the last PERIOD_CYCLES periods of stage 1 between start and stop."""
+    falls = stage_falls(table, vdd, start, stop)
+    if falls.size < PERIOD_CYCLES + 1:
+        raise BenchError(f"stage 1 fell {falls.size} times between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                         "too few for its free period")
+    return float(np.median(np.diff(falls[-PERIOD_CYCLES - 1:])))
+
+
+def read(run, time):
+    table = run.run_to(time)
     table["ivdd"] = -table["ivdd"]
-    end = table["time"][-1]
-    for failure in ("Timestep too small", "doAnalyses: ", "simulation(s) aborted"):
-        if failure in log_text:
-            raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns, the time step collapsed, see {log_path}")
-    if end < stop * (1 - 1e-6):
-        raise Runaway(f"{deck_path.name} stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
     return table
 
 
-def run_attempts(name, make_text, stop, workdir, columns, limits):
-    """The deck at each step limit in turn until one attempt reaches its end. Every attempt is printed."""
-    for attempt, limit in enumerate(limits, 1):
-        try:
-            table = run_deck(f"{name}_{attempt}", make_text(limit), stop, workdir, columns)
-        except Runaway as error:
-            print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
-            continue
-        print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
-        return table, limit
-    raise BenchError(f"every attempt of {name} stopped early ({len(limits)} step limits tried)")
+def start(run, reference, vdd, step, cycles):
+    """Runs to the first FB after the release and places the reference step after the next FB edge.
+
+    Returns the time of the first placed source edge and the reference buffer's delay.
+    """
+    release = reference.release
+    table = read(run, release + 0.3e-9)
+    falls = crossings(table["time"], table["ring_hold"], vdd / 2, "fall")
+    falls = falls[falls > REF_START]
+    if falls.size != 1 or not release < falls[0] < release + 0.2e-9:
+        raise BenchError(f"RING_HOLD did not fall once just after the reference fall {HOLD_FALLS} at "
+                         f"{release * 1e9:.3f} ns (falls at {', '.join(f'{t * 1e9:.3f}' for t in falls)} ns)")
+    delay = buffer_delay(table, vdd)
+
+    now, feedback, period = float(table["time"][-1]), None, None
+    while period is None:
+        if now > release + 3 * T_REF:
+            raise BenchError(f"FB did not rise within {3 * T_REF * 1e9:.0f} ns of the ring's release")
+        table = read(run, now + LOOK_STEP)
+        now = float(table["time"][-1])
+        feedback = first_feedback(table, vdd, release)
+        if feedback is not None and ring_cycles(table, vdd, release + SETTLE, now) >= PERIOD_CYCLES:
+            period = free_period(table, vdd, release + SETTLE, now)
+
+    first = feedback + N_DIV * period + step - delay
+    if first < now + EDGE:
+        raise BenchError("the placed reference would rise before the pause that places it")
+    reference.place(first, cycles + 4)
+    run.alter("vrefsrc", reference.points)
+    print(f"note: {run.name}: ring released at {release * 1e9:.3f} ns, FB at {feedback * 1e9:.3f} ns, "
+          f"free period {period * 1e12:.2f} ps, reference placed from {first * 1e9:.3f} ns")
+    return first, delay
 
 
-COLUMNS = list(VECTORS)
+def session(name, text, workdir, limit, stop):
+    return ngspice_session.Session(name, text, workdir, limit, stop, VECTORS)
 
 
-def periodic_reference(count):
-    points = [(0.0, 0)]
-    for k in range(count):
-        rise = REF_START + k * T_REF
-        points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + T_REF / 2, "{vdd}"), (rise + T_REF / 2 + EDGE, 0)]
-    return points
+# SETTLING RUN
 
-
-def first_feedback(env, workdir, vdd, band, trim, vctrl, limits):
-    """Pre-run with a steady reference: the ring's release, the second FB edge after it, and the buffer's delay."""
-    stop = REF_START + 10 * T_REF
-    reference = pwl(periodic_reference(11))
-    table, _ = run_attempts("prerun", lambda limit: loop_deck(env, "biome-pulse loop start, steady reference",
-                                                              reference, band, trim, vctrl, stop, 0.0, limit),
-                            stop, workdir, COLUMNS, limits)
-    level = vdd / 2
-    time = table["time"]
-    release = crossings(time, table["ring_hold"], level, "fall")
-    if not release.size:
-        raise BenchError("the logic never released the ring in the pre-run")
-    fb = crossings(time, table["fb"], level, "rise")
-    fb = fb[fb > release[0]]
-    if fb.size < 2:
-        raise BenchError("fewer than two FB edges followed the ring's release in the pre-run")
-    source = crossings(time, table["refsrc"], level, "rise")
-    buffered = crossings(time, table["ref"], level, "rise")
-    count = min(source.size, buffered.size)
-    if count == 0:
-        raise BenchError("the reference never rose in the pre-run")
-    delay = float(np.median(buffered[:count] - source[:count]))
-    falls = crossings(time, table["refsrc"], level, "fall")
-    last_fall = falls[falls < release[0]]
-    if not last_fall.size:
-        raise BenchError("no reference falling edge precedes the ring's release")
-    return float(last_fall[-1]), float(fb[1]), delay
-
-
-def stepped_reference(release_edge, second_fb, buffer_delay):
-    """Steady until the falling edge that releases the ring, then rising PHASE_STEP after the second FB edge."""
-    points = [p for p in periodic_reference(20) if p[0] <= release_edge + EDGE]
-    first = second_fb + PHASE_STEP - buffer_delay
-    if first < release_edge + 2 * EDGE:
-        raise BenchError("the stepped reference would rise before the edge that released the ring")
-    for k in range(CYCLES + 4):
-        rise = first + k * T_REF
-        points += [(rise, 0), (rise + EDGE, "{vdd}"), (rise + T_REF / 2, "{vdd}"), (rise + T_REF / 2 + EDGE, 0)]
-    return pwl(points), first
-
-
-def settle(name, text, workdir, limit, stop, saved, first, vdd, cycles, step_time):
-    """The loop from the stepped edge, read every few cycles and ended once LOCK has held its 16 cycles."""
-    run = ngspice_session.Session(name, text, workdir, limit, stop, VECTORS, saved)
+def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES, view="model"):
+    """From the step, read every few cycles and ended once LOCK has held its 16 cycles."""
+    reference = Reference(vdd)
+    text = loop_deck(env, f"biome-pulse settling run ({view} oscillator and divider)", view, reference.text(),
+                     op["band"], trim, op["vctrl"], parameters)
+    stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
+    run = session(name, text, workdir, limit, stop)
     try:
+        first, delay = start(run, reference, vdd, PHASE_STEP, cycles)
+        step_time = first + delay
+        # Each look reads the few columns that show lock, and the whole table once it has held.
         look = FIRST_LOOK
         while True:
             look = min(look, cycles)
-            table = run.run_to(first + (look + 0.5) * T_REF)
-            table["ivdd"] = -table["ivdd"]
-            result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
-            if result["locked"] or look == cycles:
-                print(f"note: the run ended after {look} reference cycles of {cycles}")
-                return table, result, look
+            quick = run.run_to(first + (look + 0.5) * T_REF, LOCK_COLUMNS)
+            if loop_measure.lock_held(quick, vdd, step_time) or look == cycles:
+                table = run.table()
+                table["ivdd"] = -table["ivdd"]
+                result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
+                if result["locked"] or look == cycles:
+                    print(f"note: {name}: ended after {look} reference cycles of {cycles}")
+                    return {"table": table, "result": result, "cycles": look, "step_time": step_time}
             look += LOOK_EVERY
     finally:
         run.close()
 
 
+# TRANSISTOR RUN
+
+def transistor(env, workdir, vdd, op, trim, vctrl, limit, name):
+    """In phase from handover, ended once INJECTED cycles have followed the first injected edge."""
+    reference = Reference(vdd, FAST_HOLD_PERIOD)
+    text = loop_deck(env, "biome-pulse transistor run, in lock and off balance", "transistor", reference.text(),
+                     op["band"], trim, vctrl)
+    cycles = 24
+    stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
+    run = session(name, text, workdir, limit, stop)
+    try:
+        first, delay = start(run, reference, vdd, 0.0, cycles)
+        step_time = first + delay
+        look = 8
+        while True:
+            table = read(run, first + (look + 0.5) * T_REF)
+            rises = crossings(table["time"], table["ref"], vdd / 2, "rise")
+            rises = rises[rises > step_time - T_REF / 2]
+            injected = loop_measure.high_at(table, "inj_en", rises, vdd)
+            if np.sum(injected) >= INJECTED + 1 or look == cycles:
+                break
+            look += 1
+        if np.sum(injected) < INJECTED + 1:
+            raise BenchError(f"{name}: {int(np.sum(injected))} injected reference cycles in {cycles}")
+        result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
+        print(f"note: {name}: ended after {look} reference cycles, {int(np.sum(injected))} of them injected")
+        return {"table": table, "result": result, "cycles": look, "step_time": step_time}
+    finally:
+        run.close()
+
+
+def attempts(name, run):
+    """Each step limit in turn until one run reaches its end."""
+    return spicebench.attempts(name, STEP_LIMITS, run)
+
+
+# FITS
+
+def fits(workdir, vdd, op, found):
+    """The behavioural oscillator and divider fitted to this corner's ring and balance runs."""
+    table = found["table"]
+    for name in ("ring_model", "divider_model"):
+        (workdir / name).mkdir(exist_ok=True)
+    ring_params, ring_lines = ring_fit.fit_and_check(VCTRL_POINTS, op["tuning"], table, op["vctrl"], vdd,
+                                                     workdir / "ring_model")
+    divider_params, divider_lines = divider_fit.fit_and_check(table, vdd, workdir / "divider_model")
+    for line in ring_lines + divider_lines:
+        print(f"note: {line}")
+    return ring_fit.param_text(ring_params) + divider_fit.param_text(divider_params)
+
+
+# ACQUISITION
+
+def corner_scale(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise BenchError(f"environment lacks SIGNOFF_{name.upper()}")
+    return float(value)
+
+
+def hand_figures(kvco):
+    rscale, cscale = corner_scale("rscale"), corner_scale("cscale")
+    c1, c2 = FILTER_C1 * cscale, FILTER_C2 * cscale
+    omega = np.sqrt(PUMP_CURRENT * kvco / (N_DIV * (c1 + c2)))
+    return float(omega), float(FILTER_R * rscale * c1 * omega / 2)
+
+
+def acquisition_fit(run, vdd, hand):
+    table = run["table"]
+    try:
+        errors = acquisition.phase_errors(table["time"], table["ref"], table["fb"], table["inj_en"],
+                                          table["cp_mode"], vdd, run["step_time"])
+        omega, damping, dead, rms = acquisition.fit(*errors)
+    except MeasureError as error:
+        print(f"note: no natural frequency or damping fitted to the settling run: {error}")
+        return
+    print(f"note: acquisition: natural frequency {omega / 1e6:.2f} Mrad/s and damping {damping:.3f} fitted to the "
+          f"PFD's phase error at {errors[0].size} reference edges of acquisition before handover in the settling run "
+          f"(after a dead time of {dead * 1e9:.1f} ns, {rms * 1e12:.1f} ps rms off the fit); "
+          f"hand figures from the measured gain and a {PUMP_CURRENT * 1e6:.0f} uA pump: {hand[0] / 1e6:.1f} Mrad/s "
+          f"and {hand[1]:.2f}")
+
+
 # FIGURES
 
-def report(result):
-    """Every figure that the run shows. One that it can't show is left out, so its row has no value and fails."""
-    for name in loop_measure.FIGURES:
-        value = result[name]
-        if value is None:
-            print(f"note: the run does not show {name}")
-        else:
-            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
-    for flag in result["flags"]:
-        print(f"note: {flag}")
-    print(f"note: count errors: {result['span_errors']} injected spans not of {N_DIV} ring cycles, "
-          f"{result['sel_errors']} reference cycles in which SEL did not open exactly once")
-    print(f"note: {result['decisions']} of {result['tracking_decisions']} tracking decisions judged "
-          "(own injected cycle off by more than 1 ps)")
+def report(settle, transistor_run):
+    result = settle["result"]
+    for name in ("lock_cycles", "injected_cycles", "hold_error_ps"):
+        show(name, result[name], "settling run")
     if result["locked"]:
-        print(f"note: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
+        print(f"note: settling run: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
+    for flag in result["flags"]:
+        print(f"note: settling run: {flag}")
+    print(f"note: settling run (behavioural oscillator and divider): {result['count_errors']} count errors, "
+          f"{result['sign_errors']} sign errors of {result['decisions']} judged decisions, not figures")
+
+    result = transistor_run["result"]
+    for name in ("count_errors", "sign_errors", "power_mw"):
+        show(name, result[name], "transistor run")
+    for flag in result["flags"]:
+        if flag not in ("no lock",) and not flag.startswith("LOCK"):
+            print(f"note: transistor run: {flag}")
+    print(f"note: transistor run: {result['span_errors']} injected spans not of {N_DIV} ring cycles, "
+          f"{result['sel_errors']} reference cycles in which SEL did not open exactly once, "
+          f"{result['decisions']} of {result['tracking_decisions']} tracking decisions judged "
+          "(own injected cycle off by more than 1 ps)")
+    errors = ", ".join(f"{error:+.2f}" for _, error in result["errors"])
+    print(f"note: transistor run: injected-cycle errors {errors} ps")
+
+
+def show(name, value, run):
+    if value is None:
+        print(f"note: the {run} does not show {name}")
+    else:
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def save(workdir, run, name):
+    """The table by column name, with the step time and cycles for the lock plot."""
+    names = ["time", *VECTORS]
+    path = workdir / f"{name}.dat"
+    path.unlink(missing_ok=True)
+    np.savetxt(path, np.column_stack([run["table"][column] for column in names]), fmt="%.9e",
+               header=" ".join(names), comments="")
+    (workdir / f"{name}_step_time.txt").write_text(f"{run['step_time']:.12g}\n")
+    (workdir / f"{name}_cycles.txt").write_text(f"{run['cycles']}\n")
 
 
 def period_error(found):
@@ -331,71 +425,67 @@ def period_error(found):
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
-    parser.add_argument("mode", choices=["loop", "period"])
-    parser.add_argument("--trim", type=int, help="trim code in place of the balance run, for runs by hand")
+    parser.add_argument("mode", choices=["loop", "period", "whole"],
+                        help="loop: the settling and transistor runs; whole: the settling run on transistors alone")
     parser.add_argument("--cycles", type=int, default=CYCLES)
-    parser.add_argument("--preset", help="BAND,VCTRL in place of the ring runs, for runs by hand")
-    parser.add_argument("--step", type=float, action="append", help="time step limit (s), repeated for retries")
     args = parser.parse_args()
-    limits = tuple(args.step) if args.step else STEP_LIMITS
+    if args.mode == "loop" and os.environ.get("LOOP_WHOLE") == "1":
+        args.mode = "whole"
+        print("note: LOOP_WHOLE=1, so the settling run is on transistors alone and the transistor run is left out")
 
-    env = environment()
-    workdir = Path(env["SIGNOFF_DIR"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(env["SIGNOFF_VDD"])
-    env["KIT_CELLS"] = str(kit.cells(workdir))
+    env = spicebench.environment()
+    workdir = spicebench.workdir(env)
+    vdd = spicebench.vdd(env)
+    env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
+    (workdir / VVP.name).unlink(missing_ok=True)
+    if not VVP.exists():
+        raise BenchError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
+    (workdir / VVP.name).symlink_to(VVP)
 
-    if args.preset:
-        band, vctrl = int(args.preset.split(",")[0]), float(args.preset.split(",")[1])
-        print(f"note: band {band} and VCTRL {vctrl:.4f} V given by hand, not measured")
-    else:
-        band, vctrl, kvco, _, _ = operating_point(env, workdir, vdd)
-        print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
+    band, vctrl, kvco, tuning = operating_point(env, workdir, vdd)
+    op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}
+    print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
+    found = balance_bench.balance(env, workdir, vdd, band, vctrl)
     if args.mode == "period":
-        period_error(balance_bench.balance(env, workdir, vdd, band, vctrl))
+        period_error(found)
         return
-    if args.trim is not None:
-        trim = args.trim
-        print(f"note: TRIM preset to {trim} by hand, not measured")
-    else:
-        trim = balance_bench.balance(env, workdir, vdd, band, vctrl)["code"]
-        print(f"note: TRIM preset to the balance code {trim} measured at this corner")
+    trim = found["code"]
+    print(f"note: TRIM preset to the balance code {trim} measured at this corner")
 
-    release_edge, second_fb, delay = first_feedback(env, workdir, vdd, band, trim, vctrl, limits)
-    reference, first = stepped_reference(release_edge, second_fb, delay)
-    saved = first - T_REF / 4
-    stop = first + (args.cycles + 0.5) * T_REF
-    print(f"note: ring released at {release_edge * 1e9:.3f} ns, reference stepped at {first * 1e9:.3f} ns")
+    if args.mode == "whole":
+        settle = attempts("whole", lambda limit, attempt: settling(env, workdir, vdd, op, trim, "", limit, attempt,
+                                                                    args.cycles, "transistor"))
+        save(workdir, settle, "whole")
+        result = settle["result"]
+        for name in loop_measure.FIGURES:
+            show(name, result[name], "whole transistor run")
+        for flag in result["flags"]:
+            print(f"note: {flag}")
+        return
 
-    step_time = first + delay
-    make_text = lambda limit: loop_deck(env, "biome-pulse closed loop, reference 30 degrees late", reference, band,
-                                        trim, vctrl, stop, saved, limit, batch=False)
-    for attempt, limit in enumerate(limits, 1):
-        try:
-            table, result, ran = settle(f"loop_{attempt}", make_text(limit), workdir, limit, stop, saved, first,
-                                        vdd, args.cycles, step_time)
-        except ngspice_session.Runaway as error:
-            print(f"note: loop attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
-            continue
-        print(f"note: loop attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
-        break
-    else:
-        raise BenchError(f"every attempt of loop stopped early ({len(limits)} step limits tried)")
+    parameters = fits(workdir, vdd, op, found)
+    balanced = found["errors_ps"][trim] * 1e-12
+    preset, error = off_balance_voltage(vctrl, kvco, found["free_period_ps"] * 1e-12, balanced + OFF_BALANCE)
+    print(f"note: transistor run preset to VCTRL {preset:.5f} V for {(balanced + OFF_BALANCE) * 1e12:+.2f} ps of "
+          f"injected-cycle error, {OFF_BALANCE * 1e12:.0f} ps off the balance code's {balanced * 1e12:+.2f} ps "
+          f"({error * 1e12:+.2f} ps at {vctrl:.5f} V from the balance run's free period)")
 
-    # the run that reached its end, by column name, for the lock plot
-    names = ["time", *VECTORS]
-    (workdir / "loop.dat").unlink(missing_ok=True)
-    np.savetxt(workdir / "loop.dat", np.column_stack([table[name] for name in names]), fmt="%.9e",
-               header=" ".join(names), comments="")
-    (workdir / "step_time.txt").write_text(f"{step_time:.12g}\n")
-    (workdir / "cycles.txt").write_text(f"{ran}\n")
-    report(result)
+    # The two runs share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(attempts, "settle", lambda limit, attempt: settling(
+            env, workdir, vdd, op, trim, parameters, limit, attempt, args.cycles))
+        transistor_job = pool.submit(attempts, "transistor", lambda limit, attempt: transistor(
+            env, workdir, vdd, op, trim, preset, limit, attempt))
+        settle, transistor_run = settle_job.result(), transistor_job.result()
+    save(workdir, settle, "settle")
+    save(workdir, transistor_run, "transistor")
+    report(settle, transistor_run)
+    acquisition_fit(settle, vdd, hand_figures(kvco))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, balance_bench.BenchError, ring_bench.BenchError, ngspice_session.SessionError, MeasureError,
-            kit.KitError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)

@@ -6,8 +6,8 @@ biome-pulse PFD, charge pump, loop filter and bias at tt
 .include ../build/spice/charge_pump.spice
 .include ../build/spice/loop_filter.spice
 .include ../build/spice/bias.spice
-* kit cell with its M devices renamed to N
-.include ../build/spice/asap7sc7p5t_28_R.sp
+* kit buffer, its schematic netlist with the devices renamed to N
+.include ../build/spice/kit_cells.spice
 .option method=trap
 
 * SUPPLY
@@ -26,8 +26,8 @@ xpump up upb dn dnb early pb mode g0 g1 preset ibn vmid vth_hi vth_lo vctrl_p vc
 vqctrl vctrl_p vctrl 0
 vqc1 vc1_p vc1 0
 xfilter vctrl vc1 0 loop_filter
-xhiload 0 vdd vc_hi hi_load BUFx2_ASAP7_75t_R
-xloload 0 vdd vc_lo lo_load BUFx2_ASAP7_75t_R
+xhiload vc_hi vdd 0 hi_load BUFx2_ASAP7_75t_R
+xloload vc_lo vdd 0 lo_load BUFx2_ASAP7_75t_R
 
 * OUTPUT HOLD
 * 10 Ohm holds VCTRL and VC1 at the source voltage; the start-up run opens it.
@@ -40,14 +40,14 @@ rhold1 hold1 vc1 10
 * Reference edges at 21n + 4n*k. FB offsets by cycle: 0 0 2p 2p 5p 5p -5p 500p -500p, then 0.
 * Tracking from k = 9 (CP_MODE rises at a falling reference edge), gain and EARLY by cycle:
 * 10 push, 10 pull, 01 push, 01 pull, 11 push, 00 push. PB is 200 ps from 150 ps after REF.
-xbref 0 vdd refs ref BUFx2_ASAP7_75t_R
-xbfb 0 vdd fbs fb BUFx2_ASAP7_75t_R
-xbearly 0 vdd earlys early BUFx2_ASAP7_75t_R
-xbpb 0 vdd pbs pb BUFx2_ASAP7_75t_R
-xbmode 0 vdd modes mode BUFx2_ASAP7_75t_R
-xbg0 0 vdd g0s g0 BUFx2_ASAP7_75t_R
-xbg1 0 vdd g1s g1 BUFx2_ASAP7_75t_R
-xbpre 0 vdd pres preset BUFx2_ASAP7_75t_R
+xbref refs vdd 0 ref BUFx2_ASAP7_75t_R
+xbfb fbs vdd 0 fb BUFx2_ASAP7_75t_R
+xbearly earlys vdd 0 early BUFx2_ASAP7_75t_R
+xbpb pbs vdd 0 pb BUFx2_ASAP7_75t_R
+xbmode modes vdd 0 mode BUFx2_ASAP7_75t_R
+xbg0 g0s vdd 0 g0 BUFx2_ASAP7_75t_R
+xbg1 g1s vdd 0 g1 BUFx2_ASAP7_75t_R
+xbpre pres vdd 0 preset BUFx2_ASAP7_75t_R
 vref refs 0 dc 0 pulse(0 {vdd} 21n 20p 20p 1.98n 4n)
 vfb fbs 0 dc 0 pwl(0n 0 21n 0 21.02n {vdd} 23n {vdd} 23.02n 0 25n 0 25.02n {vdd} 27n {vdd}
 + 27.02n 0 29.002n 0 29.022n {vdd} 31.002n {vdd} 31.022n 0 33.002n 0 33.022n {vdd}

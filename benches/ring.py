@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.edges import MeasureError, read_table  # noqa: E402
+from measure.edges import MeasureError  # noqa: E402
 from measure import ring  # noqa: E402
-import kit  # noqa: E402
+import spicebench  # noqa: E402
+from spicebench import BenchError, level_pwl, pwl  # noqa: E402
 
 # TIMING (s)
 RAMP = 1.0e-9            # supply ramp from 0
@@ -20,6 +19,9 @@ FIRST_BAND = 2.5e-9      # first band segment begins
 DWELL = 2.0e-9           # one band code
 SETTLE = 0.4e-9          # skipped at the start of each segment
 STEP_LIMIT = 2e-12
+# The band sweeps read the ring 0.02% (1.5 GHz) to 0.6% (8.4 GHz) slow at 4 ps against
+# 2 ps (tt, VMID), well inside the margins of the ring rows, for half the CPU time.
+SWEEP_STEP_LIMIT = 4e-12
 
 VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.45
@@ -36,42 +38,15 @@ PHASE_TOLERANCE = 0.05   # periods
 
 STAGES = (1, 2, 3, 4)
 PROBES = [f"{rail}{k}" for k in STAGES for rail in "pn"]
+COLUMNS = [f"v(xr.{name})" for name in PROBES] + ["i(vdd)"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
-
-
-def pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
-
-
-def level_pwl(levels, times, start=0.0):
-    """PWL at 0 or vdd that takes levels[i] from times[i], with EDGE-long transitions."""
-    points = [(start, "0")]
-    state = 0
-    for t, bit in zip(times, levels):
-        if bit != state:
-            points.append((t, "{vdd}" if state else "0"))
-            points.append((t + EDGE, "{vdd}" if bit else "0"))
-            state = bit
-    return pwl(points)
-
-
-def deck(title, env, vctrl, codes, switch_times, stop, data):
+def deck(title, env, vctrl, codes, switch_times, stop, data, step_limit=STEP_LIMIT):
     ring_spice = ROOT / "spice" / "ring.spice"
     bits = []
     for bit in range(5):
         levels = [(code >> bit) & 1 for code in codes]
-        bits.append(f"VB{bit} b{bit} 0 {level_pwl(levels, switch_times)}")
+        bits.append(f"VB{bit} b{bit} 0 {level_pwl(levels, switch_times, EDGE)}")
     hold = pwl([(0, 0), (RAMP, "{vdd}"), (HOLD_RELEASE, "{vdd}"), (HOLD_RELEASE + EDGE, 0)])
     probes = " ".join(f"v(xr.{name})" for name in PROBES)
     return f"""{title}
@@ -107,7 +82,7 @@ Ctn4 tn4 0 {{0.5f*cscale}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.6g} 0 {STEP_LIMIT:.6g}
+tran 1p {stop:.6g} 0 {step_limit:.6g}
 wrdata {data} {probes} i(vdd)
 quit
 .endc
@@ -115,43 +90,10 @@ quit
 """
 
 
-def spice_init(workdir):
-    """Without a start-up folder from signoff, ngspice reads this one from the run folder."""
-    if os.environ.get("SPICE_USERINIT_DIR"):
-        return
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so the device models can't load")
-    (workdir / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
-
-
-def simulate(name, text, stop, workdir):
-    deck_path = workdir / f"{name}.cir"
-    data_path = workdir / f"{name}.dat"
-    log_path = workdir / f"{name}.log"
-    if data_path.exists():
-        data_path.unlink()
-    deck_path.write_text(text.replace("DATAFILE", str(data_path)))
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck_path.name} (exit {result.returncode}), see {log_path}")
-    for failure in ("Timestep too small", "doAnalyses: ", "simulation(s) aborted"):
-        if failure in log_text:
-            raise BenchError(f"ngspice aborted {deck_path.name} ({failure.strip()}), see {log_path}")
-    columns = ["time"] + [f"v(xr.{name})" for name in PROBES] + ["i(vdd)"]
-    table = read_table(data_path, columns)
-    if table["time"][-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{deck_path.name} stopped at {table['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns")
-    return table
-
-
 def check_start(env, workdir, vdd):
     stop = START_STOP
     text = deck("ring start from a supply ramp", env, VCTRL_START, [START_CODE], [0.0], stop, "DATAFILE")
-    table = simulate("start", text, stop, workdir)
+    table = spicebench.simulate("start", text, stop, workdir, COLUMNS)
     time = table["time"]
     held = time <= HOLD_RELEASE
     p1 = table["v(xr.p1)"][held][-1]
@@ -179,8 +121,8 @@ def check_start(env, workdir, vdd):
 def sweep(env, workdir, vdd, vctrl, name):
     times = [FIRST_BAND + DWELL * i for i in range(len(CODES))]
     stop = times[-1] + DWELL
-    text = deck(f"ring bands at vctrl {vctrl}", env, vctrl, CODES, times, stop, "DATAFILE")
-    table = simulate(name, text, stop, workdir)
+    text = deck(f"ring bands at vctrl {vctrl}", env, vctrl, CODES, times, stop, "DATAFILE", SWEEP_STEP_LIMIT)
+    table = spicebench.simulate(name, text, stop, workdir, COLUMNS)
     steps = times + [stop]
     rails = [table[f"v(xr.{name})"] for name in PROBES]
     frequencies = ring.band_frequencies(table["time"], rails, vdd / 2, steps, SETTLE)
@@ -194,12 +136,11 @@ def supply_current(table, steps):
 
 
 def main():
-    env = environment()
-    workdir = Path(env["SIGNOFF_DIR"])
-    workdir.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-    spice_init(workdir)
-    env["KIT_CELLS"] = str(kit.cells(workdir))
+    env = spicebench.environment()
+    workdir = spicebench.workdir(env)
+    vdd = spicebench.vdd(env)
+    spicebench.spice_init(workdir)
+    env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
 
     check_start(env, workdir, vdd)
     f_low, i_low = sweep(env, workdir, vdd, VCTRL_LOW, "low")
@@ -221,7 +162,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, kit.KitError) as error:
+    except (BenchError, MeasureError) as error:
         # Only the three figure lines may hold an equals sign.
         print("ring bench failed: " + str(error).replace("=", " is "))
         sys.exit(1)

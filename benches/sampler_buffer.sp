@@ -7,9 +7,9 @@ Sampler and output buffer testbench, tt
 .csparam supply={vdd}
 
 * CELLS
-* The kit cells are the PDK's cell netlist as rebuilt in build/spice: M devices renamed to N, W
-* dropped, and the 1e-5 ohm shorts raised to 1 ohm, because those stall the time step.
-.include ../build/spice/asap7sc7p5t_28_R.sp
+* The kit buffers are their schematic netlists, as the command benches use them: M devices
+* renamed to N and W dropped.
+.include ../build/spice/kit_cells.spice
 .include ../build/spice/sampler.spice
 .include ../build/spice/out_buffer.spice
 
@@ -28,9 +28,9 @@ VBUF vdd_buffer 0 PWL(0 0 50p {vdd})
 VSTB stb_source 0 PULSE(0 {vdd} 230p 20p 20p 100p 550p)
 VP4 p_source 0 PWL(0 {vdd*(1-prior)} 400p {vdd*(1-prior)} 420p {vdd} {780p-lead} {vdd} {800p-lead} 0)
 VN4 n_source 0 PWL(0 {vdd*prior} 400p {vdd*prior} 420p 0 {780p-lead} 0 {800p-lead} {vdd})
-XBS 0 vdd stb_source stb BUFx2_ASAP7_75t_R
-XBP 0 vdd p_source p4 BUFx2_ASAP7_75t_R
-XBN 0 vdd n_source n4 BUFx2_ASAP7_75t_R
+XBS stb_source vdd 0 stb BUFx2_ASAP7_75t_R
+XBP p_source vdd 0 p4 BUFx2_ASAP7_75t_R
+XBN n_source vdd 0 n4 BUFx2_ASAP7_75t_R
 
 * stage 4 taps
 NTP1 tp4 p4 vdd vdd pmos_lvt l=20n nfin=2
@@ -47,8 +47,8 @@ NL2 early_load early 0 0 nmos_lvt l=20n nfin=1
 * OUTPUT BUFFER
 VCP cp_source 0 PULSE(0 {vdd} 0 20p 20p {period/2-20p} {period})
 VCN cn_source 0 PULSE({vdd} 0 0 20p 20p {period/2-20p} {period})
-XBCP 0 vdd cp_source pk BUFx2_ASAP7_75t_R
-XBCN 0 vdd cn_source nk BUFx2_ASAP7_75t_R
+XBCP cp_source vdd 0 pk BUFx2_ASAP7_75t_R
+XBCN cn_source vdd 0 nk BUFx2_ASAP7_75t_R
 
 * ring tap pair
 NTK1 tpk pk vdd vdd pmos_lvt l=20n nfin=2

@@ -9,7 +9,7 @@ ring, divider and window generator with one reference edge early at SEL's openin
 .param vdd=0.7 cwire=0.15e-15 rscale=1.0 cscale=1.0
 .param vctrl=0.3305 b0=0 b1=0 b2=0 b3=1 b4=0
 
-.include ../build/spice/asap7_bufx2.spice
+.include ../build/spice/kit_cells.spice
 .include ../build/spice/ring_stage.spice
 .include ../build/spice/inject_stage.spice
 .include ../build/spice/divider.spice
@@ -48,7 +48,7 @@ vsrc ref_src 0 pwl(0 0
 + {tfirst+3*tref} 0 {tfirst+3*tref+20p} {vdd} {tfirst+3.5*tref} {vdd} {tfirst+3.5*tref+20p} 0
 + {tfirst+4*tref-shift} 0 {tfirst+4*tref-shift+20p} {vdd} {tfirst+4.5*tref} {vdd} {tfirst+4.5*tref+20p} 0
 + {tfirst+5*tref} 0 {tfirst+5*tref+20p} {vdd})
-xbuf 0 vdd ref_src ref BUFx2_ASAP7_75t_R
+xbuf ref_src vdd 0 ref BUFx2_ASAP7_75t_R
 
 * RING, DIVIDER AND WINDOW AT N = 16
 xring ref sel hold vctrl band0 band1 band2 band3 band4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring

@@ -6,16 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import read_table  # noqa: E402
+from spicebench import BenchError, Runaway, failures  # noqa: E402
 
-FAILURES = ("aborted", "Error", "error:")
-
-
-class SessionError(RuntimeError):
-    pass
-
-
-class Runaway(SessionError):
-    pass
+# A command that ngspice refuses prints one of these and changes nothing, so a reply fails on them too.
+COMMAND_ERRORS = ("aborted", "Error", "error:")
 
 
 class Session:
@@ -50,7 +44,7 @@ class Session:
             self.process.stdin.write("\n".join(commands + (f"echo {tag}",)) + "\n")
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise SessionError(f"ngspice ended early, see {self.log_path}") from None
+            raise BenchError(f"ngspice ended early, see {self.log_path}") from None
         lines = []
         for line in self.process.stdout:
             self.log.write(line)
@@ -58,39 +52,44 @@ class Session:
                 break
             lines.append(line)
         else:
-            raise SessionError(f"ngspice ended before answering, see {self.log_path}")
+            raise BenchError(f"ngspice ended before answering, see {self.log_path}")
+        found = failures("".join(lines))
+        if any(stopped for _, stopped in found):
+            raise Runaway(f"{self.deck.name}: {', '.join(message for message, _ in found)}, see {self.log_path}")
+        if found:
+            raise BenchError(f"{self.deck.name}: {', '.join(message for message, _ in found)}, see {self.log_path}")
         for line in lines:
-            # Only the log names the simulator's own message, because a bench's output that
-            # quotes it voids the bench's figures even after a retry has reached its end.
-            if "Timestep too small" in line:
-                raise Runaway(f"{self.deck.name}: the time step collapsed, see {self.log_path}")
-            if any(failure in line for failure in FAILURES):
-                raise SessionError(f"{self.deck.name}: {line.strip()}, see {self.log_path}")
+            if any(error in line for error in COMMAND_ERRORS):
+                raise BenchError(f"{self.deck.name}: {line.strip()}, see {self.log_path}")
         return lines
 
-    def run_until(self, condition):
-        """Simulate on until condition, an ngspice stop-when expression, holds, and return the table so far."""
+    def run_until(self, condition, names=None):
+        """Simulate on until condition, an ngspice stop-when expression, holds, and return the table so far.
+
+        names picks the columns to read, all of them by default.
+        """
         if self.started:
             command = "resume"
         else:
             command = f"tran 1p {self.stop:.9g} {self.start:.9g} {self.step_limit:.6g} uic"
         self.send("delete all", f"stop when {condition}", command)
         self.started = True
-        return self.table()
+        return self.table(names)
 
-    def run_to(self, time):
+    def run_to(self, time, names=None):
         """Simulate on to time, or to the end of the transient."""
-        table = self.run_until(f"time > {time:.9g}")
+        table = self.run_until(f"time > {time:.9g}", names)
         end = table["time"][-1]
         if end < min(time, self.stop) * (1 - 1e-9):
             raise Runaway(f"{self.deck.name} stopped at {end * 1e9:.3f} ns of {min(time, self.stop) * 1e9:.3f} ns, "
                           f"see {self.log_path}")
         return table
 
-    def table(self):
-        self.send(f"wrdata {self.data} {' '.join(self.columns.values())}")
-        table = read_table(self.data, ["time", *self.columns.values()])
-        return {"time": table["time"]} | {name: table[vector] for name, vector in self.columns.items()}
+    def table(self, names=None):
+        columns = {name: self.columns[name] for name in (names or self.columns)}
+        self.send(f"wrdata {self.data} {' '.join(columns.values())}")
+        table = read_table(self.data, ["time", *columns.values()])
+        return {"time": table["time"]} | {name: table[vector] for name, vector in columns.items()}
 
     def alter(self, source, points):
         values = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)

@@ -86,10 +86,11 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - 128 ring runs a corner from supply ramps, and a 60-cycle run of the 500-transistor loop,
        may pass 30 minutes a corner.
      - CI passes its aim or its limit
-     - One ring run for each VCTRL end and wire load with the bands stepped inside it. The loop
-       is timed on 10 cycles first and split if 60 cycles pass 30 minutes.
-     - CPU minutes of each bench in the README. 60 loop cycles take about 70 CPU-minutes a
-       corner at the 2 ps step that ngspice needs, and the split run is not built
+     - One ring run for each VCTRL end and wire load with the bands stepped inside it, at a 4 ps
+       step limit. The loop is split: a settling run with a behavioural oscillator and divider,
+       and 10 reference cycles on transistors alone, side by side.
+     - CPU minutes of each bench in the README, from the CI run. The 60-cycle run of the whole
+       deck stays a make target (``make loop-tt``) and is recorded in the datasheet
    * - S1
      - One PRESET pin both stops the ring and holds VCTRL, so band search counts a stopped ring,
        or counts at the wrong VCTRL if PRESET is released.
@@ -189,20 +190,21 @@ of the simulator's Newton iterations through the loop deck.
      - The loop deck died of a Newton runaway in fast dynamic nodes (the kit's model has no
        voltage limiting), at tt at 46.7 ns and at ff_cold at 99 ns.
      - no lock figure at tt and ff
-     - Floating nodes removed (finding 11). Trapezoidal integration. A run that dies is repeated
-       once at the next step limit (2.0, then 1.7 ps), and every attempt is printed. The split
-       run of the specification is not built yet.
-     - loop bench at every corner: tt and ss_hot reach their ends at 2.0 ps, while the ff_cold
-       pre-run still dies at an FB rising edge at both limits (34.64 and 30.67 ns), as it did
-       before the divider's repair; the split run stands in ``signoff/pending``
+     - Floating nodes removed (finding 11). Trapezoidal integration. A loop run that dies is
+       repeated from its start at 1.4 ps (the balance run at 1.7 ps), and every attempt is
+       printed. The split runs replace the 41 ns pre-run and 60 cycles of the whole deck.
+     - loop bench at every corner: the transistor runs of 84 ns reach their ends at 2.0 ps at
+       tt, ss_hot and ff_cold, where the earlier ff_cold pre-run died at an FB rising edge at
+       34.64 ns (2.0 ps) and 30.67 ns (1.7 ps)
    * - 18
      - The pump pulse PB is 120 ps wide at ff and 310 ps at ss, so a decision moves the injected
        cycle 0.61 ps at ff and about 1.2 ps at ss.
      - slower pull-in at ff
      - None now. The model will take the measured width at each corner, and lock time at ff
        shows whether it matters.
-     - loop bench lock at ff_cold (no figure yet, the pre-run dies of the runaway); model bench
-       (not built yet)
+     - loop bench, settling run: pull-in of 0.7 ps a cycle at ff_cold against 0.8 at tt and
+       1.0 at ss_hot, and lock in 40 cycles at ff_cold, on the limit (part of it the behavioural
+       oscillator's offset, listed in ``signoff/pending``); model bench (not built yet)
    * - 19
      - The first decision after handover read where the PFD left the ring's own edge, so EARLY
        was 1 whatever the error, and LOCK rose at the second injected edge with the handover

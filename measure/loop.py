@@ -86,6 +86,22 @@ def find_lock(table, vdd, cycle_of):
     return rise, cycle, None
 
 
+def lock_held(table, vdd, step_time, settled=SETTLED_CYCLES):
+    """Whether LOCK has risen with injection on after the step and held since, for settled
+    reference edges with injection on. Reads only time, ref, inj_en and lock."""
+    check_columns(table, ("time", "ref", "inj_en", "lock"))
+    time = table["time"]
+    rises = crossings(time, table["lock"], vdd / 2, "rise")
+    rises = rises[(rises > step_time) & high_at(table, "inj_en", rises, vdd)]
+    if not rises.size:
+        return False
+    if np.any(crossings(time, table["lock"], vdd / 2, "fall") > rises[-1]):
+        return False
+    edges = crossings(time, table["ref"], vdd / 2, "rise")
+    edges = edges[edges > rises[-1]]
+    return int(np.sum(high_at(table, "inj_en", edges, vdd))) >= settled
+
+
 # TRACKING DECISIONS
 
 def sign_decisions(table, vdd, rises, edges, errors):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from measure.loop import COLUMNS, LOCK_ERROR_PS, analyse, analyse_table
+from measure.loop import COLUMNS, LOCK_ERROR_PS, analyse, analyse_table, lock_held
 from measure.plot import plot_lock
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -475,3 +475,35 @@ def test_lock_plot(tmp_path, lock):
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert int.from_bytes(data[16:20], "big") == 800 and int.from_bytes(data[20:24], "big") == 500
     assert len(data) < 100_000
+
+
+# QUICK LOCK CHECK
+
+def lock_table(lock_rise, injection_from=0, lock_fall=None, edges=30):
+    """REF rises every 4 ns from 2 ns, edges + 1 times; LOCK rises half a period after edge lock_rise,
+    INJ_EN half a period before edge injection_from."""
+    time = np.arange(0, (edges + 1) * 4e-9, 20e-12)
+    ref = np.where((time - 2e-9) % 4e-9 < 2e-9, 0.7, 0.0) * (time > 2e-9)
+    lock = np.where(time > 2e-9 + (lock_rise + 0.5) * 4e-9, 0.7, 0.0)
+    if lock_fall is not None:
+        lock[time > 2e-9 + (lock_fall + 0.5) * 4e-9] = 0.0
+    inj_en = np.where(time > 2e-9 + (injection_from - 0.5) * 4e-9, 0.7, 0.0)
+    return {"time": time, "ref": ref, "inj_en": inj_en, "lock": lock}
+
+
+def test_lock_held_counts_injected_edges_after_the_last_rise():
+    assert lock_held(lock_table(10, edges=26), 0.7, 1e-9)
+    assert not lock_held(lock_table(10, edges=25), 0.7, 1e-9)
+
+
+def test_lock_held_fails_on_a_fall_or_without_injection_or_before_the_step():
+    assert not lock_held(lock_table(5, lock_fall=12), 0.7, 1e-9)
+    assert not lock_held(lock_table(5, injection_from=8), 0.7, 1e-9)
+    assert not lock_held(lock_table(5), 0.7, 30e-9)
+
+
+def test_lock_held_needs_its_columns():
+    table = lock_table(5)
+    del table["lock"]
+    with pytest.raises(MeasureError):
+        lock_held(table, 0.7, 1e-9)

@@ -1,12 +1,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import kit  # noqa: E402
 import loop  # noqa: E402
+
+VDD = 0.7
 
 
 def test_target_voltage_interpolates():
@@ -28,21 +30,69 @@ def test_target_voltage_refuses_a_falling_curve_and_a_target_outside():
         loop.target_voltage([0.2, 0.3, 0.4], [3.0e9, 3.5e9, 3.8e9], 4.0e9)
 
 
-def test_stepped_reference_rises_a_phase_step_after_the_second_feedback_edge():
-    text, first = loop.stepped_reference(23e-9, 31e-9, 10e-12)
-    assert first == pytest.approx(31e-9 + loop.T_REF / 12 - 10e-12)
+def test_off_balance_voltage_known_answer():
+    # 16 periods of 250 ps at 5 GHz/V: 5 ps of injected-cycle error a millivolt
+    vctrl, error = loop.off_balance_voltage(0.33, 5e9, 250e-12, 3e-12)
+    assert error == pytest.approx(0.0, abs=1e-18)
+    assert vctrl == pytest.approx(0.33 + 0.6e-3)
+    assert loop.off_balance_voltage(0.33, 5e9, 250e-12, -3e-12)[0] == pytest.approx(0.33 - 0.6e-3)
+    vctrl, error = loop.off_balance_voltage(0.33, 5e9, 250.1e-12, -3e-12)
+    assert error == pytest.approx(-1.6e-12)
+    assert vctrl == pytest.approx(0.33 - 1.4e-12 / (16 * 250.1e-12 ** 2 * 5e9))
+
+
+def test_reference_is_steady_until_the_release_then_rests_low_until_placed():
+    reference = loop.Reference(VDD)
+    rises = [t for (t, v), (_, before) in zip(reference.points[1:], reference.points) if v == VDD and before == 0]
+    assert len(rises) == loop.HOLD_FALLS
+    assert np.diff(rises) == pytest.approx([loop.T_REF] * (loop.HOLD_FALLS - 1))
+    assert reference.release == pytest.approx(rises[-1] - loop.EDGE + loop.T_REF / 2)
+    assert reference.points[-1][1] == 0.0
+    fast = loop.Reference(VDD, 1e-9)
+    assert fast.release == pytest.approx(loop.REF_START + (loop.HOLD_FALLS - 0.5) * 1e-9)
+    reference.place(20e-9, 3)
+    assert reference.points[-12] == (20e-9, 0.0)
+    assert reference.points[-1] == pytest.approx((20e-9 + 2 * loop.T_REF + loop.T_REF / 2 + loop.EDGE, 0.0))
+
+
+def fb_table(rises, width=0.25e-9, rest=0.0):
+    time = np.arange(0, 30e-9, 5e-12)
+    fb = np.full_like(time, rest)
+    for rise in rises:
+        fb[(time >= rise) & (time < rise + width)] = VDD
+    return {"time": time, "fb": fb}
+
+
+def test_first_feedback_after_the_release():
+    table = fb_table([3e-9, 9e-9, 13e-9])
+    assert loop.first_feedback(table, VDD, 6e-9) == pytest.approx(9e-9, abs=6e-12)
+    assert loop.first_feedback(table, VDD, 10e-9) == pytest.approx(13e-9, abs=6e-12)
+    assert loop.first_feedback(table, VDD, 14e-9) is None
+
+
+def test_first_feedback_skips_a_rise_from_mid_rail():
+    table = fb_table([9e-9, 13e-9], rest=0.0)
+    table["fb"][(table["time"] > 6.5e-9) & (table["time"] < 8.5e-9)] = 0.36
+    assert loop.first_feedback(table, VDD, 6e-9) == pytest.approx(13e-9, abs=6e-12)
+
+
+def test_free_period_from_the_last_stage_one_falls():
+    time = np.arange(0, 5e-9, 1e-12)
+    p1 = np.where((time % 250e-12) < 125e-12, VDD, 0.0)
+    table = {"time": time, "p1": p1}
+    assert loop.free_period(table, VDD, 0.3e-9, 4.9e-9) == pytest.approx(250e-12, abs=2e-12)
     with pytest.raises(loop.BenchError):
-        loop.stepped_reference(40e-9, 31e-9, 10e-12)
+        loop.free_period(table, VDD, 0.3e-9, 1.0e-9)
 
 
-def test_kit_cells_are_converted(tmp_path):
-    text = kit.cells(tmp_path).read_text()
-    assert ".SUBCKT BUFx2_ASAP7_75t_R A VDD VSS Y" in text
-    assert "\nM" not in text and " w=" not in text
-    assert text.count("\nN") >= 6
-
-
-def test_kit_cells_fail_without_the_kit(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(kit.KitError):
-        kit.cells(tmp_path)
+def test_hand_figures_follow_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.0")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.0")
+    omega, damping = loop.hand_figures(4.93e9)
+    assert omega == pytest.approx(15.25e6, rel=0.01)
+    assert damping == pytest.approx(0.877, rel=0.01)
+    monkeypatch.setenv("SIGNOFF_CSCALE", "1.2")
+    assert loop.hand_figures(4.93e9)[0] == pytest.approx(omega / np.sqrt(1.2))
+    monkeypatch.delenv("SIGNOFF_RSCALE")
+    with pytest.raises(loop.BenchError):
+        loop.hand_figures(4.93e9)

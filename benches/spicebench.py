@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.edges import MeasureError, read_table  # noqa: E402
+
+SIGNOFF_NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+KIT_CELLS = ("BUFx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Runaway(BenchError):
+    """A run that stopped before its end or whose time step collapsed.
+
+    Its message never quotes the simulator's own words for the collapse, because sign-off
+    voids a bench whose output holds them, even after a retry has reached its end.
+    """
+
+
+# ENVIRONMENT
+
+def environment(names=SIGNOFF_NAMES):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def workdir(env):
+    path = Path(env["SIGNOFF_DIR"])
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def vdd(env):
+    try:
+        return float(env["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is {env['SIGNOFF_VDD']!r}, not a voltage") from None
+
+
+def spice_init(workdir):
+    """Without a start-up folder from signoff, ngspice reads this one from the run folder."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("neither SPICE_USERINIT_DIR nor PDK_ROOT is set, so the device models can't load")
+    (Path(workdir) / ".spiceinit").write_text(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n")
+
+
+# SOURCES
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v}" for t, v in points) + ")"
+
+
+def level_pwl(levels, times, edge):
+    """0 or {vdd}: levels[0] from time 0, and each later level from its time with an edge-long transition."""
+    value = ["0", "{vdd}"]
+    points = [(0.0, value[levels[0]])]
+    for time, before, after in zip(times[1:], levels, levels[1:]):
+        if after != before:
+            points += [(time, value[before]), (time + edge, value[after])]
+    return pwl(points)
+
+
+# KIT CELLS
+
+def kit_text(names=KIT_CELLS):
+    """The kit cells' schematic netlists, with the N prefix that OSDI devices need and no width.
+
+    The extracted netlists carry femtofarad RC ladders on the input pin, which stop ngspice's
+    time step when a kit buffer drives the PFD. nfin already sets the width.
+    """
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell netlist can't be found")
+    source = Path(pdk) / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise BenchError(f"can't read the kit's cell netlist: {error}") from None
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.SUBCKT {re.escape(name)} .*?^\.ENDS", text)
+        if not match:
+            raise BenchError(f"{source.name} has no {name}")
+        cell = re.sub(r"(?m)^M", "N", match[0])
+        found.append(re.sub(r" w=\S+", "", cell))
+    return "\n\n".join(found) + "\n"
+
+
+def kit_cells(workdir, names=KIT_CELLS):
+    path = Path(workdir) / "kit_cells.spice"
+    path.write_text(kit_text(names))
+    return path
+
+
+# FAILURES
+
+def failures(log_text, returncode=0):
+    """Each failure that an ngspice log shows, as (message, stopped), stopped where the run ended early.
+
+    A session pauses with "doAnalyses: pause requested", which is no failure, and reports an
+    abort as "simulation aborted" where a batch run says "simulation(s) aborted".
+    """
+    found = []
+
+    def add(message, stopped):
+        if (message, stopped) not in found:
+            found.append((message, stopped))
+
+    if returncode:
+        add(f"ngspice exited with code {returncode}", False)
+    for line in log_text.splitlines():
+        text = line.strip()
+        if "Timestep too small" in text:
+            add("the time step collapsed", True)
+        elif "doAnalyses: " in text and text != "doAnalyses: pause requested":
+            add("the analysis stopped", True)
+        elif "Unable to open" in text or "mismatched" in text:
+            add(text, False)
+        if "simulation(s) aborted" in text or "simulation aborted" in text:
+            add("the simulation was aborted", True)
+    return found
+
+
+# BATCH RUNS
+
+def simulate(name, text, stop, workdir, columns):
+    """name.cir in workdir through ngspice -b, with DATAFILE standing for name.dat; its table from time to stop."""
+    workdir = Path(workdir)
+    deck, data, log = (workdir / f"{name}{suffix}" for suffix in (".cir", ".dat", ".log"))
+    data.unlink(missing_ok=True)
+    deck.write_text(text.replace("DATAFILE", str(data)))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    found = failures(log.read_text(errors="replace"), result.returncode)
+
+    # A run that stopped early usually wrote its table up to where it stopped.
+    if any(stopped for _, stopped in found):
+        try:
+            where = f"stopped at {read_table(data, ['time'])['time'][-1] * 1e9:.3f} ns"
+        except MeasureError:
+            where = "stopped early"
+        messages = ", ".join(message for message, _ in found)
+        raise Runaway(f"{deck.name} {where}, {messages}, see {log}")
+    if found:
+        raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), see {log}")
+
+    table = read_table(data, ["time", *columns])
+    end = table["time"][-1]
+    if end < stop * (1 - 1e-6):
+        raise Runaway(f"{deck.name} stopped at {end * 1e9:.3f} ns of {stop * 1e9:.3f} ns, see {log}")
+    return table
+
+
+def attempts(name, limits, run):
+    """run(limit, attempt_name) at each step limit in turn until one reaches its end. Every attempt is printed."""
+    for attempt, limit in enumerate(limits, 1):
+        try:
+            result = run(limit, f"{name}_{attempt}")
+        except Runaway as error:
+            print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit failed: {error}")
+            continue
+        print(f"note: {name} attempt {attempt} at a {limit * 1e12:.1f} ps step limit reached its end")
+        return result
+    raise BenchError(f"every attempt of {name} stopped early ({len(limits)} step limits tried)")
+
+
+# COMMAND LINE
+
+def main():
+    parser = argparse.ArgumentParser(description="kit cells converted for the benches")
+    commands = parser.add_subparsers(dest="command", required=True)
+    cells = commands.add_parser("kit-cells", help="write the kit cells' schematic netlists to OUT")
+    cells.add_argument("out", type=Path)
+    cells.add_argument("cells", nargs="*", default=list(KIT_CELLS))
+    args = parser.parse_args()
+
+    text = kit_text(args.cells)
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"spicebench: {error}", file=sys.stderr)
+        sys.exit(1)

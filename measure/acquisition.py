@@ -1,0 +1,93 @@
+import numpy as np
+from scipy.optimize import least_squares
+
+from .edges import MeasureError, crossings
+
+LEAST_EDGES = 6
+
+
+# PHASE ERROR
+
+def phase_errors(time, ref, fb, inj_en, cp_mode, vdd, step_time, period=4e-9):
+    """REF's lag behind FB at each reference edge while the PFD drives VCTRL, from the step to handover.
+
+    Times are counted from the first of those edges. The PFD drives VCTRL while CP_MODE is low.
+    """
+    rises = crossings(time, ref, vdd / 2, "rise")
+    feedback = crossings(time, fb, vdd / 2, "rise")
+    rises = rises[rises > step_time - period / 4]
+    if not rises.size or abs(rises[0] - step_time) > period / 4:
+        raise MeasureError(f"no reference edge at the step ({step_time * 1e9:.3f} ns)")
+    injected = np.interp(rises, time, inj_en) > vdd / 2
+    if np.any(injected):
+        rises = rises[:int(np.argmax(injected))]
+    acquiring = np.interp(rises, time, cp_mode) < vdd / 2
+    if not np.any(acquiring):
+        raise MeasureError("the PFD never drives VCTRL between the step and handover")
+    rises = rises[int(np.argmax(acquiring)):]
+    if np.any(np.interp(rises, time, cp_mode) > vdd / 2):
+        raise MeasureError("the PFD stops driving VCTRL before handover")
+    if rises.size < LEAST_EDGES:
+        raise MeasureError(f"{rises.size} reference edges in acquisition before handover, fewer than {LEAST_EDGES}")
+
+    lags = []
+    for rise in rises:
+        near = feedback[np.abs(feedback - rise) < period / 2]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} FB edges within half a period of the reference edge at "
+                               f"{rise * 1e9:.3f} ns")
+        lags.append(rise - near[0])
+    return rises - rises[0], np.asarray(lags)
+
+
+# SECOND-ORDER RESPONSE
+
+def free_response(t, phase, slope, omega, damping):
+    """Phase error of a second-order loop from a phase error and its rate of change at t = 0."""
+    decay = damping * omega
+    root = np.sqrt(complex(damping ** 2 - 1)) * omega
+    t = np.asarray(t, float)
+    if abs(root) < 1e-6 * omega:
+        return np.exp(-decay * t) * (phase + (slope + decay * phase) * t)
+    shape = phase * np.cosh(root * t) + (slope + decay * phase) * np.sinh(root * t) / root
+    return np.exp(-decay * t) * shape.real
+
+
+def step_response(t, step, omega, damping):
+    """Phase error of a type-II second-order loop after a phase step."""
+    return free_response(t, step, -2 * damping * omega * step, omega, damping)
+
+
+def fit(t, lags):
+    """Natural frequency (rad/s), damping, dead time (s) and rms residual (s) of the best fit.
+
+    The fit is the phase-step response of a type-II second-order loop, which starts after a
+    dead time, because the pump acts on the PFD's pulses a few cycles after acquisition
+    begins. The phase error at the first edge is left free.
+    """
+    t, lags = np.asarray(t, float), np.asarray(lags, float)
+    if t.size < LEAST_EDGES or t.size != lags.size:
+        raise MeasureError(f"{t.size} phase errors, fewer than {LEAST_EDGES} or not one a time")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(lags))):
+        raise MeasureError("a phase error is not a number")
+    if abs(lags[0]) == 0:
+        raise MeasureError("no phase error at the first edge")
+
+    span = t[-1]
+    scale = abs(lags[0])
+
+    def residual(x):
+        return (step_response(np.maximum(t - x[3] * span, 0), x[0] * scale, x[1] / span, x[2]) - lags) / scale
+
+    best = None
+    for damping in (0.5, 1.1, 2.0):
+        for omega in (0.5, 1.0, 2.0):
+            for dead in (0.0, 0.1):
+                found = least_squares(residual, [np.sign(lags[0]), omega, damping, dead],
+                                      bounds=([-3, 0.01, 0.05, 0], [3, 50, 10, 0.5]))
+                if best is None or found.cost < best.cost:
+                    best = found
+    if not best.success:
+        raise MeasureError(f"the fit did not converge: {best.message}")
+    rms = float(np.sqrt(2 * best.cost / t.size) * scale)
+    return float(best.x[1] / span), float(best.x[2]), float(best.x[3] * span), rms

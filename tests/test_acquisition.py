@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from measure.acquisition import fit, phase_errors, step_response
+from measure.edges import MeasureError
+
+PERIOD = 4e-9
+
+
+def test_response_starts_at_the_step_and_falls_with_twice_damping_times_omega():
+    t = np.array([0.0, 1e-10])
+    omega, damping = 15e6, 0.9
+    values = step_response(t, 333e-12, omega, damping)
+    assert values[0] == pytest.approx(333e-12)
+    assert (values[1] - values[0]) / 1e-10 == pytest.approx(-2 * damping * omega * 333e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("damping", [0.6, 1.0, 1.4])
+def test_response_is_continuous_through_critical_damping(damping):
+    t = np.linspace(0, 100e-9, 5)
+    near = step_response(t, 1.0, 15e6, 1.0 + 1e-7)
+    assert np.allclose(step_response(t, 1.0, 15e6, 1.0), near, atol=1e-6)
+    assert np.all(np.isfinite(step_response(t, 1.0, 15e6, damping)))
+
+
+@pytest.mark.parametrize("omega, damping", [(15.7e6, 0.9), (31.4e6, 0.45), (8e6, 1.6)])
+def test_fit_recovers_a_known_loop(omega, damping):
+    t = np.arange(20) * PERIOD
+    lags = step_response(t, 333e-12, omega, damping)
+    found = fit(t, lags)
+    assert found[0] == pytest.approx(omega, rel=0.02)
+    assert found[1] == pytest.approx(damping, rel=0.02)
+    assert found[2] < 0.1e-9
+    assert found[3] < 0.1e-12
+
+
+def test_fit_finds_a_dead_time():
+    t = np.arange(20) * PERIOD
+    lags = step_response(np.maximum(t - 8e-9, 0), 350e-12, 15e6, 0.9)
+    found = fit(t, lags)
+    assert found[0] == pytest.approx(15e6, rel=0.03)
+    assert found[1] == pytest.approx(0.9, rel=0.03)
+    assert found[2] == pytest.approx(8e-9, abs=0.3e-9)
+
+
+def test_fit_tells_a_loop_twice_as_fast_and_a_step_of_either_sign():
+    t = np.arange(20) * PERIOD
+    slow = fit(t, step_response(t, 333e-12, 15e6, 0.9))
+    fast = fit(t, step_response(t, -333e-12, 30e6, 0.9))
+    assert fast[0] / slow[0] == pytest.approx(2, rel=0.03)
+    assert fast[1] == pytest.approx(0.9, rel=0.02)
+
+
+def test_fit_reports_its_residual():
+    t = np.arange(20) * PERIOD
+    lags = step_response(t, 333e-12, 15e6, 0.9) + np.where(np.arange(20) % 2, 2e-12, -2e-12)
+    assert fit(t, lags)[3] == pytest.approx(2e-12, rel=0.3)
+
+
+def test_fit_refuses_too_few_and_garbled_errors():
+    t = np.arange(5) * PERIOD
+    with pytest.raises(MeasureError):
+        fit(t, step_response(t, 333e-12, 15e6, 0.9))
+    t = np.arange(10) * PERIOD
+    lags = step_response(t, 333e-12, 15e6, 0.9)
+    lags[3] = np.nan
+    with pytest.raises(MeasureError):
+        fit(t, lags)
+    with pytest.raises(MeasureError):
+        fit(t, lags[:-1])
+
+
+def pulses(times, width, time):
+    wave = np.zeros_like(time)
+    for start in times:
+        wave[(time >= start) & (time < start + width)] = 0.7
+    return wave
+
+
+def run(lags, handover, acquire=0):
+    """REF rises every period from 10 ns, FB rises lag earlier, the PFD drives from edge acquire and
+    injection is on from edge handover."""
+    time = np.arange(0, 120e-9, 5e-12)
+    rises = 10e-9 + PERIOD * np.arange(len(lags))
+    ref = pulses(rises, 2e-9, time)
+    fb = pulses(rises - np.asarray(lags), 0.3e-9, time)
+    inj_en = np.where(time > rises[handover] - 1e-9, 0.7, 0.0)
+    cp_mode = np.where((time > rises[acquire] - 1e-9) & (time < rises[handover] - 1e-9), 0.0, 0.7)
+    return time, ref, fb, inj_en, cp_mode, rises
+
+
+def test_phase_errors_from_acquisition_to_handover():
+    lags = [300e-12, 300e-12, 200e-12, 120e-12, -40e-12, 60e-12, 20e-12, 10e-12, 5e-12, 0.0, 0.0]
+    time, ref, fb, inj_en, cp_mode, rises = run(lags, 9, acquire=1)
+    t, found = phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0])
+    assert t == pytest.approx(PERIOD * np.arange(8), abs=1e-11)
+    assert found == pytest.approx(lags[1:9], abs=6e-12)
+
+
+def test_phase_errors_need_an_edge_at_the_step_and_fb_near_every_edge():
+    lags = [300e-12] * 10
+    time, ref, fb, inj_en, cp_mode, rises = run(lags, 9)
+    with pytest.raises(MeasureError):
+        phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0] + 1.5e-9)
+    fb[(time > rises[4] - 1e-9) & (time < rises[4] + 1e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0])
+
+
+def test_phase_errors_need_six_edges_of_acquisition_before_handover():
+    time, ref, fb, inj_en, cp_mode, rises = run([300e-12] * 10, 8, acquire=3)
+    with pytest.raises(MeasureError):
+        phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0])
+
+
+def test_phase_errors_need_the_pfd_to_drive():
+    time, ref, fb, inj_en, cp_mode, rises = run([300e-12] * 10, 9)
+    with pytest.raises(MeasureError):
+        phase_errors(time, ref, fb, inj_en, np.full_like(time, 0.7), 0.7, rises[0])

@@ -44,27 +44,33 @@ corner and wire load.
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
 | Highest ring frequency, same | at least 4.5 GHz | 5.44 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.5% (ss_hot, 1x) | ring bench, schematic |
-| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 29 cycles | loop bench, whole transistor deck, schematic |
-| Lock, every corner | 40 cycles | 29 (tt), 28 (ss_hot); none at ff_cold, where the pre-run dies of the simulator's runaway | loop bench, whole transistor deck, schematic |
-| Largest injected-cycle error after lock | 5 ps | 1.19 ps (tt), 1.96 ps (ss_hot) | loop bench, schematic |
-| Count and sign errors in the loop run | 0 | 0 and 0 at tt and ss_hot | loop bench, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot) | loop bench, schematic |
+| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 34 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
+| Lock, every corner | 40 cycles | 34 (tt), 34 (ss_hot), 40 (ff_cold) | settling run |
+| Injected cycles after lock | at least 10 | 17 at every corner | settling run |
+| Largest injected-cycle error after lock | 5 ps | 2.89 ps (tt), 3.74 ps (ss_hot), 2.79 ps (ff_cold) | settling run |
+| Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
 | Injected-cycle period error after trim | 2 ps | 0.68 ps (tt), 0.47 ps (ss_hot), 0.51 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
 
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
-corner (divider bench, a row of the project's own configuration). The closed loop on transistors
-locks at tt in 29 reference cycles: the balance run presets TRIM to 21, injection starts in cycle
-16, the first injected decision is dropped, and high-gain tracking pulls the 8.9 ps handover error
-in until the decisions reverse and LOCK rises (`doc/lock.png`). At ss_hot it locks in 28 cycles
-with TRIM 27. At ff_cold the balance run presets TRIM to 15, but the pre-run dies of the kit
-model's Newton runaway at an FB rising edge at both step limits (34.64 ns at 2.0 ps, 30.67 ns at
-1.7 ps), so there is no lock figure there.
+corner (divider bench, a row of the project's own configuration).
 
-Every analog block is transistors in these runs, and the logic runs in Icarus through d_cosim. The settling run with a behavioural oscillator and divider that the
-specification allows in place of long transistor runs is not built yet.
+The loop bench measures the closed loop in two runs at each corner. The settling run has a
+behavioural oscillator and divider, fitted at the corner to the bench's own ring and balance runs
+on transistors, and every other block on transistors. It steps the reference 30° late and runs
+until LOCK has held 16 injected cycles. The transistor run has every block on transistors, starts
+in phase with the loop 3 ps off its balance, and runs 10 injected cycles. The behavioural
+oscillator and divider of the settling run are the only behavioural parts, and the logic runs in
+Icarus through d_cosim in both runs. The settling run at tt locks in 34 cycles (`doc/lock.png`),
+and the 60-cycle run of the whole transistor deck that it stands in for (`make loop-tt`) locks in
+32 and holds within 1.65 ps (`doc/lock_whole.png`). The behavioural oscillator leaves out two small
+effects of the transistor ring, so the settling run holds about 1.2 ps further from zero and
+reverses later; at ff_cold its lock lands on the limit. `doc/datasheet.md` gives both runs by
+corner, each fitted figure beside its transistor run, and the acquisition's natural frequency and
+damping beside the hand figures.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -76,12 +82,16 @@ Yosys, GNU make, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff
 sign-off command. Only `SIGNOFF PASS`, the last line that `signoff run` prints, is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all the set-up on a fresh machine:
+Two commands do all the set-up on a fresh machine, `make ci` and `make loop-split-tt`. The make
+targets are:
 
-| Command | What it does |
+| Target | What it does |
 |---|---|
-| `make loop-tt` | installs the Python packages, builds the netlists and the logic, runs the closed loop at the typical corner and writes the lock transient `doc/lock.png` (the committed one comes from this target's `signoff sim` run) |
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
+| `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the transistor run) and writes the settling run's lock transient `doc/lock.png` |
+| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 45 CPU-minutes) |
+| `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
+| `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 
 Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from
 `benches/` with `ngspice -b` after `make block-benches`, with a `.spiceinit` that loads the
@@ -93,9 +103,9 @@ kit's OSDI model). They are not part of CI.
 |---|---|
 | `xschem/cells/` | the ten leaf cells |
 | `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
-| `spice/ring.spice`, `spice/mdll.spice` | the levels above the leaf cells |
+| `spice/` | the levels above the leaf cells (`ring.spice`, `mdll_core.spice`, `mdll.spice`), the loop bench's fixed deck (`loop.spice`), and the settling run's behavioural oscillator and divider (`ring_model.spice`, `divider_model.spice`, `mdll_model.spice`) |
 | `rtl/` | control logic (SystemVerilog) |
-| `benches/` | the ring, divider, period and loop command benches, the balance run they share, the ngspice session module, and block testbenches |
+| `benches/` | the ring, divider, period and loop command benches, the balance run they share, the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
 | `measure/` | the measurement code that the benches use, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |

@@ -205,18 +205,27 @@ and no output is unknown after reset.
 
 ## Closed loop
 
-The loop bench (`benches/loop.py`, command bench `loop`) first runs the ring alone at the corner
-to choose the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it. The balance run
-then measures the trim code at which the sampler's decision changes sign (ring, divider, window
-generator and sampler on transistors, injection on, VCTRL at that value), and TRIM is preset to
-it. A pre-run with a steady reference finds the second FB edge after the logic releases the ring.
-The main run steps the reference to 30° (333 ps) late on that edge and runs the whole transistor
-deck at N = 16 with the logic in d_cosim on Icarus, through acquisition, handover and tracking.
-The MDLL starts from a supply ramp with VCTRL and C1 at the measured voltage, and the logic's
-outputs reach it through kit buffers. Every run uses trapezoidal integration at a 2 ps step limit,
-and a run that dies of the simulator's runaway is repeated once at 1.7 ps. The main run is read
-every 4 reference cycles from cycle 24 on and ends once LOCK has held 16 injected cycles, or after
-60 cycles. No block is behavioural in these runs.
+The loop bench (`benches/loop.py`, command bench `loop`) measures the closed loop at each corner
+in two runs, as the specification allows where the whole transistor deck would take over 30
+minutes a corner. Both start from block runs of the same bench on transistors. The ring alone
+gives the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it, with the tuning
+curve around it. The balance run (ring, divider, window generator, sampler and output buffer,
+injection on, VCTRL at that value) gives the trim code at which the sampler's decision changes
+sign, and TRIM is preset to it.
+
+| Run | Blocks | Start | End | Figures |
+|---|---|---|---|---|
+| Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, loop.hold_error_ps, natural frequency and damping |
+| Transistor | every block transistors | reference in phase on the second FB edge, VCTRL preset for 3 ps of injected-cycle error off the balance code's own | 10 injected cycles after the first injected edge | loop.count_errors, loop.sign_errors, loop.power_mw |
+
+The behavioural oscillator and divider are the only behavioural parts. In both runs the logic
+runs in Icarus through d_cosim, its outputs reach the MDLL through kit buffers, and the MDLL starts
+from a supply ramp with VCTRL and C1 at the preset voltage. The reference is steady until the
+logic releases the ring at its sixth falling edge, and then stays low until the bench places its
+edges against the first FB edge that the run shows, in an ngspice session paused for the purpose.
+The two runs have no part in common, so the bench runs them side by side. Every run uses
+trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's runaway
+is repeated from its start at 1.4 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
 the last time with injection on. The hold error is the largest injected-cycle error after it. A
@@ -224,37 +233,102 @@ count error is an injected span other than 16 ring cycles, or a reference cycle 
 in which SEL did not open exactly once. A sign error is a tracking decision whose change of C1
 lengthens its own injected cycle's measured error, judged where that error is above 1 ps.
 
-| Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors | Power | Run |
-|---|---|---|---|---|---|---|---|---|
-| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 29 cycles | 16 cycles | 1.19 ps | 0, 0 (13 judged) | 0.519 mW | CI and `signoff sim`, 2.0 ps |
-| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 28 cycles | 17 cycles | 1.96 ps | 0, 0 (14 judged) | 0.424 mW | CI, 2.0 ps |
-| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | none | | | | | CI: pre-run died at 34.64 ns (2.0 ps) and 30.67 ns (1.7 ps) |
+### Results
 
-Every figure comes from the schematic. At ff_cold both attempts of the pre-run died of the kit
-model's Newton runaway at an FB rising edge, at the same times as with the divider before its
-repair, so no lock figure exists there. A smaller limit (1.4 ps) may reach the end, but a third
-attempt would cost about 45 CPU-minutes more and is left to the split run.
+From `signoff sim signoff/biome_pulse.toml loop` at each corner on the working tree before the
+CI run, schematic. Lock, the cycles after it and the hold error come from the settling run, the
+count and sign errors and the power from the transistor run.
 
-At tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic, and again in CI with
-the same figures) the pre-run and the main run reached their ends at the 2 ps limit. Injection was enabled in cycle 16, the decision
-of the first injected edge (cycle 17) was dropped with its pump pulse, and the first injected
-cycle that could be measured (cycle 18) was 8.9 ps short. High-gain tracking moved it about
-0.85 ps a cycle, the decisions first reversed in cycle 29, where LOCK rose, and the loop then held
-within 1.2 ps in low gain, with one cycle of high gain after eight equal decisions (cycle 36). The run ended after 44 cycles. 13 of the 28 tracking decisions fell on cycles off by
-more than 1 ps, and none of them moved C1 the wrong way.
+| Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
+|---|---|---|---|---|---|---|---|
+| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 34 cycles | 17 | 2.89 ps | 0, 0 (5) | 0.519 mW |
+| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 34 cycles | 17 | 3.74 ps | 0, 0 (5) | 0.424 mW |
+| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | 40 cycles | 17 | 2.79 ps | 0, 0 (5) | 0.664 mW |
 
-The balance run composes the error at the preset code 21 as +0.10 ps at tt (nominal devices,
-from the measured d_ref, d_ring, D and t_os). In the tt loop run the 16 injected cycles after lock
-lay between +0.16 and +1.19 ps, +0.58 ps on average, so the closed loop sat 0.48 ps above the
-composed figure on average, about two low-gain decision steps.
+At every corner the settling run handed over after about 18 (tt, ff_cold) to 23 (ss_hot) cycles,
+the first decision was dropped, and high-gain tracking pulled the handover error (10.1 ps at tt,
+7.9 ps at ss_hot, 11.9 ps at ff_cold) in by about 0.8, 1.0 and 0.7 ps a cycle until the decisions
+reversed and LOCK rose. At ff_cold, where the pump pulse is narrowest (finding 18 of the design
+review), that lands on the limit of 40 cycles. The
+transistor run started 2.7 ps (tt), 1.9 to 3.0 ps (ss_hot) and 3.2 ps (ff_cold) long, every
+judged decision moved C1 the right way, and every injected span held 16 ring cycles.
 
-![Lock transient](lock.png)
+The settling run holds about 1.2 ps further from zero than the transistor deck (2.89 ps against
+1.65 ps at tt, below). After lock its error settled near +1.8 ps at tt and +1.2 ps at ss_hot,
+where the whole deck settled near +0.3 ps. The behavioural oscillator has two effects of the
+transistor ring less: the cycle after an injected edge is 1.04 ps shorter than the rest, and each
+REF edge moves the ring by 0.3 to 0.8 ps even with SEL low (tt balance run). The first alone moves
+the loop's balance by about 1.1 ps. The same offset makes the settling run's own count of sign
+errors (5 of 30 judged at tt, 8 of 25 at ss_hot, 9 of 37 at ff_cold) read decisions around its balance as wrong, so
+sign errors come from the transistor run only.
 
-`doc/lock.png` was written by `python3 -m measure.plot` from that tt run (`make loop-tt` repeats
-both). The upper plot shows VCTRL and the C1 node, the lower one the error of each injected cycle
-and the cycle in which LOCK rose. Power is the MDLL's mean supply power over the last 8 reference
-cycles, with the output buffer and its 50 fF loads, in injection mode.
+![Lock transient, settling run at tt](lock.png)
 
-The settling run with a behavioural oscillator and divider, the 10-cycle transistor run started in
-lock, and the comparison with the real-number model are not built. No random jitter is given:
-these runs are noiseless.
+`doc/lock.png` was written by `python3 -m measure.plot` from the tt settling run above
+(`make loop-split-tt` repeats both).
+
+### Fitted oscillator and divider
+
+The behavioural oscillator is four stages, each rail a capacitor charged by a smooth current that
+scales with a tuning table, with stage 1's mux selecting REF's ramps while SEL is high and HOLD
+holding stage 1. Each tap is a threshold stage with its own rise and fall delay and slew, driving
+its pin through a unity buffer. The divider is a master-slave counter of smooth latches clocked by
+TN3, reading N from the NDIV levels, with FB and TC timed from the clock crossing that each follows.
+The bench fits both at every corner to its op_vctrl and balance runs, calibrates the oscillator by
+short runs of the model alone, and then checks each fitted figure in a run of the model alone,
+failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
+
+| Figure (transistors / model) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| free period between injected edges (ps) | 249.936 / 249.938 | 249.723 / 249.725 | 249.910 / 249.913 |
+| ring gain (GHz/V) | 4.931 / 4.930 | 3.703 / 3.707 | 5.100 / 5.099 |
+| REF to p1 fall, injected (ps) | 33.92 / 33.94 | 34.26 / 34.25 | 33.45 / 33.46 |
+| n4 to p1 fall, ring path (ps) | 32.54 / 32.56 | 31.26 / 31.25 | 33.44 / 33.46 |
+| n3 to TN3 rise, tap (ps) | 17.32 / 17.34 | 20.59 / 20.59 | 14.83 / 14.85 |
+| largest miss of the 34 checked delays (ps) | 0.022 | 0.040 | 0.030 |
+| TN3 rise to FB rise, divider (ps) | 30.03 / 30.04 | 39.10 / 39.10 | 24.25 / 24.30 |
+| TN3 fall to TC rise, divider (ps) | 24.02 / 24.06 | 30.79 / 30.81 | 19.38 / 19.39 |
+
+The ring figures come from the fit and check printed by the `signoff sim` runs above, made with
+the first cut of the models. The models were then rewritten to cost less (doc/failures.md) and
+refitted at tt, where every figure stayed within its tolerance, the largest ring miss 0.022 ps and
+the largest divider miss 0.015 ps. The divider counts exactly N at N = 10, 11, 16, 17 and 18 in its
+check run at every corner. The model's free period at the settling run's 2 ps step limit is 0.022%
+longer than at the 1 ps of its fit, which the loop takes up in VCTRL.
+
+### Acquisition
+
+The bench fits the phase-step response of a type-II second-order loop, after a dead time, to the
+PFD's phase error (REF's lag behind FB) at each reference edge of acquisition in the settling run,
+and prints it beside the hand figures from the measured ring gain, a 20 µA pump and the filter at
+the corner.
+
+| Corner | Fitted natural frequency, damping, dead time (rms off the fit) | Hand figures |
+|---|---|---|
+| tt | 21.3 Mrad/s, 0.59, 2.8 ns (2.7 ps) | 15.3 Mrad/s, 0.88 |
+| ss_hot | 16.0 Mrad/s, 0.62, 14.6 ns (3.3 ps) | 12.1 Mrad/s, 1.00 |
+| ff_cold | 21.5 Mrad/s, 0.58, 1.9 ns (1.1 ps) | 17.3 Mrad/s, 0.64 |
+
+The phase error holds for one to four cycles after acquisition starts before it falls, and the loop
+then pulls in faster and less damped than the hand figures, by about 35% in natural frequency. The
+cause is not found yet (it stands in `signoff/pending`), and the real-number model will take its
+gains from the block runs, not from these hand figures.
+
+### Whole transistor deck at tt
+
+`make loop-tt` runs the settling run on the whole transistor deck for up to 60 cycles, the run
+that the split stands in for. Its run before the CI run (working tree, schematic, 2.0 ps, reached
+its end) locked in 32 cycles and held 17 injected cycles after lock within 1.65 ps, with 0 count
+and 0 sign errors and 0.519 mW. Injection started in cycle 19, and the handover error of 9.5 ps was
+pulled in by about 0.85 ps a cycle. It took about 45 minutes of CPU on a loaded machine, ending
+after 48 of its 60 cycles.
+
+![Lock transient, whole deck](lock_whole.png)
+
+`doc/lock_whole.png` was written by `python3 -m measure.plot` from that run. The upper plot shows
+VCTRL and the C1 node, the lower one the error of each injected cycle and the cycle in which LOCK
+rose. Power is the MDLL's mean supply power over the last 8 reference cycles, with the output
+buffer and its 50 fF loads, in injection mode.
+
+The comparison with the real-number model is not built. No random jitter is given: these runs are
+noiseless.

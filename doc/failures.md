@@ -122,3 +122,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
   5 ps, counted from the first saved edge, so the hold error after it could not exceed 5 ps. Lock
   is now the last rise of the IP's own LOCK output with injection on, counted from the stepped
   reference edge, and the bench saves that edge.
+- **Settling run as slow as the whole deck.** The first settling run with the behavioural ring
+  and divider cost about as much a simulated nanosecond as the whole transistor deck. Its models
+  held their nodes on 10 nF so that ngspice's step control would watch them, and with the trtol of
+  1 that ngspice sets whenever an XSPICE device is present, the step fell to about 1 ps (1,173 time
+  points a ns in the tt settling run, against 510 for the transistor run). Their B sources also
+  evaluated long nested tanh expressions and their derivatives, so the two models alone took
+  0.8 ms a Newton iteration, as much as the 126-transistor ring. The models now hold their nodes on
+  0.1 fF like a transistor node and split their expressions into small B and G sources: alone they
+  take 0.11 to 0.16 ms an iteration and 501 points a ns at the 2 ps limit, with every fit check
+  still met at tt.
+- **Free period read before enough ring cycles.** The behavioural divider's first FB after the
+  release came 1.4 ns after it, and the bench measured the ring's free period between the release
+  and that edge from three stage-1 falls, so it stopped. The bench now waits for four ring cycles
+  after the release before it places the reference.
