@@ -151,8 +151,8 @@ class Session(ngspice_session.Session):
         super().__init__(name, text, workdir, step_limit, STOP_BOUND,
                          {column: column for column in balance_measure.COLUMNS[1:] + FIT_COLUMNS})
 
-    def table(self):
-        table = super().table()
+    def table(self, names=None):
+        table = super().table(names)
         if table["time"][-1] >= STOP_BOUND * (1 - 1e-6):
             raise BenchError(f"the transient reached its nominal end, see {self.log_path}")
         return table

@@ -207,3 +207,20 @@ def test_attempts_do_not_retry_other_failures(capsys):
     with pytest.raises(spicebench.BenchError, match="ngspice failed"):
         spicebench.attempts("loop", (2e-12, 1.7e-12), run)
     assert calls == ["loop_1"] and capsys.readouterr().out == ""
+
+
+def test_a_session_subclass_reads_every_column_or_some(tmp_path):
+    import balance
+    import session
+    deck = "rc for a paused read\nv1 a 0 PWL(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n"
+    runs = [session.Session("plain", deck, tmp_path, 10e-12, 2e-9, {"a": "v(a)", "b": "v(b)"}),
+            balance.Session("balance", deck, tmp_path, 10e-12)]
+    runs[1].columns = {"a": "v(a)", "b": "v(b)"}
+    for run in runs:
+        try:
+            table = run.run_to(0.5e-9)
+            assert set(table) == {"time", "a", "b"} and table["time"][-1] >= 0.5e-9
+            some = run.run_to(1.0e-9, ["b"])
+            assert set(some) == {"time", "b"} and some["b"][-1] > 0
+        finally:
+            run.close()

@@ -1,8 +1,9 @@
 # biome-pulse datasheet
 
 All figures are from schematic netlists (xschem leaf cells, estimated wire load of {cwire} on every
-local net, ideal R and C scaled by rscale and cscale). Nothing analog is drawn. Each table names
-the run that made it. Corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 105 °C, R and C 20% high)
+local net, ideal R and C scaled by rscale and cscale). Nothing analog is drawn. The loop bench's
+settling run alone has behavioural parts, its oscillator and divider, fitted to transistor runs at
+each corner. Each table names the run that made it. Corners are tt (0.7 V, 25 °C), ss_hot (0.665 V, 105 °C, R and C 20% high)
 and ff_cold (0.735 V, -20 °C, R and C 20% low).
 
 ## Ports
@@ -280,21 +281,20 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 
 | Figure (transistors / model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| free period between injected edges (ps) | 249.936 / 249.938 | 249.723 / 249.725 | 249.910 / 249.913 |
+| free period between injected edges (ps) | 249.936 / 249.938 | 249.723 / 249.724 | 249.910 / 249.912 |
 | ring gain (GHz/V) | 4.931 / 4.930 | 3.703 / 3.707 | 5.100 / 5.099 |
 | REF to p1 fall, injected (ps) | 33.92 / 33.94 | 34.26 / 34.25 | 33.45 / 33.46 |
 | n4 to p1 fall, ring path (ps) | 32.54 / 32.56 | 31.26 / 31.25 | 33.44 / 33.46 |
-| n3 to TN3 rise, tap (ps) | 17.32 / 17.34 | 20.59 / 20.59 | 14.83 / 14.85 |
-| largest miss of the 34 checked delays (ps) | 0.022 | 0.040 | 0.030 |
-| TN3 rise to FB rise, divider (ps) | 30.03 / 30.04 | 39.10 / 39.10 | 24.25 / 24.30 |
-| TN3 fall to TC rise, divider (ps) | 24.02 / 24.06 | 30.79 / 30.81 | 19.38 / 19.39 |
+| n3 to TN3 rise, tap (ps) | 17.32 / 17.34 | 20.59 / 20.60 | 14.83 / 14.85 |
+| largest miss of the 34 checked ring delays (ps) | 0.022 | 0.037 | 0.029 |
+| TN3 rise to FB rise, divider (ps) | 30.03 / 30.04 | 39.10 / 39.11 | 24.25 / 24.27 |
+| TN3 fall to TC rise, divider (ps) | 24.02 / 24.04 | 30.79 / 30.80 | 19.38 / 19.37 |
+| largest miss of the 4 divider delays (ps) | 0.015 | 0.018 | 0.023 |
 
-The ring figures come from the fit and check printed by the `signoff sim` runs above, made with
-the first cut of the models. The models were then rewritten to cost less (doc/failures.md) and
-refitted at tt, where every figure stayed within its tolerance, the largest ring miss 0.022 ps and
-the largest divider miss 0.015 ps. The divider counts exactly N at N = 10, 11, 16, 17 and 18 in its
-check run at every corner. The model's free period at the settling run's 2 ps step limit is 0.022%
-longer than at the 1 ps of its fit, which the loop takes up in VCTRL.
+These are the fit and check that the `signoff sim` runs above printed. The divider counted exactly
+N at N = 10, 11, 16, 17 and 18 in its check run at every corner. The model's free period at the
+settling run's 2 ps step limit is 0.022% longer than at the 1 ps of its fit and check (tt), which
+the loop takes up in VCTRL.
 
 ### Acquisition
 
