@@ -89,8 +89,10 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - One ring run for each VCTRL end and wire load with the bands stepped inside it, at a 4 ps
        step limit. The loop is split: a settling run with a behavioural oscillator and divider,
        and 10 reference cycles on transistors alone, side by side.
-     - CPU minutes of each bench in the README, from the CI run. The 60-cycle run of the whole
-       deck stays a make target (``make loop-tt``) and is recorded in the datasheet
+     - CPU minutes of each bench in the README, from the CI run: 48.7 minutes of wall time and
+       about 280 CPU-minutes, over CI's budget (``ci_budget`` in ``signoff/pending``). The
+       60-cycle run of the whole deck stays a make target (``make loop-tt``) and is recorded in
+       the datasheet
    * - S1
      - One PRESET pin both stops the ring and holds VCTRL, so band search counts a stopped ring,
        or counts at the wrong VCTRL if PRESET is released.

@@ -42,15 +42,15 @@ corner and wire load.
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
-| Highest ring frequency, same | at least 4.5 GHz | 5.44 GHz (ss_hot, 2x) | ring bench, schematic |
-| Least overlap of neighbouring bands, same | at least 10% | 15.5% (ss_hot, 1x) | ring bench, schematic |
+| Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
+| Least overlap of neighbouring bands, same | at least 10% | 15.7% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 34 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
 | Lock, every corner | 40 cycles | 34 (tt), 34 (ss_hot), 40 (ff_cold) | settling run |
 | Injected cycles after lock | at least 10 | 17 at every corner | settling run |
-| Largest injected-cycle error after lock | 5 ps | 2.89 ps (tt), 3.74 ps (ss_hot), 2.79 ps (ff_cold) | settling run |
+| Largest injected-cycle error after lock | 5 ps | 3.15 ps (tt), 3.05 ps (ss_hot), 2.79 ps (ff_cold) | settling run |
 | Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
-| Injected-cycle period error after trim | 2 ps | 0.68 ps (tt), 0.47 ps (ss_hot), 0.51 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.49 ps (tt), 0.49 ps (ss_hot), 0.51 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -67,7 +67,7 @@ oscillator and divider of the settling run are the only behavioural parts, and t
 Icarus through d_cosim in both runs. The settling run at tt locks in 34 cycles (`doc/lock.png`),
 and the 60-cycle run of the whole transistor deck that it stands in for (`make loop-tt`) locks in
 32 and holds within 1.65 ps (`doc/lock_whole.png`). The behavioural oscillator leaves out two small
-effects of the transistor ring, so the settling run holds about 1.2 ps further from zero and
+effects of the transistor ring, so the settling run holds about 1.5 ps further from zero and
 reverses later; at ff_cold its lock lands on the limit. `doc/datasheet.md` gives both runs by
 corner, each fitted figure beside its transistor run, and the acquisition's natural frequency and
 damping beside the hand figures.
@@ -112,21 +112,22 @@ kit's OSDI model). They are not part of CI.
 
 ## CPU time
 
-Measured in the `signoff run` of CI on this machine (8 cores, one ngspice thread a run). Each
-bench run keeps one core busy, so the times below are the wall times of the runs, taken from the
-times of their files.
+Measured in the CI run of the split loop bench (`.ci/run` on a clean clone with an empty HOME, this
+8-core machine, one ngspice thread a run). Each ngspice run keeps one core busy, so the times below
+are the wall times of the runs, taken from the times of their files. The loop bench's settling and
+transistor runs overlap, and both are counted.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps | 2.9 to 3.1 minutes a run |
-| divider | 3 corners, a band run and one 90 ns count run each | 5.4 to 5.7 minutes a corner |
-| period | 3 corners, the ring runs and the balance run | 4.4 to 7.6 minutes a corner |
-| loop | 3 corners: ring runs, balance run, pre-run, then the loop until LOCK has held 16 injected cycles | 40.2 (tt) and 38.0 (ss_hot) minutes; ff_cold stopped after 15.9 minutes |
-| fault (band bit miswired) | 6 ring runs | 3.3 to 3.5 minutes a run |
+| loop | 3 corners: ring runs, balance run, fits, then the settling run and the transistor run side by side | 65.4 (tt), 60.4 (ss_hot) and 79.5 (ff_cold) minutes, of which the transistor runs 29.5, 27.1 and 36.5 (ff_cold with its 1.4 ps retry) |
+| divider | 3 corners, a band run and one 90 ns count run each | 7.4 to 8.2 minutes a corner |
+| period | 3 corners, the ring runs and the balance run | 6.0 to 6.8 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps at 4 ps | 2.3 to 2.7 minutes a run |
+| fault (band bit miswired) | 6 ring runs, after the benches | 2.9 minutes of wall time, side by side |
 
-In all about 165 CPU-minutes. The tt and ss_hot loop runs ended after 44 of their 60 cycles,
-once LOCK had held. The split into a behavioural settling run and a 10-cycle transistor run,
-which would bring the loop to the budget of the specification, is not built yet.
-
-`.ci/run` in a fresh clone with an empty HOME took 46.8 minutes of wall time and ended
-`SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught.
+In all about 280 CPU-minutes, and `.ci/run` took 48.7 minutes of wall time. It ended
+`SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught. Both are over
+the budget of 40 minutes and about 190 CPU-minutes, which stands in `signoff/pending`. The loop
+bench at ff_cold sets the wall time: its settling run needs 56 cycles there, and the behavioural
+oscillator and divider take only about a third off the cost of a Newton iteration, because the
+blocks left on transistors are half the deck.

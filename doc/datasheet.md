@@ -39,12 +39,17 @@ for the lowest and 0.45 V for the highest frequency:
 
 | Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap |
 |---|---|---|---|---|
-| tt | 0.15 fF | 1.341 | 9.344 | 40.7% |
-| tt | 0.30 fF | 1.325 | 7.465 | 58.0% |
-| ss_hot | 0.15 fF | 0.801 | 6.986 | 15.5% |
-| ss_hot | 0.30 fF | 0.793 | 5.440 | 42.0% |
-| ff_cold | 0.15 fF | 2.252 | 11.781 | 61.1% |
-| ff_cold | 0.30 fF | 2.222 | 9.727 | 63.5% |
+| tt | 0.15 fF | 1.340 | 9.271 | 40.9% |
+| tt | 0.30 fF | 1.325 | 7.429 | 58.0% |
+| ss_hot | 0.15 fF | 0.801 | 6.957 | 15.7% |
+| ss_hot | 0.30 fF | 0.793 | 5.426 | 42.1% |
+| ff_cold | 0.15 fF | 2.251 | 11.633 | 61.2% |
+| ff_cold | 0.30 fF | 2.221 | 9.644 | 63.5% |
+
+The table is from the CI run of the split loop bench (`signoff run`, schematic). Its band sweeps
+run at a 4 ps step limit, which reads the ring 0.02% (1.5 GHz) to 0.6% (8.4 GHz) slow against
+2 ps, as one sweep at VMID at tt run both ways showed. The earlier CI run at 2 ps gave 9.344 GHz
+highest at tt and 15.5% least overlap at ss_hot.
 
 ![Band spans](tuning.png)
 
@@ -122,16 +127,15 @@ corner's 4 GHz value.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Balance code (pair around the sign change) | 21 (21/22) | 27 (27/28) | 15 (15/16) |
-| Injected-cycle error at the pair, nominal devices | +0.10, -0.68 ps | +0.39, -0.47 ps | +0.27, -0.50 ps |
-| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.3 ps |
-| d_ref, d_ring | 31.7, 30.0 ps | 33.3, 30.0 ps | 30.7, 30.3 ps |
-| Sampler flip after the ring's own stage-4 edge (t_os) | 40.1 ps | 52.1 ps | 32.3 ps |
+| Balance code (pair around the sign change) | 21 (20/21) | 27 (27/28) | 15 (15/16) |
+| Injected-cycle error at the pair, nominal devices | +0.48, -0.29 ps | +0.40, -0.49 ps | +0.27, -0.51 ps |
+| Trim step (mean over 0 to 63) and range | 0.786, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.3 ps |
+| d_ref, d_ring | 31.7, 30.0 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
+| Sampler flip after the ring's own stage-4 edge (t_os) | 39.7 ps | 52.1 ps | 32.3 ps |
 
-These come from balance runs by hand on the committed netlists (band and VCTRL taken from the
-loop bench's ring runs). The errors hold within 0.24 ps, the bound that the bracket of the
-sampler's flip point leaves. At ff_cold the first attempt at a 2.0 ps step limit died of the
-simulator's runaway at the first injection, and the 1.7 ps retry reached its end. PB's start and
+These come from the loop bench's balance runs in the CI run of the split loop bench, at a 1.7 ps
+step limit. The errors hold within 0.23 ps, the bound that the bracket of the sampler's flip point
+leaves. At a 2.0 ps limit, which ff_cold could not run, the tt pair was 21/22 (+0.10, -0.68 ps). PB's start and
 width are as measured before the window's repair (45 to 50 ps and about 205 ps after STB at tt,
 310 ps at ss, 120 ps at ff).
 
@@ -221,12 +225,14 @@ sign, and TRIM is preset to it.
 
 The behavioural oscillator and divider are the only behavioural parts. In both runs the logic
 runs in Icarus through d_cosim, its outputs reach the MDLL through kit buffers, and the MDLL starts
-from a supply ramp with VCTRL and C1 at the preset voltage. The reference is steady until the
-logic releases the ring at its sixth falling edge, and then stays low until the bench places its
-edges against the first FB edge that the run shows, in an ngspice session paused for the purpose.
-The two runs have no part in common, so the bench runs them side by side. Every run uses
-trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's runaway
-is repeated from its start at 1.4 ps.
+from a supply ramp with VCTRL and C1 at the preset voltage. The logic releases the ring at the
+reference's sixth falling edge. The settling run keeps the 4 ns reference period until then, so
+that the bias has settled when acquisition starts, and the transistor run, which starts in phase,
+runs it at 1 GHz. The reference then stays low until the bench places its edges against the
+first FB edge that the run shows, in an ngspice session paused for the purpose. The two runs have
+no part in common, so the bench runs them side by side. Both use trapezoidal integration at a
+2 ps step limit, and a loop run that dies of the simulator's runaway is repeated from its start at
+1.4 ps. The balance run starts at 1.7 ps, since at ff_cold it lost its time step at 2.0 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
 the last time with injection on. The hold error is the largest injected-cycle error after it. A
@@ -236,37 +242,39 @@ lengthens its own injected cycle's measured error, judged where that error is ab
 
 ### Results
 
-From `signoff sim signoff/biome_pulse.toml loop` at each corner on the working tree before the
-CI run, schematic. Lock, the cycles after it and the hold error come from the settling run, the
-count and sign errors and the power from the transistor run.
+From the CI run of `.ci/run` on a clean clone of the commit that split the loop (`signoff run`,
+schematic). Lock, the cycles after it and the hold error come from the settling run, the count and
+sign errors and the power from the transistor run.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 34 cycles | 17 | 2.89 ps | 0, 0 (5) | 0.519 mW |
-| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 34 cycles | 17 | 3.74 ps | 0, 0 (5) | 0.424 mW |
-| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | 40 cycles | 17 | 2.79 ps | 0, 0 (5) | 0.664 mW |
+| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 34 cycles | 17 | 3.15 ps | 0, 0 (4) | 0.519 mW |
+| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 34 cycles | 17 | 3.05 ps | 0, 0 (7) | 0.424 mW |
+| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | 40 cycles | 17 | 2.79 ps | 0, 0 (6) | 0.664 mW |
 
-At every corner the settling run handed over after about 18 (tt, ff_cold) to 23 (ss_hot) cycles,
-the first decision was dropped, and high-gain tracking pulled the handover error (10.1 ps at tt,
-7.9 ps at ss_hot, 11.9 ps at ff_cold) in by about 0.8, 1.0 and 0.7 ps a cycle until the decisions
-reversed and LOCK rose. At ff_cold, where the pump pulse is narrowest (finding 18 of the design
-review), that lands on the limit of 40 cycles. The
-transistor run started 2.7 ps (tt), 1.9 to 3.0 ps (ss_hot) and 3.2 ps (ff_cold) long, every
-judged decision moved C1 the right way, and every injected span held 16 ring cycles.
+The settling run handed over after about 18 (tt, ff_cold) to 24 (ss_hot) cycles, the first
+decision was dropped, and high-gain tracking pulled the handover error (10.0 ps at tt, 7.1 ps at
+ss_hot, 11.9 ps at ff_cold) in by about 0.8, 1.0 and 0.7 ps a cycle until the decisions reversed
+and LOCK rose. At ff_cold, where the pump pulse is narrowest (finding 18 of the design review),
+that lands on the limit of 40 cycles. The transistor run started 2.9 ps (tt), 4.7 ps (ss_hot) and
+3.6 ps (ff_cold) long, every judged decision moved C1 the right way, and every injected span held
+16 ring cycles. At ff_cold its first attempt at 2.0 ps died of the simulator's runaway and the
+1.4 ps retry reached its end.
 
-The settling run holds about 1.2 ps further from zero than the transistor deck (2.89 ps against
-1.65 ps at tt, below). After lock its error settled near +1.8 ps at tt and +1.2 ps at ss_hot,
-where the whole deck settled near +0.3 ps. The behavioural oscillator has two effects of the
-transistor ring less: the cycle after an injected edge is 1.04 ps shorter than the rest, and each
-REF edge moves the ring by 0.3 to 0.8 ps even with SEL low (tt balance run). The first alone moves
-the loop's balance by about 1.1 ps. The same offset makes the settling run's own count of sign
-errors (5 of 30 judged at tt, 8 of 25 at ss_hot, 9 of 37 at ff_cold) read decisions around its balance as wrong, so
-sign errors come from the transistor run only.
+The settling run holds further from zero than the transistor deck (3.15 ps against 1.65 ps at tt,
+below). After lock its error settled near +1.7 to +2.1 ps at every corner, where the whole deck
+settled near +0.3 ps at tt. The behavioural oscillator has two effects of the transistor ring
+less: the cycle after an injected edge is 1.04 ps shorter than the rest, and each REF edge moves
+the ring by 0.3 to 0.8 ps even with SEL low (tt balance run). The first alone moves the loop's
+balance by about 1.1 ps. The same offset makes the settling run's own count of sign errors (7 of
+30 judged at tt, 8 of 25 at ss_hot, 9 of 37 at ff_cold) read decisions around its balance as
+wrong, so sign errors come from the transistor run only.
 
 ![Lock transient, settling run at tt](lock.png)
 
-`doc/lock.png` was written by `python3 -m measure.plot` from the tt settling run above
-(`make loop-split-tt` repeats both).
+`doc/lock.png` was written by `python3 -m measure.plot` from a tt settling run of the same bench
+on the working tree just before the CI run (lock in 34 cycles, hold 2.89 ps, with the balance run
+then at 2.0 ps); `make loop-split-tt` repeats both.
 
 ### Fitted oscillator and divider
 
@@ -291,7 +299,8 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 | TN3 fall to TC rise, divider (ps) | 24.02 / 24.04 | 30.79 / 30.80 | 19.38 / 19.37 |
 | largest miss of the 4 divider delays (ps) | 0.015 | 0.018 | 0.023 |
 
-These are the fit and check that the `signoff sim` runs above printed. The divider counted exactly
+These are the fit and check that `signoff sim` runs at each corner on the working tree printed
+just before the CI run, with the balance run then at 2.0 ps; the CI run's checks passed too. The divider counted exactly
 N at N = 10, 11, 16, 17 and 18 in its check run at every corner. The model's free period at the
 settling run's 2 ps step limit is 0.022% longer than at the 1 ps of its fit and check (tt), which
 the loop takes up in VCTRL.
@@ -305,12 +314,13 @@ the corner.
 
 | Corner | Fitted natural frequency, damping, dead time (rms off the fit) | Hand figures |
 |---|---|---|
-| tt | 21.3 Mrad/s, 0.59, 2.8 ns (2.7 ps) | 15.3 Mrad/s, 0.88 |
-| ss_hot | 16.0 Mrad/s, 0.62, 14.6 ns (3.3 ps) | 12.1 Mrad/s, 1.00 |
+| tt | 21.0 Mrad/s, 0.59, 2.9 ns (2.8 ps) | 15.3 Mrad/s, 0.88 |
+| ss_hot | 15.3 Mrad/s, 0.65, 14.8 ns (3.5 ps) | 12.1 Mrad/s, 1.00 |
 | ff_cold | 21.5 Mrad/s, 0.58, 1.9 ns (1.1 ps) | 17.3 Mrad/s, 0.64 |
 
-The phase error holds for one to four cycles after acquisition starts before it falls, and the loop
-then pulls in faster and less damped than the hand figures, by about 35% in natural frequency. The
+The figures are from the CI run. The phase error holds for one to four cycles after acquisition
+starts before it falls, and the loop then pulls in faster and less damped than the hand figures,
+by 25 to 40% in natural frequency. The
 cause is not found yet (it stands in `signoff/pending`), and the real-number model will take its
 gains from the block runs, not from these hand figures.
 
