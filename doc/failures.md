@@ -136,3 +136,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
   release came 1.4 ns after it, and the bench measured the ring's free period between the release
   and that edge from three stage-1 falls, so it stopped. The bench now waits for four ring cycles
   after the release before it places the reference.
+- **Acquisition slowed by a fast start.** To shorten the runs, the reference ran at 1 GHz while the
+  logic held the ring, so acquisition began about 12 ns after the supply ramp in place of 28 ns.
+  The PFD's phase error then held for up to eight cycles before it fell, and at ss_hot the settling
+  run handed over in cycle 28. The settling run keeps the 4 ns reference while the ring is held, and
+  only the transistor run, which starts in phase, uses the faster one.
