@@ -214,10 +214,14 @@ def free_period(table, vdd, start, stop):
     return float(np.median(np.diff(falls[-PERIOD_CYCLES - 1:])))
 
 
-def read(run, time):
-    table = run.run_to(time)
+def drawn(table):
+    """The table with the supply current turned into the current that the MDLL draws."""
     table["ivdd"] = -table["ivdd"]
     return table
+
+
+def read(run, time):
+    return drawn(run.run_to(time))
 
 
 def start(run, reference, vdd, step, cycles):
@@ -276,8 +280,7 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
             look = min(look, cycles)
             quick = run.run_to(first + (look + 0.5) * T_REF, LOCK_COLUMNS)
             if loop_measure.lock_held(quick, vdd, step_time) or look == cycles:
-                table = run.table()
-                table["ivdd"] = -table["ivdd"]
+                table = drawn(run.table())
                 result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
                 if result["locked"] or look == cycles:
                     print(f"note: {name}: ended after {look} reference cycles of {cycles}")

@@ -89,7 +89,7 @@ targets are:
 |---|---|
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the transistor run) and writes the settling run's lock transient `doc/lock.png` |
-| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 45 CPU-minutes) |
+| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 50 CPU-minutes) |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 

@@ -330,8 +330,8 @@ gains from the block runs, not from these hand figures.
 that the split stands in for. Its run before the CI run (working tree, schematic, 2.0 ps, reached
 its end) locked in 32 cycles and held 17 injected cycles after lock within 1.65 ps, with 0 count
 and 0 sign errors and 0.519 mW. Injection started in cycle 19, and the handover error of 9.5 ps was
-pulled in by about 0.85 ps a cycle. It took about 45 minutes of CPU on a loaded machine, ending
-after 48 of its 60 cycles.
+pulled in by about 0.85 ps a cycle. The run itself took 44 minutes of CPU on a loaded machine (51
+with the bench's ring and balance runs), ending after 48 of its 60 cycles.
 
 ![Lock transient, whole deck](lock_whole.png)
 
