@@ -2,11 +2,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.edges import MeasureError  # noqa: E402
 from measure import ring  # noqa: E402
+import session as ngspice_session  # noqa: E402
 import spicebench  # noqa: E402
 from spicebench import BenchError, level_pwl, pwl  # noqa: E402
 
@@ -16,12 +19,22 @@ HOLD_RELEASE = 1.5e-9    # HOLD falls here
 EDGE = 20e-12            # every stimulus edge
 START_STOP = 8.0e-9      # start run length
 FIRST_BAND = 2.5e-9      # first band segment begins
-DWELL = 2.0e-9           # one band code
+DWELL = 2.0e-9           # longest hold of one band code
 SETTLE = 0.4e-9          # skipped at the start of each segment
 STEP_LIMIT = 2e-12
 # The band sweeps read the ring 0.02% (1.5 GHz) to 0.6% (8.4 GHz) slow at 4 ps against
 # 2 ps (tt, VMID), well inside the margins of the ring rows, for half the CPU time.
 SWEEP_STEP_LIMIT = 4e-12
+
+# BAND HOLD
+# Each code is held SETTLE and then until its window spans HELD_PERIODS of its own periods,
+# which pools at least four whole periods over the eight rails.
+BAND_STEP = 1.045        # period ratio of neighbouring codes
+HELD_PERIODS = 1.5
+# The fastest bands run at the step limit, where a period close to a whole number of steps
+# beats with the step grid. Band 0 at ff_cold with 2x wire load swings +-0.12% over 13 periods
+# (1.35 ns), and a window of 0.6 ns or more reads it within 0.1% of the 1.6 ns window.
+FLOOR = 0.6e-9
 
 VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.45
@@ -42,6 +55,7 @@ COLUMNS = [f"v(xr.{name})" for name in PROBES] + ["i(vdd)"]
 
 
 def deck(title, env, vctrl, codes, switch_times, stop, data, step_limit=STEP_LIMIT):
+    """The ring deck, with a batch run that writes data, or with none for a session when data is None."""
     ring_spice = ROOT / "spice" / "ring.spice"
     bits = []
     for bit in range(5):
@@ -49,6 +63,16 @@ def deck(title, env, vctrl, codes, switch_times, stop, data, step_limit=STEP_LIM
         bits.append(f"VB{bit} b{bit} 0 {level_pwl(levels, switch_times, EDGE)}")
     hold = pwl([(0, 0), (RAMP, "{vdd}"), (HOLD_RELEASE, "{vdd}"), (HOLD_RELEASE + EDGE, 0)])
     probes = " ".join(f"v(xr.{name})" for name in PROBES)
+    control = ""
+    if data is not None:
+        control = f""".control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.6g} 0 {step_limit:.6g}
+wrdata {data} {probes} i(vdd)
+quit
+.endc
+"""
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -79,14 +103,7 @@ Ctn4 tn4 0 {{0.5f*cscale}}
 
 * A resting BSIM-CMG circuit crawls at femtosecond steps with the default abstol of 1 pA.
 .options method=trap abstol=1e-10
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.6g} 0 {step_limit:.6g}
-wrdata {data} {probes} i(vdd)
-quit
-.endc
-.end
+{control}.end
 """
 
 
@@ -118,21 +135,109 @@ def check_start(env, workdir, vdd):
               f"delay p {delay[0] * 1e12:.1f} ps n {delay[1] * 1e12:.1f} ps")
 
 
+def planned_span(period):
+    """Window after SETTLE planned for a band from the period of the code before it, None for the first."""
+    if period is None:
+        return FLOOR
+    if not period > 0:
+        raise MeasureError(f"the code before ran at a period of {period} s, so the next window can't be planned")
+    return max(FLOOR, HELD_PERIODS * BAND_STEP * period)
+
+
+def run_on_to(start, end, frequency):
+    """End that a band's window [start, end] must run on to, or None once it holds HELD_PERIODS periods.
+
+    frequency is the reading over the window, None where it had too few edges to read. A window
+    stops growing at DWELL - SETTLE, where its reading stands or fails as it is.
+    """
+    if frequency is not None and not frequency > 0:
+        raise MeasureError(f"a band read {frequency} Hz, so its window can't be judged")
+    last = start + DWELL - SETTLE
+    if end >= last or (frequency is not None and (end - start) * frequency >= HELD_PERIODS):
+        return None
+    if frequency is None:
+        wanted = start + 2 * (end - start)
+    else:
+        wanted = start + HELD_PERIODS * BAND_STEP / frequency
+    return min(wanted, last)
+
+
+def held_bands(run, level, codes):
+    """Frequency and supply current of each code in turn, each held only as long as its window needs.
+
+    run.switch(code, time) sets the next code from time, and run.run_to(time) simulates on past
+    time and returns the table so far. The first code is in force from the start.
+    """
+    frequencies, currents = [], []
+    switch, period = FIRST_BAND, None
+    for index, code in enumerate(codes):
+        if index:
+            run.switch(code, switch)
+        start = switch + SETTLE
+        end = start + planned_span(period)
+        while True:
+            table = run.run_to(end)
+            time = table["time"]
+            end = time[-1]
+            rails = [table[f"v(xr.{name})"] for name in PROBES]
+            try:
+                reading = ring.frequency(time, rails, level, start, end)
+            except MeasureError:
+                reading = None
+            later = run_on_to(start, end, reading)
+            if later is None:
+                break
+            end = later
+
+        # Read again so that a window that stopped growing still fails here.
+        frequency = ring.frequency(time, rails, level, start, end)
+        frequencies.append(frequency)
+        currents.append(ring.mean_over(time, -table["i(vdd)"], start, end))
+        period = 1 / frequency
+
+        # Switch at the last point simulated, where the paused run holds the old level, so the
+        # bit sources stay continuous although ngspice sets no breakpoint at a corner added now.
+        switch = end
+    return frequencies, currents, switch
+
+
+class BandRun:
+    """The ring deck in an ngspice session, its band bits rewritten at each switch."""
+
+    def __init__(self, env, workdir, vdd, vctrl, name, first_code):
+        # Each pause overshoots its time by up to one step.
+        stop = FIRST_BAND + len(CODES) * (DWELL + SWEEP_STEP_LIMIT)
+        text = deck(f"ring bands at vctrl {vctrl}", env, vctrl, [first_code], [0.0], stop, None)
+        columns = {column: column for column in COLUMNS}
+        self.session = ngspice_session.Session(name, text, workdir, SWEEP_STEP_LIMIT, stop, columns)
+        self.vdd = vdd
+        self.code = first_code
+        self.bits = [[(0.0, ((first_code >> bit) & 1) * vdd)] for bit in range(5)]
+
+    def switch(self, code, time):
+        for bit, points in enumerate(self.bits):
+            old, new = (self.code >> bit) & 1, (code >> bit) & 1
+            if old != new:
+                points += [(time, old * self.vdd), (time + EDGE, new * self.vdd)]
+                self.session.alter(f"vb{bit}", points)
+        self.code = code
+
+    def run_to(self, time):
+        return self.session.run_to(time)
+
+    def close(self):
+        self.session.close()
+
+
 def sweep(env, workdir, vdd, vctrl, name):
-    times = [FIRST_BAND + DWELL * i for i in range(len(CODES))]
-    stop = times[-1] + DWELL
-    text = deck(f"ring bands at vctrl {vctrl}", env, vctrl, CODES, times, stop, "DATAFILE", SWEEP_STEP_LIMIT)
-    table = spicebench.simulate(name, text, stop, workdir, COLUMNS)
-    steps = times + [stop]
-    rails = [table[f"v(xr.{name})"] for name in PROBES]
-    frequencies = ring.band_frequencies(table["time"], rails, vdd / 2, steps, SETTLE)
-    current = supply_current(table, steps)
-    return frequencies, current
-
-
-def supply_current(table, steps):
-    return [ring.mean_over(table["time"], -table["i(vdd)"], begin + SETTLE, end)
-            for begin, end in zip(steps[:-1], steps[1:])]
+    run = BandRun(env, workdir, vdd, vctrl, name, CODES[0])
+    try:
+        frequencies, currents, stop = held_bands(run, vdd / 2, CODES)
+    finally:
+        run.close()
+    print(f"{name}: {len(CODES)} bands held in {stop * 1e9:.2f} ns, "
+          f"against {(FIRST_BAND + len(CODES) * DWELL) * 1e9:.1f} ns at a fixed dwell")
+    return np.array(frequencies), currents
 
 
 def main():
