@@ -20,11 +20,18 @@ build/spice/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbol
 RTL_TOP := biome_ctrl
 VVP := build/rtl/$(RTL_TOP).vvp
 
-rtl: $(VVP)
+TRACKING_VVP := build/rtl/$(RTL_TOP)_tracking.vvp
+
+rtl: $(VVP) $(TRACKING_VVP)
 
 $(VVP): $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL)
+
+# The loop bench's transistor run starts the logic in tracking
+$(TRACKING_VVP): $(RTL) benches/$(RTL_TOP)_tracking.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s $(RTL_TOP)_tracking -o $@ $^
 
 # TOOLS
 setup:

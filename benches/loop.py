@@ -44,9 +44,9 @@ EDGE = 20e-12
 RST_RELEASE = 0.5e-9
 SUPPLY_RAMP = 1e-9
 REF_START = 1e-9                    # first reference rise
-# The transistor run starts in phase, so its PFD has next to nothing to correct, and a faster
-# reference while the logic holds the ring shortens it by 16 ns. The settling run keeps the
-# reference's own period there, since its acquisition needs a settled bias.
+# The transistor run enters tracking in phase, so a faster reference while the logic holds the
+# ring shortens it by 16 ns. The settling run keeps the reference's own period there, since its
+# acquisition needs a settled bias.
 FAST_HOLD_PERIOD = 1e-9
 LOOK_STEP = 1e-9                    # pause spacing while waiting for FB
 FB_LOW = 1e-9                       # FB low at least this long before the rise that counts
@@ -55,6 +55,7 @@ PERIOD_CYCLES = 4                   # ring cycles that give the free period
 # A run that dies of the model's Newton runaway is repeated from the start at the next limit.
 STEP_LIMITS = (2.0e-12, 1.4e-12)
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
+TRACKING_VVP = ROOT / "build" / "rtl" / "biome_ctrl_tracking.vvp"    # enters tracking at the first placed edge
 
 # HAND FIGURES OF THE ACQUISITION LOOP
 PUMP_CURRENT = 20e-6                # pump bench, tt
@@ -65,23 +66,80 @@ FILTER_C2 = 1.5e-12
 
 # RING AT THIS CORNER
 
-def operating_point(env, workdir, vdd):
-    """Band whose frequency at VMID is nearest the target, then the VCTRL that gives the target in it."""
-    frequencies, _ = ring_bench.sweep(env, workdir, vdd, VMID, "op_bands")
-    band = int(np.argmin(np.abs(np.asarray(frequencies) - F_TARGET)))
+class RingSession:
+    """The ring alone in one session, its band and VCTRL changed between segments of ring_bench.DWELL."""
 
-    dwell = ring_bench.DWELL
-    times = [ring_bench.FIRST_BAND + dwell * i for i in range(len(VCTRL_POINTS))]
-    stop = times[-1] + dwell
-    points = [(0.0, VCTRL_POINTS[0])]
-    for time, level in zip(times[1:], VCTRL_POINTS[1:]):
-        points += [(time, points[-1][1]), (time + EDGE, level)]
-    text = ring_bench.deck(f"ring band {band} over vctrl", env, pwl(points), [band], [0.0], stop, "DATAFILE")
-    table = spicebench.simulate("op_vctrl", text, stop, workdir, ring_bench.COLUMNS)
-    rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
-    tuning = ring_measure.band_frequencies(table["time"], rails, vdd / 2, times + [stop], ring_bench.SETTLE)
+    def __init__(self, env, workdir, vdd, band, segments):
+        self.vdd = vdd
+        self.now = ring_bench.FIRST_BAND
+        self.bits = [[(0.0, ((band >> bit) & 1) * vdd)] for bit in range(5)]
+        self.band = band
+        self.vctrl = [(0.0, VMID)]
+        # Each pause overshoots its time by up to one step.
+        stop = self.now + segments * (ring_bench.DWELL + ring_bench.SWEEP_STEP_LIMIT)
+        text = ring_bench.deck("ring band search and tuning", env, f"PWL(0 {VMID})", [band], [0.0], stop, None)
+        columns = {name: name for name in ring_bench.COLUMNS}
+        self.run = ngspice_session.Session("op", text, workdir, ring_bench.SWEEP_STEP_LIMIT, stop, columns)
+
+    def segment(self, band, vctrl):
+        """Frequency of the ring over the next segment at this band and VCTRL.
+
+        Each change starts at the last point simulated, where the paused run holds the old level.
+        """
+        at = self.now
+        for bit, points in enumerate(self.bits):
+            old, new = (self.band >> bit) & 1, (band >> bit) & 1
+            if old != new:
+                points += [(at, old * self.vdd), (at + EDGE, new * self.vdd)]
+                self.run.alter(f"vb{bit}", points)
+        if vctrl != self.vctrl[-1][1]:
+            self.vctrl += [(at, self.vctrl[-1][1]), (at + EDGE, vctrl)]
+            self.run.alter("vctrl", self.vctrl)
+        self.band = band
+        table = self.run.run_to(at + ring_bench.DWELL)
+        self.now = float(table["time"][-1])
+        rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
+        return ring_measure.frequency(table["time"], rails, self.vdd / 2, at + ring_bench.SETTLE, self.now)
+
+    def close(self):
+        self.run.close()
+
+
+def nearest_band(measure, codes, target):
+    """Band whose frequency is nearest target, by bisection on a bank whose frequency falls as the code rises."""
+    seen = {}
+
+    def frequency(code):
+        if code not in seen:
+            seen[code] = measure(code)
+        return seen[code]
+
+    low, high = codes[0], codes[-1]
+    if frequency(low) < target:
+        raise BenchError(f"band {low} runs at {seen[low] / 1e9:.3f} GHz at VMID, below {target / 1e9:.3f} GHz")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    candidates = [low, high] if frequency(high) < target else [high]
+    return min(candidates, key=lambda code: abs(frequency(code) - target)), seen
+
+
+def operating_point(env, workdir, vdd):
+    """Band nearest the target at VMID, then the VCTRL that gives the target in it, from one ring session."""
+    codes = ring_bench.CODES
+    segments = int(np.ceil(np.log2(len(codes)))) + 2 + len(VCTRL_POINTS)
+    ring = RingSession(env, workdir, vdd, codes[0], segments)
+    try:
+        band, seen = nearest_band(lambda code: ring.segment(code, VMID), codes, F_TARGET)
+        tuning = [ring.segment(band, volts) for volts in VCTRL_POINTS]
+    finally:
+        ring.close()
+    print("note: bands at VMID " + ", ".join(f"{code}: {seen[code] / 1e9:.3f}" for code in sorted(seen)) + " GHz")
     vctrl, kvco = target_voltage(VCTRL_POINTS, tuning, F_TARGET)
-    return band, vctrl, kvco, tuning
+    return band, vctrl, kvco, np.array(tuning)
 
 
 def target_voltage(voltages, frequencies, target):
@@ -127,7 +185,7 @@ VIEWS = {
 }
 
 
-def loop_deck(env, title, view, reference, band, trim, vctrl, parameters=""):
+def loop_deck(env, title, view, reference, band, trim, vctrl, parameters="", logic=VVP):
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["KIT_CELLS"]]
     includes += [ROOT / "spice" / name for name in VIEWS[view] + ["loop.spice"]]
     lines = "\n".join(f".include {path}" for path in includes)
@@ -143,7 +201,7 @@ vrst rst_n 0 PWL(0 {{vdd}} 10p {{vdd}} 30p 0 {RST_RELEASE:.6g} 0 {RST_RELEASE + 
 .ic v(xdut.vctrl)={vctrl:.6g} v(xdut.xcore.vc1)={vctrl:.6g}
 
 * LOGIC
-.model biome d_cosim simulation="ivlng" sim_args=["{VVP.name}"] delay=1p
+.model biome d_cosim simulation="ivlng" sim_args=["{logic.name}"] delay=1p
 .end
 """
 
@@ -293,30 +351,25 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
 # TRANSISTOR RUN
 
 def transistor(env, workdir, vdd, op, trim, vctrl, limit, name):
-    """In phase from handover, ended once INJECTED cycles have followed the first injected edge."""
+    """In phase and in tracking from the first placed edge, ended once INJECTED cycles follow the first injected one."""
     reference = Reference(vdd, FAST_HOLD_PERIOD)
     text = loop_deck(env, "biome-pulse transistor run, in lock and off balance", "transistor", reference.text(),
-                     op["band"], trim, vctrl)
-    cycles = 24
+                     op["band"], trim, vctrl, logic=TRACKING_VVP)
+    cycles = INJECTED + 1
     stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
     run = session(name, text, workdir, limit, stop)
     try:
         first, delay = start(run, reference, vdd, 0.0, cycles)
         step_time = first + delay
-        look = 8
-        while True:
-            table = read(run, first + (look + 0.5) * T_REF)
-            rises = crossings(table["time"], table["ref"], vdd / 2, "rise")
-            rises = rises[rises > step_time - T_REF / 2]
-            injected = loop_measure.high_at(table, "inj_en", rises, vdd)
-            if np.sum(injected) >= INJECTED + 1 or look == cycles:
-                break
-            look += 1
-        if np.sum(injected) < INJECTED + 1:
-            raise BenchError(f"{name}: {int(np.sum(injected))} injected reference cycles in {cycles}")
-        result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
-        print(f"note: {name}: ended after {look} reference cycles, {int(np.sum(injected))} of them injected")
-        return {"table": table, "result": result, "cycles": look, "step_time": step_time}
+        table = read(run, first + (cycles + 0.5) * T_REF)
+        rises = crossings(table["time"], table["ref"], vdd / 2, "rise")
+        injected = int(np.sum(loop_measure.high_at(table, "inj_en", rises[rises > step_time - T_REF / 2], vdd)))
+        if injected < INJECTED + 1:
+            raise BenchError(f"{name}: {injected} injected reference cycles of the {cycles} after the first placed "
+                             "edge, so the logic did not enter tracking there")
+        result = loop_measure.analyse_table(table, vdd, N_DIV, cycles, step_time)
+        print(f"note: {name}: ended after {cycles + 1} reference cycles, {injected} of them injected")
+        return {"table": table, "result": result, "cycles": cycles, "step_time": step_time}
     finally:
         run.close()
 
@@ -440,10 +493,11 @@ def main():
     workdir = spicebench.workdir(env)
     vdd = spicebench.vdd(env)
     env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
-    (workdir / VVP.name).unlink(missing_ok=True)
-    if not VVP.exists():
-        raise BenchError(f"{VVP.relative_to(ROOT)} is missing: run make rtl first")
-    (workdir / VVP.name).symlink_to(VVP)
+    for image in (VVP, TRACKING_VVP):
+        (workdir / image.name).unlink(missing_ok=True)
+        if not image.exists():
+            raise BenchError(f"{image.relative_to(ROOT)} is missing: run make rtl first")
+        (workdir / image.name).symlink_to(image)
 
     band, vctrl, kvco, tuning = operating_point(env, workdir, vdd)
     op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}

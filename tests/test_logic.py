@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tests" / "logic"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 HANDOVER_BENCHES = ["first_decision_tb", "reversal_tb", "reentry_tb"]
+TRACKING = ROOT / "benches" / "biome_ctrl_tracking.sv"
 
 
 class BenchError(Exception):
@@ -74,6 +75,25 @@ def test_no_output_unknown_after_reset(tmp_path):
     code, output = run_bench("reset_tb", tmp_path)
     assert code == 0, output
     assert reset_result(output) == 0, output
+
+
+def test_tracking_entry_of_the_loop_bench(tmp_path):
+    code, output = run_bench("tracking_start_tb", tmp_path, RTL + [TRACKING])
+    assert code == 0, output
+    checks, failures = closing_line(output, "tracking_start_tb", r"tracking_start_tb: (\d+) checks, (\d+) failures")
+    assert (checks, failures) == (14, 0), output
+
+
+def test_tracking_entry_bench_fails_without_the_entry(tmp_path):
+    text = TRACKING.read_text()
+    entry = "    force ctrl.seq.state_next = ctrl.seq.TRACK;\n"
+    assert text.count(entry) == 1
+    copy = tmp_path / TRACKING.name
+    copy.write_text(text.replace(entry, ""))
+    code, output = run_bench("tracking_start_tb", tmp_path, RTL + [copy])
+    failed = [int(count) for count in re.findall(r"^tracking_start_tb: 14 checks, (\d+) failures$", output, re.M)]
+    assert code != 0, output
+    assert failed and failed[-1] > 0, output
 
 
 # The first decision bench must fail on logic that keeps the first injected

@@ -30,6 +30,41 @@ def test_target_voltage_refuses_a_falling_curve_and_a_target_outside():
         loop.target_voltage([0.2, 0.3, 0.4], [3.0e9, 3.5e9, 3.8e9], 4.0e9)
 
 
+# BAND SEARCH
+
+BANK = 4e9 * 1.045 ** -(np.arange(32) - 8)    # 4 GHz in band 8, 4.5% a band
+
+
+def counted(bank):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return bank[code]
+    return measure, calls
+
+
+@pytest.mark.parametrize("target, band", [(4e9, 8), (4e9 * 1.045 ** -0.4, 8), (4e9 * 1.045 ** -0.6, 9),
+                                          (4e9 * 1.045 ** 8, 0), (4e9 * 1.045 ** -23, 31)])
+def test_nearest_band_by_bisection(target, band):
+    measure, calls = counted(BANK)
+    found, seen = loop.nearest_band(measure, list(range(32)), target)
+    assert found == band
+    assert len(calls) == len(set(calls)) <= 7
+    assert found in seen
+
+
+def test_nearest_band_matches_the_full_sweep_on_either_side():
+    for target in np.linspace(BANK[-1], BANK[0], 97):
+        found, _ = loop.nearest_band(counted(BANK)[0], list(range(32)), target)
+        assert found == int(np.argmin(np.abs(BANK - target)))
+
+
+def test_nearest_band_refuses_a_bank_below_the_target():
+    with pytest.raises(loop.BenchError, match="below"):
+        loop.nearest_band(counted(BANK)[0], list(range(32)), BANK[0] * 1.01)
+
+
 def test_off_balance_voltage_known_answer():
     # 16 periods of 250 ps at 5 GHz/V: 5 ps of injected-cycle error a millivolt
     vctrl, error = loop.off_balance_voltage(0.33, 5e9, 250e-12, 3e-12)
