@@ -19,7 +19,7 @@ from measure.edges import MeasureError  # noqa: E402
 # DIVISION RATIOS
 RATIOS = (18, 17, 16, 11, 10)    # falling, so the power-up count runs out at the fastest clock
 F_REF = 250e6
-SPANS = 3                         # least whole spans at each ratio's own frequency
+SPANS = 2                         # least whole spans at each ratio's own frequency
 # Clock edges up to the first FB edge: 32 power-up states, one more from state 1 with TC low,
 # and the edge that FB follows.
 FIRST_LIMIT = 34

@@ -136,6 +136,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
   release came 1.4 ns after it, and the bench measured the ring's free period between the release
   and that edge from three stage-1 falls, so it stopped. The bench now waits for four ring cycles
   after the release before it places the reference.
+- **Settling run lost its step above 2 ps.** To cut CI time, the settling run was tried at 3 and
+  4 ps step limits, since 95% of its time points sat on the 2 ps limit (tt). Every one of five
+  runs died with "Timestep too small" within 4 to 48 ns of the stepped reference: tt at 32.7 ns
+  (3 ps) and 77.0 ns (4 ps), ss_hot at 32.7 ns (4 ps), ff_cold at 68.9 ns (3 ps) and 44.9 ns
+  (4 ps). ngspice named the behavioural divider's FB source where it named a node, so the
+  runaway is now at FB's load, the PFD and the logic's input inverter, on transistors. The
+  settling run stays at 2 ps.
 - **Acquisition slowed by a fast start.** To shorten the runs, the reference ran at 1 GHz while the
   logic held the ring, so acquisition began about 12 ns after the supply ramp in place of 28 ns.
   The PFD's phase error then held for up to eight cycles before it fell, and at ss_hot the settling
