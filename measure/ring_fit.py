@@ -21,6 +21,12 @@ OTHER = {"rise": "fall", "fall": "rise"}
 # Stage 1 takes the crossed feedback, n4 into the p side and p4 into the n side.
 INPUTS = {"p1": "n4", "n1": "p4"} | {f"{rail}{k}": f"{rail}{k - 1}" for k in (2, 3, 4) for rail in "pn"}
 
+# Each edge drives the next round the ring, so p1's fall and the edges it leads to form one
+# loop of eight and the other edges a second. Both run at the period, and the latch and the
+# votes hold them a skew apart that the stage delays leave free.
+P1_FALL_LOOP = {("p1", "fall"), ("p2", "rise"), ("p3", "fall"), ("p4", "rise"),
+                ("n1", "fall"), ("n2", "rise"), ("n3", "fall"), ("n4", "rise")}
+
 COLUMNS = (("time", "v(ref)", "v(sel)", "v(ring_hold)") + tuple(f"v(xr.{rail})" for rail in RAILS)
            + tuple(f"v(t{rail})" for rail in RAILS))
 
@@ -31,32 +37,46 @@ LEAST_CYCLES = 4
 SETTLE = 0.5e-9                  # HOLD's fall to the first free cycle measured
 QUIET_CYCLES = 4
 
+# REF WITH SEL LOW (ring periods)
+PROBE_BEFORE = 4.5               # free run measured before a REF pulse's rise
+PROBE_SETTLE = 1.0               # left out after a REF fall
+PROBE_AFTER = 4.5                # free run measured after that
+RECOVERED = 2.0                  # injected edge to the first free run measured in its span
+LEAST_STEP_EDGES = 3             # ring edges on either side of a shift
+
 # TOLERANCES
 DELAY_TOLERANCE = 0.3e-12
 PERIOD_TOLERANCE = 5e-4
+PHASE_TOLERANCE = 2e-12          # a REF pulse of the check run against the transistors' own, REF rise to p1 fall
 KVCO_TOLERANCE = 0.03
 HOLD_LOW, HOLD_HIGH = 0.2, 0.8   # shares of vdd, as in the ring bench
 
 # FIT
 TABLE_POINTS = 7
 LEAST_LAG = 0.5e-12              # a shorter ramp would turn faster than the run's time step
+INJECT_SPEEDS = (0.5, 2.0)
+REF_KICKS = (0.0, 0.2)           # negative would need a negative capacitor
 LEAST_HYSTERESIS = 0.0           # V, least sum of a tap's two shifts
-FIT_RUNS = 8
+FIT_RUNS = 10
 FIT_CONVERGED = 0.05e-12
 SLOPES = (0.5, 3.0)              # bounds on a figure's slope against its parameter, as a share of the guess
 # First guesses, shares seen in the tt fit, which the calibration runs correct
 SLEW_SHARE = {"rise": 0.70, "fall": 0.79}    # rail slew time over stage delay
 TAP_EDGE_SHARE = 1.27                        # tap 20 to 80% edge over its slew time
 REF_LAG_SHARE = 0.15                         # of the ring-path delay, added to the REF lag
+SKEW_SHARE = 0.2                             # stage-4 skew lost per second of slew added on the p1-fall loop
+SPEED_SLOPE = -5e-12                         # first cycle after an injected edge, per unit of inject speed
+KICK_SLOPE = 45e-12                          # ring shift over a REF pulse, per unit of REF kick
 
 # MODEL RUNS (s)
 # The settling run steps at up to 2 ps, and far finer on the transistors' edges, which come
 # with the ring's. The model runs at 1 ps, where its period lies within 0.02% of both.
 STEP_LIMIT = 1e-12
 RELEASE = 0.1e-9
-# The model's runs hold one span after the first injection. The calibration runs take
-# short spans, and the check run spans as long as the transistors'.
-CALIBRATION = {"first": 0.6e-9, "n_div": 4, "injections": 3}
+# The model's runs hold one span after the first injection, as long as the transistors',
+# and then the balance run's REF pulses with SEL low.
+CALIBRATION = {"first": 0.6e-9, "injections": 3}
+FREE_RUN = 2.5e-9                # the first guess alone, REF low
 CHECK_FIRST = 2.0e-9
 KVCO_GAP = 0.3e-9                # last injection to the first VCTRL step
 KVCO_DWELL = 0.8e-9
@@ -171,14 +191,141 @@ def held_levels(table, vdd):
     return tuple(float(np.interp(start[0], time, rail(table, name))) for name in ("p1", "n1"))
 
 
+# REF WITH SEL LOW
+
+def edge_step(edges, before, after, what):
+    """Shift of a periodic train of edges from the window before to the window after, later positive,
+    and the first edge after the window before as the train before it foretells.
+
+    The windows are (start, stop) pairs. One period is fitted through both, so the shift does not
+    rest on a period measured elsewhere.
+    """
+    first = edges[(edges > before[0]) & (edges <= before[1])]
+    second = edges[(edges > after[0]) & (edges <= after[1])]
+    if min(first.size, second.size) < LEAST_STEP_EDGES:
+        raise MeasureError(f"{what}: {first.size} ring edges before and {second.size} after, fewer than "
+                           f"{LEAST_STEP_EDGES} on a side")
+    joined = np.concatenate([first, second])
+    count = np.round((joined - joined[0]) / np.median(np.diff(first)))
+    system = np.stack([np.ones(joined.size), count, np.r_[np.zeros(first.size), np.ones(second.size)]], axis=1)
+    start, period, shift = np.linalg.lstsq(system, joined, rcond=None)[0]
+    foretold = start + period * (np.floor((before[1] - start) / period) + 1)
+    return float(shift), float(foretold)
+
+
+def probes(table, vdd):
+    """Each REF pulse that rises with SEL low: REF's rise to the p1 fall that the free run before it
+    foretells, its width, and the shift of the p1 falls from that free run to the one after it."""
+    check_table(table)
+    time = table["time"]
+    level = vdd / 2
+    rises = crossings(time, table["v(ref)"], level, "rise")
+    falls = crossings(time, table["v(ref)"], level, "fall")
+    opens = crossings(time, table["v(sel)"], level, "rise")
+    ring = crossings(time, rail(table, "p1"), level, "fall")
+    start = release(table, vdd) + SETTLE
+    free = ring[ring > start]
+    if free.size < QUIET_CYCLES + 1:
+        raise MeasureError(f"{max(free.size - 1, 0)} ring cycles after the release, fewer than {QUIET_CYCLES}")
+    period = float(np.median(np.diff(free)))
+
+    found = []
+    for rise in rises:
+        if np.interp(rise, time, table["v(sel)"]) > level:
+            continue
+        where = f"REF pulse at {rise * 1e9:.4f} ns"
+        fall = falls[falls > rise]
+        if not fall.size:
+            raise MeasureError(f"{where} never falls")
+        fall = float(fall[0])
+        if np.any((opens > rise - PROBE_BEFORE * period) & (opens < fall + PROBE_SETTLE * period)):
+            raise MeasureError(f"{where}: SEL opens within {PROBE_BEFORE:g} ring periods before it or "
+                               f"{PROBE_SETTLE:g} after its fall")
+        earliest = [rise - PROBE_BEFORE * period, start, *(falls[falls < rise][-1:] + PROBE_SETTLE * period)]
+        latest = [fall + (PROBE_SETTLE + PROBE_AFTER) * period, time[-1], *rises[rises > fall][:1],
+                  *opens[opens > fall][:1]]
+        before, after = (max(earliest), rise), (fall + PROBE_SETTLE * period, min(latest))
+        shift, foretold = edge_step(ring, before, after, where)
+        found.append({"rise": float(rise), "phase": foretold - float(rise), "width": fall - float(rise),
+                      "shift": shift})
+    if not found:
+        raise MeasureError("no REF pulse rises with SEL low, so the feedthrough into stage 1 is not measured")
+    return found
+
+
+def probe_shift(figures):
+    return float(np.mean([probe["shift"] for probe in figures["probes"]]))
+
+
+def reference_fall(table, vdd, least=LEAST_SPANS):
+    """Mean shift over REF's fall in each span, SEL low, of the own stage-4 edges that the sampler
+    reads, n4's rise and p4's fall.
+
+    Stage 4 is measured rather than stage 1, since REF's level also moves the skew between the two
+    loops of edges, and stage 1's most.
+    """
+    time = table["time"]
+    level = vdd / 2
+    span_list = spans(table, vdd, least)
+    period = free_period(span_list)
+    falls = crossings(time, table["v(ref)"], level, "fall")
+    trains = (crossings(time, rail(table, "n4"), level, "rise"), crossings(time, rail(table, "p4"), level, "fall"))
+    shifts = []
+    for span in span_list:
+        where = f"span from {span['start'] * 1e9:.4f} ns"
+        inside_span = falls[(falls > span["start"]) & (falls < span["end"])]
+        if inside_span.size != 1:
+            raise MeasureError(f"{where}: {inside_span.size} REF falls, not one")
+        fall = float(inside_span[0])
+        if np.interp(fall, time, table["v(sel)"]) > level:
+            raise MeasureError(f"{where}: SEL is high as REF falls")
+        before = (span["start"] + RECOVERED * period, fall)
+        after = (fall + PROBE_SETTLE * period, span["end"] - period / 2)
+        shifts += [edge_step(train, before, after, where)[0] for train in trains]
+    return float(np.mean(shifts))
+
+
+def stage4_skew(table, vdd, windows, period):
+    """Mean time from each n4 rise inside windows to the nearest p4 fall."""
+    time = table["time"]
+    rises = crossings(time, rail(table, "n4"), vdd / 2, "rise")
+    rises = rises[inside(rises, windows)]
+    falls = crossings(time, rail(table, "p4"), vdd / 2, "fall")
+    if not rises.size or not falls.size:
+        raise MeasureError("stage 4: no n4 rise in the free cycles, or no p4 fall")
+    index = np.clip(np.searchsorted(falls, rises), 1, falls.size - 1)
+    nearest = np.where(np.abs(falls[index] - rises) < np.abs(falls[index - 1] - rises), falls[index], falls[index - 1])
+    skews = nearest - rises
+    if np.any(np.abs(skews) > period / 4):
+        raise MeasureError(f"stage 4: a p4 fall lies {np.max(np.abs(skews)) * 1e12:.1f} ps from its n4 rise, more "
+                           "than a quarter period")
+    return float(np.mean(skews))
+
+
+def injected_durations(table, vdd):
+    """Mean 20 to 80% durations of the injected p1 falls and of the n1 rises that follow them."""
+    time = table["time"]
+    _, injected = injected_edges(table, vdd)
+    found = {}
+    for name, direction in (("p1", "fall"), ("n1", "rise")):
+        starts, durations = transitions(time, rail(table, name), vdd, direction)
+        index = np.searchsorted(starts, injected[1:] + 20e-12) - 1
+        if np.any(index < 0):
+            raise MeasureError(f"{name} {direction}: no whole edge at an injected edge")
+        found[name] = float(np.mean(durations[index]))
+    return found
+
+
 # FIGURES
 
 def figures(table, vdd, least_spans=LEAST_SPANS):
-    """Free period, stage, tap and injected delays, edge durations and the SEL window, in seconds.
+    """Free period, stage, tap and injected delays, stage-4 skew, edge durations and the SEL window, in seconds.
 
     A stage delay runs from the rail's input crossing to its own, a tap delay from the rail's
     crossing to its tap's opposite one. Both are means over the free cycles of the spans: each
     span less its first period, which follows REF's edge, and the half period before SEL opens.
+    The skew, from n4's rise to p4's fall over the same cycles, places one loop of edges against
+    the other.
     """
     check_table(table)
     time = table["time"]
@@ -209,6 +356,8 @@ def figures(table, vdd, least_spans=LEAST_SPANS):
                 raise MeasureError(f"tap {name} {edge}: no whole edge in the free cycles")
             tap_edges[name, edge] = float(np.mean(durations[kept]))
 
+    skew = stage4_skew(table, vdd, windows, period)
+
     _, injected = injected_edges(table, vdd)
     later = injected[1:]
     references = crossings(time, table["v(ref)"], level, "rise")
@@ -232,6 +381,7 @@ def figures(table, vdd, least_spans=LEAST_SPANS):
         "period": period,
         "steady": steady,
         "recovery": first,
+        "skew": skew,
         "cycles": cycles.pop(),
         "stage": stage,
         "tap": taps,
@@ -301,6 +451,8 @@ def first_guess(target, table):
     tap_hysteresis(params)
     for side, figure, edge in (("p", "injected_p1", ("p1", "fall")), ("n", "injected_n1", ("n1", "rise"))):
         params[f"ref_{side}_lag"] = max(target[figure] - (1 - REF_LAG_SHARE) * target["stage"][edge], LEAST_LAG)
+    params["inject_speed"] = 1.0
+    params["ref_kick"] = float(np.clip(probe_shift(target) / KICK_SLOPE, *REF_KICKS))
     return params
 
 
@@ -314,45 +466,84 @@ def rail_vector(values):
     return np.array([values[name, edge] for name in RAILS for edge in EDGES])
 
 
+# Rails and stage 1's REF path move together. The speed and the kick are scaled to seconds of
+# the figure that each mainly moves, so that every step of the joint fit is in like units.
+JOINT = [f"{name}_{edge}" for name in RAILS for edge in EDGES] + ["ref_p_lag", "ref_n_lag", "inject_speed", "ref_kick"]
+SCALES = np.r_[np.ones(2 * len(RAILS) + 2), abs(SPEED_SLOPE), KICK_SLOPE]
+BOUNDS = {"ref_p_lag": (LEAST_LAG, np.inf), "ref_n_lag": (LEAST_LAG, np.inf), "inject_speed": INJECT_SPEEDS,
+          "ref_kick": REF_KICKS}
+
+
+def joint_figures(figures):
+    """Stage delays, stage-4 skew, injected delays less the same rail's ring path, first cycle after an
+    injected edge against the rest, and the mean shift over the REF pulses with SEL low."""
+    stage = figures["stage"]
+    return np.r_[rail_vector(stage), figures["skew"], figures["injected_p1"] - stage["p1", "fall"],
+                 figures["injected_n1"] - stage["n1", "rise"], figures["recovery"], probe_shift(figures)]
+
+
+def joint_jacobian(params, target):
+    """First guess at the joint figures' slopes against the scaled parameters.
+
+    A rail's delay follows its own slew time. Slower edges on one loop put it later against the
+    other, by SKEW_SHARE of the slew. An injected delay follows its lag one for one and the slew
+    share of the injected edge inversely with the speed. The first cycle after an injected edge
+    gives back half the skew that the injected edges leave beyond the free one, and gains with the
+    speed. The REF kick moves the REF pulses' shift and, by about as much, the injected delays.
+    """
+    count = 2 * len(RAILS)
+    jacobian = np.zeros((count + 5, count + 4))
+    jacobian[:count, :count] = np.eye(count)
+    jacobian[count, :count] = [-SKEW_SHARE if (name, edge) in P1_FALL_LOOP else SKEW_SHARE
+                               for name in RAILS for edge in EDGES]
+    for k, (side, figure) in enumerate((("p", "injected_p1"), ("n", "injected_n1"))):
+        row = count + 1 + k
+        jacobian[row, count + k] = 1.0
+        jacobian[row, count + 2] = -(target[figure] - params[f"ref_{side}_lag"]) / params["inject_speed"] / SCALES[-2]
+        jacobian[row, count + 3] = 1.0
+    jacobian[count + 3, count:count + 3] = (-0.5, 0.5, np.sign(SPEED_SLOPE))
+    jacobian[count + 4, count + 3] = 1.0
+    return jacobian
+
+
 class Calibration:
     """Parameters moved run by run until the model's figures meet the transistors'.
 
-    A rail's delay follows its own slew time and, through the votes, those of its inputs, so
-    the rails move together by Broyden's method from a unit Jacobian. A tap's 20 to 80% edge
-    follows its slew time, and its delay the slew and shift together. An injected delay less
-    the same rail's ring-path delay follows the REF lag. Each of these moves by the slope seen
-    between the last two runs.
+    A rail's delay follows its own slew time and, through the votes, those of its inputs, and the
+    stage-4 skew follows the balance between the two loops of edges. With stage 1's REF lags, its
+    speed while injecting and its REF kick they move together by Broyden's method from
+    joint_jacobian's guess. A tap's 20 to 80% edge follows its slew time, and its delay the slew and
+    shift together, each by the slope seen between the last two runs.
     """
 
     def __init__(self, params, target):
         self.params = dict(params)
         self.target = target
-        self.jacobian = np.eye(2 * len(RAILS))
+        self.jacobian = joint_jacobian(params, target)
         self.previous = None
 
     def slope(self, now, then, value, before, guess):
         if self.previous is None or abs(value - before) <= 1e-6 * max(abs(value), abs(before)):
             return guess
-        return float(np.clip((now - then) / (value - before), guess * SLOPES[0], guess * SLOPES[1]))
+        return float(np.clip((now - then) / (value - before), *sorted((guess * SLOPES[0], guess * SLOPES[1]))))
 
     def correct(self, model):
         """Moves the parameters by the misses of one run and returns the largest delay miss."""
         params, target, previous = self.params, self.target, self.previous
         new = dict(params)
-        misses = []
 
-        # RAILS
-        keys = [f"{name}_{edge}" for name in RAILS for edge in EDGES]
-        slews = np.array([params[key] for key in keys])
-        miss = rail_vector(model["stage"]) - rail_vector(target["stage"])
+        # RAILS AND REFERENCE PATH
+        values = np.array([params[key] for key in JOINT]) * SCALES
+        miss = joint_figures(model) - joint_figures(target)
         if previous is not None:
-            step = slews - np.array([previous[0][key] for key in keys])
-            change = rail_vector(model["stage"]) - rail_vector(previous[1]["stage"])
+            step = values - np.array([previous[0][key] for key in JOINT]) * SCALES
+            change = joint_figures(model) - joint_figures(previous[1])
             if step @ step > 0:
                 self.jacobian += np.outer(change - self.jacobian @ step, step) / (step @ step)
-        for key, value in zip(keys, slews - np.linalg.solve(self.jacobian, miss)):
-            new[key] = float(value)
-        misses += list(miss)
+        moved = values - np.linalg.lstsq(self.jacobian, miss, rcond=None)[0]
+        for key, value in zip(JOINT, moved / SCALES):
+            new[key] = float(np.clip(value, *BOUNDS[key])) if key in BOUNDS else float(value)
+        misses = list(miss)
 
         # TAPS
         for name in RAILS:
@@ -371,17 +562,6 @@ class Calibration:
                 misses.append(gap)
         tap_hysteresis(new)
 
-        # REFERENCE PATH
-        for side, figure, edge in (("p", "injected_p1", ("p1", "fall")), ("n", "injected_n1", ("n1", "rise"))):
-            key = f"ref_{side}_lag"
-            own = model[figure] - model["stage"][edge]
-            then = previous[1][figure] - previous[1]["stage"][edge] if previous else own
-            before = previous[0][key] if previous else params[key]
-            slope = self.slope(own, then, params[key], before, 1.0)
-            wanted = target[figure] - target["stage"][edge]
-            new[key] = max(params[key] + (wanted - own) / slope, LEAST_LAG)
-            misses.append(target[figure] - model[figure])
-
         self.previous = (params, model)
         self.params = new
         return float(np.max(np.abs(misses)))
@@ -395,16 +575,39 @@ def pulse(middle, duration, low, high):
     return [(middle - ramp / 2, low), (middle + ramp / 2, high)]
 
 
-def stimulus(target, vdd, vctrl, plan, points=()):
-    """REF, SEL and VCTRL for plan's injections, then a dwell at each VCTRL of points."""
-    span = plan["n_div"] * target["period"]
+def stimulus(target, vdd, vctrl, plan, points=(), probes=()):
+    """REF, SEL and VCTRL for plan's injections, then REF pulses like probes with SEL low, then a dwell
+    at each VCTRL of points. The REF period is n_div times plan's period, the transistors' free
+    period unless plan names another.
+
+    Each pulse rises as long before a p1 fall as its probe did. The falls are foreseen from the last
+    injected edge with the transistors' figures: the steady cycles of a span hold REF's fall in the
+    span, which is taken back out of their period, and each pulse moves the falls after it by its
+    probe's shift.
+    """
+    period = plan.get("period", target["period"])
+    span = plan["n_div"] * period
     reference, select = [(0.0, 0.0)], [(0.0, 0.0)]
     for k in range(plan["injections"]):
         edge = plan["first"] + k * span
         reference += pulse(edge, target["ref_edge"], 0.0, vdd) + pulse(edge + span / 2, target["ref_edge"], vdd, 0.0)
         select += (pulse(edge - target["sel_lead"], target["sel_edge"]["rise"], 0.0, vdd)
                    + pulse(edge + target["sel_hold"], target["sel_edge"]["fall"], vdd, 0.0))
-    stop = plan["first"] + (plan["injections"] - 1) * span + KVCO_GAP
+    last = plan["first"] + (plan["injections"] - 1) * span
+    stop = last + KVCO_GAP
+
+    # REF WITH SEL LOW
+    if probes:
+        period *= (target["steady"] - target["reference_fall"] / (target["cycles"] - 2)) / target["period"]
+        foreseen = last + target["injected_p1"] + target["recovery"] + target["reference_fall"]
+        stop = last + span / 2 + (PROBE_SETTLE + PROBE_BEFORE) * period
+        for probe in probes:
+            rise = foreseen + period * np.ceil((stop + probe["phase"] - foreseen) / period) - probe["phase"]
+            reference += (pulse(rise, target["ref_edge"], 0.0, vdd)
+                          + pulse(rise + probe["width"], target["ref_edge"], vdd, 0.0))
+            foreseen += probe["shift"]
+            stop = rise + probe["width"] + (PROBE_SETTLE + PROBE_AFTER) * period
+
     control, steps = [(0.0, vctrl)], []
     for level in points:
         control += [(stop, control[-1][1]), (stop + 20e-12, level)]
@@ -444,9 +647,17 @@ quit
 """
 
 
-def run(params, target, vdd, vctrl, workdir, name, plan, points=()):
+def free_run(params, vdd, vctrl, workdir, name):
+    """The model alone with REF and SEL low throughout."""
+    sources = {"ref": [(0.0, 0.0)], "sel": [(0.0, 0.0)], "vctrl": [(0.0, vctrl)], "steps": [FREE_RUN],
+               "stop": FREE_RUN}
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    return spicebench.simulate(name, deck(params, vdd, sources), FREE_RUN, Path(workdir), COLUMNS[1:])
+
+
+def run(params, target, vdd, vctrl, workdir, name, plan, points=(), probes=()):
     """The model alone through plan, as a table with the balance run's columns, and its sources."""
-    sources = stimulus(target, vdd, vctrl, plan, points)
+    sources = stimulus(target, vdd, vctrl, plan, points, probes)
     Path(workdir).mkdir(parents=True, exist_ok=True)
     table = spicebench.simulate(name, deck(params, vdd, sources), sources["stop"], Path(workdir), COLUMNS[1:])
     return table, sources
@@ -468,9 +679,31 @@ def compare(target, model, table, model_kvco):
         for edge in EDGES:
             rows.append((f"tap t{name} {edge}", target["tap"][name, edge], model["tap"][name, edge],
                          model["tap"][name, edge] - target["tap"][name, edge], DELAY_TOLERANCE, "delay"))
-    for figure, label in (("injected_p1", "injected p1 fall"), ("injected_n1", "injected n1 rise")):
+    for figure, label in (("injected_p1", "injected p1 fall"), ("injected_n1", "injected n1 rise"),
+                          ("skew", "stage-4 skew, n4 rise to p4 fall"),
+                          ("recovery", "first cycle after an injected edge, against the rest")):
         rows.append((label, target[figure], model[figure], model[figure] - target[figure], DELAY_TOLERANCE, "delay"))
     return rows
+
+
+def feedthrough_rows(target, found, fall):
+    """Rows for the REF pulses with SEL low, each model pulse against the transistors' pulse at its
+    place, and for REF's fall in the span; and the pulses that met the ring at another phase."""
+    if len(found) != len(target["probes"]):
+        raise MeasureError(f"the model's run has {len(found)} REF pulses with SEL low, the transistors' "
+                           f"{len(target['probes'])}")
+    rows, astray = [], []
+    for k, (transistors, model) in enumerate(zip(target["probes"], found), 1):
+        rows.append((f"REF pulse {k} with SEL low, rising {transistors['phase'] * 1e12:.1f} ps before p1 falls "
+                     f"(model {model['phase'] * 1e12:.1f} ps), ring moved", transistors["shift"], model["shift"],
+                     model["shift"] - transistors["shift"], DELAY_TOLERANCE, "delay"))
+        if not abs(model["phase"] - transistors["phase"]) <= PHASE_TOLERANCE:
+            astray.append(f"REF pulse {k} rose {model['phase'] * 1e12:.1f} ps before a p1 fall of the model against "
+                          f"{transistors['phase'] * 1e12:.1f} ps in the transistors' run, beyond "
+                          f"{PHASE_TOLERANCE * 1e12:.0f} ps")
+    rows.append(("REF fall in the span, own stage-4 edges moved", target["reference_fall"], fall,
+                 fall - target["reference_fall"], DELAY_TOLERANCE, "delay"))
+    return rows, astray
 
 
 def misses(rows):
@@ -496,6 +729,9 @@ def fit(op_voltages, op_frequencies, balance_table, vctrl, vdd):
     target = figures(balance_table, vdd)
     target["quiet_period"] = quiet_period(balance_table, vdd)
     target["held"] = held_levels(balance_table, vdd)
+    target["probes"] = probes(balance_table, vdd)
+    target["reference_fall"] = reference_fall(balance_table, vdd)
+    target["injected_edges"] = injected_durations(balance_table, vdd)
     table = tuning(op_voltages, op_frequencies, vctrl, target["period"])
     return first_guess(target, table), target, table
 
@@ -503,17 +739,26 @@ def fit(op_voltages, op_frequencies, balance_table, vctrl, vdd):
 def calibrate(params, target, vdd, vctrl, workdir):
     """Parameters after the calibration runs, and a line for each run.
 
-    The speed is set last, from the last run's period with its spans lengthened to the
-    transistors' count, since the cycle after an injected edge is shorter than the rest.
+    A span of the transistors' length meets a ring a percent off at another phase, so a free run of
+    the first guess scales every rail's slew to the transistors' period first, and each run's REF
+    period follows the model's own free period in the run before. The speed is set last, from the
+    last run's period.
     """
+    quiet = quiet_period(free_run(params, vdd, vctrl, workdir, "ring_model_fit_0"), vdd)
+    scale = target["period"] / quiet
+    params = dict(params, **{f"{name}_{edge}": params[f"{name}_{edge}"] * scale for name in RAILS for edge in EDGES})
+    lines = [f"ring fit: free run of the first guess {(quiet / target['period'] - 1) * 100:+.3f}% off the period, "
+             "rail slews scaled to it"]
     calibration = Calibration(params, target)
-    lines = []
+    plan = dict(CALIBRATION, n_div=target["cycles"], period=target["period"])
     for attempt in range(1, FIT_RUNS + 1):
         params = calibration.params
-        table, _ = run(params, target, vdd, vctrl, workdir, f"ring_model_fit_{attempt}", CALIBRATION)
+        table, _ = run(params, target, vdd, vctrl, workdir, f"ring_model_fit_{attempt}", plan,
+                       probes=target["probes"])
         model = figures(table, vdd, 1)
+        model["probes"] = probes(table, vdd)
         worst = calibration.correct(model)
-        period = model["steady"] + model["recovery"] / (target["cycles"] - 1)
+        period = plan["period"] = model["period"]
         lines.append(f"ring fit: calibration run {attempt} missed a delay by up to {worst * 1e12:.3f} ps and the "
                      f"period by {(period / target['period'] - 1) * 100:+.4f}%")
         if worst < FIT_CONVERGED:
@@ -524,13 +769,16 @@ def calibrate(params, target, vdd, vctrl, workdir):
 def check(params, target, table, vctrl, vdd, workdir):
     """Report lines of a run of the model alone, measured as the transistors were, and the rows that miss."""
     plan = {"first": CHECK_FIRST, "n_div": target["cycles"], "injections": 3}
-    found, sources = run(params, target, vdd, vctrl, workdir, "ring_model_check", plan, table["points"])
+    found, sources = run(params, target, vdd, vctrl, workdir, "ring_model_check", plan, table["points"],
+                         target["probes"])
     model = figures(found, vdd, 1)
     rails = [rail(found, name) for name in RAILS]
     low, high = band_frequencies(found["time"], rails, vdd / 2, sources["steps"], KVCO_SETTLE)
     rows = compare(target, model, table, (high - low) / (table["points"][1] - table["points"][0]))
+    feedthrough, astray = feedthrough_rows(target, probes(found, vdd), reference_fall(found, vdd, 1))
+    rows += feedthrough
     lines = [f"ring check: {format_row(row)}" for row in rows]
-    failed = [format_row(row) for row in misses(rows)]
+    failed = [format_row(row) for row in misses(rows)] + astray
 
     p1, n1 = held_levels(found, vdd)
     held = target["held"]
@@ -546,6 +794,11 @@ def check(params, target, table, vctrl, vdd, workdir):
                  for found in (target, model)]
         lines.append(f"ring check: tap t{name} 20 to 80% edges, transistors {edges[0]} ps, model {edges[1]} ps "
                      "(reported only)")
+    edges = [", ".join(f"{name} {value * 1e12:.2f}" for name, value in durations.items())
+             for durations in (target["injected_edges"], injected_durations(found, vdd))]
+    lines.append(f"ring check: injected p1 fall and n1 rise 20 to 80%, transistors {edges[0]} ps, model {edges[1]} ps, "
+                 f"the model's stage 1 slewing {params['inject_speed']:.3f} times its ring rate while SEL is high "
+                 "(reported only)")
     return lines, failed
 
 

@@ -3,25 +3,26 @@
 * FITTED PARAMETERS
 * These defaults are the fit at tt (band 8, VCTRL 0.3305 V). The fit's own .param lines
 * replace them when they follow this file's .include.
-.param ring_fref=4.000484g ring_vc1=0.22 ring_f1=3.623601g ring_vc2=0.26 ring_f2=3.700583g
-+ ring_vc3=0.3 ring_f3=3.850599g ring_vc4=0.34 ring_f4=4.047877g ring_vc5=0.38
-+ ring_f5=4.237236g ring_vc6=0.42 ring_f6=4.384373g ring_vc7=0.46 ring_f7=4.489891g
-.param ring_p1_rise=18.903p ring_p1_fall=25.824p ring_n1_rise=18.886p ring_n1_fall=25.824p
-+ ring_p2_rise=22.514p ring_p2_fall=28.182p ring_n2_rise=22.521p ring_n2_fall=28.176p
-+ ring_p3_rise=20.833p ring_p3_fall=24.663p ring_n3_rise=20.822p ring_n3_fall=24.662p
-+ ring_p4_rise=20.714p ring_p4_fall=26.023p ring_n4_rise=20.688p ring_n4_fall=26.037p
-.param ring_ref_p_lag=5.948p ring_ref_n_lag=7.379p
-.param ring_tp1_rise_slew=7.744p ring_tp1_rise_shift=29.079m ring_tp1_fall_slew=6.623p
-+ ring_tp1_fall_shift=18.238m ring_tn1_rise_slew=11.168p ring_tn1_rise_shift=41.283m
-+ ring_tn1_fall_slew=9.355p ring_tn1_fall_shift=29.434m ring_tp2_rise_slew=9.932p
-+ ring_tp2_rise_shift=30.004m ring_tp2_fall_slew=8.025p ring_tp2_fall_shift=23.562m
-+ ring_tn2_rise_slew=9.968p ring_tn2_rise_shift=29.795m ring_tn2_fall_slew=7.991p
-+ ring_tn2_fall_shift=23.768m ring_tp3_rise_slew=7.281p ring_tp3_rise_shift=27.621m
-+ ring_tp3_fall_slew=6.083p ring_tp3_fall_shift=15.064m ring_tn3_rise_slew=13.458p
-+ ring_tn3_rise_shift=37.881m ring_tn3_fall_slew=10.708p ring_tn3_fall_shift=29.737m
-+ ring_tp4_rise_slew=11.209p ring_tp4_rise_shift=20.307m ring_tp4_fall_slew=8.616p
-+ ring_tp4_fall_shift=18.567m ring_tn4_rise_slew=11.233p ring_tn4_rise_shift=19.994m
-+ ring_tn4_fall_slew=8.597p ring_tn4_fall_shift=18.902m
+.param ring_fref=4.001747g ring_vc1=0.22 ring_f1=3.623940g ring_vc2=0.26 ring_f2=3.700929g
++ ring_vc3=0.3 ring_f3=3.850960g ring_vc4=0.34 ring_f4=4.048257g ring_vc5=0.38
++ ring_f5=4.237633g ring_vc6=0.42 ring_f6=4.384783g ring_vc7=0.46 ring_f7=4.490311g
+.param ring_p1_rise=18.457p ring_p1_fall=26.154p ring_n1_rise=18.480p ring_n1_fall=26.107p
++ ring_p2_rise=22.903p ring_p2_fall=27.920p ring_n2_rise=22.929p ring_n2_fall=27.897p
++ ring_p3_rise=20.395p ring_p3_fall=24.977p ring_n3_rise=20.397p ring_n3_fall=24.962p
++ ring_p4_rise=21.093p ring_p4_fall=25.728p ring_n4_rise=21.093p ring_n4_fall=25.720p
+.param ring_ref_p_lag=7.557p ring_ref_n_lag=8.881p ring_inject_speed=1.1006
++ ring_ref_kick=12.139m
+.param ring_tp1_rise_slew=7.724p ring_tp1_rise_shift=28.828m ring_tp1_fall_slew=6.611p
++ ring_tp1_fall_shift=19.458m ring_tn1_rise_slew=11.112p ring_tn1_rise_shift=41.297m
++ ring_tn1_fall_slew=9.333p ring_tn1_fall_shift=30.752m ring_tp2_rise_slew=9.909p
++ ring_tp2_rise_shift=30.636m ring_tp2_fall_slew=7.963p ring_tp2_fall_shift=23.397m
++ ring_tn2_rise_slew=9.921p ring_tn2_rise_shift=30.598m ring_tn2_fall_slew=7.955p
++ ring_tn2_fall_shift=23.391m ring_tp3_rise_slew=7.226p ring_tp3_rise_shift=27.425m
++ ring_tp3_fall_slew=6.055p ring_tp3_fall_shift=16.249m ring_tn3_rise_slew=13.441p
++ ring_tn3_rise_shift=37.097m ring_tn3_fall_slew=10.710p ring_tn3_fall_shift=30.520m
++ ring_tp4_rise_slew=11.212p ring_tp4_rise_shift=20.412m ring_tp4_fall_slew=8.550p
++ ring_tp4_fall_shift=18.458m ring_tn4_rise_slew=11.219p ring_tn4_rise_shift=20.420m
++ ring_tn4_fall_slew=8.564p ring_tn4_fall_shift=18.119m
 
 * COST
 * ngspice evaluates a B source's expression and one derivative tree for each node it
@@ -33,7 +34,7 @@
 * The rail and tap capacitors hold less than ngspice's charge tolerance (10 fC), as a
 * transistor node does, so that they leave the time step to the step limit and the model
 * takes the transistor ring's steps. Its free period is then 0.022% longer at a 2 ps
-* limit than at 1 ps and 0.028% longer than at 0.25 ps. The REF ramps hold up to 100 fC,
+* limit than at 1 ps and 0.029% longer than at 0.25 ps. The REF ramps hold up to 100 fC,
 * enough for ngspice's step control to resolve their start, which REF's gate switches
 * faster than a 2 ps step.
 
@@ -43,8 +44,10 @@
 * s = 0.5*(1 + tanh(x)), which is (1 + tanh(x - c))/(2*rise) with c half the log of fall
 * over rise, and likewise for the fall. DRIVE is x - c, so the turn still lies where
 * s crosses one half, whatever the rise and fall times. GAIN is the speed times VDD/2.
-* The leak gives the node a DC path while VDD is still 0.
+* The leak gives the node a DC path while VDD is still 0. A capacitor that couples into OUT
+* from outside is named in coupled and taken out of the node's own, so the slew rates hold.
 .subckt ring_model_slew DRIVE GAIN OUT VDD VSS rise=20p fall=20p node_cap=0.1f rail_width=100m leak_time=1u
++ coupled=0
 .param rise_rate={0.5n/rise} fall_rate={0.5n/fall}
 Ghigh 0 high VDD OUT {1/rail_width}
 Rhigh high 0 1
@@ -52,7 +55,7 @@ Glow 0 low OUT VSS {1/rail_width}
 Rlow low 0 1
 Bout VSS OUT I={node_cap/1n}*v(GAIN)*((1 + tanh(v(DRIVE)))*{rise_rate}*tanh(v(high))
 + - (1 - tanh(v(DRIVE)))*{fall_rate}*tanh(v(low)))
-Cout OUT VSS {node_cap}
+Cout OUT VSS {node_cap - coupled}
 Rout OUT VSS {leak_time/node_cap}
 .ends ring_model_slew
 
@@ -131,14 +134,37 @@ Rrn rn 0 {leak_time/ramp_cap}
 * pulling p1 low. HOLD holds p1 low and n1 high, and the ring starts on its fall.
 Bfree 0 free I=(1 - v(held))*v(gain)
 Rfree free 0 1
+
+* INJECTED EDGE
+* The transistor ring runs the cycle after an injected edge short. Part of that is the skew
+* that the injected edges leave between p1 and n1, which the votes take back within the
+* cycle. The rest comes on both loops of edges alike, in stage 4 and in stage 1's ring path
+* just after SEL closes. The model lumps that common part into the injected edge. While SEL
+* is high stage 1 slews at inject_speed times its ring rate, and the stages after it answer
+* sooner.
+Binject 0 inject I=v(free)*(1 + ({ring_inject_speed - 1})*v(select))
+Rinject inject 0 1
+
+* FEEDTHROUGH
+* With SEL low a REF edge still reaches stage 1 through the inject stage's off path, REF's
+* true path into p1 and its complement into n1. Each couples ref_kick of the node's
+* capacitance, so a REF edge moves a rail that is part way through its own edge and leaves
+* a rail at rest, as in the transistor ring. REF's level also moves the transistor stage's
+* falls about 0.4 ps against each other at tt. The model leaves that out, and its stage-1
+* delays are the means over both levels.
+Bkick_p1 kick_p1 VSS V=v(rp)*v(VDD, VSS)
+Ckick_p1 kick_p1 p1 {node_cap*ring_ref_kick}
+Bkick_n1 kick_n1 VSS V=(1 - v(rn))*v(VDD, VSS)
+Ckick_n1 kick_n1 n1 {node_cap*ring_ref_kick}
+
 Gvote_p1 0 vote_p1 mid n4 {own_share/vote_width}
 Gvote_p1_other 0 vote_p1 p4 mid {(1 - own_share)/vote_width}
 Rvote_p1 vote_p1 0 1
 Bdrive_p1 0 drive_p1 I=v(vote_p1) + v(select)*(2*v(half)*(0.5 - v(rp))/vote_width - v(vote_p1))
 + - {0.5*ln(ring_p1_fall/ring_p1_rise)}
 Rdrive_p1 drive_p1 0 1
-xp1 drive_p1 free p1 VDD VSS ring_model_slew rise={ring_p1_rise} fall={ring_p1_fall} node_cap={node_cap}
-+ rail_width={rail_width} leak_time={leak_time}
+xp1 drive_p1 inject p1 VDD VSS ring_model_slew rise={ring_p1_rise} fall={ring_p1_fall} node_cap={node_cap}
++ rail_width={rail_width} leak_time={leak_time} coupled={node_cap*ring_ref_kick}
 Bhold_p1 p1 VSS I={node_cap/hold_time}*v(held)*(v(p1) - v(VSS))
 
 Gvote_n1 0 vote_n1 mid p4 {own_share/vote_width}
@@ -147,8 +173,8 @@ Rvote_n1 vote_n1 0 1
 Bdrive_n1 0 drive_n1 I=v(vote_n1) + v(select)*(2*v(half)*(v(rn) - 0.5)/vote_width - v(vote_n1))
 + - {0.5*ln(ring_n1_fall/ring_n1_rise)}
 Rdrive_n1 drive_n1 0 1
-xn1 drive_n1 free n1 VDD VSS ring_model_slew rise={ring_n1_rise} fall={ring_n1_fall} node_cap={node_cap}
-+ rail_width={rail_width} leak_time={leak_time}
+xn1 drive_n1 inject n1 VDD VSS ring_model_slew rise={ring_n1_rise} fall={ring_n1_fall} node_cap={node_cap}
++ rail_width={rail_width} leak_time={leak_time} coupled={node_cap*ring_ref_kick}
 Bhold_n1 VSS n1 I={node_cap/hold_time}*v(held)*(v(VDD) - v(n1))
 
 * STAGES 2 TO 4

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import ring_fit  # noqa: E402
-from measure.edges import MeasureError, read_table  # noqa: E402
+from measure.edges import MeasureError, crossings, read_table  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -28,16 +28,81 @@ TAP = {("p1", "rise"): 10, ("p1", "fall"): 15, ("n1", "rise"): 15, ("n1", "fall"
        ("p4", "rise"): 25, ("p4", "fall"): 15, ("n4", "rise"): 15, ("n4", "fall"): 25}
 
 # Figures (ps) and REF and SEL edges of the transistor balance run at tt (band 8, VCTRL
-# 0.3305 V), which the model file's defaults were fitted to.
-TT = {"period": 249.936, "ring_path": 32.54, "injected": 33.92, "tn3": (17.32, 14.05), "tn4": (13.91, 11.26)}
-TT_STIMULUS = {"period": 249.936 * PS, "ref_edge": 6.74 * PS, "sel_lead": 37.1 * PS, "sel_hold": 90.9 * PS,
-               "sel_edge": {"rise": 11.69 * PS, "fall": 7.89 * PS}}
+# 0.3305 V), which the model file's defaults were fitted to, and its third REF pulse with SEL low.
+TT = {"period": 249.913, "ring_path": 32.53, "injected": 33.93, "tn3": (17.31, 14.04), "tn4": (13.90, 11.25),
+      "skew": 1.41, "recovery": -1.04, "probe": 0.68}
+TT_STIMULUS = {"period": 249.913 * PS, "steady": 249.982 * PS, "recovery": -1.04 * PS, "injected_p1": 33.93 * PS,
+               "reference_fall": -0.53 * PS, "cycles": 16, "ref_edge": 6.74 * PS, "sel_lead": 37.1 * PS,
+               "sel_hold": 90.9 * PS, "sel_edge": {"rise": 11.69 * PS, "fall": 7.89 * PS}}
+TT_PROBE = {"phase": 32.1 * PS, "width": 601 * PS, "shift": 0.68 * PS}
+
+# The synthetic REF pulses with SEL low: p1 falls every 250 ps, and each pulse of 600 ps
+# rises this long (ps) before a p1 fall and moves the ring by this much (ps).
+PROBES = ((30.0, 0.6), (80.0, -0.4))
 
 TABLE = {"voltages": np.array((0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)), "frequencies": np.linspace(3.6e9, 4.5e9, 7)}
 
 
 def spans_table():
     return read_table(CASES / "ring_fit_spans.dat", ring_fit.COLUMNS)
+
+
+def spans_target():
+    """The synthetic run's figures, with the REF pulses and REF fall of a balance run added."""
+    target = ring_fit.figures(spans_table(), VDD)
+    target["probes"] = [{"phase": phase * PS, "width": 600 * PS, "shift": shift * PS} for phase, shift in PROBES]
+    target["reference_fall"] = -0.5 * PS
+    return target
+
+
+def wave(time, falls_at):
+    """A rail that falls through mid-rail at falls_at + k*250 ps, falls_at an array over time."""
+    return VDD / 2 * (1 - np.sin(2 * np.pi * (time - falls_at) / (250 * PS)))
+
+
+def steps(time, base, changes):
+    return base + sum(size * (time > at) for at, size in changes)
+
+
+def pulses(time, edges):
+    """REF or SEL high between each (rise, fall), with 10 ps edges."""
+    level = np.zeros(time.shape)
+    for rise, fall in edges:
+        level = np.maximum(level, np.clip(np.minimum((time - rise), (fall - time)) / (10 * PS) + 0.5, 0, 1))
+    return VDD * level
+
+
+def synthetic(time, **waves):
+    table = {name: np.zeros(time.shape) for name in ring_fit.COLUMNS}
+    table["time"] = time
+    table.update(waves)
+    return table
+
+
+def injected_run(n4_step=-0.4, p4_step=-0.6, extra_fall=False, sel_at_fall=False):
+    """Spans of 12 ring cycles between injected p1 falls, REF falling half way through each.
+
+    n4's rises and p4's falls move by n4_step and p4_step (ps) over each REF fall and back at the
+    next injected edge.
+    """
+    time = np.arange(0, 10.6e-9, 1 * PS)
+    injected = [(40 + 250 * k) * PS for k in (4, 16, 28, 40)]
+    reference = [(edge - 30 * PS, edge + 1470 * PS) for edge in injected]
+    if extra_fall:
+        reference[2] = (reference[2][0], reference[2][0] + 800 * PS)
+        reference.insert(3, (reference[2][0] + 1200 * PS, reference[2][0] + 1800 * PS))
+    select = [(edge - 60 * PS, edge + 60 * PS) for edge in injected]
+    if sel_at_fall:
+        select += [(fall - 20 * PS, fall + 15 * PS) for _, fall in reference]
+
+    def train(base, step):
+        changes = [(edge + 50 * PS, -step * PS) for edge in injected]
+        changes += [(fall + 50 * PS, step * PS) for _, fall in reference]
+        return wave(time, steps(time, base, changes))
+
+    return synthetic(time, **{"v(ref)": pulses(time, reference), "v(sel)": pulses(time, select),
+                              "v(xr.p1)": wave(time, np.full(time.shape, 40 * PS)),
+                              "v(xr.n4)": train(20 * PS - 125 * PS, n4_step), "v(xr.p4)": train(30 * PS, p4_step)})
 
 
 # KNOWN ANSWERS
@@ -55,6 +120,8 @@ def test_figures_known_answer():
         assert found["tap_edge"][key] / PS == pytest.approx(12.0 if key[1] == "rise" else 6.0, abs=1e-6), key
     assert found["injected_p1"] / PS == pytest.approx(30.0, abs=1e-6)
     assert found["injected_n1"] / PS == pytest.approx(25.0, abs=1e-6)
+    # n4 rises at 15 ps and p4 falls at 25 ps into each cycle
+    assert found["skew"] / PS == pytest.approx(10.0, abs=1e-6)
     assert found["sel_lead"] / PS == pytest.approx(40.0, abs=1e-6)
     assert found["sel_hold"] / PS == pytest.approx(90.0, abs=1e-6)
     assert found["ref_edge"] / PS == pytest.approx(6.0, abs=1e-6)
@@ -75,6 +142,108 @@ def test_quiet_period_with_reference_too_early_raises():
 
 def test_held_levels_known_answer():
     assert ring_fit.held_levels(spans_table(), VDD) == pytest.approx((0.0, VDD), abs=1e-9)
+
+
+def test_recovery_known_answer():
+    span_list = [{"intervals": np.array([249.0, 250.0, 250.2, 249.8, 251.5]) * PS},
+                 {"intervals": np.array([249.2, 250.1, 249.9, 250.0, 248.0]) * PS}]
+    steady, first = ring_fit.recovery(span_list)
+    assert steady / PS == pytest.approx(250.0, abs=1e-9)
+    assert first / PS == pytest.approx(-0.9, abs=1e-9)
+
+
+def test_injected_durations_known_answer():
+    # The synthetic rails switch by linear ramps of 30 ps, 18 ps from 20 to 80%.
+    found = ring_fit.injected_durations(spans_table(), VDD)
+    assert found == pytest.approx({"p1": 18 * PS, "n1": 18 * PS}, abs=1e-3 * PS)
+
+
+# REF WITH SEL LOW
+
+@pytest.mark.parametrize("shift", [0.7, -0.7])
+def test_edge_step_known_answer(shift):
+    edges = np.r_[40 + 250.01 * np.arange(6), 40 + shift + 250.01 * np.arange(9, 14)] * PS
+    found, foretold = ring_fit.edge_step(edges, (0, 1.4e-9), (2.2e-9, 3.5e-9), "train")
+    assert found / PS == pytest.approx(shift, abs=1e-6)
+    assert foretold / PS == pytest.approx(40 + 250.01 * 6, abs=1e-6)
+
+
+def test_edge_step_with_too_few_edges_raises():
+    edges = np.r_[40 + 250 * np.arange(6), 40 + 250 * np.arange(9, 11)] * PS
+    with pytest.raises(MeasureError, match="2 after"):
+        ring_fit.edge_step(edges, (0, 1.4e-9), (2.2e-9, 3.5e-9), "train")
+
+
+def test_probes_known_answer():
+    found = ring_fit.probes(read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS), VDD)
+    assert len(found) == len(PROBES)
+    for probe, (phase, shift) in zip(found, PROBES):
+        assert probe["phase"] / PS == pytest.approx(phase, abs=1e-3)
+        assert probe["width"] / PS == pytest.approx(600.0, abs=1e-3)
+        assert probe["shift"] / PS == pytest.approx(shift, abs=1e-3)
+
+
+def test_probe_shift_is_the_mean():
+    assert ring_fit.probe_shift(spans_target()) / PS == pytest.approx(0.1, abs=1e-9)
+
+
+def test_probes_of_a_run_cut_short_raise():
+    table = read_table(CASES / "ring_fit_probe_cut.dat", ring_fit.COLUMNS)
+    with pytest.raises(MeasureError, match="1 after"):
+        ring_fit.probes(table, VDD)
+
+
+def test_run_without_probes_raises():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(ref)"] = np.zeros(table["time"].size)
+    with pytest.raises(MeasureError, match="no REF pulse"):
+        ring_fit.probes(table, VDD)
+
+
+def test_probe_that_meets_sel_raises():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(sel)"] = pulses(table["time"], [(1.9e-9, 2.0e-9)])
+    with pytest.raises(MeasureError, match="SEL opens"):
+        ring_fit.probes(table, VDD)
+
+
+def test_probe_that_never_falls_raises():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(ref)"] = np.where(table["time"] > 3.9e-9, VDD, table["v(ref)"])
+    with pytest.raises(MeasureError, match="never falls"):
+        ring_fit.probes(table, VDD)
+
+
+@pytest.mark.parametrize("steps, mean", [((-0.4, -0.6), -0.5), ((-0.6, -0.4), -0.5), ((0.3, 0.5), 0.4)])
+def test_reference_fall_known_answer(steps, mean):
+    assert ring_fit.reference_fall(injected_run(*steps), VDD) / PS == pytest.approx(mean, abs=1e-3)
+
+
+def test_span_with_two_reference_falls_raises():
+    with pytest.raises(MeasureError, match="2 REF falls"):
+        ring_fit.reference_fall(injected_run(extra_fall=True), VDD)
+
+
+def test_reference_fall_with_sel_high_raises():
+    with pytest.raises(MeasureError, match="SEL is high"):
+        ring_fit.reference_fall(injected_run(sel_at_fall=True), VDD)
+
+
+@pytest.mark.parametrize("offset, skew", [(10.0, 10.0), (-10.0, -10.0)])
+def test_stage4_skew_known_answer(offset, skew):
+    time = np.arange(0, 3e-9, 1 * PS)
+    table = {"time": time, "v(xr.n4)": wave(time, np.full(time.shape, 20 * PS - 125 * PS)),
+             "v(xr.p4)": wave(time, np.full(time.shape, (20 + offset) * PS))}
+    found = ring_fit.stage4_skew(table, VDD, [(0.5e-9, 2.5e-9)], 250 * PS)
+    assert found / PS == pytest.approx(skew, abs=1e-3)
+
+
+def test_stage4_skew_beyond_a_quarter_period_raises():
+    time = np.arange(0, 3e-9, 1 * PS)
+    table = {"time": time, "v(xr.n4)": wave(time, np.full(time.shape, 20 * PS - 125 * PS)),
+             "v(xr.p4)": wave(time, np.full(time.shape, 90 * PS))}
+    with pytest.raises(MeasureError, match="quarter period"):
+        ring_fit.stage4_skew(table, VDD, [(0.5e-9, 2.5e-9)], 250 * PS)
 
 
 # TUNING TABLE
@@ -141,10 +310,68 @@ def test_kvco_beyond_tolerance_misses(gain, flagged):
     assert [row[0] for row in ring_fit.misses(rows)] == (["KVCO"] if flagged else [])
 
 
+@pytest.mark.parametrize("figure, label", [("skew", "stage-4 skew"),
+                                           ("recovery", "first cycle after an injected edge")])
+@pytest.mark.parametrize("miss, flagged", [(0.31, True), (-0.31, True), (0.29, False)])
+def test_skew_and_recovery_beyond_tolerance_miss(figure, label, miss, flagged):
+    target = ring_fit.figures(spans_table(), VDD)
+    model = dict(target, **{figure: target[figure] + miss * PS})
+    found = [row[0] for row in ring_fit.misses(ring_fit.compare(target, model, {"kvco": 5e9}, 5e9))]
+    assert len(found) == int(flagged) and all(name.startswith(label) for name in found)
+
+
+def model_probes(shifts=(0.0, 0.0), phases=(0.0, 0.0)):
+    return [{"phase": (phase + extra) * PS, "width": 600 * PS, "shift": (shift + change) * PS}
+            for (phase, shift), change, extra in zip(PROBES, shifts, phases)]
+
+
+@pytest.mark.parametrize("shifts, fall, flagged", [((0.31, 0.0), 0.0, [1]), ((0.0, -0.31), 0.0, [2]),
+                                                   ((0.29, -0.29), 0.0, []), ((0.0, 0.0), 0.31, ["fall"]),
+                                                   ((0.0, 0.0), -0.31, ["fall"])])
+def test_feedthrough_beyond_tolerance_misses(shifts, fall, flagged):
+    target = spans_target()
+    rows, astray = ring_fit.feedthrough_rows(target, model_probes(shifts), target["reference_fall"] + fall * PS)
+    found = [row[0] for row in ring_fit.misses(rows)]
+    expected = [f"REF pulse {k} " if k != "fall" else "REF fall in the span" for k in flagged]
+    assert len(found) == len(expected) and all(name.startswith(start) for name, start in zip(found, expected))
+    assert not astray
+
+
+@pytest.mark.parametrize("phases, astray", [((2.1, 0.0), [1]), ((0.0, -2.1), [2]), ((1.9, -1.9), [])])
+def test_probe_at_another_phase_is_reported(phases, astray):
+    _, found = ring_fit.feedthrough_rows(spans_target(), model_probes(phases=phases), -0.5 * PS)
+    assert [int(line.split()[2]) for line in found] == astray
+
+
+def test_model_run_with_another_count_of_probes_raises():
+    with pytest.raises(MeasureError, match="1 REF pulses"):
+        ring_fit.feedthrough_rows(spans_target(), model_probes()[:1], -0.5 * PS)
+
+
+# STIMULUS
+
+def test_probes_rise_at_their_phase_after_the_injections():
+    """Hand figures: the last injected REF edge at 3 ns puts a p1 fall at 3029 ps (30 ps after it and
+    1 ps short), REF's fall in the span at 3.5 ns and the 4.5 + 1 periods of free run after it
+    put the first pulse's rise 20 ps before the fall at 5029 ps, and the 600 ps pulse, its 0.5 ps
+    shift and the free run after it put the second 40 ps before the fall at 7029.5 ps."""
+    target = {"period": 250 * PS, "steady": 250 * PS, "recovery": -1 * PS, "injected_p1": 30 * PS,
+              "reference_fall": 0.0, "cycles": 4, "ref_edge": 6 * PS, "sel_lead": 40 * PS, "sel_hold": 90 * PS,
+              "sel_edge": {"rise": 10 * PS, "fall": 10 * PS}}
+    probes = [{"phase": 20 * PS, "width": 600 * PS, "shift": 0.5 * PS},
+              {"phase": 40 * PS, "width": 600 * PS, "shift": -0.2 * PS}]
+    sources = ring_fit.stimulus(target, VDD, 0.33, {"first": 1e-9, "n_div": 4, "injections": 3}, (), probes)
+    time, level = np.array(sources["ref"]).T
+    rises = crossings(time, level, VDD / 2, "rise")
+    assert rises[3:] / PS == pytest.approx([5009.0, 6989.5], abs=1e-6)
+    assert crossings(time, level, VDD / 2, "fall")[3:] / PS == pytest.approx([5609.0, 7589.5], abs=1e-6)
+
+
 # CALIBRATION
 
 def linear_model(params, vdd=VDD):
-    """Figures of a made-up model that couples each rail to its input and each tap to its rail."""
+    """Figures of a made-up model that couples each rail to its input, each tap to its rail, the skew
+    to the balance of the two loops, and stage 1's REF path to its lags, speed and kick."""
     stage = {(name, edge): 1.2 * params[f"{name}_{edge}"] + 6 * PS
              + 0.2 * params[f"{ring_fit.INPUTS[name]}_{ring_fit.OTHER[edge]}"]
              for name in ring_fit.RAILS for edge in ring_fit.EDGES}
@@ -152,26 +379,46 @@ def linear_model(params, vdd=VDD):
            + 0.8 * params[f"t{name}_{edge}_shift"] * 2 * params[f"{name}_{ring_fit.OTHER[edge]}"] / vdd
            for name in ring_fit.RAILS for edge in ring_fit.EDGES}
     edge = {key: 1.25 * params[f"t{key[0]}_{key[1]}_slew"] for key in tap}
+    loops = [sum(params[f"{name}_{edge}"] for name in ring_fit.RAILS for edge in ring_fit.EDGES
+                 if ((name, edge) in ring_fit.P1_FALL_LOOP) == first) for first in (True, False)]
+    speed, kick = params["inject_speed"] - 1, params["ref_kick"]
+    injected = {"p1": 1.1 * params["ref_p_lag"] + stage["p1", "fall"] + 1 * PS - 12 * PS * speed + 40 * PS * kick,
+                "n1": 1.1 * params["ref_n_lag"] + stage["n1", "rise"] + 1 * PS - 9 * PS * speed + 30 * PS * kick}
     return {"vdd": vdd, "stage": stage, "tap": tap, "tap_edge": edge,
-            "injected_p1": 1.1 * params["ref_p_lag"] + stage["p1", "fall"] + 1 * PS,
-            "injected_n1": 1.1 * params["ref_n_lag"] + stage["n1", "rise"] + 1 * PS}
+            "skew": 0.15 * (loops[1] - loops[0]) + 2 * PS,
+            "injected_p1": injected["p1"], "injected_n1": injected["n1"],
+            "recovery": -0.4 * (injected["p1"] - injected["n1"] - 3 * PS) - 6 * PS * speed,
+            "probes": [{"shift": 50 * PS * kick + 0.1 * PS}, {"shift": 40 * PS * kick}]}
 
 
 def test_calibration_meets_a_coupled_model():
-    truth = ring_fit.first_guess(ring_fit.figures(spans_table(), VDD), TABLE)
+    truth = ring_fit.first_guess(spans_target(), TABLE)
     truth = {key: value * (1.1 if key.endswith(("rise", "fall", "slew", "lag")) else 1.0)
              for key, value in truth.items()}
+    truth["p2_rise"] *= 1.05
+    truth.update(inject_speed=1.15, ref_kick=0.02)
     target = dict(linear_model(truth), period=250 * PS)
     calibration = ring_fit.Calibration(ring_fit.first_guess(target, TABLE), target)
     worst = [calibration.correct(linear_model(calibration.params)) for _ in range(ring_fit.FIT_RUNS)]
     assert worst[0] > 1 * PS
     assert worst[-1] < 0.01 * PS
+    for key in ("inject_speed", "ref_kick", "ref_p_lag", "p2_rise"):
+        assert calibration.params[key] == pytest.approx(truth[key], rel=1e-3), key
 
 
 @pytest.mark.parametrize("misses", [(0.4, -0.6), (-0.6, 0.4)])
 def test_calibration_reports_the_largest_miss_in_either_order(misses):
-    target = ring_fit.figures(spans_table(), VDD)
+    target = spans_target()
     model = model_like(target, stage_p2_rise=misses[0] * PS, stage_n3_fall=misses[1] * PS)
+    params = ring_fit.first_guess(target, TABLE)
+    assert ring_fit.Calibration(params, target).correct(model) / PS == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("misses", [(0.4, -0.6), (-0.6, 0.4)])
+def test_calibration_reports_the_largest_recovery_or_probe_miss_in_either_order(misses):
+    target = spans_target()
+    model = dict(model_like(target), recovery=target["recovery"] + misses[0] * PS,
+                 probes=[dict(probe, shift=probe["shift"] + misses[1] * PS) for probe in target["probes"]])
     params = ring_fit.first_guess(target, TABLE)
     assert ring_fit.Calibration(params, target).correct(model) / PS == pytest.approx(0.6)
 
@@ -181,8 +428,7 @@ def test_calibration_reports_the_largest_miss_in_either_order(misses):
 def test_every_fitted_parameter_has_a_default_in_the_model_file():
     text = (ROOT / "spice" / "ring_model.spice").read_text()
     defaults = set(re.findall(r"\b(ring_\w+)=", text))
-    target = ring_fit.figures(spans_table(), VDD)
-    params = ring_fit.first_guess(target, TABLE)
+    params = ring_fit.first_guess(spans_target(), TABLE)
     written = set(re.findall(r"^\.param (ring_\w+)=", ring_fit.param_text(params), re.M))
     assert written == defaults
 
@@ -222,16 +468,22 @@ def test_value_that_is_not_a_number_raises():
 # MODEL ALONE
 
 def test_model_alone_meets_the_tt_balance_run(tmp_path):
-    """The model file's defaults, run in short spans, against the tt transistor figures they were fitted to."""
-    table, _ = ring_fit.run({}, TT_STIMULUS, VDD, 0.3305, tmp_path, "ring_model_tt", ring_fit.CALIBRATION)
+    """The model file's defaults, run as the calibration runs are, against the tt transistor figures that
+    they were fitted to."""
+    plan = dict(ring_fit.CALIBRATION, n_div=TT_STIMULUS["cycles"])
+    table, _ = ring_fit.run({}, TT_STIMULUS, VDD, 0.3305, tmp_path, "ring_model_tt", plan, probes=[TT_PROBE])
     found = ring_fit.figures(table, VDD, 1)
     tolerance = ring_fit.DELAY_TOLERANCE / PS
-    assert found["steady"] + found["recovery"] / 15 == pytest.approx(TT["period"] * PS,
-                                                                       rel=ring_fit.PERIOD_TOLERANCE)
+    assert found["period"] == pytest.approx(TT["period"] * PS, rel=ring_fit.PERIOD_TOLERANCE)
     assert found["stage"]["p1", "fall"] / PS == pytest.approx(TT["ring_path"], abs=tolerance)
     assert found["injected_p1"] / PS == pytest.approx(TT["injected"], abs=tolerance)
     for name in ("n3", "n4"):
         for edge, delay in zip(ring_fit.EDGES, TT[f"t{name}"]):
             assert found["tap"][name, edge] / PS == pytest.approx(delay, abs=tolerance)
+    assert found["skew"] / PS == pytest.approx(TT["skew"], abs=tolerance)
+    assert found["recovery"] / PS == pytest.approx(TT["recovery"], abs=tolerance)
+    [probe] = ring_fit.probes(table, VDD)
+    assert probe["phase"] == pytest.approx(TT_PROBE["phase"], abs=ring_fit.PHASE_TOLERANCE)
+    assert probe["shift"] / PS == pytest.approx(TT["probe"], abs=tolerance)
     p1, n1 = ring_fit.held_levels(table, VDD)
     assert p1 < ring_fit.HOLD_LOW * VDD and n1 > ring_fit.HOLD_HIGH * VDD
