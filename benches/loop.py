@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,7 +36,7 @@ VCTRL_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)
 PHASE_STEP = T_REF * 30 / 360       # the settling run's reference steps this much late
 CYCLES = 60                         # longest settling run, in reference cycles from the step
 FIRST_LOOK = 32                     # cycles before the settling run is first read for lock
-LOOK_EVERY = 2                      # cycles between later reads
+LOOK_EVERY = 1                      # cycles between later reads
 INJECTED = 10                       # injected cycles of the transistor run
 OFF_BALANCE = 3e-12                 # injected-cycle error that the transistor run starts from
 HOLD_FALLS = 6                      # reference falls from reset to the ring's release (rtl/biome_ctrl.sv)
@@ -42,18 +44,19 @@ HOLD_FALLS = 6                      # reference falls from reset to the ring's r
 # RUN TIMING (s)
 EDGE = 20e-12
 RST_RELEASE = 0.5e-9
-SUPPLY_RAMP = 1e-9
 REF_START = 1e-9                    # first reference rise
-# The transistor run enters tracking in phase, so a faster reference while the logic holds the
-# ring shortens it by 16 ns. The settling run keeps the reference's own period there, since its
-# acquisition needs a settled bias.
-FAST_HOLD_PERIOD = 1e-9
+# Both runs start with the bias at its operating point, so the reference runs at 2 GHz while the
+# logic holds the ring.
+HOLD_PERIOD = 0.5e-9
 LOOK_STEP = 1e-9                    # pause spacing while waiting for FB
 FB_LOW = 1e-9                       # FB low at least this long before the rise that counts
 SETTLE = 0.5e-9                     # ring start-up left out of its free period
 PERIOD_CYCLES = 4                   # ring cycles that give the free period
 # A run that dies of the model's Newton runaway is repeated from the start at the next limit.
 STEP_LIMITS = (2.0e-12, 1.4e-12)
+# Bias and pump mirror nodes, started at their operating point
+BIAS_NODES = ("ibn", "vmid", "vth_hi", "vth_lo", "xcp.vbn", "xcp.ibp_s", "xcp.mir_s", "xcp.ibn_s",
+              "xbias.ref_n", "xbias.ref_p", "xbias.ref_s", "xbias.start")
 VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
 TRACKING_VVP = ROOT / "build" / "rtl" / "biome_ctrl_tracking.vvp"    # enters tracking at the first placed edge
 
@@ -167,6 +170,79 @@ def off_balance_voltage(vctrl, kvco, free_period, target):
     return vctrl + (target - error) / (N_DIV * free_period ** 2 * kvco), error
 
 
+# BIAS
+
+def bias_deck(env, vctrl):
+    """The bias and the pump with the inputs that the logic holds while the ring is held."""
+    nodes = " ".join(f"v({node})" for node in BIAS_NODES)
+    return f"""bias and pump mirrors at their operating point
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+
+vdd vdd 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vearly early 0 0
+vpb pb 0 0
+vcp_mode cp_mode 0 {{vdd}}
+vg0 g0 0 0
+vg1 g1 0 0
+vpreset preset 0 0
+vvctrl vctrl 0 {vctrl:.6g}
+vvc1 vc1 0 {vctrl:.6g}
+xcp up upb dn dnb early pb cp_mode g0 g1 preset ibn vmid vth_hi vth_lo vctrl vc1 vc_hi vc_lo vdd 0 charge_pump
+xbias ibn vmid vth_hi vth_lo vdd 0 bias
+
+.options abstol=1e-10
+.control
+op
+print {nodes}
+quit
+.endc
+.end
+"""
+
+
+def bias_values(text):
+    """Node voltages of BIAS_NODES from the printed operating point."""
+    values = {}
+    for node in BIAS_NODES:
+        found = re.findall(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the bias operating point printed v({node}) {len(found)} times, not once")
+        try:
+            values[node] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the bias operating point printed v({node}) = {found[0]}") from None
+    return values
+
+
+def bias_point(env, workdir, vctrl):
+    """Bias and pump mirror nodes at this corner's operating point, as the runs' initial conditions.
+
+    From a supply ramp the bias takes about 40 ns to settle, because IBN slews down on the
+    reference current, while the product holds PRESET for far longer before it counts.
+    """
+    deck, log = workdir / "bias.cir", workdir / "bias.log"
+    deck.write_text(bias_deck(env, vctrl))
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = spicebench.failures(text, result.returncode)
+    if found:
+        raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), see {log}")
+    return bias_values(text)
+
+
+def initial_conditions(vctrl, bias):
+    """Supplies, filter and bias of the MDLL at the start of a loop run."""
+    nodes = {"vdd": "{vdd}", "vb": "{vdd}", "xdut.vctrl": f"{vctrl:.6g}", "xdut.xcore.vc1": f"{vctrl:.6g}"}
+    nodes |= {f"xdut.xcore.{node}": f"{value:.6g}" for node, value in bias.items()}
+    return "\n".join(f".ic v({node})={value}" for node, value in nodes.items())
+
+
 # LOOP DECK
 
 # Saved vectors by column. The supply current is saved as ngspice gives it and turned
@@ -185,7 +261,7 @@ VIEWS = {
 }
 
 
-def loop_deck(env, title, view, reference, band, trim, vctrl, parameters="", logic=VVP):
+def loop_deck(env, title, view, reference, band, trim, vctrl, bias, parameters="", logic=VVP):
     includes = [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["KIT_CELLS"]]
     includes += [ROOT / "spice" / name for name in VIEWS[view] + ["loop.spice"]]
     lines = "\n".join(f".include {path}" for path in includes)
@@ -193,12 +269,12 @@ def loop_deck(env, title, view, reference, band, trim, vctrl, parameters="", log
 {lines}
 
 * PARAMETERS
-.param ndiv={N_DIV} band={band} trim={trim} ramp={SUPPLY_RAMP:.6g}
+.param ndiv={N_DIV} band={band} trim={trim}
 {parameters}
 * STIMULUS
 vrefsrc refsrc 0 {reference}
 vrst rst_n 0 PWL(0 {{vdd}} 10p {{vdd}} 30p 0 {RST_RELEASE:.6g} 0 {RST_RELEASE + EDGE:.6g} {{vdd}})
-.ic v(xdut.vctrl)={vctrl:.6g} v(xdut.xcore.vc1)={vctrl:.6g}
+{initial_conditions(vctrl, bias)}
 
 * LOGIC
 .model biome d_cosim simulation="ivlng" sim_args=["{logic.name}"] delay=1p
@@ -215,7 +291,7 @@ class Reference:
     against the feedback edge that the run shows.
     """
 
-    def __init__(self, vdd, hold_period=T_REF):
+    def __init__(self, vdd, hold_period=HOLD_PERIOD):
         self.vdd = vdd
         self.points = [(0.0, 0.0)]
         for k in range(HOLD_FALLS):
@@ -326,7 +402,7 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
     """From the step, read every few cycles and ended once LOCK has held its 16 cycles."""
     reference = Reference(vdd)
     text = loop_deck(env, f"biome-pulse settling run ({view} oscillator and divider)", view, reference.text(),
-                     op["band"], trim, op["vctrl"], parameters)
+                     op["band"], trim, op["vctrl"], op["bias"], parameters)
     stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
     run = session(name, text, workdir, limit, stop)
     try:
@@ -352,9 +428,9 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
 
 def transistor(env, workdir, vdd, op, trim, vctrl, limit, name):
     """In phase and in tracking from the first placed edge, ended once INJECTED cycles follow the first injected one."""
-    reference = Reference(vdd, FAST_HOLD_PERIOD)
+    reference = Reference(vdd)
     text = loop_deck(env, "biome-pulse transistor run, in lock and off balance", "transistor", reference.text(),
-                     op["band"], trim, vctrl, logic=TRACKING_VVP)
+                     op["band"], trim, vctrl, op["bias"], logic=TRACKING_VVP)
     cycles = INJECTED + 1
     stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
     run = session(name, text, workdir, limit, stop)
@@ -502,6 +578,10 @@ def main():
     band, vctrl, kvco, tuning = operating_point(env, workdir, vdd)
     op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}
     print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
+    if args.mode != "period":
+        op["bias"] = bias_point(env, workdir, vctrl)
+        print("note: loop runs start with the bias at its operating point, " +
+              ", ".join(f"{node} {value:.4f} V" for node, value in op["bias"].items()))
     found = balance_bench.balance(env, workdir, vdd, band, vctrl)
     if args.mode == "period":
         period_error(found)

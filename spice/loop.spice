@@ -1,12 +1,13 @@
 * biome-pulse closed loop: the MDLL with its logic in Icarus, supplies, codes and loads.
-* The bench adds the reference and reset sources, the parameters ndiv, band, trim and
-* ramp, the logic's model line (biome) and one of the two views of the MDLL.
+* The bench adds the reference and reset sources, the parameters ndiv, band and trim,
+* the initial conditions, the logic's model line (biome) and one of the two views of the MDLL.
 
 * SUPPLIES
 * Only the MDLL's own supply is measured. The bench's buffers have their own.
-* The MDLL powers up from a ramp because its operating point does not
-* converge at every trim code (varactor nodes in the strobe delay).
-vvdd vdd 0 PWL(0 0 {ramp} {vdd})
+* The run starts at full supply with no operating point, from initial conditions that
+* put the bias at its own, because the deck's has no DC solution (varactor nodes in the
+* strobe delay, the behavioural divider's timers).
+vvdd vdd 0 {vdd}
 vvb vb 0 {vdd}
 
 * STATIC CODES

@@ -77,14 +77,15 @@ def test_off_balance_voltage_known_answer():
 
 
 def test_reference_is_steady_until_the_release_then_rests_low_until_placed():
-    reference = loop.Reference(VDD)
+    reference = loop.Reference(VDD, loop.T_REF)
     rises = [t for (t, v), (_, before) in zip(reference.points[1:], reference.points) if v == VDD and before == 0]
     assert len(rises) == loop.HOLD_FALLS
     assert np.diff(rises) == pytest.approx([loop.T_REF] * (loop.HOLD_FALLS - 1))
     assert reference.release == pytest.approx(rises[-1] - loop.EDGE + loop.T_REF / 2)
     assert reference.points[-1][1] == 0.0
-    fast = loop.Reference(VDD, 1e-9)
-    assert fast.release == pytest.approx(loop.REF_START + (loop.HOLD_FALLS - 0.5) * 1e-9)
+    fast = loop.Reference(VDD)
+    assert loop.HOLD_PERIOD == pytest.approx(0.5e-9)
+    assert fast.release == pytest.approx(loop.REF_START + (loop.HOLD_FALLS - 0.5) * 0.5e-9)
     reference.place(20e-9, 3)
     assert reference.points[-12] == (20e-9, 0.0)
     assert reference.points[-1] == pytest.approx((20e-9 + 2 * loop.T_REF + loop.T_REF / 2 + loop.EDGE, 0.0))
@@ -131,3 +132,52 @@ def test_hand_figures_follow_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RSCALE")
     with pytest.raises(loop.BenchError):
         loop.hand_figures(4.93e9)
+
+
+# BIAS
+
+BIAS_PRINT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+v(ibn) = 3.798771e-01
+v(vmid) = 3.250000e-01
+v(vth_hi) = 4.800000e-01
+v(vth_lo) = 1.700000e-01
+v(xcp.vbn) = 2.982236e-01
+v(xcp.ibp_s) = 6.821052e-01
+v(xcp.mir_s) = 6.818828e-01
+v(xcp.ibn_s) = 1.332272e-02
+v(xbias.ref_n) = 3.150125e-01
+v(xbias.ref_p) = 3.579579e-01
+v(xbias.ref_s) = 8.011210e-02
+v(xbias.start) = 3.632225e-03
+ngspice-45 done
+"""
+
+
+def test_bias_values_known_answer():
+    values = loop.bias_values(BIAS_PRINT)
+    assert list(values) == list(loop.BIAS_NODES)
+    assert values["ibn"] == pytest.approx(0.3798771)
+    assert values["xcp.vbn"] == pytest.approx(0.2982236)
+    assert values["xbias.start"] == pytest.approx(3.632225e-3)
+
+
+@pytest.mark.parametrize("text", [
+    BIAS_PRINT.replace("v(xcp.vbn) = 2.982236e-01\n", ""),
+    BIAS_PRINT.replace("v(ibn) = 3.798771e-01", "v(ibn) = 3.79.8771e-01"),
+    BIAS_PRINT + "v(vmid) = 3.250000e-01\n",
+    "",
+])
+def test_bias_values_missing_garbled_or_twice_fail(text):
+    with pytest.raises(loop.BenchError, match="bias operating point"):
+        loop.bias_values(text)
+
+
+def test_initial_conditions_put_supplies_filter_and_bias_in_the_mdll():
+    text = loop.initial_conditions(0.3305, {"ibn": 0.38, "xcp.vbn": 0.298})
+    lines = text.splitlines()
+    assert ".ic v(vdd)={vdd}" in lines
+    assert ".ic v(xdut.vctrl)=0.3305" in lines
+    assert ".ic v(xdut.xcore.vc1)=0.3305" in lines
+    assert ".ic v(xdut.xcore.ibn)=0.38" in lines
+    assert ".ic v(xdut.xcore.xcp.vbn)=0.298" in lines

@@ -212,24 +212,28 @@ and no output is unknown after reset.
 
 The loop bench (`benches/loop.py`, command bench `loop`) measures the closed loop at each corner
 in two runs, as the specification allows where the whole transistor deck would take over 30
-minutes a corner. Both start from block runs of the same bench on transistors. The ring alone
-gives the band nearest 4 GHz at VMID and the VCTRL that gives 4.000 GHz in it, with the tuning
-curve around it. The balance run (ring, divider, window generator, sampler and output buffer,
+minutes a corner. Both start from block runs of the same bench on transistors. The ring alone,
+in one session at the band sweeps' 4 ps limit, gives the band nearest 4 GHz at VMID by bisection
+on the band code and the VCTRL that gives 4.000 GHz in it, with the tuning curve around it. The balance run (ring, divider, window generator, sampler and output buffer,
 injection on, VCTRL at that value) gives the trim code at which the sampler's decision changes
 sign, and TRIM is preset to it.
 
 | Run | Blocks | Start | End | Figures |
 |---|---|---|---|---|
 | Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, loop.hold_error_ps, natural frequency and damping |
-| Transistor | every block transistors | reference in phase on the second FB edge, VCTRL preset for 3 ps of injected-cycle error off the balance code's own | 10 injected cycles after the first injected edge | loop.count_errors, loop.sign_errors, loop.power_mw |
+| Transistor | every block transistors | reference in phase on the second FB edge, the logic in tracking with LOCK high from that edge's fall, VCTRL preset for 3 ps of injected-cycle error off the balance code's own | 10 injected cycles after the first injected edge | loop.count_errors, loop.sign_errors, loop.power_mw |
 
 The behavioural oscillator and divider are the only behavioural parts. In both runs the logic
-runs in Icarus through d_cosim, its outputs reach the MDLL through kit buffers, and the MDLL starts
-from a supply ramp with VCTRL and C1 at the preset voltage. The logic releases the ring at the
-reference's sixth falling edge. The settling run keeps the 4 ns reference period until then, so
-that the bias has settled when acquisition starts, and the transistor run, which starts in phase,
-runs it at 1 GHz. The reference then stays low until the bench places its edges against the
-first FB edge that the run shows, in an ngspice session paused for the purpose. The two runs have
+runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
+at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
+their operating point at the corner, from a DC run of the bias and pump alone, because from a
+supply ramp the bias takes about 40 ns to settle (design failures). The logic releases the ring
+at the reference's sixth falling edge, with the reference at 2 GHz until then. The reference
+then stays low until the bench places its edges against the first FB edge that the run shows, in
+an ngspice session paused for the purpose. In the transistor run the logic is the product's
+compiled with a bench wrapper (`benches/biome_ctrl_tracking.sv`) that moves the sequencer to
+TRACK and sets LOCK at the first placed edge's fall, as after the first reversal, so the next
+edge is injected at low gain. The two runs have
 no part in common, so the bench runs them side by side. Both use trapezoidal integration at a
 2 ps step limit, and a loop run that dies of the simulator's runaway is repeated from its start at
 1.4 ps. The balance run starts at 1.7 ps, since at ff_cold it lost its time step at 2.0 ps.
@@ -283,7 +287,7 @@ scales with a tuning table, with stage 1's mux selecting REF's ramps while SEL i
 holding stage 1. Each tap is a threshold stage with its own rise and fall delay and slew, driving
 its pin through a unity buffer. The divider is a master-slave counter of smooth latches clocked by
 TN3, reading N from the NDIV levels, with FB and TC timed from the clock crossing that each follows.
-The bench fits both at every corner to its op_vctrl and balance runs, calibrates the oscillator by
+The bench fits both at every corner to its ring session and balance run, calibrates the oscillator by
 short runs of the model alone, and then checks each fitted figure in a run of the model alone,
 failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 

@@ -146,5 +146,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Acquisition slowed by a fast start.** To shorten the runs, the reference ran at 1 GHz while the
   logic held the ring, so acquisition began about 12 ns after the supply ramp in place of 28 ns.
   The PFD's phase error then held for up to eight cycles before it fell, and at ss_hot the settling
-  run handed over in cycle 28. The settling run keeps the 4 ns reference while the ring is held, and
-  only the transistor run, which starts in phase, uses the faster one.
+  run handed over in cycle 28. The cause is the bias's start from the supply ramp. IBN slews down
+  from VDD on the bias's own reference current, so at tt it reached its operating point only
+  after about 25 ns, and the pump's NMOS mirror (VBN) was at 0.09 V of its 0.30 V when the ring
+  was released at 23 ns and 0.24 V at 30 ns. Acquisition thus began with a weak down current even
+  with the 4 ns reference, and the transistor run, started in tracking at about 19 ns, had almost
+  none. In the product PRESET holds for far longer than that before anything counts. Both runs now
+  start at full supply with no operating point, from initial conditions that put the bias and the
+  pump's mirrors at their own operating point at the corner (a DC run of the bias and pump alone),
+  and the reference runs at 2 GHz while the ring is held. In a check at tt the bias nodes stayed
+  within 1 mV of that point over the first 12 ns.
