@@ -222,7 +222,7 @@ def bias_values(text):
 def bias_point(env, workdir, vctrl):
     """Bias and pump mirror nodes at this corner's operating point, as the runs' initial conditions.
 
-    From a supply ramp the bias takes about 40 ns to settle, because IBN slews down on the
+    From a supply ramp the bias takes over 30 ns to settle, because IBN slews down on the
     reference current, while the product holds PRESET for far longer before it counts.
     """
     deck, log = workdir / "bias.cir", workdir / "bias.log"

@@ -86,13 +86,14 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - 128 ring runs a corner from supply ramps, and a 60-cycle run of the 500-transistor loop,
        may pass 30 minutes a corner.
      - CI passes its aim or its limit
-     - One ring run for each VCTRL end and wire load with the bands stepped inside it, at a 4 ps
-       step limit. The loop is split: a settling run with a behavioural oscillator and divider,
-       and 10 reference cycles on transistors alone, side by side.
-     - CPU minutes of each bench in the README, from the CI run: 48.7 minutes of wall time and
-       about 280 CPU-minutes, over CI's budget (``ci_budget`` in ``signoff/pending``). The
-       60-cycle run of the whole deck stays a make target (``make loop-tt``) and is recorded in
-       the datasheet
+     - One ring session for each VCTRL end and wire load, each band held only until it shows
+       1.5 of its periods, at a 4 ps step limit. The loop is split: a settling run with a
+       behavioural oscillator and divider, and 10 reference cycles on transistors alone, started
+       in tracking, side by side. Both start with the bias at its operating point.
+     - CPU minutes of each bench in the README, from a CI run: 37.4 minutes of wall time and
+       about 182 CPU-minutes, within CI's budget (the first split's CI run took 48.7 minutes).
+       The 60-cycle run of the whole deck stays a make target (``make loop-tt``) and is
+       recorded in the datasheet
    * - S1
      - One PRESET pin both stops the ring and holds VCTRL, so band search counts a stopped ring,
        or counts at the wrong VCTRL if PRESET is released.
@@ -195,9 +196,10 @@ of the simulator's Newton iterations through the loop deck.
      - Floating nodes removed (finding 11). Trapezoidal integration. A loop run that dies is
        repeated from its start at 1.4 ps (the balance run at 1.7 ps), and every attempt is
        printed. The split runs replace the 41 ns pre-run and 60 cycles of the whole deck.
-     - loop bench at every corner: the transistor runs of 84 ns reach their ends at 2.0 ps at
-       tt, ss_hot and ff_cold, where the earlier ff_cold pre-run died at an FB rising edge at
-       34.64 ns (2.0 ps) and 30.67 ns (1.7 ps)
+     - loop bench at every corner: in the CI run the settling runs reached their ends at 2.0 ps
+       at every corner, the transistor runs at 2.0 ps at ss_hot and ff_cold and at 1.4 ps at tt
+       (the 2.0 ps attempt died at 51.5 ns), and the ff_cold balance run at 1.4 ps (the 1.7 ps
+       attempt died at 9.1 ns); the settling run dies at 3 and 4 ps (design failures)
    * - 18
      - The pump pulse PB is 120 ps wide at ff and 310 ps at ss, so a decision moves the injected
        cycle 0.61 ps at ff and about 1.2 ps at ss.

@@ -44,13 +44,13 @@ corner and wire load.
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
 | Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.7% (ss_hot, 1x) | ring bench, schematic |
-| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 34 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
-| Lock, every corner | 40 cycles | 34 (tt), 34 (ss_hot), 40 (ff_cold) | settling run |
-| Injected cycles after lock | at least 10 | 17 at every corner | settling run |
-| Largest injected-cycle error after lock | 5 ps | 3.15 ps (tt), 3.05 ps (ss_hot), 2.79 ps (ff_cold) | settling run |
+| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
+| Lock, every corner | 40 cycles | 30 (tt), 28 (ss_hot), 37 (ff_cold) | settling run |
+| Injected cycles after lock | at least 10 | 16 at every corner | settling run |
+| Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 2.52 ps (ss_hot), 1.84 ps (ff_cold) | settling run |
 | Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
-| Injected-cycle period error after trim | 2 ps | 0.49 ps (tt), 0.49 ps (ss_hot), 0.51 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.48 ps (tt), 0.48 ps (ss_hot), 0.58 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -62,15 +62,13 @@ The loop bench measures the closed loop in two runs at each corner. The settling
 behavioural oscillator and divider, fitted at the corner to the bench's own ring and balance runs
 on transistors, and every other block on transistors. It steps the reference 30° late and runs
 until LOCK has held 16 injected cycles. The transistor run has every block on transistors, starts
-in phase with the loop 3 ps off its balance, and runs 10 injected cycles. The behavioural
-oscillator and divider of the settling run are the only behavioural parts, and the logic runs in
-Icarus through d_cosim in both runs. The settling run at tt locks in 34 cycles (`doc/lock.png`),
-and the 60-cycle run of the whole transistor deck that it stands in for (`make loop-tt`) locks in
-32 and holds within 1.65 ps (`doc/lock_whole.png`). The behavioural oscillator leaves out two small
-effects of the transistor ring, so the settling run holds about 1.5 ps further from zero and
-reverses later; at ff_cold its lock lands on the limit. `doc/datasheet.md` gives both runs by
-corner, each fitted figure beside its transistor run, and the acquisition's natural frequency and
-damping beside the hand figures.
+in tracking with LOCK high and the loop 3 ps off its balance, and runs 10 injected cycles. The
+behavioural oscillator and divider of the settling run are the only behavioural parts, and the
+logic runs in Icarus through d_cosim in both runs. Both runs start with the bias at its
+operating point. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt` runs
+the whole transistor deck for up to 60 cycles in its place, and `doc/datasheet.md` gives its
+result beside the settling run's, both runs by corner, each fitted figure beside its transistor
+run, and the acquisition's natural frequency and damping beside the hand figures.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -112,22 +110,27 @@ kit's OSDI model). They are not part of CI.
 
 ## CPU time
 
-Measured in the CI run of the split loop bench (`.ci/run` on a clean clone with an empty HOME, this
-8-core machine, one ngspice thread a run). Each ngspice run keeps one core busy, so the times below
-are the wall times of the runs, taken from the times of their files. The loop bench's settling and
-transistor runs overlap, and both are counted.
+Measured in one CI run of the present benches (`.ci/run` on a clean clone with an empty HOME,
+this 8-core machine, one ngspice thread a run). Each ngspice run keeps one
+core busy, so the times below are the wall times of the runs, taken from the times of their files.
+The loop bench's settling and transistor runs overlap, and both are counted.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| loop | 3 corners: ring runs, balance run, fits, then the settling run and the transistor run side by side | 65.4 (tt), 60.4 (ss_hot) and 79.5 (ff_cold) minutes, of which the transistor runs 29.5, 27.1 and 36.5 (ff_cold with its 1.4 ps retry) |
-| divider | 3 corners, a band run and one 90 ns count run each | 7.4 to 8.2 minutes a corner |
-| period | 3 corners, the ring runs and the balance run | 6.0 to 6.8 minutes a corner |
-| ring | 6 (3 corners, 2 wire loads), each a start run and two 66 ns band sweeps at 4 ps | 2.3 to 2.7 minutes a run |
-| fault (band bit miswired) | 6 ring runs, after the benches | 2.9 minutes of wall time, side by side |
+| loop | 3 corners: ring session, bias operating point, balance run, fits, then the settling run and the transistor run side by side | 50.6 (tt), 34.1 (ss_hot) and 43.9 (ff_cold) minutes |
+| divider | 3 corners, a band run and one 70 ns count run each | 5.1 to 5.3 minutes a corner |
+| period | 3 corners, the ring session and the balance run | 4.9 to 7.3 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps of 35 to 52 ns at 4 ps | 1.5 to 1.9 minutes a run |
+| fault (band bit miswired) | 6 ring runs, after the benches | 10.2 minutes, 2.0 minutes of wall time side by side |
 
-In all about 280 CPU-minutes, and `.ci/run` took 48.7 minutes of wall time. It ended
-`SIGNOFF OPEN`, with every failure on the pending list and the planted fault caught. Both are over
-the budget of 40 minutes and about 190 CPU-minutes, which stands in `signoff/pending`. The loop
-bench at ff_cold sets the wall time: its settling run needs 56 cycles there, and the behavioural
-oscillator and divider take only about a third off the cost of a Newton iteration, because the
-blocks left on transistors are half the deck.
+Within the loop bench the settling runs took 20.1 (tt), 17.7 (ss_hot) and 24.8 (ff_cold) minutes
+and the transistor runs 24.7, 10.5 and 10.6. At tt the transistor run died of the simulator's
+runaway at 51.5 ns with a 2.0 ps limit, and its 1.4 ps retry reached its end. At ff_cold the
+balance run did the same at 9.1 ns with 1.7 ps, and its 1.4 ps retry reached its end, in the loop
+bench and in the period bench.
+
+In all about 182 CPU-minutes, and `.ci/run` took 37.4 minutes of wall time, within the budget
+of 40 minutes and about 190 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the
+pending list and the planted fault caught. The loop bench at ff_cold sets the wall time. Where
+the runaway strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs
+and not in others.

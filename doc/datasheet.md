@@ -40,15 +40,19 @@ for the lowest and 0.45 V for the highest frequency:
 | Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap |
 |---|---|---|---|---|
 | tt | 0.15 fF | 1.340 | 9.271 | 40.9% |
-| tt | 0.30 fF | 1.325 | 7.429 | 58.0% |
+| tt | 0.30 fF | 1.325 | 7.429 | 58.1% |
 | ss_hot | 0.15 fF | 0.801 | 6.957 | 15.7% |
 | ss_hot | 0.30 fF | 0.793 | 5.426 | 42.1% |
 | ff_cold | 0.15 fF | 2.251 | 11.633 | 61.2% |
-| ff_cold | 0.30 fF | 2.221 | 9.644 | 63.5% |
+| ff_cold | 0.30 fF | 2.221 | 9.650 | 63.6% |
 
-The table is from the CI run of the split loop bench (`signoff run`, schematic). Its band sweeps
-run at a 4 ps step limit, which reads the ring 0.02% (1.5 GHz) to 0.6% (8.4 GHz) slow against
-2 ps, as one sweep at VMID at tt run both ways showed. The earlier CI run at 2 ps gave 9.344 GHz
+The table is from the latest CI run (`signoff run`, schematic). Each band sweep is one ngspice
+session that holds a band only until its window after the switch spans 1.5 of its own periods
+(at least 0.6 ns), so a sweep takes 35 to 52 ns in place of 66.5 ns. Its frequencies lie within
+0.1% of the earlier fixed 2 ns hold's, band by band, at every corner that was run both ways (tt
+at both loads, ss_hot and ff_cold at 0.30 fF). The sweeps run at a 4 ps step limit, which reads
+the ring 0.02% (1.5 GHz) to 0.6% (8.4 GHz) slow against 2 ps, as one sweep at VMID at tt run
+both ways showed. The earlier CI run at 2 ps gave 9.344 GHz
 highest at tt and 15.5% least overlap at ss_hot.
 
 ![Band spans](tuning.png)
@@ -63,8 +67,8 @@ moves the highest frequency down by 20 to 22% and the lowest by about 1%, and ev
 holds. Each run starts the ring from a supply ramp with stage 1 held, and fails unless the two
 rails of every stage run 0.50 ± 0.05 of a period apart. All six passed that check.
 
-The loop bench's own ring runs put 4.000 GHz at tt in band 8 at VCTRL 0.3305 V, with a gain of
-4.93 GHz/V there (3.70 GHz/V in band 4 at ss_hot, 5.10 GHz/V in band 16 at ff_cold). The band width
+The loop bench's own ring session puts 4.000 GHz at tt in band 8 at VCTRL 0.3313 V, with a gain
+of 4.92 GHz/V there (3.69 GHz/V in band 4 at ss_hot, 5.09 GHz/V in band 16 at ff_cold). The band width
 over VCTRL 0.20 to 0.45 V is about 22%, so the gain is about 2.5 times the plan's 2 GHz/V, and the
 loop filter was set again from it. Band 8 draws 189 µA at 0.20 V and 225 µA at 0.45 V at tt.
 
@@ -128,14 +132,15 @@ corner's 4 GHz value.
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Balance code (pair around the sign change) | 21 (20/21) | 27 (27/28) | 15 (15/16) |
-| Injected-cycle error at the pair, nominal devices | +0.48, -0.29 ps | +0.40, -0.49 ps | +0.27, -0.51 ps |
-| Trim step (mean over 0 to 63) and range | 0.786, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.3 ps |
+| Injected-cycle error at the pair, nominal devices | +0.48, -0.30 ps | +0.40, -0.48 ps | +0.22, -0.58 ps |
+| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
 | d_ref, d_ring | 31.7, 30.0 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
-| Sampler flip after the ring's own stage-4 edge (t_os) | 39.7 ps | 52.1 ps | 32.3 ps |
+| Sampler flip after the ring's own stage-4 edge (t_os) | 39.6 ps | 52.1 ps | 32.2 ps |
 
-These come from the loop bench's balance runs in the CI run of the split loop bench, at a 1.7 ps
-step limit. The errors hold within 0.23 ps, the bound that the bracket of the sampler's flip point
-leaves. At a 2.0 ps limit, which ff_cold could not run, the tt pair was 21/22 (+0.10, -0.68 ps). PB's start and
+These come from the period bench's balance runs in the latest CI run, at a 1.7 ps step limit at
+tt and ss_hot and at 1.4 ps at ff_cold, where the 1.7 ps attempt died of the simulator's runaway.
+The errors hold within 0.23 ps, the bound that the bracket of the sampler's flip point leaves. At
+a 2.0 ps limit, which ff_cold could not run, the tt pair was 21/22 (+0.10, -0.68 ps). PB's start and
 width are as measured before the window's repair (45 to 50 ps and about 205 ps after STB at tt,
 310 ps at ss, 120 ps at ff).
 
@@ -227,7 +232,8 @@ The behavioural oscillator and divider are the only behavioural parts. In both r
 runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
 at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
 their operating point at the corner, from a DC run of the bias and pump alone, because from a
-supply ramp the bias takes about 40 ns to settle (design failures). The logic releases the ring
+1 ns supply ramp the pump's NMOS mirror is still at 81% of its operating point 30 ns later at
+tt (design failures). The logic releases the ring
 at the reference's sixth falling edge, with the reference at 2 GHz until then. The reference
 then stays low until the bench places its edges against the first FB edge that the run shows, in
 an ngspice session paused for the purpose. In the transistor run the logic is the product's
@@ -246,39 +252,44 @@ lengthens its own injected cycle's measured error, judged where that error is ab
 
 ### Results
 
-From the CI run of `.ci/run` on a clean clone of the commit that split the loop (`signoff run`,
-schematic). Lock, the cycles after it and the hold error come from the settling run, the count and
-sign errors and the power from the transistor run.
+From one CI run of `.ci/run` on a clean clone of the present benches (`signoff run`, schematic).
+Lock, the cycles after it and the hold error come from the settling run, the count and sign
+errors and the power from the transistor run.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 0.3305 V, 4.93 GHz/V | 21 | 34 cycles | 17 | 3.15 ps | 0, 0 (4) | 0.519 mW |
-| ss_hot | 4, 0.3644 V, 3.70 GHz/V | 27 | 34 cycles | 17 | 3.05 ps | 0, 0 (7) | 0.424 mW |
-| ff_cold | 16, 0.3333 V, 5.10 GHz/V | 15 | 40 cycles | 17 | 2.79 ps | 0, 0 (6) | 0.664 mW |
+| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (9) | 0.519 mW |
+| ss_hot | 4, 0.3654 V, 3.69 GHz/V | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9) | 0.424 mW |
+| ff_cold | 16, 0.3341 V, 5.09 GHz/V | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9) | 0.664 mW |
 
-The settling run handed over after about 18 (tt, ff_cold) to 24 (ss_hot) cycles, the first
-decision was dropped, and high-gain tracking pulled the handover error (10.0 ps at tt, 7.1 ps at
-ss_hot, 11.9 ps at ff_cold) in by about 0.8, 1.0 and 0.7 ps a cycle until the decisions reversed
-and LOCK rose. At ff_cold, where the pump pulse is narrowest (finding 18 of the design review),
-that lands on the limit of 40 cycles. The transistor run started 2.9 ps (tt), 4.7 ps (ss_hot) and
-3.6 ps (ff_cold) long, every judged decision moved C1 the right way, and every injected span held
-16 ring cycles. At ff_cold its first attempt at 2.0 ps died of the simulator's runaway and the
-1.4 ps retry reached its end.
+In the settling run the first injected-cycle error that the run shows after handover, in cycle 20
+(tt), 23 (ss_hot) and 21 (ff_cold), was 7.7, 4.6 and 9.5 ps short. High-gain tracking pulled it
+in by about 0.9, 1.2 and 0.7 ps a cycle until the decisions reversed and LOCK rose. At ff_cold,
+where the pump pulse is narrowest (finding 18 of the design review), that takes longest. After
+lock the error settled near +0.7 to +1.0 ps at tt, +1.2 to +1.5 ps at ff_cold, and near 0 ps at
+ss_hot after a swing to +2.5 ps. The settling run's own count of sign errors (0 of 18 judged at
+tt, 0 of 14 at ss_hot, 7 of 30 at ff_cold) is not a figure, since decisions within a picosecond
+of its balance read wrong where it settles off the transistor deck's.
 
-The settling run holds further from zero than the transistor deck (3.15 ps against 1.65 ps at tt,
-below). After lock its error settled near +1.7 to +2.1 ps at every corner, where the whole deck
-settled near +0.3 ps at tt. The behavioural oscillator has two effects of the transistor ring
-less: the cycle after an injected edge is 1.04 ps shorter than the rest, and each REF edge moves
-the ring by 0.3 to 0.8 ps even with SEL low (tt balance run). The first alone moves the loop's
-balance by about 1.1 ps. The same offset makes the settling run's own count of sign errors (7 of
-30 judged at tt, 8 of 25 at ss_hot, 9 of 37 at ff_cold) read decisions around its balance as
-wrong, so sign errors come from the transistor run only.
+The transistor run started 2.9 ps (tt), 1.8 ps and then 2.8 ps (ss_hot) and 2.8 ps (ff_cold) long, every judged
+decision moved C1 the right way, and every injected span held 16 ring cycles. At tt its first
+attempt at 2.0 ps died of the simulator's runaway at 51.5 ns and the 1.4 ps retry reached its
+end. At ff_cold the balance run's first attempt at 1.7 ps died at 9.1 ns and its 1.4 ps retry
+reached its end.
+
+The behavioural oscillator now models the two effects of the transistor ring that an earlier cut
+left out (design failures): the cycle after an injected edge is about 1.04 ps shorter than the
+rest at tt and ss_hot and 0.83 ps at ff_cold, and a REF edge with SEL low moves the ring by 0 to
+1.06 ps depending on its phase. The fit also holds the skew between the ring's two loops of edges
+at stage 4 (1.39, 0.28 and 2.24 ps), which sets where the sampler balances. One offset is left.
+The model loads REF with a plain capacitor, so in the settling deck REF rises in 5.6 ps against
+7.45 ps on transistors and the window generator strobes about 0.7 ps early, which holds the
+settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `signoff/pending`).
 
 ![Lock transient, settling run at tt](lock.png)
 
-`doc/lock.png` was written by `python3 -m measure.plot` from a tt settling run of the same bench
-on the working tree just before the CI run (lock in 34 cycles, hold 2.89 ps, with the balance run
-then at 2.0 ps); `make loop-split-tt` repeats both.
+`doc/lock.png` was drawn by `python3 -m measure.plot` from the tt settling run of that CI run
+(lock in 30 cycles, hold 1.83 ps); `make loop-split-tt` repeats the run and the plot.
 
 ### Fitted oscillator and divider
 
@@ -293,21 +304,23 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 
 | Figure (transistors / model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| free period between injected edges (ps) | 249.936 / 249.938 | 249.723 / 249.724 | 249.910 / 249.912 |
-| ring gain (GHz/V) | 4.931 / 4.930 | 3.703 / 3.707 | 5.100 / 5.099 |
-| REF to p1 fall, injected (ps) | 33.92 / 33.94 | 34.26 / 34.25 | 33.45 / 33.46 |
-| n4 to p1 fall, ring path (ps) | 32.54 / 32.56 | 31.26 / 31.25 | 33.44 / 33.46 |
-| n3 to TN3 rise, tap (ps) | 17.32 / 17.34 | 20.59 / 20.60 | 14.83 / 14.85 |
-| largest miss of the 34 checked ring delays (ps) | 0.022 | 0.037 | 0.029 |
-| TN3 rise to FB rise, divider (ps) | 30.03 / 30.04 | 39.10 / 39.11 | 24.25 / 24.27 |
-| TN3 fall to TC rise, divider (ps) | 24.02 / 24.04 | 30.79 / 30.80 | 19.38 / 19.37 |
-| largest miss of the 4 divider delays (ps) | 0.015 | 0.018 | 0.023 |
+| free period between injected edges (ps) | 249.658 / 249.658 | 249.487 / 249.487 | 249.604 / 249.605 |
+| ring gain (GHz/V) | 4.917 / 4.920 | 3.691 / 3.697 | 5.085 / 5.090 |
+| REF to p1 fall, injected (ps) | 33.89 / 33.90 | 34.24 / 34.22 | 33.43 / 33.40 |
+| n4 to p1 fall, ring path (ps) | 32.48 / 32.48 | 31.20 / 31.21 | 33.38 / 33.39 |
+| n3 to TN3 rise, tap (ps) | 17.30 / 17.30 | 20.57 / 20.57 | 14.82 / 14.82 |
+| n4 rise to p4 fall, stage-4 skew (ps) | 1.39 / 1.39 | 0.28 / 0.30 | 2.24 / 2.25 |
+| cycle after an injected edge against the rest (ps) | -1.04 / -1.04 | -1.03 / -1.03 | -0.83 / -0.82 |
+| largest miss of the 42 checked ring delays and shifts (ps) | 0.128 | 0.214 | 0.115 |
+| TN3 rise to FB rise, divider (ps) | 29.95 / 29.96 | 39.00 / 39.00 | 24.08 / 24.11 |
+| TN3 fall to TC rise, divider (ps) | 23.97 / 23.99 | 30.78 / 30.78 | 19.35 / 19.34 |
+| largest miss of the 4 divider delays (ps) | 0.015 | 0.017 | 0.027 |
 
-These are the fit and check that `signoff sim` runs at each corner on the working tree printed
-just before the CI run, with the balance run then at 2.0 ps; the CI run's checks passed too. The divider counted exactly
+These are the fit and check of the same CI run. The largest ring misses are the SEL-low REF
+probes, whose shift of the ring depends steeply on the probe's phase. The divider counted exactly
 N at N = 10, 11, 16, 17 and 18 in its check run at every corner. The model's free period at the
 settling run's 2 ps step limit is 0.022% longer than at the 1 ps of its fit and check (tt), which
-the loop takes up in VCTRL.
+the loop takes up in VCTRL. The fit and check cost about one CPU-minute a corner.
 
 ### Acquisition
 
@@ -318,15 +331,16 @@ the corner.
 
 | Corner | Fitted natural frequency, damping, dead time (rms off the fit) | Hand figures |
 |---|---|---|
-| tt | 21.0 Mrad/s, 0.59, 2.9 ns (2.8 ps) | 15.3 Mrad/s, 0.88 |
-| ss_hot | 15.3 Mrad/s, 0.65, 14.8 ns (3.5 ps) | 12.1 Mrad/s, 1.00 |
-| ff_cold | 21.5 Mrad/s, 0.58, 1.9 ns (1.1 ps) | 17.3 Mrad/s, 0.64 |
+| tt | 17.9 Mrad/s, 0.72, 4.9 ns (3.0 ps) | 15.2 Mrad/s, 0.88 |
+| ss_hot | 13.6 Mrad/s, 0.74, 6.5 ns (3.2 ps) | 12.0 Mrad/s, 1.00 |
+| ff_cold | 18.1 Mrad/s, 0.62, 2.4 ns (1.6 ps) | 17.3 Mrad/s, 0.64 |
 
-The figures are from the CI run. The phase error holds for one to four cycles after acquisition
-starts before it falls, and the loop then pulls in faster and less damped than the hand figures,
-by 25 to 40% in natural frequency. The
-cause is not found yet (it stands in `signoff/pending`), and the real-number model will take its
-gains from the block runs, not from these hand figures.
+The figures are from the CI run. The loop pulls in 5 to 17% faster and less damped than the hand
+figures. In the CI run of the first split, which started the bias from a supply ramp, the gap
+was 25 to 40%. A tt run with the bias settled and the reference at 1 GHz during the hold fitted
+21.5 Mrad/s and 0.60, so the fit moves by about 20% with the start of the run and is not a
+reliable measure of the loop gain yet. The gap stands in `signoff/pending`, and the real-number
+model will take its gains from the block runs, not from these hand figures.
 
 ### Whole transistor deck at tt
 
