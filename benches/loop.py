@@ -69,45 +69,6 @@ FILTER_C2 = 1.5e-12
 
 # RING AT THIS CORNER
 
-class RingSession:
-    """The ring alone in one session, its band and VCTRL changed between segments of ring_bench.DWELL."""
-
-    def __init__(self, env, workdir, vdd, band, segments):
-        self.vdd = vdd
-        self.now = ring_bench.FIRST_BAND
-        self.bits = [[(0.0, ((band >> bit) & 1) * vdd)] for bit in range(5)]
-        self.band = band
-        self.vctrl = [(0.0, VMID)]
-        # Each pause overshoots its time by up to one step.
-        stop = self.now + segments * (ring_bench.DWELL + ring_bench.SWEEP_STEP_LIMIT)
-        text = ring_bench.deck("ring band search and tuning", env, f"PWL(0 {VMID})", [band], [0.0], stop, None)
-        columns = {name: name for name in ring_bench.COLUMNS}
-        self.run = ngspice_session.Session("op", text, workdir, ring_bench.SWEEP_STEP_LIMIT, stop, columns)
-
-    def segment(self, band, vctrl):
-        """Frequency of the ring over the next segment at this band and VCTRL.
-
-        Each change starts at the last point simulated, where the paused run holds the old level.
-        """
-        at = self.now
-        for bit, points in enumerate(self.bits):
-            old, new = (self.band >> bit) & 1, (band >> bit) & 1
-            if old != new:
-                points += [(at, old * self.vdd), (at + EDGE, new * self.vdd)]
-                self.run.alter(f"vb{bit}", points)
-        if vctrl != self.vctrl[-1][1]:
-            self.vctrl += [(at, self.vctrl[-1][1]), (at + EDGE, vctrl)]
-            self.run.alter("vctrl", self.vctrl)
-        self.band = band
-        table = self.run.run_to(at + ring_bench.DWELL)
-        self.now = float(table["time"][-1])
-        rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
-        return ring_measure.frequency(table["time"], rails, self.vdd / 2, at + ring_bench.SETTLE, self.now)
-
-    def close(self):
-        self.run.close()
-
-
 def nearest_band(measure, codes, target):
     """Band whose frequency is nearest target, by bisection on a bank whose frequency falls as the code rises."""
     seen = {}
@@ -131,13 +92,27 @@ def nearest_band(measure, codes, target):
 
 
 def operating_point(env, workdir, vdd):
-    """Band nearest the target at VMID, then the VCTRL that gives the target in it, from one ring session."""
+    """Band nearest the target at VMID, then the VCTRL that gives the target in it, from one ring session.
+
+    Each segment's change starts at the last point simulated, where the paused run holds the old level.
+    """
     codes = ring_bench.CODES
-    segments = int(np.ceil(np.log2(len(codes)))) + 2 + len(VCTRL_POINTS)
-    ring = RingSession(env, workdir, vdd, codes[0], segments)
+    ring = ring_bench.BandRun(env, workdir, vdd, VMID, "op", codes[0])
+    now = ring_bench.FIRST_BAND
+
+    def segment(band, vctrl):
+        nonlocal now
+        start = now
+        ring.switch(band, start)
+        ring.tune(vctrl, start)
+        table = ring.run_to(start + ring_bench.DWELL)
+        now = float(table["time"][-1])
+        rails = [table[f"v(xr.{name})"] for name in ring_bench.PROBES]
+        return ring_measure.frequency(table["time"], rails, vdd / 2, start + ring_bench.SETTLE, now)
+
     try:
-        band, seen = nearest_band(lambda code: ring.segment(code, VMID), codes, F_TARGET)
-        tuning = [ring.segment(band, volts) for volts in VCTRL_POINTS]
+        band, seen = nearest_band(lambda code: segment(code, VMID), codes, F_TARGET)
+        tuning = [segment(band, volts) for volts in VCTRL_POINTS]
     finally:
         ring.close()
     print("note: bands at VMID " + ", ".join(f"{code}: {seen[code] / 1e9:.3f}" for code in sorted(seen)) + " GHz")

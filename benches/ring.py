@@ -202,17 +202,18 @@ def held_bands(run, level, codes):
 
 
 class BandRun:
-    """The ring deck in an ngspice session, its band bits rewritten at each switch."""
+    """The ring deck in an ngspice session, its band bits and VCTRL rewritten at each switch."""
 
     def __init__(self, env, workdir, vdd, vctrl, name, first_code):
         # Each pause overshoots its time by up to one step.
         stop = FIRST_BAND + len(CODES) * (DWELL + SWEEP_STEP_LIMIT)
-        text = deck(f"ring bands at vctrl {vctrl}", env, vctrl, [first_code], [0.0], stop, None)
+        text = deck(f"ring bands at vctrl {vctrl}", env, pwl([(0.0, vctrl)]), [first_code], [0.0], stop, None)
         columns = {column: column for column in COLUMNS}
         self.session = ngspice_session.Session(name, text, workdir, SWEEP_STEP_LIMIT, stop, columns)
         self.vdd = vdd
         self.code = first_code
         self.bits = [[(0.0, ((first_code >> bit) & 1) * vdd)] for bit in range(5)]
+        self.vctrl = [(0.0, vctrl)]
 
     def switch(self, code, time):
         for bit, points in enumerate(self.bits):
@@ -221,6 +222,12 @@ class BandRun:
                 points += [(time, old * self.vdd), (time + EDGE, new * self.vdd)]
                 self.session.alter(f"vb{bit}", points)
         self.code = code
+
+    def tune(self, vctrl, time):
+        old = self.vctrl[-1][1]
+        if vctrl != old:
+            self.vctrl += [(time, old), (time + EDGE, vctrl)]
+            self.session.alter("vctrl", self.vctrl)
 
     def run_to(self, time):
         return self.session.run_to(time)
