@@ -64,11 +64,12 @@ on transistors, and every other block on transistors. It steps the reference 30Â
 until LOCK has held 16 injected cycles. The transistor run has every block on transistors, starts
 in tracking with LOCK high and the loop 3 ps off its balance, and runs 10 injected cycles. The
 behavioural oscillator and divider of the settling run are the only behavioural parts, and the
-logic runs in Icarus through d_cosim in both runs. Both runs start with the bias at its
-operating point. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt` runs
-the whole transistor deck for up to 60 cycles in its place, and `doc/datasheet.md` gives its
-result beside the settling run's, both runs by corner, each fitted figure beside its transistor
-run, and the acquisition's natural frequency and damping beside the hand figures.
+logic runs in Icarus through d_cosim in both runs. Both runs start with the bias at its operating
+point. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt` runs the whole
+transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps), and
+`doc/datasheet.md` gives its result beside the settling run's, both runs by corner, each fitted
+figure beside its transistor run, and the acquisition's natural frequency and damping beside the
+hand figures.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -87,7 +88,7 @@ targets are:
 |---|---|
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
 | `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the transistor run) and writes the settling run's lock transient `doc/lock.png` |
-| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 50 CPU-minutes) |
+| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 43 CPU-minutes) |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 

@@ -345,15 +345,18 @@ model will take its gains from the block runs, not from these hand figures.
 ### Whole transistor deck at tt
 
 `make loop-tt` runs the settling run on the whole transistor deck for up to 60 cycles, the run
-that the split stands in for. Its run before the CI run (working tree, schematic, 2.0 ps, reached
-its end) locked in 32 cycles and held 17 injected cycles after lock within 1.65 ps, with 0 count
-and 0 sign errors and 0.519 mW. Injection started in cycle 19, and the handover error of 9.5 ps was
-pulled in by about 0.85 ps a cycle. The run itself took 44 minutes of CPU on a loaded machine (51
-with the bench's ring and balance runs), ending after 48 of its 60 cycles.
+that the split stands in for. Its run on the committed benches after the CI run (clean clone,
+schematic, 2.0 ps, reached its end, with the same start as the CI's settling run) locked in 29
+cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors and
+0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
+lock the error settled near +0.2 to +0.4 ps. The CI's settling run at tt locked in 30 cycles,
+held within 1.83 ps and settled near +0.7 to +1.0 ps, the offset that `settle_model_offset`
+records. The whole run took 38 CPU-minutes on an otherwise nearly idle machine (43 with the
+bench's ring session and balance run), ending after 44 of its 60 cycles.
 
 ![Lock transient, whole deck](lock_whole.png)
 
-`doc/lock_whole.png` was written by `python3 -m measure.plot` from that run. The upper plot shows
+`doc/lock_whole.png` was drawn by `python3 -m measure.plot` from that run. The upper plot shows
 VCTRL and the C1 node, the lower one the error of each injected cycle and the cycle in which LOCK
 rose. Power is the MDLL's mean supply power over the last 8 reference cycles, with the output
 buffer and its 50 fF loads, in injection mode.
