@@ -2,7 +2,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -200,14 +199,12 @@ def bias_point(env, workdir, vctrl):
     From a supply ramp the bias takes over 30 ns to settle, because IBN slews down on the
     reference current, while the product holds PRESET for far longer before it counts.
     """
-    deck, log = workdir / "bias.cir", workdir / "bias.log"
+    deck = workdir / "bias.cir"
     deck.write_text(bias_deck(env, vctrl))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    found = spicebench.failures(text, result.returncode)
+    text, found = spicebench.run_batch(deck, workdir)
     if found:
-        raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), see {log}")
+        raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), "
+                         f"see {deck.with_suffix('.log')}")
     return bias_values(text)
 
 

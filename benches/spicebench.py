@@ -138,15 +138,22 @@ def failures(log_text, returncode=0):
 
 # BATCH RUNS
 
+def run_batch(deck, workdir):
+    """deck through ngspice -b in workdir with its log beside it: the log's text and the failures it shows."""
+    log = Path(deck).with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    return text, failures(text, result.returncode)
+
+
 def simulate(name, text, stop, workdir, columns):
     """name.cir in workdir through ngspice -b, with DATAFILE standing for name.dat; its table from time to stop."""
     workdir = Path(workdir)
     deck, data, log = (workdir / f"{name}{suffix}" for suffix in (".cir", ".dat", ".log"))
     data.unlink(missing_ok=True)
     deck.write_text(text.replace("DATAFILE", str(data)))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT)
-    found = failures(log.read_text(errors="replace"), result.returncode)
+    _, found = run_batch(deck, workdir)
 
     # A run that stopped early usually wrote its table up to where it stopped.
     if any(stopped for _, stopped in found):

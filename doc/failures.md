@@ -154,5 +154,6 @@ Each entry is a failure met while designing, with its cause and the fix that was
   none. In the product PRESET holds for far longer than that before anything counts. Both runs now
   start at full supply with no operating point, from initial conditions that put the bias and the
   pump's mirrors at their own operating point at the corner (a DC run of the bias and pump alone),
-  and the reference runs at 2 GHz while the ring is held. In a check at tt the bias nodes stayed
-  within 1 mV of that point over the first 12 ns.
+  and the reference runs at 2 GHz while the ring is held. In a check at tt (12 ns, with IBN, the
+  pump mirrors and the bias core set this way) they stayed within 3 mV of that point, and within
+  1 mV after 3 ns.
