@@ -11,6 +11,7 @@ divider and window generator with the ring, tt
 .include ../build/spice/inject_stage.spice
 .include ../build/spice/divider.spice
 .include ../build/spice/window_gen.spice
+.include ../build/spice/sampler.spice
 .include ../spice/ring.spice
 .temp 25
 .options method=trap
@@ -41,15 +42,16 @@ vss VSS 0 0
 * RING, DIVIDER, WINDOW
 xring ref sel hold vctrl 0 0 0 0 0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd VSS ring
 xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd VSS divider
-xwin tc tp2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 sel in_win stb pb vdd VSS window_gen
+xwin tc tp2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd VSS window_gen
+xsamp stb tp4 tn4 early done vdd VSS sampler
 
-* LOADS: PFD INPUTS ON FB, SAMPLER CLOCK ON STB, PUMP SWITCHES ON PB, LOGIC ON IN_WIN
+* LOADS: PFD INPUTS ON FB, PUMP SWITCHES ON PB AND EARLY, LOGIC ON IN_WIN
 NPfa pfa fb vdd vdd pmos_lvt l=20n nfin=2
 NNfa pfa fb VSS VSS nmos_lvt l=20n nfin=2
 NPfb pfb fb vdd vdd pmos_lvt l=20n nfin=2
 NNfb pfb fb VSS VSS nmos_lvt l=20n nfin=2
-NPs stl stb vdd vdd pmos_lvt l=20n nfin=4
-NNs stl stb VSS VSS nmos_lvt l=20n nfin=4
+NPe eal early vdd vdd pmos_lvt l=20n nfin=1
+NNe eal early VSS VSS nmos_lvt l=20n nfin=1
 NPp pbl pb vdd vdd pmos_lvt l=20n nfin=2
 NNp pbl pb VSS VSS nmos_lvt l=20n nfin=2
 NPw iwl in_win vdd vdd pmos_lvt l=20n nfin=1
@@ -59,6 +61,10 @@ cw_tc tc VSS {cwire}
 cw_fb fb VSS {cwire}
 cw_stb stb VSS {cwire}
 cw_pb pb VSS {cwire}
+cw_done done VSS {cwire}
+cw_early early VSS {cwire}
+cw_tp4 tp4 VSS {cwire}
+cw_tn4 tn4 VSS {cwire}
 
 .tran 1p 21n uic
 

@@ -38,11 +38,13 @@ NTP2 tp4 p4 0 0 nmos_lvt l=20n nfin=2
 NTN1 tn4 n4 vdd vdd pmos_lvt l=20n nfin=2
 NTN2 tn4 n4 0 0 nmos_lvt l=20n nfin=2
 
-XS stb tp4 tn4 early vdd 0 sampler
+XS stb tp4 tn4 early done vdd 0 sampler
 
-* logic input
+* logic input on EARLY, the window generator's PB start on DONE
 NL1 early_load early vdd vdd pmos_lvt l=20n nfin=1
 NL2 early_load early 0 0 nmos_lvt l=20n nfin=1
+NL3 done_load done vdd vdd pmos_lvt l=40n nfin=1
+NL4 done_load done 0 0 nmos_lvt l=40n nfin=1
 
 * OUTPUT BUFFER
 VCP cp_source 0 PULSE(0 {vdd} 0 20p 20p {period/2-20p} {period})

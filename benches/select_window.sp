@@ -14,6 +14,7 @@ ring, divider and window generator with one reference edge early at SEL's openin
 .include ../build/spice/inject_stage.spice
 .include ../build/spice/divider.spice
 .include ../build/spice/window_gen.spice
+.include ../build/spice/sampler.spice
 .include ../spice/ring.spice
 .options method=trap abstol=1e-10
 
@@ -53,15 +54,16 @@ xbuf ref_src vdd 0 ref BUFx2_ASAP7_75t_R
 * RING, DIVIDER AND WINDOW AT N = 16
 xring ref sel hold vctrl band0 band1 band2 band3 band4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
 xdiv tn3 0 0 0 0 ndiv4 fb tc vdd 0 divider
-xwin tc tn1 ref inj_en skip 0 0 0 0 0 0 sel in_win stb pb vdd 0 window_gen
+xwin tc tn1 ref inj_en skip 0 0 0 0 0 0 done sel in_win stb pb vdd 0 window_gen
+xsamp stb tp4 tn4 early done vdd 0 sampler
 
 * LOADS
 NPfa pfa fb vdd vdd pmos_lvt l=20n nfin=2
 NNfa pfa fb 0 0 nmos_lvt l=20n nfin=2
 NPfb pfb fb vdd vdd pmos_lvt l=20n nfin=2
 NNfb pfb fb 0 0 nmos_lvt l=20n nfin=2
-NPs stl stb vdd vdd pmos_lvt l=20n nfin=4
-NNs stl stb 0 0 nmos_lvt l=20n nfin=4
+NPe eal early vdd vdd pmos_lvt l=20n nfin=1
+NNe eal early 0 0 nmos_lvt l=20n nfin=1
 NPp pbl pb vdd vdd pmos_lvt l=20n nfin=2
 NNp pbl pb 0 0 nmos_lvt l=20n nfin=2
 NPw iwl in_win vdd vdd pmos_lvt l=20n nfin=1
@@ -71,6 +73,8 @@ cw_tc tc 0 {cwire}
 cw_fb fb 0 {cwire}
 cw_stb stb 0 {cwire}
 cw_pb pb 0 {cwire}
+cw_done done 0 {cwire}
+cw_early early 0 {cwire}
 cw_tp1 tp1 0 {cwire}
 cw_tn1 tn1 0 {cwire}
 cw_tp2 tp2 0 {cwire}

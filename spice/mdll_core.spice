@@ -5,11 +5,11 @@
 + CLK_P CLK_N FB EARLY IN_WIN VC_HI VC_LO VDD VSS
 
 * WINDOW
-xwin TC TN1 REF INJ_EN SKIP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SEL IN_WIN STB PB VDD VSS window_gen
+xwin TC TN1 REF INJ_EN SKIP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE SEL IN_WIN STB PB VDD VSS window_gen
 
 * DETECTORS
 xpfd REF FB UP UPB DN DNB VDD VSS pfd
-xsamp STB TP4 TN4 EARLY VDD VSS sampler
+xsamp STB TP4 TN4 EARLY DONE VDD VSS sampler
 
 * PUMP, FILTER, BIAS
 xcp UP UPB DN DNB EARLY PB CP_MODE G0 G1 PRESET IBN VMID VTH_HI VTH_LO VCTRL VC1 VC_HI VC_LO VDD VSS charge_pump
@@ -24,6 +24,7 @@ cw_sel SEL VSS {cwire}
 cw_tc TC VSS {cwire}
 cw_stb STB VSS {cwire}
 cw_pb PB VSS {cwire}
+cw_done DONE VSS {cwire}
 cw_up UP VSS {cwire}
 cw_upb UPB VSS {cwire}
 cw_dn DN VSS {cwire}

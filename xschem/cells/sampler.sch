@@ -5,33 +5,34 @@ V {}
 S {}
 E {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=STB}
-C {ipin.sym} 80 -200 0 0 {name=p2 lab=DP}
-C {ipin.sym} 160 -200 0 0 {name=p3 lab=DN}
+C {ipin.sym} 80 -200 0 0 {name=p2 lab=INP}
+C {ipin.sym} 160 -200 0 0 {name=p3 lab=INN}
 C {opin.sym} 240 -200 0 0 {name=p4 lab=EARLY}
+C {opin.sym} 280 -200 0 0 {name=p7 lab=DONE}
 C {iopin.sym} 320 -200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 400 -200 0 0 {name=p6 lab=VSS}
 C {pfet.sym} 0 0 0 0 {name=M1 model=pmos_lvt l=20n nfin=2}
 T {isolates ring tap from kickback} 40 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DP}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=dp1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {nfet.sym} 300 0 0 0 {name=M2 model=nmos_lvt l=20n nfin=2}
 T {tap-like edge, light tap load} 340 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=dp1}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=DP}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
 C {pfet.sym} 600 0 0 0 {name=M3 model=pmos_lvt l=20n nfin=2}
 T {isolates ring tap from kickback} 640 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=DN}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=dn1}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 C {nfet.sym} 900 0 0 0 {name=M4 model=nmos_lvt l=20n nfin=2}
 T {tap-like edge, light tap load} 940 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=dn1}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=DN}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=VSS}
 C {nfet.sym} 1200 0 0 0 {name=M5 model=nmos_lvt l=20n nfin=6}
@@ -345,3 +346,50 @@ C {lab_pin.sym} 600 2230 0 1 {name=l220 lab=VSS}
 C {cap.sym} 900 2200 0 0 {name=C21 value="\{cwire\}"}
 C {lab_pin.sym} 900 2170 0 1 {name=l221 lab=dn4}
 C {lab_pin.sym} 900 2230 0 1 {name=l222 lab=VSS}
+T {COMPLETION} 0 2400 0 0 0.4 0.4 {}
+T {DONE rises once either comparator output has fallen, as late as EARLY settles. It stays low while both outputs sit high, and at exact balance it rises with the comparator's slow resolution.} 0 2460 0 0 0.3 0.3 {}
+C {pfet.sym} 0 2600 0 0 {name=M46 model=pmos_lvt l=20n nfin=1}
+T {completion NOR} 40 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2570 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} -20 2600 0 0 {name=l224 lab=set}
+C {lab_pin.sym} 20 2630 0 1 {name=l225 lab=done_u}
+C {lab_pin.sym} 20 2600 0 1 {name=l226 lab=VDD}
+C {pfet.sym} 300 2600 0 0 {name=M47 model=pmos_lvt l=20n nfin=1}
+T {completion NOR} 340 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2570 0 1 {name=l227 lab=done_u}
+C {lab_pin.sym} 280 2600 0 0 {name=l228 lab=reset}
+C {lab_pin.sym} 320 2630 0 1 {name=l229 lab=doneb}
+C {lab_pin.sym} 320 2600 0 1 {name=l230 lab=VDD}
+C {nfet.sym} 600 2600 0 0 {name=M48 model=nmos_lvt l=20n nfin=1}
+T {completion NOR} 640 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 2570 0 1 {name=l231 lab=doneb}
+C {lab_pin.sym} 580 2600 0 0 {name=l232 lab=set}
+C {lab_pin.sym} 620 2630 0 1 {name=l233 lab=VSS}
+C {lab_pin.sym} 620 2600 0 1 {name=l234 lab=VSS}
+C {nfet.sym} 900 2600 0 0 {name=M49 model=nmos_lvt l=20n nfin=1}
+T {completion NOR} 940 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2570 0 1 {name=l235 lab=doneb}
+C {lab_pin.sym} 880 2600 0 0 {name=l236 lab=reset}
+C {lab_pin.sym} 920 2630 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 920 2600 0 1 {name=l238 lab=VSS}
+C {pfet.sym} 1200 2600 0 0 {name=M50 model=pmos_lvt l=20n nfin=1}
+T {drives the pump pulse start} 1240 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2570 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 1180 2600 0 0 {name=l240 lab=doneb}
+C {lab_pin.sym} 1220 2630 0 1 {name=l241 lab=DONE}
+C {lab_pin.sym} 1220 2600 0 1 {name=l242 lab=VDD}
+C {nfet.sym} 1500 2600 0 0 {name=M51 model=nmos_lvt l=20n nfin=1}
+T {drives the pump pulse start} 1540 2640 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 2570 0 1 {name=l243 lab=DONE}
+C {lab_pin.sym} 1480 2600 0 0 {name=l244 lab=doneb}
+C {lab_pin.sym} 1520 2630 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 1520 2600 0 1 {name=l246 lab=VSS}
+C {cap.sym} 0 2800 0 0 {name=C22 value="\{cwire\}"}
+C {lab_pin.sym} 0 2770 0 1 {name=l247 lab=done_u}
+C {lab_pin.sym} 0 2830 0 1 {name=l248 lab=VSS}
+C {cap.sym} 300 2800 0 0 {name=C23 value="\{cwire\}"}
+C {lab_pin.sym} 300 2770 0 1 {name=l249 lab=doneb}
+C {lab_pin.sym} 300 2830 0 1 {name=l250 lab=VSS}
+C {cap.sym} 600 2800 0 0 {name=C24 value="\{cwire\}"}
+C {lab_pin.sym} 600 2770 0 1 {name=l251 lab=DONE}
+C {lab_pin.sym} 600 2830 0 1 {name=l252 lab=VSS}
