@@ -1,0 +1,10 @@
+Sampler near its balance with the window generator's strobe and pump pulse, ss_hot
+
+* CORNER
+* The trim code is the corner's balance code from the period bench.
+.include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm
+.temp 105
+.param vdd=0.665 rscale=1.2 cscale=1.2 code=27
+
+.include sampler_window.inc
+.end

@@ -1,0 +1,10 @@
+Sampler near its balance with the window generator's strobe and pump pulse, tt
+
+* CORNER
+* The trim code is the corner's balance code from the period bench.
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+.temp 25
+.param vdd=0.7 rscale=1.0 cscale=1.0 code=21
+
+.include sampler_window.inc
+.end
