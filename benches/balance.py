@@ -430,6 +430,7 @@ def balance(env, workdir, vdd, band, vctrl):
         "reference_period_ps": reference_period * 1e12,
         "span_errors_ps": [value * 1e12 for value in found["span_errors"]],
         "lags_ps": [value * 1e12 for value in found["lags"]],
+        "pb_delays_ps": tuple(value * 1e12 for value in found["pb_delays"]),
         "cycles": len(samples),
         "cpu_s": cpu,
         "table": table,
@@ -457,6 +458,7 @@ def report(result):
     lags = result["lags_ps"]
     print(f"note: in steady cycles the own stage-4 edge came {min(lags):.2f} to {max(lags):.2f} ps after the "
           "reference")
+    print(f"note: PB started {result['pb_delays_ps'][0]:.2f} to {result['pb_delays_ps'][1]:.2f} ps after STB")
     spans = ", ".join(f"{value:+.2f}" for value in result["span_errors_ps"])
     print(f"note: ring free period {result['free_period_ps']:.3f} ps while injected, spans off by {spans} ps")
     print(f"note: {result['cycles']} strobes judged, ngspice used {result['cpu_s']:.0f} CPU-s")

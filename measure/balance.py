@@ -5,12 +5,13 @@ from .edges import MeasureError, check_columns, crossings
 CODES = 64
 ENDS = (0, CODES - 1)
 COLUMNS = ("time", "v(ref)", "v(stb)", "v(early)", "v(sel)", "v(tc)", "v(xr.p1)", "v(xr.n1)", "v(xr.p4)",
-           "v(xr.n4)", "v(xsamp.dpb)", "v(xsamp.dnb)")
+           "v(xr.n4)", "v(xsamp.dpb)", "v(xsamp.dnb)", "v(pb)")
 
 # The StrongARM resolves after its strobe rises, so it flips with the strobe ahead of its
 # delayed data. The probes search this much before the data crossing first.
 SPREAD = 16e-12
 REF_WINDOW = 100e-12     # source edge to the buffered reference
+PB_WINDOW = 300e-12      # strobe to the pump pulse, which waits for the comparator
 
 
 # EDGES
@@ -20,12 +21,13 @@ def check_table(table):
 
 
 def edges(table, vdd):
-    """Reference and strobe rises, the ring's stage-1 and stage-4 falls (p below n), and the sampler's delayed data."""
+    """Reference, strobe and pump pulse rises, the ring's stage-1 and stage-4 falls (p below n), and the sampler's delayed data."""
     check_table(table)
     time = table["time"]
     return {
         "ref": crossings(time, table["v(ref)"], vdd / 2, "rise"),
         "stb": crossings(time, table["v(stb)"], vdd / 2, "rise"),
+        "pb": crossings(time, table["v(pb)"], vdd / 2, "rise"),
         "stage1": crossings(time, table["v(xr.p1)"] - table["v(xr.n1)"], 0.0, "fall"),
         "stage4": crossings(time, table["v(xr.p4)"] - table["v(xr.n4)"], 0.0, "fall"),
         "data": crossings(time, table["v(xsamp.dpb)"] - table["v(xsamp.dnb)"], 0.0, "fall"),
@@ -93,7 +95,8 @@ def strobe(found, table, vdd, source_time, period, decision_delay, injected):
     """
     ref = first_between(found["ref"], source_time, source_time + REF_WINDOW, "reference rise")
     stb = first_between(found["stb"], ref, ref + period / 2, "strobe rise")
-    sample = {"ref": ref, "strobe_delay": stb - ref, "injected": injected}
+    pb = first_between(found["pb"], stb, stb + PB_WINDOW, "pump pulse rise after the strobe")
+    sample = {"ref": ref, "strobe_delay": stb - ref, "pb_delay": pb - stb, "injected": injected}
     if injected:
         edge = first_between(found["stage1"], ref, ref + period / 2, "stage-1 fall after the reference")
         if not level_at(table, "v(sel)", edge, vdd):
@@ -320,4 +323,5 @@ def summary(samples, span_list):
         "lags": [s["strobe_delay"] - s["skew"] for s in injected if steady(s)],
         "free_period": float(np.mean([span["free_period"] for span in span_list])),
         "span_errors": [span["error"] for span in span_list],
+        "pb_delays": (min(s["pb_delay"] for s in samples), max(s["pb_delay"] for s in samples)),
     }

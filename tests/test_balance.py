@@ -25,7 +25,7 @@ def sample(code, skew_ps, early, injected=True, **extra):
     """A judged strobe whose delay follows the code at 0.8 ps a step from 24.8 ps."""
     delay = (24.8 + 0.8 * code) * PS
     return {"code": code, "skew": skew_ps * PS, "early": early, "injected": injected, "strobe_delay": delay,
-            "data_skew": skew_ps * PS - 47 * PS, "reference_delay": 31.8 * PS, **extra}
+            "data_skew": skew_ps * PS - 47 * PS, "reference_delay": 31.8 * PS, "pb_delay": 62 * PS, **extra}
 
 
 def steady_cycle(code, early):
@@ -42,7 +42,22 @@ def test_strobe_known_answer():
     assert result["reference_delay"] / PS == pytest.approx(31.8, abs=0.01)
     assert result["skew"] / PS == pytest.approx(41.5, abs=0.01)
     assert result["data_skew"] / PS == pytest.approx(-5.5, abs=0.01)
+    assert result["pb_delay"] / PS == pytest.approx(62.0, abs=0.01)
     assert result["early"] is True
+
+
+def test_strobe_without_a_pump_pulse_raises():
+    table = cycle_table()
+    table["v(pb)"] = np.zeros_like(table["v(pb)"])
+    with pytest.raises(MeasureError, match="pump pulse"):
+        balance.strobe(balance.edges(table, VDD), table, VDD, 0.99e-9, PERIOD, 0.2e-9, injected=True)
+
+
+def test_pump_pulse_before_the_strobe_is_not_taken():
+    table = cycle_table()
+    table["v(pb)"] = np.interp(table["time"], [0, 1.030e-9, 1.034e-9, 2e-9], [0, 0, VDD, VDD])
+    with pytest.raises(MeasureError, match="pump pulse"):
+        balance.strobe(balance.edges(table, VDD), table, VDD, 0.99e-9, PERIOD, 0.2e-9, injected=True)
 
 
 def test_decision_read_before_the_latch_changes():
@@ -261,6 +276,15 @@ def test_step_and_range_known_answer():
     assert result["range"] / PS == pytest.approx(50.4)
     assert result["reference_delay"] / PS == pytest.approx(31.8)
     assert [lag / PS for lag in result["lags"]] == pytest.approx([1.8, 1.8])
+
+
+def test_pump_pulse_starts_give_the_earliest_and_latest_in_either_order():
+    samples = [sample(0, 23.0, False, injected=False), sample(63, 70.0, True, injected=False),
+               steady_cycle(21, False) | {"pb_delay": 71.5 * PS}, steady_cycle(22, True) | {"pb_delay": 58.25 * PS}]
+    spans = [{"ring_delay": 30.0 * PS, "free_period": PERIOD, "error": 0.01 * PS}]
+    for order in (samples, samples[::-1]):
+        result = balance.summary(order, spans)
+        assert [value / PS for value in result["pb_delays"]] == pytest.approx([58.25, 71.5])
 
 
 def test_errors_that_do_not_straddle_zero_raise():
