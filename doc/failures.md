@@ -45,6 +45,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
   delay after the stage-1 edge and cannot open again until TC falls. `benches/select_window.sp`
   with REF about 57 ps early shows one clean edge at stage 2 at tt and ff_cold, where the earlier
   generator showed two SEL openings and extra stage-2 crossings.
+- **Pump pulse start fought the window latch.** The window generator's new completion input was
+  first named DONE, and SPICE ignores case, so it joined the select window's own latch node done.
+  In a scratch run of the sampler near balance (tt) DONE stood at 0.26 V against that latch, and
+  PB never started from the judged strobe. The input is now named CMP_DONE in the window
+  generator and stays DONE at the sampler and in the core.
 - **FB rests at mid-rail while the ring is held.** With no clock after power-up the divider's
   dynamic nodes settle where leakage leaves them, and FB sat at 0.34 to 0.37 V at ss_hot, then
   crossed vdd/2 at the ring's first edge (divider bench). Open: it is listed with the count of FB
