@@ -83,14 +83,14 @@ foreach load 0.15 0.30
   alterparam cwire = {$load*1e-15}
 
 * FLIP POINT
-* Bisection on the skew from each prior decision. The search window holds the 40 to 100 ps
-* that the trim, the tap stage and the sampler's data chains put between the sources.
+* Bisection on the skew from each prior decision. The search window holds the flip at every
+* corner and wire load, which lies where the data source leads the reference source by 20 to 70 ps.
   echo
   echo "FLIP: cwire_ff prior skew_ps early"
   set flips = ( )
   foreach prior 0 1
-    set low = -40
-    set high = 140
+    set low = -120
+    set high = 100
     alterparam prior = $prior
     repeat 14
       let middle = ($low + $high)/2
@@ -103,8 +103,8 @@ foreach load 0.15 0.30
         echo "ERROR: run stopped at $&tend"
       end
       meas tran vearly find v(early) at=0.99n
-      let early = vearly gt $half
-      echo "bisect $load $prior $skew $&early"
+      let decision = vearly gt $half
+      echo "bisect $load $prior $skew $&decision"
       if vearly gt $half
         set low = $skew
       else
@@ -113,7 +113,7 @@ foreach load 0.15 0.30
       destroy all
     end
     let flip = ($low + $high)/2
-    if flip lt -39 or flip gt 139
+    if flip lt -119 or flip gt 99
       echo "ERROR: flip point outside the search window"
     end
     echo "flip $load $prior $&flip"
@@ -156,13 +156,13 @@ foreach load 0.15 0.30
     meas tran tpb when v(pb)=$half rise=1 td=650p
     meas tran tpb_end when v(pb)=$half fall=1 td=650p
     meas tran vearly find v(early) at=1.29n
-    let early = vearly gt $half
+    let decision = vearly gt $half
     let final = v(early)[length(time)-1]
-    let outside = (abs(v(early) - final) gt supply/10) * (time gt tstb)
+    let outside = (abs(v(early) - final) gt $half/5) * (time gt tstb)
     let last = vecmax(outside * vector(length(time)))
     if last gt 0 and last lt length(time) - 1
-      let above = abs(v(early)[last] - final) - supply/10
-      let below = supply/10 - abs(v(early)[last+1] - final)
+      let above = abs(v(early)[last] - final) - $half/5
+      let below = $half/5 - abs(v(early)[last+1] - final)
       let tsettle = time[last] + (time[last+1] - time[last])*above/(above + below)
     end
     let stb_to_early = (tsettle - tstb)*1e12
@@ -170,11 +170,11 @@ foreach load 0.15 0.30
     let stb_to_pb = (tpb - tstb)*1e12
     let margin = (tpb - tsettle)*1e12
     let width = (tpb_end - tpb)*1e12
-    echo "pulse $load $offset $skew $&early $expected $&stb_to_early $&stb_to_done $&stb_to_pb $&margin $&width"
+    echo "pulse $load $offset $skew $&decision $expected $&stb_to_early $&stb_to_done $&stb_to_pb $&margin $&width"
     if tstb le 0 or tdone le tstb or tpb le tstb or tpb_end le tpb or tsettle le tstb
       echo "ERROR: an edge of the judged strobe is missing at $offset ps from the flip point"
     end
-    if early ne $expected
+    if decision ne $expected
       echo "ERROR: wrong decision at $offset ps from the flip point"
     end
     if margin lt 20
