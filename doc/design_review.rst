@@ -237,3 +237,39 @@ of the simulator's Newton iterations through the loop deck.
      - thin select-window margin
      - Not fixed yet. The margin must be widened or shown at both wire loads at every corner.
      - doubled-wire table (not run yet)
+
+Review of the split loop
+------------------------
+
+The landed cells, benches and the logs of a full CI run were reviewed again after the loop was
+split into its settling and transistor runs. The rows below are the findings on the strobe trim
+and the pump pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Each trim bit was one PMOS varactor of 1 to 32 fins, so a whole bit shared one threshold
+       draw. A 16-fin bit at 20 mV moved D(16) by 1.7 ps at ff_cold, and the code was not
+       monotonic.
+     - period row fails with mismatch
+     - Every bit is built from 1-fin unit varactors, each a device of its own (63 in all), so
+       each takes its own draw. The top two bits stay binary, because thermometer coding them
+       would change only the 31 to 32 carry, while the balance codes (15 to 27) sit at or near
+       the 15 to 16 carry, which it leaves as it is.
+     - period bench at tt: LSB 0.777 ps, range 48.96 ps, balance code 22; the 8 mismatch seeds
+       are not built (``signoff/pending``)
+   * - 27
+     - Near balance the sampler resolved 53.9 ps after STB while PB started 52.3 ps after it,
+       so in lock the pump steered on an EARLY that was still moving.
+     - wrong or partial charge in lock
+     - The sampler gives a completion output DONE (a NOR of its two buffered comparator
+       outputs), and PB starts eight gates after it.
+     - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
+       0.1 to 5 ps either side of the flip: PB starts MARGIN_MIN ps or more after EARLY settles

@@ -84,8 +84,8 @@ Each table says which.
 
 ### Divider and window generator
 
-TSPC 5-bit down-counter with synchronous reload (166 transistors) and a window generator of 82
-transistors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
+TSPC 5-bit down-counter with synchronous reload (166 transistors) and a window generator of 151
+transistors, 63 of them trim varactors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
 Each bit's reload device is driven by a static level equal to TC and NDIVx, so no stack node of
 the counter is left floating by the division code. SEL is held by a latch from the window's
 opening until a fixed delay after the stage-1 edge inside it, and cannot open again until TC falls.
@@ -124,32 +124,85 @@ stage 2. ss_hot, 2.5 and 4.5 GHz and doubled wire load were not run with this be
 is a fixed gate delay, so below about 3 GHz it may come before stage 2 has switched (scaled from
 the 4 GHz runs, not simulated, listed in `signoff/pending`).
 
-The strobe trim was measured by the balance run of the loop and period benches
-(`benches/balance.py`), which finds the code at which the sampler's decision changes sign with
-the ring, divider, window generator and sampler on transistors, injection on and VCTRL at the
-corner's 4 GHz value.
+The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node, then an
+inverter. Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each
+a device of its own, 63 in all, so that every unit takes its own threshold draw in a mismatch
+run. They are drawn one by one rather than as an instance vector.
+
+The units cost simulation time in proportion to their count. In a scratch copy of the sampler
+testbench at tt (one 1.3 ns run, about 270 devices) the window generator with the units took the
+same 6583 Newton iterations as with one varactor a bit, and 9.7 against 7.5 CPU-s at best of four
+runs each on a shared machine (29% more, for 26% more devices). The loop deck has about 600
+devices, to which the units and the completion gates add 75, so about 12% more by that count
+(not run).
+
+The trim was measured by the balance run of the loop and period benches (`benches/balance.py`),
+which finds the code at which the sampler's decision changes sign with the ring, divider, window
+generator and sampler on transistors, injection on and VCTRL at the corner's 4 GHz value.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Balance code (pair around the sign change) | 21 (20/21) | 27 (27/28) | 15 (15/16) |
-| Injected-cycle error at the pair, nominal devices | +0.48, -0.30 ps | +0.40, -0.48 ps | +0.22, -0.58 ps |
-| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
-| d_ref, d_ring | 31.7, 30.0 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
-| Sampler flip after the ring's own stage-4 edge (t_os) | 39.6 ps | 52.1 ps | 32.2 ps |
+| Balance code (pair around the sign change) | 22 (21/22) | 27 (27/28) | 15 (15/16) |
+| Injected-cycle error at the pair, nominal devices | +0.46, -0.31 ps | +0.40, -0.48 ps | +0.22, -0.58 ps |
+| Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
+| d_ref, d_ring | 31.66, 30.00 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
+| Sampler flip after the ring's own stage-4 edge (t_os) | 39.66 ps | 52.1 ps | 32.2 ps |
+| PB start after STB, every strobe of the run | PB_TT | not run | not run |
 
-These come from the period bench's balance runs in the latest CI run, at a 1.7 ps step limit at
-tt and ss_hot and at 1.4 ps at ff_cold, where the 1.7 ps attempt died of the simulator's runaway.
-The errors hold within 0.23 ps, the bound that the bracket of the sampler's flip point leaves. At
-a 2.0 ps limit, which ff_cold could not run, the tt pair was 21/22 (+0.10, -0.68 ps). PB's start and
-width are as measured before the window's repair (45 to 50 ps and about 205 ps after STB at tt,
-310 ps at ss, 120 ps at ff).
+The tt column comes from `signoff sim signoff/biome_pulse.toml period --corner tt` with the unit
+varactors and PB started from the sampler's completion, at a 1.7 ps step limit. Its balance run
+took 241 CPU-s (BALANCE_CPU). The ss_hot and ff_cold columns are from the last CI run, with one
+varactor a bit, at 1.7 ps (ss_hot) and 1.4 ps (ff_cold), and were not rerun with the units. The
+errors hold within 0.16 ps at tt, the bound that the bracket of the sampler's flip point leaves.
+
+PB starts from the sampler's completion output DONE, through six 2x-lmin inverters, and the
+pulse is shaped from there by the former chain (pb1 with 3 fF, two slow stages with 4 fF each).
+PB's start after EARLY has settled is given under the sampler below.
 
 ### Sampler and output buffer
 
-`benches/sampler_buffer.sp`, at tt as committed and at ss and ff as copies with the corner's
-lines changed. The sampler is a StrongARM comparator behind five small inverters a
-side, with a NOR latch holding EARLY. Its flip point is given as STB minus the time at which the
-stage-4 taps cross.
+The sampler is a StrongARM comparator behind five small inverters a side, with a NOR latch holding
+EARLY. An inverter buffers each comparator output into the latch, and a NOR of the two inverter
+outputs, with an inverter after it, gives the completion output DONE. DONE rises once either
+comparator output has fallen past an inverter threshold, about as late as the latch's first gate,
+and falls with the precharge when STB falls.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| STB | in | strobe from the window generator, evaluates on its rise |
+| INP, INN | in | stage-4 taps (TP4, TN4) |
+| EARLY | out | 1 when the ring's own edge came before the strobe, held until the next strobe |
+| DONE | out | completion, to the window generator's PB start |
+
+The pump pulse is tested near balance by `benches/sampler_window_tt.sp`, `_ss_hot.sp` and
+`_ff_cold.sp` (one file of corner lines each around `sampler_window.inc`, run from `benches/` with
+`ngspice -b`). The window generator makes STB from a buffered REF at the corner's balance code
+(21, 27 and 15) and PB from DONE. A ring stage driven by buffered sources gives the stage-4 taps,
+with a second ring stage as its load. EARLY and PB drive the pump's input gates (a 1-fin inverter
+and a 2-fin NAND) and EARLY a kit inverter for the logic. The flip point is found by bisection to
+0.013 ps from each prior decision, and each case then starts from the opposite decision, so that
+EARLY must switch. EARLY has settled once it stays within 10% of the supply of its final level.
+
+| Figure, cwire 0.15 / 0.30 fF | tt | ss_hot | ff_cold |
+|---|---|---|---|
+SAMPLER_TABLE
+
+Each entry gives both wire loads. STB to EARLY and the margin are the extremes over the cases at
+0.1, 1, 2 and 5 ps either side of the flip. Every decision was right, down to 0.1 ps from the flip.
+EARLY rises through two series 1-fin PMOS devices, so its rise settles about 30 ps after its fall
+and sets the margin.
+
+A decision exactly at balance has not been simulated. DONE rises only once a comparator output has
+fallen past an inverter threshold, and at 0.1 ps from the flip DONE came only 7 to 8 ps later than
+at 5 ps, together with EARLY. If both outputs were to hang at a level below that threshold, both
+inverters would go high, EARLY would be held low by the latch's reset side, and PB would fire as
+one ordinary late step. Either way PB fires harmlessly: at balance a step of either sign is as
+right as the other, and it is one tracking step.
+
+`benches/sampler_buffer.sp` runs the sampler alone and the output buffer, at tt as committed and at
+ss and ff as copies with the corner's lines changed. Its figures below predate DONE, which adds a
+1-fin NOR gate to each latch input, and were not rerun. The flip point is given as STB minus the
+time at which the stage-4 taps cross.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
