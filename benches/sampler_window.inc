@@ -6,10 +6,14 @@
 
 * skew: how far the stage-3 source edge of the judged cycle lags the reference source edge.
 * prior: the decision that the first strobe leaves in the latch.
+* The corner sets second (the judged reference edge), first_fall, turn (the taps' return to
+* the prior's opposite) and span (judged edge to the end of a case).
 .param skew=0 prior=0 cwire=0.15e-15
 .param t0={code-2*floor(code/2)} t1={floor(code/2)-2*floor(code/4)} t2={floor(code/4)-2*floor(code/8)}
 .param t3={floor(code/8)-2*floor(code/16)} t4={floor(code/16)-2*floor(code/32)} t5={floor(code/32)}
 .csparam supply={vdd}
+.csparam second_edge={second}
+.csparam judged_span={span}
 
 * SUPPLY AND STATIC CONTROLS
 * The window's select part is held idle (TC, PH, INJ_EN and SKIP low). The strobe and
@@ -30,15 +34,15 @@ vctrl vctrl 0 pwl(0 0 50p 0.33)
 vband3 band3 0 pwl(0 0 50p {vdd})
 
 * REFERENCE THROUGH A KIT BUFFER
-* The first pulse (150 ps) strobes the prior state, the second (650 ps) the test edge.
-vref ref_source 0 pwl(0 0 150p 0 170p {vdd} 400p {vdd} 420p 0 650p 0 670p {vdd})
+* The first pulse (150 ps) strobes the prior state, the second the test edge.
+vref ref_source 0 pwl(0 0 150p 0 170p {vdd} {first_fall} {vdd} {first_fall+20p} 0 {second} 0 {second+20p} {vdd})
 xbref ref_source vb 0 ref BUFx2_ASAP7_75t_R
 
 * STAGE-4 TAPS
 * A ring stage driven by buffered sources gives the taps a ring stage's own edge and tap
 * buffer, and a second stage loads its outputs as stage 1 does in the ring.
-vp3 p_source 0 pwl(0 {vdd*prior} 520p {vdd*prior} 540p 0 {650p+skew} 0 {670p+skew} {vdd})
-vn3 n_source 0 pwl(0 {vdd*(1-prior)} 520p {vdd*(1-prior)} 540p {vdd} {650p+skew} {vdd} {670p+skew} 0)
+vp3 p_source 0 pwl(0 {vdd*prior} {turn} {vdd*prior} {turn+20p} 0 {second+skew} 0 {second+20p+skew} {vdd})
+vn3 n_source 0 pwl(0 {vdd*(1-prior)} {turn} {vdd*(1-prior)} {turn+20p} {vdd} {second+skew} {vdd} {second+20p+skew} 0)
 xbp p_source vb 0 p3 BUFx2_ASAP7_75t_R
 xbn n_source vb 0 n3 BUFx2_ASAP7_75t_R
 xstage4 p3 n3 p4 n4 tp4 tn4 vctrl 0 0 0 band3 0 vdd 0 ring_stage
@@ -79,6 +83,12 @@ cw_sel_load sel_load 0 {cwire}
 let half = supply/2
 set half = "$&half"
 
+let read_at = second_edge + 340p
+let bisect_stop = second_edge + 350p
+let case_stop = second_edge + judged_span
+let case_read = case_stop - 10p
+set td = "$&second_edge"
+
 foreach load 0.15 0.30
   alterparam cwire = {$load*1e-15}
 
@@ -97,12 +107,12 @@ foreach load 0.15 0.30
       set skew = "$&middle"
       alterparam skew = {$skew*1e-12}
       reset
-      tran 0.5p 1n 0 0.5p
+      tran 0.5p $&bisect_stop 0 0.5p
       let tend = time[length(time)-1]
-      if tend lt 0.999n
+      if tend lt bisect_stop - 1p
         echo "ERROR: run stopped at $&tend"
       end
-      meas tran vearly find v(early) at=0.99n
+      meas tran vearly find v(early) at=$&read_at
       let decision = vearly gt $half
       echo "bisect $load $prior $skew $&decision"
       if vearly gt $half
@@ -141,9 +151,9 @@ foreach load 0.15 0.30
     alterparam skew = {$skew*1e-12}
     alterparam prior = $prior
     reset
-    tran 0.5p 1.3n 0 0.5p
+    tran 0.5p $&case_stop 0 0.5p
     let tend = time[length(time)-1]
-    if tend lt 1.299n
+    if tend lt case_stop - 1p
       echo "ERROR: run stopped at $&tend"
     end
     let tstb = 0
@@ -151,11 +161,11 @@ foreach load 0.15 0.30
     let tpb = 0
     let tpb_end = 0
     let tsettle = 0
-    meas tran tstb when v(stb)=$half rise=1 td=650p
-    meas tran tdone when v(done)=$half rise=1 td=650p
-    meas tran tpb when v(pb)=$half rise=1 td=650p
-    meas tran tpb_end when v(pb)=$half fall=1 td=650p
-    meas tran vearly find v(early) at=1.29n
+    meas tran tstb when v(stb)=$half rise=1 td=$td
+    meas tran tdone when v(done)=$half rise=1 td=$td
+    meas tran tpb when v(pb)=$half rise=1 td=$td
+    meas tran tpb_end when v(pb)=$half fall=1 td=$td
+    meas tran vearly find v(early) at=$&case_read
     let decision = vearly gt $half
     let final = v(early)[length(time)-1]
     let outside = (abs(v(early) - final) gt $half/5) * (time gt tstb)

@@ -6,5 +6,7 @@ Sampler near its balance with the window generator's strobe and pump pulse, ff_c
 .temp -20
 .param vdd=0.735 rscale=0.8 cscale=0.8 code=15
 
+.param second=650p first_fall=400p turn=520p span=650p
+
 .include sampler_window.inc
 .end

@@ -6,5 +6,7 @@ Sampler near its balance with the window generator's strobe and pump pulse, tt
 .temp 25
 .param vdd=0.7 rscale=1.0 cscale=1.0 code=21
 
+.param second=650p first_fall=400p turn=520p span=650p
+
 .include sampler_window.inc
 .end
