@@ -147,17 +147,20 @@ generator and sampler on transistors, injection on and VCTRL at the corner's 4 G
 | Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
 | d_ref, d_ring | 31.66, 30.00 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
 | Sampler flip after the ring's own stage-4 edge (t_os) | 39.66 ps | 52.1 ps | 32.2 ps |
-| PB start after STB, every strobe of the run | PB_TT | not run | not run |
 
 The tt column comes from `signoff sim signoff/biome_pulse.toml period --corner tt` with the unit
-varactors and PB started from the sampler's completion, at a 1.7 ps step limit. Its balance run
-took 241 CPU-s (BALANCE_CPU). The ss_hot and ff_cold columns are from the last CI run, with one
-varactor a bit, at 1.7 ps (ss_hot) and 1.4 ps (ff_cold), and were not rerun with the units. The
-errors hold within 0.16 ps at tt, the bound that the bracket of the sampler's flip point leaves.
+varactors, at a 1.7 ps step limit (period error 0.455 ps, balance run 241 CPU-s, about 4.5
+minutes for the bench). In that run PB already started from DONE, but through two delay gates in
+place of the six committed now, which move neither the trim nor the decision; the run was not
+repeated with six, and the balance run's own print of PB's start was added after it. The ss_hot
+and ff_cold columns are from the last CI run, with one varactor a bit, at 1.7 ps (ss_hot) and
+1.4 ps (ff_cold), and were not rerun with the units. The errors hold within 0.16 ps at tt, the
+bound that the bracket of the sampler's flip point leaves.
 
-PB starts from the sampler's completion output DONE, through six 2x-lmin inverters, and the
-pulse is shaped from there by the former chain (pb1 with 3 fF, two slow stages with 4 fF each).
-PB's start after EARLY has settled is given under the sampler below.
+PB starts from the sampler's completion output DONE (the window generator's CMP_DONE input),
+through six 2x-lmin inverters, and the pulse is shaped from there by the former chain (pb1 with
+3 fF, two slow stages with 4 fF each). PB's start after EARLY has settled is given under the
+sampler below.
 
 ### Sampler and output buffer
 
@@ -177,11 +180,14 @@ and falls with the precharge when STB falls.
 The pump pulse is tested near balance by `benches/sampler_window_tt.sp`, `_ss_hot.sp` and
 `_ff_cold.sp` (one file of corner lines each around `sampler_window.inc`, run from `benches/` with
 `ngspice -b`). The window generator makes STB from a buffered REF at the corner's balance code
-(21, 27 and 15) and PB from DONE. A ring stage driven by buffered sources gives the stage-4 taps,
+of the last CI run (21, 27 and 15) and PB from DONE. A ring stage driven by buffered sources gives the stage-4 taps,
 with a second ring stage as its load. EARLY and PB drive the pump's input gates (a 1-fin inverter
 and a 2-fin NAND) and EARLY a kit inverter for the logic. The flip point is found by bisection to
 0.013 ps from each prior decision, and each case then starts from the opposite decision, so that
 EARLY must switch. EARLY has settled once it stays within 10% of the supply of its final level.
+The judged strobe follows the first by 500 ps (850 ps at ss_hot). With 500 ps at ss_hot the first
+pump pulse (350 ps wide there) had not ended, so the judged strobe gave no PB, and the comparator's
+short precharge showed as 3.4 ps of hysteresis, neither of which the 4 ns reference period allows.
 
 | Figure, cwire 0.15 / 0.30 fF | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -189,12 +195,12 @@ SAMPLER_TABLE
 
 Each entry gives both wire loads. STB to EARLY and the margin are the extremes over the cases at
 0.1, 1, 2 and 5 ps either side of the flip. Every decision was right, down to 0.1 ps from the flip.
-EARLY rises through two series 1-fin PMOS devices, so its rise settles about 30 ps after its fall
-and sets the margin.
+EARLY rises through two series 1-fin PMOS devices, so its rise settles 20 to 50 ps later than its
+fall and sets the margin.
 
 A decision exactly at balance has not been simulated. DONE rises only once a comparator output has
-fallen past an inverter threshold, and at 0.1 ps from the flip DONE came only 7 to 8 ps later than
-at 5 ps, together with EARLY. If both outputs were to hang at a level below that threshold, both
+fallen past an inverter threshold, and at 0.1 ps from the flip DONE came only 5 to 15 ps later
+than at 5 ps, with EARLY moving by as much. If both outputs were to hang at a level below that threshold, both
 inverters would go high, EARLY would be held low by the latch's reset side, and PB would fire as
 one ordinary late step. Either way PB fires harmlessly: at balance a step of either sign is as
 right as the other, and it is one tracking step.
