@@ -272,4 +272,4 @@ and the pump pulse.
      - The sampler gives a completion output DONE (a NOR of its two buffered comparator
        outputs), and PB starts eight gates after it.
      - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
-       0.1 to 5 ps either side of the flip: PB starts MARGIN_MIN ps or more after EARLY settles
+       0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles

@@ -180,8 +180,8 @@ and falls with the precharge when STB falls.
 The pump pulse is tested near balance by `benches/sampler_window_tt.sp`, `_ss_hot.sp` and
 `_ff_cold.sp` (one file of corner lines each around `sampler_window.inc`, run from `benches/` with
 `ngspice -b`). The window generator makes STB from a buffered REF at the corner's balance code
-of the last CI run (21, 27 and 15) and PB from DONE. A ring stage driven by buffered sources gives the stage-4 taps,
-with a second ring stage as its load. EARLY and PB drive the pump's input gates (a 1-fin inverter
+of the last CI run (21, 27 and 15) and PB from DONE. A ring stage driven by buffered sources gives
+the stage-4 taps, with a second ring stage as its load. EARLY and PB drive the pump's input gates (a 1-fin inverter
 and a 2-fin NAND) and EARLY a kit inverter for the logic. The flip point is found by bisection to
 0.013 ps from each prior decision, and each case then starts from the opposite decision, so that
 EARLY must switch. EARLY has settled once it stays within 10% of the supply of its final level.
@@ -191,19 +191,27 @@ short precharge showed as 3.4 ps of hysteresis, neither of which the 4 ns refere
 
 | Figure, cwire 0.15 / 0.30 fF | tt | ss_hot | ff_cold |
 |---|---|---|---|
-SAMPLER_TABLE
+| Data source ahead of the reference source at the flip (ps) | 22.78 / 36.98 | 36.75 / 58.84 | 15.00 / 24.25 |
+| Hysteresis, flip after an early decision minus after a late one (ps) | 0.07 / 0.36 | -0.01 / -0.01 | 0.00 / 0.00 |
+| STB to EARLY settled (ps) | 42 to 80 / 56 to 107 | 56 to 112 / 76 to 153 | 33 to 61 / 43 to 80 |
+| STB to DONE (ps) | 31 to 42 / 43 to 59 | 42 to 60 / 60 to 84 | 24 to 31 / 32 to 43 |
+| STB to PB (ps) | 127 to 137 / 170 to 180 | 177 to 194 / 234 to 258 | 89 to 97 / 115 to 126 |
+| PB after EARLY settled, least (ps) | 56.7 / 73.0 | 82.1 / 104.9 | 35.9 / 45.8 |
+| PB width (ps) | 175 to 187 / 171 to 195 | 350 to 354 / 365 to 372 | 120 to 121 / 128 to 128 |
 
 Each entry gives both wire loads. STB to EARLY and the margin are the extremes over the cases at
 0.1, 1, 2 and 5 ps either side of the flip. Every decision was right, down to 0.1 ps from the flip.
-EARLY rises through two series 1-fin PMOS devices, so its rise settles 20 to 50 ps later than its
-fall and sets the margin.
+EARLY rises through two series 1-fin PMOS devices, so its rise settles 20 to 77 ps later than its
+fall and sets the margin. The three decks took 12.1 (tt), 17.8 (ss_hot) and 10.7 (ff_cold)
+CPU-minutes, 72 transistor runs each.
 
-A decision exactly at balance has not been simulated. DONE rises only once a comparator output has
-fallen past an inverter threshold, and at 0.1 ps from the flip DONE came only 5 to 15 ps later
-than at 5 ps, with EARLY moving by as much. If both outputs were to hang at a level below that threshold, both
-inverters would go high, EARLY would be held low by the latch's reset side, and PB would fire as
-one ordinary late step. Either way PB fires harmlessly: at balance a step of either sign is as
-right as the other, and it is one tracking step.
+A decision exactly at balance was not simulated. DONE rises only once a comparator output has
+fallen past an inverter threshold, so PB waits for the comparator however long it takes. At
+0.1 ps from the flip DONE came 5 to 24 ps later than at 5 ps, with EARLY moving by as much. If the
+comparator has not resolved when STB falls, DONE never rises and PB does not fire. If both outputs
+were to hang below the inverters' threshold, both latch inputs would go high, EARLY would be held
+low and PB would fire as one ordinary late step. Either case is harmless, because at balance a
+step of either sign is as right as the other.
 
 `benches/sampler_buffer.sp` runs the sampler alone and the output buffer, at tt as committed and at
 ss and ff as copies with the corner's lines changed. Its figures below predate DONE, which adds a
