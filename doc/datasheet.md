@@ -147,15 +147,15 @@ generator and sampler on transistors, injection on and VCTRL at the corner's 4 G
 | Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
 | d_ref, d_ring | 31.66, 30.00 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
 | Sampler flip after the ring's own stage-4 edge (t_os) | 39.66 ps | 52.1 ps | 32.2 ps |
+| PB start after STB, every strobe of the balance run | 124.3 to 136.8 ps | not run | not run |
 
 The tt column comes from `signoff sim signoff/biome_pulse.toml period --corner tt` with the unit
-varactors, at a 1.7 ps step limit (period error 0.455 ps, balance run 241 CPU-s, about 4.5
-minutes for the bench). In that run PB already started from DONE, but through two delay gates in
-place of the six committed now, which move neither the trim nor the decision; the run was not
-repeated with six, and the balance run's own print of PB's start was added after it. The ss_hot
-and ff_cold columns are from the last CI run, with one varactor a bit, at 1.7 ps (ss_hot) and
-1.4 ps (ff_cold), and were not rerun with the units. The errors hold within 0.16 ps at tt, the
-bound that the bracket of the sampler's flip point leaves.
+varactors and PB started from DONE, at a 1.7 ps step limit (period error 0.455 ps, balance run
+201 CPU-s, about 4.5 minutes for the bench). In that run PB started 124.3 to 136.8 ps after STB
+over its 10 strobes. An earlier run with two delay gates in place of six gave the same codes,
+errors, step and range. The ss_hot and ff_cold columns are from the last CI run, with one
+varactor a bit, at 1.7 ps (ss_hot) and 1.4 ps (ff_cold), and were not rerun with the units. The
+errors hold within 0.16 ps at tt, the bound that the bracket of the sampler's flip point leaves.
 
 PB starts from the sampler's completion output DONE (the window generator's CMP_DONE input),
 through six 2x-lmin inverters, and the pulse is shaped from there by the former chain (pb1 with
