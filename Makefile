@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt block-benches clean
+.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt ring-fit block-benches clean
 
 all: netlists rtl
 
@@ -78,6 +78,14 @@ loop-tt: setup all
 loop-split-tt: setup all
 	status=0; signoff sim signoff/biome_pulse.toml loop --corner tt || status=$$?; \
 	$(call lock_plot,settle,doc/lock.png) && exit $$status
+
+# RING FIT
+# The loop bench's ring session, balance run and fits alone, with stage 1's feedthrough and the
+# first cycle after an injected edge, at one corner (make ring-fit CORNER=ss_hot).
+CORNER ?= tt
+
+ring-fit: all
+	LOOP_FIT=1 signoff sim signoff/biome_pulse.toml loop --corner $(CORNER) --out build/ring_fit_$(CORNER)
 
 clean:
 	rm -rf build

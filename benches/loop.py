@@ -529,13 +529,17 @@ def period_error(found):
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
-    parser.add_argument("mode", choices=["loop", "period", "whole"],
-                        help="loop: the settling and transistor runs; whole: the settling run on transistors alone")
+    parser.add_argument("mode", choices=["loop", "period", "whole", "fit"],
+                        help="loop: the settling and transistor runs; whole: the settling run on transistors alone; "
+                             "fit: the oscillator's fit to the balance run and stage 1's feedthrough figures")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
     if args.mode == "loop" and os.environ.get("LOOP_WHOLE") == "1":
         args.mode = "whole"
         print("note: LOOP_WHOLE=1, so the settling run is on transistors alone and the transistor run is left out")
+    if args.mode == "loop" and os.environ.get("LOOP_FIT") == "1":
+        args.mode = "fit"
+        print("note: LOOP_FIT=1, so only the ring session, the balance run and the fits are run")
 
     env = spicebench.environment()
     workdir = spicebench.workdir(env)
@@ -550,13 +554,18 @@ def main():
     band, vctrl, kvco, tuning = operating_point(env, workdir, vdd)
     op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}
     print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
-    if args.mode != "period":
+    if args.mode not in ("period", "fit"):
         op["bias"] = bias_point(env, workdir, vctrl)
         print("note: loop runs start with the bias at its operating point, " +
               ", ".join(f"{node} {value:.4f} V" for node, value in op["bias"].items()))
     found = balance_bench.balance(env, workdir, vdd, band, vctrl)
     if args.mode == "period":
         period_error(found)
+        return
+    if args.mode == "fit":
+        for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(found["table"], vdd)):
+            print(f"note: {line}")
+        fits(workdir, vdd, op, found)
         return
     trim = found["code"]
     print(f"note: TRIM preset to the balance code {trim} measured at this corner")

@@ -316,6 +316,30 @@ def injected_durations(table, vdd):
     return found
 
 
+def feedthrough(table, vdd, least=LEAST_SPANS):
+    """Stage 1's response to REF with SEL low and to its own injected edge, in seconds.
+
+    Each probe is a REF rise and fall 0.6 ns apart, so the rise alone is the probe's shift less
+    the shift of a lone fall, which each span's REF fall gives at another phase of the ring.
+    """
+    check_table(table)
+    found = probes(table, vdd)
+    pulse = probe_shift({"probes": found})
+    fall = reference_fall(table, vdd, least)
+    return {"probes": [probe["shift"] for probe in found], "pulse": pulse, "fall": fall, "rise": pulse - fall,
+            "recovery": recovery(spans(table, vdd, least))[1]}
+
+
+def feedthrough_lines(found):
+    shifts = ", ".join(f"{shift * 1e12:+.3f}" for shift in found["probes"])
+    return [f"stage 1 feedthrough: REF pulse with SEL low moves the ring {found['pulse'] * 1e12:+.3f} ps "
+            f"(mean of {shifts} ps)",
+            f"stage 1 feedthrough: REF fall with SEL low {found['fall'] * 1e12:+.3f} ps, REF rise with SEL low "
+            f"{found['rise'] * 1e12:+.3f} ps (pulse less fall)",
+            f"stage 1 feedthrough: first cycle after an injected edge against the rest (d1) "
+            f"{found['recovery'] * 1e12:+.3f} ps"]
+
+
 # FIGURES
 
 def figures(table, vdd, least_spans=LEAST_SPANS):
