@@ -229,6 +229,32 @@ def test_reference_fall_with_sel_high_raises():
         ring_fit.reference_fall(injected_run(sel_at_fall=True), VDD)
 
 
+@pytest.mark.parametrize("shifts, fall, rise", [((0.7, 0.3), (-0.4, -0.6), 1.0), ((0.3, 0.7), (0.3, 0.5), 0.1)])
+def test_feedthrough_known_answer(monkeypatch, shifts, fall, rise):
+    monkeypatch.setattr(ring_fit, "probes", lambda table, vdd: [{"shift": shift * PS} for shift in shifts])
+    found = ring_fit.feedthrough(injected_run(*fall), VDD)
+    assert found["pulse"] / PS == pytest.approx(0.5, abs=1e-9)
+    assert found["fall"] / PS == pytest.approx(np.mean(fall), abs=1e-3)
+    assert found["rise"] / PS == pytest.approx(rise, abs=1e-3)
+    assert found["recovery"] / PS == pytest.approx(0.0, abs=1e-3)
+    lines = ring_fit.feedthrough_lines(found)
+    assert f"REF rise with SEL low {rise:+.3f} ps" in lines[1]
+
+
+def test_feedthrough_of_a_run_without_probes_raises():
+    table = injected_run()
+    table["v(ring_hold)"] = np.where(table["time"] < 0.05e-9, VDD, 0.0)
+    with pytest.raises(MeasureError, match="no REF pulse"):
+        ring_fit.feedthrough(table, VDD)
+
+
+def test_feedthrough_of_a_table_lacking_sel_raises():
+    table = injected_run()
+    del table["v(sel)"]
+    with pytest.raises(MeasureError):
+        ring_fit.feedthrough(table, VDD)
+
+
 @pytest.mark.parametrize("offset, skew", [(10.0, 10.0), (-10.0, -10.0)])
 def test_stage4_skew_known_answer(offset, skew):
     time = np.arange(0, 3e-9, 1 * PS)
