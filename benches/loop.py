@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -566,6 +567,8 @@ def main():
         for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(found["table"], vdd)):
             print(f"note: {line}")
         fits(workdir, vdd, op, found)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"note: ring session, balance run and fits used {(used.ru_utime + used.ru_stime) / 60:.1f} CPU-minutes")
         return
     trim = found["code"]
     print(f"note: TRIM preset to the balance code {trim} measured at this corner")
