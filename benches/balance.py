@@ -93,7 +93,7 @@ Vholdsrc hold_src 0 {hold}
 xbuf_hold hold_src vb 0 ring_hold BUFx2_ASAP7_75t_R
 Vinjsrc inj_src 0 PWL(0 0)
 xbuf_inj inj_src vb 0 inj_en BUFx2_ASAP7_75t_R
-Vskipsrc skip_src 0 0
+Vskipsrc skip_src 0 PWL(0 0)
 xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R
 
 * RING, DIVIDER, WINDOW AND SAMPLER AS IN THE MDLL
@@ -168,11 +168,14 @@ class Stimulus:
         self.reference = [(0.0, 0.0)]
         self.trim = [[(0.0, ((FIRST_CODE >> bit) & 1) * vdd)] for bit in range(6)]
         self.inject = [(0.0, 0.0)]
+        self.skips = [(0.0, 0.0)]
         self.code = FIRST_CODE
+        self.width = None
 
     def pulse(self, rise, width):
         self.reference += [(rise, 0.0), (rise + EDGE, self.vdd), (rise + width, self.vdd),
                            (rise + width + EDGE, 0.0)]
+        self.width = width
 
     def set_code(self, code, at):
         for bit, points in enumerate(self.trim):
@@ -184,9 +187,14 @@ class Stimulus:
     def enable(self, at):
         self.inject += [(at, 0.0), (at + EDGE, self.vdd)]
 
+    def skip(self, asserted, at):
+        old, new = (0.0, self.vdd) if asserted else (self.vdd, 0.0)
+        self.skips += [(at, old), (at + EDGE, new)]
+
     def send(self, session):
         session.alter("vrefsrc", self.reference)
         session.alter("vinjsrc", self.inject)
+        session.alter("vskipsrc", self.skips)
         for bit, points in enumerate(self.trim):
             session.alter(f"vtrim{bit}", points)
 
@@ -278,8 +286,11 @@ def injected_cycle(session, stimulus, vdd, samples, rise, period, **flags):
     return found
 
 
-def search(env, workdir, vdd, band, vctrl, step_limit, name):
-    """One session: probes while the ring runs free, then injected cycles at the codes around the balance."""
+def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
+    """One session: probes while the ring runs free, then injected cycles at the codes around the balance.
+
+    reading, where given, goes on in the same session from the last injected cycle.
+    """
     session = Session(name, deck(env, band, vctrl), workdir, step_limit)
     try:
         # FREE RUN
@@ -379,14 +390,19 @@ def search(env, workdir, vdd, band, vctrl, step_limit, name):
             found = injected_cycle(session, stimulus, vdd, samples, rise, period, **flags)
 
         edges = [s["edge"] for s in samples if s["injected"]]
-        return samples, balance_measure.spans(found, edges, N_DIV), reference_period, session.table()
+        span_list = balance_measure.spans(found, edges, N_DIV)
+        table = session.table()
+        extra = None
+        if reading is not None:
+            extra = reading(session, stimulus, vdd, samples, span_list, {"rise": rise, "period": period})
+        return samples, span_list, reference_period, table, extra
     finally:
         session.close()
 
 
 # BALANCE
 
-def balance(env, workdir, vdd, band, vctrl):
+def balance(env, workdir, vdd, band, vctrl, reading=None):
     """Trim code at which the sampler's decision changes sign, on transistors at this corner.
 
     Values in the result are in ps. The errors of both codes come from the measured delays and
@@ -399,8 +415,8 @@ def balance(env, workdir, vdd, band, vctrl):
         env = dict(env, KIT_CELLS=str(spicebench.kit_cells(workdir)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    samples, spans, reference_period, table = spicebench.attempts(
-        "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name))
+    samples, spans, reference_period, table, extra = spicebench.attempts(
+        "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name, reading))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -432,6 +448,7 @@ def balance(env, workdir, vdd, band, vctrl):
         "cycles": len(samples),
         "cpu_s": cpu,
         "table": table,
+        "reading": extra,
     }
     report(result)
     return result

@@ -16,6 +16,7 @@ import balance as balance_bench  # noqa: E402
 import ring as ring_bench  # noqa: E402
 import session as ngspice_session  # noqa: E402
 import spicebench  # noqa: E402
+import trim as trim_bench  # noqa: E402
 from spicebench import BenchError, pwl  # noqa: E402
 from measure import acquisition  # noqa: E402
 from measure import divider_fit  # noqa: E402
@@ -520,9 +521,13 @@ def save(workdir, run, name):
 
 
 def period_error(found):
-    """Worst of the two codes around the sampler's sign change, at nominal devices."""
+    """Worse of the two codes between which the trim reading settles, at nominal devices."""
+    trim_bench.report(found["reading"])
     errors = found["errors_ps"]
-    print(f"error_ps = {max(abs(errors[code]) for code in found['codes']):.3f}")
+    low, high = found["codes"]
+    print(f"note: the balance run's code {found['code']} ({low}/{high}, {errors[low]:+.2f} and {errors[high]:+.2f} ps) "
+          "is where the open deck's decision changes sign, and is the reading's start, not the trim's result")
+    print(f"error_ps = {found['reading']['error'] * 1e12:.3f}")
     print("note: nominal devices only; the mismatch seeds are not run, so period.seeds and period.sigma_mv "
           "are not printed")
 
@@ -554,7 +559,8 @@ def main():
         op["bias"] = bias_point(env, workdir, vctrl)
         print("note: loop runs start with the bias at its operating point, " +
               ", ".join(f"{node} {value:.4f} V" for node, value in op["bias"].items()))
-    found = balance_bench.balance(env, workdir, vdd, band, vctrl)
+    found = balance_bench.balance(env, workdir, vdd, band, vctrl,
+                                  trim_bench.reading if args.mode == "period" else None)
     if args.mode == "period":
         period_error(found)
         return
