@@ -124,25 +124,69 @@ stage 2. ss_hot, 2.5 and 4.5 GHz and doubled wire load were not run with this be
 is a fixed gate delay, so below about 3 GHz it may come before stage 2 has switched (scaled from
 the 4 GHz runs, not simulated, listed in `signoff/pending`).
 
-The strobe trim was measured by the balance run of the loop and period benches
-(`benches/balance.py`), which finds the code at which the sampler's decision changes sign with
-the ring, divider, window generator and sampler on transistors, injection on and VCTRL at the
+#### Strobe trim
+
+The background trim holds the strobe delay D where the injected cycle is as long as a free one.
+In tracking the loop holds the decision at R1 at its balance. The logic then asserts SKIP so that
+R1 is not injected, withholds the pump pulse of R2, and steps D one code up after an early R2
+decision and one code down after a late one. R2's own edge leads its balance by e + X, where X
+is what a skipped span adds against an injected one (the kick of a REF edge with SEL low, the
+injected edge's short first cycle), so its decision is early when e + X is positive. The period
+bench (`benches/loop.py period`) runs this reading on transistors at nominal devices, with the
+ring, divider, window generator, sampler and output buffer, injection on and VCTRL at the
 corner's 4 GHz value.
+
+The bench first runs the balance run (`benches/balance.py`), which finds the code at which the
+sampler's decision changes sign with each reference period set to 16 free periods. Such an open
+deck does not hold R1 at its balance and reads R2 with the sign of e reversed, so its code is
+only the reading's start and the loop bench's TRIM preset. The reading (`benches/trim.py`) then
+goes on in the same ngspice session, two reference edges a code:
+
+- R1 is skipped. SKIP rises at the fall of the injected edge before it (R0) and falls at R1's own
+  fall. R1 is placed so that its strobe meets the ring's own stage-4 edge at the sampler's flip
+  point, with the own edge extrapolated from the free-running stage-4 edges 0.3 ns before it.
+- R2 follows R1 by the period from R0 to R1, less twice R1's measured distance from the flip
+  point, as the loop would have placed it. It is injected, and its decision steps the code.
+- The reading stops at the first reversal. R2 of one code serves as R0 of the next.
+
+period.error_ps is the larger |e| of the two codes of the reversal, with e = d_ref - d_ring - D +
+t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured at each code
+read. Every code read and its decision is written to `trim_reading.txt` in the run folder, and
+`python3 -m measure.trim FILE` prints its settled pair.
+
+Reading on the present circuit, before the injection path's repair (`signoff sim
+signoff/biome_pulse.toml period --corner CORNER`, schematic, nominal devices). The balance run
+and the reading ran at a 1.7 ps step limit at tt and ss_hot. At ff_cold the 1.7 ps attempt died of
+the simulator's runaway at 9.0 ns, before the reading, and the 1.4 ps retry reached its end.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Balance code (pair around the sign change) | 21 (20/21) | 27 (27/28) | 15 (15/16) |
-| Injected-cycle error at the pair, nominal devices | +0.48, -0.30 ps | +0.40, -0.48 ps | +0.22, -0.58 ps |
+| Codes read and R2 decisions (E early, L late) | 21L 20L 19L 18E | 27L 26L 25L 24E | 15L 14E |
+| Settled pair | 18/19 | 24/25 | 14/15 |
+| e at the pair | +2.10, +1.31 ps | +3.12, +2.25 ps | +1.03, +0.23 ps |
+| period.error_ps | 2.10 ps | 3.12 ps | 1.03 ps |
+| X (R2's lead on its balance, less e) | -1.39 to -1.47 ps | -2.25 to -2.50 ps | -0.90, -0.92 ps |
+| R2's lead on its balance at the pair | +0.63, -0.12 ps | +0.87, -0.21 ps | +0.13, -0.68 ps |
+| Balance run: code (pair), e at the pair | 21 (20/21), +0.48, -0.30 ps | 27 (27/28), +0.40, -0.48 ps | 15 (15/16), +0.22, -0.58 ps |
 | Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
-| d_ref, d_ring | 31.7, 30.0 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
-| Sampler flip after the ring's own stage-4 edge (t_os) | 39.6 ps | 52.1 ps | 32.2 ps |
+| d_ref, d_ring, t_os | 31.7, 30.0, 39.6 ps | 33.3, 29.9, 52.1 ps | 30.7, 30.3, 32.2 ps |
+| CPU time of the period bench (reading alone) | 7.4 (3.4) minutes | 7.5 (3.4) minutes | 8.6 (2.3) minutes |
 
-These come from the period bench's balance runs in the latest CI run, at a 1.7 ps step limit at
-tt and ss_hot and at 1.4 ps at ff_cold, where the 1.7 ps attempt died of the simulator's runaway.
-The errors hold within 0.23 ps, the bound that the bracket of the sampler's flip point leaves. At
-a 2.0 ps limit, which ff_cold could not run, the tt pair was 21/22 (+0.10, -0.68 ps). PB's start and
-width are as measured before the window's repair (45 to 50 ps and about 205 ps after STB at tt,
-310 ps at ss, 120 ps at ff).
+X is negative at every corner, so the trim settles where e is about -X. It misses the
+specification's 2 ps at tt and ss_hot and meets it at ff_cold, as finding 23 of the design review
+expected. In these runs a REF edge still reaches the mux's REF gates with SEL low, and a skipped
+span has no short first cycle. The injection path's repair gates the REF split with the select
+window and matches the injected edge's slew, which should bring X toward zero.
+
+Two things limit how sharply a code near the flip point reads. R1 is held at the middle of the
+injected cycles' flip bracket, which lies within 0.17 ps (tt, ff_cold) and 0.23 ps (ss_hot) of
+the true flip point, and an error there moves R2's lead by twice as much. R2's reference path
+also moved by up to 0.25 ps across the ss_hot reading (33.22 to 33.47 ps) with where REF met
+the own edge, and R0, being the previous code's R2, meets it off balance where the loop would
+hold it at balance. So a code read within about 0.3 ps of the flip point (19 at tt, 25 at ss_hot,
+14 at ff_cold) could read the other way. The pair would then move one code toward the balance
+code at tt and ss_hot, with a worse error of 1.31 and 2.25 ps, and one code away from it at
+ff_cold, with about 1.8 ps.
 
 ### Sampler and output buffer
 

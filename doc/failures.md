@@ -19,6 +19,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
   stage 1 is not held.
 - **Resting decks crawled.** With nothing switching, ngspice took femtosecond steps at the default
   abstol. The benches set abstol to 1e-10 A.
+- **Trim settles off balance.** The background trim, read on transistors by the period bench,
+  settled with the worse code of its pair 2.10 ps long at tt and 3.12 ps at ss_hot (1.03 ps at
+  ff_cold). A skipped span read 1.4 ps (tt), 2.4 ps (ss_hot) and 0.9 ps (ff_cold) short against an
+  injected one, because a REF edge with SEL low still reaches the mux's REF gates and kicks stage
+  1, and a span that begins with a skipped edge has no short first cycle. The REF split is to be
+  gated by the select window and the injected edge's slew matched to the ring path's. Open until
+  the period bench shows it.
 
 ## Divider and window generator
 
@@ -157,3 +164,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
   and the reference runs at 2 GHz while the ring is held. In a check at tt (12 ns, with IBN, the
   pump mirrors and the bias core set this way) they stayed within 3 mV of that point, and within
   1 mV after 3 ns.
+- **Period bench read the open deck's sign change.** The period bench took the code at which the
+  sampler's decision changes sign with each reference period set to 16 free periods, and printed
+  0.48 ps at tt. Such a deck does not hold R1 at its balance, and a trim stepped in it walks the
+  wrong way. The bench now goes on from that code with the trim's own reading, R1 skipped and held
+  at its balance and R2 read, stepping the code until the decision reverses, and prints the worse
+  code of the pair (2.10 ps at tt on the same circuit).
