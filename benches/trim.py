@@ -31,14 +31,6 @@ def cpu_seconds(session):
         return None
 
 
-def strobe_delay(delays, code):
-    """Measured strobe delay at code, or interpolated between the nearest codes measured."""
-    if code in delays:
-        return delays[code]
-    codes = sorted(delays)
-    return float(np.interp(code, codes, [delays[c] for c in codes]))
-
-
 def reading(session, stimulus, vdd, samples, span_list, state):
     """The background trim read on transistors with R1 held at its balance, from the balance code.
 
@@ -76,7 +68,7 @@ def reading(session, stimulus, vdd, samples, span_list, state):
         edges = balance_measure.edges(table, vdd)
         period = balance_measure.free_period(edges["stage1"], injected["edge"] + period / 2, now)
         own = trim_measure.own_edge(edges["stage4"], period, expected)
-        second_rise = own + flip - strobe_delay(delays, code) - buffer
+        second_rise = own + flip - trim_measure.delay_at(delays, code) - buffer
         if second_rise < now + EDGE:
             raise BenchError(f"R1 would rise at {second_rise * 1e9:.4f} ns, before the pause that places it")
         width = (second_rise - first_rise) / 2

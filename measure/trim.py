@@ -28,6 +28,16 @@ def own_edge(stage4, period, expected):
     return last + period * round((expected - last) / period)
 
 
+def delay_at(delays, code):
+    """Strobe delay at code, measured there or interpolated between the nearest codes measured."""
+    if code in delays:
+        return delays[code]
+    codes = sorted(delays)
+    if len(codes) < 2 or not codes[0] < code < codes[-1]:
+        raise MeasureError(f"the strobe delay at code {code} is not measured and lies outside the codes measured")
+    return float(np.interp(code, codes, [delays[c] for c in codes]))
+
+
 def held_rise(first, second, second_skew, flip):
     """Source rise of the reading edge R2 that the loop would place after R1.
 

@@ -134,6 +134,14 @@ def test_own_edge_extrapolates_to_the_nearest_fall():
         trim.own_edge([], 250 * PS, 1240 * PS)
 
 
+def test_delay_at_measured_or_between_neighbours():
+    delays = {0: 23.0 * PS, 18: 39.2 * PS, 21: 41.6 * PS, 63: 72.8 * PS}
+    assert trim.delay_at(delays, 18) / PS == pytest.approx(39.2)
+    assert trim.delay_at(delays, 20) / PS == pytest.approx(40.8)
+    with pytest.raises(MeasureError):
+        trim.delay_at({18: 39.2 * PS, 21: 41.6 * PS}, 25)
+
+
 def test_held_rise_moves_back_by_twice_a_late_r1():
     assert trim.held_rise(0.0, 4000 * PS, 40.1 * PS, 39.6 * PS) / PS == pytest.approx(7999.0)
     assert trim.held_rise(0.0, 4000 * PS, 39.3 * PS, 39.6 * PS) / PS == pytest.approx(8000.6)
