@@ -18,7 +18,7 @@ N_DIV = balance_bench.N_DIV
 EDGE = balance_bench.EDGE
 PAUSE = balance_bench.PAUSE
 DECISION = balance_bench.DECISION
-LOOK_AHEAD = 0.3e-9      # pause before R1's source edge, from which its own edge is extrapolated
+LOOK_AHEAD = 0.3e-9      # pause before R1's own edge is due, for its extrapolation
 SEL_GUARD = 0.4e-9       # SEL must stay low this far either side of the skipped edge
 
 
