@@ -31,87 +31,105 @@ def cpu_seconds(session):
         return None
 
 
-def reading(session, stimulus, vdd, samples, span_list, state):
-    """The background trim read on transistors with R1 held at its balance, from the balance code.
+def at_balance(session, stimulus, vdd, before, rise, period, code, balance, injected):
+    """One reference edge placed so that its strobe meets the ring's own stage-4 edge at the flip point.
 
-    Each code takes two reference edges. R1 is skipped and placed so that its strobe meets the
-    ring's own edge at the sampler's flip point, as tracking holds it. R2 follows one loop period
-    later and is injected, and its decision steps the code as the logic does. The reading edge of
-    one code is the injected edge R0 of the next.
+    before is the sample of the injected edge that the ring has run free from since, and rise its
+    source rise. Changes already made to the stimulus are sent first. Returns the new edge's
+    source rise, its sample and the free period seen.
+    """
+    stimulus.send(session)
+    expected = before["edge"] + N_DIV * period - balance["ring_delay"]
+    table = session.run_to(expected - LOOK_AHEAD)
+    now = float(table["time"][-1])
+    edges = balance_measure.edges(table, vdd)
+    period = balance_measure.free_period(edges["stage1"], before["edge"] + period / 2, now)
+    own = trim_measure.own_edge(edges["stage4"], period, expected)
+    placed = own + balance["flip"] - trim_measure.delay_at(balance["delays"], code) - balance["buffer"]
+    if placed < now + EDGE:
+        raise BenchError(f"the edge at code {code} would rise at {placed * 1e9:.4f} ns, before the pause that "
+                         "places it")
+    stimulus.pulse(placed, (placed - rise) / 2)
+    stimulus.send(session)
+    table = session.run_to(placed + PAUSE)
+    edges = balance_measure.edges(table, vdd)
+    sample = balance_measure.strobe(edges, table, vdd, placed, period, DECISION, injected=injected)
+    return placed, sample | {"table": table}, period
+
+
+def reading(session, stimulus, vdd, samples, span_list, state):
+    """The background trim read on transistors with the loop's condition held, from the balance code.
+
+    Each code takes three reference edges. R0 is injected and R1 skipped, each placed so that its
+    strobe meets the ring's own edge at the sampler's flip point, as tracking holds them. R2
+    follows one loop period later and is injected, and its decision steps the code as the logic
+    does.
     """
     found = balance_measure.summary(samples, span_list)
     flip = found["offset"]
-    delays = dict(found["strobe_delays"])
-    buffer = float(np.mean([s["ref"] - s["source"] for s in samples]))
+    balance = {"flip": flip, "ring_delay": found["ring_delay"], "delays": dict(found["strobe_delays"]),
+               "buffer": float(np.mean([s["ref"] - s["source"] for s in samples]))}
     period = state["period"]
     code = found["code"]
-    first_rise = state["rise"]
-    injected = samples[-1]
+    rise = state["rise"]
+    last = samples[-1]
     cpu_start = cpu_seconds(session)
-
-    def error(delay):
-        return found["reference_delay"] - found["ring_delay"] - delay + flip
 
     visits = []
     while True:
-        # CODE AND SKIP AT R0'S FALL
-        change = first_rise + stimulus.width + EDGE
+        # R0, INJECTED AT ITS BALANCE
         if code != stimulus.code:
-            stimulus.set_code(code, change)
-        stimulus.skip(True, change)
-        stimulus.send(session)
+            stimulus.set_code(code, rise + stimulus.width + EDGE)
+        first_rise, first, period = at_balance(session, stimulus, vdd, last, rise, period, code, balance, True)
+        balance["delays"][code] = first["strobe_delay"]
 
         # R1, SKIPPED AT ITS BALANCE
-        expected = injected["edge"] + N_DIV * period - found["ring_delay"]
-        table = session.run_to(expected - LOOK_AHEAD)
-        now = float(table["time"][-1])
-        edges = balance_measure.edges(table, vdd)
-        period = balance_measure.free_period(edges["stage1"], injected["edge"] + period / 2, now)
-        own = trim_measure.own_edge(edges["stage4"], period, expected)
-        second_rise = own + flip - trim_measure.delay_at(delays, code) - buffer
-        if second_rise < now + EDGE:
-            raise BenchError(f"R1 would rise at {second_rise * 1e9:.4f} ns, before the pause that places it")
-        width = (second_rise - first_rise) / 2
-        stimulus.pulse(second_rise, width)
-        stimulus.send(session)
-        table = session.run_to(second_rise + PAUSE)
-        edges = balance_measure.edges(table, vdd)
-        skip = balance_measure.strobe(edges, table, vdd, second_rise, period, DECISION, injected=False)
-        if not trim_measure.skipped(table, vdd, skip["ref"] - SEL_GUARD, skip["ref"] + SEL_GUARD):
-            raise MeasureError(f"SEL opened with SKIP asserted at the reference edge at {skip['ref'] * 1e9:.4f} ns")
+        stimulus.skip(True, first_rise + stimulus.width + EDGE)
+        second_rise, second, period = at_balance(session, stimulus, vdd, first, first_rise, period, code, balance,
+                                                 False)
+        if not trim_measure.skipped(second["table"], vdd, second["ref"] - SEL_GUARD, second["ref"] + SEL_GUARD):
+            raise MeasureError(f"SEL opened with SKIP asserted at the reference edge at {second['ref'] * 1e9:.4f} ns")
 
         # R2, ONE LOOP PERIOD LATER
-        stimulus.skip(False, second_rise + width + EDGE)
-        third_rise = trim_measure.held_rise(first_rise, second_rise, skip["skew"], flip)
-        stimulus.pulse(third_rise, width)
+        stimulus.skip(False, second_rise + stimulus.width + EDGE)
+        third_rise = trim_measure.held_rise(first_rise, second_rise, second["skew"], flip)
+        stimulus.pulse(third_rise, stimulus.width)
         stimulus.send(session)
         table = session.run_to(third_rise + PAUSE)
         edges = balance_measure.edges(table, vdd)
-        read = balance_measure.strobe(edges, table, vdd, third_rise, period, DECISION, injected=True)
+        third = balance_measure.strobe(edges, table, vdd, third_rise, period, DECISION, injected=True)
 
-        delays[code] = float(np.mean([skip["strobe_delay"], read["strobe_delay"]]))
-        visit = {"code": code, "early": bool(read["early"]), "error": error(delays[code]),
-                 "reading": read["skew"] - flip, "held": skip["skew"] - flip,
-                 "reference_delay": read["reference_delay"], "strobe_delay": delays[code]}
+        delay = float(np.mean([sample["strobe_delay"] for sample in (first, second, third)]))
+        balance["delays"][code] = delay
+        visit = {"code": code, "early": bool(third["early"]),
+                 "error": found["reference_delay"] - found["ring_delay"] - delay + flip,
+                 "lead": third["skew"] - flip, "held": (first["skew"] - flip, second["skew"] - flip),
+                 "reference_delay": (first["reference_delay"], third["reference_delay"]), "strobe_delay": delay}
         visits.append(visit)
         trim_measure.write(session.deck.parent / "trim_reading.txt", visits)
-        lead = visit["reading"] * 1e12
-        print(f"note: trim reading {len(visits)} at code {code}: R2 decision {'early' if visit['early'] else 'late'}, "
-              f"its own edge {abs(lead):.2f} ps {'before' if lead > 0 else 'after'} the balance, injected-cycle error "
-              f"{visit['error'] * 1e12:+.2f} ps, so the skip adds {lead - visit['error'] * 1e12:+.2f} ps to the "
-              f"reading (R1 {visit['held'] * 1e12:+.2f} ps off the flip point, strobe {visit['strobe_delay'] * 1e12:.2f}"
-              f" ps, reference path {visit['reference_delay'] * 1e12:.2f} ps at R2)")
+        note(len(visits), visit)
 
         following = trim_measure.step(visits)
         if following is None:
             break
-        code, first_rise, injected = following, third_rise, read
+        code, rise, last = following, third_rise, third
 
     cpu_stop = cpu_seconds(session)
     result = trim_measure.settled(visits) | {"visits": visits}
     if cpu_start is not None and cpu_stop is not None:
         result["cpu_s"] = cpu_stop - cpu_start
     return result
+
+
+def note(count, visit):
+    lead = visit["lead"] * 1e12
+    held = ", ".join(f"{value * 1e12:+.2f}" for value in visit["held"])
+    paths = ", ".join(f"{value * 1e12:.2f}" for value in visit["reference_delay"])
+    print(f"note: trim reading {count} at code {visit['code']}: R2 decision {'early' if visit['early'] else 'late'}, "
+          f"its own edge {abs(lead):.2f} ps {'before' if lead > 0 else 'after'} the balance, injected-cycle error "
+          f"{visit['error'] * 1e12:+.2f} ps, so the skip adds {lead - visit['error'] * 1e12:+.2f} ps to the reading "
+          f"(R0 and R1 {held} ps off the flip point, strobe {visit['strobe_delay'] * 1e12:.2f} ps, reference path "
+          f"{paths} ps at R0 and R2)")
 
 
 def report(result):
