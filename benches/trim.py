@@ -75,13 +75,21 @@ def reading(session, stimulus, vdd, samples, span_list, state):
     last = samples[-1]
     cpu_start = cpu_seconds(session)
 
+    # The balance run's vernier cycle already sits inside the flip bracket, so at the start code
+    # it serves as the first R0.
+    low, high = found["offset_bracket"]
+    held = last["code"] == code and low <= last["skew"] <= high
+
     visits = []
     while True:
         # R0, INJECTED AT ITS BALANCE
-        if code != stimulus.code:
-            stimulus.set_code(code, rise + stimulus.width + EDGE)
-        first_rise, first, period = at_balance(session, stimulus, vdd, last, rise, period, code, balance, True)
-        balance["delays"][code] = first["strobe_delay"]
+        if held:
+            first_rise, first, held = rise, last, False
+        else:
+            if code != stimulus.code:
+                stimulus.set_code(code, rise + stimulus.width + EDGE)
+            first_rise, first, period = at_balance(session, stimulus, vdd, last, rise, period, code, balance, True)
+            balance["delays"][code] = first["strobe_delay"]
 
         # R1, SKIPPED AT ITS BALANCE
         stimulus.skip(True, first_rise + stimulus.width + EDGE)

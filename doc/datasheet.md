@@ -140,14 +140,16 @@ The bench first runs the balance run (`benches/balance.py`), which finds the cod
 sampler's decision changes sign with each reference period set to 16 free periods. Such an open
 deck does not hold R1 at its balance and reads R2 with the sign of e reversed, so its code is
 only the reading's start and the loop bench's TRIM preset. The reading (`benches/trim.py`) then
-goes on in the same ngspice session, two reference edges a code:
+goes on in the same ngspice session, three reference edges a code:
 
-- R1 is skipped. SKIP rises at the fall of the injected edge before it (R0) and falls at R1's own
-  fall. R1 is placed so that its strobe meets the ring's own stage-4 edge at the sampler's flip
-  point, with the own edge extrapolated from the free-running stage-4 edges 0.3 ns before it.
+- R0 is injected and placed so that its strobe meets the ring's own stage-4 edge at the
+  sampler's flip point, as tracking holds every injected edge. The own edge is extrapolated from
+  the free-running stage-4 edges 0.3 ns before it.
+- R1 is placed the same way and skipped. SKIP rises at R0's fall and falls at R1's.
 - R2 follows R1 by the period from R0 to R1, less twice R1's measured distance from the flip
-  point, as the loop would have placed it. It is injected, and its decision steps the code.
-- The reading stops at the first reversal. R2 of one code serves as R0 of the next.
+  point, as the loop would have placed it. It is injected, and its decision steps the code at
+  its fall.
+- The reading stops at the first reversal.
 
 period.error_ps is the larger |e| of the two codes of the reversal, with e = d_ref - d_ring - D +
 t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured at each code

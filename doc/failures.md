@@ -170,3 +170,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
   wrong way. The bench now goes on from that code with the trim's own reading, R1 skipped and held
   at its balance and R2 read, stepping the code until the decision reverses, and prints the worse
   code of the pair (2.10 ps at tt on the same circuit).
+- **Trim reading moved by its R0.** The first cut of the trim reading took two reference edges a
+  code, with the previous code's R2 serving as the injected edge R0. That R2 met its own edge up
+  to 2 ps off balance, where tracking would hold R0 at balance, and the reference path moves with
+  where REF meets the own edge (33.22 to 33.47 ps over the ss_hot reading). At ss_hot it read
+  code 25 late (own edge 0.21 ps after the balance) and settled on 24/25 at 3.12 ps. With R0
+  also placed at its balance, code 25 read early and the reading settled on 25/26 at 2.23 ps. The
+  reading now takes three edges a code.
