@@ -245,15 +245,15 @@ of the simulator's Newton iterations through the loop deck.
      - The REF split is to be gated by the select window and the injected edge's slew matched to
        the ring path's. The period bench runs the trim on transistors at every corner and prints
        the pair it settles on and that pair's errors.
-     - period bench, trim reading: before the repair the skip read 1.4, 2.4 and 0.9 ps short and
-       the trim settled at 2.10 (tt), 3.12 (ss_hot) and 1.03 ps (ff_cold), listed in
+     - period bench, trim reading: before the repair the skip read 1.4, 2.3 and 0.9 ps short and
+       the trim settled at 2.09 (tt), 2.22 (ss_hot) and 1.03 ps (ff_cold), listed in
        ``signoff/pending``
    * - 29
      - An open deck with the reference period set to 16 free periods does not hold R1 at its
        balance, so R2 reads e with its sign reversed and a code stepped as the logic steps it
        walks to an end of the trim.
      - period row measured wrong
-     - The trim reading holds R1 at its balance by placing it where its strobe meets the ring's
-       own edge at the flip point, skips it, and places R2 one loop period later.
+     - The trim reading places R0 and R1 where their strobes meet the ring's own edge at the flip
+       point, as tracking holds them, skips R1, and places R2 one loop period later.
      - period bench at every corner; ``tests/test_trim.py`` (known walk, wrong step direction,
        no reversal, garbled record)

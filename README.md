@@ -50,7 +50,7 @@ corner and wire load.
 | Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 2.52 ps (ss_hot), 1.84 ps (ff_cold) | settling run |
 | Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
-| Injected-cycle period error after trim | 2 ps | 2.10 ps (tt), 3.12 ps (ss_hot), 1.03 ps (ff_cold) at nominal devices, before the injection path's repair; the mismatch seeds are not run | period bench, trim read on transistors, schematic |
+| Injected-cycle period error after trim | 2 ps | 2.09 ps (tt), 2.22 ps (ss_hot), 1.03 ps (ff_cold) at nominal devices, before the injection path's repair; the mismatch seeds are not run | period bench, trim read on transistors, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -120,7 +120,7 @@ The loop bench's settling and transistor runs overlap, and both are counted.
 |---|---|---|
 | loop | 3 corners: ring session, bias operating point, balance run, fits, then the settling run and the transistor run side by side | 50.6 (tt), 34.1 (ss_hot) and 43.9 (ff_cold) minutes |
 | divider | 3 corners, a band run and one 70 ns count run each | 5.1 to 5.3 minutes a corner |
-| period | 3 corners, the ring session, the balance run and the trim reading | 7.4 (tt), 7.5 (ss_hot) and 8.6 (ff_cold) minutes, from `signoff sim` runs of the present bench rather than the CI run |
+| period | 3 corners, the ring session, the balance run and the trim reading | 8.7 (tt), 8.7 (ss_hot) and 7.3 (ff_cold) minutes, from `signoff sim` runs of the present bench rather than the CI run |
 | ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps of 35 to 52 ns at 4 ps | 1.5 to 1.9 minutes a run |
 | fault (band bit miswired) | 6 ring runs, after the benches | 10.2 minutes, 2.0 minutes of wall time side by side |
 

@@ -163,16 +163,22 @@ the simulator's runaway at 9.0 ns, before the reading, and the 1.4 ps retry reac
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Codes read and R2 decisions (E early, L late) | 21L 20L 19L 18E | 27L 26L 25L 24E | 15L 14E |
-| Settled pair | 18/19 | 24/25 | 14/15 |
-| e at the pair | +2.10, +1.31 ps | +3.12, +2.25 ps | +1.03, +0.23 ps |
-| period.error_ps | 2.10 ps | 3.12 ps | 1.03 ps |
-| X (R2's lead on its balance, less e) | -1.39 to -1.47 ps | -2.25 to -2.50 ps | -0.90, -0.92 ps |
-| R2's lead on its balance at the pair | +0.63, -0.12 ps | +0.87, -0.21 ps | +0.13, -0.68 ps |
+| Codes read and R2 decisions (E early, L late) | 21L 20L 19L 18E | 27L 26L 25E | 15L 14E |
+| Settled pair | 18/19 | 25/26 | 14/15 |
+| e at the pair | +2.09, +1.29 ps | +2.22, +1.33 ps | +1.03, +0.24 ps |
+| period.error_ps | 2.09 ps | 2.22 ps | 1.03 ps |
+| X (R2's lead on its balance, less e) | -1.38 to -1.45 ps | -2.28 to -2.38 ps | -0.92 ps |
+| R2's lead on its balance at the pair | +0.64, -0.16 ps | -0.07, -1.04 ps | +0.11, -0.68 ps |
+| R0 and R1 off the flip point | -0.06 to -0.16, -0.04 to -0.10 ps | -0.31 to -0.35, -0.04 to -0.11 ps | +0.17, -0.14, -0.04, -0.08 ps |
 | Balance run: code (pair), e at the pair | 21 (20/21), +0.48, -0.30 ps | 27 (27/28), +0.40, -0.48 ps | 15 (15/16), +0.22, -0.58 ps |
 | Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
 | d_ref, d_ring, t_os | 31.7, 30.0, 39.6 ps | 33.3, 29.9, 52.1 ps | 30.7, 30.3, 32.2 ps |
-| CPU time of the period bench (reading alone) | 7.4 (3.4) minutes | 7.5 (3.4) minutes | 8.6 (2.3) minutes |
+| CPU time of the period bench (reading alone) | 8.7 (5.1) minutes | 8.7 (5.0) minutes | 7.3 (2.9) minutes |
+
+When the balance run's last injected cycle (its vernier) sits at the start code inside the flip
+bracket, it serves as the first R0, as at ff_cold. At tt the vernier sat at code 20, and the
+ss_hot run predates that change, so both placed their first R0. CPU time follows the machine's
+load: an earlier ff_cold run that placed its first R0 took 10.7 minutes in all.
 
 X is negative at every corner, so the trim settles where e is about -X. It misses the
 specification's 2 ps at tt and ss_hot and meets it at ff_cold, as finding 23 of the design review
@@ -180,15 +186,15 @@ expected. In these runs a REF edge still reaches the mux's REF gates with SEL lo
 span has no short first cycle. The injection path's repair gates the REF split with the select
 window and matches the injected edge's slew, which should bring X toward zero.
 
-Two things limit how sharply a code near the flip point reads. R1 is held at the middle of the
-injected cycles' flip bracket, which lies within 0.17 ps (tt, ff_cold) and 0.23 ps (ss_hot) of
-the true flip point, and an error there moves R2's lead by twice as much. R2's reference path
-also moved by up to 0.25 ps across the ss_hot reading (33.22 to 33.47 ps) with where REF met
-the own edge, and R0, being the previous code's R2, meets it off balance where the loop would
-hold it at balance. So a code read within about 0.3 ps of the flip point (19 at tt, 25 at ss_hot,
-14 at ff_cold) could read the other way. The pair would then move one code toward the balance
-code at tt and ss_hot, with a worse error of 1.31 and 2.25 ps, and one code away from it at
-ff_cold, with about 1.8 ps.
+A code read near the flip point can read either way. R1 is held at the middle of the injected
+cycles' flip bracket, which lies within 0.17 ps (tt, ff_cold) and 0.23 ps (ss_hot) of the true
+flip point, and an error there moves R2's lead by twice as much. At ss_hot code 25 read early
+with its lead at -0.07 ps by that middle, and at tt code 19 read late at -0.16 ps. Had code 19
+read early, the tt pair would have been 19/20 with 1.29 ps. R0's strobe met its own edge up to
+0.35 ps short of the flip point (at most 0.11 ps for R1), because it is placed from the ring's free-running
+edges and the injection seems to pull its own stage-4 edge late. The reference path moves by
+about 0.1 ps a picosecond of that (33.22 to 33.47 ps over an earlier ss_hot reading, see design
+failures), so R0's offset moves the reading by a few hundredths of a picosecond.
 
 ### Sampler and output buffer
 

@@ -20,8 +20,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Resting decks crawled.** With nothing switching, ngspice took femtosecond steps at the default
   abstol. The benches set abstol to 1e-10 A.
 - **Trim settles off balance.** The background trim, read on transistors by the period bench,
-  settled with the worse code of its pair 2.10 ps long at tt and 3.12 ps at ss_hot (1.03 ps at
-  ff_cold). A skipped span read 1.4 ps (tt), 2.4 ps (ss_hot) and 0.9 ps (ff_cold) short against an
+  settled with the worse code of its pair 2.09 ps long at tt and 2.22 ps at ss_hot (1.03 ps at
+  ff_cold). A skipped span read 1.4 ps (tt), 2.3 ps (ss_hot) and 0.9 ps (ff_cold) short against an
   injected one, because a REF edge with SEL low still reaches the mux's REF gates and kicks stage
   1, and a span that begins with a skipped edge has no short first cycle. The REF split is to be
   gated by the select window and the injected edge's slew matched to the ring path's. Open until
@@ -169,11 +169,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
   0.48 ps at tt. Such a deck does not hold R1 at its balance, and a trim stepped in it walks the
   wrong way. The bench now goes on from that code with the trim's own reading, R1 skipped and held
   at its balance and R2 read, stepping the code until the decision reverses, and prints the worse
-  code of the pair (2.10 ps at tt on the same circuit).
+  code of the pair (2.09 ps at tt on the same circuit).
 - **Trim reading moved by its R0.** The first cut of the trim reading took two reference edges a
   code, with the previous code's R2 serving as the injected edge R0. That R2 met its own edge up
   to 2 ps off balance, where tracking would hold R0 at balance, and the reference path moves with
   where REF meets the own edge (33.22 to 33.47 ps over the ss_hot reading). At ss_hot it read
   code 25 late (own edge 0.21 ps after the balance) and settled on 24/25 at 3.12 ps. With R0
-  also placed at its balance, code 25 read early and the reading settled on 25/26 at 2.23 ps. The
+  also placed at its balance, code 25 read early and the reading settled on 25/26 at 2.22 ps. The
   reading now takes three edges a code.
