@@ -1,0 +1,151 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import balance as balance_bench  # noqa: E402
+from spicebench import BenchError  # noqa: E402
+from measure import balance as balance_measure  # noqa: E402
+from measure import trim as trim_measure  # noqa: E402
+from measure.edges import MeasureError  # noqa: E402
+
+N_DIV = balance_bench.N_DIV
+EDGE = balance_bench.EDGE
+PAUSE = balance_bench.PAUSE
+DECISION = balance_bench.DECISION
+LOOK_AHEAD = 0.3e-9      # pause before R1's own edge is due, for its extrapolation
+SEL_GUARD = 0.4e-9       # SEL must stay low this far either side of the skipped edge
+
+
+def cpu_seconds(session):
+    """CPU time of the session's ngspice so far, or None where /proc does not give it."""
+    try:
+        fields = Path(f"/proc/{session.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def at_balance(session, stimulus, vdd, before, rise, period, code, balance, injected):
+    """One reference edge placed so that its strobe meets the ring's own stage-4 edge at the flip point.
+
+    before is the sample of the injected edge that the ring has run free from since, and rise its
+    source rise. Changes already made to the stimulus are sent first. Returns the new edge's
+    source rise, its sample and the free period seen.
+    """
+    stimulus.send(session)
+    expected = before["edge"] + N_DIV * period - balance["ring_delay"]
+    table = session.run_to(expected - LOOK_AHEAD)
+    now = float(table["time"][-1])
+    edges = balance_measure.edges(table, vdd)
+    period = balance_measure.free_period(edges["stage1"], before["edge"] + period / 2, now)
+    own = trim_measure.own_edge(edges["stage4"], period, expected)
+    placed = own + balance["flip"] - trim_measure.delay_at(balance["delays"], code) - balance["buffer"]
+    if placed < now + EDGE:
+        raise BenchError(f"the edge at code {code} would rise at {placed * 1e9:.4f} ns, before the pause that "
+                         "places it")
+    stimulus.pulse(placed, (placed - rise) / 2)
+    stimulus.send(session)
+    table = session.run_to(placed + PAUSE)
+    edges = balance_measure.edges(table, vdd)
+    sample = balance_measure.strobe(edges, table, vdd, placed, period, DECISION, injected=injected)
+    return placed, sample | {"table": table}, period
+
+
+def reading(session, stimulus, vdd, samples, span_list, state):
+    """The background trim read on transistors with the loop's condition held, from the balance code.
+
+    Each code takes three reference edges. R0 is injected and R1 skipped, each placed so that its
+    strobe meets the ring's own edge at the sampler's flip point, as tracking holds them. R2
+    follows one loop period later and is injected, and its decision steps the code as the logic
+    does.
+    """
+    found = balance_measure.summary(samples, span_list)
+    flip = found["offset"]
+    balance = {"flip": flip, "ring_delay": found["ring_delay"], "delays": dict(found["strobe_delays"]),
+               "buffer": float(np.mean([s["ref"] - s["source"] for s in samples]))}
+    period = state["period"]
+    code = found["code"]
+    rise = state["rise"]
+    last = samples[-1]
+    cpu_start = cpu_seconds(session)
+
+    # The balance run's vernier cycle already sits inside the flip bracket, so at the start code
+    # it serves as the first R0.
+    low, high = found["offset_bracket"]
+    held = last["code"] == code and low <= last["skew"] <= high
+
+    visits = []
+    while True:
+        # R0, INJECTED AT ITS BALANCE
+        if held:
+            first_rise, first, held = rise, last, False
+        else:
+            if code != stimulus.code:
+                stimulus.set_code(code, rise + stimulus.width + EDGE)
+            first_rise, first, period = at_balance(session, stimulus, vdd, last, rise, period, code, balance, True)
+            balance["delays"][code] = first["strobe_delay"]
+
+        # R1, SKIPPED AT ITS BALANCE
+        stimulus.skip(True, first_rise + stimulus.width + EDGE)
+        second_rise, second, period = at_balance(session, stimulus, vdd, first, first_rise, period, code, balance,
+                                                 False)
+        if not trim_measure.skipped(second["table"], vdd, second["ref"] - SEL_GUARD, second["ref"] + SEL_GUARD):
+            raise MeasureError(f"SEL opened with SKIP asserted at the reference edge at {second['ref'] * 1e9:.4f} ns")
+
+        # R2, ONE LOOP PERIOD LATER
+        stimulus.skip(False, second_rise + stimulus.width + EDGE)
+        third_rise = trim_measure.held_rise(first_rise, second_rise, second["skew"], flip)
+        stimulus.pulse(third_rise, stimulus.width)
+        stimulus.send(session)
+        table = session.run_to(third_rise + PAUSE)
+        edges = balance_measure.edges(table, vdd)
+        third = balance_measure.strobe(edges, table, vdd, third_rise, period, DECISION, injected=True)
+
+        delay = float(np.mean([sample["strobe_delay"] for sample in (first, second, third)]))
+        balance["delays"][code] = delay
+        visit = {"code": code, "early": bool(third["early"]),
+                 "error": found["reference_delay"] - found["ring_delay"] - delay + flip,
+                 "lead": third["skew"] - flip, "held": (first["skew"] - flip, second["skew"] - flip),
+                 "reference_delay": (first["reference_delay"], third["reference_delay"]), "strobe_delay": delay}
+        visits.append(visit)
+        trim_measure.write(session.deck.parent / "trim_reading.txt", visits)
+        note(len(visits), visit)
+
+        following = trim_measure.step(visits)
+        if following is None:
+            break
+        code, rise, last = following, third_rise, third
+
+    cpu_stop = cpu_seconds(session)
+    result = trim_measure.settled(visits) | {"visits": visits}
+    if cpu_start is not None and cpu_stop is not None:
+        result["cpu_s"] = cpu_stop - cpu_start
+    return result
+
+
+def note(count, visit):
+    lead = visit["lead"] * 1e12
+    held = ", ".join(f"{value * 1e12:+.2f}" for value in visit["held"])
+    paths = ", ".join(f"{value * 1e12:.2f}" for value in visit["reference_delay"])
+    print(f"note: trim reading {count} at code {visit['code']}: R2 decision {'early' if visit['early'] else 'late'}, "
+          f"its own edge {abs(lead):.2f} ps {'before' if lead > 0 else 'after'} the balance, injected-cycle error "
+          f"{visit['error'] * 1e12:+.2f} ps, so the skip adds {lead - visit['error'] * 1e12:+.2f} ps to the reading "
+          f"(R0 and R1 {held} ps off the flip point, strobe {visit['strobe_delay'] * 1e12:.2f} ps, reference path "
+          f"{paths} ps at R0 and R2)")
+
+
+def report(result):
+    low, high = result["codes"]
+    errors = result["errors"]
+    path = " ".join(f"{v['code']}{'E' if v['early'] else 'L'}" for v in result["visits"])
+    print(f"note: trim reading settles between codes {low} and {high} (codes read, E early, L late: {path})")
+    print(f"note: injected-cycle error {errors[low] * 1e12:+.2f} ps at code {low} and {errors[high] * 1e12:+.2f} ps "
+          f"at code {high}")
+    if "cpu_s" in result:
+        print(f"note: the trim reading used {result['cpu_s']:.0f} CPU-s of ngspice")

@@ -139,6 +139,42 @@ devices, to which the units and the completion gates add 75, so about 12% more b
 The trim was measured by the balance run of the loop and period benches (`benches/balance.py`),
 which finds the code at which the sampler's decision changes sign with the ring, divider, window
 generator and sampler on transistors, injection on and VCTRL at the corner's 4 GHz value.
+#### Strobe trim
+
+The background trim holds the strobe delay D where the injected cycle is as long as a free one.
+In tracking the loop holds the decision at R1 at its balance. The logic then asserts SKIP so that
+R1 is not injected, withholds the pump pulse of R2, and steps D one code up after an early R2
+decision and one code down after a late one. R2's own edge leads its balance by e + X, where X
+is what a skipped span adds against an injected one (the kick of a REF edge with SEL low, the
+injected edge's short first cycle), so its decision is early when e + X is positive. The period
+bench (`benches/loop.py period`) runs this reading on transistors at nominal devices, with the
+ring, divider, window generator, sampler and output buffer, injection on and VCTRL at the
+corner's 4 GHz value.
+
+The bench first runs the balance run (`benches/balance.py`), which finds the code at which the
+sampler's decision changes sign with each reference period set to 16 free periods. Such an open
+deck does not hold R1 at its balance and reads R2 with the sign of e reversed, so its code is
+only the reading's start and the loop bench's TRIM preset. The reading (`benches/trim.py`) then
+goes on in the same ngspice session, three reference edges a code:
+
+- R0 is injected and placed so that its strobe meets the ring's own stage-4 edge at the
+  sampler's flip point, as tracking holds every injected edge. The own edge is extrapolated from
+  the free-running stage-4 edges 0.3 ns before it.
+- R1 is placed the same way and skipped. SKIP rises at R0's fall and falls at R1's.
+- R2 follows R1 by the period from R0 to R1, less twice R1's measured distance from the flip
+  point, as the loop would have placed it. It is injected, and its decision steps the code at
+  its fall.
+- The reading stops at the first reversal.
+
+period.error_ps is the larger |e| of the two codes of the reversal, with e = d_ref - d_ring - D +
+t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured at each code
+read. Every code read and its decision is written to `trim_reading.txt` in the run folder, and
+`python3 -m measure.trim FILE` prints its settled pair.
+
+Reading on the present circuit, before the injection path's repair (`signoff sim
+signoff/biome_pulse.toml period --corner CORNER`, schematic, nominal devices). The balance run
+and the reading ran at a 1.7 ps step limit at tt and ss_hot. At ff_cold the 1.7 ps attempt died of
+the simulator's runaway at 9.0 ns, before the reading, and the 1.4 ps retry reached its end.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -161,6 +197,38 @@ PB starts from the sampler's completion output DONE (the window generator's CMP_
 through six 2x-lmin inverters, and the pulse is shaped from there by the former chain (pb1 with
 3 fF, two slow stages with 4 fF each). PB's start after EARLY has settled is given under the
 sampler below.
+| Codes read and R2 decisions (E early, L late) | 21L 20L 19L 18E | 27L 26L 25E | 15L 14E |
+| Settled pair | 18/19 | 25/26 | 14/15 |
+| e at the pair | +2.09, +1.29 ps | +2.22, +1.33 ps | +1.03, +0.24 ps |
+| period.error_ps | 2.09 ps | 2.22 ps | 1.03 ps |
+| X (R2's lead on its balance, less e) | -1.38 to -1.45 ps | -2.28 to -2.38 ps | -0.92 ps |
+| R2's lead on its balance at the pair | +0.64, -0.16 ps | -0.07, -1.04 ps | +0.11, -0.68 ps |
+| R0 and R1 off the flip point | -0.06 to -0.16, -0.04 to -0.10 ps | -0.31 to -0.35, -0.04 to -0.11 ps | +0.17, -0.14, -0.04, -0.08 ps |
+| Balance run: code (pair), e at the pair | 21 (20/21), +0.48, -0.30 ps | 27 (27/28), +0.40, -0.48 ps | 15 (15/16), +0.22, -0.58 ps |
+| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
+| d_ref, d_ring, t_os | 31.7, 30.0, 39.6 ps | 33.3, 29.9, 52.1 ps | 30.7, 30.3, 32.2 ps |
+| CPU time of the period bench (reading alone) | 8.7 (5.1) minutes | 8.7 (5.0) minutes | 7.3 (2.9) minutes |
+
+When the balance run's last injected cycle (its vernier) sits at the start code inside the flip
+bracket, it serves as the first R0, as at ff_cold. At tt the vernier sat at code 20, and the
+ss_hot run predates that change, so both placed their first R0. CPU time follows the machine's
+load: an earlier ff_cold run that placed its first R0 took 10.7 minutes in all.
+
+X is negative at every corner, so the trim settles where e is about -X. It misses the
+specification's 2 ps at tt and ss_hot and meets it at ff_cold, as finding 23 of the design review
+expected. In these runs a REF edge still reaches the mux's REF gates with SEL low, and a skipped
+span has no short first cycle. The injection path's repair gates the REF split with the select
+window and matches the injected edge's slew, which should bring X toward zero.
+
+A code read near the flip point can read either way. R1 is held at the middle of the injected
+cycles' flip bracket, which lies within 0.17 ps (tt, ff_cold) and 0.23 ps (ss_hot) of the true
+flip point, and an error there moves R2's lead by twice as much. At ss_hot code 25 read early
+with its lead at -0.07 ps by that middle, and at tt code 19 read late at -0.16 ps. Had code 19
+read early, the tt pair would have been 19/20 with 1.29 ps. R0's strobe met its own edge up to
+0.35 ps short of the flip point (at most 0.11 ps for R1), because it is placed from the ring's free-running
+edges and the injection seems to pull its own stage-4 edge late. The reference path moves by
+about 0.1 ps a picosecond of that (33.22 to 33.47 ps over an earlier ss_hot reading, see design
+failures), so R0's offset moves the reading by a few hundredths of a picosecond.
 
 ### Sampler and output buffer
 
