@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt block-benches clean
+.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt loop-preset-ss block-benches clean
 
 all: netlists rtl
 
@@ -78,6 +78,11 @@ loop-tt: setup all
 loop-split-tt: setup all
 	status=0; signoff sim signoff/biome_pulse.toml loop --corner tt || status=$$?; \
 	$(call lock_plot,settle,doc/lock.png) && exit $$status
+
+# LOOP FROM VMID AT SS_HOT
+# The settling run alone, with VCTRL and C1 at the corner's VMID as PRESET leaves them.
+loop-preset-ss: setup all
+	LOOP_PRESET=1 signoff sim signoff/biome_pulse.toml loop --corner ss_hot
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-// Control logic that enters tracking with lock at the first reference edge after the ring's release.
+// Control logic that hands over to injection at the first reference edge after the ring's release.
 
 `timescale 1ps/1ps
 
@@ -27,19 +27,21 @@ module biome_ctrl_tracking (
 
   biome_ctrl ctrl (.*);
 
-  // ENTRY INTO TRACKING
+  // ENTRY INTO INJECTION
   // The loop bench places the first reference edge after the release in phase
-  // with the ring. The sequencer takes TRACK at that edge's fall, as after the
-  // first reversal, so the next edge is injected at low gain with LOCK high.
+  // with FB, where the PFD would leave the ring. The sequencer takes ENGAGE at
+  // that edge's fall as after four IN_WIN cycles, so the first injected decision
+  // is dropped and its pulse withheld as in the product, and PULL_IN follows at
+  // high gain with LOCK low until the decisions first reverse.
+  // The force is released at the falling edge itself, ahead of the state
+  // register's update, so that the update wakes the next-state logic. Released
+  // later, state_next would keep ENGAGE until some other input moved.
   initial begin
     @(negedge ring_hold);
     @(posedge ref_clk);
-    force ctrl.seq.state_next = ctrl.seq.TRACK;
-    force ctrl.lock_detect.lock = 1'b1;
+    force ctrl.seq.state_next = ctrl.seq.ENGAGE;
     @(negedge ref_clk);
-    #1;
     release ctrl.seq.state_next;
-    release ctrl.lock_detect.lock;
   end
 
 endmodule

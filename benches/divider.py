@@ -26,7 +26,6 @@ FIRST_LIMIT = 34
 FREQUENCY_TOLERANCE = 0.03        # reached against aimed clock
 
 # RING RUN
-VMID = 0.325
 GAIN_BAND = 4
 GAIN_VOLTS = (0.25, 0.30, 0.35, 0.40)
 DWELL = 0.8e-9                    # a whole period on every rail down to 2.3 GHz, between rises or falls
@@ -48,12 +47,14 @@ COLUMNS = ["v(tn3)", "v(fb)"]
 
 # RING AT THIS CORNER
 
-def choose(env, workdir, vdd):
-    """Band and VCTRL for each ratio's clock: every band at VMID, then the gain curve of one band."""
-    segments = [(band, VMID) for band in ring_bench.CODES] + [(GAIN_BAND, volts) for volts in GAIN_VOLTS]
+def choose(env, workdir, vdd, vmid):
+    """Band and VCTRL for each ratio's clock: every band at the corner's VMID, then the gain curve of one band."""
+    if any(abs(vmid - volts) < 1e-3 for volts in GAIN_VOLTS):
+        raise BenchError(f"VMID ({vmid:.4f} V) lies on a point of the gain curve")
+    segments = [(band, vmid) for band in ring_bench.CODES] + [(GAIN_BAND, volts) for volts in GAIN_VOLTS]
     times = [ring_bench.FIRST_BAND + DWELL * k for k in range(len(segments))]
     stop = times[-1] + DWELL
-    points = [(0.0, VMID)]
+    points = [(0.0, vmid)]
     for time, (_, volts) in zip(times[1:], segments[1:]):
         points += [(time, points[-1][1]), (time + ring_bench.EDGE, volts)]
     text = ring_bench.deck("ring bands at VMID and one band over VCTRL", env, pwl(points),
@@ -81,11 +82,11 @@ def choose(env, workdir, vdd):
     if slow.size:
         print(f"note: bands {slow[0]} to {len(bands) - 1} ran too slowly at VMID to be measured")
 
-    volts = sorted(GAIN_VOLTS + (VMID,))
-    gains = [1.0 if v == VMID else gain_points[GAIN_VOLTS.index(v)] / bands[GAIN_BAND] for v in volts]
+    volts = sorted(GAIN_VOLTS + (vmid,))
+    gains = [1.0 if v == vmid else gain_points[GAIN_VOLTS.index(v)] / bands[GAIN_BAND] for v in volts]
     chosen = {}
     for n in RATIOS:
-        band, vctrl = count.settings(bands, volts, gains, n * F_REF, VMID)
+        band, vctrl = count.settings(bands, volts, gains, n * F_REF, vmid)
         chosen[n] = (band, vctrl, bands[band] * np.interp(vctrl, volts, gains))
     return chosen
 
@@ -192,7 +193,9 @@ def main():
     spicebench.spice_init(workdir)
     env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
 
-    chosen = choose(env, workdir, vdd)
+    vmid = spicebench.corner_vmid(env, workdir)
+    print(f"note: VMID {vmid:.4f} V at this corner, from a DC run of the bias")
+    chosen = choose(env, workdir, vdd, vmid)
     table, times, stop = run_count(env, workdir, chosen)
     result = count.count_row(table["time"], table["v(tn3)"], table["v(fb)"], vdd / 2,
                              ring_bench.HOLD_RELEASE, times, list(RATIOS), stop, GUARD, FIRST_LIMIT)

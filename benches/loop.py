@@ -28,7 +28,6 @@ from measure.edges import MeasureError, crossings  # noqa: E402
 N_DIV = 16
 T_REF = 4e-9
 F_TARGET = N_DIV / T_REF
-VMID = 0.325
 VCTRL_POINTS = (0.22, 0.26, 0.30, 0.34, 0.38, 0.42, 0.46)
 
 # RUNS
@@ -36,8 +35,11 @@ PHASE_STEP = T_REF * 30 / 360       # the settling run's reference steps this mu
 CYCLES = 60                         # longest settling run, in reference cycles from the step
 FIRST_LOOK = 32                     # cycles before the settling run is first read for lock
 LOOK_EVERY = 1                      # cycles between later reads
-INJECTED = 10                       # injected cycles of the transistor run
-OFF_BALANCE = 3e-12                 # injected-cycle error that the transistor run starts from
+# Each transistor run ends once LOCK has risen after INJECTED injected cycles, or after MOST_INJECTED.
+INJECTED = 6
+MOST_INJECTED = 9
+OFF_BALANCE = 3e-12                 # either side of the balance, one transistor run each
+TRANSISTOR_POWER_CYCLES = 4
 HOLD_FALLS = 6                      # reference falls from reset to the ring's release (rtl/biome_ctrl.sv)
 
 # RUN TIMING (s)
@@ -65,6 +67,10 @@ FILTER_R = 4.6e3
 FILTER_C1 = 25e-12
 FILTER_C2 = 1.5e-12
 
+# PUMP CASES OF THE BIAS RUN
+# PB held high in tracking, as (G1, G0, EARLY). EARLY high pulls C1 down.
+PUMP_CASES = {"high_push": (1, 0, 0), "high_pull": (1, 0, 1), "low_push": (0, 1, 0), "low_pull": (0, 1, 1)}
+
 
 # RING AT THIS CORNER
 
@@ -90,13 +96,14 @@ def nearest_band(measure, codes, target):
     return min(candidates, key=lambda code: abs(frequency(code) - target)), seen
 
 
-def operating_point(env, workdir, vdd):
-    """Band nearest the target at VMID, then the VCTRL that gives the target in it, from one ring session.
+def operating_point(env, workdir, vdd, vmid):
+    """Band nearest the target at the corner's VMID, then the VCTRL that gives the target in it, from one
+    ring session.
 
     Each segment's change starts at the last point simulated, where the paused run holds the old level.
     """
     codes = ring_bench.CODES
-    ring = ring_bench.BandRun(env, workdir, vdd, VMID, "op", codes[0])
+    ring = ring_bench.BandRun(env, workdir, vdd, vmid, "op", codes[0])
     now = ring_bench.FIRST_BAND
 
     def segment(band, vctrl):
@@ -110,11 +117,11 @@ def operating_point(env, workdir, vdd):
         return ring_measure.frequency(table["time"], rails, vdd / 2, start + ring_bench.SETTLE, now)
 
     try:
-        band, seen = nearest_band(lambda code: segment(code, VMID), codes, F_TARGET)
+        band, seen = nearest_band(lambda code: segment(code, vmid), codes, F_TARGET)
         tuning = [segment(band, volts) for volts in VCTRL_POINTS]
     finally:
         ring.close()
-    print("note: bands at VMID " + ", ".join(f"{code}: {seen[code] / 1e9:.3f}" for code in sorted(seen)) + " GHz")
+    print(f"note: bands at VMID ({vmid:.4f} V) " + ", ".join(f"{code}: {seen[code] / 1e9:.3f}" for code in sorted(seen)) + " GHz")
     vctrl, kvco = target_voltage(VCTRL_POINTS, tuning, F_TARGET)
     return band, vctrl, kvco, np.array(tuning)
 
@@ -146,10 +153,15 @@ def off_balance_voltage(vctrl, kvco, free_period, target):
 
 # BIAS
 
-def bias_deck(env, vctrl):
-    """The bias and the pump with the inputs that the logic holds while the ring is held."""
+def bias_deck(env, vctrl, vdd):
+    """The bias and the pump, parked as while the ring is held, then with PB held high in tracking."""
     nodes = " ".join(f"v({node})" for node in BIAS_NODES)
-    return f"""bias and pump mirrors at their operating point
+    cases = []
+    for name, (g1, g0, early) in PUMP_CASES.items():
+        cases += [f"alter vpb dc={vdd:.6g}", f"alter vg1 dc={g1 * vdd:.6g}", f"alter vg0 dc={g0 * vdd:.6g}",
+                  f"alter vearly dc={early * vdd:.6g}", "op", f"echo CASE {name}", "print i(vvc1)"]
+    lines = "\n".join(cases)
+    return f"""bias and pump at their operating point
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
@@ -172,40 +184,69 @@ xbias ibn vmid vth_hi vth_lo vdd 0 bias
 .options abstol=1e-10
 .control
 op
-print {nodes}
+echo CASE parked
+print {nodes} i(vvc1) i(vvctrl)
+{lines}
 quit
 .endc
 .end
 """
 
 
+def bias_sections(text):
+    """The printed text of each case of the bias run, by name."""
+    parts = re.split(r"^CASE (\w+)$", text, flags=re.M)
+    sections = {}
+    for name, body in zip(parts[1::2], parts[2::2]):
+        if name in sections:
+            raise BenchError(f"the bias operating point printed case {name} twice")
+        sections[name] = body
+    missing = [name for name in ("parked", *PUMP_CASES) if name not in sections]
+    if missing:
+        raise BenchError(f"the bias operating point printed no case {', '.join(missing)}")
+    return sections
+
+
 def bias_values(text):
     """Node voltages of BIAS_NODES from the printed operating point."""
-    values = {}
-    for node in BIAS_NODES:
-        found = re.findall(rf"^v\({re.escape(node)}\) = ([-+0-9.eE]+)$", text, re.M)
-        if len(found) != 1:
-            raise BenchError(f"the bias operating point printed v({node}) {len(found)} times, not once")
-        try:
-            values[node] = float(found[0])
-        except ValueError:
-            raise BenchError(f"the bias operating point printed v({node}) = {found[0]}") from None
-    return values
+    values = spicebench.printed(text, [f"v({node})" for node in BIAS_NODES], "bias operating point")
+    return {node: values[f"v({node})"] for node in BIAS_NODES}
 
 
-def bias_point(env, workdir, vctrl):
-    """Bias and pump mirror nodes at this corner's operating point, as the runs' initial conditions.
+def pump_figures(sections, cscale):
+    """Tracking currents into C1 by case, the pump with C1, and C1's drift with the pump parked (V/s).
+
+    A current that the source at C1 takes in is one that the pump drives into C1. With the pump
+    parked, VCTRL and C1 drift together, so the drift is their leakage over C1 and C2 together.
+    """
+    currents = {name: spicebench.printed(sections[name], ["i(vvc1)"], "bias operating point")["i(vvc1)"]
+                for name in PUMP_CASES}
+    for name, current in currents.items():
+        if (current > 0) != name.endswith("push"):
+            raise BenchError(f"the pump drives {current * 1e6:+.2f} uA into C1 at {name}, the wrong way")
+    parked = spicebench.printed(sections["parked"], ["i(vvc1)", "i(vvctrl)"], "bias operating point")
+    leak = parked["i(vvc1)"] + parked["i(vvctrl)"]
+    pump = loop_measure.Pump(high=min(abs(currents["high_push"]), abs(currents["high_pull"])),
+                             low=min(abs(currents["low_push"]), abs(currents["low_pull"])),
+                             c1=FILTER_C1 * cscale)
+    return currents, pump, leak, leak / ((FILTER_C1 + FILTER_C2) * cscale)
+
+
+def bias_point(env, workdir, vctrl, vdd):
+    """Bias and pump mirror nodes at this corner's operating point, as the runs' initial conditions,
+    and the pump's figures from the same run.
 
     From a supply ramp the bias takes over 30 ns to settle, because IBN slews down on the
     reference current, while the product holds PRESET for far longer before it counts.
     """
     deck = workdir / "bias.cir"
-    deck.write_text(bias_deck(env, vctrl))
+    deck.write_text(bias_deck(env, vctrl, vdd))
     text, found = spicebench.run_batch(deck, workdir)
     if found:
         raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), "
                          f"see {deck.with_suffix('.log')}")
-    return bias_values(text)
+    sections = bias_sections(text)
+    return bias_values(sections["parked"]), pump_figures(sections, corner_scale("cscale"))
 
 
 def initial_conditions(vctrl, bias):
@@ -221,7 +262,7 @@ def initial_conditions(vctrl, bias):
 # into the current drawn by the MDLL when the table is read.
 VECTORS = {"ref": "v(ref)", "sel": "v(xdut.sel)", "inj_en": "v(inj_en)", "cp_mode": "v(cp_mode)",
            "p1": "v(xdut.xring.p1)", "n4": "v(xdut.xring.n4)", "stb": "v(xdut.xcore.stb)",
-           "pb": "v(xdut.xcore.pb)", "vc1": "v(xdut.xcore.vc1)", "vctrl": "v(xdut.vctrl)", "ivdd": "i(vvdd)",
+           "pb": "v(xdut.xcore.pb)", "early": "v(early)", "vc1": "v(xdut.xcore.vc1)", "vctrl": "v(xdut.vctrl)", "ivdd": "i(vvdd)",
            "lock": "v(lock)", "g0": "v(g0)", "g1": "v(g1)", "ring_hold": "v(ring_hold)", "fb": "v(fb)",
            "refsrc": "v(refsrc)"}
 
@@ -370,11 +411,15 @@ def session(name, text, workdir, limit, stop):
 
 # SETTLING RUN
 
-def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES, view="model"):
-    """From the step, read every few cycles and ended once LOCK has held its 16 cycles."""
+def settling(env, workdir, vdd, op, trim, parameters, pump, limit, name, cycles=CYCLES, view="model",
+             vctrl=None):
+    """From the step, read every few cycles and ended once LOCK has held its 16 cycles.
+
+    VCTRL and C1 start at vctrl, by default the corner's 4 GHz voltage.
+    """
     reference = Reference(vdd)
     text = loop_deck(env, f"biome-pulse settling run ({view} oscillator and divider)", view, reference.text(),
-                     op["band"], trim, op["vctrl"], op["bias"], parameters)
+                     op["band"], trim, op["vctrl"] if vctrl is None else vctrl, op["bias"], parameters)
     stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
     run = session(name, text, workdir, limit, stop)
     try:
@@ -387,7 +432,7 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
             quick = run.run_to(first + (look + 0.5) * T_REF, LOCK_COLUMNS)
             if loop_measure.lock_held(quick, vdd, step_time) or look == cycles:
                 table = drawn(run.table())
-                result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time)
+                result = loop_measure.analyse_table(table, vdd, N_DIV, look, step_time, pump)
                 if result["locked"] or look == cycles:
                     print(f"note: {name}: ended after {look} reference cycles of {cycles}")
                     return {"table": table, "result": result, "cycles": look, "step_time": step_time}
@@ -396,27 +441,33 @@ def settling(env, workdir, vdd, op, trim, parameters, limit, name, cycles=CYCLES
         run.close()
 
 
-# TRANSISTOR RUN
+# TRANSISTOR RUNS
 
-def transistor(env, workdir, vdd, op, trim, vctrl, limit, name):
-    """In phase and in tracking from the first placed edge, ended once INJECTED cycles follow the first injected one."""
+def transistor(env, workdir, vdd, op, trim, vctrl, pump, limit, name):
+    """Handed over at the first placed edge, in phase, and ended once LOCK has risen after INJECTED
+    injected cycles, or after MOST_INJECTED."""
     reference = Reference(vdd)
-    text = loop_deck(env, "biome-pulse transistor run, in lock and off balance", "transistor", reference.text(),
+    text = loop_deck(env, "biome-pulse transistor run, handed over off balance", "transistor", reference.text(),
                      op["band"], trim, vctrl, op["bias"], logic=TRACKING_VVP)
-    cycles = INJECTED + 1
-    stop = reference.release + 4 * T_REF + (cycles + 2) * T_REF
+    stop = reference.release + 4 * T_REF + (MOST_INJECTED + 3) * T_REF
     run = session(name, text, workdir, limit, stop)
     try:
-        first, delay = start(run, reference, vdd, 0.0, cycles)
+        first, delay = start(run, reference, vdd, 0.0, MOST_INJECTED + 1)
         step_time = first + delay
-        table = read(run, first + (cycles + 0.5) * T_REF)
+        cycles = INJECTED
+        while True:
+            table = read(run, first + (cycles + 0.55) * T_REF)
+            if table["lock"][-1] > vdd / 2 or cycles == MOST_INJECTED:
+                break
+            cycles += 1
         rises = crossings(table["time"], table["ref"], vdd / 2, "rise")
         injected = int(np.sum(loop_measure.high_at(table, "inj_en", rises[rises > step_time - T_REF / 2], vdd)))
-        if injected < INJECTED + 1:
+        if injected != cycles:
             raise BenchError(f"{name}: {injected} injected reference cycles of the {cycles} after the first placed "
-                             "edge, so the logic did not enter tracking there")
-        result = loop_measure.analyse_table(table, vdd, N_DIV, cycles, step_time)
-        print(f"note: {name}: ended after {cycles + 1} reference cycles, {injected} of them injected")
+                             "edge, so the logic did not hand over there")
+        result = loop_measure.analyse_table(table, vdd, N_DIV, cycles, step_time, pump, TRANSISTOR_POWER_CYCLES)
+        print(f"note: {name}: ended after {cycles} injected cycles, LOCK "
+              f"{'high' if table['lock'][-1] > vdd / 2 else 'still low'} at the end")
         return {"table": table, "result": result, "cycles": cycles, "step_time": step_time}
     finally:
         run.close()
@@ -461,44 +512,101 @@ def hand_figures(kvco):
 def acquisition_fit(run, vdd, hand):
     table = run["table"]
     try:
-        errors = acquisition.phase_errors(table["time"], table["ref"], table["fb"], table["inj_en"],
-                                          table["cp_mode"], vdd, run["step_time"])
-        omega, damping, dead, rms = acquisition.fit(*errors)
+        t, lags, first = acquisition.phase_errors(table["time"], table["ref"], table["fb"], table["inj_en"],
+                                                  table["cp_mode"], vdd, run["step_time"])
+        omega, damping, rms = acquisition.fit(t, lags)
     except MeasureError as error:
         print(f"note: no natural frequency or damping fitted to the settling run: {error}")
         return
+    gaps = (omega / hand[0] - 1, damping / hand[1] - 1)
     print(f"note: acquisition: natural frequency {omega / 1e6:.2f} Mrad/s and damping {damping:.3f} fitted to the "
-          f"PFD's phase error at {errors[0].size} reference edges of acquisition before handover in the settling run "
-          f"(after a dead time of {dead * 1e9:.1f} ns, {rms * 1e12:.1f} ps rms off the fit); "
-          f"hand figures from the measured gain and a {PUMP_CURRENT * 1e6:.0f} uA pump: {hand[0] / 1e6:.1f} Mrad/s "
-          f"and {hand[1]:.2f}")
+          f"PFD's phase error at {t.size} reference edges from the first that the PFD drives the pump "
+          f"({first} after the stepped edge, whose lag it starts from) to handover in the settling run, "
+          f"{rms * 1e12:.1f} ps rms off the fit; hand figures from the measured gain and a "
+          f"{PUMP_CURRENT * 1e6:.0f} uA pump: {hand[0] / 1e6:.1f} Mrad/s and {hand[1]:.2f} "
+          f"({gaps[0]:+.0%} and {gaps[1]:+.0%})")
 
 
 # FIGURES
 
-def report(settle, transistor_run):
+def report_settling(settle):
     result = settle["result"]
     for name in ("lock_cycles", "injected_cycles", "hold_error_ps"):
         show(name, result[name], "settling run")
     if result["locked"]:
         print(f"note: settling run: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
+    else:
+        print("note: settling run: no lock")
     for flag in result["flags"]:
         print(f"note: settling run: {flag}")
+    errors = ", ".join(f"{cycle}: {error:+.2f}" for cycle, error in result["errors"])
+    print(f"note: settling run: injected-cycle errors by reference cycle {errors} ps")
     print(f"note: settling run (behavioural oscillator and divider): {result['count_errors']} count errors, "
-          f"{result['sign_errors']} sign errors of {result['decisions']} judged decisions, not figures")
+          f"{result['sign_wrong']} wrong of {result['decisions']} judged decisions, not figures")
 
-    result = transistor_run["result"]
+
+def report_transistor(runs, pump, vdd, op, free_period):
+    """count_errors, sign_errors and power_mw from the transistor runs together, then each run's decisions."""
+    results = {name: run["result"] for name, run in runs.items()}
+    figures, notes = loop_measure.combine(results)
     for name in ("count_errors", "sign_errors", "power_mw"):
-        show(name, result[name], "transistor run")
-    for flag in result["flags"]:
-        if flag not in ("no lock",) and not flag.startswith("LOCK"):
-            print(f"note: transistor run: {flag}")
-    print(f"note: transistor run: {result['span_errors']} injected spans not of {N_DIV} ring cycles, "
-          f"{result['sel_errors']} reference cycles in which SEL did not open exactly once, "
-          f"{result['decisions']} of {result['tracking_decisions']} tracking decisions judged "
-          "(own injected cycle off by more than 1 ps)")
-    errors = ", ".join(f"{error:+.2f}" for _, error in result["errors"])
-    print(f"note: transistor run: injected-cycle errors {errors} ps")
+        show(name, figures[name], "pair of transistor runs")
+    for note in notes:
+        print(f"note: transistor runs: {note}")
+
+    per_volt = N_DIV * free_period ** 2 * op["kvco"] * FILTER_C1 / (FILTER_C1 + FILTER_C2)
+    widths = []
+    margins = []
+    for name, run in runs.items():
+        result = run["result"]
+        for flag in result["flags"]:
+            if flag != "no lock" and not flag.startswith("LOCK"):
+                print(f"note: {name}: {flag}")
+        errors = ", ".join(f"{error:+.2f}" for _, error in result["errors"])
+        print(f"note: {name}: injected-cycle errors {errors} ps; {result['span_errors']} injected spans not of "
+              f"{N_DIV} ring cycles, {result['sel_errors']} reference cycles in which SEL did not open exactly once; "
+              f"{result['sign_wrong']} wrong of {result['decisions']} judged decisions ({result['judged_down']} "
+              f"calling for C1 to fall, {result['judged_up']} to rise); decisions "
+              f"{'reversed' if result['reversed'] else 'never reversed'}")
+        lock = crossings(run["table"]["time"], run["table"]["lock"], vdd / 2, "rise")
+        if lock.size:
+            print(f"note: {name}: LOCK rose at {lock[0] * 1e9:.3f} ns with the first reversal")
+        for gain, step in result["steps"].items():
+            print(f"note: {name}: a full pulse at {gain} gain steps C1 by {step * 1e3:.4f} mV "
+                  f"({pump.current(gain) * 1e6:.2f} uA for {result['widths'][gain] * 1e12:.1f} ps into "
+                  f"{pump.c1 * 1e12:.1f} pF), and a decision counts only at half that")
+        for pulse in result["pulses"]:
+            widths.append(pulse["width"])
+            timing = "no strobe before it"
+            if pulse["strobe"] is not None:
+                timing = f"PB {(pulse['start'] - pulse['strobe']) * 1e12:.1f} ps after STB, "
+                if pulse["settled"] is None:
+                    timing += "EARLY held from the decision before"
+                elif not np.isfinite(pulse["settled"]):
+                    timing += "EARLY still moving at PB's end"
+                    margins.append((-np.inf, name, pulse["start"]))
+                else:
+                    margin = pulse["start"] - pulse["settled"]
+                    margins.append((margin, name, pulse["start"]))
+                    timing += f"{margin * 1e12:.1f} ps after EARLY settled"
+            error = "no error of its own cycle" if pulse["error"] is None else f"error {pulse['error'] * 1e12:+.2f} ps"
+            verdict = {None: "not judged", True: "right", False: "wrong"}[pulse["right"]]
+            print(f"note: {name}: decision at {pulse['start'] * 1e9:.3f} ns, {pulse['gain']} gain, EARLY "
+                  f"{int(pulse['early'])}, {error}, C1 {pulse['change'] * 1e3:+.4f} mV, {verdict}; {timing}; "
+                  f"PB {pulse['width'] * 1e12:.1f} ps wide")
+
+    if margins:
+        least, name, start = min(margins)
+        shown = "EARLY still moving at PB's end" if not np.isfinite(least) else f"{least * 1e12:.1f} ps"
+        print(f"note: PB against EARLY: least start after EARLY settled {shown} ({name}, decision at "
+              f"{start * 1e9:.3f} ns), over the {len(margins)} decisions that moved EARLY")
+    else:
+        print("note: PB against EARLY: no decision moved EARLY, so PB's start is not measured against it")
+    if widths:
+        width = float(np.median(widths))
+        print(f"note: PB {min(widths) * 1e12:.1f} to {max(widths) * 1e12:.1f} ps wide, median {width * 1e12:.1f} ps; "
+              f"a decision moves the injected cycle by {pump.high * width / pump.c1 * per_volt * 1e12:.3f} ps "
+              f"at high gain and {pump.low * width / pump.c1 * per_volt * 1e12:.3f} ps at low gain")
 
 
 def show(name, value, run):
@@ -529,13 +637,18 @@ def period_error(found):
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
-    parser.add_argument("mode", choices=["loop", "period", "whole"],
-                        help="loop: the settling and transistor runs; whole: the settling run on transistors alone")
+    parser.add_argument("mode", choices=["loop", "period", "whole", "preset"],
+                        help="loop: the settling and transistor runs; whole: the settling run on transistors alone; "
+                             "preset: the settling run alone from VMID")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
     if args.mode == "loop" and os.environ.get("LOOP_WHOLE") == "1":
         args.mode = "whole"
-        print("note: LOOP_WHOLE=1, so the settling run is on transistors alone and the transistor run is left out")
+        print("note: LOOP_WHOLE=1, so the settling run is on transistors alone and the transistor runs are left out")
+    if args.mode == "loop" and os.environ.get("LOOP_PRESET") == "1":
+        args.mode = "preset"
+        print("note: LOOP_PRESET=1, so the settling run starts with VCTRL and C1 at the corner's VMID and the "
+              "transistor runs are left out")
 
     env = spicebench.environment()
     workdir = spicebench.workdir(env)
@@ -547,13 +660,22 @@ def main():
             raise BenchError(f"{image.relative_to(ROOT)} is missing: run make rtl first")
         (workdir / image.name).symlink_to(image)
 
-    band, vctrl, kvco, tuning = operating_point(env, workdir, vdd)
+    vmid = spicebench.corner_vmid(env, workdir)
+    print(f"note: VMID {vmid:.4f} V at this corner, from a DC run of the bias")
+    band, vctrl, kvco, tuning = operating_point(env, workdir, vdd, vmid)
     op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}
     print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
+    pump = None
     if args.mode != "period":
-        op["bias"] = bias_point(env, workdir, vctrl)
+        op["bias"], (currents, pump, leak, drift) = bias_point(env, workdir, vctrl, vdd)
         print("note: loop runs start with the bias at its operating point, " +
               ", ".join(f"{node} {value:.4f} V" for node, value in op["bias"].items()))
+        print("note: tracking current into C1 with PB held high, " +
+              ", ".join(f"{name} {current * 1e6:+.3f} uA" for name, current in currents.items()))
+        print(f"note: C1 drift with the pump parked at {vctrl:.4f} V: {drift * 1e-3:+.4f} mV/us "
+              f"({leak * 1e9:+.4f} nA into C1 and VCTRL over C1 and C2, "
+              f"{(FILTER_C1 + FILTER_C2) * corner_scale('cscale') * 1e12:.1f} pF), "
+              f"{drift * 10e-6 * 1e3:+.3f} mV over a 10 us sleep")
     found = balance_bench.balance(env, workdir, vdd, band, vctrl)
     if args.mode == "period":
         period_error(found)
@@ -562,8 +684,8 @@ def main():
     print(f"note: TRIM preset to the balance code {trim} measured at this corner")
 
     if args.mode == "whole":
-        settle = attempts("whole", lambda limit, attempt: settling(env, workdir, vdd, op, trim, "", limit, attempt,
-                                                                    args.cycles, "transistor"))
+        settle = attempts("whole", lambda limit, attempt: settling(env, workdir, vdd, op, trim, "", pump, limit,
+                                                                    attempt, args.cycles, "transistor"))
         save(workdir, settle, "whole")
         result = settle["result"]
         for name in loop_measure.FIGURES:
@@ -573,22 +695,39 @@ def main():
         return
 
     parameters = fits(workdir, vdd, op, found)
-    balanced = found["errors_ps"][trim] * 1e-12
-    preset, error = off_balance_voltage(vctrl, kvco, found["free_period_ps"] * 1e-12, balanced + OFF_BALANCE)
-    print(f"note: transistor run preset to VCTRL {preset:.5f} V for {(balanced + OFF_BALANCE) * 1e12:+.2f} ps of "
-          f"injected-cycle error, {OFF_BALANCE * 1e12:.0f} ps off the balance code's {balanced * 1e12:+.2f} ps "
-          f"({error * 1e12:+.2f} ps at {vctrl:.5f} V from the balance run's free period)")
+    if args.mode == "preset":
+        settle = attempts("preset", lambda limit, attempt: settling(env, workdir, vdd, op, trim, parameters, pump,
+                                                                     limit, attempt, args.cycles, vctrl=vmid))
+        save(workdir, settle, "preset")
+        print(f"note: settling run from VMID: VCTRL and C1 start at {vmid:.4f} V, {(vmid - vctrl) * 1e3:+.1f} mV "
+              f"from the 4 GHz voltage in band {band}")
+        report_settling(settle)
+        acquisition_fit(settle, vdd, hand_figures(kvco))
+        return
 
-    # The two runs share nothing, so they run side by side.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    balanced = found["errors_ps"][trim] * 1e-12
+    free = found["free_period_ps"] * 1e-12
+    presets = {}
+    for name, sign in (("long", 1), ("short", -1)):
+        presets[name], error = off_balance_voltage(vctrl, kvco, free, balanced + sign * OFF_BALANCE)
+        print(f"note: {name} transistor run preset to VCTRL {presets[name]:.5f} V for "
+              f"{(balanced + sign * OFF_BALANCE) * 1e12:+.2f} ps of injected-cycle error, "
+              f"{OFF_BALANCE * 1e12:.0f} ps {name} of the balance code's {balanced * 1e12:+.2f} ps "
+              f"({error * 1e12:+.2f} ps at {vctrl:.5f} V from the balance run's free period)")
+
+    # The three runs share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         settle_job = pool.submit(attempts, "settle", lambda limit, attempt: settling(
-            env, workdir, vdd, op, trim, parameters, limit, attempt, args.cycles))
-        transistor_job = pool.submit(attempts, "transistor", lambda limit, attempt: transistor(
-            env, workdir, vdd, op, trim, preset, limit, attempt))
-        settle, transistor_run = settle_job.result(), transistor_job.result()
+            env, workdir, vdd, op, trim, parameters, pump, limit, attempt, args.cycles))
+        jobs = {name: pool.submit(attempts, name, lambda limit, attempt, preset=preset: transistor(
+            env, workdir, vdd, op, trim, preset, pump, limit, attempt)) for name, preset in presets.items()}
+        settle = settle_job.result()
+        runs = {name: job.result() for name, job in jobs.items()}
     save(workdir, settle, "settle")
-    save(workdir, transistor_run, "transistor")
-    report(settle, transistor_run)
+    for name, run in runs.items():
+        save(workdir, run, name)
+    report_settling(settle)
+    report_transistor(runs, pump, vdd, op, free)
     acquisition_fit(settle, vdd, hand_figures(kvco))
 
 

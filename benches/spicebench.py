@@ -186,6 +186,54 @@ def attempts(name, limits, run):
     raise BenchError(f"every attempt of {name} stopped early ({len(limits)} step limits tried)")
 
 
+# OPERATING POINTS
+
+def printed(text, vectors, what):
+    """Each vector's value from ngspice's print of an operating point, which must show it exactly once."""
+    values = {}
+    for vector in vectors:
+        found = re.findall(rf"^{re.escape(vector)} = ([-+0-9.eE]+)$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the {what} printed {vector} {len(found)} times, not once")
+        try:
+            values[vector] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the {what} printed {vector} = {found[0]}") from None
+    return values
+
+
+def vmid_deck(env):
+    return f"""bias alone, VMID at this corner
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+
+vdd vdd 0 {{vdd}}
+xbias ibn vmid vth_hi vth_lo vdd 0 bias
+
+.options abstol=1e-10
+.control
+op
+print v(vmid)
+quit
+.endc
+.end
+"""
+
+
+def corner_vmid(env, workdir):
+    """The bias's VMID at this corner, the voltage that PRESET holds and band search counts at."""
+    deck = Path(workdir) / "vmid.cir"
+    deck.write_text(vmid_deck(env))
+    text, found = run_batch(deck, workdir)
+    if found:
+        raise BenchError(f"ngspice failed on {deck.name} ({', '.join(message for message, _ in found)}), "
+                         f"see {deck.with_suffix('.log')}")
+    vmid = printed(text, ["v(vmid)"], "bias operating point")["v(vmid)"]
+    if not 0 < vmid < vdd(env):
+        raise BenchError(f"the bias's VMID is {vmid:.4f} V, outside the supply")
+    return vmid
+
+
 # COMMAND LINE
 
 def main():

@@ -9,9 +9,12 @@ LEAST_EDGES = 6
 # PHASE ERROR
 
 def phase_errors(time, ref, fb, inj_en, cp_mode, vdd, step_time, period=4e-9):
-    """REF's lag behind FB at each reference edge while the PFD drives VCTRL, from the step to handover.
+    """REF's lag behind FB at each reference edge while the PFD drives VCTRL, up to handover, and the
+    count of edges from the stepped edge to the first of them.
 
-    Times are counted from the first of those edges. The PFD drives VCTRL while CP_MODE is low.
+    The logic keeps the pump parked over the first edges after the ring's release, so the phase
+    error holds the step until the PFD first drives VCTRL (CP_MODE low). Times are counted from
+    that edge, where the response starts.
     """
     rises = crossings(time, ref, vdd / 2, "rise")
     feedback = crossings(time, fb, vdd / 2, "rise")
@@ -24,7 +27,8 @@ def phase_errors(time, ref, fb, inj_en, cp_mode, vdd, step_time, period=4e-9):
     acquiring = np.interp(rises, time, cp_mode) < vdd / 2
     if not np.any(acquiring):
         raise MeasureError("the PFD never drives VCTRL between the step and handover")
-    rises = rises[int(np.argmax(acquiring)):]
+    first = int(np.argmax(acquiring))
+    rises = rises[first:]
     if np.any(np.interp(rises, time, cp_mode) > vdd / 2):
         raise MeasureError("the PFD stops driving VCTRL before handover")
     if rises.size < LEAST_EDGES:
@@ -37,7 +41,7 @@ def phase_errors(time, ref, fb, inj_en, cp_mode, vdd, step_time, period=4e-9):
             raise MeasureError(f"{near.size} FB edges within half a period of the reference edge at "
                                f"{rise * 1e9:.3f} ns")
         lags.append(rise - near[0])
-    return rises - rises[0], np.asarray(lags)
+    return rises - rises[0], np.asarray(lags), first
 
 
 # SECOND-ORDER RESPONSE
@@ -59,17 +63,19 @@ def step_response(t, step, omega, damping):
 
 
 def fit(t, lags):
-    """Natural frequency (rad/s), damping, dead time (s) and rms residual (s) of the best fit.
+    """Natural frequency (rad/s), damping and rms residual (s) of the best fit.
 
-    The fit is the phase-step response of a type-II second-order loop, which starts after a
-    dead time, because the pump acts on the PFD's pulses a few cycles after acquisition
-    begins. The phase error at the first edge is left free.
+    The fit is the phase-step response of a type-II second-order loop that starts at the first
+    edge, t = 0, from the phase error measured there, so that only the natural frequency and
+    the damping are free.
     """
     t, lags = np.asarray(t, float), np.asarray(lags, float)
     if t.size < LEAST_EDGES or t.size != lags.size:
         raise MeasureError(f"{t.size} phase errors, fewer than {LEAST_EDGES} or not one a time")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(lags))):
         raise MeasureError("a phase error is not a number")
+    if t[0] != 0:
+        raise MeasureError(f"the first phase error is at {t[0] * 1e9:.3f} ns, not at the start of the response")
     if abs(lags[0]) == 0:
         raise MeasureError("no phase error at the first edge")
 
@@ -77,17 +83,15 @@ def fit(t, lags):
     scale = abs(lags[0])
 
     def residual(x):
-        return (step_response(np.maximum(t - x[3] * span, 0), x[0] * scale, x[1] / span, x[2]) - lags) / scale
+        return (step_response(t, lags[0], x[0] / span, x[1]) - lags) / scale
 
     best = None
     for damping in (0.5, 1.1, 2.0):
         for omega in (0.5, 1.0, 2.0):
-            for dead in (0.0, 0.1):
-                found = least_squares(residual, [np.sign(lags[0]), omega, damping, dead],
-                                      bounds=([-3, 0.01, 0.05, 0], [3, 50, 10, 0.5]))
-                if best is None or found.cost < best.cost:
-                    best = found
+            found = least_squares(residual, [omega, damping], bounds=([0.01, 0.05], [50, 10]))
+            if best is None or found.cost < best.cost:
+                best = found
     if not best.success:
         raise MeasureError(f"the fit did not converge: {best.message}")
     rms = float(np.sqrt(2 * best.cost / t.size) * scale)
-    return float(best.x[1] / span), float(best.x[2]), float(best.x[3] * span), rms
+    return float(best.x[0] / span), float(best.x[1]), rms

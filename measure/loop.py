@@ -1,17 +1,34 @@
 import argparse
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from .edges import MeasureError, check_columns, crossings, read_table
 
-COLUMNS = ("time", "ref", "sel", "inj_en", "cp_mode", "p1", "pb", "vc1", "vctrl", "ivdd", "lock", "g0", "g1")
+COLUMNS = ("time", "ref", "sel", "inj_en", "cp_mode", "p1", "stb", "pb", "early", "vc1", "vctrl", "ivdd", "lock",
+           "g0", "g1")
 FIGURES = ("lock_cycles", "injected_cycles", "hold_error_ps", "count_errors", "sign_errors", "power_mw")
 SETTLED_CYCLES = 16                 # injected cycles needed past the lock cycle
 JUDGED_ERROR_PS = 1.0
+LEAST_SHARE = 0.5                   # of a full pulse's step, the right way, for a right decision
+PULSE_TAIL = 30e-12                 # C1 read this long after PB falls, once the pump has turned off
+STROBE_REACH = 1e-9                 # longest STB rise to PB rise taken as one decision
+SETTLED = (0.1, 0.9)                # EARLY settled at these shares of vdd
 STEP_WINDOW = 50e-12
 POWER_CYCLES = 8
 LOCK_ERROR_PS = 5.0                 # lock_hold limit, drawn as the plot's band
+
+
+@dataclass(frozen=True)
+class Pump:
+    """Tracking currents at the corner and the C1 that they charge."""
+    high: float                     # A, CP_GAIN 10 and 11
+    low: float                      # A, CP_GAIN 01
+    c1: float                       # F
+
+    def current(self, gain):
+        return self.high if gain == "high" else self.low
 
 
 # INPUT
@@ -104,45 +121,108 @@ def lock_held(table, vdd, step_time, settled=SETTLED_CYCLES):
 
 # TRACKING DECISIONS
 
-def sign_decisions(table, vdd, rises, edges, errors):
-    """Sign errors, decisions judged and tracking decisions seen, against the error of each one's own cycle."""
-    time, vc1 = table["time"], table["vc1"]
+def tracking_pulses(table, vdd):
+    """Pump pulses in tracking with a gain, as (start, end, gain), and whether a pulse runs past the end."""
+    time = table["time"]
     starts = crossings(time, table["pb"], vdd / 2, "rise")
     ends = crossings(time, table["pb"], vdd / 2, "fall")
-    gain = high_at(table, "g0", starts, vdd) | high_at(table, "g1", starts, vdd)
-    starts = starts[high_at(table, "cp_mode", starts, vdd) & gain]
-
-    wrong = judged = 0
-    cut = False
-    for start in starts:
+    high = high_at(table, "g1", starts, vdd)
+    low = high_at(table, "g0", starts, vdd) & ~high
+    keep = high_at(table, "cp_mode", starts, vdd) & (high | low)
+    pulses, cut = [], False
+    for start, gain in zip(starts[keep], np.where(high, "high", "low")[keep]):
         end = ends[ends > start]
         if not end.size:
             cut = True
             continue
+        pulses.append((float(start), float(end[0]), str(gain)))
+    return pulses, cut
+
+
+def early_timing(table, vdd, start, end):
+    """The strobe before the pulse from start to end, EARLY's level at the pulse's end, and the
+    time at which EARLY settled there.
+
+    The settling time is None where EARLY held its level from the strobe on, and infinite where
+    EARLY had not settled by the pulse's end. The strobe is None where none rose shortly before.
+    """
+    time, early = table["time"], table["early"]
+    strobes = crossings(time, table["stb"], vdd / 2, "rise")
+    strobes = strobes[(strobes <= start) & (strobes > start - STROBE_REACH)]
+    final = float(np.interp(end, time, early))
+    level = final > vdd / 2
+    if not strobes.size:
+        return None, level, None
+    strobe = float(strobes[-1])
+
+    moved = any(np.any((found > strobe) & (found <= end))
+                for found in (crossings(time, early, vdd / 2, direction) for direction in ("rise", "fall")))
+    if not moved:
+        return strobe, level, None
+    share = SETTLED[1] if level else SETTLED[0]
+    if (final < share * vdd) if level else (final > share * vdd):
+        return strobe, level, np.inf
+    settles = crossings(time, early, share * vdd, "rise" if level else "fall")
+    settles = settles[(settles > strobe) & (settles <= end)]
+    return strobe, level, float(settles[-1])
+
+
+def sign_decisions(table, vdd, rises, edges, errors, pump):
+    """Every tracking pulse judged against its own injected cycle's error.
+
+    A decision is right when its pulse moves C1 the way that shortens the error by at least
+    LEAST_SHARE of a full pulse's step at its gain, the step being the gain's current over the
+    median pulse width at that gain, into C1.
+    """
+    time, vc1 = table["time"], table["vc1"]
+    pulses, cut = tracking_pulses(table, vdd)
+    widths = {}
+    for gain in ("high", "low"):
+        found = [end - start for start, end, name in pulses if name == gain]
+        if found:
+            widths[gain] = float(np.median(found))
+    steps = {gain: pump.current(gain) * width / pump.c1 for gain, width in widths.items()} if pump else {}
+
+    decisions = []
+    for start, end, gain in pulses:
+        strobe, early, settled = early_timing(table, vdd, start, end)
+        decision = {"start": start, "width": end - start, "gain": gain, "early": early, "strobe": strobe,
+                    "settled": settled, "error": None, "change": None, "right": None}
+        decision["change"] = float(np.interp(end + PULSE_TAIL, time, vc1) - np.interp(start, time, vc1))
 
         # own injected cycle
         k = np.searchsorted(rises, start) - 1
-        if k < 0:
-            continue
-        limit = rises[k + 1] if k + 1 < rises.size else np.inf
-        own = np.nonzero((edges > rises[k]) & (edges < limit))[0]
-        if not own.size:
-            continue
-        error = errors[own[0]]
-        if not np.isfinite(error) or abs(error) <= JUDGED_ERROR_PS * 1e-12:
-            continue
+        if k >= 0:
+            limit = rises[k + 1] if k + 1 < rises.size else np.inf
+            own = np.nonzero((edges > rises[k]) & (edges < limit))[0]
+            if own.size and np.isfinite(errors[own[0]]):
+                decision["error"] = float(errors[own[0]])
 
-        # A pulse that leaves C1 where it was counts as wrong.
-        change = np.interp(end[0], time, vc1) - np.interp(start, time, vc1)
-        judged += 1
-        wrong += int(change * error >= 0)
-    return wrong, judged, starts.size, cut
+        # A longer injected cycle calls for C1 to fall.
+        error = decision["error"]
+        if pump and error is not None and abs(error) > JUDGED_ERROR_PS * 1e-12:
+            moved = -np.sign(error) * decision["change"]
+            decision["right"] = bool(moved >= LEAST_SHARE * steps[gain])
+        decisions.append(decision)
+
+    judged = [d for d in decisions if d["right"] is not None]
+    return {
+        "decisions": decisions,
+        "judged": len(judged),
+        "wrong": sum(not d["right"] for d in judged),
+        "judged_up": sum(d["error"] < 0 for d in judged),
+        "judged_down": sum(d["error"] > 0 for d in judged),
+        "reversed": len({d["early"] for d in decisions}) == 2,
+        "widths": widths,
+        "steps": steps,
+        "cut": cut,
+    }
 
 
 # SUPPLY POWER
 
-def supply_power(table, rises, vdd):
-    start, end = rises[-POWER_CYCLES - 1], rises[-1]
+def supply_power(table, rises, vdd, cycles=POWER_CYCLES):
+    start, end = rises[-cycles - 1], rises[-1]
     time = table["time"]
     inside = (time > start) & (time < end)
     points = np.concatenate(([start], time[inside], [end]))
@@ -153,7 +233,7 @@ def supply_power(table, rises, vdd):
 
 # FIGURES
 
-def analyse_table(table, vdd, n_div, cycles, step_time):
+def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER_CYCLES):
     check_table(table)
     time = table["time"]
     rises = crossings(time, table["ref"], vdd / 2, "rise")
@@ -197,18 +277,26 @@ def analyse_table(table, vdd, n_div, cycles, step_time):
     count_errors = span_errors + sel_count if spans.size or sel_cycles else None
 
     # sign errors
-    sign_errors, judged, tracking, cut = sign_decisions(table, vdd, rises, edges, errors)
-    if cut:
+    signs = sign_decisions(table, vdd, rises, edges, errors, pump)
+    if pump is None:
+        flags.append("no pump currents were given, so no decision is judged")
+    if signs["cut"]:
         flags.append("the last tracking pulse runs past the end of the run and is not judged")
+    sign_errors = signs["wrong"]
+    if not (signs["judged_up"] and signs["judged_down"]):
+        sign_errors = None
+        if signs["judged"]:
+            flags.append(f"every one of the {signs['judged']} judged decisions called for C1 to "
+                         f"{'rise' if signs['judged_up'] else 'fall'}, so there is no sign figure")
 
     # power
     power_mw = None
-    if rises.size < POWER_CYCLES + 1:
-        flags.append(f"fewer than {POWER_CYCLES} reference cycles for the power figure")
-    elif not high_throughout(table, "inj_en", rises[-POWER_CYCLES - 1], rises[-1], vdd):
-        flags.append(f"injection is off within the last {POWER_CYCLES} reference cycles, so no power figure")
+    if rises.size < power_cycles + 1:
+        flags.append(f"fewer than {power_cycles} reference cycles for the power figure")
+    elif not high_throughout(table, "inj_en", rises[-power_cycles - 1], rises[-1], vdd):
+        flags.append(f"injection is off within the last {power_cycles} reference cycles, so no power figure")
     else:
-        power_mw = supply_power(table, rises, vdd)
+        power_mw = supply_power(table, rises, vdd, power_cycles)
 
     finite = np.isfinite(errors_ps)
     return {
@@ -218,9 +306,16 @@ def analyse_table(table, vdd, n_div, cycles, step_time):
         "count_errors": count_errors,
         "span_errors": span_errors,
         "sel_errors": sel_count,
-        "sign_errors": sign_errors if judged else None,
-        "decisions": judged,
-        "tracking_decisions": tracking,
+        "sign_errors": sign_errors,
+        "sign_wrong": signs["wrong"],
+        "decisions": signs["judged"],
+        "judged_up": signs["judged_up"],
+        "judged_down": signs["judged_down"],
+        "tracking_decisions": len(signs["decisions"]),
+        "pulses": signs["decisions"],
+        "reversed": signs["reversed"],
+        "widths": signs["widths"],
+        "steps": signs["steps"],
         "power_mw": power_mw,
         "locked": locked,
         "lock_time": lock_time if locked else None,
@@ -230,16 +325,45 @@ def analyse_table(table, vdd, n_div, cycles, step_time):
     }
 
 
-def read_run(path, vdd, n_div, cycles, step_time):
+def read_run(path, vdd, n_div, cycles, step_time, pump=None):
     table = read_table(path, COLUMNS)
     try:
-        return table, analyse_table(table, vdd, n_div, cycles, step_time)
+        return table, analyse_table(table, vdd, n_div, cycles, step_time, pump)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
 
-def analyse(path, vdd, n_div, cycles, step_time):
-    return read_run(path, vdd, n_div, cycles, step_time)[1]
+def analyse(path, vdd, n_div, cycles, step_time, pump):
+    return read_run(path, vdd, n_div, cycles, step_time, pump)[1]
+
+
+# RUNS TOGETHER
+
+def combine(results):
+    """Count, sign and power figures of several runs, each result by its run's name.
+
+    The count and power are the worse of the runs. The sign figure is the sum of wrong decisions,
+    given only when every run reversed its decisions and decisions of both signs were judged.
+    """
+    notes = []
+    counts = [result["count_errors"] for result in results.values()]
+    powers = [result["power_mw"] for result in results.values()]
+    figures = {"count_errors": None if None in counts else max(counts),
+               "power_mw": None if None in powers else max(powers)}
+
+    sign_errors = sum(result["sign_wrong"] for result in results.values())
+    for name, result in results.items():
+        if not result["reversed"]:
+            notes.append(f"{name} never reversed its decisions, so there is no sign figure")
+            sign_errors = None
+    up = sum(result["judged_up"] for result in results.values())
+    down = sum(result["judged_down"] for result in results.values())
+    if not (up and down):
+        notes.append(f"the runs judged {up} decisions calling for C1 to rise and {down} calling for it to fall, "
+                     "so there is no sign figure")
+        sign_errors = None
+    figures["sign_errors"] = sign_errors
+    return figures, notes
 
 
 # COMMAND LINE
@@ -253,6 +377,9 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, required=True, help="reference cycles simulated from the stepped edge")
     parser.add_argument("--step-time", type=float, required=True, dest="step_time",
                         help="time of the stepped reference edge at ref (s)")
+    parser.add_argument("--pump-high", type=float, required=True, dest="high", help="tracking current at high gain (A)")
+    parser.add_argument("--pump-low", type=float, required=True, dest="low", help="tracking current at low gain (A)")
+    parser.add_argument("--c1", type=float, required=True, help="C1 at the corner (F)")
     parser.add_argument("--figures", default=",".join(FIGURES), help="comma-separated figures to print")
     args = parser.parse_args(argv)
     names = args.figures.split(",")
@@ -261,7 +388,8 @@ def main(argv=None):
         parser.error(f"no figure {', '.join(unknown)}")
 
     try:
-        result = analyse(args.file, args.vdd, args.n_div, args.cycles, args.step_time)
+        result = analyse(args.file, args.vdd, args.n_div, args.cycles, args.step_time,
+                         Pump(args.high, args.low, args.c1))
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

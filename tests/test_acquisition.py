@@ -28,33 +28,52 @@ def test_fit_recovers_a_known_loop(omega, damping):
     t = np.arange(20) * PERIOD
     lags = step_response(t, 333e-12, omega, damping)
     found = fit(t, lags)
+    assert len(found) == 3
     assert found[0] == pytest.approx(omega, rel=0.02)
     assert found[1] == pytest.approx(damping, rel=0.02)
-    assert found[2] < 0.1e-9
-    assert found[3] < 0.1e-12
+    assert found[2] < 0.1e-12
 
 
-def test_fit_finds_a_dead_time():
+def test_fit_starts_from_the_first_edge_with_no_dead_time():
+    # A response that starts two edges late is not absorbed: it leaves a residual and a damping far off.
     t = np.arange(20) * PERIOD
-    lags = step_response(np.maximum(t - 8e-9, 0), 350e-12, 15e6, 0.9)
-    found = fit(t, lags)
-    assert found[0] == pytest.approx(15e6, rel=0.03)
-    assert found[1] == pytest.approx(0.9, rel=0.03)
-    assert found[2] == pytest.approx(8e-9, abs=0.3e-9)
+    late = step_response(np.maximum(t - 2 * PERIOD, 0), 333e-12, 15e6, 0.9)
+    found = fit(t, late)
+    assert found[1] < 0.6
+    assert found[2] > 5e-12
+
+
+def test_fit_takes_the_first_error_as_the_step():
+    t = np.arange(20) * PERIOD
+    lags = step_response(t, 333e-12, 15e6, 0.9)
+    lags[0] = 2 * 333e-12
+    assert fit(t, lags)[2] > 5e-12
+    with pytest.raises(MeasureError, match="start of the response"):
+        fit(t + PERIOD, step_response(t, 333e-12, 15e6, 0.9))
 
 
 def test_fit_tells_a_loop_twice_as_fast_and_a_step_of_either_sign():
     t = np.arange(20) * PERIOD
     slow = fit(t, step_response(t, 333e-12, 15e6, 0.9))
     fast = fit(t, step_response(t, -333e-12, 30e6, 0.9))
-    assert fast[0] / slow[0] == pytest.approx(2, rel=0.03)
+    assert fast[0] / slow[0] == pytest.approx(2, rel=0.02)
     assert fast[1] == pytest.approx(0.9, rel=0.02)
+    reversed_order = fit(t, step_response(t, 333e-12, 30e6, 0.9))
+    assert reversed_order[0] == pytest.approx(fast[0], rel=1e-3)
+
+
+def test_fit_tells_damping_apart():
+    t = np.arange(20) * PERIOD
+    light = fit(t, step_response(t, 333e-12, 15e6, 0.45))
+    heavy = fit(t, step_response(t, 333e-12, 15e6, 0.9))
+    assert heavy[1] / light[1] == pytest.approx(2, rel=0.03)
 
 
 def test_fit_reports_its_residual():
     t = np.arange(20) * PERIOD
     lags = step_response(t, 333e-12, 15e6, 0.9) + np.where(np.arange(20) % 2, 2e-12, -2e-12)
-    assert fit(t, lags)[3] == pytest.approx(2e-12, rel=0.3)
+    lags[0] = 333e-12
+    assert fit(t, lags)[2] == pytest.approx(2e-12, rel=0.3)
 
 
 def test_fit_refuses_too_few_and_garbled_errors():
@@ -68,6 +87,8 @@ def test_fit_refuses_too_few_and_garbled_errors():
         fit(t, lags)
     with pytest.raises(MeasureError):
         fit(t, lags[:-1])
+    with pytest.raises(MeasureError):
+        fit(t, np.zeros(10))
 
 
 def pulses(times, width, time):
@@ -91,10 +112,11 @@ def run(lags, handover, acquire=0):
 
 def test_phase_errors_from_acquisition_to_handover():
     lags = [300e-12, 300e-12, 200e-12, 120e-12, -40e-12, 60e-12, 20e-12, 10e-12, 5e-12, 0.0, 0.0]
-    time, ref, fb, inj_en, cp_mode, rises = run(lags, 9, acquire=1)
-    t, found = phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0])
-    assert t == pytest.approx(PERIOD * np.arange(8), abs=1e-11)
-    assert found == pytest.approx(lags[1:9], abs=6e-12)
+    time, ref, fb, inj_en, cp_mode, rises = run(lags, 9, acquire=2)
+    t, found, first = phase_errors(time, ref, fb, inj_en, cp_mode, 0.7, rises[0])
+    assert first == 2
+    assert t == pytest.approx(PERIOD * np.arange(7), abs=1e-11)
+    assert found == pytest.approx(lags[2:9], abs=6e-12)
 
 
 def test_phase_errors_need_an_edge_at_the_step_and_fb_near_every_edge():

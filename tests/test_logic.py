@@ -81,17 +81,23 @@ def test_tracking_entry_of_the_loop_bench(tmp_path):
     code, output = run_bench("tracking_start_tb", tmp_path, RTL + [TRACKING])
     assert code == 0, output
     checks, failures = closing_line(output, "tracking_start_tb", r"tracking_start_tb: (\d+) checks, (\d+) failures")
-    assert (checks, failures) == (14, 0), output
+    assert (checks, failures) == (13, 0), output
 
 
-def test_tracking_entry_bench_fails_without_the_entry(tmp_path):
+# The entry bench must fail on a wrapper that never hands over, or that enters
+# PULL_IN directly and so keeps the first injected decision.
+ENTRY = "    force ctrl.seq.state_next = ctrl.seq.ENGAGE;\n"
+ENTRY_MUTATIONS = {"no entry": "", "first decision kept": ENTRY.replace("ENGAGE", "PULL_IN")}
+
+
+@pytest.mark.parametrize("mutation", ENTRY_MUTATIONS)
+def test_tracking_entry_bench_fails_on_a_mutated_entry(mutation, tmp_path):
     text = TRACKING.read_text()
-    entry = "    force ctrl.seq.state_next = ctrl.seq.TRACK;\n"
-    assert text.count(entry) == 1
+    assert text.count(ENTRY) == 1
     copy = tmp_path / TRACKING.name
-    copy.write_text(text.replace(entry, ""))
+    copy.write_text(text.replace(ENTRY, ENTRY_MUTATIONS[mutation]))
     code, output = run_bench("tracking_start_tb", tmp_path, RTL + [copy])
-    failed = [int(count) for count in re.findall(r"^tracking_start_tb: 14 checks, (\d+) failures$", output, re.M)]
+    failed = [int(count) for count in re.findall(r"^tracking_start_tb: 13 checks, (\d+) failures$", output, re.M)]
     assert code != 0, output
     assert failed and failed[-1] > 0, output
 

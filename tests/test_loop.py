@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from measure.loop import COLUMNS, LOCK_ERROR_PS, analyse, analyse_table, lock_held
+from measure.loop import COLUMNS, LOCK_ERROR_PS, Pump, analyse, analyse_table, combine, lock_held
 from measure.plot import plot_lock
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +22,10 @@ FIRST_REF = 0.5e-9
 D_REF = 30e-12                      # reference edge to injected p1 fall
 LOGIC_DELAY = 50e-12                # falling reference edge to a logic output
 LOCK_CYCLE = 3
+STROBE = 150e-12                    # reference edge to STB
+PULSE = 200e-12                     # reference edge to PB, and PB's width
+# 1 mV a full pulse at high gain and 0.25 mV at low gain
+PUMP = Pump(high=5e-6, low=1.25e-6, c1=1e-12)
 
 
 # SYNTHETIC RUN
@@ -56,16 +60,19 @@ def logic(level, cycles):
 
 def run_file(folder, error_ps=lambda c: 2.0, count=lambda c: N, step=None, lock=((LOCK_CYCLE, None),),
              inject=(1, None), track_from=1, gain=lambda c: (1, 0), skip=(), twice=(),
-             tail=T_REF - 0.1e-9, ivdd=lambda t: 5e-3 + 0 * t, cycles=CYCLES):
+             tail=T_REF - 0.1e-9, ivdd=lambda t: 5e-3 + 0 * t, cycles=CYCLES, decide=None, early_at=170e-12):
     """The injected cycle that ends in reference cycle c is error_ps(c) longer than a free one, and the
     span that starts in cycle c holds count(c) ring cycles. C1 moves by step(c) volts over the pump pulse
     of cycle c, by default 1 mV the right way. LOCK rises on the falling reference edge of each cycle pair
     (rise, fall) of lock and falls on that of its fall cycle (None: never). INJ_EN is high from the falling
     edge before cycle inject[0] to the one before inject[1], CP_MODE from the one before track_from, and
     CP_GAIN is gain(c) = (g1, g0). SEL stays shut in the skip cycles and opens twice in the twice cycles.
+    EARLY takes decide(c), by default whether error_ps(c) is positive, early_at after the edge of cycle c.
     The run ends tail after the last reference edge."""
     if step is None:
         step = lambda c: -1e-3 * np.sign(error_ps(c))
+    if decide is None:
+        decide = lambda c: error_ps(c) > 0
     cycle_numbers = range(1 - BEFORE, cycles + 1)
     refs = np.array([start(c) for c in cycle_numbers])
     stop = refs[-1] + tail
@@ -86,13 +93,17 @@ def run_file(folder, error_ps=lambda c: 2.0, count=lambda c: N, step=None, lock=
     sel_starts += [edge - 0.45 * T_RING for edge, c in opened if c in twice]
     sel_ends += [edge - 0.3 * T_RING for edge, c in opened if c in twice]
 
-    # pump pulses and the C1 node
-    pumps = refs + 200e-12
+    # strobe, decision, pump pulses and the C1 node
+    pumps = refs + PULSE
     vc1_times, vc1_values, level = [0.0], [0.3], 0.3
     for c, pump in zip(cycle_numbers, pumps):
-        vc1_times += [pump, pump + 200e-12]
+        vc1_times += [pump, pump + PULSE]
         vc1_values += [level, level + step(c)]
         level += step(c)
+    early_times, early_values = [0.0], [VDD * decide(cycle_numbers[0])]
+    for c, edge in zip(cycle_numbers[1:], refs[1:] + early_at):
+        early_times += [edge - EDGE / 2, edge + EDGE / 2]
+        early_values += [early_values[-1], VDD * decide(c)]
 
     def injecting(c):
         return inject[0] <= c and (inject[1] is None or c < inject[1])
@@ -106,7 +117,9 @@ def run_file(folder, error_ps=lambda c: 2.0, count=lambda c: N, step=None, lock=
         "inj_en": logic(injecting, cycles),
         "cp_mode": logic(lambda c: c >= track_from, cycles),
         "p1": pulses(falls - np.diff(falls, prepend=falls[0] - T_RING) / 2, falls),
-        "pb": pulses(pumps, pumps + 200e-12),
+        "stb": pulses(refs + STROBE, refs + STROBE + 100e-12),
+        "pb": pulses(pumps, pumps + PULSE),
+        "early": (np.array(early_times), np.array(early_values)),
         "vc1": (np.array(vc1_times), np.array(vc1_values)),
         "lock": logic(locked, cycles),
         "g1": logic(lambda c: gain(c)[0], cycles),
@@ -131,8 +144,8 @@ def load(path):
     return dict(zip(COLUMNS, np.loadtxt(path, skiprows=1, unpack=True)))
 
 
-def figures(path, cycles=CYCLES, step_time=STEP_TIME):
-    return analyse(path, VDD, N, cycles, step_time)
+def figures(path, cycles=CYCLES, step_time=STEP_TIME, pump=PUMP):
+    return analyse(path, VDD, N, cycles, step_time, pump)
 
 
 # INJECTED-CYCLE ERROR
@@ -148,7 +161,8 @@ def test_error_sign_and_size(tmp_path, error):
     assert result["injected_cycles"] == CYCLES - LOCK_CYCLE
     assert result["hold_error_ps"] == pytest.approx(3.0, abs=1e-3)
     assert result["count_errors"] == 0
-    assert result["flags"] == []
+    assert result["flags"] == [f"every one of the {CYCLES - 1} judged decisions called for C1 to "
+                               f"{'fall' if error > 0 else 'rise'}, so there is no sign figure"]
 
 
 @pytest.mark.parametrize("early, late", [(-4.5, 3.0), (3.0, -4.5)])
@@ -208,7 +222,7 @@ def test_lock_needs_sixteen_injected_cycles_after(tmp_path):
 
 
 def test_lock_counts_only_with_injection_on(tmp_path):
-    result = figures(run_file(tmp_path, inject=(6, None), lock=((4, None),)))
+    result = figures(run_file(tmp_path, error_ps=alternating, inject=(6, None), lock=((4, None),)))
     assert not result["locked"]
     assert result["flags"] == ["no lock", "LOCK never rises with injection on"]
 
@@ -284,17 +298,59 @@ def test_sel_counted_only_with_injection_on(tmp_path):
 
 # SIGN ERRORS
 
-@pytest.mark.parametrize("error, step, wrong", [(3.0, -1e-3, False), (3.0, 1e-3, True),
-                                                (-3.0, 1e-3, False), (-3.0, -1e-3, True)])
-def test_sign_of_a_decision(tmp_path, error, step, wrong):
-    result = figures(run_file(tmp_path, error_ps=lambda c: error, step=lambda c: step))
+def alternating(c):
+    return 3.0 if c % 2 else -3.0
+
+
+@pytest.mark.parametrize("error, wrong", [(alternating, False), (alternating, True),
+                                          (lambda c: -alternating(c), False), (lambda c: -alternating(c), True)])
+def test_sign_of_a_decision(tmp_path, error, wrong):
+    sign = -1 if wrong else 1
+    result = figures(run_file(tmp_path, error_ps=error, step=lambda c: -sign * 1e-3 * np.sign(error(c))))
     assert result["decisions"] == CYCLES - 1
+    assert (result["judged_up"], result["judged_down"]) in [(14, 15), (15, 14)]
     assert result["sign_errors"] == (CYCLES - 1 if wrong else 0)
+    assert result["steps"] == {"high": pytest.approx(1e-3, rel=0.01)}
+    assert result["widths"] == {"high": pytest.approx(PULSE, rel=0.01)}
 
 
-def test_decision_judged_on_its_own_cycle(tmp_path):
+@pytest.mark.parametrize("error", [3.0, -3.0])
+def test_decisions_of_one_sign_give_no_figure(tmp_path, error):
+    result = figures(run_file(tmp_path, error_ps=lambda c: error, step=lambda c: 1e-3 * np.sign(error)))
+    assert result["decisions"] == CYCLES - 1
+    assert result["sign_wrong"] == CYCLES - 1
+    assert result["sign_errors"] is None
+    assert any("no sign figure" in flag for flag in result["flags"])
+
+
+@pytest.mark.parametrize("share, wrong", [(0.0, True), (0.4, True), (0.6, False), (-0.6, True)])
+def test_a_pulse_short_of_half_a_step_is_wrong(tmp_path, share, wrong):
+    def step(c):
+        right = -1e-3 * np.sign(alternating(c))
+        return share * right if c == 9 else right
+
+    result = figures(run_file(tmp_path, error_ps=alternating, step=step))
+    assert result["sign_errors"] == int(wrong)
+
+
+def test_half_step_follows_the_gain_and_the_pump(tmp_path):
+    def step(c):
+        return -0.2e-3 * np.sign(alternating(c))
+
+    low = figures(run_file(tmp_path, error_ps=alternating, step=step, gain=lambda c: (0, 1)))
+    assert low["steps"] == {"low": pytest.approx(0.25e-3, rel=0.01)}
+    assert low["sign_errors"] == 0
+    high = figures(run_file(tmp_path, error_ps=alternating, step=step))
+    assert high["sign_errors"] == CYCLES - 1
+    stronger = figures(run_file(tmp_path, error_ps=alternating, step=step, gain=lambda c: (0, 1)),
+                       pump=Pump(high=5e-6, low=2.5e-6, c1=1e-12))
+    assert stronger["sign_errors"] == CYCLES - 1
+
+
+@pytest.mark.parametrize("flip", [1, -1])
+def test_decision_judged_on_its_own_cycle(tmp_path, flip):
     def error(c):
-        return 3.0 if c % 2 else -3.0
+        return flip * alternating(c)
 
     def step(c):
         right = -1e-3 * np.sign(error(c))
@@ -305,27 +361,106 @@ def test_decision_judged_on_its_own_cycle(tmp_path):
     assert result["sign_errors"] == 3
 
 
+@pytest.mark.parametrize("wrong_cycles", [(4, 5, 20), (20, 25, 26, 27, 28)])
+def test_known_mix_of_right_and_wrong_in_either_order(tmp_path, wrong_cycles):
+    def error(c):
+        return 2.0 + c if c < 15 else -2.0 - c
+
+    def step(c):
+        right = -1e-3 * np.sign(error(c))
+        return -right if c in wrong_cycles else right
+
+    result = figures(run_file(tmp_path, error_ps=error, step=step))
+    assert (result["judged_down"], result["judged_up"]) == (13, 16)
+    assert result["sign_errors"] == len(wrong_cycles)
+
+
 def test_only_errors_above_one_ps_are_judged(tmp_path):
     error = {20: 0.5, 21: -0.9, 22: 1.5, 23: -1.2}
     result = figures(run_file(tmp_path, error_ps=lambda c: error.get(c, 3.0),
                               step=lambda c: 1e-3 * np.sign(error[c]) if c in error else -1e-3))
     assert result["decisions"] == CYCLES - 3
+    assert (result["judged_up"], result["judged_down"]) == (1, CYCLES - 4)
     assert result["sign_errors"] == 2
 
 
 def test_only_tracking_pulses_with_gain_count(tmp_path):
     gains = {10: (0, 0), 11: (0, 0), 20: (0, 1), 21: (1, 1)}
-    result = figures(run_file(tmp_path, error_ps=lambda c: 3.0, gain=lambda c: gains.get(c, (1, 0)),
-                              step=lambda c: 1e-3 if c in gains else -1e-3, track_from=5))
+    result = figures(run_file(tmp_path, error_ps=alternating, gain=lambda c: gains.get(c, (1, 0)),
+                              step=lambda c: 1e-3 * np.sign(alternating(c)) if c in gains else
+                              -1e-3 * np.sign(alternating(c)), track_from=5))
     assert result["tracking_decisions"] == CYCLES - 4 - 2
     assert result["decisions"] == CYCLES - 4 - 2
     assert result["sign_errors"] == 2
+    assert set(result["steps"]) == {"high", "low"}
 
 
 def test_no_decision_judged_gives_no_sign_figure(tmp_path):
     result = figures(run_file(tmp_path, error_ps=lambda c: 0.8))
     assert result["decisions"] == 0 and result["tracking_decisions"] == CYCLES
     assert result["sign_errors"] is None
+
+
+def test_no_pump_currents_judge_nothing(tmp_path):
+    result = figures(run_file(tmp_path, error_ps=alternating), pump=None)
+    assert result["decisions"] == 0 and result["sign_errors"] is None
+    assert "no pump currents" in " ".join(result["flags"])
+
+
+# REVERSAL AND PB AGAINST EARLY
+
+def test_reversal_seen_in_early(tmp_path):
+    once = figures(run_file(tmp_path, error_ps=lambda c: 3.0 if c < 12 else -0.5))
+    assert once["reversed"]
+    never = figures(run_file(tmp_path, error_ps=lambda c: 3.0 if c < 12 else -0.5, decide=lambda c: True))
+    assert not never["reversed"]
+
+
+@pytest.mark.parametrize("early_at, margin", [(170e-12, 26e-12), (160e-12, 36e-12)])
+def test_pb_starts_after_early_has_settled(tmp_path, early_at, margin):
+    result = figures(run_file(tmp_path, error_ps=alternating, early_at=early_at))
+    moved = [pulse for pulse in result["pulses"] if pulse["settled"] is not None]
+    assert len(moved) == CYCLES
+    for pulse in moved:
+        assert pulse["start"] - pulse["settled"] == pytest.approx(margin, abs=0.2e-12)
+        assert pulse["start"] - pulse["strobe"] == pytest.approx(PULSE - STROBE, abs=0.2e-12)
+        assert pulse["width"] == pytest.approx(PULSE, abs=0.2e-12)
+
+
+def test_early_still_moving_at_pb_start_and_early_held(tmp_path):
+    late = figures(run_file(tmp_path, error_ps=alternating, early_at=220e-12))
+    margins = [pulse["start"] - pulse["settled"] for pulse in late["pulses"] if pulse["settled"] is not None]
+    assert margins and all(margin == pytest.approx(-24e-12, abs=0.2e-12) for margin in margins)
+    after = figures(run_file(tmp_path, error_ps=alternating, early_at=PULSE + PULSE - 2e-12))
+    assert all(pulse["settled"] in (None, np.inf) for pulse in after["pulses"])
+    assert any(pulse["settled"] == np.inf for pulse in after["pulses"])
+    held = figures(run_file(tmp_path, error_ps=lambda c: 3.0))
+    assert all(pulse["settled"] is None for pulse in held["pulses"][1:])
+
+
+# RUNS TOGETHER
+
+def summary(count=0, power=0.5, wrong=0, up=3, down=0, reversed=True):
+    return {"count_errors": count, "power_mw": power, "sign_wrong": wrong, "judged_up": up, "judged_down": down,
+            "reversed": reversed}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_runs_together_take_the_worse_and_the_sum(order):
+    runs = [("long", summary(count=0, power=0.52, wrong=1, up=0, down=3)),
+            ("short", summary(count=2, power=0.49, wrong=1, up=3, down=0))][::order]
+    found, notes = combine(dict(runs))
+    assert found == {"count_errors": 2, "power_mw": 0.52, "sign_errors": 2}
+    assert notes == []
+
+
+def test_runs_together_need_both_signs_and_every_reversal():
+    found, notes = combine({"long": summary(up=0, down=3), "short": summary(up=0, down=2)})
+    assert found["sign_errors"] is None and "0 decisions calling for C1 to rise and 5" in notes[0]
+    found, notes = combine({"long": summary(up=0, down=3), "short": summary(reversed=False)})
+    assert found["sign_errors"] is None and notes == ["short never reversed its decisions, so there is no sign figure"]
+    found, _ = combine({"long": summary(count=None), "short": summary(power=None)})
+    assert found["count_errors"] is None and found["power_mw"] is None
 
 
 # POWER
@@ -375,7 +510,7 @@ def test_header_and_columns_disagree(tmp_path):
         figures(path)
 
 
-@pytest.mark.parametrize("name", ["vc1", "lock", "g0"])
+@pytest.mark.parametrize("name", ["vc1", "lock", "g0", "early", "stb"])
 def test_missing_column(tmp_path, name):
     path = run_file(tmp_path)
     table = load(path)
@@ -385,7 +520,7 @@ def test_missing_column(tmp_path, name):
 
     del table[name]
     with pytest.raises(MeasureError, match=f"no column {name}"):
-        analyse_table(table, VDD, N, CYCLES, STEP_TIME)
+        analyse_table(table, VDD, N, CYCLES, STEP_TIME, PUMP)
 
 
 @pytest.mark.parametrize("name", ["ivdd", "lock"])
@@ -397,7 +532,7 @@ def test_not_a_number(tmp_path, name):
     with pytest.raises(MeasureError, match=f"column {name}"):
         figures(path)
     with pytest.raises(MeasureError, match=f"column {name}"):
-        analyse_table(table, VDD, N, CYCLES, STEP_TIME)
+        analyse_table(table, VDD, N, CYCLES, STEP_TIME, PUMP)
 
 
 @pytest.mark.parametrize("name, message", [("ref", "reference"), ("p1", "ring")])
@@ -430,11 +565,12 @@ def command(*arguments):
 
 
 def options(step_time=STEP_TIME):
-    return ["--vdd", VDD, "--n", N, "--cycles", CYCLES, "--step-time", repr(step_time)]
+    return ["--vdd", VDD, "--n", N, "--cycles", CYCLES, "--step-time", repr(step_time), "--pump-high", PUMP.high,
+            "--pump-low", PUMP.low, "--c1", PUMP.c1]
 
 
 def test_command_prints_figures(tmp_path):
-    done = command(run_file(tmp_path, error_ps=lambda c: 3.0), *options())
+    done = command(run_file(tmp_path, error_ps=lambda c: 3.0 if c % 2 else -3.0), *options())
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert printed == {"lock_cycles": str(LOCK_CYCLE), "injected_cycles": str(CYCLES - LOCK_CYCLE),

@@ -1,4 +1,4 @@
-// Entry into tracking of the loop bench's logic for its transistor run.
+// Entry into injection of the loop bench's logic for its transistor runs.
 
 `timescale 1ps/1ps
 
@@ -54,10 +54,25 @@ module tracking_start_tb;
     #8000 expect_outputs("before the first placed edge", 3'd5, 1'b0, 1'b0, 2'b00);
 
     // PLACED EDGES
-    // The decisions alternate, so tracking stays at low gain.
     pulse(4000);
-    #100 expect_outputs("after the first placed edge", 3'd3, 1'b1, 1'b1, 2'b01);
-    for (int k = 0; k < 12; k++) begin
+    #100 expect_outputs("after the first placed edge", 3'd6, 1'b1, 1'b0, 2'b00);
+
+    // The first injected decision disagrees with the next three, so a logic that
+    // kept it would see a reversal and raise LOCK at the second injected edge.
+    early = 1'b0;
+    pulse(4000);
+    #100 expect_outputs("after the first injected edge", 3'd2, 1'b1, 1'b0, 2'b10);
+    early = 1'b1;
+    for (int k = 0; k < 3; k++) begin
+      pulse(4000);
+      #100 expect_outputs("pulling in", 3'd2, 1'b1, 1'b0, 2'b10);
+    end
+
+    // FIRST REVERSAL
+    early = 1'b0;
+    pulse(4000);
+    #100 expect_outputs("after the first reversal", 3'd3, 1'b1, 1'b1, 2'b01);
+    for (int k = 0; k < 6; k++) begin
       early = k[0];
       pulse(4000);
       #100 expect_outputs("tracking", 3'd3, 1'b1, 1'b1, 2'b01);
