@@ -181,3 +181,66 @@ def test_initial_conditions_put_supplies_filter_and_bias_in_the_mdll():
     assert ".ic v(xdut.xcore.vc1)=0.3305" in lines
     assert ".ic v(xdut.xcore.ibn)=0.38" in lines
     assert ".ic v(xdut.xcore.xcp.vbn)=0.298" in lines
+
+
+# PUMP CASES
+
+PUMP_PRINT = """CASE parked
+""" + BIAS_PRINT.replace("ngspice-45 done\n", "") + """i(vvc1) = 8.0e-11
+i(vvctrl) = 1.2e-10
+CASE high_push
+i(vvc1) = 2.011014e-05
+CASE high_pull
+i(vvc1) = -2.03549e-05
+CASE low_push
+i(vvc1) = 5.028337e-06
+CASE low_pull
+i(vvc1) = -4.9e-06
+ngspice-45 done
+"""
+
+
+def test_pump_figures_known_answer():
+    sections = loop.bias_sections(PUMP_PRINT)
+    assert set(sections) == {"parked", *loop.PUMP_CASES}
+    assert loop.bias_values(sections["parked"])["xcp.vbn"] == pytest.approx(0.2982236)
+    currents, pump, leak, drift = loop.pump_figures(sections, 1.2)
+    assert currents["high_pull"] == pytest.approx(-20.3549e-6)
+    assert pump.high == pytest.approx(20.11014e-6)
+    assert pump.low == pytest.approx(4.9e-6)
+    assert pump.c1 == pytest.approx(30e-12)
+    assert leak == pytest.approx(0.2e-9)
+    # 0.2 nA over 31.8 pF
+    assert drift == pytest.approx(0.2e-9 / 31.8e-12)
+
+
+def test_pump_figures_take_the_parked_leak_with_its_sign():
+    text = PUMP_PRINT.replace("i(vvc1) = 8.0e-11", "i(vvc1) = -2.4e-08").replace("i(vvctrl) = 1.2e-10",
+                                                                              "i(vvctrl) = -1.0e-09")
+    _, _, leak, drift = loop.pump_figures(loop.bias_sections(text), 1.0)
+    assert leak == pytest.approx(-25e-9)
+    assert drift * 1e-3 == pytest.approx(-25e-9 / 26.5e-12 * 1e-3)
+
+
+@pytest.mark.parametrize("old, new", [("i(vvc1) = -2.03549e-05", "i(vvc1) = 2.03549e-05"),
+                                      ("i(vvc1) = 5.028337e-06", "i(vvc1) = -5.028337e-06")])
+def test_pump_figures_refuse_a_current_the_wrong_way(old, new):
+    with pytest.raises(loop.BenchError, match="wrong way"):
+        loop.pump_figures(loop.bias_sections(PUMP_PRINT.replace(old, new)), 1.0)
+
+
+@pytest.mark.parametrize("text", [
+    PUMP_PRINT.replace("CASE low_pull\n", ""),
+    PUMP_PRINT + "CASE high_push\ni(vvc1) = 2.0e-05\n",
+    "",
+])
+def test_bias_sections_missing_or_twice_fail(text):
+    with pytest.raises(loop.BenchError, match="case"):
+        loop.bias_sections(text)
+
+
+@pytest.mark.parametrize("old, new", [("i(vvc1) = 2.011014e-05", "i(vvc1) = 2.01.1014e-05"),
+                                      ("i(vvctrl) = 1.2e-10\n", "")])
+def test_pump_figures_garbled_or_missing_print_fail(old, new):
+    with pytest.raises(loop.BenchError, match="bias operating point"):
+        loop.pump_figures(loop.bias_sections(PUMP_PRINT.replace(old, new)), 1.0)

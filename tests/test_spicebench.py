@@ -224,3 +224,31 @@ def test_a_session_subclass_reads_every_column_or_some(tmp_path):
             assert set(some) == {"time", "b"} and some["b"][-1] > 0
         finally:
             run.close()
+
+
+# OPERATING POINTS
+
+def test_printed_values_known_answer():
+    text = "Doing analysis\nv(vmid) = 3.087500e-01\nv(vth_hi) = 4.56e-01\n"
+    assert spicebench.printed(text, ["v(vmid)", "v(vth_hi)"], "bias") == {"v(vmid)": pytest.approx(0.30875),
+                                                                         "v(vth_hi)": pytest.approx(0.456)}
+
+
+@pytest.mark.parametrize("text", ["v(vmid) = 3.0.875e-01\n", "v(vmid) = 0.3\nv(vmid) = 0.3\n", "",
+                                  "v(vmidx) = 0.3\n"])
+def test_printed_values_garbled_twice_or_missing_fail(text):
+    with pytest.raises(spicebench.BenchError, match="bias"):
+        spicebench.printed(text, ["v(vmid)"], "bias")
+
+
+def test_vmid_deck_holds_the_bias_alone():
+    text = spicebench.vmid_deck({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"})
+    assert "xbias ibn vmid vth_hi vth_lo vdd 0 bias" in text
+    assert "print v(vmid)" in text and "charge_pump" not in text
+
+
+def test_corner_vmid_fails_when_the_run_fails(tmp_path):
+    env = {"SIGNOFF_HEADER": str(tmp_path / "absent.spice"), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+           "SIGNOFF_VDD": "0.7"}
+    with pytest.raises(spicebench.BenchError):
+        spicebench.corner_vmid(env, tmp_path)

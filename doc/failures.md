@@ -157,3 +157,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
   and the reference runs at 2 GHz while the ring is held. In a check at tt (12 ns, with IBN, the
   pump mirrors and the bias core set this way) they stayed within 3 mV of that point, and within
   1 mV after 3 ns.
+- **Transistor runs' logic stuck in ENGAGE.** The bench wrapper that hands the transistor runs
+  over at the first placed edge forces the sequencer's next state to ENGAGE. Released 1 ps after
+  the falling edge, the next-state logic kept the forced value, because nothing it reads had
+  changed since, and the Icarus bench of the wrapper stayed in ENGAGE with the pump off. The
+  force is now released at the falling edge itself, ahead of the state register's update, whose
+  change wakes the next-state logic (`tests/logic/tracking_start_tb.sv`).
