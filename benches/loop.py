@@ -36,8 +36,10 @@ CYCLES = 60                         # longest settling run, in reference cycles 
 FIRST_LOOK = 32                     # cycles before the settling run is first read for lock
 LOOK_EVERY = 1                      # cycles between later reads
 # Each transistor run ends once LOCK has risen after INJECTED injected cycles, or after MOST_INJECTED.
+# The short run at tt reversed at its ninth injected cycle, and ff_cold's pump pulse is about 0.6
+# of tt's, so a run may need up to twelve.
 INJECTED = 6
-MOST_INJECTED = 9
+MOST_INJECTED = 12
 OFF_BALANCE = 3e-12                 # either side of the balance, one transistor run each
 TRANSISTOR_POWER_CYCLES = 4
 HOLD_FALLS = 6                      # reference falls from reset to the ring's release (rtl/biome_ctrl.sv)
