@@ -516,7 +516,7 @@ def acquisition_fit(run, vdd, hand):
     try:
         t, lags, first = acquisition.phase_errors(table["time"], table["ref"], table["fb"], table["inj_en"],
                                                   table["cp_mode"], vdd, run["step_time"])
-        omega, damping, rms = acquisition.fit(t, lags)
+        omega, damping, rms = acquisition.fit(t, lags, FILTER_C2 / FILTER_C1)
     except MeasureError as error:
         print(f"note: no natural frequency or damping fitted to the settling run: {error}")
         return
@@ -524,6 +524,7 @@ def acquisition_fit(run, vdd, hand):
     print(f"note: acquisition: natural frequency {omega / 1e6:.2f} Mrad/s and damping {damping:.3f} fitted to the "
           f"PFD's phase error at {t.size} reference edges from the first that the PFD drives the pump "
           f"({first} after the stepped edge, whose lag it starts from) to handover in the settling run, "
+          f"with the filter's C2 at {FILTER_C2 / FILTER_C1:.3f} of C1, "
           f"{rms * 1e12:.1f} ps rms off the fit; hand figures from the measured gain and a "
           f"{PUMP_CURRENT * 1e6:.0f} uA pump: {hand[0] / 1e6:.1f} Mrad/s and {hand[1]:.2f} "
           f"({gaps[0]:+.0%} and {gaps[1]:+.0%})")

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import least_squares
 
 from .edges import MeasureError, crossings
@@ -62,12 +63,37 @@ def step_response(t, step, omega, damping):
     return free_response(t, step, -2 * damping * omega * step, omega, damping)
 
 
-def fit(t, lags):
+def filter_response(t, step, omega, damping, ratio):
+    """Phase error after a phase step of a charge-pump loop whose filter has C2 across R and C1.
+
+    omega and damping are those of the loop without C2 (C1 and C2 together in omega, R C1 in the
+    damping), and ratio is C2 over C1, which puts the third pole at R C1 C2 / (C1 + C2).
+    """
+    c1 = 1 / (1 + ratio)
+    c2 = ratio * c1
+    coupling = 1 / (2 * damping)
+
+    # States: phase error, and omega times VCTRL and C1's voltage, against omega t
+    system = np.array([[0.0, 1.0, 0.0],
+                       [-1 / c2, -coupling * c1 / c2, coupling * c1 / c2],
+                       [0.0, coupling, -coupling]])
+    start = np.array([step, 0.0, 0.0])
+    scaled = omega * np.asarray(t, float)
+
+    # Modes where they are distinct, the matrix exponential where two nearly coincide
+    values, vectors = np.linalg.eig(system)
+    if np.linalg.cond(vectors) < 1e6:
+        weights = np.linalg.solve(vectors, start)
+        return np.real((vectors[0] * weights) @ np.exp(np.outer(values, scaled)))
+    return np.array([(expm(system * moment) @ start)[0] for moment in scaled])
+
+
+def fit(t, lags, ratio):
     """Natural frequency (rad/s), damping and rms residual (s) of the best fit.
 
-    The fit is the phase-step response of a type-II second-order loop that starts at the first
-    edge, t = 0, from the phase error measured there, so that only the natural frequency and
-    the damping are free.
+    The fit is the phase-step response of the charge-pump loop with its filter's own C2 to C1
+    ratio, started at the first edge, t = 0, from the phase error measured there, so that only
+    the natural frequency and the damping are free.
     """
     t, lags = np.asarray(t, float), np.asarray(lags, float)
     if t.size < LEAST_EDGES or t.size != lags.size:
@@ -78,12 +104,14 @@ def fit(t, lags):
         raise MeasureError(f"the first phase error is at {t[0] * 1e9:.3f} ns, not at the start of the response")
     if abs(lags[0]) == 0:
         raise MeasureError("no phase error at the first edge")
+    if not ratio > 0:
+        raise MeasureError(f"C2 over C1 is {ratio}, not a positive ratio")
 
     span = t[-1]
     scale = abs(lags[0])
 
     def residual(x):
-        return (step_response(t, lags[0], x[0] / span, x[1]) - lags) / scale
+        return (filter_response(t, lags[0], x[0] / span, x[1], ratio) - lags) / scale
 
     best = None
     for damping in (0.5, 1.1, 2.0):

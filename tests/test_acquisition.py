@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from measure.acquisition import fit, phase_errors, step_response
+from measure.acquisition import filter_response, fit, phase_errors, step_response
 from measure.edges import MeasureError
 
 PERIOD = 4e-9
+RATIO = 1.5 / 25                    # C2 over C1
 
 
 def test_response_starts_at_the_step_and_falls_with_twice_damping_times_omega():
@@ -23,11 +24,33 @@ def test_response_is_continuous_through_critical_damping(damping):
     assert np.all(np.isfinite(step_response(t, 1.0, 15e6, damping)))
 
 
+def test_filter_response_without_c2_is_the_second_order_one():
+    t = np.linspace(0, 60e-9, 16)
+    assert filter_response(t, 333e-12, 15e6, 0.9, 1e-7) == pytest.approx(step_response(t, 333e-12, 15e6, 0.9),
+                                                                          abs=1e-15)
+
+
+def test_c2_holds_back_the_first_slope():
+    # The proportional kick charges C2 first, so the phase error starts flat and then falls.
+    t = np.array([0.0, 0.1e-9, 20e-9])
+    values = filter_response(t, 333e-12, 15e6, 0.9, RATIO)
+    assert values[0] == pytest.approx(333e-12)
+    assert (values[0] - values[1]) / 0.1e-9 < 0.1 * 2 * 0.9 * 15e6 * 333e-12
+    assert values[2] < values[0]
+
+
+def test_filter_response_where_two_modes_nearly_coincide():
+    t = np.linspace(0, 60e-9, 16)
+    for damping in np.linspace(0.3, 3.0, 28):
+        values = filter_response(t, 1.0, 15e6, damping, RATIO)
+        assert np.all(np.isfinite(values)) and values[0] == pytest.approx(1.0)
+
+
 @pytest.mark.parametrize("omega, damping", [(15.7e6, 0.9), (31.4e6, 0.45), (8e6, 1.6)])
 def test_fit_recovers_a_known_loop(omega, damping):
     t = np.arange(20) * PERIOD
-    lags = step_response(t, 333e-12, omega, damping)
-    found = fit(t, lags)
+    lags = filter_response(t, 333e-12, omega, damping, RATIO)
+    found = fit(t, lags, RATIO)
     assert len(found) == 3
     assert found[0] == pytest.approx(omega, rel=0.02)
     assert found[1] == pytest.approx(damping, rel=0.02)
@@ -35,60 +58,62 @@ def test_fit_recovers_a_known_loop(omega, damping):
 
 
 def test_fit_starts_from_the_first_edge_with_no_dead_time():
-    # A response that starts two edges late is not absorbed: it leaves a residual and a damping far off.
+    # A response that starts two edges late is not absorbed: it leaves a residual and a loop far off.
     t = np.arange(20) * PERIOD
-    late = step_response(np.maximum(t - 2 * PERIOD, 0), 333e-12, 15e6, 0.9)
-    found = fit(t, late)
-    assert found[1] < 0.6
+    late = filter_response(np.maximum(t - 2 * PERIOD, 0), 333e-12, 15e6, 0.9, RATIO)
+    found = fit(t, late, RATIO)
+    assert found[0] < 0.8 * 15e6
     assert found[2] > 5e-12
 
 
 def test_fit_takes_the_first_error_as_the_step():
     t = np.arange(20) * PERIOD
-    lags = step_response(t, 333e-12, 15e6, 0.9)
+    lags = filter_response(t, 333e-12, 15e6, 0.9, RATIO)
     lags[0] = 2 * 333e-12
-    assert fit(t, lags)[2] > 5e-12
+    assert fit(t, lags, RATIO)[2] > 5e-12
     with pytest.raises(MeasureError, match="start of the response"):
-        fit(t + PERIOD, step_response(t, 333e-12, 15e6, 0.9))
+        fit(t + PERIOD, lags, RATIO)
 
 
 def test_fit_tells_a_loop_twice_as_fast_and_a_step_of_either_sign():
     t = np.arange(20) * PERIOD
-    slow = fit(t, step_response(t, 333e-12, 15e6, 0.9))
-    fast = fit(t, step_response(t, -333e-12, 30e6, 0.9))
+    slow = fit(t, filter_response(t, 333e-12, 15e6, 0.9, RATIO), RATIO)
+    fast = fit(t, filter_response(t, -333e-12, 30e6, 0.9, RATIO), RATIO)
     assert fast[0] / slow[0] == pytest.approx(2, rel=0.02)
     assert fast[1] == pytest.approx(0.9, rel=0.02)
-    reversed_order = fit(t, step_response(t, 333e-12, 30e6, 0.9))
-    assert reversed_order[0] == pytest.approx(fast[0], rel=1e-3)
+    positive = fit(t, filter_response(t, 333e-12, 30e6, 0.9, RATIO), RATIO)
+    assert positive[0] == pytest.approx(fast[0], rel=1e-3)
 
 
 def test_fit_tells_damping_apart():
     t = np.arange(20) * PERIOD
-    light = fit(t, step_response(t, 333e-12, 15e6, 0.45))
-    heavy = fit(t, step_response(t, 333e-12, 15e6, 0.9))
+    light = fit(t, filter_response(t, 333e-12, 15e6, 0.45, RATIO), RATIO)
+    heavy = fit(t, filter_response(t, 333e-12, 15e6, 0.9, RATIO), RATIO)
     assert heavy[1] / light[1] == pytest.approx(2, rel=0.03)
 
 
 def test_fit_reports_its_residual():
     t = np.arange(20) * PERIOD
-    lags = step_response(t, 333e-12, 15e6, 0.9) + np.where(np.arange(20) % 2, 2e-12, -2e-12)
+    lags = filter_response(t, 333e-12, 15e6, 0.9, RATIO) + np.where(np.arange(20) % 2, 2e-12, -2e-12)
     lags[0] = 333e-12
-    assert fit(t, lags)[2] == pytest.approx(2e-12, rel=0.3)
+    assert fit(t, lags, RATIO)[2] == pytest.approx(2e-12, rel=0.3)
 
 
 def test_fit_refuses_too_few_and_garbled_errors():
     t = np.arange(5) * PERIOD
     with pytest.raises(MeasureError):
-        fit(t, step_response(t, 333e-12, 15e6, 0.9))
+        fit(t, filter_response(t, 333e-12, 15e6, 0.9, RATIO), RATIO)
     t = np.arange(10) * PERIOD
-    lags = step_response(t, 333e-12, 15e6, 0.9)
+    lags = filter_response(t, 333e-12, 15e6, 0.9, RATIO)
+    with pytest.raises(MeasureError, match="ratio"):
+        fit(t, lags, 0.0)
     lags[3] = np.nan
     with pytest.raises(MeasureError):
-        fit(t, lags)
+        fit(t, lags, RATIO)
     with pytest.raises(MeasureError):
-        fit(t, lags[:-1])
+        fit(t, lags[:-1], RATIO)
     with pytest.raises(MeasureError):
-        fit(t, np.zeros(10))
+        fit(t, np.zeros(10), RATIO)
 
 
 def pulses(times, width, time):

@@ -216,66 +216,127 @@ and no output is unknown after reset.
 ## Closed loop
 
 The loop bench (`benches/loop.py`, command bench `loop`) measures the closed loop at each corner
-in two runs, as the specification allows where the whole transistor deck would take over 30
-minutes a corner. Both start from block runs of the same bench on transistors. The ring alone,
-in one session at the band sweeps' 4 ps limit, gives the band nearest 4 GHz at VMID by bisection
-on the band code and the VCTRL that gives 4.000 GHz in it, with the tuning curve around it. The balance run (ring, divider, window generator, sampler and output buffer,
-injection on, VCTRL at that value) gives the trim code at which the sampler's decision changes
-sign, and TRIM is preset to it.
+in three runs, as the specification allows where the whole transistor deck would take over 30
+minutes a corner. All three start from block runs of the same bench on transistors. A DC run of
+the bias gives the corner's own VMID (0.3250 V at tt, 0.3088 V at ss_hot and 0.3412 V at ff_cold).
+The ring alone, in one session at the band sweeps' 4 ps limit, gives the band nearest 4 GHz at that
+VMID by bisection on the band code and the VCTRL that gives 4.000 GHz in it, with the tuning curve
+around it. The balance run (ring, divider, window generator, sampler and output buffer, injection
+on, VCTRL at that value) gives the trim code at which the sampler's decision changes sign, and
+TRIM is preset to it. The period and divider benches pick their bands at the same VMID.
 
 | Run | Blocks | Start | End | Figures |
 |---|---|---|---|---|
 | Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, loop.hold_error_ps, natural frequency and damping |
-| Transistor | every block transistors | reference in phase on the second FB edge, the logic in tracking with LOCK high from that edge's fall, VCTRL preset for 3 ps of injected-cycle error off the balance code's own | 10 injected cycles after the first injected edge | loop.count_errors, loop.sign_errors, loop.power_mw |
+| Transistor, long | every block transistors | reference in phase on the second FB edge, handed over to injection at that edge's fall, VCTRL preset for 3 ps of injected-cycle error above the balance code's own | LOCK has risen after at least 6 injected cycles, or 12 injected cycles | loop.count_errors, loop.sign_errors, loop.power_mw, PB against EARLY |
+| Transistor, short | the same | the same, 3 ps below the balance code's own error | the same | the same |
 
-The behavioural oscillator and divider are the only behavioural parts. In both runs the logic
+The lock rows start from the specification's bench preset: band, TRIM and VCTRL at the corner's
+4 GHz values, set by the bench. The product never holds this state itself, because PRESET can only
+set VMID and every enable and every loss of lock goes through band search. With the pump parked
+its leakage moves C1 (table below), so even a state that the loop once held does not keep.
+`make loop-preset-ss` runs the settling run at ss_hot from VMID instead (below).
+
+The behavioural oscillator and divider are the only behavioural parts. In every run the logic
 runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
 at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
 their operating point at the corner, from a DC run of the bias and pump alone, because from a
 1 ns supply ramp the pump's NMOS mirror is still at 81% of its operating point 30 ns later at
-tt (design failures). The logic releases the ring
-at the reference's sixth falling edge, with the reference at 2 GHz until then. The reference
-then stays low until the bench places its edges against the first FB edge that the run shows, in
-an ngspice session paused for the purpose. In the transistor run the logic is the product's
-compiled with a bench wrapper (`benches/biome_ctrl_tracking.sv`) that moves the sequencer to
-TRACK and sets LOCK at the first placed edge's fall, as after the first reversal, so the next
-edge is injected at low gain. The two runs have
-no part in common, so the bench runs them side by side. Both use trapezoidal integration at a
-2 ps step limit, and a loop run that dies of the simulator's runaway is repeated from its start at
-1.4 ps. The balance run starts at 1.7 ps, since at ff_cold it lost its time step at 2.0 ps.
+tt (design failures). The logic releases the ring at the reference's sixth falling edge, with the
+reference at 2 GHz until then. The reference then stays low until the bench places its edges
+against the first FB edge that the run shows, in an ngspice session paused for the purpose.
+
+In the transistor runs the logic is the product's compiled with a bench wrapper
+(`benches/biome_ctrl_tracking.sv`) that moves the sequencer to ENGAGE at the first placed edge's
+fall, as after four IN_WIN cycles. Everything after that is the product's own sequence: the first
+injected decision is dropped and its pulse withheld, because the first injected edge still finds
+the ring's own edge where the placement (like the PFD) left it, and PULL_IN follows at high gain
+with LOCK low until the decisions first reverse, when LOCK rises and the gain drops. Each run must
+cross the balance and reverse, so a sampler that keeps its first decision or a pump with one dead
+half cannot pass. The three runs have no part in common, so the bench runs them side by side.
+All use trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's
+runaway is repeated from its start at 1.4 ps. The balance run starts at 1.7 ps, since at ff_cold
+it lost its time step at 2.0 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
 the last time with injection on. The hold error is the largest injected-cycle error after it. A
 count error is an injected span other than 16 ring cycles, or a reference cycle with injection on
-in which SEL did not open exactly once. A sign error is a tracking decision whose change of C1
-lengthens its own injected cycle's measured error, judged where that error is above 1 ps.
+in which SEL did not open exactly once. A tracking decision is judged where its own injected
+cycle's measured error is above 1 ps, and it is right only if its pulse moves C1 the way that
+shortens that error by at least half a step. A step is the change of C1 that a full pulse makes
+at that gain: the tracking current into C1 with PB held high (a DC run of the bias and pump at the
+corner) times the run's median PB width, over C1. The sign figure is the sum of wrong decisions of
+both transistor runs, and it is printed only when both runs reversed and decisions of both signs
+were judged. The count figure and the power are the worse of the two runs, and the power is the
+mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From one CI run of `.ci/run` on a clean clone of the present benches (`signoff run`, schematic).
-Lock, the cycles after it and the hold error come from the settling run, the count and sign
-errors and the power from the transistor run.
+From the loop bench at tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic)
+with the present benches. Lock, the cycles after it and the hold error come from the settling run,
+the count and sign errors and the power from the two transistor runs. ss_hot and ff_cold were not
+run with the present bench, and their row is from the CI run of the earlier bench, whose single
+transistor run started in tracking at low gain 3 ps long and never crossed the balance.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (9) | 0.519 mW |
-| ss_hot | 4, 0.3654 V, 3.69 GHz/V | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9) | 0.424 mW |
-| ff_cold | 16, 0.3341 V, 5.09 GHz/V | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9) | 0.664 mW |
+| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
+| ss_hot, earlier bench | 4, 0.3654 V, 3.69 GHz/V | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9, one sign) | 0.424 mW |
+| ff_cold, earlier bench | 16, 0.3341 V, 5.09 GHz/V | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9, one sign) | 0.664 mW |
 
-In the settling run the first injected-cycle error that the run shows after handover, in cycle 20
-(tt), 23 (ss_hot) and 21 (ff_cold), was 7.7, 4.6 and 9.5 ps short. High-gain tracking pulled it
-in by about 0.9, 1.2 and 0.7 ps a cycle until the decisions reversed and LOCK rose. At ff_cold,
-where the pump pulse is narrowest (finding 18 of the design review), that takes longest. After
-lock the error settled near +0.7 to +1.0 ps at tt, +1.2 to +1.5 ps at ff_cold, and near 0 ps at
-ss_hot after a swing to +2.5 ps. The settling run's own count of sign errors (0 of 18 judged at
-tt, 0 of 14 at ss_hot, 7 of 30 at ff_cold) is not a figure, since decisions within a picosecond
-of its balance read wrong where it settles off the transistor deck's.
+In the settling run at tt the first injected-cycle error that the run shows after handover, in
+cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
+decisions reversed in cycle 29 and LOCK rose in cycle 30. After lock the error settled near +0.7
+to +1.0 ps. In the earlier CI run the first errors after handover were 4.6 ps short at ss_hot
+(cycle 23) and 9.5 ps short at ff_cold (cycle 21), pulled in by about 1.2 and 0.7 ps a cycle. The
+settling run's own count of wrong decisions (0 of 18 judged at tt) is not a figure, since decisions
+within a picosecond of its balance can read wrong where it settles off the transistor deck's.
 
-The transistor run started 2.9 ps (tt), 1.8 ps and then 2.8 ps (ss_hot) and 2.8 ps (ff_cold) long, every judged
-decision moved C1 the right way, and every injected span held 16 ring cycles. At tt its first
-attempt at 2.0 ps died of the simulator's runaway at 51.5 ns and the 1.4 ps retry reached its
-end. At ff_cold the balance run's first attempt at 1.7 ps died at 9.1 ns and its 1.4 ps retry
-reached its end.
+### Transistor runs at tt
+
+Both runs reached their ends at the 2.0 ps limit, and every injected span held 16 ring cycles with
+one SEL opening a cycle. The error of each injected cycle, from the first that follows an injected
+one, was:
+
+| Run | Preset | Injected-cycle errors (ps) | Decisions judged, wrong | LOCK |
+|---|---|---|---|---|
+| long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
+| short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
+
+The errors start about 0.45 ps below the preset in both runs, and the first steps are small
+because VCTRL follows C1 through R with C2 (about 6.5 ns). Every pulse moved C1 by 0.167 to
+0.171 mV against a step of 0.169 mV (20.11 µA for 209.8 ps into 25 pF). PB was 209.8 ps wide in
+every decision, so a decision moves the injected cycle by 0.78 ps at high gain and 0.20 ps at low
+gain (the measured gain of 4.92 GHz/V, C1 against C1 and C2 together).
+
+PB against EARLY, measured in the same runs from EARLY's crossing of 10% or 90% of the supply:
+
+| Decision | EARLY | PB after STB | PB after EARLY settled |
+|---|---|---|---|
+| short, first pumped (after the dropped one) | falls | 49.3 ps | 12.3 ps |
+| long, reversal (+0.26 ps from balance) | falls | 49.3 ps | 1.5 ps |
+| short, reversal (-0.16 ps from balance) | rises | 49.3 ps | -18.9 ps |
+
+Every other decision held EARLY from the one before, so PB's start is measured against EARLY only
+where EARLY moved. Near balance PB starts before EARLY has settled, by 18.9 ps in the worst case,
+against the 20 ps after it that the window generator's design numbers ask. This is finding 27 of
+the design review, seen on the whole transistor deck, and it stands in `signoff/pending`.
+
+### C1 drift with the pump parked
+
+The leakage into C1 and VCTRL comes from the same DC run of the bias and pump with the pump parked
+(tracking mode, CP_GAIN 00, PB low) and C1 at the corner's 4 GHz voltage. It is given over C1 and
+C2 together, since with the pump parked both nodes drift together. A positive rate raises C1.
+
+| Corner | Leakage into C1 and VCTRL | Drift | Over a 10 µs sleep | Run |
+|---|---|---|---|---|
+| tt | +0.164 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
+| ss_hot | +20.0 nA | +0.63 mV/µs | +6.3 mV | the bench's bias deck with the corner's models, supply, temperature and scales, outside signoff |
+| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | the same |
+
+At ss_hot 6.3 mV moves the ring by 23 MHz (3.69 GHz/V), which is about 23 ps of injected-cycle
+error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
+start from.
 
 The behavioural oscillator now models the two effects of the transistor ring that an earlier cut
 left out (design failures): the cycle after an injected edge is about 1.04 ps shorter than the
