@@ -48,8 +48,8 @@ corner and wire load.
 | Lock, every corner | 40 cycles | 30 (tt), 28 (ss_hot), 37 (ff_cold) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
 | Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 2.52 ps (ss_hot), 1.84 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
+| Count and sign errors | 0 | 0 and 0 at tt (8 decisions judged, 3 calling for C1 to fall and 5 to rise); 0 and 0 at ss_hot and ff_cold with the earlier single run, whose decisions were all of one sign | loop bench, transistor runs, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold, earlier bench) | transistor runs, schematic |
 | Injected-cycle period error after trim | 2 ps | 0.48 ps (tt), 0.48 ps (ss_hot), 0.58 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
@@ -58,18 +58,24 @@ corner and wire load.
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
 corner (divider bench, a row of the project's own configuration).
 
-The loop bench measures the closed loop in two runs at each corner. The settling run has a
+The loop bench measures the closed loop in three runs at each corner, after picking the band
+nearest 4 GHz at the corner's own VMID (from a DC run of the bias). The settling run has a
 behavioural oscillator and divider, fitted at the corner to the bench's own ring and balance runs
 on transistors, and every other block on transistors. It steps the reference 30° late and runs
-until LOCK has held 16 injected cycles. The transistor run has every block on transistors, starts
-in tracking with LOCK high and the loop 3 ps off its balance, and runs 10 injected cycles. The
-behavioural oscillator and divider of the settling run are the only behavioural parts, and the
-logic runs in Icarus through d_cosim in both runs. Both runs start with the bias at its operating
-point. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt` runs the whole
-transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps), and
-`doc/datasheet.md` gives its result beside the settling run's, both runs by corner, each fitted
-figure beside its transistor run, and the acquisition's natural frequency and damping beside the
-hand figures.
+until LOCK has held 16 injected cycles. Two transistor runs have every block on transistors and
+are handed over to injection at their first reference edge, one 3 ps long and one 3 ps short of
+the balance. Each runs at high gain until the decisions reverse and LOCK rises (6 to 12 injected
+cycles), and gives the count errors, the sign errors (a decision must move C1 at least half a
+pump step the right way, and both signs must be judged) and the power. The bench also measures
+PB's start against EARLY in every decision and C1's drift with the pump parked. The behavioural
+oscillator and divider of the settling run are the only behavioural parts, and the logic runs in
+Icarus through d_cosim in every run. All runs start from the specification's bench preset (band,
+TRIM and VCTRL at the corner's 4 GHz values, the bias at its operating point), which the product
+never holds itself. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt`
+runs the whole transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps),
+and `make loop-preset-ss` runs the settling run at ss_hot from VMID, the product's own start.
+`doc/datasheet.md` gives the runs by corner, each fitted figure beside its transistor run, and
+the acquisition's natural frequency and damping beside the hand figures.
 
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
@@ -87,8 +93,9 @@ targets are:
 | Target | What it does |
 |---|---|
 | `make ci` | installs, builds, runs the tests, then `signoff run signoff/biome_pulse.toml` whole, and prints `signoff/pending` (this is what `.ci/run` calls) |
-| `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the transistor run) and writes the settling run's lock transient `doc/lock.png` |
-| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor run is left out; writes `doc/lock_whole.png` (about 43 CPU-minutes) |
+| `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the two transistor runs) and writes the settling run's lock transient `doc/lock.png` |
+| `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor runs are left out; writes `doc/lock_whole.png` (about 43 CPU-minutes) |
+| `make loop-preset-ss` | the loop bench at ss_hot with the settling run alone, started with VCTRL and C1 at the corner's VMID in the band nearest 4 GHz there |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 
@@ -135,3 +142,12 @@ of 40 minutes and about 190 CPU-minutes. It ended `SIGNOFF OPEN`, with every fai
 pending list and the planted fault caught. The loop bench at ff_cold sets the wall time. Where
 the runaway strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs
 and not in others.
+
+The loop bench with its two transistor runs has been run at tt only (`signoff sim`, on this
+machine while other runs shared it). It took 22.8 minutes of wall time: about 5 minutes for the
+ring session, the bias runs, the balance run (212 CPU-s) and the fits, then the settling run (17.6
+minutes) beside the long and short transistor runs (6.8 and 8.6 minutes), about 38 CPU-minutes
+in all against the earlier bench's 50.6 at tt (whose transistor run needed its 1.4 ps retry) and
+34.1 to 43.9 at the other corners. The two transistor runs together take about 15 minutes where
+the single 10-cycle run took 10.5 without a retry, because each spends about 15 ns before its
+first placed edge while the divider counts out its power-up state.

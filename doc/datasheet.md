@@ -212,6 +212,10 @@ first decision early and every later one late there is no reversal and no LOCK, 
 00 over the first injected edge; with three early decisions and then a late one, LOCK rises at
 the fourth injected edge; after a loss of lock the second handover drops its first decision too;
 and no output is unknown after reset.
+`tests/logic/tracking_start_tb.sv` checks the loop bench's wrapper for its transistor runs: ENGAGE
+after the first placed edge with the pump off, PULL_IN at high gain with LOCK low, and LOCK with
+low gain only at the first real reversal, though the dropped first decision disagrees with the
+next three.
 
 ## Closed loop
 
@@ -385,31 +389,34 @@ the loop takes up in VCTRL. The fit and check cost about one CPU-minute a corner
 
 ### Acquisition
 
-The bench fits the phase-step response of a type-II second-order loop, after a dead time, to the
-PFD's phase error (REF's lag behind FB) at each reference edge of acquisition in the settling run,
-and prints it beside the hand figures from the measured ring gain, a 20 µA pump and the filter at
-the corner.
+The bench fits the loop's response to a phase step to the PFD's phase error (REF's lag behind
+FB) at each reference edge of acquisition in the settling run, and prints it beside the hand
+figures from the measured ring gain, a 20 µA pump and the filter at the corner. The logic keeps
+the pump parked over the first two reference edges after the ring's release, so the response
+starts at the third edge after the stepped one, from the lag measured there, and only the natural
+frequency and the damping are free. The model is the charge-pump loop with the filter's own C2
+across R and C1 (C2 at 0.06 of C1, a third pole at R C1 C2 / (C1 + C2), 6.5 ns at tt), because a
+PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 
-| Corner | Fitted natural frequency, damping, dead time (rms off the fit) | Hand figures |
-|---|---|---|
-| tt | 17.9 Mrad/s, 0.72, 4.9 ns (3.0 ps) | 15.2 Mrad/s, 0.88 |
-| ss_hot | 13.6 Mrad/s, 0.74, 6.5 ns (3.2 ps) | 12.0 Mrad/s, 1.00 |
-| ff_cold | 18.1 Mrad/s, 0.62, 2.4 ns (1.6 ps) | 17.3 Mrad/s, 0.64 |
+| Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
+|---|---|---|---|
+| tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
 
-The figures are from the CI run. The loop pulls in 5 to 17% faster and less damped than the hand
-figures. In the CI run of the first split, which started the bias from a supply ramp, the gap
-was 25 to 40%. A tt run with the bias settled and the reference at 1 GHz during the hold fitted
-21.5 Mrad/s and 0.60, so the fit moves by about 20% with the start of the run and is not a
-reliable measure of the loop gain yet. The gap stands in `signoff/pending`, and the real-number
-model will take its gains from the block runs, not from these hand figures.
+The fit lies 7% above the hand figures in natural frequency and 19% below them in damping, both
+within the 20% that the specification allows between model and transistors. A second-order
+response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
+which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
+time stood for C2's pole. The fit has not been run at ss_hot and ff_cold, so the gap stays in
+`signoff/pending`, and the real-number model will take its gains from the block runs, not from
+these hand figures.
 
 ### Whole transistor deck at tt
 
 `make loop-tt` runs the settling run on the whole transistor deck for up to 60 cycles, the run
 that the split stands in for. Its run on the committed benches after the CI run (clean clone,
 schematic, 2.0 ps, reached its end, with the same start as the CI's settling run) locked in 29
-cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors and
-0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
+cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors (by
+the earlier rule, with no half step) and 0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
 lock the error settled near +0.2 to +0.4 ps. The CI's settling run at tt locked in 30 cycles,
 held within 1.83 ps and settled near +0.7 to +1.0 ps, the offset that `settle_model_offset`
 records. The whole run took 38 CPU-minutes on an otherwise nearly idle machine (43 with the
