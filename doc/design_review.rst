@@ -237,3 +237,36 @@ of the simulator's Newton iterations through the loop deck.
      - thin select-window margin
      - Not fixed yet. The margin must be widened or shown at both wire loads at every corner.
      - doubled-wire table (not run yet)
+   * - 25
+     - The loop bench started VCTRL and C1 at the ring session's exact 4 GHz voltage, which
+       PRESET cannot produce, and its band search counted at 0.325 V at every corner.
+     - lock from the product's own preset untested, band step at ss_hot wrong
+     - Every bench's band search counts at the corner's own VMID, from a DC run of the bias
+       (0.3250, 0.3088 and 0.3412 V). The lock rows keep the bench preset and the datasheet says
+       so. ``make loop-preset-ss`` runs the settling run from VMID at ss_hot.
+     - loop, period and divider benches; ``make loop-preset-ss``
+   * - 26
+     - The transistor run started 3 ps long at low gain and never crossed the balance, so every
+       judged decision called for one direction, and a stuck sampler or a dead pump half passed.
+     - lock_sign passed by construction
+     - Two transistor runs, 3 ps long and 3 ps short, handed over at high gain as the product
+       does. Each must reverse, a decision is right only if it moves C1 half a pump step the
+       right way, and the sign figure needs decisions of both signs.
+     - ``tests/test_loop.py`` (one sign gives no figure, half a step, a known mix in both
+       orders); loop bench at tt: both runs reversed, 0 wrong of 3 down and 5 up
+   * - 28
+     - The acquisition fit freed a dead time with the natural frequency and damping, so the
+       three traded against each other.
+     - acquisition gain unknown
+     - The fit starts at the first edge that the PFD drives, from the lag there, and models the
+       filter's C2 pole, which the dead time stood for. Natural frequency and damping alone are
+       free.
+     - ``tests/test_acquisition.py``; loop bench at tt: 16.35 Mrad/s and 0.713 against hand
+       figures of 15.2 and 0.88
+   * - 31
+     - The lock rows' start is not a state that the product reaches, and a parked pump leaks
+       into C1.
+     - a datasheet claim with no run behind it
+     - The datasheet calls the start the specification's bench preset and gives C1's drift with
+       the pump parked at each corner (+0.0062, +0.63 and -0.0049 mV a microsecond).
+     - loop bench's bias run at every corner; ``make loop-preset-ss``
