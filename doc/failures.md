@@ -163,3 +163,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
   changed since, and the Icarus bench of the wrapper stayed in ENGAGE with the pump off. The
   force is now released at the falling edge itself, ahead of the state register's update, whose
   change wakes the next-state logic (`tests/logic/tracking_start_tb.sv`).
+- **Divider bench found no bias.** With its band search moved to the corner's own VMID, the
+  divider bench's DC run of the bias stopped at ss_hot with an unknown subcircuit, because the
+  bench's cell list held only the ring and divider. The divider and period benches now list the
+  bias too.
