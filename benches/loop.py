@@ -538,12 +538,10 @@ def report_settling(settle):
         show(name, result[name], "settling run")
     if result["locked"]:
         print(f"note: settling run: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
-    else:
-        print("note: settling run: no lock")
     for flag in result["flags"]:
         print(f"note: settling run: {flag}")
-    errors = ", ".join(f"{cycle}: {error:+.2f}" for cycle, error in result["errors"])
-    print(f"note: settling run: injected-cycle errors by reference cycle {errors} ps")
+    errors = ", ".join(f"{cycle}: {error:+.2f} ps" for cycle, error in result["errors"]) or "none"
+    print(f"note: settling run: injected-cycle errors by reference cycle {errors}")
     print(f"note: settling run (behavioural oscillator and divider): {result['count_errors']} count errors, "
           f"{result['sign_wrong']} wrong of {result['decisions']} judged decisions, not figures")
 
@@ -705,7 +703,7 @@ def main():
         print(f"note: settling run from VMID: VCTRL and C1 start at {vmid:.4f} V, {(vmid - vctrl) * 1e3:+.1f} mV "
               f"from the 4 GHz voltage in band {band}")
         report_settling(settle)
-        acquisition_fit(settle, vdd, hand_figures(kvco))
+        print("note: no acquisition fit, since this run starts with a frequency error and not a phase step alone")
         return
 
     balanced = found["errors_ps"][trim] * 1e-12

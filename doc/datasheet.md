@@ -342,6 +342,28 @@ At ss_hot 6.3 mV moves the ring by 23 MHz (3.69 GHz/V), which is about 23 ps of 
 error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
 start from.
 
+### Start from VMID at ss_hot
+
+`make loop-preset-ss` runs the loop bench at ss_hot with the settling run alone, started with
+VCTRL and C1 at the corner's VMID (0.3088 V) as PRESET leaves them, in the band nearest 4 GHz at
+VMID, with the reference stepped 30° late as in the settling run. Its one run (schematic, 2.0 ps
+limit, reached its end) did not lock in 60 cycles:
+
+| Figure | Value |
+|---|---|
+| Band nearest 4 GHz at VMID, and its frequency there | 3 (4.198 GHz, band 4 runs at 3.775 GHz) |
+| VCTRL for 4 GHz in band 3 | 0.2631 V, 45.7 mV below VMID |
+| Lock | none in 60 cycles, injection never enabled |
+| PFD phase error (REF's lag behind FB) | 344 ps at the step, 1.47 ns at its peak near cycle 14, 433 ps in cycle 60 |
+| C1 in cycle 60 | 0.2716 V, still 8.5 mV above the 4 GHz voltage |
+
+The ring starts 4.9% fast, so the phase error grows to more than a third of a period before the
+pump has moved C1 far enough, and the PFD then pulls it in at about 25 ps a cycle. The run shows
+that the 40-cycle lock of the specification is not met from the product's own start at ss_hot,
+which goes through band search and PRESET. The bands near 4 GHz at ss_hot are 11 to 16% apart,
+so VMID can leave the ring up to 8% off. This stands in `signoff/pending` (`preset_start`). The
+run took 22.6 minutes of wall time (the settling run about 18 of them).
+
 The behavioural oscillator now models the two effects of the transistor ring that an earlier cut
 left out (design failures): the cycle after an injected edge is about 1.04 ps shorter than the
 rest at tt and ss_hot and 0.83 ps at ff_cold, and a REF edge with SEL low moves the ring by 0 to
