@@ -285,8 +285,13 @@ transistor run started in tracking at low gain 3 ps long and never crossed the b
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
 | tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
-| ss_hot, earlier bench | 4, 0.3654 V, 3.69 GHz/V | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9, one sign) | 0.424 mW |
-| ff_cold, earlier bench | 16, 0.3341 V, 5.09 GHz/V | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9, one sign) | 0.664 mW |
+| ss_hot, earlier bench | 4, 0.3654 V, 3.69 GHz/V (now 3, 0.2631 V, 4.19 GHz/V, TRIM 28) | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9, one sign) | 0.424 mW |
+| ff_cold, earlier bench | 16, 0.3341 V, 5.09 GHz/V (band picked at 0.325 V) | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9, one sign) | 0.664 mW |
+
+At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
+4.198 GHz there, with 0.2631 V for 4 GHz and TRIM 28 (the ring session and balance run of
+`make loop-preset-ss`), where the earlier bench picked band 4 at 0.325 V. The lock rows have not
+been run at ss_hot from that start.
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
 cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
@@ -335,11 +340,11 @@ C2 together, since with the pump parked both nodes drift together. A positive ra
 | Corner | Leakage into C1 and VCTRL | Drift | Over a 10 µs sleep | Run |
 |---|---|---|---|---|
 | tt | +0.164 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
-| ss_hot | +20.0 nA | +0.63 mV/µs | +6.3 mV | the bench's bias deck with the corner's models, supply, temperature and scales, outside signoff |
-| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | the same |
+| ss_hot | +20.7 nA | +0.65 mV/µs | +6.5 mV | loop bench at ss_hot (`make loop-preset-ss`), C1 at 0.2631 V |
+| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | the bench's bias deck with the corner's models, supply, temperature and scales, outside signoff, C1 at 0.3341 V |
 
-At ss_hot 6.3 mV moves the ring by 23 MHz (3.69 GHz/V), which is about 23 ps of injected-cycle
-error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
+At ss_hot 6.5 mV moves the ring by 27 MHz (4.19 GHz/V in band 3), which is about 27 ps of
+injected-cycle error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
 start from.
 
 ### Start from VMID at ss_hot
