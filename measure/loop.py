@@ -186,9 +186,9 @@ def sign_decisions(table, vdd, rises, edges, errors, pump):
     decisions = []
     for start, end, gain in pulses:
         strobe, early, settled = early_timing(table, vdd, start, end)
+        change = float(np.interp(end + PULSE_TAIL, time, vc1) - np.interp(start, time, vc1))
         decision = {"start": start, "width": end - start, "gain": gain, "early": early, "strobe": strobe,
-                    "settled": settled, "error": None, "change": None, "right": None}
-        decision["change"] = float(np.interp(end + PULSE_TAIL, time, vc1) - np.interp(start, time, vc1))
+                    "settled": settled, "error": None, "change": change, "right": None}
 
         # own injected cycle
         k = np.searchsorted(rises, start) - 1
