@@ -560,8 +560,9 @@ def report_transistor(runs, pump, vdd, op, free_period):
     margins = []
     for name, run in runs.items():
         result = run["result"]
+        # Lock and the sign of the judged decisions belong to the pair, not to one run.
         for flag in result["flags"]:
-            if flag != "no lock" and not flag.startswith("LOCK"):
+            if flag != "no lock" and not flag.startswith("LOCK") and "no sign figure" not in flag:
                 print(f"note: {name}: {flag}")
         errors = ", ".join(f"{error:+.2f}" for _, error in result["errors"])
         print(f"note: {name}: injected-cycle errors {errors} ps; {result['span_errors']} injected spans not of "
