@@ -276,17 +276,18 @@ mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From the loop bench at tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`, schematic)
-with the present benches. Lock, the cycles after it and the hold error come from the settling run,
-the count and sign errors and the power from the two transistor runs. ss_hot and ff_cold were not
-run with the present bench, and their row is from the CI run of the earlier bench, whose single
-transistor run started in tracking at low gain 3 ps long and never crossed the balance.
+From the loop bench at tt and ff_cold (`signoff sim signoff/biome_pulse.toml loop --corner tt`,
+and the same at ff_cold, schematic) with the present benches. Lock, the cycles after it and the
+hold error come from the settling run, the count and sign errors and the power from the two
+transistor runs. ss_hot was not run with the present bench, and its row is from the CI run of the
+earlier bench, whose single transistor run started in tracking at low gain 3 ps long and never
+crossed the balance.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
 | tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
 | ss_hot, earlier bench | 4, 0.3654 V, 3.69 GHz/V (now 3, 0.2631 V, 4.19 GHz/V, TRIM 28) | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9, one sign) | 0.424 mW |
-| ff_cold, earlier bench | 16, 0.3341 V, 5.09 GHz/V (band picked at 0.325 V) | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9, one sign) | 0.664 mW |
+| ff_cold | 16, 0.3341 V, 5.08 GHz/V | 15 | 36 cycles | 16 | 1.72 ps | 0, 0 (5 down, 5 up) | 0.665 mW |
 
 At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
 4.198 GHz there, with 0.2631 V for 4 GHz and TRIM 28 (the ring session and balance run of
@@ -296,40 +297,56 @@ been run at ss_hot from that start.
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
 cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
 decisions reversed in cycle 29 and LOCK rose in cycle 30. After lock the error settled near +0.7
-to +1.0 ps. In the earlier CI run the first errors after handover were 4.6 ps short at ss_hot
-(cycle 23) and 9.5 ps short at ff_cold (cycle 21), pulled in by about 1.2 and 0.7 ps a cycle. The
-settling run's own count of wrong decisions (0 of 18 judged at tt) is not a figure, since decisions
-within a picosecond of its balance can read wrong where it settles off the transistor deck's.
+to +1.0 ps. At ff_cold the first error, in cycle 20, was 10.1 ps short and was pulled in by about
+0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
+rose in cycle 36, and the error then settled near +1.2 to +1.5 ps. In the earlier CI run the first
+error after handover at ss_hot was 4.6 ps short (cycle 23), pulled in by about 1.2 ps a cycle. The
+settling run's own count of wrong decisions (0 of 18 judged at tt, 7 of 30 at ff_cold) is not a
+figure, since decisions within a picosecond of its balance can read wrong where it settles off the
+transistor deck's.
 
-### Transistor runs at tt
+### Transistor runs
 
-Both runs reached their ends at the 2.0 ps limit, and every injected span held 16 ring cycles with
-one SEL opening a cycle. The error of each injected cycle, from the first that follows an injected
-one, was:
+Every run at tt and ff_cold reached its end at the 2.0 ps limit, and every injected span held 16
+ring cycles with one SEL opening a cycle. The error of each injected cycle, from the first that
+follows an injected one, was:
 
-| Run | Preset | Injected-cycle errors (ps) | Decisions judged, wrong | LOCK |
+| Corner, run | Preset | Injected-cycle errors (ps) | Decisions judged, wrong | LOCK |
 |---|---|---|---|---|
-| long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
-| short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
+| tt, long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
+| tt, short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
+| ff_cold, long | +3.23 ps, VCTRL 0.33370 V | +3.19, +2.81, +2.32, +1.66, +0.92 | 4 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (38.43 ns) |
+| ff_cold, short | -2.77 ps, VCTRL 0.33252 V | -3.10, -3.08, -2.52, -1.86, -1.18, -0.39, +0.32, +1.06 | 5 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 9th injected edge (50.45 ns) |
 
-The errors start about 0.45 ps below the preset in both runs, and the first steps are small
-because VCTRL follows C1 through R with C2 (about 6.5 ns). Every pulse moved C1 by 0.167 to
-0.171 mV against a step of 0.169 mV (20.11 µA for 209.8 ps into 25 pF). PB was 209.8 ps wide in
-every decision, so a decision moves the injected cycle by 0.78 ps at high gain and 0.20 ps at low
-gain (the measured gain of 4.92 GHz/V, C1 against C1 and C2 together).
+The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). At tt
+every pulse moved C1 by 0.167 to 0.171 mV against a step of 0.169 mV (20.11 µA for 209.8 ps into
+25 pF), and at ff_cold by 0.130 to 0.138 mV against 0.132 mV (21.87 µA for 120.6 ps into 20 pF).
+PB held its width in every decision of a run.
+
+| Corner | PB width | PB after STB | Tracking step, high gain | Tracking step, low gain |
+|---|---|---|---|---|
+| tt | 209.8 ps | 49.3 ps | 0.78 ps | 0.20 ps |
+| ff_cold | 120.6 ps | 32.6 to 32.7 ps | 0.63 ps | 0.16 ps |
+
+The tracking step is the injected-cycle error that one full pulse moves, from the measured
+tracking current, PB width and ring gain, with C1 against C1 and C2 together.
 
 PB against EARLY, measured in the same runs from EARLY's crossing of 10% or 90% of the supply:
 
-| Decision | EARLY | PB after STB | PB after EARLY settled |
+| Corner, decision | Error of its cycle | EARLY | PB after EARLY settled |
 |---|---|---|---|
-| short, first pumped (after the dropped one) | falls | 49.3 ps | 12.3 ps |
-| long, reversal (+0.26 ps from balance) | falls | 49.3 ps | 1.5 ps |
-| short, reversal (-0.16 ps from balance) | rises | 49.3 ps | -18.9 ps |
+| tt, short, first pumped (after the dropped one) | -3.79 ps | falls | 12.3 ps |
+| tt, long, reversal | +0.26 ps | falls | 1.5 ps |
+| tt, short, reversal | -0.16 ps | rises | -18.9 ps |
+| ff_cold, short, first pumped | -3.10 ps | falls | 3.4 ps |
+| ff_cold, long, reversal | +0.92 ps | falls | -4.0 ps |
+| ff_cold, short, reversal | +1.06 ps | rises | -22.1 ps |
 
 Every other decision held EARLY from the one before, so PB's start is measured against EARLY only
-where EARLY moved. Near balance PB starts before EARLY has settled, by 18.9 ps in the worst case,
-against the 20 ps after it that the window generator's design numbers ask. This is finding 27 of
-the design review, seen on the whole transistor deck, and it stands in `signoff/pending`.
+where EARLY moved. Near balance PB starts before EARLY has settled, by 22.1 ps in the worst case
+(ff_cold), against the 20 ps after it that the window generator's design numbers ask. This is
+finding 27 of the design review, seen on the whole transistor deck, and it stands in
+`signoff/pending`. Every one of these pulses still moved C1 the right way by a full step.
 
 ### C1 drift with the pump parked
 
@@ -341,7 +358,7 @@ C2 together, since with the pump parked both nodes drift together. A positive ra
 |---|---|---|---|---|
 | tt | +0.164 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
 | ss_hot | +20.7 nA | +0.65 mV/µs | +6.5 mV | loop bench at ss_hot (`make loop-preset-ss`), C1 at 0.2631 V |
-| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | the bench's bias deck with the corner's models, supply, temperature and scales, outside signoff, C1 at 0.3341 V |
+| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | loop bench at ff_cold |
 
 At ss_hot 6.5 mV moves the ring by 27 MHz (4.19 GHz/V in band 3), which is about 27 ps of
 injected-cycle error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
@@ -428,12 +445,14 @@ PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 | Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
 |---|---|---|---|
 | tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
+| ff_cold | 17.08 Mrad/s, 0.658 (4.9 ps) | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
 
-The fit lies 7% above the hand figures in natural frequency and 19% below them in damping, both
-within the 20% that the specification allows between model and transistors. A second-order
+At tt the fit lies 7% above the hand figures in natural frequency and 19% below them in damping,
+and at ff_cold 1% below and 3% above, all within the 20% that the specification allows between
+model and transistors. A second-order
 response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
 which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
-time stood for C2's pole. The fit has not been run at ss_hot and ff_cold, so the gap stays in
+time stood for C2's pole. The fit has not been run at ss_hot, so the row stays in
 `signoff/pending`, and the real-number model will take its gains from the block runs, not from
 these hand figures.
 
