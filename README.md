@@ -45,11 +45,11 @@ corner and wire load.
 | Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.7% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
-| Lock, every corner | 40 cycles | 30 (tt), 28 (ss_hot, earlier bench), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
+| Lock, every corner | 40 cycles | 30 (tt), 30 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 2.52 ps (ss_hot, earlier bench), 1.72 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at tt (3 judged decisions calling for C1 to fall, 5 to rise) and ff_cold (5 and 5); 0 and 0 at ss_hot with the earlier single run, whose decisions were all of one sign | loop bench, transistor runs, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.42 mW at ss_hot with the earlier bench, 0.665 mW at ff_cold) | transistor runs, schematic |
+| Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 3.30 ps (ss_hot), 1.72 ps (ff_cold) | settling run |
+| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 5 at tt, 6 and 4 at ss_hot, 5 and 5 at ff_cold) | loop bench, transistor runs, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.418 mW at ss_hot, 0.665 mW at ff_cold) | transistor runs, schematic |
 | Injected-cycle period error after trim | 2 ps | 0.48 ps (tt), 0.48 ps (ss_hot), 0.58 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
@@ -143,12 +143,13 @@ pending list and the planted fault caught. The loop bench at ff_cold sets the wa
 the runaway strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs
 and not in others.
 
-The loop bench with its two transistor runs has been run at tt and ff_cold (`signoff sim`, on
+The loop bench with its two transistor runs has been run at every corner (`signoff sim`, on
 this machine while other runs shared it). At tt it took 22.8 minutes of wall time: about 5
 minutes for the ring session, the bias runs, the balance run (212 CPU-s) and the fits, then the
 settling run (17.6 minutes) beside the long and short transistor runs (6.8 and 8.6 minutes),
 about 38 CPU-minutes in all against the earlier bench's 50.6 at tt (whose transistor run needed
 its 1.4 ps retry). At ff_cold it took 29.2 minutes of wall time and 46.7 CPU-minutes measured
-(the settling run 24.3 minutes, the transistor runs 8.5 and 10.7) against the earlier 43.9. The two transistor runs together take about 15 minutes where
+(the settling run 24.3 minutes, the transistor runs 8.5 and 10.7) against the earlier 43.9, and
+at ss_hot 18.1 minutes of wall time and 30.3 CPU-minutes measured against the earlier 34.1. The two transistor runs together take about 15 minutes where
 the single 10-cycle run took 10.5 without a retry, because each spends about 15 ns before its
 first placed edge while the divider counts out its power-up state.

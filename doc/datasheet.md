@@ -276,38 +276,36 @@ mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From the loop bench at tt and ff_cold (`signoff sim signoff/biome_pulse.toml loop --corner tt`,
-and the same at ff_cold, schematic) with the present benches. Lock, the cycles after it and the
-hold error come from the settling run, the count and sign errors and the power from the two
-transistor runs. ss_hot was not run with the present bench, and its row is from the CI run of the
-earlier bench, whose single transistor run started in tracking at low gain 3 ps long and never
-crossed the balance.
+From the loop bench at each corner (`signoff sim signoff/biome_pulse.toml loop --corner tt`, and
+the same at ss_hot and ff_cold, schematic) with the present benches, before the repaired injection
+path, select window and pump pulse were merged. Lock, the cycles after it and the hold error come
+from the settling run, the count and sign errors and the power from the two transistor runs.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
 | tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
-| ss_hot, earlier bench | 4, 0.3654 V, 3.69 GHz/V (now 3, 0.2631 V, 4.19 GHz/V, TRIM 28) | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9, one sign) | 0.424 mW |
+| ss_hot | 3, 0.2631 V, 4.19 GHz/V | 28 | 30 cycles | 16 | 3.30 ps | 0, 0 (6 down, 4 up) | 0.418 mW |
 | ff_cold | 16, 0.3341 V, 5.08 GHz/V | 15 | 36 cycles | 16 | 1.72 ps | 0, 0 (5 down, 5 up) | 0.665 mW |
 
 At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
-4.198 GHz there, with 0.2631 V for 4 GHz and TRIM 28 (the ring session and balance run of
-`make loop-preset-ss`), where the earlier bench picked band 4 at 0.325 V. The lock rows have not
-been run at ss_hot from that start.
+4.198 GHz there, where the earlier bench picked band 4 at 0.325 V (lock in 28 cycles, hold
+2.52 ps in its CI run, from 0.3654 V).
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
 cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
 decisions reversed in cycle 29 and LOCK rose in cycle 30. After lock the error settled near +0.7
 to +1.0 ps. At ff_cold the first error, in cycle 20, was 10.1 ps short and was pulled in by about
 0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
-rose in cycle 36, and the error then settled near +1.2 to +1.5 ps. In the earlier CI run the first
-error after handover at ss_hot was 4.6 ps short (cycle 23), pulled in by about 1.2 ps a cycle. The
-settling run's own count of wrong decisions (0 of 18 judged at tt, 7 of 30 at ff_cold) is not a
+rose in cycle 36, and the error then settled near +1.2 to +1.5 ps. At ss_hot the first error was
+9.3 ps short, pulled in by about 1.1 ps a cycle, overshot to +3.3 ps after LOCK rose in cycle 30
+and came back near +0.5 ps by cycle 43. The
+settling run's own count of wrong decisions (0 of 18 judged at tt, 2 of 21 at ss_hot, 7 of 30 at ff_cold) is not a
 figure, since decisions within a picosecond of its balance can read wrong where it settles off the
 transistor deck's.
 
 ### Transistor runs
 
-Every run at tt and ff_cold reached its end at the 2.0 ps limit, and every injected span held 16
+Every run reached its end at the 2.0 ps limit, and every injected span held 16
 ring cycles with one SEL opening a cycle. The error of each injected cycle, from the first that
 follows an injected one, was:
 
@@ -315,6 +313,8 @@ follows an injected one, was:
 |---|---|---|---|---|
 | tt, long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
 | tt, short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
+| ss_hot, long | +3.34 ps, VCTRL 0.26347 V | +2.12, +2.97, +2.53, +1.99, +1.34, +0.63 | 5 calling for C1 to fall, 0 | rose with the reversal at the 7th injected edge (45.47 ns) |
+| ss_hot, short | -2.66 ps, VCTRL 0.26204 V | -3.39, -1.95, -1.62, -1.01, -0.30, +0.49, +1.33 | 4 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 8th injected edge (49.49 ns) |
 | ff_cold, long | +3.23 ps, VCTRL 0.33370 V | +3.19, +2.81, +2.32, +1.66, +0.92 | 4 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (38.43 ns) |
 | ff_cold, short | -2.77 ps, VCTRL 0.33252 V | -3.10, -3.08, -2.52, -1.86, -1.18, -0.39, +0.32, +1.06 | 5 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 9th injected edge (50.45 ns) |
 
@@ -326,6 +326,7 @@ PB held its width in every decision of a run.
 | Corner | PB width | PB after STB | Tracking step, high gain | Tracking step, low gain |
 |---|---|---|---|---|
 | tt | 209.8 ps | 49.3 ps | 0.78 ps | 0.20 ps |
+| ss_hot | 364.1 ps | 74.6 ps | 0.99 ps | 0.25 ps |
 | ff_cold | 120.6 ps | 32.6 to 32.7 ps | 0.63 ps | 0.16 ps |
 
 The tracking step is the injected-cycle error that one full pulse moves, from the measured
@@ -338,6 +339,9 @@ PB against EARLY, measured in the same runs from EARLY's crossing of 10% or 90% 
 | tt, short, first pumped (after the dropped one) | -3.79 ps | falls | 12.3 ps |
 | tt, long, reversal | +0.26 ps | falls | 1.5 ps |
 | tt, short, reversal | -0.16 ps | rises | -18.9 ps |
+| ss_hot, short, first pumped | -3.39 ps | falls | 25.2 ps |
+| ss_hot, long, reversal | +0.63 ps | falls | 13.0 ps |
+| ss_hot, short, reversal | +1.33 ps | rises | -18.6 ps |
 | ff_cold, short, first pumped | -3.10 ps | falls | 3.4 ps |
 | ff_cold, long, reversal | +0.92 ps | falls | -4.0 ps |
 | ff_cold, short, reversal | +1.06 ps | rises | -22.1 ps |
@@ -445,6 +449,7 @@ PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 | Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
 |---|---|---|---|
 | tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
+| ss_hot | 17.65 Mrad/s, 0.542 (1.3 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
 | ff_cold | 17.08 Mrad/s, 0.658 (4.9 ps) | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
 
 At tt the fit lies 7% above the hand figures in natural frequency and 19% below them in damping,
@@ -452,7 +457,9 @@ and at ff_cold 1% below and 3% above, all within the 20% that the specification 
 model and transistors. A second-order
 response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
 which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
-time stood for C2's pole. The fit has not been run at ss_hot, so the row stays in
+time stood for C2's pole. At ss_hot the fit lies 38% above the hand figures in natural frequency
+and 49% below them in damping, though it holds the run within 1.3 ps rms, so the loop there is
+not the one that the hand figures describe (cause not found), and the row stays in
 `signoff/pending`, and the real-number model will take its gains from the block runs, not from
 these hand figures.
 
