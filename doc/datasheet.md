@@ -347,70 +347,183 @@ first decision early and every later one late there is no reversal and no LOCK, 
 00 over the first injected edge; with three early decisions and then a late one, LOCK rises at
 the fourth injected edge; after a loss of lock the second handover drops its first decision too;
 and no output is unknown after reset.
+`tests/logic/tracking_start_tb.sv` checks the loop bench's wrapper for its transistor runs: ENGAGE
+after the first placed edge with the pump off, PULL_IN at high gain with LOCK low, and LOCK with
+low gain only at the first real reversal, though the dropped first decision disagrees with the
+next three.
 
 ## Closed loop
 
 The loop bench (`benches/loop.py`, command bench `loop`) measures the closed loop at each corner
-in two runs, as the specification allows where the whole transistor deck would take over 30
-minutes a corner. Both start from block runs of the same bench on transistors. The ring alone,
-in one session at the band sweeps' 4 ps limit, gives the band nearest 4 GHz at VMID by bisection
-on the band code and the VCTRL that gives 4.000 GHz in it, with the tuning curve around it. The balance run (ring, divider, window generator, sampler and output buffer,
-injection on, VCTRL at that value) gives the trim code at which the sampler's decision changes
-sign, and TRIM is preset to it.
+in three runs, as the specification allows where the whole transistor deck would take over 30
+minutes a corner. All three start from block runs of the same bench on transistors. A DC run of
+the bias gives the corner's own VMID (0.3250 V at tt, 0.3088 V at ss_hot and 0.3412 V at ff_cold).
+The ring alone, in one session at the band sweeps' 4 ps limit, gives the band nearest 4 GHz at that
+VMID by bisection on the band code and the VCTRL that gives 4.000 GHz in it, with the tuning curve
+around it. The balance run (ring, divider, window generator, sampler and output buffer, injection
+on, VCTRL at that value) gives the trim code at which the sampler's decision changes sign, and
+TRIM is preset to it. The period and divider benches pick their bands at the same VMID.
 
 | Run | Blocks | Start | End | Figures |
 |---|---|---|---|---|
 | Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, loop.hold_error_ps, natural frequency and damping |
-| Transistor | every block transistors | reference in phase on the second FB edge, the logic in tracking with LOCK high from that edge's fall, VCTRL preset for 3 ps of injected-cycle error off the balance code's own | 10 injected cycles after the first injected edge | loop.count_errors, loop.sign_errors, loop.power_mw |
+| Transistor, long | every block transistors | reference in phase on the second FB edge, handed over to injection at that edge's fall, VCTRL preset for 3 ps of injected-cycle error above the balance code's own | LOCK has risen after at least 6 injected cycles, or 12 injected cycles | loop.count_errors, loop.sign_errors, loop.power_mw, PB against EARLY |
+| Transistor, short | the same | the same, 3 ps below the balance code's own error | the same | the same |
 
-The behavioural oscillator and divider are the only behavioural parts. In both runs the logic
+The lock rows start from the specification's bench preset: band, TRIM and VCTRL at the corner's
+4 GHz values, set by the bench. The product never holds this state itself, because PRESET can only
+set VMID and every enable and every loss of lock goes through band search. With the pump parked
+its leakage moves C1 (table below), so even a state that the loop once held does not keep.
+`make loop-preset-ss` runs the settling run at ss_hot from VMID instead (below).
+
+The behavioural oscillator and divider are the only behavioural parts. In every run the logic
 runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
 at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
 their operating point at the corner, from a DC run of the bias and pump alone, because from a
 1 ns supply ramp the pump's NMOS mirror is still at 81% of its operating point 30 ns later at
-tt (design failures). The logic releases the ring
-at the reference's sixth falling edge, with the reference at 2 GHz until then. The reference
-then stays low until the bench places its edges against the first FB edge that the run shows, in
-an ngspice session paused for the purpose. In the transistor run the logic is the product's
-compiled with a bench wrapper (`benches/biome_ctrl_tracking.sv`) that moves the sequencer to
-TRACK and sets LOCK at the first placed edge's fall, as after the first reversal, so the next
-edge is injected at low gain. The two runs have
-no part in common, so the bench runs them side by side. Both use trapezoidal integration at a
-2 ps step limit, and a loop run that dies of the simulator's runaway is repeated from its start at
-1.4 ps. The balance run starts at 1.7 ps, since at ff_cold it lost its time step at 2.0 ps.
+tt (design failures). The logic releases the ring at the reference's sixth falling edge, with the
+reference at 2 GHz until then. The reference then stays low until the bench places its edges
+against the first FB edge that the run shows, in an ngspice session paused for the purpose.
+
+In the transistor runs the logic is the product's compiled with a bench wrapper
+(`benches/biome_ctrl_tracking.sv`) that moves the sequencer to ENGAGE at the first placed edge's
+fall, as after four IN_WIN cycles. Everything after that is the product's own sequence: the first
+injected decision is dropped and its pulse withheld, because the first injected edge still finds
+the ring's own edge where the placement (like the PFD) left it, and PULL_IN follows at high gain
+with LOCK low until the decisions first reverse, when LOCK rises and the gain drops. Each run must
+cross the balance and reverse, so a sampler that keeps its first decision or a pump with one dead
+half cannot pass. The three runs have no part in common, so the bench runs them side by side.
+All use trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's
+runaway is repeated from its start at 1.4 ps. The balance run starts at 1.7 ps, since at ff_cold
+it lost its time step at 2.0 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
 the last time with injection on. The hold error is the largest injected-cycle error after it. A
 count error is an injected span other than 16 ring cycles, or a reference cycle with injection on
-in which SEL did not open exactly once. A sign error is a tracking decision whose change of C1
-lengthens its own injected cycle's measured error, judged where that error is above 1 ps.
+in which SEL did not open exactly once. A tracking decision is judged where its own injected
+cycle's measured error is above 1 ps, and it is right only if its pulse moves C1 the way that
+shortens that error by at least half a step. A step is the change of C1 that a full pulse makes
+at that gain: the tracking current into C1 with PB held high (a DC run of the bias and pump at the
+corner) times the run's median PB width, over C1. The sign figure is the sum of wrong decisions of
+both transistor runs, and it is printed only when both runs reversed and decisions of both signs
+were judged. The count figure and the power are the worse of the two runs, and the power is the
+mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From one CI run of `.ci/run` on a clean clone of the present benches (`signoff run`, schematic).
-Lock, the cycles after it and the hold error come from the settling run, the count and sign
-errors and the power from the transistor run.
+From the loop bench at each corner (`signoff sim signoff/biome_pulse.toml loop --corner tt`, and
+the same at ss_hot and ff_cold, schematic) with the present benches, before the repaired injection
+path, select window and pump pulse were merged. Lock, the cycles after it and the hold error come
+from the settling run, the count and sign errors and the power from the two transistor runs.
 
 | Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (9) | 0.519 mW |
-| ss_hot | 4, 0.3654 V, 3.69 GHz/V | 27 | 28 cycles | 16 | 2.52 ps | 0, 0 (9) | 0.424 mW |
-| ff_cold | 16, 0.3341 V, 5.09 GHz/V | 15 | 37 cycles | 16 | 1.84 ps | 0, 0 (9) | 0.664 mW |
+| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
+| ss_hot | 3, 0.2631 V, 4.19 GHz/V | 28 | 30 cycles | 16 | 3.30 ps | 0, 0 (6 down, 4 up) | 0.418 mW |
+| ff_cold | 16, 0.3341 V, 5.08 GHz/V | 15 | 36 cycles | 16 | 1.72 ps | 0, 0 (5 down, 5 up) | 0.665 mW |
 
-In the settling run the first injected-cycle error that the run shows after handover, in cycle 20
-(tt), 23 (ss_hot) and 21 (ff_cold), was 7.7, 4.6 and 9.5 ps short. High-gain tracking pulled it
-in by about 0.9, 1.2 and 0.7 ps a cycle until the decisions reversed and LOCK rose. At ff_cold,
-where the pump pulse is narrowest (finding 18 of the design review), that takes longest. After
-lock the error settled near +0.7 to +1.0 ps at tt, +1.2 to +1.5 ps at ff_cold, and near 0 ps at
-ss_hot after a swing to +2.5 ps. The settling run's own count of sign errors (0 of 18 judged at
-tt, 0 of 14 at ss_hot, 7 of 30 at ff_cold) is not a figure, since decisions within a picosecond
-of its balance read wrong where it settles off the transistor deck's.
+At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
+4.198 GHz there, where the earlier bench picked band 4 at 0.325 V (lock in 28 cycles, hold
+2.52 ps in its CI run, from 0.3654 V).
 
-The transistor run started 2.9 ps (tt), 1.8 ps and then 2.8 ps (ss_hot) and 2.8 ps (ff_cold) long, every judged
-decision moved C1 the right way, and every injected span held 16 ring cycles. At tt its first
-attempt at 2.0 ps died of the simulator's runaway at 51.5 ns and the 1.4 ps retry reached its
-end. At ff_cold the balance run's first attempt at 1.7 ps died at 9.1 ns and its 1.4 ps retry
-reached its end.
+In the settling run at tt the first injected-cycle error that the run shows after handover, in
+cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
+decisions reversed in cycle 29 and LOCK rose in cycle 30. After lock the error settled near +0.7
+to +1.0 ps. At ff_cold the first error, in cycle 20, was 10.1 ps short and was pulled in by about
+0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
+rose in cycle 36, and the error then settled near +1.2 to +1.5 ps. At ss_hot the first error was
+9.3 ps short, pulled in by about 1.1 ps a cycle, overshot to +3.3 ps after LOCK rose in cycle 30
+and came back near +0.5 ps by cycle 43. The
+settling run's own count of wrong decisions (0 of 18 judged at tt, 2 of 21 at ss_hot, 7 of 30 at ff_cold) is not a
+figure, since decisions within a picosecond of its balance can read wrong where it settles off the
+transistor deck's.
+
+### Transistor runs
+
+Every run reached its end at the 2.0 ps limit, and every injected span held 16
+ring cycles with one SEL opening a cycle. The error of each injected cycle, from the first that
+follows an injected one, was:
+
+| Corner, run | Preset | Injected-cycle errors (ps) | Decisions judged, wrong | LOCK |
+|---|---|---|---|---|
+| tt, long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
+| tt, short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
+| ss_hot, long | +3.34 ps, VCTRL 0.26347 V | +2.12, +2.97, +2.53, +1.99, +1.34, +0.63 | 5 calling for C1 to fall, 0 | rose with the reversal at the 7th injected edge (45.47 ns) |
+| ss_hot, short | -2.66 ps, VCTRL 0.26204 V | -3.39, -1.95, -1.62, -1.01, -0.30, +0.49, +1.33 | 4 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 8th injected edge (49.49 ns) |
+| ff_cold, long | +3.23 ps, VCTRL 0.33370 V | +3.19, +2.81, +2.32, +1.66, +0.92 | 4 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (38.43 ns) |
+| ff_cold, short | -2.77 ps, VCTRL 0.33252 V | -3.10, -3.08, -2.52, -1.86, -1.18, -0.39, +0.32, +1.06 | 5 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 9th injected edge (50.45 ns) |
+
+The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). At tt
+every pulse moved C1 by 0.167 to 0.171 mV against a step of 0.169 mV (20.11 µA for 209.8 ps into
+25 pF), and at ff_cold by 0.130 to 0.138 mV against 0.132 mV (21.87 µA for 120.6 ps into 20 pF).
+PB held its width in every decision of a run.
+
+| Corner | PB width | PB after STB | Tracking step, high gain | Tracking step, low gain |
+|---|---|---|---|---|
+| tt | 209.8 ps | 49.3 ps | 0.78 ps | 0.20 ps |
+| ss_hot | 364.1 ps | 74.6 ps | 0.99 ps | 0.25 ps |
+| ff_cold | 120.6 ps | 32.6 to 32.7 ps | 0.63 ps | 0.16 ps |
+
+The tracking step is the injected-cycle error that one full pulse moves, from the measured
+tracking current, PB width and ring gain, with C1 against C1 and C2 together.
+
+PB against EARLY, measured in the same runs from EARLY's crossing of 10% or 90% of the supply:
+
+| Corner, decision | Error of its cycle | EARLY | PB after EARLY settled |
+|---|---|---|---|
+| tt, short, first pumped (after the dropped one) | -3.79 ps | falls | 12.3 ps |
+| tt, long, reversal | +0.26 ps | falls | 1.5 ps |
+| tt, short, reversal | -0.16 ps | rises | -18.9 ps |
+| ss_hot, short, first pumped | -3.39 ps | falls | 25.2 ps |
+| ss_hot, long, reversal | +0.63 ps | falls | 13.0 ps |
+| ss_hot, short, reversal | +1.33 ps | rises | -18.6 ps |
+| ff_cold, short, first pumped | -3.10 ps | falls | 3.4 ps |
+| ff_cold, long, reversal | +0.92 ps | falls | -4.0 ps |
+| ff_cold, short, reversal | +1.06 ps | rises | -22.1 ps |
+
+Every other decision held EARLY from the one before, so PB's start is measured against EARLY only
+where EARLY moved. Near balance PB starts before EARLY has settled, by 22.1 ps in the worst case
+(ff_cold), against the 20 ps after it that the window generator's design numbers ask. This is
+finding 27 of the design review, seen on the whole transistor deck, and it stands in
+`signoff/pending`. Every one of these pulses still moved C1 the right way by a full step.
+
+### C1 drift with the pump parked
+
+The leakage into C1 and VCTRL comes from the same DC run of the bias and pump with the pump parked
+(tracking mode, CP_GAIN 00, PB low) and C1 at the corner's 4 GHz voltage. It is given over C1 and
+C2 together, since with the pump parked both nodes drift together. A positive rate raises C1.
+
+| Corner | Leakage into C1 and VCTRL | Drift | Over a 10 µs sleep | Run |
+|---|---|---|---|---|
+| tt | +0.164 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
+| ss_hot | +20.7 nA | +0.65 mV/µs | +6.5 mV | loop bench at ss_hot (`make loop-preset-ss`), C1 at 0.2631 V |
+| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | loop bench at ff_cold |
+
+At ss_hot 6.5 mV moves the ring by 27 MHz (4.19 GHz/V in band 3), which is about 27 ps of
+injected-cycle error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
+start from.
+
+### Start from VMID at ss_hot
+
+`make loop-preset-ss` runs the loop bench at ss_hot with the settling run alone, started with
+VCTRL and C1 at the corner's VMID (0.3088 V) as PRESET leaves them, in the band nearest 4 GHz at
+VMID, with the reference stepped 30° late as in the settling run. Its one run (schematic, 2.0 ps
+limit, reached its end) did not lock in 60 cycles:
+
+| Figure | Value |
+|---|---|
+| Band nearest 4 GHz at VMID, and its frequency there | 3 (4.198 GHz, band 4 runs at 3.775 GHz) |
+| VCTRL for 4 GHz in band 3 | 0.2631 V, 45.7 mV below VMID |
+| Lock | none in 60 cycles, injection never enabled |
+| PFD phase error (REF's lag behind FB) | 344 ps at the step, 1.47 ns at its peak near cycle 14, 433 ps in cycle 60 |
+| C1 in cycle 60 | 0.2716 V, still 8.5 mV above the 4 GHz voltage |
+
+The ring starts 4.9% fast, so the phase error grows to more than a third of a period before the
+pump has moved C1 far enough, and the PFD then pulls it in at about 25 ps a cycle. The run shows
+that the 40-cycle lock of the specification is not met from the product's own start at ss_hot,
+which goes through band search and PRESET. The bands near 4 GHz at ss_hot are 11 to 16% apart,
+so VMID can leave the ring up to 8% off. This stands in `signoff/pending` (`preset_start`). The
+run took 22.6 minutes of wall time (the settling run about 18 of them).
 
 The behavioural oscillator now models the two effects of the transistor ring that an earlier cut
 left out (design failures): the cycle after an injected edge is about 1.04 ps shorter than the
@@ -459,31 +572,39 @@ the loop takes up in VCTRL. The fit and check cost about one CPU-minute a corner
 
 ### Acquisition
 
-The bench fits the phase-step response of a type-II second-order loop, after a dead time, to the
-PFD's phase error (REF's lag behind FB) at each reference edge of acquisition in the settling run,
-and prints it beside the hand figures from the measured ring gain, a 20 µA pump and the filter at
-the corner.
+The bench fits the loop's response to a phase step to the PFD's phase error (REF's lag behind
+FB) at each reference edge of acquisition in the settling run, and prints it beside the hand
+figures from the measured ring gain, a 20 µA pump and the filter at the corner. The logic keeps
+the pump parked over the first two reference edges after the ring's release, so the response
+starts at the third edge after the stepped one, from the lag measured there, and only the natural
+frequency and the damping are free. The model is the charge-pump loop with the filter's own C2
+across R and C1 (C2 at 0.06 of C1, a third pole at R C1 C2 / (C1 + C2), 6.5 ns at tt), because a
+PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 
-| Corner | Fitted natural frequency, damping, dead time (rms off the fit) | Hand figures |
-|---|---|---|
-| tt | 17.9 Mrad/s, 0.72, 4.9 ns (3.0 ps) | 15.2 Mrad/s, 0.88 |
-| ss_hot | 13.6 Mrad/s, 0.74, 6.5 ns (3.2 ps) | 12.0 Mrad/s, 1.00 |
-| ff_cold | 18.1 Mrad/s, 0.62, 2.4 ns (1.6 ps) | 17.3 Mrad/s, 0.64 |
+| Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
+|---|---|---|---|
+| tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
+| ss_hot | 17.65 Mrad/s, 0.542 (1.3 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
+| ff_cold | 17.08 Mrad/s, 0.658 (4.9 ps) | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
 
-The figures are from the CI run. The loop pulls in 5 to 17% faster and less damped than the hand
-figures. In the CI run of the first split, which started the bias from a supply ramp, the gap
-was 25 to 40%. A tt run with the bias settled and the reference at 1 GHz during the hold fitted
-21.5 Mrad/s and 0.60, so the fit moves by about 20% with the start of the run and is not a
-reliable measure of the loop gain yet. The gap stands in `signoff/pending`, and the real-number
-model will take its gains from the block runs, not from these hand figures.
+At tt the fit lies 7% above the hand figures in natural frequency and 19% below them in damping,
+and at ff_cold 1% below and 3% above, all within the 20% that the specification allows between
+model and transistors. A second-order
+response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
+which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
+time stood for C2's pole. At ss_hot the fit lies 38% above the hand figures in natural frequency
+and 49% below them in damping, though it holds the run within 1.3 ps rms, so the loop there is
+not the one that the hand figures describe (cause not found), and the row stays in
+`signoff/pending`, and the real-number model will take its gains from the block runs, not from
+these hand figures.
 
 ### Whole transistor deck at tt
 
 `make loop-tt` runs the settling run on the whole transistor deck for up to 60 cycles, the run
 that the split stands in for. Its run on the committed benches after the CI run (clean clone,
 schematic, 2.0 ps, reached its end, with the same start as the CI's settling run) locked in 29
-cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors and
-0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
+cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors (by
+the earlier rule, with no half step) and 0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
 lock the error settled near +0.2 to +0.4 ps. The CI's settling run at tt locked in 30 cycles,
 held within 1.83 ps and settled near +0.7 to +1.0 ps, the offset that `settle_model_offset`
 records. The whole run took 38 CPU-minutes on an otherwise nearly idle machine (43 with the

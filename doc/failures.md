@@ -182,3 +182,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
   code 25 late (own edge 0.21 ps after the balance) and settled on 24/25 at 3.12 ps. With R0
   also placed at its balance, code 25 read early and the reading settled on 25/26 at 2.22 ps. The
   reading now takes three edges a code.
+- **Transistor runs' logic stuck in ENGAGE.** The bench wrapper that hands the transistor runs
+  over at the first placed edge forces the sequencer's next state to ENGAGE. Released 1 ps after
+  the falling edge, the next-state logic kept the forced value, because nothing it reads had
+  changed since, and the Icarus bench of the wrapper stayed in ENGAGE with the pump off. The
+  force is now released at the falling edge itself, ahead of the state register's update, whose
+  change wakes the next-state logic (`tests/logic/tracking_start_tb.sv`).
+- **Divider bench found no bias.** With its band search moved to the corner's own VMID, the
+  divider bench's DC run of the bias stopped at ss_hot with an unknown subcircuit, because the
+  bench's cell list held only the ring and divider. The divider and period benches now list the
+  bias too.
