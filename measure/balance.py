@@ -303,20 +303,16 @@ def summary(samples, span_list):
     ring_path = float(np.mean([span["ring_delay"] for span in span_list]))
     errors = {code: reference_delay - ring_path - pair_delays[code] + offset for code in pair}
     bound = (high - low) / 2
-    # The decisions flip where the composed error is minus the injected span's excess over N free
-    # cycles (the short first cycle after an injected edge), so the pair may sit off zero by up to
-    # a trim step. Further off, the reference period did not match N ring periods.
-    step = mean_step(delays)
-    if errors[pair[0]] < -(bound + step) or errors[pair[1]] > bound + step:
+    if errors[pair[0]] < -bound or errors[pair[1]] > bound:
         raise MeasureError(f"the errors at codes {pair[0]} and {pair[1]} ({errors[pair[0]] * 1e12:+.2f} and "
-                           f"{errors[pair[1]] * 1e12:+.2f} ps) do not straddle zero within a trim step, so the "
-                           "reference period did not match N ring periods")
+                           f"{errors[pair[1]] * 1e12:+.2f} ps) do not straddle zero, so the reference period did "
+                           "not match N ring periods")
     return {
         "code": min(pair, key=lambda c: abs(errors[c])),
         "codes": pair,
         "errors": errors,
         "error_bound": bound,
-        "lsb": step,
+        "lsb": mean_step(delays),
         "step": pair_delays[pair[1]] - pair_delays[pair[0]],
         "range": delays[ENDS[1]] - delays[ENDS[0]],
         "strobe_delays": delays,

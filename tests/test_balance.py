@@ -295,15 +295,6 @@ def test_errors_that_do_not_straddle_zero_raise():
         balance.summary(samples, spans)
 
 
-def test_pair_off_zero_by_less_than_a_step_is_kept():
-    samples = [sample(0, 23.0, False, injected=False), sample(63, 70.0, True, injected=False),
-               steady_cycle(21, False), steady_cycle(22, True)]
-    spans = [{"ring_delay": 29.5 * PS, "free_period": PERIOD, "error": 0.5 * PS}]
-    result = balance.summary(samples, spans)
-    assert result["errors"][21] > 0 and result["errors"][22] > 0
-    assert result["code"] == 22
-
-
 def test_unfinished_search_raises():
     samples = [sample(0, 23.0, False, injected=False), sample(63, 70.0, True, injected=False),
                steady_cycle(19, False), steady_cycle(22, True)]
