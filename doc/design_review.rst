@@ -241,9 +241,8 @@ of the simulator's Newton iterations through the loop deck.
 Review of the split loop
 ------------------------
 
-The landed cells, benches and the logs of a full CI run were reviewed again after the loop was
-split into its settling and transistor runs. The rows below are the findings on the strobe trim
-and the pump pulse.
+The landed cells, benches and the logs of a full CI run of the split loop were reviewed by a
+reviewer who had no part in the design, with three short decks of parts of the circuit.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +253,19 @@ and the pump pulse.
      - Severity
      - Fix
      - Covered by
+   * - 23
+     - SKIP only gates SEL, so every REF edge with SEL low still kicks stage 1 (+0.6 to +0.8 ps
+       for a reference pulse, -0.3 to -0.5 ps for a fall alone), and a span that begins with a
+       skipped edge has no short first cycle (-1.2 to -1.5 ps). R2 then reads e plus that
+       offset, and the trim settles 1 to 2.3 ps off.
+     - period error above 2 ps after trim
+     - Not fixed in the landed stage. A stage 1 whose REF split is a latch on SEL removed the
+       feedthrough at every corner (under 0.02 ps), but its first cycle grew to +4.6 ps at
+       ss_hot, where SEL closes as the edge returning from stage 4 reaches stage 1's ring-path
+       input, and the oscillator fit failed there (design failures). The trim's own reading
+       on transistors shows the offset at every corner.
+     - loop bench fit mode (``make ring-fit CORNER=...``) prints the feedthrough and the first
+       cycle at every corner; period bench, trim reading (``signoff/pending``)
    * - 24
      - Each trim bit was one PMOS varactor of 1 to 32 fins, so a whole bit shared one threshold
        draw. A 16-fin bit at 20 mV moved D(16) by 1.7 ps at ff_cold, and the code was not
@@ -265,34 +277,6 @@ and the pump pulse.
        the 15 to 16 carry, which it leaves as it is.
      - period bench at tt: LSB 0.777 ps, range 48.96 ps, balance code 22; the 8 mismatch seeds
        are not built (``signoff/pending``)
-   * - 27
-     - Near balance the sampler resolved 53.9 ps after STB while PB started 52.3 ps after it,
-       so in lock the pump steered on an EARLY that was still moving.
-     - wrong or partial charge in lock
-     - The sampler gives a completion output DONE (a NOR of its two buffered comparator
-       outputs), and PB starts eight gates after it.
-     - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
-       0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles
-   * - 23
-     - SKIP only gates SEL, so every REF edge with SEL low still kicks stage 1, and a span that
-       begins with a skipped edge has no short first cycle. R2 then reads e plus that offset, and
-       the trim settles 1.5 to 2.4 ps off.
-     - period error above 2 ps after trim
-     - The REF split is to be gated by the select window and the injected edge's slew matched to
-       the ring path's. The period bench runs the trim on transistors at every corner and prints
-       the pair it settles on and that pair's errors.
-     - period bench, trim reading: before the repair the skip read 1.4, 2.3 and 0.9 ps short and
-       the trim settled at 2.09 (tt), 2.22 (ss_hot) and 1.03 ps (ff_cold), listed in
-       ``signoff/pending``
-   * - 29
-     - An open deck with the reference period set to 16 free periods does not hold R1 at its
-       balance, so R2 reads e with its sign reversed and a code stepped as the logic steps it
-       walks to an end of the trim.
-     - period row measured wrong
-     - The trim reading places R0 and R1 where their strobes meet the ring's own edge at the flip
-       point, as tracking holds them, skips R1, and places R2 one loop period later.
-     - period bench at every corner; ``tests/test_trim.py`` (known walk, wrong step direction,
-       no reversal, garbled record)
    * - 25
      - The loop bench started VCTRL and C1 at the ring session's exact 4 GHz voltage, which
        PRESET cannot produce, and its band search counted at 0.325 V at every corner.
@@ -310,6 +294,14 @@ and the pump pulse.
        right way, and the sign figure needs decisions of both signs.
      - ``tests/test_loop.py`` (one sign gives no figure, half a step, a known mix in both
        orders); loop bench at tt: both runs reversed, 0 wrong of 3 down and 5 up
+   * - 27
+     - Near balance the sampler resolved 53.9 ps after STB while PB started 52.3 ps after it,
+       so in lock the pump steered on an EARLY that was still moving.
+     - wrong or partial charge in lock
+     - The sampler gives a completion output DONE (a NOR of its two buffered comparator
+       outputs), and PB starts eight gates after it.
+     - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
+       0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles
    * - 28
      - The acquisition fit freed a dead time with the natural frequency and damping, so the
        three traded against each other.
@@ -319,6 +311,38 @@ and the pump pulse.
        free.
      - ``tests/test_acquisition.py``; loop bench at tt: 16.35 Mrad/s and 0.713 against hand
        figures of 15.2 and 0.88
+
+Review of the revised plan
+--------------------------
+
+The revised plan was read once more, with DC operating points of the pump parked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - An open deck with the reference period set to 16 free periods does not hold R1 at its
+       balance, so R2 reads e with its sign reversed and a code stepped as the logic steps it
+       walks to an end of the trim.
+     - period row measured wrong
+     - The trim reading places R0 and R1 where their strobes meet the ring's own edge at the flip
+       point, as tracking holds them, skips R1, and places R2 one loop period later.
+     - period bench at every corner; ``tests/test_trim.py`` (known walk, wrong step direction,
+       no reversal, garbled record)
+   * - 30
+     - A 1% supply step moves the ring's span by about 44 ps, which at the weakest decision gain
+       needs 116 high-gain decisions, while 64 equal decisions declared loss of lock. The model
+       had no supply term.
+     - loss of lock in ordinary use
+     - The run of equal high-gain decisions that declares loss of lock is 128 long, and the
+       model takes the ring's frequency against supply from a ring run at the corner.
+     - logic bench supply-step case around the model (not built yet, ``signoff/pending``)
    * - 31
      - The lock rows' start is not a state that the product reaches, and a parked pump leaks
        into C1.
@@ -326,3 +350,15 @@ and the pump pulse.
      - The datasheet calls the start the specification's bench preset and gives C1's drift with
        the pump parked at each corner (+0.0062, +0.63 and -0.0049 mV a microsecond).
      - loop bench's bias run at every corner; ``make loop-preset-ss``
+   * - 32
+     - A gated REF that falls as SEL closes kicks every injected span and no skipped one. The
+       transistor run 3 ps off balance at low gain never crossed the balance, so a sampler
+       that kept its first decision passed the sign figure. PB was not tested 0.1 ps from
+       balance. The window's fixed close moves d1 when it is mended.
+     - trim offset, a sign figure that still passed, PB race untested where it matters
+     - The sign figure and the PB race are fixed with findings 26 and 27. The gated REF held
+       until the next opening was built with the latch of finding 23 and not landed, and so
+       was a window closed from stage 2's tap, which closed too late at ss_hot (design
+       failures).
+     - loop bench transistor runs; ``benches/sampler_window_*.sp``; the injection path stays
+       in ``signoff/pending``

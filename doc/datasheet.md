@@ -72,8 +72,28 @@ of 4.92 GHz/V there (3.69 GHz/V in band 4 at ss_hot, 5.09 GHz/V in band 16 at ff
 over VCTRL 0.20 to 0.45 V is about 22%, so the gain is about 2.5 times the plan's 2 GHz/V, and the
 loop filter was set again from it. Band 8 draws 189 µA at 0.20 V and 225 µA at 0.45 V at tt.
 
-The corner crossings (ss at -20 °C, ff at 105 °C at 0.665 V, and passives moved the other way)
-were not run.
+### Stage 1 outside the window
+
+REF drives the gates of the mux's REF tri-states whether or not SEL is high, so a REF edge with
+SEL low moves the ring, and the cycle after an injected edge is shorter than a free one. Both
+enter the trim's reading (strobe trim, below). The loop bench's fit mode (`make ring-fit
+CORNER=...`: the ring session, the balance run and the oscillator fit alone, about 6 CPU-minutes)
+prints them from the balance run at each corner:
+
+| Figure (schematic, fit mode) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| REF pulse of 0.6 ns with SEL low, ring moved (mean of 5) | +0.61 ps | +0.82 ps | +0.48 ps |
+| REF fall with SEL low, in the injected span | -0.53 ps | -0.54 ps | -0.54 ps |
+| REF rise with SEL low (pulse less fall) | +1.14 ps | +1.37 ps | +1.02 ps |
+| First cycle after an injected edge against the rest (d1) | -1.04 ps | -1.04 ps | -0.83 ps |
+| Balance code, pair errors | 22, +0.46 / -0.31 ps | 28, +0.26 / -0.61 ps | 16, -0.02 / -0.81 ps |
+
+A pulse is read as the shift of p1's falls from the free run before it to the one after it, and
+the lone fall on the own stage-4 edges of the injected span that holds it. d1 is the first p1
+interval after an injected edge less the mean of the later ones in its span. A stage 1 with
+its REF split latched on SEL brought the REF figures under 0.02 ps at every corner and d1 to
+-0.50 ps at tt and -0.39 ps at ff_cold, but lengthened the first cycle to +4.6 ps at ss_hot, so
+it was not adopted (design failures).
 
 ## Blocks
 

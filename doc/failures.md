@@ -26,6 +26,19 @@ Each entry is a failure met while designing, with its cause and the fix that was
   1, and a span that begins with a skipped edge has no short first cycle. The REF split is to be
   gated by the select window and the injected edge's slew matched to the ring path's. Open until
   the period bench shows it.
+- **Gated stage 1 lengthened the first cycle at ss_hot.** A stage 1 was built whose REF split is
+  a latch on SEL (a pass gate and a clocked inverter with a weak keeper), cleared at the next
+  window's opening, with the mux enables taken from SEL through two skewed inverters so that the
+  REF half never drives while the latch still holds the last injection. REF with SEL low then
+  moved the ring by under 0.02 ps at every corner (+0.6 to +0.8 ps before), and the first cycle
+  after an injected edge was -0.50 ps at tt and -0.39 ps at ff_cold (-1.04 and -0.83 ps before).
+  At ss_hot the first cycle grew to +4.6 ps. SEL closes there 81 ps after the injected edge, while
+  the edge that returns from stage 4 starts to move stage 1's ring-path input about 76 ps after
+  it, and the enables' two gates gave the ring half back too late. Enabling the ring half from SEL
+  itself brought tt to -0.20 ps, but the balance run at ss_hot and the oscillator fit at tt then
+  failed, so the stage was not adopted. The window must close before the returning stage-4 edge
+  at every corner, or the ring half must be given back by stage 1 itself (loop bench fit mode,
+  scratch branches, schematic).
 
 ## Divider and window generator
 
@@ -61,6 +74,17 @@ Each entry is a failure met while designing, with its cause and the fix that was
   dynamic nodes settle where leakage leaves them, and FB sat at 0.34 to 0.37 V at ss_hot, then
   crossed vdd/2 at the ring's first edge (divider bench). Open: it is listed with the count of FB
   under PRESET.
+
+- **Window closed from stage 2's tap came too late at ss_hot.** A window generator was built that
+  opens from the stage-1 tap, closes once stage 2's tap has moved inside the window, latches
+  INJ_EN at the opening and times out without a reference edge. Its close held T/8 against every
+  stage-1 edge and followed stage 2 at every N, and its stall cases ran clean. Its opening missed
+  T/8 after the stage-1 edge at 2.5 GHz (32.1 to 48.3 ps against 50 ps at 1x wire load). With it
+  the first cycle after an injected edge was +3.8 ps at ss_hot, because SEL closed 81 ps after the
+  injected edge as the returning stage-4 edge reached stage 1, and with the landed stage 1 the
+  oscillator fit at ss_hot missed its 0.3 ps check on a REF fall (-0.30 ps on transistors, -0.65
+  ps in the model). It was not adopted. The close must be bounded by the stage-4 edge as well as
+  follow stage 2 (window bench in a scratch branch, schematic).
 
 ## Sampler and output buffer
 
