@@ -47,14 +47,10 @@ corner and wire load.
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
 | Lock, every corner | 40 cycles | 30 (tt), 30 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 2.52 ps (ss_hot), 1.84 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner | loop bench, transistor run, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.52 mW (0.42 mW at ss_hot, 0.664 mW at ff_cold) | transistor run, schematic |
 | Injected-cycle period error after trim | 2 ps | 2.09 ps (tt), 2.22 ps (ss_hot), 1.03 ps (ff_cold) at nominal devices, before the injection path's repair; the mismatch seeds are not run | period bench, trim read on transistors, schematic |
 | Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 3.30 ps (ss_hot), 1.72 ps (ff_cold) | settling run |
 | Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 5 at tt, 6 and 4 at ss_hot, 5 and 5 at ff_cold) | loop bench, transistor runs, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.418 mW at ss_hot, 0.665 mW at ff_cold) | transistor runs, schematic |
-| Injected-cycle period error after trim | 2 ps | 0.48 ps (tt), 0.48 ps (ss_hot), 0.58 ps (ff_cold) at nominal devices; the mismatch seeds are not run | period bench, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -100,6 +96,7 @@ targets are:
 | `make loop-split-tt` | installs, builds, runs the loop bench at tt as CI does (ring and balance runs, the settling run and the two transistor runs) and writes the settling run's lock transient `doc/lock.png` |
 | `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor runs are left out; writes `doc/lock_whole.png` (about 43 CPU-minutes) |
 | `make loop-preset-ss` | the loop bench at ss_hot with the settling run alone, started with VCTRL and C1 at the corner's VMID in the band nearest 4 GHz there |
+| `make ring-fit CORNER=c` | the loop bench's ring session, balance run and oscillator fit alone at one corner, with stage 1's feedthrough and first-cycle figures (about 6 CPU-minutes) |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 
