@@ -144,38 +144,29 @@ stage 2. ss_hot, 2.5 and 4.5 GHz and doubled wire load were not run with this be
 is a fixed gate delay, so below about 3 GHz it may come before stage 2 has switched (scaled from
 the 4 GHz runs, not simulated, listed in `signoff/pending`).
 
+#### Strobe trim
+
 The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node, then an
 inverter. Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each
 a device of its own, 63 in all, so that every unit takes its own threshold draw in a mismatch
-run. They are drawn one by one rather than as an instance vector.
-
-The units cost simulation time in proportion to their count. In a scratch copy of the sampler
-testbench at tt (one 1.3 ns run, about 270 devices) the window generator with the units took the
-same 6583 Newton iterations as with one varactor a bit, and 9.7 against 7.5 CPU-s at best of four
-runs each on a shared machine (29% more, for 26% more devices). The loop deck has about 600
-devices, to which the units and the completion gates add 75, so about 12% more by that count
-(not run).
-
-The trim was measured by the balance run of the loop and period benches (`benches/balance.py`),
-which finds the code at which the sampler's decision changes sign with the ring, divider, window
-generator and sampler on transistors, injection on and VCTRL at the corner's 4 GHz value.
-#### Strobe trim
+run. They are drawn one by one rather than as an instance vector. The top two bits stay binary.
+Thermometer coding them would change only the 31 to 32 carry, while the balance codes (14 to 30)
+sit near the 15 to 16 carry, which it leaves as it is.
 
 The background trim holds the strobe delay D where the injected cycle is as long as a free one.
 In tracking the loop holds the decision at R1 at its balance. The logic then asserts SKIP so that
 R1 is not injected, withholds the pump pulse of R2, and steps D one code up after an early R2
 decision and one code down after a late one. R2's own edge leads its balance by e + X, where X
 is what a skipped span adds against an injected one (the kick of a REF edge with SEL low, the
-injected edge's short first cycle), so its decision is early when e + X is positive. The period
-bench (`benches/loop.py period`) runs this reading on transistors at nominal devices, with the
-ring, divider, window generator, sampler and output buffer, injection on and VCTRL at the
-corner's 4 GHz value.
+injected edge's short first cycle), so its decision is early when e + X is positive.
 
-The bench first runs the balance run (`benches/balance.py`), which finds the code at which the
-sampler's decision changes sign with each reference period set to 16 free periods. Such an open
-deck does not hold R1 at its balance and reads R2 with the sign of e reversed, so its code is
-only the reading's start and the loop bench's TRIM preset. The reading (`benches/trim.py`) then
-goes on in the same ngspice session, three reference edges a code:
+The period bench (`benches/loop.py period`) runs this reading on transistors at nominal devices,
+with the ring, divider, window generator, sampler and output buffer, injection on and VCTRL at
+the corner's 4 GHz value. It first runs the balance run (`benches/balance.py`), which finds the
+code at which the sampler's decision changes sign with each reference period set to 16 free
+periods. Such an open deck does not hold R1 at its balance and reads R2 with the sign of e
+reversed, so its code is only the reading's start and the loop bench's TRIM preset. The reading
+(`benches/trim.py`) then goes on in the same ngspice session, three reference edges a code:
 
 - R0 is injected and placed so that its strobe meets the ring's own stage-4 edge at the
   sampler's flip point, as tracking holds every injected edge. The own edge is extrapolated from
@@ -191,64 +182,37 @@ t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured
 read. Every code read and its decision is written to `trim_reading.txt` in the run folder, and
 `python3 -m measure.trim FILE` prints its settled pair.
 
-Reading on the present circuit, before the injection path's repair (`signoff sim
-signoff/biome_pulse.toml period --corner CORNER`, schematic, nominal devices). The balance run
-and the reading ran at a 1.7 ps step limit at tt and ss_hot. At ff_cold the 1.7 ps attempt died of
-the simulator's runaway at 9.0 ns, before the reading, and the 1.4 ps retry reached its end.
-
-| Figure | tt | ss_hot | ff_cold |
+| Figure (period bench, CI run, schematic, nominal devices) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Balance code (pair around the sign change) | 22 (21/22) | 27 (27/28) | 15 (15/16) |
-| Injected-cycle error at the pair, nominal devices | +0.46, -0.31 ps | +0.40, -0.48 ps | +0.22, -0.58 ps |
-| Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
-| d_ref, d_ring | 31.66, 30.00 ps | 33.3, 29.9 ps | 30.7, 30.3 ps |
-| Sampler flip after the ring's own stage-4 edge (t_os) | 39.66 ps | 52.1 ps | 32.2 ps |
-| PB start after STB, every strobe of the balance run | 124.3 to 136.8 ps | not run | not run |
+| Codes read and R2 decisions (E early, L late) | 22L 21L 20L 19E | 29L 28L 27L 26E | 16L 15L 14E |
+| Settled pair, e at the pair | 19/20, +2.04 / +1.25 ps | 26/27, +3.03 / +2.15 ps | 14/15, +1.57 / +0.77 ps |
+| period.error_ps | 2.04 ps | 3.03 ps | 1.57 ps |
+| X (R2's lead on its balance, less e) | -1.37 to -1.46 ps | -2.70 to -2.77 ps | -0.89 to -0.96 ps |
+| Balance run: code (pair), e at the pair | 22 (21/22), +0.46 / -0.31 ps | 29 (29/30), +0.36 / -0.52 ps | 16 (16/17), -0.03 / -0.80 ps |
+| Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.894, 56.34 ps | 0.758, 47.79 ps |
+| d_ref, d_ring, t_os | 31.66, 30.00, 39.66 ps | 34.19, 30.46, 52.48 ps | 30.68, 30.26, 32.07 ps |
+| PB start after STB, every strobe of the balance run | 124.3 to 136.8 ps | 177.8 to 192.8 ps | 89.4 to 99.3 ps |
 
-The tt column comes from `signoff sim signoff/biome_pulse.toml period --corner tt` with the unit
-varactors and PB started from DONE, at a 1.7 ps step limit (period error 0.455 ps, balance run
-201 CPU-s, about 4.5 minutes for the bench). In that run PB started 124.3 to 136.8 ps after STB
-over its 10 strobes. An earlier run with two delay gates in place of six gave the same codes,
-errors, step and range. The ss_hot and ff_cold columns are from the last CI run, with one
-varactor a bit, at 1.7 ps (ss_hot) and 1.4 ps (ff_cold), and were not rerun with the units. The
-errors hold within 0.16 ps at tt, the bound that the bracket of the sampler's flip point leaves.
+The balance run and the reading ran at a 1.7 ps step limit at tt and ss_hot. At ff_cold the
+1.7 ps attempt died of the simulator's runaway and the 1.4 ps retry reached its end. The errors
+of the balance pair hold within 0.04 to 0.18 ps, the bound that the bracket of the sampler's flip
+point leaves.
+
+X is negative at every corner, so the trim settles where e is about -X, and the reading misses
+the specification's 2 ps at tt and ss_hot (`signoff/pending`). X is close to what stage 1's
+feedthrough and first cycle give (stage 1 outside the window, above). A code read near the flip
+point can read either way: R1 is held at the middle of the injected cycles' flip bracket, and an
+error there moves R2's lead by twice as much.
+
+The units cost simulation time in proportion to their count. In a scratch copy of the sampler
+testbench at tt (one 1.3 ns run, about 270 devices) the window generator with the units took the
+same 6583 Newton iterations as with one varactor a bit, and 9.7 against 7.5 CPU-s at best of four
+runs each on a shared machine (29% more, for 26% more devices).
 
 PB starts from the sampler's completion output DONE (the window generator's CMP_DONE input),
 through six 2x-lmin inverters, and the pulse is shaped from there by the former chain (pb1 with
 3 fF, two slow stages with 4 fF each). PB's start after EARLY has settled is given under the
-sampler below.
-| Codes read and R2 decisions (E early, L late) | 21L 20L 19L 18E | 27L 26L 25E | 15L 14E |
-| Settled pair | 18/19 | 25/26 | 14/15 |
-| e at the pair | +2.09, +1.29 ps | +2.22, +1.33 ps | +1.03, +0.24 ps |
-| period.error_ps | 2.09 ps | 2.22 ps | 1.03 ps |
-| X (R2's lead on its balance, less e) | -1.38 to -1.45 ps | -2.28 to -2.38 ps | -0.92 ps |
-| R2's lead on its balance at the pair | +0.64, -0.16 ps | -0.07, -1.04 ps | +0.11, -0.68 ps |
-| R0 and R1 off the flip point | -0.06 to -0.16, -0.04 to -0.10 ps | -0.31 to -0.35, -0.04 to -0.11 ps | +0.17, -0.14, -0.04, -0.08 ps |
-| Balance run: code (pair), e at the pair | 21 (20/21), +0.48, -0.30 ps | 27 (27/28), +0.40, -0.48 ps | 15 (15/16), +0.22, -0.58 ps |
-| Trim step (mean over 0 to 63) and range | 0.787, 49.6 ps | 0.903, 56.9 ps | 0.767, 48.4 ps |
-| d_ref, d_ring, t_os | 31.7, 30.0, 39.6 ps | 33.3, 29.9, 52.1 ps | 30.7, 30.3, 32.2 ps |
-| CPU time of the period bench (reading alone) | 8.7 (5.1) minutes | 8.7 (5.0) minutes | 7.3 (2.9) minutes |
-
-When the balance run's last injected cycle (its vernier) sits at the start code inside the flip
-bracket, it serves as the first R0, as at ff_cold. At tt the vernier sat at code 20, and the
-ss_hot run predates that change, so both placed their first R0. CPU time follows the machine's
-load: an earlier ff_cold run that placed its first R0 took 10.7 minutes in all.
-
-X is negative at every corner, so the trim settles where e is about -X. It misses the
-specification's 2 ps at tt and ss_hot and meets it at ff_cold, as finding 23 of the design review
-expected. In these runs a REF edge still reaches the mux's REF gates with SEL low, and a skipped
-span has no short first cycle. The injection path's repair gates the REF split with the select
-window and matches the injected edge's slew, which should bring X toward zero.
-
-A code read near the flip point can read either way. R1 is held at the middle of the injected
-cycles' flip bracket, which lies within 0.17 ps (tt, ff_cold) and 0.23 ps (ss_hot) of the true
-flip point, and an error there moves R2's lead by twice as much. At ss_hot code 25 read early
-with its lead at -0.07 ps by that middle, and at tt code 19 read late at -0.16 ps. Had code 19
-read early, the tt pair would have been 19/20 with 1.29 ps. R0's strobe met its own edge up to
-0.35 ps short of the flip point (at most 0.11 ps for R1), because it is placed from the ring's free-running
-edges and the injection seems to pull its own stage-4 edge late. The reference path moves by
-about 0.1 ps a picosecond of that (33.22 to 33.47 ps over an earlier ss_hot reading, see design
-failures), so R0's offset moves the reading by a few hundredths of a picosecond.
+sampler below and in the loop bench's transistor runs.
 
 ### Sampler and output buffer
 
