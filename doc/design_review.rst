@@ -275,8 +275,9 @@ reviewer who had no part in the design, with three short decks of parts of the c
        each takes its own draw. The top two bits stay binary, because thermometer coding them
        would change only the 31 to 32 carry, while the balance codes (15 to 27) sit at or near
        the 15 to 16 carry, which it leaves as it is.
-     - period bench at tt: LSB 0.777 ps, range 48.96 ps, balance code 22; the 8 mismatch seeds
-       are not built (``signoff/pending``)
+     - period bench in the CI run: LSB 0.777, 0.894 and 0.758 ps and range 48.96, 56.34 and
+       47.79 ps at tt, ss_hot and ff_cold; the 8 mismatch seeds are not built
+       (``signoff/pending``)
    * - 25
      - The loop bench started VCTRL and C1 at the ring session's exact 4 GHz voltage, which
        PRESET cannot produce, and its band search counted at 0.325 V at every corner.
@@ -293,7 +294,8 @@ reviewer who had no part in the design, with three short decks of parts of the c
        does. Each must reverse, a decision is right only if it moves C1 half a pump step the
        right way, and the sign figure needs decisions of both signs.
      - ``tests/test_loop.py`` (one sign gives no figure, half a step, a known mix in both
-       orders); loop bench at tt: both runs reversed, 0 wrong of 3 down and 5 up
+       orders); loop bench in the CI run: both runs reversed at every corner, 0 wrong of 9, 10
+       and 11 judged decisions of both signs at tt, ss_hot and ff_cold
    * - 27
      - Near balance the sampler resolved 53.9 ps after STB while PB started 52.3 ps after it,
        so in lock the pump steered on an EARLY that was still moving.
@@ -301,7 +303,9 @@ reviewer who had no part in the design, with three short decks of parts of the c
      - The sampler gives a completion output DONE (a NOR of its two buffered comparator
        outputs), and PB starts eight gates after it.
      - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
-       0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles
+       0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles; loop
+       bench transistor runs in the CI run: 61.1 (tt), 91.4 (ss_hot) and 40.5 ps (ff_cold) at
+       the least, where the earlier PB started up to 22.1 ps before EARLY settled
    * - 28
      - The acquisition fit freed a dead time with the natural frequency and damping, so the
        three traded against each other.
@@ -309,8 +313,8 @@ reviewer who had no part in the design, with three short decks of parts of the c
      - The fit starts at the first edge that the PFD drives, from the lag there, and models the
        filter's C2 pole, which the dead time stood for. Natural frequency and damping alone are
        free.
-     - ``tests/test_acquisition.py``; loop bench at tt: 16.35 Mrad/s and 0.713 against hand
-       figures of 15.2 and 0.88
+     - ``tests/test_acquisition.py``; loop bench in the CI run: within 20% of the hand figures
+       at tt and ff_cold, 38% and 49% off at ss_hot (``signoff/pending``)
 
 Review of the revised plan
 --------------------------
@@ -348,7 +352,7 @@ The revised plan was read once more, with DC operating points of the pump parked
        into C1.
      - a datasheet claim with no run behind it
      - The datasheet calls the start the specification's bench preset and gives C1's drift with
-       the pump parked at each corner (+0.0062, +0.63 and -0.0049 mV a microsecond).
+       the pump parked at each corner (+0.0062, +0.65 and -0.0049 mV a microsecond, CI run).
      - loop bench's bias run at every corner; ``make loop-preset-ss``
    * - 32
      - A gated REF that falls as SEL closes kicks every injected span and no skipped one. The

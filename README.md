@@ -36,7 +36,7 @@ with a trimmed strobe in every injected cycle and nulls the injected cycle's per
 ## Results
 
 Every figure below comes from the schematic (xschem netlists of the leaf cells with estimated
-wire loads, no layout). The run that made each is named; `doc/datasheet.md` has the tables by
+wire loads, no layout), from one CI run of `.ci/run` on a clean clone unless another run is named; `doc/datasheet.md` has the tables by
 corner and wire load.
 
 | Row of the specification | Limit | Figure | Run |
@@ -45,12 +45,12 @@ corner and wire load.
 | Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 15.7% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
-| Lock, every corner | 40 cycles | 30 (tt), 30 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
+| Lock, every corner | 40 cycles | 30 (tt), 30 (ss_hot), 37 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Injected-cycle period error after trim | 2 ps | 2.09 ps (tt), 2.22 ps (ss_hot), 1.03 ps (ff_cold) at nominal devices, before the injection path's repair; the mismatch seeds are not run | period bench, trim read on transistors, schematic |
-| Largest injected-cycle error after lock | 5 ps | 1.83 ps (tt), 3.30 ps (ss_hot), 1.72 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 5 at tt, 6 and 4 at ss_hot, 5 and 5 at ff_cold) | loop bench, transistor runs, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.418 mW at ss_hot, 0.665 mW at ff_cold) | transistor runs, schematic |
+| Injected-cycle period error after trim | 2 ps | 2.04 ps (tt), 3.03 ps (ss_hot), 1.57 ps (ff_cold) at nominal devices, missed (`signoff/pending`); the mismatch seeds are not run | period bench, the trim read on transistors, schematic |
+| Largest injected-cycle error after lock | 5 ps | 1.82 ps (tt), 3.30 ps (ss_hot), 1.85 ps (ff_cold) | settling run |
+| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 6 at tt, 6 and 4 at ss_hot, 5 and 6 at ff_cold) | loop bench, transistor runs, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.419 mW at ss_hot, 0.666 mW at ff_cold) | transistor runs, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -120,37 +120,30 @@ kit's OSDI model). They are not part of CI.
 ## CPU time
 
 Measured in one CI run of the present benches (`.ci/run` on a clean clone with an empty HOME,
-this 8-core machine, one ngspice thread a run). Each ngspice run keeps one
-core busy, so the times below are the wall times of the runs, taken from the times of their files.
-The loop bench's settling and transistor runs overlap, and both are counted.
+this 8-core machine, one ngspice thread a run). Each ngspice run keeps one core busy, so the
+times below are the wall times of the runs, taken from the times of their files. Runs that
+overlap are each counted. Early in the run more runs than cores were going, so these times
+overstate the CPU time somewhat.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| loop | 3 corners: ring session, bias operating point, balance run, fits, then the settling run and the transistor run side by side | 50.6 (tt), 34.1 (ss_hot) and 43.9 (ff_cold) minutes |
-| divider | 3 corners, a band run and one 70 ns count run each | 5.1 to 5.3 minutes a corner |
-| period | 3 corners, the ring session, the balance run and the trim reading | 8.7 (tt), 8.7 (ss_hot) and 7.3 (ff_cold) minutes, from `signoff sim` runs of the present bench rather than the CI run |
-| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps of 35 to 52 ns at 4 ps | 1.5 to 1.9 minutes a run |
-| fault (band bit miswired) | 6 ring runs, after the benches | 10.2 minutes, 2.0 minutes of wall time side by side |
+| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 49.7 (tt), 46.7 (ss_hot) and 53.7 (ff_cold) minutes |
+| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 14.1 (tt), 11.8 (ss_hot) and 18.2 (ff_cold) minutes |
+| divider | 3 corners: VMID, a band run and one 70 ns count run each | 4.3 to 5.1 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 1.0 minutes a run |
+| fault (band bit miswired) | 6 ring runs, after the benches | 1.4 minutes of wall time side by side, about 8 minutes in all |
 
-Within the loop bench the settling runs took 20.1 (tt), 17.7 (ss_hot) and 24.8 (ff_cold) minutes
-and the transistor runs 24.7, 10.5 and 10.6. At tt the transistor run died of the simulator's
-runaway at 51.5 ns with a 2.0 ps limit, and its 1.4 ps retry reached its end. At ff_cold the
-balance run did the same at 9.1 ns with 1.7 ps, and its 1.4 ps retry reached its end, in the loop
-bench and in the period bench.
+Within the loop bench the settling runs took 21.5 (tt), 20.6 (ss_hot) and 24.2 (ff_cold)
+minutes, the long transistor runs 10.2, 10.1 and 8.5, and the short ones 12.6, 10.9 and 11.0.
+Each transistor run spends about 15 ns before its first placed edge while the divider counts out
+its power-up state. At ff_cold the balance run died of the simulator's runaway at the 1.7 ps
+step limit and its 1.4 ps retry reached its end, in the loop bench and in the period bench (2.7
+minutes of the period bench's 18.2 went to the dead attempt). Every other run reached its end at
+its first step limit. The period bench's trim reading ran 3 or 4 codes at each corner; measured
+alone on a quieter machine, the bench took 7.3 to 8.7 CPU-minutes a corner.
 
-In all about 182 CPU-minutes, and `.ci/run` took 37.4 minutes of wall time, within the budget
-of 40 minutes and about 190 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the
-pending list and the planted fault caught. The loop bench at ff_cold sets the wall time. Where
-the runaway strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs
-and not in others.
-
-The loop bench with its two transistor runs has been run at every corner (`signoff sim`, on
-this machine while other runs shared it). At tt it took 22.8 minutes of wall time: about 5
-minutes for the ring session, the bias runs, the balance run (212 CPU-s) and the fits, then the
-settling run (17.6 minutes) beside the long and short transistor runs (6.8 and 8.6 minutes),
-about 38 CPU-minutes in all against the earlier bench's 50.6 at tt (whose transistor run needed
-its 1.4 ps retry). At ff_cold it took 29.2 minutes of wall time and 46.7 CPU-minutes measured
-(the settling run 24.3 minutes, the transistor runs 8.5 and 10.7) against the earlier 43.9, and
-at ss_hot 18.1 minutes of wall time and 30.3 CPU-minutes measured against the earlier 34.1. The two transistor runs together take about 15 minutes where
-the single 10-cycle run took 10.5 without a retry, because each spends about 15 ns before its
-first placed edge while the divider counts out its power-up state.
+In all about 220 CPU-minutes, and `.ci/run` took 37.0 minutes of wall time, within the budget of
+50 minutes and 250 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the pending list
+and the planted fault caught. The loop bench at ff_cold sets the wall time. Where the runaway
+strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs and not in
+others.

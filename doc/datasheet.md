@@ -87,8 +87,11 @@ prints them from the balance run at each corner:
 | REF rise with SEL low (pulse less fall) | +1.14 ps | +1.37 ps | +1.02 ps |
 | First cycle after an injected edge against the rest (d1) | -1.04 ps | -1.04 ps | -0.83 ps |
 | Balance code, pair errors | 22, +0.46 / -0.31 ps | 28, +0.26 / -0.61 ps | 16, -0.02 / -0.81 ps |
+| d1 in the CI run's oscillator fit | -1.04 ps | -1.78 ps | -0.83 ps |
 
-A pulse is read as the shift of p1's falls from the free run before it to the one after it, and
+The fit-mode runs counted bands at 0.325 V, so at ss_hot they ran in band 4 at 0.3645 V. The
+CI run counts at the corner's own VMID and puts ss_hot in band 3 at 0.2631 V, where the first
+cycle is 1.78 ps short. A pulse is read as the shift of p1's falls from the free run before it to the one after it, and
 the lone fall on the own stage-4 edges of the injected span that holds it. d1 is the first p1
 interval after an injected edge less the mean of the later ones in its span. A stage 1 with
 its REF split latched on SEL brought the REF figures under 0.02 ps at every corner and d1 to
@@ -395,81 +398,69 @@ mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From the loop bench at each corner (`signoff sim signoff/biome_pulse.toml loop --corner tt`, and
-the same at ss_hot and ff_cold, schematic) with the present benches, before the repaired injection
-path, select window and pump pulse were merged. Lock, the cycles after it and the hold error come
-from the settling run, the count and sign errors and the power from the two transistor runs.
+From one CI run of `.ci/run` on a clean clone of the present benches (`signoff run`, schematic).
+Lock, the cycles after it and the hold error come from the settling run, the count and sign
+errors and the power from the two transistor runs.
 
-| Corner | Band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged) | Power |
+| Corner | VMID, band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged down, up) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 8, 0.3313 V, 4.92 GHz/V | 21 | 30 cycles | 16 | 1.83 ps | 0, 0 (3 down, 5 up) | 0.520 mW |
-| ss_hot | 3, 0.2631 V, 4.19 GHz/V | 28 | 30 cycles | 16 | 3.30 ps | 0, 0 (6 down, 4 up) | 0.418 mW |
-| ff_cold | 16, 0.3341 V, 5.08 GHz/V | 15 | 36 cycles | 16 | 1.72 ps | 0, 0 (5 down, 5 up) | 0.665 mW |
+| tt | 0.3250 V, 8, 0.3313 V, 4.92 GHz/V | 22 | 30 cycles | 16 | 1.82 ps | 0, 0 (3, 6) | 0.520 mW |
+| ss_hot | 0.3088 V, 3, 0.2631 V, 4.19 GHz/V | 29 | 30 cycles | 16 | 3.30 ps | 0, 0 (6, 4) | 0.419 mW |
+| ff_cold | 0.3412 V, 16, 0.3341 V, 5.08 GHz/V | 16 | 37 cycles | 16 | 1.85 ps | 0, 0 (5, 6) | 0.666 mW |
 
 At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
-4.198 GHz there, where the earlier bench picked band 4 at 0.325 V (lock in 28 cycles, hold
-2.52 ps in its CI run, from 0.3654 V).
+4.198 GHz there, where the earlier bench picked band 4 at 0.325 V. At ff_cold the balance run's
+1.7 ps attempt died of the simulator's runaway and its 1.4 ps retry reached its end. Every other
+run of the bench reached its end at its first step limit.
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
-cycle 20, was 7.7 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
-decisions reversed in cycle 29 and LOCK rose in cycle 30. After lock the error settled near +0.7
-to +1.0 ps. At ff_cold the first error, in cycle 20, was 10.1 ps short and was pulled in by about
+cycle 20, was about 8 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
+decisions reversed and LOCK rose in cycle 30. After lock the error settled between +0.3 and
++1.8 ps. At ff_cold the first error, in cycle 21, was 9.5 ps short and was pulled in by about
 0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
-rose in cycle 36, and the error then settled near +1.2 to +1.5 ps. At ss_hot the first error was
-9.3 ps short, pulled in by about 1.1 ps a cycle, overshot to +3.3 ps after LOCK rose in cycle 30
-and came back near +0.5 ps by cycle 43. The
-settling run's own count of wrong decisions (0 of 18 judged at tt, 2 of 21 at ss_hot, 7 of 30 at ff_cold) is not a
-figure, since decisions within a picosecond of its balance can read wrong where it settles off the
-transistor deck's.
+rose in cycle 37. At ss_hot the error overshot to +3.3 ps after LOCK rose in cycle 30 and came
+back near +0.5 ps. The settling run's own count of wrong decisions (0 of 18 judged at tt, 2 of 21
+at ss_hot) is not a figure, since decisions within a picosecond of its balance can read wrong
+where it settles off the transistor deck's.
 
 ### Transistor runs
 
-Every run reached its end at the 2.0 ps limit, and every injected span held 16
-ring cycles with one SEL opening a cycle. The error of each injected cycle, from the first that
-follows an injected one, was:
+Two runs at each corner, on transistors alone, are handed over to injection at their first placed
+reference edge, one preset 3 ps long and one 3 ps short of the balance code's own error. The
+bench wrapper (`benches/biome_ctrl_tracking.sv`) puts the sequencer in ENGAGE there, so the first
+injected decision is dropped and its pump pulse withheld as in the product, and PULL_IN follows at
+high gain with LOCK low. Each run ends once LOCK has risen after at least 6 injected cycles. A
+decision counts as right only if it moves C1 at least half a full pump step the right way, and
+the sign figure is given only when decisions of both signs were judged (cycles with an error
+above 1 ps). In the CI run every run reached its end at the 2.0 ps limit, every injected span
+held 16 ring cycles with one SEL opening a cycle, and every judged decision was right.
 
-| Corner, run | Preset | Injected-cycle errors (ps) | Decisions judged, wrong | LOCK |
+| Corner, run | Preset | Injected-cycle errors (ps) | LOCK |
+|---|---|---|---|
+| tt, long | +2.69 ps, VCTRL 0.33082 V | +2.25, +2.06, +1.62, +1.00, +0.26 | rose with the reversal at 41.45 ns |
+| tt, short | -3.31 ps, VCTRL 0.32959 V | -3.80, -3.71, -3.22, -2.56, -1.82, -1.02, -0.19, +0.63 | rose with the reversal at 53.47 ns |
+| ss_hot, long | +3.36 ps, VCTRL 0.26348 V | +2.15, +3.00, +2.57, +2.03, +1.38, +0.67 | rose with the reversal at 45.47 ns |
+| ss_hot, short | -2.64 ps, VCTRL 0.26205 V | -3.38, -1.94, -1.61, -1.01, -0.30, +0.49, +1.32 | rose with the reversal at 49.49 ns |
+| ff_cold, long | +2.97 ps, VCTRL 0.33359 V | +2.54, +2.21, +1.67, +1.02, +0.33 | rose with the reversal |
+| ff_cold, short | -3.03 ps, VCTRL 0.33240 V | -3.71, -3.70, -3.20, -2.49, -1.79, -1.08, -0.29, +0.40, +1.20 | rose with the reversal |
+
+The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). A full
+pulse at high gain steps C1 by 0.169 mV at tt (20.11 µA for 209.8 ps into 25 pF) and 0.250 mV at
+ss_hot (20.58 µA for 364.1 ps into 30 pF).
+
+| Corner | PB width | Tracking step, high gain | Tracking step, low gain | PB after EARLY settled, least |
 |---|---|---|---|---|
-| tt, long | +2.70 ps, VCTRL 0.33082 V | +2.27, +2.06, +1.62, +1.00, +0.26 | 3 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (41.45 ns) |
-| tt, short | -3.30 ps, VCTRL 0.32959 V | -3.79, -3.69, -3.22, -2.52, -1.78, -0.99, -0.16, +0.66 | 5 calling for C1 to rise, 0 | rose with the reversal at the 9th injected edge (53.47 ns) |
-| ss_hot, long | +3.34 ps, VCTRL 0.26347 V | +2.12, +2.97, +2.53, +1.99, +1.34, +0.63 | 5 calling for C1 to fall, 0 | rose with the reversal at the 7th injected edge (45.47 ns) |
-| ss_hot, short | -2.66 ps, VCTRL 0.26204 V | -3.39, -1.95, -1.62, -1.01, -0.30, +0.49, +1.33 | 4 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 8th injected edge (49.49 ns) |
-| ff_cold, long | +3.23 ps, VCTRL 0.33370 V | +3.19, +2.81, +2.32, +1.66, +0.92 | 4 calling for C1 to fall, 0 | rose with the reversal at the 6th injected edge (38.43 ns) |
-| ff_cold, short | -2.77 ps, VCTRL 0.33252 V | -3.10, -3.08, -2.52, -1.86, -1.18, -0.39, +0.32, +1.06 | 5 calling for C1 to rise and 1 to fall, 0 | rose with the reversal at the 9th injected edge (50.45 ns) |
-
-The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). At tt
-every pulse moved C1 by 0.167 to 0.171 mV against a step of 0.169 mV (20.11 µA for 209.8 ps into
-25 pF), and at ff_cold by 0.130 to 0.138 mV against 0.132 mV (21.87 µA for 120.6 ps into 20 pF).
-PB held its width in every decision of a run.
-
-| Corner | PB width | PB after STB | Tracking step, high gain | Tracking step, low gain |
-|---|---|---|---|---|
-| tt | 209.8 ps | 49.3 ps | 0.78 ps | 0.20 ps |
-| ss_hot | 364.1 ps | 74.6 ps | 0.99 ps | 0.25 ps |
-| ff_cold | 120.6 ps | 32.6 to 32.7 ps | 0.63 ps | 0.16 ps |
+| tt | 209.8 ps | 0.78 ps | 0.20 ps | 61.1 ps |
+| ss_hot | 364.1 ps | 0.99 ps | 0.25 ps | 91.4 ps |
+| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 40.5 ps |
 
 The tracking step is the injected-cycle error that one full pulse moves, from the measured
-tracking current, PB width and ring gain, with C1 against C1 and C2 together.
-
-PB against EARLY, measured in the same runs from EARLY's crossing of 10% or 90% of the supply:
-
-| Corner, decision | Error of its cycle | EARLY | PB after EARLY settled |
-|---|---|---|---|
-| tt, short, first pumped (after the dropped one) | -3.79 ps | falls | 12.3 ps |
-| tt, long, reversal | +0.26 ps | falls | 1.5 ps |
-| tt, short, reversal | -0.16 ps | rises | -18.9 ps |
-| ss_hot, short, first pumped | -3.39 ps | falls | 25.2 ps |
-| ss_hot, long, reversal | +0.63 ps | falls | 13.0 ps |
-| ss_hot, short, reversal | +1.33 ps | rises | -18.6 ps |
-| ff_cold, short, first pumped | -3.10 ps | falls | 3.4 ps |
-| ff_cold, long, reversal | +0.92 ps | falls | -4.0 ps |
-| ff_cold, short, reversal | +1.06 ps | rises | -22.1 ps |
-
-Every other decision held EARLY from the one before, so PB's start is measured against EARLY only
-where EARLY moved. Near balance PB starts before EARLY has settled, by 22.1 ps in the worst case
-(ff_cold), against the 20 ps after it that the window generator's design numbers ask. This is
-finding 27 of the design review, seen on the whole transistor deck, and it stands in
-`signoff/pending`. Every one of these pulses still moved C1 the right way by a full step.
+tracking current, PB width and ring gain, with C1 against C1 and C2 together. PB now starts from
+the sampler's completion, and its start after EARLY has settled (EARLY's crossing of 10% or 90%
+of the supply) is measured in every decision that moved EARLY: the first pumped decision of the
+short run and the reversal of each run, at 0.26 to 1.32 ps from balance. Every other decision
+held EARLY from the one before. With PB started a fixed time after STB, the same runs had shown PB
+starting up to 22.1 ps before EARLY had settled near balance (finding 27 of the design review).
 
 ### C1 drift with the pump parked
 
@@ -492,7 +483,7 @@ start from.
 `make loop-preset-ss` runs the loop bench at ss_hot with the settling run alone, started with
 VCTRL and C1 at the corner's VMID (0.3088 V) as PRESET leaves them, in the band nearest 4 GHz at
 VMID, with the reference stepped 30° late as in the settling run. Its one run (schematic, 2.0 ps
-limit, reached its end) did not lock in 60 cycles:
+limit, reached its end, with PB still started a fixed time after STB) did not lock in 60 cycles:
 
 | Figure | Value |
 |---|---|
@@ -520,8 +511,9 @@ settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `
 
 ![Lock transient, settling run at tt](lock.png)
 
-`doc/lock.png` was drawn by `python3 -m measure.plot` from the tt settling run of that CI run
-(lock in 30 cycles, hold 1.83 ps); `make loop-split-tt` repeats the run and the plot.
+`doc/lock.png` was drawn by `python3 -m measure.plot` from the tt settling run of the CI run in
+the results above (lock in 30 cycles, hold 1.82 ps); `make loop-split-tt` repeats the run and the
+plot.
 
 ### Fitted oscillator and divider
 
@@ -548,8 +540,10 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 | TN3 fall to TC rise, divider (ps) | 23.97 / 23.99 | 30.78 / 30.78 | 19.35 / 19.34 |
 | largest miss of the 4 divider delays (ps) | 0.015 | 0.017 | 0.027 |
 
-These are the fit and check of the same CI run. The largest ring misses are the SEL-low REF
-probes, whose shift of the ring depends steeply on the probe's phase. The divider counted exactly
+These are the fit and check of the CI run before the present one. In the present CI run the fit
+passed its check at every corner, with largest ring misses of 0.116 (tt), 0.252 (ss_hot, band 3)
+and 0.115 ps (ff_cold) and largest divider misses of 0.015, 0.016 and 0.027 ps. The largest ring
+misses are the SEL-low REF probes, whose shift of the ring depends steeply on the probe's phase. The divider counted exactly
 N at N = 10, 11, 16, 17 and 18 in its check run at every corner. The model's free period at the
 settling run's 2 ps step limit is 0.022% longer than at the 1 ps of its fit and check (tt), which
 the loop takes up in VCTRL. The fit and check cost about one CPU-minute a corner.
@@ -568,11 +562,11 @@ PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 | Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
 |---|---|---|---|
 | tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
-| ss_hot | 17.65 Mrad/s, 0.542 (1.3 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
-| ff_cold | 17.08 Mrad/s, 0.658 (4.9 ps) | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
+| ss_hot | 17.65 Mrad/s, 0.543 (1.3 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
+| ff_cold | 16.62 Mrad/s, 0.677 | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
 
-At tt the fit lies 7% above the hand figures in natural frequency and 19% below them in damping,
-and at ff_cold 1% below and 3% above, all within the 20% that the specification allows between
+The figures are from the CI run. At tt the fit lies 7% above the hand figures in natural frequency
+and 19% below them in damping, and at ff_cold 4% below and 6% above, all within the 20% that the specification allows between
 model and transistors. A second-order
 response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
 which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
