@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix that was
   itself brought tt to -0.20 ps, but the balance run at ss_hot and the oscillator fit at tt then
   failed, so the stage was not adopted. The window must close before the returning stage-4 edge
   at every corner, or the ring half must be given back by stage 1 itself (loop bench fit mode,
-  scratch branches, schematic).
+  schematic; the stage is not kept in the project).
 
 ## Divider and window generator
 
@@ -84,7 +84,8 @@ Each entry is a failure met while designing, with its cause and the fix that was
   injected edge as the returning stage-4 edge reached stage 1, and with the landed stage 1 the
   oscillator fit at ss_hot missed its 0.3 ps check on a REF fall (-0.30 ps on transistors, -0.65
   ps in the model). It was not adopted. The close must be bounded by the stage-4 edge as well as
-  follow stage 2 (window bench in a scratch branch, schematic).
+  follow stage 2 (a window bench at N = 10, 16 and 18, schematic; the generator and its bench are
+  not kept in the project).
 
 ## Sampler and output buffer
 
