@@ -202,10 +202,13 @@ of the balance pair hold within 0.04 to 0.18 ps, the bound that the bracket of t
 point leaves.
 
 X is negative at every corner, so the trim settles where e is about -X, and the reading misses
-the specification's 2 ps at tt and ss_hot (`signoff/pending`). X is close to what stage 1's
-feedthrough and first cycle give (stage 1 outside the window, above). A code read near the flip
-point can read either way: R1 is held at the middle of the injected cycles' flip bracket, and an
-error there moves R2's lead by twice as much.
+the specification's 2 ps at tt and ss_hot (`signoff/pending`). X has the sign that stage 1's
+feedthrough and first cycle predict (stage 1 outside the window, above), but not their size: the
+skipped pulse less the injected span's REF fall and the short first cycle add up to -2.2, -3.1
+and -1.9 ps (ss_hot with the feedthrough of band 4) against the -1.4, -2.7 and -0.9 ps read here,
+and the gap is not separated. A code read near the flip point can read either way, because R1 is
+held at the middle of the injected cycles' flip bracket, and an error there moves R2's lead by
+twice as much.
 
 The units cost simulation time in proportion to their count. In a scratch copy of the sampler
 testbench at tt (one 1.3 ns run, about 270 devices) the window generator with the units took the
