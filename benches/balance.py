@@ -99,7 +99,7 @@ xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R
 * RING, DIVIDER, WINDOW AND SAMPLER AS IN THE MDLL
 xr ref sel ring_hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
 xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd 0 divider
-xwin tc tn1 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
+xwin tc tn1 tp2 tn2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
 xsamp stb tp4 tn4 early done vdd 0 sampler
 xbuf tp2 tn2 clk_p clk_n vdd 0 out_buffer
 

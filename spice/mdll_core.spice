@@ -5,7 +5,7 @@
 + CLK_P CLK_N FB EARLY IN_WIN VC_HI VC_LO VDD VSS
 
 * WINDOW
-xwin TC TN1 REF INJ_EN SKIP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE SEL IN_WIN STB PB VDD VSS window_gen
+xwin TC TN1 TP2 TN2 REF INJ_EN SKIP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 DONE SEL IN_WIN STB PB VDD VSS window_gen
 
 * DETECTORS
 xpfd REF FB UP UPB DN DNB VDD VSS pfd

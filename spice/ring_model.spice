@@ -1,28 +1,28 @@
 * biome-pulse behavioural ring for the settling run
 
 * FITTED PARAMETERS
-* These defaults are the fit at tt (band 8, VCTRL 0.3305 V). The fit's own .param lines
+* These defaults are the fit at tt (band 8, VCTRL 0.3308 V). The fit's own .param lines
 * replace them when they follow this file's .include.
-.param ring_fref=4.001747g ring_vc1=0.22 ring_f1=3.623940g ring_vc2=0.26 ring_f2=3.700929g
-+ ring_vc3=0.3 ring_f3=3.850960g ring_vc4=0.34 ring_f4=4.048257g ring_vc5=0.38
-+ ring_f5=4.237633g ring_vc6=0.42 ring_f6=4.384783g ring_vc7=0.46 ring_f7=4.490311g
-.param ring_p1_rise=18.457p ring_p1_fall=26.154p ring_n1_rise=18.480p ring_n1_fall=26.107p
-+ ring_p2_rise=22.903p ring_p2_fall=27.920p ring_n2_rise=22.929p ring_n2_fall=27.897p
-+ ring_p3_rise=20.395p ring_p3_fall=24.977p ring_n3_rise=20.397p ring_n3_fall=24.962p
-+ ring_p4_rise=21.093p ring_p4_fall=25.728p ring_n4_rise=21.093p ring_n4_fall=25.720p
-.param ring_ref_p_lag=7.557p ring_ref_n_lag=8.881p ring_inject_speed=1.1006
-+ ring_ref_kick=12.139m
-.param ring_tp1_rise_slew=7.724p ring_tp1_rise_shift=28.828m ring_tp1_fall_slew=6.611p
-+ ring_tp1_fall_shift=19.458m ring_tn1_rise_slew=11.112p ring_tn1_rise_shift=41.297m
-+ ring_tn1_fall_slew=9.333p ring_tn1_fall_shift=30.752m ring_tp2_rise_slew=9.909p
-+ ring_tp2_rise_shift=30.636m ring_tp2_fall_slew=7.963p ring_tp2_fall_shift=23.397m
-+ ring_tn2_rise_slew=9.921p ring_tn2_rise_shift=30.598m ring_tn2_fall_slew=7.955p
-+ ring_tn2_fall_shift=23.391m ring_tp3_rise_slew=7.226p ring_tp3_rise_shift=27.425m
-+ ring_tp3_fall_slew=6.055p ring_tp3_fall_shift=16.249m ring_tn3_rise_slew=13.441p
-+ ring_tn3_rise_shift=37.097m ring_tn3_fall_slew=10.710p ring_tn3_fall_shift=30.520m
-+ ring_tp4_rise_slew=11.212p ring_tp4_rise_shift=20.412m ring_tp4_fall_slew=8.550p
-+ ring_tp4_fall_shift=18.458m ring_tn4_rise_slew=11.219p ring_tn4_rise_shift=20.420m
-+ ring_tn4_fall_slew=8.564p ring_tn4_fall_shift=18.119m
+.param ring_fref=4.001898g ring_vc1=0.22 ring_f1=3.623119g ring_vc2=0.26 ring_f2=3.700003g
++ ring_vc3=0.3 ring_f3=3.849951g ring_vc4=0.34 ring_f4=4.047192g ring_vc5=0.38
++ ring_f5=4.236573g ring_vc6=0.42 ring_f6=4.383717g ring_vc7=0.46 ring_f7=4.489230g
+.param ring_p1_rise=18.613p ring_p1_fall=25.880p ring_n1_rise=18.367p ring_n1_fall=26.350p
++ ring_p2_rise=23.109p ring_p2_fall=27.784p ring_n2_rise=22.689p ring_n2_fall=27.993p
++ ring_p3_rise=20.465p ring_p3_fall=24.883p ring_n3_rise=20.334p ring_n3_fall=25.032p
++ ring_p4_rise=21.115p ring_p4_fall=25.678p ring_n4_rise=21.060p ring_n4_fall=25.732p
+.param ring_ref_p_lag=13.512p ring_ref_n_lag=15.367p ring_inject_speed=1.1726
++ ring_ref_kick=1.064m
+.param ring_tp1_rise_slew=7.782p ring_tp1_rise_shift=29.173m ring_tp1_fall_slew=6.612p
++ ring_tp1_fall_shift=19.108m ring_tn1_rise_slew=11.065p ring_tn1_rise_shift=40.368m
++ ring_tn1_fall_slew=9.340p ring_tn1_fall_shift=30.977m ring_tp2_rise_slew=9.916p
++ ring_tp2_rise_shift=30.702m ring_tp2_fall_slew=7.973p ring_tp2_fall_shift=22.916m
++ ring_tn2_rise_slew=9.910p ring_tn2_rise_shift=30.617m ring_tn2_fall_slew=7.955p
++ ring_tn2_fall_shift=23.785m ring_tp3_rise_slew=7.231p ring_tp3_rise_shift=27.520m
++ ring_tp3_fall_slew=6.055p ring_tp3_fall_shift=16.124m ring_tn3_rise_slew=13.435p
++ ring_tn3_rise_shift=37.111m ring_tn3_fall_slew=10.701p ring_tn3_fall_shift=30.784m
++ ring_tp4_rise_slew=11.209p ring_tp4_rise_shift=20.571m ring_tp4_fall_slew=8.545p
++ ring_tp4_fall_shift=18.507m ring_tn4_rise_slew=11.227p ring_tn4_rise_shift=20.263m
++ ring_tn4_fall_slew=8.573p ring_tn4_fall_shift=18.223m
 
 * COST
 * ngspice evaluates a B source's expression and one derivative tree for each node it
@@ -90,7 +90,7 @@ Eout OUT VSS level VSS 1
 * B0 to B4 are left open: the fit holds the band that the bench chose.
 .subckt ring_model REF SEL HOLD VCTRL B0 B1 B2 B3 B4 TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 VDD VSS
 + own_share=0.75 vote_width=240m control_width=50m rail_width=100m ramp_end=0.1 hold_time=2p
-+ node_cap=0.1f ramp_cap=100f leak_time=1u ref_load=0.56f sel_load=1.17f hold_load=0.63f
++ node_cap=0.1f ramp_cap=100f leak_time=1u ref_load=0.56f sel_load=1.17f hold_load=0.63f mux_lag=15p mux_close=3p
 
 * SUPPLY
 Gmid 0 mid VDD 0 0.5
@@ -109,8 +109,10 @@ Rgain gain 0 1
 
 * CONTROLS
 * The pins load their drivers as inject_stage's gates do: each capacitor delays a kit
-* BUFx2 at tt as much as the pin. REF reaches p1 and n1 through ramps of their own, since
-* the transistor stage feeds them from REF's true and complement paths.
+* BUFx2 at tt as much as the pin. REF reaches p1 and n1 through ramps of their own, the
+* gated REF's true and complement nodes, which follow REF while SEL is high and hold while
+* it is low. The REF half takes stage 1 mux_lag after SEL rises, so the ramps are cleared at
+* the window's opening first, and the ring half takes it back mux_close after SEL falls.
 Cref REF VSS {ref_load}
 Csel SEL VSS {sel_load}
 Chold HOLD VSS {hold_load}
@@ -120,11 +122,15 @@ Bheld 0 held I=0.5*(1 + tanh((v(HOLD) - v(mid))/control_width))
 Rheld held 0 1
 Breference 0 reference I=0.5*(1 + tanh((v(REF) - v(mid))/control_width))
 Rreference reference 0 1
-Brp 0 rp I={ramp_cap/2/ring_ref_p_lag}*(v(reference)*tanh((1 - v(rp))/ramp_end)
+Bmux 0 mux I={ramp_cap/2/mux_lag}*v(select)*tanh((1 - v(mux))/ramp_end)
++ - {ramp_cap/2/mux_close}*(1 - v(select))*tanh(v(mux)/ramp_end)
+Cmux mux 0 {ramp_cap}
+Rmux mux 0 {leak_time/ramp_cap}
+Brp 0 rp I={ramp_cap/2/ring_ref_p_lag}*v(select)*(v(reference)*tanh((1 - v(rp))/ramp_end)
 + - (1 - v(reference))*tanh(v(rp)/ramp_end))
 Crp rp 0 {ramp_cap}
 Rrp rp 0 {leak_time/ramp_cap}
-Brn 0 rn I={ramp_cap/2/ring_ref_n_lag}*(v(reference)*tanh((1 - v(rn))/ramp_end)
+Brn 0 rn I={ramp_cap/2/ring_ref_n_lag}*v(select)*(v(reference)*tanh((1 - v(rn))/ramp_end)
 + - (1 - v(reference))*tanh(v(rn)/ramp_end))
 Crn rn 0 {ramp_cap}
 Rrn rn 0 {leak_time/ramp_cap}
@@ -142,16 +148,14 @@ Rfree free 0 1
 * just after SEL closes. The model lumps that common part into the injected edge. While SEL
 * is high stage 1 slews at inject_speed times its ring rate, and the stages after it answer
 * sooner.
-Binject 0 inject I=v(free)*(1 + ({ring_inject_speed - 1})*v(select))
+Binject 0 inject I=v(free)*(1 + ({ring_inject_speed - 1})*v(mux))
 Rinject inject 0 1
 
 * FEEDTHROUGH
-* With SEL low a REF edge still reaches stage 1 through the inject stage's off path, REF's
-* true path into p1 and its complement into n1. Each couples ref_kick of the node's
-* capacitance, so a REF edge moves a rail that is part way through its own edge and leaves
-* a rail at rest, as in the transistor ring. REF's level also moves the transistor stage's
-* falls about 0.4 ps against each other at tt. The model leaves that out, and its stage-1
-* delays are the means over both levels.
+* The gated REF's true node couples into p1 and its complement into n1 through the REF
+* half's off devices, each ref_kick of the node's capacitance, so a change of the gated REF
+* moves a rail that is part way through its own edge and leaves a rail at rest. REF itself
+* reaches neither while SEL is low.
 Bkick_p1 kick_p1 VSS V=v(rp)*v(VDD, VSS)
 Ckick_p1 kick_p1 p1 {node_cap*ring_ref_kick}
 Bkick_n1 kick_n1 VSS V=(1 - v(rn))*v(VDD, VSS)
@@ -160,7 +164,7 @@ Ckick_n1 kick_n1 n1 {node_cap*ring_ref_kick}
 Gvote_p1 0 vote_p1 mid n4 {own_share/vote_width}
 Gvote_p1_other 0 vote_p1 p4 mid {(1 - own_share)/vote_width}
 Rvote_p1 vote_p1 0 1
-Bdrive_p1 0 drive_p1 I=v(vote_p1) + v(select)*(2*v(half)*(0.5 - v(rp))/vote_width - v(vote_p1))
+Bdrive_p1 0 drive_p1 I=v(vote_p1) + v(mux)*(2*v(half)*(0.5 - v(rp))/vote_width - v(vote_p1))
 + - {0.5*ln(ring_p1_fall/ring_p1_rise)}
 Rdrive_p1 drive_p1 0 1
 xp1 drive_p1 inject p1 VDD VSS ring_model_slew rise={ring_p1_rise} fall={ring_p1_fall} node_cap={node_cap}
@@ -170,7 +174,7 @@ Bhold_p1 p1 VSS I={node_cap/hold_time}*v(held)*(v(p1) - v(VSS))
 Gvote_n1 0 vote_n1 mid p4 {own_share/vote_width}
 Gvote_n1_other 0 vote_n1 n4 mid {(1 - own_share)/vote_width}
 Rvote_n1 vote_n1 0 1
-Bdrive_n1 0 drive_n1 I=v(vote_n1) + v(select)*(2*v(half)*(v(rn) - 0.5)/vote_width - v(vote_n1))
+Bdrive_n1 0 drive_n1 I=v(vote_n1) + v(mux)*(2*v(half)*(v(rn) - 0.5)/vote_width - v(vote_n1))
 + - {0.5*ln(ring_n1_fall/ring_n1_rise)}
 Rdrive_n1 drive_n1 0 1
 xn1 drive_n1 inject n1 VDD VSS ring_model_slew rise={ring_n1_rise} fall={ring_n1_fall} node_cap={node_cap}

@@ -11,15 +11,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RPP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {pfet.sym} 300 0 0 0 {name=MREP model=pmos_lvt l=20n nfin=8}
-T {ring path, enable} 260 45 0 0 0.2 0.2 {}
+T {ring path, enable, back with SEL} 260 45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=RPP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=SEL}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=OUTP}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 C {nfet.sym} 600 0 0 0 {name=MRFP model=nmos_lvt l=20n nfin=8}
-T {ring path, enable} 560 45 0 0 0.2 0.2 {}
+T {ring path, enable, back one gate after SEL} 560 45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=OUTP}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=SELB}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=SELY}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=RNP}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
 C {nfet.sym} 900 0 0 0 {name=MRNP model=nmos_lvt l=20n nfin=8}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 20 200 0 1 {name=l24 lab=VDD}
 C {pfet.sym} 300 200 0 0 {name=MQEP model=pmos_lvt l=20n nfin=8}
 T {REF path, matches ring path, enable} 260 245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 1 {name=l25 lab=QPP}
-C {lab_pin.sym} 280 200 0 0 {name=l26 lab=SELB}
+C {lab_pin.sym} 280 200 0 0 {name=l26 lab=SELDB}
 C {lab_pin.sym} 320 230 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 320 200 0 1 {name=l28 lab=VDD}
 C {nfet.sym} 600 200 0 0 {name=MQFP model=nmos_lvt l=20n nfin=8}
 T {REF path, matches ring path, enable} 560 245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 170 0 1 {name=l29 lab=OUTP}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=SEL}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=SELD}
 C {lab_pin.sym} 620 230 0 1 {name=l31 lab=QNP}
 C {lab_pin.sym} 620 200 0 1 {name=l32 lab=VSS}
 C {nfet.sym} 900 200 0 0 {name=MQNP model=nmos_lvt l=20n nfin=8}
@@ -71,15 +71,15 @@ C {lab_pin.sym} -20 400 0 0 {name=l42 lab=INN}
 C {lab_pin.sym} 20 430 0 1 {name=l43 lab=RPN}
 C {lab_pin.sym} 20 400 0 1 {name=l44 lab=VDD}
 C {pfet.sym} 300 400 0 0 {name=MREN model=pmos_lvt l=20n nfin=8}
-T {ring path, enable} 260 445 0 0 0.2 0.2 {}
+T {ring path, enable, back with SEL} 260 445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 370 0 1 {name=l45 lab=RPN}
 C {lab_pin.sym} 280 400 0 0 {name=l46 lab=SEL}
 C {lab_pin.sym} 320 430 0 1 {name=l47 lab=OUTN}
 C {lab_pin.sym} 320 400 0 1 {name=l48 lab=VDD}
 C {nfet.sym} 600 400 0 0 {name=MRFN model=nmos_lvt l=20n nfin=8}
-T {ring path, enable} 560 445 0 0 0.2 0.2 {}
+T {ring path, enable, back one gate after SEL} 560 445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l49 lab=OUTN}
-C {lab_pin.sym} 580 400 0 0 {name=l50 lab=SELB}
+C {lab_pin.sym} 580 400 0 0 {name=l50 lab=SELY}
 C {lab_pin.sym} 620 430 0 1 {name=l51 lab=RNN}
 C {lab_pin.sym} 620 400 0 1 {name=l52 lab=VSS}
 C {nfet.sym} 900 400 0 0 {name=MRNN model=nmos_lvt l=20n nfin=8}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 20 600 0 1 {name=l64 lab=VDD}
 C {pfet.sym} 300 600 0 0 {name=MQEN model=pmos_lvt l=20n nfin=8}
 T {REF path, matches ring path, enable} 260 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 1 {name=l65 lab=QPN}
-C {lab_pin.sym} 280 600 0 0 {name=l66 lab=SELB}
+C {lab_pin.sym} 280 600 0 0 {name=l66 lab=SELDB}
 C {lab_pin.sym} 320 630 0 1 {name=l67 lab=OUTN}
 C {lab_pin.sym} 320 600 0 1 {name=l68 lab=VDD}
 C {nfet.sym} 600 600 0 0 {name=MQFN model=nmos_lvt l=20n nfin=8}
 T {REF path, matches ring path, enable} 560 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 1 {name=l69 lab=OUTN}
-C {lab_pin.sym} 580 600 0 0 {name=l70 lab=SEL}
+C {lab_pin.sym} 580 600 0 0 {name=l70 lab=SELD}
 C {lab_pin.sym} 620 630 0 1 {name=l71 lab=QNN}
 C {lab_pin.sym} 620 600 0 1 {name=l72 lab=VSS}
 C {nfet.sym} 900 600 0 0 {name=MQNN model=nmos_lvt l=20n nfin=8}
@@ -124,51 +124,177 @@ C {lab_pin.sym} 1200 630 0 1 {name=l78 lab=VSS}
 C {cap.sym} 1500 600 0 0 {name=CW8 value="\{cwire\}"}
 C {lab_pin.sym} 1500 570 0 1 {name=l79 lab=QNN}
 C {lab_pin.sym} 1500 630 0 1 {name=l80 lab=VSS}
-C {pfet.sym} 0 800 0 0 {name=MSELP model=pmos_lvt l=20n nfin=2}
-T {drives four enable gates} -40 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 770 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} -20 800 0 0 {name=l82 lab=SEL}
-C {lab_pin.sym} 20 830 0 1 {name=l83 lab=SELB}
-C {lab_pin.sym} 20 800 0 1 {name=l84 lab=VDD}
-C {nfet.sym} 300 800 0 0 {name=MSELN model=nmos_lvt l=20n nfin=2}
-T {drives four enable gates} 260 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 770 0 1 {name=l85 lab=SELB}
-C {lab_pin.sym} 280 800 0 0 {name=l86 lab=SEL}
-C {lab_pin.sym} 320 830 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 320 800 0 1 {name=l88 lab=VSS}
-C {cap.sym} 600 800 0 0 {name=CW9 value="\{cwire\}"}
-C {lab_pin.sym} 600 770 0 1 {name=l89 lab=SELB}
-C {lab_pin.sym} 600 830 0 1 {name=l90 lab=VSS}
-C {pfet.sym} 900 800 0 0 {name=MREFP model=pmos_lvt l=20n nfin=2}
-T {complement, matched to pass gate} 860 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 770 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 880 800 0 0 {name=l92 lab=REF}
-C {lab_pin.sym} 920 830 0 1 {name=l93 lab=REFB}
-C {lab_pin.sym} 920 800 0 1 {name=l94 lab=VDD}
-C {nfet.sym} 1200 800 0 0 {name=MREFN model=nmos_lvt l=20n nfin=2}
-T {complement, matched to pass gate} 1160 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 770 0 1 {name=l95 lab=REFB}
-C {lab_pin.sym} 1180 800 0 0 {name=l96 lab=REF}
-C {lab_pin.sym} 1220 830 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 1220 800 0 1 {name=l98 lab=VSS}
-C {cap.sym} 1500 800 0 0 {name=CW10 value="\{cwire\}"}
-C {lab_pin.sym} 1500 770 0 1 {name=l99 lab=REFB}
-C {lab_pin.sym} 1500 830 0 1 {name=l100 lab=VSS}
-C {nfet.sym} 0 1000 0 0 {name=MTGN model=nmos_lvt l=20n nfin=2}
-T {true path, matched to inverter} -40 1045 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 970 0 1 {name=l101 lab=REFT}
-C {lab_pin.sym} -20 1000 0 0 {name=l102 lab=VDD}
-C {lab_pin.sym} 20 1030 0 1 {name=l103 lab=REF}
-C {lab_pin.sym} 20 1000 0 1 {name=l104 lab=VSS}
-C {pfet.sym} 300 1000 0 0 {name=MTGP model=pmos_lvt l=20n nfin=2}
-T {true path, matched to inverter} 260 1045 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 970 0 1 {name=l105 lab=REF}
-C {lab_pin.sym} 280 1000 0 0 {name=l106 lab=VSS}
-C {lab_pin.sym} 320 1030 0 1 {name=l107 lab=REFT}
-C {lab_pin.sym} 320 1000 0 1 {name=l108 lab=VDD}
-C {cap.sym} 600 1000 0 0 {name=CW11 value="\{cwire\}"}
-C {lab_pin.sym} 600 970 0 1 {name=l109 lab=REFT}
-C {lab_pin.sym} 600 1030 0 1 {name=l110 lab=VSS}
+C {pfet.sym} 0 800 0 0 {name=MSXP model=pmos_lvt l=20n nfin=2}
+T {latch clock} -40 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 770 0 1 {name=l1001 lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l1002 lab=SEL}
+C {lab_pin.sym} 20 830 0 1 {name=l1003 lab=SELX}
+C {lab_pin.sym} 20 800 0 1 {name=l1004 lab=VDD}
+C {nfet.sym} 300 800 0 0 {name=MSXN model=nmos_lvt l=20n nfin=2}
+T {latch clock} 260 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 770 0 1 {name=l1005 lab=SELX}
+C {lab_pin.sym} 280 800 0 0 {name=l1006 lab=SEL}
+C {lab_pin.sym} 320 830 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 320 800 0 1 {name=l1008 lab=VSS}
+C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=2}
+T {slow to open} 560 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 770 0 1 {name=l1009 lab=VDD}
+C {lab_pin.sym} 580 800 0 0 {name=l1010 lab=SELY}
+C {lab_pin.sym} 620 830 0 1 {name=l1011 lab=SELD}
+C {lab_pin.sym} 620 800 0 1 {name=l1012 lab=VDD}
+C {nfet.sym} 900 800 0 0 {name=MSDN model=nmos_lvt l=20n nfin=4}
+T {fast to close} 860 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 770 0 1 {name=l1013 lab=SELD}
+C {lab_pin.sym} 880 800 0 0 {name=l1014 lab=SELY}
+C {lab_pin.sym} 920 830 0 1 {name=l1015 lab=VSS}
+C {lab_pin.sym} 920 800 0 1 {name=l1016 lab=VSS}
+C {pfet.sym} 1200 800 0 0 {name=MSELP model=pmos_lvt l=20n nfin=2}
+T {drives two REF enables} 1160 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 770 0 1 {name=l1017 lab=VDD}
+C {lab_pin.sym} 1180 800 0 0 {name=l1018 lab=SELD}
+C {lab_pin.sym} 1220 830 0 1 {name=l1019 lab=SELDB}
+C {lab_pin.sym} 1220 800 0 1 {name=l1020 lab=VDD}
+C {nfet.sym} 1500 800 0 0 {name=MSELN model=nmos_lvt l=20n nfin=2}
+T {drives two REF enables} 1460 845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 770 0 1 {name=l1021 lab=SELDB}
+C {lab_pin.sym} 1480 800 0 0 {name=l1022 lab=SELD}
+C {lab_pin.sym} 1520 830 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 1520 800 0 1 {name=l1024 lab=VSS}
+C {pfet.sym} 900 1000 0 0 {name=MSYP model=pmos_lvt l=20n nfin=4}
+T {fast to close, drives two ring enables} 860 1045 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 970 0 1 {name=l1025 lab=VDD}
+C {lab_pin.sym} 880 1000 0 0 {name=l1026 lab=SEL}
+C {lab_pin.sym} 920 1030 0 1 {name=l1027 lab=SELY}
+C {lab_pin.sym} 920 1000 0 1 {name=l1028 lab=VDD}
+C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=1}
+T {slow, enables after the latch clears} 1160 1045 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 970 0 1 {name=l1029 lab=SELY}
+C {lab_pin.sym} 1180 1000 0 0 {name=l1030 lab=SEL}
+C {lab_pin.sym} 1220 1030 0 1 {name=l1031 lab=VSS}
+C {lab_pin.sym} 1220 1000 0 1 {name=l1032 lab=VSS}
+C {cap.sym} 1500 1000 0 0 {name=CW33 value="\{cwire\}"}
+C {lab_pin.sym} 1500 970 0 1 {name=l1033 lab=SELY}
+C {lab_pin.sym} 1500 1030 0 1 {name=l1034 lab=VSS}
+C {cap.sym} 0 1000 0 0 {name=CW9 value="\{cwire\}"}
+C {lab_pin.sym} 0 970 0 1 {name=l1035 lab=SELDB}
+C {lab_pin.sym} 0 1030 0 1 {name=l1036 lab=VSS}
+C {cap.sym} 300 1000 0 0 {name=CW29 value="\{cwire\}"}
+C {lab_pin.sym} 300 970 0 1 {name=l1037 lab=SELX}
+C {lab_pin.sym} 300 1030 0 1 {name=l1038 lab=VSS}
+C {cap.sym} 600 1000 0 0 {name=CW30 value="\{cwire\}"}
+C {lab_pin.sym} 600 970 0 1 {name=l1039 lab=SELD}
+C {lab_pin.sym} 600 1030 0 1 {name=l1040 lab=VSS}
+C {nfet.sym} 0 3200 0 0 {name=MTGN model=nmos_lvt l=20n nfin=2}
+T {gated REF, true} -40 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3170 0 1 {name=l1041 lab=REFT}
+C {lab_pin.sym} -20 3200 0 0 {name=l1042 lab=SEL}
+C {lab_pin.sym} 20 3230 0 1 {name=l1043 lab=REF}
+C {lab_pin.sym} 20 3200 0 1 {name=l1044 lab=VSS}
+C {pfet.sym} 300 3200 0 0 {name=MTGP model=pmos_lvt l=20n nfin=2}
+T {gated REF, true} 260 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3170 0 1 {name=l1045 lab=REFT}
+C {lab_pin.sym} 280 3200 0 0 {name=l1046 lab=SELX}
+C {lab_pin.sym} 320 3230 0 1 {name=l1047 lab=REF}
+C {lab_pin.sym} 320 3200 0 1 {name=l1048 lab=VDD}
+C {pfet.sym} 600 3200 0 0 {name=MCPR model=pmos_lvt l=20n nfin=3}
+T {fast clear at the opening} 560 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3170 0 1 {name=l1049 lab=VDD}
+C {lab_pin.sym} 580 3200 0 0 {name=l1050 lab=REF}
+C {lab_pin.sym} 620 3230 0 1 {name=l1051 lab=CPB}
+C {lab_pin.sym} 620 3200 0 1 {name=l1052 lab=VDD}
+C {pfet.sym} 900 3200 0 0 {name=MCPE model=pmos_lvt l=20n nfin=3}
+T {fast clear at the opening} 860 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3170 0 1 {name=l1053 lab=CPB}
+C {lab_pin.sym} 880 3200 0 0 {name=l1054 lab=SELX}
+C {lab_pin.sym} 920 3230 0 1 {name=l1055 lab=REFB}
+C {lab_pin.sym} 920 3200 0 1 {name=l1056 lab=VDD}
+C {nfet.sym} 1200 3200 0 0 {name=MCNE model=nmos_lvt l=20n nfin=2}
+T {weak, n1 follows p1 as in the ring} 1160 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3170 0 1 {name=l1057 lab=REFB}
+C {lab_pin.sym} 1180 3200 0 0 {name=l1058 lab=SEL}
+C {lab_pin.sym} 1220 3230 0 1 {name=l1059 lab=CNB}
+C {lab_pin.sym} 1220 3200 0 1 {name=l1060 lab=VSS}
+C {nfet.sym} 1500 3200 0 0 {name=MCNR model=nmos_lvt l=20n nfin=2}
+T {weak, n1 follows p1 as in the ring} 1460 3245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3170 0 1 {name=l1061 lab=CNB}
+C {lab_pin.sym} 1480 3200 0 0 {name=l1062 lab=REF}
+C {lab_pin.sym} 1520 3230 0 1 {name=l1063 lab=VSS}
+C {lab_pin.sym} 1520 3200 0 1 {name=l1064 lab=VSS}
+C {pfet.sym} 600 3400 0 0 {name=MKPT model=pmos_lvt l=40n nfin=1}
+T {weak keeper} 560 3445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3370 0 1 {name=l1065 lab=VDD}
+C {lab_pin.sym} 580 3400 0 0 {name=l1066 lab=REFB}
+C {lab_pin.sym} 620 3430 0 1 {name=l1067 lab=REFT}
+C {lab_pin.sym} 620 3400 0 1 {name=l1068 lab=VDD}
+C {nfet.sym} 900 3400 0 0 {name=MKNT model=nmos_lvt l=40n nfin=1}
+T {weak keeper} 860 3445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3370 0 1 {name=l1069 lab=REFT}
+C {lab_pin.sym} 880 3400 0 0 {name=l1070 lab=REFB}
+C {lab_pin.sym} 920 3430 0 1 {name=l1071 lab=VSS}
+C {lab_pin.sym} 920 3400 0 1 {name=l1072 lab=VSS}
+C {pfet.sym} 1200 3400 0 0 {name=MKPB model=pmos_lvt l=40n nfin=1}
+T {weak keeper} 1160 3445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3370 0 1 {name=l1073 lab=VDD}
+C {lab_pin.sym} 1180 3400 0 0 {name=l1074 lab=REFT}
+C {lab_pin.sym} 1220 3430 0 1 {name=l1075 lab=REFB}
+C {lab_pin.sym} 1220 3400 0 1 {name=l1076 lab=VDD}
+C {nfet.sym} 1500 3400 0 0 {name=MKNB model=nmos_lvt l=40n nfin=1}
+T {weak keeper} 1460 3445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3370 0 1 {name=l1077 lab=REFB}
+C {lab_pin.sym} 1480 3400 0 0 {name=l1078 lab=REFT}
+C {lab_pin.sym} 1520 3430 0 1 {name=l1079 lab=VSS}
+C {lab_pin.sym} 1520 3400 0 1 {name=l1080 lab=VSS}
+C {nfet.sym} 0 3500 0 0 {name=MDGN model=nmos_lvt l=20n nfin=2}
+T {REF load while SEL is low, as REFT} -40 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3470 0 1 {name=l1081 lab=REFD}
+C {lab_pin.sym} -20 3500 0 0 {name=l1082 lab=SELX}
+C {lab_pin.sym} 20 3530 0 1 {name=l1083 lab=REF}
+C {lab_pin.sym} 20 3500 0 1 {name=l1084 lab=VSS}
+C {pfet.sym} 300 3500 0 0 {name=MDGP model=pmos_lvt l=20n nfin=2}
+T {REF load while SEL is low, as REFT} 260 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3470 0 1 {name=l1085 lab=REFD}
+C {lab_pin.sym} 280 3500 0 0 {name=l1086 lab=SEL}
+C {lab_pin.sym} 320 3530 0 1 {name=l1087 lab=REF}
+C {lab_pin.sym} 320 3500 0 1 {name=l1088 lab=VDD}
+C {pfet.sym} 600 3500 0 0 {name=MDLP model=pmos_lvt l=20n nfin=8}
+T {as the REF half} 560 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3470 0 1 {name=l1089 lab=VDD}
+C {lab_pin.sym} 580 3500 0 0 {name=l1090 lab=REFD}
+C {lab_pin.sym} 620 3530 0 1 {name=l1091 lab=VDD}
+C {lab_pin.sym} 620 3500 0 1 {name=l1092 lab=VDD}
+C {nfet.sym} 900 3500 0 0 {name=MDLN model=nmos_lvt l=20n nfin=8}
+T {as the REF half} 860 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3470 0 1 {name=l1093 lab=VSS}
+C {lab_pin.sym} 880 3500 0 0 {name=l1094 lab=REFD}
+C {lab_pin.sym} 920 3530 0 1 {name=l1095 lab=VSS}
+C {lab_pin.sym} 920 3500 0 1 {name=l1096 lab=VSS}
+C {pfet.sym} 1200 3500 0 0 {name=MDKP model=pmos_lvt l=40n nfin=1}
+T {as the keeper} 1160 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3470 0 1 {name=l1097 lab=VDD}
+C {lab_pin.sym} 1180 3500 0 0 {name=l1098 lab=REFD}
+C {lab_pin.sym} 1220 3530 0 1 {name=l1099 lab=VDD}
+C {lab_pin.sym} 1220 3500 0 1 {name=l1100 lab=VDD}
+C {nfet.sym} 1500 3500 0 0 {name=MDKN model=nmos_lvt l=40n nfin=1}
+T {as the keeper} 1460 3545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3470 0 1 {name=l1101 lab=VSS}
+C {lab_pin.sym} 1480 3500 0 0 {name=l1102 lab=REFD}
+C {lab_pin.sym} 1520 3530 0 1 {name=l1103 lab=VSS}
+C {lab_pin.sym} 1520 3500 0 1 {name=l1104 lab=VSS}
+C {cap.sym} 0 3600 0 0 {name=CW11 value="\{cwire\}"}
+C {lab_pin.sym} 0 3570 0 1 {name=l1105 lab=REFT}
+C {lab_pin.sym} 0 3630 0 1 {name=l1106 lab=VSS}
+C {cap.sym} 300 3600 0 0 {name=CW10 value="\{cwire\}"}
+C {lab_pin.sym} 300 3570 0 1 {name=l1107 lab=REFB}
+C {lab_pin.sym} 300 3630 0 1 {name=l1108 lab=VSS}
+C {cap.sym} 600 3600 0 0 {name=CW31 value="\{cwire\}"}
+C {lab_pin.sym} 600 3570 0 1 {name=l1109 lab=CPB}
+C {lab_pin.sym} 600 3630 0 1 {name=l1110 lab=VSS}
+C {cap.sym} 900 3600 0 0 {name=CW32 value="\{cwire\}"}
+C {lab_pin.sym} 900 3570 0 1 {name=l1111 lab=CNB}
+C {lab_pin.sym} 900 3630 0 1 {name=l1112 lab=VSS}
+C {cap.sym} 1200 3600 0 0 {name=CW34 value="\{cwire\}"}
+C {lab_pin.sym} 1200 3570 0 1 {name=l1113 lab=REFD}
+C {lab_pin.sym} 1200 3630 0 1 {name=l1114 lab=VSS}
 C {pfet.sym} 0 1200 0 0 {name=MHBP model=pmos_lvt l=20n nfin=1}
 T {static, minimum size} -40 1245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 1 {name=l111 lab=VDD}
