@@ -693,9 +693,9 @@ def main():
     if args.mode == "period":
         period_error(found)
         return
+    for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(found["table"], vdd)):
+        print(f"note: {line}")
     if args.mode == "fit":
-        for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(found["table"], vdd)):
-            print(f"note: {line}")
         fits(workdir, vdd, op, found)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"note: ring session, balance run and fits used {(used.ru_utime + used.ru_stime) / 60:.1f} CPU-minutes")

@@ -16,12 +16,14 @@
 .csparam judged_span={span}
 
 * SUPPLY AND STATIC CONTROLS
-* The window's select part is held idle (TC, PH, INJ_EN and SKIP low). The strobe and
+* The window's select part is held idle (TC, PH, PH2, CLOSE, INJ_EN and SKIP low). The strobe and
 * pump pulse paths do not depend on it.
 vdd vdd 0 pwl(0 0 50p {vdd})
 vb vb 0 pwl(0 0 50p {vdd})
 vtc tc 0 0
 vph ph 0 0
+vph2 ph2 0 0
+vclose close 0 0
 vinj inj_en 0 0
 vskip skip 0 0
 vt0 trim0 0 pwl(0 0 50p {vdd*t0})
@@ -49,7 +51,7 @@ xstage4 p3 n3 p4 n4 tp4 tn4 vctrl 0 0 0 band3 0 vdd 0 ring_stage
 xstage1 p4 n4 p1 n1 tp1 tn1 vctrl 0 0 0 band3 0 vdd 0 ring_stage
 
 * WINDOW GENERATOR AND SAMPLER
-xwin tc ph ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
+xwin tc ph ph2 close ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
 xsamp stb tp4 tn4 early done vdd 0 sampler
 
 * LOADS
