@@ -4,7 +4,8 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt loop-preset-ss ring-fit block-benches clean
+.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt loop-preset-ss ring-fit block-benches \
+	window-margins clean
 
 all: netlists rtl
 
@@ -91,6 +92,23 @@ CORNER ?= tt
 
 ring-fit: all
 	LOOP_FIT=1 signoff sim signoff/biome_pulse.toml loop --corner $(CORNER) --out build/ring_fit_$(CORNER)
+
+# SELECT WINDOW MARGINS
+# Not part of CI. Every corner and wire load runs at once, each with one ngspice at a time,
+# logs in build/window/.
+WINDOW_CORNERS := tt ss_hot ff_cold
+WINDOW_WIRES := 1 2
+WINDOW_JOBS ?= 6
+WINDOW_RUN = $(PYTHON) benches/window.py --corner $$0 --wire $$1 > build/window/$$0_$${1}x.txt 2>&1
+
+window-margins: netlists
+	@mkdir -p build/window
+	status=0; \
+	for corner in $(WINDOW_CORNERS); do for wire in $(WINDOW_WIRES); do echo $$corner $$wire; done; done | \
+		xargs -L 1 -P $(WINDOW_JOBS) sh -c '$(WINDOW_RUN)' || status=1; \
+	for corner in $(WINDOW_CORNERS); do for wire in $(WINDOW_WIRES); do \
+		cat build/window/$${corner}_$${wire}x.txt; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

@@ -99,6 +99,7 @@ targets are:
 | `make ring-fit CORNER=c` | the loop bench's ring session, balance run and oscillator fit alone at one corner, with stage 1's feedthrough and first-cycle figures (about 6 CPU-minutes) |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
+| `make window-margins` | the select window's margins at N = 18, 16 and 10, its stall cases and an early reference edge on transistors, at every corner and both wire loads, six runs at once (`benches/window.py`, 4 to 7 CPU-minutes a run, logs in `build/window/`, not part of CI) |
 
 Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from
 `benches/` with `ngspice -b` after `make block-benches`, with a `.spiceinit` that loads the
@@ -112,7 +113,7 @@ kit's OSDI model). They are not part of CI.
 | `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
 | `spice/` | the levels above the leaf cells (`ring.spice`, `mdll_core.spice`, `mdll.spice`), the loop bench's fixed deck (`loop.spice`), and the settling run's behavioural oscillator and divider (`ring_model.spice`, `divider_model.spice`, `mdll_model.spice`) |
 | `rtl/` | control logic (SystemVerilog) |
-| `benches/` | the ring, divider, period and loop command benches, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
+| `benches/` | the ring, divider, period and loop command benches, the window bench, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
 | `measure/` | the measurement code that the benches use, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |
