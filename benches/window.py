@@ -337,10 +337,11 @@ def report_window(found, n, wire, aligned):
     print(f"  closes {ps['close_after_injected']:.1f} ps after the injected edge, {ps['close_before_next']:.1f} ps "
           f"before the next, {ps['close_after_stage2']:.1f} ps after stage 2's edge")
     print(f"  {found['return_node']} leaves its rail {ps['returning'] - ps['injected']:.1f} ps after the injected "
-          f"edge, {ps['sel_before_return']:.1f} ps after SEL's fall and {ps['sely_before_return']:.1f} ps after "
-          f"SELY's rise")
+          f"edge, {ps['sel_before_return']:.1f} ps after SEL's fall and {ps['selr_before_return']:.1f} ps after "
+          f"SELR's rise")
     if found["reference_after_open"] is not None:
-        print(f"  REF rises {found['reference_after_open'] * 1e12:.1f} ps after SEL opens")
+        print(f"  REF rises {found['reference_after_open'] * 1e12:.1f} ps after SEL opens, and the gated REF "
+              f"{ps.get('enable_before_reference', float('nan')):.1f} ps after SELD enables stage 1's REF half")
     print(f"  TC rises {ps['tc_before_open']:.1f} ps before the opening and falls {ps['tc_fall_after_close']:.1f} ps "
           f"after the close")
     print(f"  least margin {name} {value * 1e12:.1f} ps, {'above' if value >= eighth else 'BELOW'} T/8; "
@@ -348,6 +349,7 @@ def report_window(found, n, wire, aligned):
     print(f"row: N={n} f_ghz={1e-9 / found['period']:.3f} eighth_ps={eighth * 1e12:.1f} "
           + " ".join(f"{key}={ps[key]:.1f}" for key in margins.EIGHTH + ("close_after_stage2",) + margins.RETURN)
           + f" reference_after_open={ps.get('reference_after_open', float('nan')):.1f}"
+          + f" enable_before_reference={ps.get('enable_before_reference', float('nan')):.1f}"
           + f" least={name} least_less_eighth_ps={(value - eighth) * 1e12:+.1f} least_return={back}")
     failed = []
     if value < eighth:
@@ -360,6 +362,11 @@ def report_window(found, n, wire, aligned):
         failed.append(f"REF {found['reference_after_open'] * 1e12:.1f} ps after the opening, below T/8")
     if closest <= 0:
         failed.append(f"{back} {closest * 1e12:.1f} ps, not positive")
+    enable = found["enable_before_reference"]
+    if enable is None:
+        failed.append("no gated REF edge inside the window")
+    elif enable <= 0:
+        failed.append(f"gated REF {-enable * 1e12:.1f} ps before SELD enables the REF half")
     if not aligned:
         failed.append(f"placement, the injected edge nearest the ring's own landed {found['offset'] * 1e12:+.1f} ps "
                       "from it")

@@ -136,7 +136,7 @@ C {lab_pin.sym} 320 770 0 1 {name=l1005 lab=SELX}
 C {lab_pin.sym} 280 800 0 0 {name=l1006 lab=SEL}
 C {lab_pin.sym} 320 830 0 1 {name=l1007 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l1008 lab=VSS}
-C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=6}
 T {REF half on two gates after SEL} 560 845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l1009 lab=VDD}
 C {lab_pin.sym} 580 800 0 0 {name=l1010 lab=SELY}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 920 970 0 1 {name=l1025 lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=l1026 lab=SEL}
 C {lab_pin.sym} 920 1030 0 1 {name=l1027 lab=SELY}
 C {lab_pin.sym} 920 1000 0 1 {name=l1028 lab=VDD}
-C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=3}
 T {ends the clear, then the REF half opens} 1160 1045 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 970 0 1 {name=l1029 lab=SELY}
 C {lab_pin.sym} 1180 1000 0 0 {name=l1030 lab=SEL}
