@@ -46,7 +46,7 @@ STEP_LIMITS = (2.0e-12, 1.7e-12, 1.4e-12, 1.1e-12)
 LEAD_GUESS = 50e-12
 # Where REF meets SEL's opening, REF's load and path move by about 2 ps with its placement.
 ALIGNED = 3e-12                   # injected edge against the ring's own, at most
-ALIGN_WINDOWS = 4                 # injected windows at each ratio, at most
+ALIGN_WINDOWS = 5                 # injected windows at each ratio, at most
 
 COLUMNS = margins.COLUMNS + ("v(xr.p2)", "v(inj_en)", "v(xwin.w)")
 

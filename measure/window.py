@@ -148,13 +148,14 @@ def window(table, vdd, start, stop):
     }
 
 
-def next_lead(tried, least_slope=0.25):
+def next_lead(tried, least_slope=0.25, most_slope=3.0):
     """Lead of the reference source on the ring's own edge that should land the injected edge on it.
 
     tried holds (lead, offset) of each window so far, offset being the injected edge less the
-    own edge. The injected edge follows the source at a slope of 1 until REF comes before the
-    REF half is enabled, so the slope is read from the last two windows and kept within
-    least_slope and 1.
+    own edge. The injected edge follows the source at a slope of about 1. It moves less once
+    REF comes before the REF half is enabled, and near the own edge at ss_hot it moved about
+    twice as far as the source. The slope is read from the last two windows and kept within
+    least_slope and most_slope.
     """
     if not tried:
         raise MeasureError("no window placed yet")
@@ -164,7 +165,7 @@ def next_lead(tried, least_slope=0.25):
         before, was = tried[-2]
         if lead == before:
             raise MeasureError(f"the last two windows were placed alike, {lead * 1e12:.1f} ps ahead")
-        slope = min(max((was - offset) / (lead - before), least_slope), 1.0)
+        slope = min(max((was - offset) / (lead - before), least_slope), most_slope)
     return lead + offset / slope
 
 

@@ -161,7 +161,11 @@ def test_next_lead_follows_the_slope():
 def test_next_lead_keeps_the_slope_within_bounds():
     # REF ahead of the REF half's enable: the edge no longer moves, and the slope is held at its least
     assert window.next_lead([(50e-12, 20e-12), (70e-12, 20e-12)]) == pytest.approx(150e-12, abs=0.01e-12)
-    assert window.next_lead([(50e-12, 10e-12), (52e-12, 2e-12)]) == pytest.approx(54e-12, abs=0.01e-12)
+    # the edge moved four times as far as the source, held at three
+    assert window.next_lead([(50e-12, 10e-12), (52e-12, 2e-12)]) == pytest.approx(52.667e-12, abs=0.01e-12)
+    # twice as far, as at ss_hot
+    assert window.next_lead([(50e-12, 20e-12), (60e-12, 0.0)]) == pytest.approx(60e-12, abs=0.01e-12)
+    assert window.next_lead([(60e-12, -10e-12), (50e-12, 10e-12)]) == pytest.approx(55e-12, abs=0.01e-12)
 
 
 def test_next_lead_refuses_no_window_and_a_repeat():
