@@ -337,8 +337,8 @@ def report_window(found, n, wire, aligned):
     print(f"  closes {ps['close_after_injected']:.1f} ps after the injected edge, {ps['close_before_next']:.1f} ps "
           f"before the next, {ps['close_after_stage2']:.1f} ps after stage 2's edge")
     print(f"  {found['return_node']} leaves its rail {ps['returning'] - ps['injected']:.1f} ps after the injected "
-          f"edge, {ps['sel_before_return']:.1f} ps after SEL's fall and {ps['selr_before_return']:.1f} ps after "
-          f"SELR's rise")
+          f"edge, {ps['sel_before_return']:.1f} ps after SEL's fall and {ps['sely_before_return']:.1f} ps after "
+          f"SELY's rise")
     if found["reference_after_open"] is not None:
         print(f"  REF rises {found['reference_after_open'] * 1e12:.1f} ps after SEL opens, and the gated REF "
               f"{ps.get('enable_before_reference', float('nan')):.1f} ps after SELD enables stage 1's REF half")

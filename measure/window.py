@@ -2,7 +2,7 @@ import numpy as np
 
 from .edges import MeasureError, check_columns, crossings
 
-COLUMNS = ("v(xr.n1)", "v(xr.n2)", "v(xr.n4)", "v(xr.p4)", "v(xr.x1.selr)", "v(xr.x1.seld)", "v(xr.x1.reft)",
+COLUMNS = ("v(xr.n1)", "v(xr.n2)", "v(xr.n4)", "v(xr.p4)", "v(xr.x1.sely)", "v(xr.x1.seld)", "v(xr.x1.reft)",
            "v(sel)", "v(tc)", "v(ref)")
 
 # Margins held to an eighth of the ring period
@@ -10,7 +10,7 @@ EIGHTH = ("open_after_edge", "open_before_injected", "close_after_injected", "cl
           "tc_before_open")
 
 # Margins against the edge that returns from stage 4, held above zero
-RETURN = ("sel_before_return", "selr_before_return")
+RETURN = ("sel_before_return", "sely_before_return")
 
 # A rail node has left its rail once it has moved this share of vdd
 DEPARTURE = 0.1
@@ -80,9 +80,9 @@ def window(table, vdd, start, stop):
     if not closes.size:
         raise MeasureError(f"SEL opens at {opening * 1e9:.4f} ns and does not close before {stop * 1e9:.3f} ns")
     closing = float(closes[0])
-    enables = inside(crossings(time, table["v(xr.x1.selr)"], level, "rise"), opening, stop)
+    enables = inside(crossings(time, table["v(xr.x1.sely)"], level, "rise"), opening, stop)
     if not enables.size:
-        raise MeasureError(f"SELR does not rise between the opening at {opening * 1e9:.4f} ns and "
+        raise MeasureError(f"SELY does not rise between the opening at {opening * 1e9:.4f} ns and "
                            f"{stop * 1e9:.3f} ns")
     enabled = float(enables[0])
     seld = inside(crossings(time, table["v(xr.x1.seld)"], level, "rise"), opening, closing)
@@ -139,7 +139,7 @@ def window(table, vdd, start, stop):
         "close_before_next": float(later[0]) - closing,
         "close_after_stage2": closing - float(stage2[0]),
         "sel_before_return": returning - closing,
-        "selr_before_return": returning - enabled,
+        "sely_before_return": returning - enabled,
         "enable_before_reference": float(gated[0]) - float(seld[0]) if gated.size else None,
         "tc_before_open": opening - float(tc_rises[-1]),
         "tc_fall_after_close": float(tc_falls[0]) - closing,

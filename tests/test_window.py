@@ -30,7 +30,7 @@ def square(time, edges, first_high=False):
 
 
 def deck(opening=2.030e-9, closing=2.170e-9, injected=2.125e-9, stage2=2.156e-9, tc_rise=1.900e-9,
-         tc_fall=2.210e-9, ref=2.100e-9, selr_delay=4e-12, p4_lag=2e-12, seld_delay=12e-12, gate_delay=8e-12):
+         tc_fall=2.210e-9, ref=2.100e-9, sely_delay=4e-12, p4_lag=2e-12, seld_delay=12e-12, gate_delay=8e-12):
     """Ring edges every half period, with the injected stage-1 rise moved to injected.
 
     Stage 4 runs a stage ahead of stage 1 on the ring's own timing, so its edge after the
@@ -47,7 +47,7 @@ def deck(opening=2.030e-9, closing=2.170e-9, injected=2.125e-9, stage2=2.156e-9,
     n4_edges = own - STAGE
     return {"time": time, "v(xr.n1)": square(time, n1_edges), "v(xr.n2)": square(time, n2_edges, first_high=True),
             "v(xr.n4)": square(time, n4_edges), "v(xr.p4)": square(time, n4_edges + p4_lag, first_high=True),
-            "v(xr.x1.selr)": square(time, [opening + selr_delay, closing + selr_delay], first_high=True),
+            "v(xr.x1.sely)": square(time, [opening + sely_delay, closing + sely_delay], first_high=True),
             "v(xr.x1.seld)": square(time, [opening + seld_delay, closing + seld_delay]),
             "v(xr.x1.reft)": square(time, [opening + 5e-12, ref + gate_delay], first_high=True),
             "v(sel)": square(time, [opening, closing]), "v(tc)": square(time, [tc_rise, tc_fall]),
@@ -74,7 +74,7 @@ def test_known_return_margins():
     assert found["return_node"] == "n4"
     assert found["returning"] == pytest.approx(2.2182e-9, abs=0.1e-12)
     assert found["sel_before_return"] == pytest.approx(48.2e-12, abs=0.2e-12)
-    assert found["selr_before_return"] == pytest.approx(44.2e-12, abs=0.2e-12)
+    assert found["sely_before_return"] == pytest.approx(44.2e-12, abs=0.2e-12)
 
 
 def test_known_enable_margin():
@@ -113,7 +113,7 @@ def test_return_from_whichever_rail_moves_first():
 def test_close_after_the_return_is_negative():
     found = window.window(deck(closing=2.230e-9), VDD, START, STOP)
     assert found["sel_before_return"] == pytest.approx(-11.8e-12, abs=0.2e-12)
-    assert found["selr_before_return"] == pytest.approx(-15.8e-12, abs=0.2e-12)
+    assert found["sely_before_return"] == pytest.approx(-15.8e-12, abs=0.2e-12)
 
 
 def test_close_before_stage2_is_negative():
@@ -134,9 +134,9 @@ def test_least_picks_either_order():
 
 def test_least_return_picks_either_order():
     name, value = window.least_return(window.window(deck(), VDD, START, STOP))
-    assert name == "selr_before_return"
+    assert name == "sely_before_return"
     assert value == pytest.approx(44.2e-12, abs=0.2e-12)
-    name, value = window.least_return(window.window(deck(selr_delay=-3e-12), VDD, START, STOP))
+    name, value = window.least_return(window.window(deck(sely_delay=-3e-12), VDD, START, STOP))
     assert name == "sel_before_return"
     assert value == pytest.approx(48.2e-12, abs=0.2e-12)
 
@@ -208,7 +208,7 @@ def test_fall_of_n1_as_injected_edge_fails():
 
 
 def test_missing_and_garbled_inputs_fail():
-    for column in ("v(tc)", "v(xr.x1.selr)", "v(xr.p4)"):
+    for column in ("v(tc)", "v(xr.x1.sely)", "v(xr.p4)"):
         table = deck()
         del table[column]
         with pytest.raises(MeasureError, match="no column"):
@@ -219,15 +219,15 @@ def test_missing_and_garbled_inputs_fail():
         with pytest.raises(MeasureError, match="not a number"):
             window.window(table, VDD, START, STOP)
     table = deck()
-    table["v(xr.x1.selr)"] = np.full(table["time"].shape, VDD)
-    with pytest.raises(MeasureError, match="SELR does not rise"):
+    table["v(xr.x1.sely)"] = np.full(table["time"].shape, VDD)
+    with pytest.raises(MeasureError, match="SELY does not rise"):
         window.window(table, VDD, START, STOP)
     with pytest.raises(MeasureError):
         window.least({"period": PERIOD})
     with pytest.raises(MeasureError):
         window.least_return({"sel_before_return": 40e-12})
     with pytest.raises(MeasureError, match="not a number"):
-        window.least_return({"sel_before_return": 40e-12, "selr_before_return": np.nan})
+        window.least_return({"sel_before_return": 40e-12, "sely_before_return": np.nan})
 
 
 def test_longest_gap_and_openings():

@@ -19,7 +19,7 @@ C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDD}
 C {nfet.sym} 600 0 0 0 {name=MRFP model=nmos_lvt l=20n nfin=8}
 T {ring path, enable, back one gate after SEL} 560 45 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=OUTP}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=SELR}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=SELY}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=RNP}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
 C {nfet.sym} 900 0 0 0 {name=MRNP model=nmos_lvt l=20n nfin=8}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 320 400 0 1 {name=l48 lab=VDD}
 C {nfet.sym} 600 400 0 0 {name=MRFN model=nmos_lvt l=20n nfin=8}
 T {ring path, enable, back one gate after SEL} 560 445 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l49 lab=OUTN}
-C {lab_pin.sym} 580 400 0 0 {name=l50 lab=SELR}
+C {lab_pin.sym} 580 400 0 0 {name=l50 lab=SELY}
 C {lab_pin.sym} 620 430 0 1 {name=l51 lab=RNN}
 C {lab_pin.sym} 620 400 0 1 {name=l52 lab=VSS}
 C {nfet.sym} 900 400 0 0 {name=MRNN model=nmos_lvt l=20n nfin=8}
@@ -136,8 +136,8 @@ C {lab_pin.sym} 320 770 0 1 {name=l1005 lab=SELX}
 C {lab_pin.sym} 280 800 0 0 {name=l1006 lab=SEL}
 C {lab_pin.sym} 320 830 0 1 {name=l1007 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l1008 lab=VSS}
-C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=6}
-T {REF half on two gates after SEL} 560 845 0 0 0.2 0.2 {}
+C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=2}
+T {slow to open} 560 845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l1009 lab=VDD}
 C {lab_pin.sym} 580 800 0 0 {name=l1010 lab=SELY}
 C {lab_pin.sym} 620 830 0 1 {name=l1011 lab=SELD}
@@ -160,14 +160,14 @@ C {lab_pin.sym} 1520 770 0 1 {name=l1021 lab=SELDB}
 C {lab_pin.sym} 1480 800 0 0 {name=l1022 lab=SELD}
 C {lab_pin.sym} 1520 830 0 1 {name=l1023 lab=VSS}
 C {lab_pin.sym} 1520 800 0 1 {name=l1024 lab=VSS}
-C {pfet.sym} 900 1000 0 0 {name=MSYP model=pmos_lvt l=20n nfin=3}
-T {fast to close} 860 1045 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1000 0 0 {name=MSYP model=pmos_lvt l=20n nfin=4}
+T {fast to close, drives two ring enables} 860 1045 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 970 0 1 {name=l1025 lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=l1026 lab=SEL}
 C {lab_pin.sym} 920 1030 0 1 {name=l1027 lab=SELY}
 C {lab_pin.sym} 920 1000 0 1 {name=l1028 lab=VDD}
-C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=3}
-T {ends the clear, then the REF half opens} 1160 1045 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=1}
+T {slow, enables after the latch clears} 1160 1045 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 970 0 1 {name=l1029 lab=SELY}
 C {lab_pin.sym} 1180 1000 0 0 {name=l1030 lab=SEL}
 C {lab_pin.sym} 1220 1030 0 1 {name=l1031 lab=VSS}
@@ -376,14 +376,14 @@ C {lab_pin.sym} 920 1570 0 1 {name=l161 lab=OUTN}
 C {lab_pin.sym} 880 1600 0 0 {name=l162 lab=OUTP}
 C {lab_pin.sym} 920 1630 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 920 1600 0 1 {name=l164 lab=VSS}
-C {pfet.sym} 0 1800 0 0 {name=MTPP model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window timing} -40 1845 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1800 0 0 {name=MTPP model=pmos_slvt l=20n nfin=1}
+T {small tap, light ring load, slvt for the window close} -40 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} -20 1800 0 0 {name=l166 lab=OUTP}
 C {lab_pin.sym} 20 1830 0 1 {name=l167 lab=TAPP}
 C {lab_pin.sym} 20 1800 0 1 {name=l168 lab=VDD}
-C {nfet.sym} 300 1800 0 0 {name=MTNP model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window timing} 260 1845 0 0 0.2 0.2 {}
+C {nfet.sym} 300 1800 0 0 {name=MTNP model=nmos_slvt l=20n nfin=1}
+T {small tap, light ring load, slvt for the window close} 260 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1770 0 1 {name=l169 lab=TAPP}
 C {lab_pin.sym} 280 1800 0 0 {name=l170 lab=OUTP}
 C {lab_pin.sym} 320 1830 0 1 {name=l171 lab=VSS}
@@ -391,14 +391,14 @@ C {lab_pin.sym} 320 1800 0 1 {name=l172 lab=VSS}
 C {cap.sym} 600 1800 0 0 {name=CW15 value="\{cwire\}"}
 C {lab_pin.sym} 600 1770 0 1 {name=l173 lab=TAPP}
 C {lab_pin.sym} 600 1830 0 1 {name=l174 lab=VSS}
-C {pfet.sym} 900 1800 0 0 {name=MTPN model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window timing} 860 1845 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1800 0 0 {name=MTPN model=pmos_slvt l=20n nfin=1}
+T {small tap, light ring load, slvt for the window close} 860 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1770 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 880 1800 0 0 {name=l176 lab=OUTN}
 C {lab_pin.sym} 920 1830 0 1 {name=l177 lab=TAPN}
 C {lab_pin.sym} 920 1800 0 1 {name=l178 lab=VDD}
-C {nfet.sym} 1200 1800 0 0 {name=MTNN model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window timing} 1160 1845 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1800 0 0 {name=MTNN model=nmos_slvt l=20n nfin=1}
+T {small tap, light ring load, slvt for the window close} 1160 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1770 0 1 {name=l179 lab=TAPN}
 C {lab_pin.sym} 1180 1800 0 0 {name=l180 lab=OUTN}
 C {lab_pin.sym} 1220 1830 0 1 {name=l181 lab=VSS}
@@ -559,49 +559,3 @@ C {ipin.sym} 1560 -200 0 0 {name=p14 lab=B3}
 C {ipin.sym} 1680 -200 0 0 {name=p15 lab=B4}
 C {iopin.sym} 1800 -200 0 0 {name=p16 lab=VDD}
 C {iopin.sym} 1920 -200 0 0 {name=p17 lab=VSS}
-
-C {pfet.sym} 0 1100 0 0 {name=MSRP model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 20 1070 0 1 {name=lz5001 lab=VDD}
-C {lab_pin.sym} -20 1100 0 0 {name=lz6001 lab=SEL}
-C {lab_pin.sym} 20 1130 0 1 {name=lz7001 lab=SELR}
-C {lab_pin.sym} 20 1100 0 1 {name=lz8001 lab=VDD}
-T {fast rise, ring half back at the close} 90 1090 0 0 0.2 0.2 {}
-C {nfet.sym} 300 1100 0 0 {name=MSRN model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 320 1070 0 1 {name=lz5002 lab=SELR}
-C {lab_pin.sym} 280 1100 0 0 {name=lz6002 lab=SEL}
-C {lab_pin.sym} 320 1130 0 1 {name=lz7002 lab=VSS}
-C {lab_pin.sym} 320 1100 0 1 {name=lz8002 lab=VSS}
-T {ring half off at the opening} 390 1090 0 0 0.2 0.2 {}
-C {cap.sym} 600 1100 0 0 {name=CW35 value="\{cwire\}"}
-C {lab_pin.sym} 600 1070 0 1 {name=lz5003 lab=SELR}
-C {lab_pin.sym} 600 1130 0 1 {name=lz6003 lab=VSS}
-C {nfet.sym} 900 1100 0 0 {name=MCLT1 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 920 1070 0 1 {name=lz5004 lab=REFT}
-C {lab_pin.sym} 880 1100 0 0 {name=lz6004 lab=SEL}
-C {lab_pin.sym} 920 1130 0 1 {name=lz7004 lab=CLT}
-C {lab_pin.sym} 920 1100 0 1 {name=lz8004 lab=VSS}
-T {clears REFT as SEL opens} 990 1090 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 1100 0 0 {name=MCLT2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1220 1070 0 1 {name=lz5005 lab=CLT}
-C {lab_pin.sym} 1180 1100 0 0 {name=lz6005 lab=SELY}
-C {lab_pin.sym} 1220 1130 0 1 {name=lz7005 lab=VSS}
-C {lab_pin.sym} 1220 1100 0 1 {name=lz8005 lab=VSS}
-T {until SELY falls} 1290 1090 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 1100 0 0 {name=MCLB1 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1520 1070 0 1 {name=lz5006 lab=VDD}
-C {lab_pin.sym} 1480 1100 0 0 {name=lz6006 lab=SELD}
-C {lab_pin.sym} 1520 1130 0 1 {name=lz7006 lab=CLB}
-C {lab_pin.sym} 1520 1100 0 1 {name=lz8006 lab=VDD}
-T {sets REFB until SELD rises} 1590 1090 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 1100 0 0 {name=MCLB2 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1820 1070 0 1 {name=lz5007 lab=CLB}
-C {lab_pin.sym} 1780 1100 0 0 {name=lz6007 lab=SELX}
-C {lab_pin.sym} 1820 1130 0 1 {name=lz7007 lab=REFB}
-C {lab_pin.sym} 1820 1100 0 1 {name=lz8007 lab=VDD}
-T {as SEL opens} 1890 1090 0 0 0.2 0.2 {}
-C {cap.sym} 2100 1100 0 0 {name=CW36 value="\{cwire\}"}
-C {lab_pin.sym} 2100 1070 0 1 {name=lz5008 lab=CLT}
-C {lab_pin.sym} 2100 1130 0 1 {name=lz6008 lab=VSS}
-C {cap.sym} 2400 1100 0 0 {name=CW37 value="\{cwire\}"}
-C {lab_pin.sym} 2400 1070 0 1 {name=lz5009 lab=CLB}
-C {lab_pin.sym} 2400 1130 0 1 {name=lz6009 lab=VSS}
