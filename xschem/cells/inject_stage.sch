@@ -376,14 +376,14 @@ C {lab_pin.sym} 920 1570 0 1 {name=l161 lab=OUTN}
 C {lab_pin.sym} 880 1600 0 0 {name=l162 lab=OUTP}
 C {lab_pin.sym} 920 1630 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 920 1600 0 1 {name=l164 lab=VSS}
-C {pfet.sym} 0 1800 0 0 {name=MTPP model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} -40 1845 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1800 0 0 {name=MTPP model=pmos_lvt l=20n nfin=1}
+T {small tap, light ring load} -40 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1770 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} -20 1800 0 0 {name=l166 lab=OUTP}
 C {lab_pin.sym} 20 1830 0 1 {name=l167 lab=TAPP}
 C {lab_pin.sym} 20 1800 0 1 {name=l168 lab=VDD}
-C {nfet.sym} 300 1800 0 0 {name=MTNP model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 260 1845 0 0 0.2 0.2 {}
+C {nfet.sym} 300 1800 0 0 {name=MTNP model=nmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 260 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 1770 0 1 {name=l169 lab=TAPP}
 C {lab_pin.sym} 280 1800 0 0 {name=l170 lab=OUTP}
 C {lab_pin.sym} 320 1830 0 1 {name=l171 lab=VSS}
@@ -391,14 +391,14 @@ C {lab_pin.sym} 320 1800 0 1 {name=l172 lab=VSS}
 C {cap.sym} 600 1800 0 0 {name=CW15 value="\{cwire\}"}
 C {lab_pin.sym} 600 1770 0 1 {name=l173 lab=TAPP}
 C {lab_pin.sym} 600 1830 0 1 {name=l174 lab=VSS}
-C {pfet.sym} 900 1800 0 0 {name=MTPN model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 860 1845 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1800 0 0 {name=MTPN model=pmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 860 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 1770 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 880 1800 0 0 {name=l176 lab=OUTN}
 C {lab_pin.sym} 920 1830 0 1 {name=l177 lab=TAPN}
 C {lab_pin.sym} 920 1800 0 1 {name=l178 lab=VDD}
-C {nfet.sym} 1200 1800 0 0 {name=MTNN model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 1160 1845 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1800 0 0 {name=MTNN model=nmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 1160 1845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 1770 0 1 {name=l179 lab=TAPN}
 C {lab_pin.sym} 1180 1800 0 0 {name=l180 lab=OUTN}
 C {lab_pin.sym} 1220 1830 0 1 {name=l181 lab=VSS}

@@ -82,14 +82,14 @@ C {lab_pin.sym} 920 370 0 1 {name=l49 lab=OUTN}
 C {lab_pin.sym} 880 400 0 0 {name=l50 lab=OUTP}
 C {lab_pin.sym} 920 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l52 lab=VSS}
-C {pfet.sym} 0 600 0 0 {name=MTPP model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} -40 645 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=MTPP model=pmos_lvt l=20n nfin=1}
+T {small tap, light ring load} -40 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l54 lab=OUTP}
 C {lab_pin.sym} 20 630 0 1 {name=l55 lab=TAPP}
 C {lab_pin.sym} 20 600 0 1 {name=l56 lab=VDD}
-C {nfet.sym} 300 600 0 0 {name=MTNP model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 260 645 0 0 0.2 0.2 {}
+C {nfet.sym} 300 600 0 0 {name=MTNP model=nmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 260 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 1 {name=l57 lab=TAPP}
 C {lab_pin.sym} 280 600 0 0 {name=l58 lab=OUTP}
 C {lab_pin.sym} 320 630 0 1 {name=l59 lab=VSS}
@@ -97,14 +97,14 @@ C {lab_pin.sym} 320 600 0 1 {name=l60 lab=VSS}
 C {cap.sym} 600 600 0 0 {name=CW3 value="\{cwire\}"}
 C {lab_pin.sym} 600 570 0 1 {name=l61 lab=TAPP}
 C {lab_pin.sym} 600 630 0 1 {name=l62 lab=VSS}
-C {pfet.sym} 900 600 0 0 {name=MTPN model=pmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 860 645 0 0 0.2 0.2 {}
+C {pfet.sym} 900 600 0 0 {name=MTPN model=pmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 860 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 570 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 880 600 0 0 {name=l64 lab=OUTN}
 C {lab_pin.sym} 920 630 0 1 {name=l65 lab=TAPN}
 C {lab_pin.sym} 920 600 0 1 {name=l66 lab=VDD}
-C {nfet.sym} 1200 600 0 0 {name=MTNN model=nmos_lvt l=20n nfin=2}
-T {tap, 2 fins for the window close} 1160 645 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 600 0 0 {name=MTNN model=nmos_lvt l=20n nfin=1}
+T {small tap, light ring load} 1160 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 570 0 1 {name=l67 lab=TAPN}
 C {lab_pin.sym} 1180 600 0 0 {name=l68 lab=OUTN}
 C {lab_pin.sym} 1220 630 0 1 {name=l69 lab=VSS}
