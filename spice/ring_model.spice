@@ -1,28 +1,28 @@
 * biome-pulse behavioural ring for the settling run
 
 * FITTED PARAMETERS
-* These defaults are the fit at tt (band 8, VCTRL 0.3308 V). The fit's own .param lines
+* These defaults are the fit at tt (band 8, VCTRL 0.3319 V). The fit's own .param lines
 * replace them when they follow this file's .include.
-.param ring_fref=4.001898g ring_vc1=0.22 ring_f1=3.623119g ring_vc2=0.26 ring_f2=3.700003g
-+ ring_vc3=0.3 ring_f3=3.849951g ring_vc4=0.34 ring_f4=4.047192g ring_vc5=0.38
-+ ring_f5=4.236573g ring_vc6=0.42 ring_f6=4.383717g ring_vc7=0.46 ring_f7=4.489230g
-.param ring_p1_rise=18.613p ring_p1_fall=25.880p ring_n1_rise=18.367p ring_n1_fall=26.350p
-+ ring_p2_rise=23.109p ring_p2_fall=27.784p ring_n2_rise=22.689p ring_n2_fall=27.993p
-+ ring_p3_rise=20.465p ring_p3_fall=24.883p ring_n3_rise=20.334p ring_n3_fall=25.032p
-+ ring_p4_rise=21.115p ring_p4_fall=25.678p ring_n4_rise=21.060p ring_n4_fall=25.732p
-.param ring_ref_p_lag=13.512p ring_ref_n_lag=15.367p ring_inject_speed=1.1726
-+ ring_ref_kick=1.064m
-.param ring_tp1_rise_slew=7.782p ring_tp1_rise_shift=29.173m ring_tp1_fall_slew=6.612p
-+ ring_tp1_fall_shift=19.108m ring_tn1_rise_slew=11.065p ring_tn1_rise_shift=40.368m
-+ ring_tn1_fall_slew=9.340p ring_tn1_fall_shift=30.977m ring_tp2_rise_slew=9.916p
-+ ring_tp2_rise_shift=30.702m ring_tp2_fall_slew=7.973p ring_tp2_fall_shift=22.916m
-+ ring_tn2_rise_slew=9.910p ring_tn2_rise_shift=30.617m ring_tn2_fall_slew=7.955p
-+ ring_tn2_fall_shift=23.785m ring_tp3_rise_slew=7.231p ring_tp3_rise_shift=27.520m
-+ ring_tp3_fall_slew=6.055p ring_tp3_fall_shift=16.124m ring_tn3_rise_slew=13.435p
-+ ring_tn3_rise_shift=37.111m ring_tn3_fall_slew=10.701p ring_tn3_fall_shift=30.784m
-+ ring_tp4_rise_slew=11.209p ring_tp4_rise_shift=20.571m ring_tp4_fall_slew=8.545p
-+ ring_tp4_fall_shift=18.507m ring_tn4_rise_slew=11.227p ring_tn4_rise_shift=20.263m
-+ ring_tn4_fall_slew=8.573p ring_tn4_fall_shift=18.223m
+.param ring_fref=4.004377g ring_vc1=0.22 ring_f1=3.620796g ring_vc2=0.26 ring_f2=3.697547g
++ ring_vc3=0.3 ring_f3=3.847212g ring_vc4=0.34 ring_f4=4.044013g ring_vc5=0.38
++ ring_f5=4.232876g ring_vc6=0.42 ring_f6=4.379496g ring_vc7=0.46 ring_f7=4.484655g
+.param ring_p1_rise=18.659p ring_p1_fall=25.994p ring_n1_rise=18.409p ring_n1_fall=26.459p
++ ring_p2_rise=23.061p ring_p2_fall=27.698p ring_n2_rise=22.651p ring_n2_fall=27.916p
++ ring_p3_rise=20.457p ring_p3_fall=24.807p ring_n3_rise=20.317p ring_n3_fall=24.957p
++ ring_p4_rise=21.119p ring_p4_fall=25.615p ring_n4_rise=21.054p ring_n4_fall=25.667p
+.param ring_ref_p_lag=12.642p ring_ref_n_lag=14.565p ring_inject_speed=1.1124
++ ring_ref_kick=2.511m
+.param ring_tp1_rise_slew=7.762p ring_tp1_rise_shift=29.180m ring_tp1_fall_slew=6.613p
++ ring_tp1_fall_shift=18.807m ring_tn1_rise_slew=9.468p ring_tn1_rise_shift=38.774m
++ ring_tn1_fall_slew=8.183p ring_tn1_fall_shift=25.328m ring_tp2_rise_slew=12.784p
++ ring_tp2_rise_shift=31.517m ring_tp2_fall_slew=10.032p ring_tp2_fall_shift=28.372m
++ ring_tn2_rise_slew=13.514p ring_tn2_rise_shift=28.161m ring_tn2_fall_slew=10.466p
++ ring_tn2_fall_shift=40.270m ring_tp3_rise_slew=7.223p ring_tp3_rise_shift=27.647m
++ ring_tp3_fall_slew=6.063p ring_tp3_fall_shift=16.110m ring_tn3_rise_slew=13.437p
++ ring_tn3_rise_shift=37.097m ring_tn3_fall_slew=10.698p ring_tn3_fall_shift=30.848m
++ ring_tp4_rise_slew=11.211p ring_tp4_rise_shift=20.568m ring_tp4_fall_slew=8.556p
++ ring_tp4_fall_shift=18.349m ring_tn4_rise_slew=11.210p ring_tn4_rise_shift=20.504m
++ ring_tn4_fall_slew=8.561p ring_tn4_fall_shift=18.476m
 
 * COST
 * ngspice evaluates a B source's expression and one derivative tree for each node it

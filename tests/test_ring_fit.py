@@ -28,13 +28,13 @@ TAP = {("p1", "rise"): 10, ("p1", "fall"): 15, ("n1", "rise"): 15, ("n1", "fall"
        ("p4", "rise"): 25, ("p4", "fall"): 15, ("n4", "rise"): 15, ("n4", "fall"): 25}
 
 # Figures (ps) and REF and SEL edges of the transistor balance run at tt (band 8, VCTRL
-# 0.3305 V), which the model file's defaults were fitted to, and its third REF pulse with SEL low.
-TT = {"period": 249.913, "ring_path": 32.53, "injected": 33.93, "tn3": (17.31, 14.04), "tn4": (13.90, 11.25),
-      "skew": 1.41, "recovery": -1.04, "probe": 0.68}
-TT_STIMULUS = {"period": 249.913 * PS, "steady": 249.982 * PS, "recovery": -1.04 * PS, "injected_p1": 33.93 * PS,
-               "reference_fall": -0.53 * PS, "cycles": 16, "ref_edge": 6.74 * PS, "sel_lead": 37.1 * PS,
-               "sel_hold": 90.9 * PS, "sel_edge": {"rise": 11.69 * PS, "fall": 7.89 * PS}}
-TT_PROBE = {"phase": 32.1 * PS, "width": 601 * PS, "shift": 0.68 * PS}
+# 0.3319 V), which the model file's defaults were fitted to, and its third REF pulse with SEL low.
+TT = {"period": 249.730, "ring_path": 32.45, "injected": 39.16, "tn3": (17.30, 14.04), "tn4": (13.89, 11.26),
+      "skew": 1.38, "recovery": -0.32, "probe": 0.02}
+TT_STIMULUS = {"period": 249.730 * PS, "steady": 249.752 * PS, "recovery": -0.32 * PS, "injected_p1": 39.16 * PS,
+               "reference_fall": 0.08 * PS, "cycles": 16, "ref_edge": 8.41 * PS, "sel_lead": 45.2 * PS,
+               "sel_hold": 104.6 * PS, "sel_edge": {"rise": 14.48 * PS, "fall": 19.77 * PS}}
+TT_PROBE = {"phase": 31.9 * PS, "width": 600 * PS, "shift": 0.02 * PS}
 
 # The synthetic REF pulses with SEL low: p1 falls every 250 ps, and each pulse of 600 ps
 # rises this long (ps) before a p1 fall and moves the ring by this much (ps).
@@ -497,7 +497,7 @@ def test_model_alone_meets_the_tt_balance_run(tmp_path):
     """The model file's defaults, run as the calibration runs are, against the tt transistor figures that
     they were fitted to."""
     plan = dict(ring_fit.CALIBRATION, n_div=TT_STIMULUS["cycles"])
-    table, _ = ring_fit.run({}, TT_STIMULUS, VDD, 0.3305, tmp_path, "ring_model_tt", plan, probes=[TT_PROBE])
+    table, _ = ring_fit.run({}, TT_STIMULUS, VDD, 0.3319, tmp_path, "ring_model_tt", plan, probes=[TT_PROBE])
     found = ring_fit.figures(table, VDD, 1)
     tolerance = ring_fit.DELAY_TOLERANCE / PS
     assert found["period"] == pytest.approx(TT["period"] * PS, rel=ring_fit.PERIOD_TOLERANCE)

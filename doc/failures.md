@@ -39,6 +39,27 @@ Each entry is a failure met while designing, with its cause and the fix that was
   failed, so the stage was not adopted. The window must close before the returning stage-4 edge
   at every corner, or the ring half must be given back by stage 1 itself (loop bench fit mode,
   schematic; the stage is not kept in the project).
+- **Faster close and stage-2 opening over-corrected at ss_hot.** With the window closed one gate
+  after stage 2's tap (the adopted generator), the first cycle after an injected edge was +0.04 ps
+  at ss_hot but -0.32 ps at tt and -0.48 ps at ff_cold, and SEL closed 65 ps after the injected
+  edge at tt, 7 ps before the edge returning from stage 4 started to move stage 1's input. Three
+  changes were tried in scratch decks (ring, divider, window generator and sampler at 4 GHz with
+  the reference placed from a free run) and in the fit mode:
+  - slvt taps and an 8-fin slvt pull-down on SEL closed SEL 10 ps earlier and brought the first
+    cycle to -0.04, +0.01 and -0.30 ps, but the oscillator model's taps, whose shifts must sum to
+    at least zero, could not follow the slvt taps' early turn on a rising rail (tap falls 0.4 to
+    1.2 ps off at every corner);
+  - 2-fin lvt taps with the same close passed the fit at tt and ff_cold (+0.15 and -0.21 ps), but
+    the balance run at ss_hot stopped, its errors at the two codes of the flip (+1.78 and
+    +0.91 ps) not straddling zero;
+  - opening from stage 2's last edge, a clear of the REF latch through its own devices and the
+    ring half's NMOS enables on an inverter of their own made every margin of the window hold at
+    4 GHz, but at ss_hot the injected edge then moved about twice as far as REF near the ring's
+    own edge, so that successive windows alternated (REF 16 to 41 ps after the opening in turn)
+    and the balance run stopped as above. Clocked keepers on the latch made the first cycle worse
+    (+0.8 to +1.4 ps at tt).
+
+  The cause of the over-correction at ss_hot is not found. None of these was adopted.
 
 ## Divider and window generator
 
