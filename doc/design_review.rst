@@ -182,13 +182,12 @@ of the simulator's Newton iterations through the loop deck.
      - The select window was closed by the edge it selects. With REF already high as the window
        opened, SEL closed, the ring path lifted stage 1, SEL reopened and stage 2 saw two runts.
      - runts into the ring and divider
-     - A latch holds SEL open from the window's opening until a fixed delay after the stage-1
-       edge inside it, and a second latch, re-armed only when TC falls, keeps SEL from opening
-       again in the same reference cycle.
-     - loop bench counts SEL openings a reference cycle as count errors;
-       ``benches/select_window.sp`` with REF about 57 ps early at SEL's opening shows one clean
-       stage-2 edge and one opening a cycle at tt and ff_cold (the earlier generator showed two
-       openings); ss_hot and frequencies other than 4 GHz not run
+     - A latch W holds the window open from stage 1's edge until stage 2's tap has passed the
+       injected edge, SEL closes one gate after that tap, and the window is disarmed until TC
+       falls, so SEL opens at most once a reference cycle.
+     - loop bench counts SEL openings a reference cycle as count errors; window bench
+       (``make window-margins``) with REF about 60 ps early shows one clean stage-2 edge and at
+       most one opening at every corner and wire load
    * - 17
      - The loop deck died of a Newton runaway in fast dynamic nodes (the kit's model has no
        voltage limiting), at tt at 46.7 ns and at ff_cold at 99 ns.
@@ -235,8 +234,10 @@ of the simulator's Newton iterations through the loop deck.
      - At ss_hot and 4.5 GHz, TC falls only 13 ps (1x wire) and 6 ps (2x wire) before the next
        stage-1 rise, against a planned T/8.
      - thin select-window margin
-     - Not fixed yet. The margin must be widened or shown at both wire loads at every corner.
-     - doubled-wire table (not run yet)
+     - The window is disarmed from stage 2's passing edge until TC falls, so a late TC fall can
+       no longer reopen it. TC falls 36 to 71 ps after the close at every corner and wire load.
+     - window bench at both wire loads at every corner (datasheet); its other misses are in
+       ``signoff/pending``
 
 Review of the split loop
 ------------------------
@@ -259,11 +260,10 @@ reviewer who had no part in the design, with three short decks of parts of the c
        skipped edge has no short first cycle (-1.2 to -1.5 ps). R2 then reads e plus that
        offset, and the trim settles 1 to 2.3 ps off.
      - period error above 2 ps after trim
-     - Not fixed in the landed stage. A stage 1 whose REF split is a latch on SEL removed the
-       feedthrough at every corner (under 0.02 ps), but its first cycle grew to +4.6 ps at
-       ss_hot, where SEL closes as the edge returning from stage 4 reaches stage 1's ring-path
-       input, and the oscillator fit failed there (design failures). The trim's own reading
-       on transistors shows the offset at every corner.
+     - Stage 1's REF split is a latch on SEL, cleared at the next window's opening, and the
+       window closes one gate after stage 2's tap. REF with SEL low moves the ring by under 0.1
+       ps, and the first cycle is -0.32, +0.04 and -0.48 ps (tt, ss_hot, ff_cold), so it still
+       misses 0.3 ps at tt and ff_cold. The trim's reading settles at 0.76, 1.81 and 0.53 ps.
      - loop bench fit mode (``make ring-fit CORNER=...``) prints the feedthrough and the first
        cycle at every corner; period bench, trim reading (``signoff/pending``)
    * - 24
@@ -360,9 +360,10 @@ The revised plan was read once more, with DC operating points of the pump parked
        that kept its first decision passed the sign figure. PB was not tested 0.1 ps from
        balance. The window's fixed close moves d1 when it is mended.
      - trim offset, a sign figure that still passed, PB race untested where it matters
-     - The sign figure and the PB race are fixed with findings 26 and 27. The gated REF held
-       until the next opening was built with the latch of finding 23 and not landed, and so
-       was a window closed from stage 2's tap, which closed too late at ss_hot (design
-       failures).
-     - loop bench transistor runs; ``benches/sampler_window_*.sp``; the injection path stays
-       in ``signoff/pending``
+     - The sign figure and the PB race are fixed with findings 26 and 27. The gated REF is set
+       inside SEL and held until the next window's opening, where it clears before the REF
+       half is enabled. The window closes one gate after stage 2's tap, but the ring half's
+       NMOS enables still come back after the returning edge at 4.0 and 4.5 GHz at tt and
+       ss_hot.
+     - loop bench transistor runs; ``benches/sampler_window_*.sp``; window bench; the first
+       cycle and the window's misses stay in ``signoff/pending``

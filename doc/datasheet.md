@@ -32,7 +32,7 @@ Four pseudo-differential stages with crossed feedback. Each stage has 6-fin inve
 on each rail, a 2-fin latch across the rails, an always-on footer in parallel with a
 VCTRL-gated footer, a 5-bit capacitor bank on each output and a 1-fin tap inverter on each
 output. Stage 1 replaces its inverters with two tri-state inverters a rail, one from the ring and
-one from REF, selected by SEL.
+one from a latch on REF, selected by SEL.
 
 Ring bench (`benches/ring.py`, command bench `ring` of `signoff/biome_pulse.toml`), VCTRL 0.20 V
 for the lowest and 0.45 V for the highest frequency:
@@ -72,31 +72,42 @@ of 4.92 GHz/V there (3.69 GHz/V in band 4 at ss_hot, 5.09 GHz/V in band 16 at ff
 over VCTRL 0.20 to 0.45 V is about 22%, so the gain is about 2.5 times the plan's 2 GHz/V, and the
 loop filter was set again from it. Band 8 draws 189 µA at 0.20 V and 225 µA at 0.45 V at tt.
 
-### Stage 1 outside the window
+### Stage 1's REF latch
 
-REF drives the gates of the mux's REF tri-states whether or not SEL is high, so a REF edge with
-SEL low moves the ring, and the cycle after an injected edge is shorter than a free one. Both
-enter the trim's reading (strobe trim, below). The loop bench's fit mode (`make ring-fit
-CORNER=...`: the ring session, the balance run and the oscillator fit alone, about 6 CPU-minutes)
-prints them from the balance run at each corner:
+Stage 1 takes REF through a latch that is transparent while SEL is high: a pass gate gives the
+true node and a clocked inverter the complement, held by a weak keeper while SEL is low. REF's
+edges outside the window therefore reach only the latch's input gates, and a dummy pass gate
+loads REF alike in both states of SEL. The latch holds the injected level after SEL closes and
+is cleared by REF's low level at the next window's opening, where only stage 1's own next edge,
+the one that the injection replaces, follows it. The ring half's PMOS enables follow SEL and its
+NMOS enables an inverter of SEL (SELY), so the ring half is back one gate after SEL closes. The
+REF half is enabled from SELY through one more inverter (SELD), sized to turn slowly on, so that
+the latch has cleared before the REF half drives.
+
+The loop bench's fit mode (`make ring-fit CORNER=...`: the ring session, the balance run and
+the oscillator fit alone, about 6 CPU-minutes) prints stage 1's response to REF with SEL low and
+the first cycle after an injected edge from the balance run at each corner. The loop bench prints
+the same lines in CI.
 
 | Figure (schematic, fit mode) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| REF pulse of 0.6 ns with SEL low, ring moved (mean of 5) | +0.61 ps | +0.82 ps | +0.48 ps |
-| REF fall with SEL low, in the injected span | -0.53 ps | -0.54 ps | -0.54 ps |
-| REF rise with SEL low (pulse less fall) | +1.14 ps | +1.37 ps | +1.02 ps |
-| First cycle after an injected edge against the rest (d1) | -1.04 ps | -1.04 ps | -0.83 ps |
-| Balance code, pair errors | 22, +0.46 / -0.31 ps | 28, +0.26 / -0.61 ps | 16, -0.02 / -0.81 ps |
-| d1 in the CI run's oscillator fit | -1.04 ps | -1.78 ps | -0.83 ps |
+| REF pulse of 0.6 ns with SEL low, ring moved (mean of 5), latch | +0.019 ps | +0.013 ps | +0.008 ps |
+| REF fall with SEL low, latch | +0.081 ps | +0.080 ps | +0.065 ps |
+| REF rise with SEL low (pulse less fall), latch | -0.062 ps | -0.067 ps | -0.057 ps |
+| First cycle after an injected edge against the rest (d1), latch | -0.32 ps | +0.04 ps | -0.48 ps |
+| REF pulse with SEL low, before the latch | +0.61 ps | +0.82 ps | +0.48 ps |
+| REF fall with SEL low, before the latch | -0.53 ps | -0.54 ps | -0.54 ps |
+| d1 before the latch | -1.04 ps | -1.04 ps (band 4) | -0.83 ps |
 
-The fit-mode runs counted bands at 0.325 V, so at ss_hot they ran in band 4 at 0.3645 V. The
-CI run counts at the corner's own VMID and puts ss_hot in band 3 at 0.2631 V, where the first
-cycle is 1.78 ps short. A pulse is read as the shift of p1's falls from the free run before it to the one after it, and
-the lone fall on the own stage-4 edges of the injected span that holds it. d1 is the first p1
-interval after an injected edge less the mean of the later ones in its span. A stage 1 with
-its REF split latched on SEL brought the REF figures under 0.02 ps at every corner and d1 to
--0.50 ps at tt and -0.39 ps at ff_cold, but lengthened the first cycle to +4.6 ps at ss_hot, so
-it was not adopted (design failures).
+The figures before the latch are those of the earlier stage 1, whose REF tri-states took REF
+itself, from the same fit mode at 0.325 V (band 4 at ss_hot). A pulse is read as the shift of
+p1's falls from the free run before it to the one after it, and the lone fall on the own stage-4
+edges of the injected span that holds it. d1 is the first p1 interval after an injected edge less
+the mean of the later ones in its span.
+
+REF with SEL low now moves the ring by less than 0.1 ps at every corner. The first cycle misses
+the plan's 0.3 ps at tt and ff_cold (`signoff/pending`, injection_path). Faster closes brought
+it within 0.3 ps at every corner, but their taps or their balance runs failed (design failures).
 
 ## Blocks
 
@@ -107,11 +118,23 @@ Each table says which.
 
 ### Divider and window generator
 
-TSPC 5-bit down-counter with synchronous reload (166 transistors) and a window generator of 151
+TSPC 5-bit down-counter with synchronous reload (166 transistors) and a window generator of 184
 transistors, 63 of them trim varactors. The counter and TC advance on CLK's falling edge, and FB rises on CLK's rising edge.
 Each bit's reload device is driven by a static level equal to TC and NDIVx, so no stack node of
-the counter is left floating by the division code. SEL is held by a latch from the window's
-opening until a fixed delay after the stage-1 edge inside it, and cannot open again until TC falls.
+the counter is left floating by the division code.
+
+The window generator takes three ring taps: PH from stage 1 (TN1), and PH2 and CLOSE from stage
+2 (TP2 and TN2), which load stage 2's two taps alike.
+
+- A latch W opens at PH's rise while TC is high and the window is armed, and SEL follows it two
+  gates after PH.
+- SEL is gated by INJ_EN, SKIP and REF low, held in a latch while W is open, so INJ_EN raised
+  inside an open window waits for the next one, and a window that opens with REF already high does
+  not inject.
+- Once PH2 has been high inside W, CLOSE rising pulls SEL down in one gate, as stage 2 passes the
+  injected edge, and PH2 falling disarms the window until TC falls.
+- A window that sees no reference edge closes when a timeout chain started at the opening runs
+  out (four inverters, 8 fF a node), and the ring's own edge then goes through.
 
 The divider bench (`benches/divider.py`, command bench `divider`, row `divider_count` of the
 project's own configuration) runs the ring and divider together and steps N, band and VCTRL in
@@ -129,23 +152,75 @@ A scratch run at tt, N = 10 and 2.496 GHz, reproduced the earlier counter's faul
 10 and 10) and counts six spans of 10 with the repaired one. The reload change moved TC up to
 1.7 ps earlier and FB by less than 0.1 ps at tt.
 
-The window was measured with `benches/select_window.sp` (ring, divider and window generator at
-N = 16 and 4 GHz, injection on), which also places one reference edge about 57 ps before SEL
-opens.
+The window bench (`benches/window.py`, run by `make window-margins`, not part of CI) runs ring,
+divider, window generator, sampler and output buffer on transistors in one ngspice session at
+each corner and wire load, with N = 18, 16 and 10 in turn at the band and VCTRL that give
+N x 250 MHz (from a ring band run at the corner's own VMID in the same bench). At each N it
+places injected windows from the paused run until the injected edge lands within 3 ps of the
+ring's own stage-1 edge, five at most, and reads that window at VDD/2:
 
-| Figure | tt | ff_cold |
-|---|---|---|
-| Window opens before the injected edge | 66.5 ps | 75.5 ps |
-| Window closes after it | 61.2 ps | 48.5 ps |
-| Closing after stage 2's edge | 26.2 ps | 12.3 ps |
-| SEL openings a reference cycle, early edge included | 1 | 1 |
-| Crossings of stage 2's rails in the early-edge run | one clean edge each cycle | one clean edge each cycle |
+- the opening after the stage-1 edge before it, the close after the injected edge, before the
+  next stage-1 edge and after stage 2's edge, each held to T/8;
+- SEL's fall and SELY's rise (the ring half's NMOS enables) before the edge returning from stage
+  4 has moved stage 1's ring-path input by 10% of VDD, each held above zero;
+- REF's rise after the opening, held to T/8, and the gated REF's rise after SELD has enabled the
+  REF half, held above zero.
 
-The same bench on the earlier generator showed two SEL openings in the early cycle, extra
-stage-2 crossings, and a window that closed 6 to 13 ps before the injected edge had passed
-stage 2. ss_hot, 2.5 and 4.5 GHz and doubled wire load were not run with this bench. The close
-is a fixed gate delay, so below about 3 GHz it may come before stage 2 has switched (scaled from
-the 4 GHz runs, not simulated, listed in `signoff/pending`).
+All times are in ps, schematic, from one run at each corner and wire load (208 to 412 CPU-s a
+run, every run to its end, ff_cold at a 1.4 or 1.7 ps step limit where 2.0 ps lost its step):
+
+| Corner | Wire | N | f (GHz) | T/8 | Opens after edge | Closes after injected | Closes before next | Closes after stage 2 | SEL before return | SELY before return | REF after opening | REF half enabled before gated REF | Least of the T/8 margins less T/8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1x | 18 | 4.492 | 27.8 | 39.4 | 64.3 | 50.3 | 32.8 | 2.0 | -5.4 | 32.7 | 13.6 | +11.5 |
+| tt | 1x | 16 | 4.001 | 31.2 | 39.9 | 68.2 | 59.5 | 33.7 | 6.1 | -1.2 | 44.7 | 26.0 | +8.6 |
+| tt | 1x | 10 | 2.499 | 50.0 | 42.8 | 94.0 | 111.5 | 38.3 | 26.2 | 18.8 | 103.7 | 85.7 | -7.2 |
+| tt | 2x | 18 | 4.509 | 27.7 | 49.0 | 70.1 | 43.4 | 40.0 | -4.9 | -13.4 | 20.4 | -6.4 | +15.6 |
+| tt | 2x | 16 | 4.007 | 31.2 | 49.9 | 75.1 | 51.8 | 41.2 | -1.5 | -10.0 | 32.9 | 10.3 | +18.7 |
+| tt | 2x | 10 | 2.500 | 50.0 | 54.0 | 102.1 | 103.3 | 46.3 | 17.4 | 8.9 | 89.0 | 67.2 | +4.0 |
+| ss_hot | 1x | 18 | 4.508 | 27.7 | 50.1 | 68.9 | 42.8 | 40.5 | -4.4 | -13.2 | 15.6 | none | +15.1 |
+| ss_hot | 1x | 16 | 3.979 | 31.4 | 50.3 | 76.5 | 52.6 | 41.7 | -2.0 | -10.7 | 33.5 | 7.5 | +18.9 |
+| ss_hot | 1x | 10 | 2.486 | 50.3 | 53.5 | 102.3 | 103.8 | 46.7 | 17.4 | 8.7 | 88.8 | 64.9 | +3.2 |
+| ss_hot | 2x | 18 | 4.502 | 27.8 | 61.6 | 78.3 | 41.9 | 50.2 | -14.5 | -24.9 | -12.2 | none | +14.1 |
+| ss_hot | 2x | 16 | 3.998 | 31.3 | 61.1 | 84.3 | 46.5 | 51.7 | -11.9 | -22.4 | -20.9 | none | +15.3 |
+| ss_hot | 2x | 10 | 2.492 | 50.2 | 68.6 | 112.7 | 92.1 | 57.6 | 6.5 | -3.7 | 70.8 | 41.7 | +18.4 |
+| ff_cold | 1x | 18 | 4.511 | 27.7 | 32.1 | 58.6 | 55.1 | 27.5 | 7.2 | 1.1 | 43.2 | 28.3 | +4.4 |
+| ff_cold | 1x | 16 | 4.000 | 31.2 | 32.6 | 64.0 | 64.9 | 28.4 | 10.4 | 4.3 | 56.2 | 41.4 | +1.4 |
+| ff_cold | 1x | 10 | 2.502 | 50.0 | 35.5 | 89.9 | 116.5 | 32.8 | 30.5 | 24.6 | 113.2 | 98.9 | -14.5 |
+| ff_cold | 2x | 18 | 4.507 | 27.7 | 39.6 | 64.3 | 49.7 | 32.9 | 1.4 | -5.5 | 32.7 | 15.3 | +11.9 |
+| ff_cold | 2x | 16 | 4.001 | 31.2 | 40.4 | 69.6 | 59.3 | 33.9 | 4.8 | -2.2 | 44.0 | 26.8 | +9.2 |
+| ff_cold | 2x | 10 | 2.501 | 50.0 | 43.7 | 95.7 | 110.8 | 38.5 | 24.3 | 17.4 | 102.4 | 85.4 | -6.3 |
+
+"None" is a window in which the gated REF did not cross mid-rail after the opening, because REF
+came before the latch had cleared, or before SEL opened. Every window closed after stage 2's
+edge. The misses are these (`signoff/pending`, window_margins and window_low_frequency):
+
+- At 2.5 GHz the opening, two gates after stage 1's tap, comes 35.5 to 43.7 ps after stage 1's
+  edge at tt and ff_cold against 50 ps.
+- At 4.0 and 4.5 GHz SELY gives the ring half back after the returning edge has started to move
+  stage 1's input at tt and ss_hot, and at every corner with doubled wire load.
+- At ss_hot and 4.5 GHz REF reaches stage 1 15.6 ps after SEL opens, before the latch has
+  cleared. With doubled wire load at ss_hot SEL opens after REF at 4.0 and 4.5 GHz, so those
+  windows inject nothing and the loop cannot track there. At tt with doubled wire load and
+  4.5 GHz the gated REF rises 6.4 ps before the REF half is enabled.
+
+TC rises 57 to 107 ps before the opening and falls 36 to 71 ps after the close. The disarm keeps
+W shut from PH2's fall until TC falls, so a late TC fall cannot reopen the window. The same runs
+show the stall cases and an early reference edge at every corner and wire load:
+
+| Case | tt 1x | tt 2x | ss_hot 1x | ss_hot 2x | ff_cold 1x | ff_cold 2x |
+|---|---|---|---|---|---|---|
+| INJ_EN raised in an open window, REF low: SEL openings, longest gap between stage-1 edges | 0, 115.1 ps | 0, 114.0 ps | 0, 112.4 ps | 0, 113.4 ps | 0, 113.9 ps | 0, 114.4 ps |
+| No reference edge in the window: time open, longest gap between stage-1 edges | 574, 635 ps | 596, 670 ps | 1002, 1079 ps | 1036, 1130 ps | 328, 381 ps | 340, 403 ps |
+| Early reference: SEL openings, stage-1 edge against the ring's own | 0, -0.8 ps | 1, -20.1 ps | 1, -14.5 ps | 1, +7.5 ps | 0, -0.0 ps | 0, -0.4 ps |
+
+In the first case INJ_EN reaches the window generator about 20 ps after W has opened with REF
+low, and SEL must stay low while the ring runs on (no gap between stage-1 edges longer than 0.75
+of a period). In the second, injection is on and no reference edge comes: SEL must open once and
+close within 1.5 ns, and the ring must run on. In the third, REF rises about 60 ps before the
+expected opening, and SEL must open at most once while stage 2 crosses 10, 50 and 90% of VDD
+equally often. Stage 2 crossed each level three times in every run. Where REF's rise reaches the
+enable latch before W opens, SEL stays shut. At tt with doubled wire load and at ss_hot it did
+not, and the early REF was injected up to 20.1 ps ahead of the ring's own edge.
 
 #### Strobe trim
 
@@ -153,8 +228,8 @@ The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node
 inverter. Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each
 a device of its own, 63 in all, so that every unit takes its own threshold draw in a mismatch
 run. They are drawn one by one rather than as an instance vector. The top two bits stay binary.
-Thermometer coding them would change only the 31 to 32 carry, while the balance codes (14 to 30)
-sit near the 15 to 16 carry, which it leaves as it is.
+The trim settles on codes 22 to 32 at nominal devices, at ss_hot on the 31 to 32 carry, where a
+mismatch seed may step backwards (`signoff/pending`, trim_monotonic).
 
 The background trim holds the strobe delay D where the injected cycle is as long as a free one.
 In tracking the loop holds the decision at R1 at its balance. The logic then asserts SKIP so that
@@ -185,28 +260,29 @@ t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured
 read. Every code read and its decision is written to `trim_reading.txt` in the run folder, and
 `python3 -m measure.trim FILE` prints its settled pair.
 
-| Figure (period bench, CI run, schematic, nominal devices) | tt | ss_hot | ff_cold |
+| Figure (period bench, schematic, nominal devices) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Codes read and R2 decisions (E early, L late) | 22L 21L 20L 19E | 29L 28L 27L 26E | 16L 15L 14E |
-| Settled pair, e at the pair | 19/20, +2.04 / +1.25 ps | 26/27, +3.03 / +2.15 ps | 14/15, +1.57 / +0.77 ps |
-| period.error_ps | 2.04 ps | 3.03 ps | 1.57 ps |
-| X (R2's lead on its balance, less e) | -1.37 to -1.46 ps | -2.70 to -2.77 ps | -0.89 to -0.96 ps |
-| Balance run: code (pair), e at the pair | 22 (21/22), +0.46 / -0.31 ps | 29 (29/30), +0.36 / -0.52 ps | 16 (16/17), -0.03 / -0.80 ps |
-| Trim step (mean over 0 to 63) and range | 0.777, 48.96 ps | 0.894, 56.34 ps | 0.758, 47.79 ps |
-| d_ref, d_ring, t_os | 31.66, 30.00, 39.66 ps | 34.19, 30.46, 52.48 ps | 30.68, 30.26, 32.07 ps |
-| PB start after STB, every strobe of the balance run | 124.3 to 136.8 ps | 177.8 to 192.8 ps | 89.4 to 99.3 ps |
+| Codes read and R2 decisions (E early, L late) | 29E 30L | 33L 32L 31E | 22E 23L |
+| Settled pair, e at the pair | 29/30, -0.00 / -0.76 ps | 31/32, +1.81 / +1.00 ps | 22/23, +0.22 / -0.53 ps |
+| period.error_ps | 0.76 ps | 1.81 ps | 0.53 ps |
+| X (R2's lead on its balance, less e) | +0.27 to +0.30 ps | -2.65 to -0.39 ps | +0.35 to +0.42 ps |
+| Balance run: code (pair), e at the pair | 29 (28/29), +0.58 / -0.15 ps | 33 (33/34), +0.05 / -0.87 ps | 22 (22/23), +0.15 / -0.58 ps |
+| Trim step (mean over 0 to 63) and range | 0.777, 48.95 ps | 0.896, 56.44 ps | 0.758, 47.75 ps |
+| d_ref, d_ring, t_os | 37.71, 30.00, 39.77 ps | 37.86, 30.42, 52.66 ps | 35.89, 30.26, 32.05 ps |
+| PB start after STB, every strobe of the balance run | 124.7 to 135.1 ps | 177.3 to 196.9 ps | 89.4 to 99.4 ps |
 
-The balance run and the reading ran at a 1.7 ps step limit at tt and ss_hot. At ff_cold the
-1.7 ps attempt died of the simulator's runaway and the 1.4 ps retry reached its end. The errors
-of the balance pair hold within 0.04 to 0.18 ps, the bound that the bracket of the sampler's flip
-point leaves.
+The figures come from `signoff sim signoff/biome_pulse.toml period --corner ...` on the design as
+committed, which CI's period bench repeats. The balance run and the reading ran at a 1.7 ps step
+limit at tt and ss_hot. At ff_cold the 1.7 ps attempt died of the simulator's runaway and the
+1.4 ps retry reached its end.
 
-X is negative at every corner, so the trim settles where e is about -X, and the reading misses
-the specification's 2 ps at tt and ss_hot (`signoff/pending`). X has the sign that stage 1's
-feedthrough and first cycle predict (stage 1 outside the window, above), but not their size: the
-skipped pulse less the injected span's REF fall and the short first cycle add up to -2.2, -3.1
-and -1.9 ps (ss_hot with the feedthrough of band 4) against the -1.4, -2.7 and -0.9 ps read here,
-and the gap is not separated. A code read near the flip point can read either way, because R1 is
+The trim now settles within the specification's 2 ps at every corner at nominal devices. X is
+small at tt and ff_cold, as stage 1's feedthrough and first cycle predict (stage 1's REF latch,
+above). At ss_hot it moves from code to code. There the balance run's bracket of the sampler's
+flip point is 1.21 ps wide against 0.18 to 0.20 ps at the other corners, and R0 was placed up
+to 1.21 ps off the flip point. The injected edge at ss_hot follows REF by more than one for one
+near the ring's own edge (window bench), so successive injected cycles move about each other and
+the flip point reads wider. A code read near the flip point can read either way, because R1 is
 held at the middle of the injected cycles' flip bracket, and an error there moves R2's lead by
 twice as much.
 

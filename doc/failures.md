@@ -23,9 +23,10 @@ Each entry is a failure met while designing, with its cause and the fix that was
   settled with the worse code of its pair 2.09 ps long at tt and 2.22 ps at ss_hot (1.03 ps at
   ff_cold). A skipped span read 1.4 ps (tt), 2.3 ps (ss_hot) and 0.9 ps (ff_cold) short against an
   injected one, because a REF edge with SEL low still reaches the mux's REF gates and kicks stage
-  1, and a span that begins with a skipped edge has no short first cycle. The REF split is to be
-  gated by the select window and the injected edge's slew matched to the ring path's. Open until
-  the period bench shows it.
+  1, and a span that begins with a skipped edge has no short first cycle. Stage 1's REF split is
+  now a latch on SEL, cleared at the next window's opening, and the reading settles at 0.76 ps
+  (tt), 1.81 ps (ss_hot) and 0.53 ps (ff_cold), with a skip that reads +0.3 to +0.4 ps at tt and
+  ff_cold and -0.4 to -2.7 ps at ss_hot.
 - **Gated stage 1 lengthened the first cycle at ss_hot.** A stage 1 was built whose REF split is
   a latch on SEL (a pass gate and a clocked inverter with a weak keeper), cleared at the next
   window's opening, with the mux enables taken from SEL through two skewed inverters so that the
@@ -36,9 +37,9 @@ Each entry is a failure met while designing, with its cause and the fix that was
   the edge that returns from stage 4 starts to move stage 1's ring-path input about 76 ps after
   it, and the enables' two gates gave the ring half back too late. Enabling the ring half from SEL
   itself brought tt to -0.20 ps, but the balance run at ss_hot and the oscillator fit at tt then
-  failed, so the stage was not adopted. The window must close before the returning stage-4 edge
-  at every corner, or the ring half must be given back by stage 1 itself (loop bench fit mode,
-  schematic; the stage is not kept in the project).
+  failed, so the stage was not adopted then. The adopted stage keeps the latch, gives the ring
+  half's PMOS enables SEL itself and its NMOS enables one inverter of it, and the window now
+  closes one gate after stage 2's tap (loop bench fit mode, schematic).
 - **Faster close and stage-2 opening over-corrected at ss_hot.** With the window closed one gate
   after stage 2's tap (the adopted generator), the first cycle after an injected edge was +0.04 ps
   at ss_hot but -0.32 ps at tt and -0.48 ps at ff_cold, and SEL closed 65 ps after the injected
@@ -83,9 +84,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **Select window reopened.** SEL was TC and the stage-1 tap together, so the edge it selected
   closed it, and with REF already high at the opening SEL closed, the ring path lifted stage 1
   and SEL reopened, sending two runts into stage 2. SEL is now held by a latch until a fixed
-  delay after the stage-1 edge and cannot open again until TC falls. `benches/select_window.sp`
-  with REF about 57 ps early shows one clean edge at stage 2 at tt and ff_cold, where the earlier
-  generator showed two SEL openings and extra stage-2 crossings.
+  delay after the stage-1 edge and cannot open again until TC falls. A deck of the ring, divider
+  and window generator with REF about 57 ps early showed one clean edge at stage 2 at tt and
+  ff_cold, where the earlier generator showed two SEL openings and extra stage-2 crossings. The
+  window now closes from stage 2's tap, and the window bench repeats the early-edge case at
+  every corner and wire load.
 - **Pump pulse start fought the window latch.** The window generator's new completion input was
   first named DONE, and SPICE ignores case, so it joined the select window's own latch node done.
   In a scratch run of the sampler near balance (tt) DONE stood at 0.26 V against that latch, and
