@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import balance as balance_bench  # noqa: E402
 import divider as divider_bench  # noqa: E402
 import session as ngspice_session  # noqa: E402
 import spicebench  # noqa: E402
@@ -124,39 +125,7 @@ xbuf_inj inj_src vb 0 inj_en BUFx2_ASAP7_75t_R
 Vskipsrc skip_src 0 0
 xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R
 
-* RING, DIVIDER, WINDOW, SAMPLER AND OUTPUT BUFFER AS IN THE MDLL
-xr ref sel ring_hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
-xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd 0 divider
-xwin tc tn1 tp2 tn2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
-xsamp stb tp4 tn4 early done vdd 0 sampler
-xbuf tp2 tn2 clk_p clk_n vdd 0 out_buffer
-
-* LOADS OF THE BLOCKS LEFT OUT
-* PB and EARLY drive the charge pump's input gates (2 and 1 fins), FB the PFD's
-* (2 p-fins, 3 n-fins), and the logic takes FB, EARLY and IN_WIN through kit inverters.
-Npb_p pb_load pb vdd vdd pmos_lvt l=20n nfin=2
-Npb_n pb_load pb 0 0 nmos_lvt l=20n nfin=2
-Near_p early_load early vdd vdd pmos_lvt l=20n nfin=1
-Near_n early_load early 0 0 nmos_lvt l=20n nfin=1
-Nfb_p fb_load fb vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n fb_load fb 0 0 nmos_lvt l=20n nfin=3
-Cpb_load pb_load 0 {{cwire}}
-Cear_load early_load 0 {{cwire}}
-Cfb_load fb_load 0 {{cwire}}
-xlogic_fb fb vb 0 fb_logic INVx1_ASAP7_75t_R
-xlogic_early early vb 0 early_logic INVx1_ASAP7_75t_R
-xlogic_in_win in_win vb 0 in_win_logic INVx1_ASAP7_75t_R
-Cclk_p clk_p 0 50f
-Cclk_n clk_n 0 50f
-
-* WIRE LOAD OF THE NETS BETWEEN BLOCKS
-{chr(10).join(f"Cw_{net} {net} 0 {{cwire}}" for net in
-              ("sel", "tc", "stb", "pb", "done", "vctrl", "tp1", "tn1", "tp2", "tn2", "tp3", "tn3", "tp4", "tn4"))}
-
-* A resting BSIM-CMG circuit crawls at femtosecond steps with the default abstol of 1 pA.
-.options method=trap abstol=1e-10
-.end
-"""
+{balance_bench.BLOCKS}"""
 
 
 # NGSPICE SESSION
