@@ -193,8 +193,8 @@ of the simulator's Newton iterations through the loop deck.
        voltage limiting), at tt at 46.7 ns and at ff_cold at 99 ns.
      - no lock figure at tt and ff
      - Floating nodes removed (finding 11). Trapezoidal integration. A loop run that dies is
-       repeated from its start at 1.4 ps (the balance run at 1.7 ps), and every attempt is
-       printed. The split runs replace the 41 ns pre-run and 60 cycles of the whole deck.
+       repeated from its start at 1.7, 1.4 and 1.1 ps in turn (the balance run at 1.7 and
+       1.4 ps), and every attempt is printed. The split runs replace the 41 ns pre-run and 60 cycles of the whole deck.
      - loop bench at every corner: in the CI run the settling runs reached their ends at 2.0 ps
        at every corner, the transistor runs at 2.0 ps at ss_hot and ff_cold and at 1.4 ps at tt
        (the 2.0 ps attempt died at 51.5 ns), and the ff_cold balance run at 1.4 ps (the 1.7 ps
