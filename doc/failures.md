@@ -197,6 +197,11 @@ Each entry is a failure met while designing, with its cause and the fix that was
   release came 1.4 ns after it, and the bench measured the ring's free period between the release
   and that edge from three stage-1 falls, so it stopped. The bench now waits for four ring cycles
   after the release before it places the reference.
+- **Transistor run died at both step limits.** With the latched stage 1 and the window closed from
+  stage 2's tap, the short transistor run at ff_cold died of the model's Newton runaway at the
+  2.0 ps step limit and again at its 1.4 ps retry (time step collapsed at 20.5 ns), so the loop
+  bench stopped there. A smaller step moves the runaway without removing it, so a run that dies
+  is now repeated at 1.7, 1.4 and 1.1 ps in turn.
 - **Settling run lost its step above 2 ps.** To cut CI time, the settling run was tried at 3 and
   4 ps step limits, since 95% of its time points sat on the 2 ps limit (tt). Every one of five
   runs died with "Timestep too small" within 4 to 48 ns of the stepped reference: tt at 32.7 ns
