@@ -304,7 +304,7 @@ reviewer who had no part in the design, with three short decks of parts of the c
        outputs), and PB starts eight gates after it.
      - ``benches/sampler_window_*.sp`` at tt, ss_hot and ff_cold, both wire loads, decisions
        0.1 to 5 ps either side of the flip: PB starts 35.9 ps or more after EARLY settles; loop
-       bench transistor runs in the CI run: 61.1 (tt), 91.4 (ss_hot) and 40.5 ps (ff_cold) at
+       bench transistor runs in the CI run: 61.1 (tt), 91.4 (ss_hot) and 58.4 ps (ff_cold) at
        the least, where the earlier PB started up to 22.1 ps before EARLY settled
    * - 28
      - The acquisition fit freed a dead time with the natural frequency and damping, so the

@@ -43,14 +43,14 @@ corner and wire load.
 |---|---|---|---|
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
 | Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
-| Least overlap of neighbouring bands, same | at least 10% | 15.7% (ss_hot, 1x) | ring bench, schematic |
+| Least overlap of neighbouring bands, same | at least 10% | 16.0% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
-| Lock, every corner | 40 cycles | 30 (tt), 30 (ss_hot), 37 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`) | settling run |
+| Lock, every corner | 40 cycles | 30 (tt), 31 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`, run before stage 1's REF latch) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Injected-cycle period error after trim | 2 ps | 2.04 ps (tt), 3.03 ps (ss_hot), 1.57 ps (ff_cold) at nominal devices, missed (`signoff/pending`); the mismatch seeds are not run | period bench, the trim read on transistors, schematic |
-| Largest injected-cycle error after lock | 5 ps | 1.82 ps (tt), 3.30 ps (ss_hot), 1.85 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 6 at tt, 6 and 4 at ss_hot, 5 and 6 at ff_cold) | loop bench, transistor runs, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.520 mW (0.419 mW at ss_hot, 0.666 mW at ff_cold) | transistor runs, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.76 ps (tt), 1.81 ps (ss_hot), 0.53 ps (ff_cold) at nominal devices; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
+| Largest injected-cycle error after lock | 5 ps | 1.53 ps (tt), 2.45 ps (ss_hot), 1.88 ps (ff_cold) | settling run |
+| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 7 at tt, 2 and 6 at ss_hot, 5 and 5 at ff_cold) | loop bench, transistor runs, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.523 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
@@ -72,7 +72,8 @@ oscillator and divider of the settling run are the only behavioural parts, and t
 Icarus through d_cosim in every run. All runs start from the specification's bench preset (band,
 TRIM and VCTRL at the corner's 4 GHz values, the bias at its operating point), which the product
 never holds itself. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt`
-runs the whole transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps),
+runs the whole transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps,
+before stage 1's REF latch),
 and `make loop-preset-ss` runs the settling run at ss_hot from VMID, the product's own start.
 `doc/datasheet.md` gives the runs by corner, each fitted figure beside its transistor run, and
 the acquisition's natural frequency and damping beside the hand figures.
@@ -128,23 +129,21 @@ overstate the CPU time somewhat.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 49.7 (tt), 46.7 (ss_hot) and 53.7 (ff_cold) minutes |
-| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 14.1 (tt), 11.8 (ss_hot) and 18.2 (ff_cold) minutes |
-| divider | 3 corners: VMID, a band run and one 70 ns count run each | 4.3 to 5.1 minutes a corner |
-| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 1.0 minutes a run |
-| fault (band bit miswired) | 6 ring runs, after the benches | 1.4 minutes of wall time side by side, about 8 minutes in all |
+| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 27.0 (tt), 25.4 (ss_hot) and 47.5 (ff_cold) minutes |
+| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 5.5 (tt), 6.6 (ss_hot) and 8.6 (ff_cold) minutes |
+| divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.6 to 3.3 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 0.9 minutes a run |
+| fault (band bit miswired) | 6 ring runs, after the benches | 1.0 minute of wall time side by side, about 6 minutes in all |
 
-Within the loop bench the settling runs took 21.5 (tt), 20.6 (ss_hot) and 24.2 (ff_cold)
-minutes, the long transistor runs 10.2, 10.1 and 8.5, and the short ones 12.6, 10.9 and 11.0.
-Each transistor run spends about 15 ns before its first placed edge while the divider counts out
-its power-up state. At ff_cold the balance run died of the simulator's runaway at the 1.7 ps
-step limit and its 1.4 ps retry reached its end, in the loop bench and in the period bench (2.7
-minutes of the period bench's 18.2 went to the dead attempt). Every other run reached its end at
-its first step limit. The period bench's trim reading ran 3 or 4 codes at each corner; measured
-alone on a quieter machine, the bench took 7.3 to 8.7 CPU-minutes a corner.
+Within the loop bench the settling runs took 12.3 (tt), 11.4 (ss_hot) and 14.2 (ff_cold)
+minutes, and the transistor runs 5.2 and 6.0 (tt) and 4.7 and 5.4 (ss_hot). At ff_cold the
+runaway killed the long run at 2.0 and 1.7 ps and the short run at 2.0, 1.7 and 1.4 ps, so its
+transistor runs took 11.3 and 15.5 minutes with their dead attempts, and the balance run's
+1.7 ps attempt died there too, in the loop and period benches. Every other run reached its end at
+its first step limit.
 
-In all about 220 CPU-minutes, and `.ci/run` took 37.0 minutes of wall time, within the budget of
+In all about 140 CPU-minutes, and `.ci/run` took 24.1 minutes of wall time, within the budget of
 50 minutes and 250 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the pending list
 and the planted fault caught. The loop bench at ff_cold sets the wall time. Where the runaway
-strikes is chaotic, so a run's retry adds 5 to 15 minutes of CPU time in some CI runs and not in
+strikes is chaotic, so a run's retries add 5 to 20 minutes of CPU time in some CI runs and not in
 others.

@@ -39,12 +39,12 @@ for the lowest and 0.45 V for the highest frequency:
 
 | Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap |
 |---|---|---|---|---|
-| tt | 0.15 fF | 1.340 | 9.271 | 40.9% |
-| tt | 0.30 fF | 1.325 | 7.429 | 58.1% |
-| ss_hot | 0.15 fF | 0.801 | 6.957 | 15.7% |
-| ss_hot | 0.30 fF | 0.793 | 5.426 | 42.1% |
-| ff_cold | 0.15 fF | 2.251 | 11.633 | 61.2% |
-| ff_cold | 0.30 fF | 2.221 | 9.650 | 63.6% |
+| tt | 0.15 fF | 1.340 | 9.262 | 41.1% |
+| tt | 0.30 fF | 1.325 | 7.422 | 58.1% |
+| ss_hot | 0.15 fF | 0.800 | 6.952 | 16.0% |
+| ss_hot | 0.30 fF | 0.793 | 5.423 | 42.2% |
+| ff_cold | 0.15 fF | 2.250 | 11.618 | 61.4% |
+| ff_cold | 0.30 fF | 2.220 | 9.624 | 63.7% |
 
 The table is from the latest CI run (`signoff run`, schematic). Each band sweep is one ngspice
 session that holds a band only until its window after the switch spans 1.5 of its own periods
@@ -67,8 +67,8 @@ moves the highest frequency down by 20 to 22% and the lowest by about 1%, and ev
 holds. Each run starts the ring from a supply ramp with stage 1 held, and fails unless the two
 rails of every stage run 0.50 ± 0.05 of a period apart. All six passed that check.
 
-The loop bench's own ring session puts 4.000 GHz at tt in band 8 at VCTRL 0.3313 V, with a gain
-of 4.92 GHz/V there (3.69 GHz/V in band 4 at ss_hot, 5.09 GHz/V in band 16 at ff_cold). The band width
+The loop bench's own ring session puts 4.000 GHz at tt in band 8 at VCTRL 0.3319 V, with a gain
+of 4.92 GHz/V there (4.19 GHz/V in band 3 at ss_hot, 5.08 GHz/V in band 16 at ff_cold). The band width
 over VCTRL 0.20 to 0.45 V is about 22%, so the gain is about 2.5 times the plan's 2 GHz/V, and the
 loop filter was set again from it. Band 8 draws 189 µA at 0.20 V and 225 µA at 0.45 V at tt.
 
@@ -460,7 +460,7 @@ with LOCK low until the decisions first reverse, when LOCK rises and the gain dr
 cross the balance and reverse, so a sampler that keeps its first decision or a pump with one dead
 half cannot pass. The three runs have no part in common, so the bench runs them side by side.
 All use trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's
-runaway is repeated from its start at 1.4 ps. The balance run starts at 1.7 ps, since at ff_cold
+runaway is repeated from its start at 1.7, 1.4 and 1.1 ps in turn. The balance run starts at 1.7 ps, since at ff_cold
 it lost its time step at 2.0 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
@@ -483,24 +483,24 @@ errors and the power from the two transistor runs.
 
 | Corner | VMID, band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged down, up) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.3250 V, 8, 0.3313 V, 4.92 GHz/V | 22 | 30 cycles | 16 | 1.82 ps | 0, 0 (3, 6) | 0.520 mW |
-| ss_hot | 0.3088 V, 3, 0.2631 V, 4.19 GHz/V | 29 | 30 cycles | 16 | 3.30 ps | 0, 0 (6, 4) | 0.419 mW |
-| ff_cold | 0.3412 V, 16, 0.3341 V, 5.08 GHz/V | 16 | 37 cycles | 16 | 1.85 ps | 0, 0 (5, 6) | 0.666 mW |
+| tt | 0.3250 V, 8, 0.3319 V, 4.92 GHz/V | 29 | 30 cycles | 16 | 1.53 ps | 0, 0 (3, 7) | 0.523 mW |
+| ss_hot | 0.3088 V, 3, 0.2639 V, 4.19 GHz/V | 33 | 31 cycles | 16 | 2.45 ps | 0, 0 (2, 6) | 0.420 mW |
+| ff_cold | 0.3412 V, 16, 0.3348 V, 5.08 GHz/V | 22 | 36 cycles | 16 | 1.88 ps | 0, 0 (5, 5) | 0.668 mW |
 
-At ss_hot the band search at the corner's own VMID (0.3088 V) picks band 3, which runs at
-4.198 GHz there, where the earlier bench picked band 4 at 0.325 V. At ff_cold the balance run's
-1.7 ps attempt died of the simulator's runaway and its 1.4 ps retry reached its end. Every other
-run of the bench reached its end at its first step limit.
+At ff_cold the balance run's 1.7 ps attempt died of the simulator's runaway and its 1.4 ps
+retry reached its end. The long transistor run there died at 2.0 and 1.7 ps and reached its end
+at 1.4 ps, and the short one died at 2.0, 1.7 and 1.4 ps and reached its end at 1.1 ps. Every
+other run of the bench reached its end at its first step limit.
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
-cycle 20, was about 8 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
-decisions reversed and LOCK rose in cycle 30. After lock the error settled between +0.3 and
-+1.8 ps. At ff_cold the first error, in cycle 21, was 9.5 ps short and was pulled in by about
+cycle 19, was 9.6 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
+decisions reversed and LOCK rose in cycle 30. After lock the error settled between +0.6 and
++1.5 ps. At ff_cold the first error, in cycle 19, was 11.2 ps short and was pulled in by about
 0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
-rose in cycle 37. At ss_hot the error overshot to +3.3 ps after LOCK rose in cycle 30 and came
-back near +0.5 ps. The settling run's own count of wrong decisions (0 of 18 judged at tt, 2 of 21
-at ss_hot) is not a figure, since decisions within a picosecond of its balance can read wrong
-where it settles off the transistor deck's.
+rose in cycle 36. At ss_hot the error overshot to +2.45 ps after LOCK rose in cycle 31 and came
+back near +0.3 ps. The settling run's own count of wrong decisions (0 of 15 judged at tt, 0 of 20
+at ss_hot, 7 of 31 at ff_cold) is not a figure, since decisions within a picosecond of its
+balance can read wrong where it settles off the transistor deck's.
 
 ### Transistor runs
 
@@ -511,17 +511,23 @@ injected decision is dropped and its pump pulse withheld as in the product, and 
 high gain with LOCK low. Each run ends once LOCK has risen after at least 6 injected cycles. A
 decision counts as right only if it moves C1 at least half a full pump step the right way, and
 the sign figure is given only when decisions of both signs were judged (cycles with an error
-above 1 ps). In the CI run every run reached its end at the 2.0 ps limit, every injected span
-held 16 ring cycles with one SEL opening a cycle, and every judged decision was right.
+above 1 ps). In the CI run every injected span held 16 ring cycles with one SEL opening a cycle,
+and every judged decision was right.
 
 | Corner, run | Preset | Injected-cycle errors (ps) | LOCK |
 |---|---|---|---|
-| tt, long | +2.69 ps, VCTRL 0.33082 V | +2.25, +2.06, +1.62, +1.00, +0.26 | rose with the reversal at 41.45 ns |
-| tt, short | -3.31 ps, VCTRL 0.32959 V | -3.80, -3.71, -3.22, -2.56, -1.82, -1.02, -0.19, +0.63 | rose with the reversal at 53.47 ns |
-| ss_hot, long | +3.36 ps, VCTRL 0.26348 V | +2.15, +3.00, +2.57, +2.03, +1.38, +0.67 | rose with the reversal at 45.47 ns |
-| ss_hot, short | -2.64 ps, VCTRL 0.26205 V | -3.38, -1.94, -1.61, -1.01, -0.30, +0.49, +1.32 | rose with the reversal at 49.49 ns |
-| ff_cold, long | +2.97 ps, VCTRL 0.33359 V | +2.54, +2.21, +1.67, +1.02, +0.33 | rose with the reversal |
-| ff_cold, short | -3.03 ps, VCTRL 0.33240 V | -3.71, -3.70, -3.20, -2.49, -1.79, -1.08, -0.29, +0.40, +1.20 | rose with the reversal |
+| tt, long | +2.85 ps, VCTRL 0.33156 V | +1.06, +1.49, +1.05, +0.39, -0.30, -1.09 | rose with the reversal at 43.45 ns |
+| tt, short | -3.15 ps, VCTRL 0.33033 V | -5.44, -4.06, -3.68, -2.98, -2.26, -1.46, -0.67, +0.16 | rose with the reversal at 51.46 ns |
+| ss_hot, long | +3.05 ps, VCTRL 0.26454 V | -8.21, +6.96, -0.74, +3.46, +0.99 | rose with the reversal at 29.47 ns |
+| ss_hot, short | -2.95 ps, VCTRL 0.26310 V | -11.13, -5.24, -1.45, -3.20, -0.69, -1.18, +0.55 | rose with the reversal at 49.48 ns |
+| ff_cold, long | +3.15 ps, VCTRL 0.33429 V | +2.71, +2.46, +1.95, +1.32, +0.64, -0.06 | rose with the reversal at 42.43 ns |
+| ff_cold, short | -2.85 ps, VCTRL 0.33311 V | -3.19, -3.09, -2.55, -1.89, -1.18, -0.46, +0.27, +1.01 | rose with the reversal at 50.44 ns |
+
+At ss_hot the injected-cycle errors swing from one reference cycle to the next (-8.21 then +6.96 ps
+in the long run). In the window bench at ss_hot and 4 GHz the injected edge moved about 1.5 times
+as far as REF near the ring's own edge (1.0 to 1.3 times at tt), so that each injection would
+overcorrect the last. The cause is not found (`signoff/pending`, injection_gain_ss). The decisions
+were still right, and both runs reversed.
 
 The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). A full
 pulse at high gain steps C1 by 0.169 mV at tt (20.11 µA for 209.8 ps into 25 pF) and 0.250 mV at
@@ -531,13 +537,13 @@ ss_hot (20.58 µA for 364.1 ps into 30 pF).
 |---|---|---|---|---|
 | tt | 209.8 ps | 0.78 ps | 0.20 ps | 61.1 ps |
 | ss_hot | 364.1 ps | 0.99 ps | 0.25 ps | 91.4 ps |
-| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 40.5 ps |
+| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 58.4 ps |
 
 The tracking step is the injected-cycle error that one full pulse moves, from the measured
 tracking current, PB width and ring gain, with C1 against C1 and C2 together. PB now starts from
 the sampler's completion, and its start after EARLY has settled (EARLY's crossing of 10% or 90%
 of the supply) is measured in every decision that moved EARLY: the first pumped decision of the
-short run and the reversal of each run, at 0.26 to 1.32 ps from balance. Every other decision
+short run and the reversal of each run, at 0.06 to 0.74 ps from balance. Every other decision
 held EARLY from the one before. With PB started a fixed time after STB, the same runs had shown PB
 starting up to 22.1 ps before EARLY had settled near balance (finding 27 of the design review).
 
@@ -549,9 +555,9 @@ C2 together, since with the pump parked both nodes drift together. A positive ra
 
 | Corner | Leakage into C1 and VCTRL | Drift | Over a 10 µs sleep | Run |
 |---|---|---|---|---|
-| tt | +0.164 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
-| ss_hot | +20.7 nA | +0.65 mV/µs | +6.5 mV | loop bench at ss_hot (`make loop-preset-ss`), C1 at 0.2631 V |
-| ff_cold | -0.104 nA | -0.0049 mV/µs | -0.05 mV | loop bench at ff_cold |
+| tt | +0.165 nA | +0.0062 mV/µs | +0.06 mV | loop bench at tt |
+| ss_hot | +20.7 nA | +0.65 mV/µs | +6.5 mV | loop bench at ss_hot, C1 at 0.2639 V |
+| ff_cold | -0.102 nA | -0.0048 mV/µs | -0.05 mV | loop bench at ff_cold |
 
 At ss_hot 6.5 mV moves the ring by 27 MHz (4.19 GHz/V in band 3), which is about 27 ps of
 injected-cycle error, so after a 10 µs sleep the loop would no longer be near the preset that the lock rows
@@ -562,7 +568,8 @@ start from.
 `make loop-preset-ss` runs the loop bench at ss_hot with the settling run alone, started with
 VCTRL and C1 at the corner's VMID (0.3088 V) as PRESET leaves them, in the band nearest 4 GHz at
 VMID, with the reference stepped 30° late as in the settling run. Its one run (schematic, 2.0 ps
-limit, reached its end, with PB still started a fixed time after STB) did not lock in 60 cycles:
+limit, reached its end, with PB still started a fixed time after STB and before stage 1's REF
+latch) did not lock in 60 cycles:
 
 | Figure | Value |
 |---|---|
@@ -579,11 +586,11 @@ which goes through band search and PRESET. The bands near 4 GHz at ss_hot are 11
 so VMID can leave the ring up to 8% off. This stands in `signoff/pending` (`preset_start`). The
 run took 22.6 minutes of wall time (the settling run about 18 of them).
 
-The behavioural oscillator now models the two effects of the transistor ring that an earlier cut
-left out (design failures): the cycle after an injected edge is about 1.04 ps shorter than the
-rest at tt and ss_hot and 0.83 ps at ff_cold, and a REF edge with SEL low moves the ring by 0 to
-1.06 ps depending on its phase. The fit also holds the skew between the ring's two loops of edges
-at stage 4 (1.39, 0.28 and 2.24 ps), which sets where the sampler balances. One offset is left.
+The behavioural oscillator models the two effects of stage 1 that an earlier cut left out (design
+failures): the first cycle after an injected edge against the rest (-0.32, +0.04 and -0.48 ps at
+tt, ss_hot and ff_cold), and the gated REF, which follows REF only while SEL is high, so a REF edge
+with SEL low moves the ring by under 0.1 ps. The fit also holds the skew between the ring's two
+loops of edges at stage 4 (1.38, 1.82 and 2.23 ps), which sets where the sampler balances. One offset is left.
 The model loads REF with a plain capacitor, so in the settling deck REF rises in 5.6 ps against
 7.45 ps on transistors and the window generator strobes about 0.7 ps early, which holds the
 settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `signoff/pending`).
@@ -591,7 +598,7 @@ settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `
 ![Lock transient, settling run at tt](lock.png)
 
 `doc/lock.png` was drawn by `python3 -m measure.plot` from the tt settling run of the CI run in
-the results above (lock in 30 cycles, hold 1.82 ps); `make loop-split-tt` repeats the run and the
+the results above (lock in 30 cycles, hold 1.53 ps); `make loop-split-tt` repeats the run and the
 plot.
 
 ### Fitted oscillator and divider
@@ -607,25 +614,22 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 
 | Figure (transistors / model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| free period between injected edges (ps) | 249.658 / 249.658 | 249.487 / 249.487 | 249.604 / 249.605 |
-| ring gain (GHz/V) | 4.917 / 4.920 | 3.691 / 3.697 | 5.085 / 5.090 |
-| REF to p1 fall, injected (ps) | 33.89 / 33.90 | 34.24 / 34.22 | 33.43 / 33.40 |
-| n4 to p1 fall, ring path (ps) | 32.48 / 32.48 | 31.20 / 31.21 | 33.38 / 33.39 |
-| n3 to TN3 rise, tap (ps) | 17.30 / 17.30 | 20.57 / 20.57 | 14.82 / 14.82 |
-| n4 rise to p4 fall, stage-4 skew (ps) | 1.39 / 1.39 | 0.28 / 0.30 | 2.24 / 2.25 |
-| cycle after an injected edge against the rest (ps) | -1.04 / -1.04 | -1.03 / -1.03 | -0.83 / -0.82 |
-| largest miss of the 42 checked ring delays and shifts (ps) | 0.128 | 0.214 | 0.115 |
-| TN3 rise to FB rise, divider (ps) | 29.95 / 29.96 | 39.00 / 39.00 | 24.08 / 24.11 |
-| TN3 fall to TC rise, divider (ps) | 23.97 / 23.99 | 30.78 / 30.78 | 19.35 / 19.34 |
-| largest miss of the 4 divider delays (ps) | 0.015 | 0.017 | 0.027 |
+| free period between injected edges (ps) | 249.730 / 249.730 | 250.035 / 250.037 | 249.647 / 249.647 |
+| ring gain (GHz/V) | 4.915 / 4.919 | 4.187 / 4.186 | 5.082 / 5.088 |
+| REF to p1 fall, injected (ps) | 39.16 / 39.16 | 39.32 / 39.35 | 38.08 / 38.09 |
+| n4 to p1 fall, ring path (ps) | 32.45 / 32.45 | 33.59 / 33.59 | 33.35 / 33.36 |
+| n3 to TN3 rise, tap (ps) | 17.30 / 17.30 | 20.40 / 20.40 | 14.81 / 14.82 |
+| n4 rise to p4 fall, stage-4 skew (ps) | 1.38 / 1.37 | 1.82 / 1.83 | 2.23 / 2.23 |
+| cycle after an injected edge against the rest (ps) | -0.32 / -0.37 | +0.04 / +0.07 | -0.47 / -0.47 |
+| largest miss of the 42 checked ring delays and shifts (ps) | 0.081 | 0.104 | 0.065 |
+| TN3 rise to FB rise, divider (ps) | 29.96 / 29.97 | 38.95 / 38.95 | 24.13 / 24.15 |
+| largest miss of the 4 divider delays (ps) | 0.015 | 0.016 | 0.025 |
 
-These are the fit and check of the CI run before the present one. In the present CI run the fit
-passed its check at every corner, with largest ring misses of 0.116 (tt), 0.252 (ss_hot, band 3)
-and 0.115 ps (ff_cold) and largest divider misses of 0.015, 0.016 and 0.027 ps. The largest ring
-misses are the SEL-low REF probes, whose shift of the ring depends steeply on the probe's phase. The divider counted exactly
-N at N = 10, 11, 16, 17 and 18 in its check run at every corner. The model's free period at the
-settling run's 2 ps step limit is 0.022% longer than at the 1 ps of its fit and check (tt), which
-the loop takes up in VCTRL. The fit and check cost about one CPU-minute a corner.
+These are the fit and check of the CI run in the results above, in which the fit passed its check
+at every corner. The divider counted exactly N at N = 10, 11, 16, 17 and 18 in its check run at
+every corner. The model's free period at the settling run's 2 ps step limit is 0.022% longer than
+at the 1 ps of its fit and check (tt), which the loop takes up in VCTRL. The fit and check cost
+about one CPU-minute a corner.
 
 ### Acquisition
 
@@ -640,29 +644,29 @@ PFD pulse charges C2 first and the proportional kick reaches C1 only through R.
 
 | Corner | Fitted natural frequency, damping (rms off the fit) | Hand figures | Run |
 |---|---|---|---|
-| tt | 16.35 Mrad/s, 0.713 (4.0 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
-| ss_hot | 17.65 Mrad/s, 0.543 (1.3 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
-| ff_cold | 16.62 Mrad/s, 0.677 | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
+| tt | 16.67 Mrad/s, 0.684 (3.5 ps) | 15.2 Mrad/s, 0.88 | loop bench at tt, settling run |
+| ss_hot | 18.33 Mrad/s, 0.522 (1.1 ps) | 12.8 Mrad/s, 1.06 | loop bench at ss_hot, settling run |
+| ff_cold | 17.25 Mrad/s, 0.629 (4.7 ps) | 17.3 Mrad/s, 0.64 | loop bench at ff_cold, settling run |
 
-The figures are from the CI run. At tt the fit lies 7% above the hand figures in natural frequency
-and 19% below them in damping, and at ff_cold 4% below and 6% above, all within the 20% that the specification allows between
-model and transistors. A second-order
-response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and the earlier fit,
-which freed a dead time of 2.4 to 6.5 ns in its place, fitted 17.9 Mrad/s and 0.72 at tt. That dead
-time stood for C2's pole. At ss_hot the fit lies 38% above the hand figures in natural frequency
-and 49% below them in damping, though it holds the run within 1.3 ps rms, so the loop there is
-not the one that the hand figures describe (cause not found), and the row stays in
-`signoff/pending`, and the real-number model will take its gains from the block runs, not from
-these hand figures.
+The figures are from the CI run. At tt the fit lies 10% above the hand figures in natural
+frequency and 22% below them in damping, and at ff_cold 0% and 1% below, so tt now misses the 20%
+that the specification allows between model and transistors in damping. An earlier second-order
+response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and an earlier fit that
+freed a dead time of 2.4 to 6.5 ns in place of C2's pole fitted 17.9 Mrad/s and 0.72 at tt. At
+ss_hot the fit lies 43% above the hand figures in natural frequency and 51% below them in
+damping, though it holds the run within 1.1 ps rms, so the loop there is not the one that the
+hand figures describe (cause not found). The row stays in `signoff/pending`, and the real-number
+model will take its gains from the block runs, not from these hand figures.
 
 ### Whole transistor deck at tt
 
 `make loop-tt` runs the settling run on the whole transistor deck for up to 60 cycles, the run
-that the split stands in for. Its run on the committed benches after the CI run (clean clone,
+that the split stands in for. It was last run before stage 1's REF latch and the present window,
+and was not repeated with them. That run on the committed benches after an earlier CI run (clean clone,
 schematic, 2.0 ps, reached its end, with the same start as the CI's settling run) locked in 29
 cycles and held 16 injected cycles after lock within 1.63 ps, with 0 count and 0 sign errors (by
 the earlier rule, with no half step) and 0.519 mW. The first injected-cycle error that it shows, in cycle 20, was 6.7 ps short, and after
-lock the error settled near +0.2 to +0.4 ps. The CI's settling run at tt locked in 30 cycles,
+lock the error settled near +0.2 to +0.4 ps. That CI run's settling run at tt locked in 30 cycles,
 held within 1.83 ps and settled near +0.7 to +1.0 ps, the offset that `settle_model_offset`
 records. The whole run took 38 CPU-minutes on an otherwise nearly idle machine (43 with the
 bench's ring session and balance run), ending after 44 of its 60 cycles.
