@@ -107,6 +107,20 @@ Cw_tn4 tn4 0 {cwire}
 """
 
 
+def controls():
+    """REF, RING_HOLD, INJ_EN and SKIP from sources that the bench rewrites, through kit buffers."""
+    hold = pwl([(0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + EDGE, 0)])
+    return f"""* REFERENCE AND CONTROLS THROUGH KIT BUFFERS
+Vrefsrc refsrc 0 PWL(0 0)
+xbuf_ref refsrc vb 0 ref BUFx2_ASAP7_75t_R
+Vholdsrc hold_src 0 {hold}
+xbuf_hold hold_src vb 0 ring_hold BUFx2_ASAP7_75t_R
+Vinjsrc inj_src 0 PWL(0 0)
+xbuf_inj inj_src vb 0 inj_en BUFx2_ASAP7_75t_R
+Vskipsrc skip_src 0 PWL(0 0)
+xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R"""
+
+
 # DECK
 
 def deck(env, band, vctrl):
@@ -114,7 +128,6 @@ def deck(env, band, vctrl):
     ndiv = "\n".join(f"Vndiv{bit} ndiv{bit} 0 {'{vdd}' if (N_DIV >> bit) & 1 else 0}" for bit in range(5))
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 PWL(0 {'{vdd}' if (FIRST_CODE >> bit) & 1 else 0})"
                      for bit in range(6))
-    hold = pwl([(0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + EDGE, 0)])
     return f"""biome-pulse sampler balance against the trim code
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
@@ -135,15 +148,7 @@ Vctrl vctrl 0 {vctrl:.6g}
 * TRIM, STEPPED BY THE BENCH AFTER THE REFERENCE'S FALLING EDGE
 {trim}
 
-* REFERENCE AND CONTROLS THROUGH KIT BUFFERS
-Vrefsrc refsrc 0 PWL(0 0)
-xbuf_ref refsrc vb 0 ref BUFx2_ASAP7_75t_R
-Vholdsrc hold_src 0 {hold}
-xbuf_hold hold_src vb 0 ring_hold BUFx2_ASAP7_75t_R
-Vinjsrc inj_src 0 PWL(0 0)
-xbuf_inj inj_src vb 0 inj_en BUFx2_ASAP7_75t_R
-Vskipsrc skip_src 0 PWL(0 0)
-xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R
+{controls()}
 
 {BLOCKS}"""
 

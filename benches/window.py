@@ -24,13 +24,13 @@ LIMITS = ROOT / "signoff" / "biome_pulse.limits.toml"
 CELLS = ("ring_stage", "inject_stage", "divider", "window_gen", "sampler", "out_buffer", "bias")
 RATIOS = (18, 16, 10)             # the first also runs the stall cases
 EARLY_RATIO = 16
-# Near every corner's balance code. The trim moves only STB and PB.
+# The trim moves only STB and PB, which no margin here reads, so one code serves every corner.
 TRIM_CODE = 22
 
 # TIMING (s)
 EDGE = 20e-12
 RAMP = 1.0e-9
-RELEASE = 1.5e-9
+RELEASE = balance_bench.RELEASE         # the ring is released by the shared control sources
 SWITCH_SETTLE = 2.0e-9            # new band and ratio to the first window measured
 SWITCH_STEADY = 0.3e-9            # the ring runs at its new setting after this
 PERIOD_SPAN = 2.0e-9              # stage-1 rises before a terminal count that give the period
@@ -115,15 +115,7 @@ Vctrl vctrl 0 PWL(0 {vctrl:.6g})
 {bits("ndiv", "ndiv", n, 5)}
 {trim}
 
-* REFERENCE AND CONTROLS THROUGH KIT BUFFERS
-Vrefsrc refsrc 0 PWL(0 0)
-xbuf_ref refsrc vb 0 ref BUFx2_ASAP7_75t_R
-Vholdsrc hold_src 0 {pwl([(0, "{vdd}"), (RELEASE, "{vdd}"), (RELEASE + EDGE, 0)])}
-xbuf_hold hold_src vb 0 ring_hold BUFx2_ASAP7_75t_R
-Vinjsrc inj_src 0 PWL(0 0)
-xbuf_inj inj_src vb 0 inj_en BUFx2_ASAP7_75t_R
-Vskipsrc skip_src 0 0
-xbuf_skip skip_src vb 0 skip BUFx2_ASAP7_75t_R
+{balance_bench.controls()}
 
 {balance_bench.BLOCKS}"""
 

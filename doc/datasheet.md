@@ -124,7 +124,8 @@ Each bit's reload device is driven by a static level equal to TC and NDIVx, so n
 the counter is left floating by the division code.
 
 The window generator takes three ring taps: PH from stage 1 (TN1), and PH2 and CLOSE from stage
-2 (TP2 and TN2), which load stage 2's two taps alike.
+2 (TP2 and TN2). PH2 loads TP2 with 4 fins of gate and CLOSE loads TN2 with 6, besides the output
+buffer on both, so stage 2's two taps are loaded nearly but not exactly alike.
 
 - A latch W opens at PH's rise while TC is high and the window is armed, and SEL follows it two
   gates after PH.
