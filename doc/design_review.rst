@@ -362,8 +362,8 @@ The revised plan was read once more, with DC operating points of the pump parked
      - trim offset, a sign figure that still passed, PB race untested where it matters
      - The sign figure and the PB race are fixed with findings 26 and 27. The gated REF is set
        inside SEL and held until the next window's opening, where it clears before the REF
-       half is enabled. The window closes one gate after stage 2's tap, but the ring half's
-       NMOS enables still come back after the returning edge at 4.0 and 4.5 GHz at tt and
-       ss_hot.
+       half is enabled, except at ss_hot and 4.5 GHz, where REF comes before the clear. The
+       window closes one gate after stage 2's tap, but the ring half's NMOS enables still
+       come back after the returning edge at 4.0 and 4.5 GHz at tt and ss_hot.
      - loop bench transistor runs; ``benches/sampler_window_*.sp``; window bench; the first
        cycle and the window's misses stay in ``signoff/pending``
