@@ -42,7 +42,7 @@ corner and wire load.
 | Row of the specification | Limit | Figure | Run |
 |---|---|---|---|
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
-| Highest ring frequency, same | at least 4.5 GHz | 5.43 GHz (ss_hot, 2x) | ring bench, schematic |
+| Highest ring frequency, same | at least 4.5 GHz | 5.42 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 16.0% (ss_hot, 1x) | ring bench, schematic |
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
 | Lock, every corner | 40 cycles | 30 (tt), 31 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`, run before stage 1's REF latch) | settling run |
