@@ -18,19 +18,25 @@ build/spice/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/symbol
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 
 # LOGIC
+# The product's top is built alone to check it, and the loop bench takes it inside
+# its own wrappers, which write the registers as the bench preset needs.
 RTL_TOP := biome_ctrl
 VVP := build/rtl/$(RTL_TOP).vvp
-
+BENCH_VVP := build/rtl/$(RTL_TOP)_bench.vvp
 TRACKING_VVP := build/rtl/$(RTL_TOP)_tracking.vvp
 
-rtl: $(VVP) $(TRACKING_VVP)
+rtl: $(VVP) $(BENCH_VVP) $(TRACKING_VVP)
 
 $(VVP): $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL)
 
+$(BENCH_VVP): $(RTL) benches/$(RTL_TOP)_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s $(RTL_TOP)_bench -o $@ $^
+
 # The loop bench's transistor run starts the logic in tracking
-$(TRACKING_VVP): $(RTL) benches/$(RTL_TOP)_tracking.sv
+$(TRACKING_VVP): $(RTL) benches/$(RTL_TOP)_bench.sv benches/$(RTL_TOP)_tracking.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s $(RTL_TOP)_tracking -o $@ $^
 

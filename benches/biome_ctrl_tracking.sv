@@ -5,7 +5,7 @@
 module biome_ctrl_tracking (
   input  logic       ref_clk,
   input  logic       rst_n,
-  input  logic       start,
+  input  logic       fb,
   input  logic       start_locked,
   input  logic       in_win,
   input  logic       early,
@@ -22,10 +22,10 @@ module biome_ctrl_tracking (
   output logic       lock,
   output logic [4:0] band,
   output logic [5:0] trim,
-  output logic [2:0] state
+  output logic [3:0] state
 );
 
-  biome_ctrl ctrl (.*);
+  biome_ctrl_bench bench (.*);
 
   // ENTRY INTO INJECTION
   // The loop bench places the first reference edge after the release in phase
@@ -39,9 +39,9 @@ module biome_ctrl_tracking (
   initial begin
     @(negedge ring_hold);
     @(posedge ref_clk);
-    force ctrl.seq.state_next = ctrl.seq.ENGAGE;
+    force bench.ctrl.seq.state_next = bench.ctrl.seq.ENGAGE;
     @(negedge ref_clk);
-    release ctrl.seq.state_next;
+    release bench.ctrl.seq.state_next;
   end
 
 endmodule

@@ -1,7 +1,9 @@
 biome-pulse logic in d_cosim on Icarus, reset to tracking and loss of lock
 
-* The model line names biome_ctrl.vvp relative to the directory ngspice runs in,
-* so the run folder must hold it (a link to build/rtl/biome_ctrl.vvp will do).
+* The model line names biome_ctrl_bench.vvp relative to the directory ngspice runs
+* in, so the run folder must hold it (a link to build/rtl/biome_ctrl_bench.vvp will do).
+* The loop bench's wrapper writes CTRL, BAND and TRIM after reset, and start_locked
+* keeps PRESET low, as in the loop bench.
 
 .param vdd=0.7
 
@@ -12,8 +14,8 @@ vref ref 0 pulse(0 {vdd} 0 20p 20p 1.98n 4n)
 * rst_n falls at 20 ps because d_cosim posts nothing before its first input
 * change, so the reset values would otherwise wait for the first reference edge.
 vrst rst_n 0 pwl(0 {vdd} 10p {vdd} 30p 0 5n 0 5.02n {vdd})
-vstart start 0 pwl(0 0 5n 0 5.02n {vdd})
-vlocked start_locked 0 0
+vfb fb 0 pulse(0 {vdd} 1.3n 20p 20p 1.98n 4n)
+vlocked start_locked 0 {vdd}
 vhi vc_hi 0 0
 vlo vc_lo 0 0
 
@@ -33,8 +35,8 @@ vearly early 0 pwl(0 {vdd} 72.05n {vdd} 72.07n 0 76.05n 0 76.07n {vdd}
 * BRIDGES
 * Equal thresholds keep the bridge from passing x, which Verilog would take as an
 * extra clock edge.
-aadc [ref rst_n start start_locked in_win early vc_hi vc_lo]
-+ [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo] adc
+aadc [ref rst_n fb start_locked in_win early vc_hi vc_lo]
++ [d_ref d_rst d_fb d_locked d_win d_early d_hi d_lo] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * band 10000 and trim 100000 as straps
@@ -45,25 +47,25 @@ azero zero pulldown
 
 * LOGIC
 * Inputs, then outputs, in the module's port order, each bus MSB first.
-actrl [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo
+actrl [d_ref d_rst d_fb d_locked d_win d_early d_hi d_lo
 +      one zero zero zero zero
 +      one zero zero zero zero zero]
 +     [d_preset d_hold d_inj d_mode d_skip d_gain1 d_gain0 d_lock
 +      d_band4 d_band3 d_band2 d_band1 d_band0
 +      d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
-+      d_state2 d_state1 d_state0] biome
-.model biome d_cosim simulation="ivlng" sim_args=["biome_ctrl.vvp"] delay=1p
++      d_state3 d_state2 d_state1 d_state0] biome
+.model biome d_cosim simulation="ivlng" sim_args=["biome_ctrl_bench.vvp"] delay=1p
 
-adac [d_preset d_hold d_inj d_mode d_skip d_gain1 d_gain0 d_lock d_state2 d_state1 d_state0]
-+    [preset ring_hold inj_en cp_mode skip cp_gain1 cp_gain0 lock state2 state1 state0] dac
+adac [d_preset d_hold d_inj d_mode d_skip d_gain1 d_gain0 d_lock d_state3 d_state2 d_state1 d_state0]
++    [preset ring_hold inj_en cp_mode skip cp_gain1 cp_gain0 lock state3 state2 state1 state0] dac
 .model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
 .control
 set num_threads=1
-tran 5p 200n
+tran 5p 260n
 
 * sequence as the logic reports it
-eprint d_state2 d_state1 d_state0 d_preset d_hold d_inj d_mode d_gain1 d_gain0 d_lock
+eprint d_state3 d_state2 d_state1 d_state0 d_preset d_hold d_inj d_mode d_gain1 d_gain0 d_lock
 
 * control edges, each after the falling reference edge that made it
 meas tran release when v(ring_hold)=0.35 fall=1
@@ -71,7 +73,7 @@ meas tran handover when v(inj_en)=0.35 rise=1
 meas tran gain_low when v(cp_gain0)=0.35 rise=1
 meas tran gain_high when v(cp_gain0)=0.35 fall=1
 meas tran lost when v(inj_en)=0.35 fall=1
-meas tran relock when v(lock)=0.35 rise=2
+meas tran rehandover when v(inj_en)=0.35 rise=2
 meas tran ref_fall when v(ref)=0.35 fall=14
 let lag_ps = (handover - ref_fall) / 1p
 print lag_ps

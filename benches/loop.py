@@ -44,7 +44,7 @@ INJECTED = 6
 MOST_INJECTED = 12
 OFF_BALANCE = 3e-12                 # either side of the balance, one transistor run each
 TRANSISTOR_POWER_CYCLES = 4
-HOLD_FALLS = 6                      # reference falls from reset to the ring's release (rtl/biome_ctrl.sv)
+HOLD_FALLS = 6                      # reference falls from reset to the ring's release (benches/biome_ctrl_bench.sv)
 
 # RUN TIMING (s)
 EDGE = 20e-12
@@ -62,7 +62,7 @@ STEP_LIMITS = (2.0e-12, 1.7e-12, 1.4e-12, 1.1e-12)
 # Bias and pump mirror nodes, started at their operating point
 BIAS_NODES = ("ibn", "vmid", "vth_hi", "vth_lo", "xcp.vbn", "xcp.ibp_s", "xcp.mir_s", "xcp.ibn_s",
               "xbias.ref_n", "xbias.ref_p", "xbias.ref_s", "xbias.start")
-VVP = ROOT / "build" / "rtl" / "biome_ctrl.vvp"
+VVP = ROOT / "build" / "rtl" / "biome_ctrl_bench.vvp"         # started from the bench preset
 TRACKING_VVP = ROOT / "build" / "rtl" / "biome_ctrl_tracking.vvp"    # enters tracking at the first placed edge
 
 # HAND FIGURES OF THE ACQUISITION LOOP

@@ -9,6 +9,10 @@ module biome_lock (
   input  logic vc_hi,           // range monitor, asynchronous
   input  logic vc_lo,
   input  logic tracking,        // injection on
+  input  logic handover,
+  input  logic leaving,         // injection ends at this edge
+  input  logic trim_step,       // the trim code moved at this edge
+  input  logic reversal,
   input  logic first_reversal,
   input  logic same_decision,
   input  logic slewing,
@@ -16,12 +20,15 @@ module biome_lock (
   output logic lock
 );
 
-  localparam int RUN_LIMIT = 64;
+  // A 1% supply step moves the ring's span by about 44 ps, which the weakest
+  // decision gain (0.38 ps) follows in 116 decisions, so the run is 128 long.
+  localparam int RUN_LIMIT = 128;
 
   logic [1:0] high_sync;
   logic [1:0] low_sync;
   logic [6:0] misses;           // IN_WIN low at each of the last 7 edges
-  logic [5:0] run_count;        // equal decisions since the gain went back up
+  logic [6:0] run_count;        // equal decisions in SLEW, less one
+  logic       armed;            // a reversal since handover or the last trim step
   logic       lose_window;
   logic       lose_run;
   logic       lose_range;
@@ -38,8 +45,10 @@ module biome_lock (
   end
 
   // LOSS OF LOCK
+  // The run of equal decisions counts only once the decisions have reversed since
+  // the handover or the last trim step, because both leave a pull-in of their own.
   assign lose_window = tracking && !in_win && |misses;
-  assign lose_run    = slewing && same_decision && run_count == 6'(RUN_LIMIT - 1);
+  assign lose_run    = slewing && armed && same_decision && run_count == 7'(RUN_LIMIT - 1);
   assign lose_range  = tracking && (high_sync[1] || low_sync[1]);
   assign lose        = lose_window || lose_run || lose_range;
 
@@ -47,21 +56,25 @@ module biome_lock (
     if (!rst_n) begin
       misses    <= '0;
       run_count <= '0;
+      armed     <= 1'b0;
     end else begin
       if (tracking && !lose) misses <= {misses[5:0], !in_win};
       else misses <= '0;
 
-      if (slewing && !lose) run_count <= run_count + 6'(same_decision);
-      else run_count <= '0;
+      if (slewing && armed && same_decision && !lose) run_count <= run_count + 7'd1;
+      else if (!slewing || reversal || !armed || lose) run_count <= '0;
+
+      if (!tracking || handover || trim_step || lose) armed <= 1'b0;
+      else if (reversal) armed <= 1'b1;
     end
   end
 
   // LOCK FLAG
   // Lock is declared with the drop to low gain, once the decisions first reverse
-  // after handover, and holds until loss of lock.
+  // after handover, and holds until injection ends.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) lock <= 1'b0;
-    else if (lose) lock <= 1'b0;
+    else if (lose || leaving) lock <= 1'b0;
     else if (first_reversal) lock <= 1'b1;
   end
 

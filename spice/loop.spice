@@ -34,13 +34,13 @@ xrefbuf refsrc vb 0 ref BUFx2_ASAP7_75t_R
 * LOGIC IN ICARUS
 * d_cosim opens the .vvp in the folder that ngspice runs in. Equal bridge
 * thresholds keep x off the clock, which Verilog would count as an edge.
-aadc [ref rst_n vb vb in_win early vc_hi vc_lo] [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo] adc
+aadc [ref rst_n fb vb in_win early vc_hi vc_lo] [d_ref d_rst d_fb d_locked d_win d_early d_hi d_lo] adc
 acodes [band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0]
 + [d_pb4 d_pb3 d_pb2 d_pb1 d_pb0 d_pt5 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-actrl [d_ref d_rst d_start d_locked d_win d_early d_hi d_lo d_pb4 d_pb3 d_pb2 d_pb1 d_pb0 d_pt5 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]
+actrl [d_ref d_rst d_fb d_locked d_win d_early d_hi d_lo d_pb4 d_pb3 d_pb2 d_pb1 d_pb0 d_pt5 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0]
 + [d_preset d_hold d_inj d_mode d_skip d_g1 d_g0 d_lock d_b4 d_b3 d_b2 d_b1 d_b0 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
-+ d_s2 d_s1 d_s0] biome
++ d_s3 d_s2 d_s1 d_s0] biome
 adac [d_preset d_hold d_inj d_mode d_skip d_g1 d_g0 d_lock]
 + [preset_logic ring_hold_logic inj_en_logic cp_mode_logic skip_logic g1_logic g0_logic lock] dac
 .model dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p

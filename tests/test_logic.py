@@ -1,165 +1,159 @@
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "tests" / "logic"
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
-HANDOVER_BENCHES = ["first_decision_tb", "reversal_tb", "reentry_tb"]
-TRACKING = ROOT / "benches" / "biome_ctrl_tracking.sv"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+from logic import BenchError  # noqa: E402
+
+WRAPPERS = [ROOT / "benches" / "biome_ctrl_bench.sv", ROOT / "benches" / "biome_ctrl_tracking.sv"]
+TESTS = ROOT / "tests" / "logic"
 
 
-class BenchError(Exception):
-    pass
+def copy_rtl(tmp_path, name=None, original=None, replacement=None):
+    """The logic copied into tmp_path/rtl, with one text replaced in one file."""
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    for source in logic.sources():
+        text = source.read_text()
+        if source.name == name:
+            assert text.count(original) == 1, f"{original!r} is not in rtl/{name} once"
+            text = text.replace(original, replacement)
+        (folder / source.name).write_text(text)
+    return folder
 
 
-# BUILD AND RUN
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not installed")
-    return path
+def run_wrapper_bench(tmp_path, wrappers=WRAPPERS):
+    rtl = copy_rtl(tmp_path)
+    for wrapper in wrappers:
+        (rtl / wrapper.name).write_text(wrapper.read_text())
+    return logic.run_bench("tracking_start_tb", tmp_path, rtl, TESTS)
 
 
-def run_bench(bench, workdir, rtl=RTL):
-    """Build one bench with the logic in Icarus and return vvp's exit code and output."""
-    if not rtl:
-        raise BenchError("no logic source in rtl/")
-    image = workdir / f"{bench}.vvp"
-    build = subprocess.run(
-        [tool("iverilog"), "-g2012", "-Wall", "-I", str(BENCHES), "-s", bench, "-o", str(image),
-         *map(str, rtl), str(BENCHES / f"{bench}.sv")],
-        capture_output=True, text=True)
-    if build.returncode != 0 or not image.exists():
-        raise BenchError(f"iverilog failed on {bench} (exit {build.returncode}):\n{build.stdout}{build.stderr}")
-
-    run = subprocess.run([tool("vvp"), "-n", str(image)], cwd=workdir, capture_output=True, text=True)
-    return run.returncode, run.stdout + run.stderr
-
-
-def closing_line(output, bench, pattern):
-    """The numbers of the bench's closing line, which must be the last line it printed."""
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError(f"{bench} printed nothing")
-    match = re.fullmatch(pattern, lines[-1])
-    if match is None:
-        raise BenchError(f"{bench} did not reach its end, its last line is {lines[-1]!r}")
-    return tuple(int(group) for group in match.groups())
-
-
-def handover_result(output, bench):
-    return closing_line(output, bench, rf"{re.escape(bench)}: (\d+) checks, (\d+) failures")
-
-
-def reset_result(output):
-    return closing_line(output, "reset_tb", r"reset_unknowns = (\d+)")[0]
-
-
-# BENCHES
-
-@pytest.mark.parametrize("bench", HANDOVER_BENCHES)
-def test_handover_bench_passes(bench, tmp_path):
-    code, output = run_bench(bench, tmp_path)
-    assert code == 0, output
-    checks, failures = handover_result(output, bench)
-    assert failures == 0, output
-    assert checks > 0, output
-
-
-def test_no_output_unknown_after_reset(tmp_path):
-    code, output = run_bench("reset_tb", tmp_path)
-    assert code == 0, output
-    assert reset_result(output) == 0, output
-
+# LOOP BENCH WRAPPERS
 
 def test_tracking_entry_of_the_loop_bench(tmp_path):
-    code, output = run_bench("tracking_start_tb", tmp_path, RTL + [TRACKING])
-    assert code == 0, output
-    checks, failures = closing_line(output, "tracking_start_tb", r"tracking_start_tb: (\d+) checks, (\d+) failures")
-    assert (checks, failures) == (13, 0), output
+    code, output = run_wrapper_bench(tmp_path)
+    assert logic.result(code, output, "tracking_start_tb") == (15, 0), output
 
 
 # The entry bench must fail on a wrapper that never hands over, or that enters
 # PULL_IN directly and so keeps the first injected decision.
-ENTRY = "    force ctrl.seq.state_next = ctrl.seq.ENGAGE;\n"
+ENTRY = "    force bench.ctrl.seq.state_next = bench.ctrl.seq.ENGAGE;\n"
 ENTRY_MUTATIONS = {"no entry": "", "first decision kept": ENTRY.replace("ENGAGE", "PULL_IN")}
 
 
 @pytest.mark.parametrize("mutation", ENTRY_MUTATIONS)
 def test_tracking_entry_bench_fails_on_a_mutated_entry(mutation, tmp_path):
-    text = TRACKING.read_text()
+    text = WRAPPERS[1].read_text()
     assert text.count(ENTRY) == 1
-    copy = tmp_path / TRACKING.name
-    copy.write_text(text.replace(ENTRY, ENTRY_MUTATIONS[mutation]))
-    code, output = run_bench("tracking_start_tb", tmp_path, RTL + [copy])
-    failed = [int(count) for count in re.findall(r"^tracking_start_tb: 13 checks, (\d+) failures$", output, re.M)]
-    assert code != 0, output
-    assert failed and failed[-1] > 0, output
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    (copy / WRAPPERS[1].name).write_text(text.replace(ENTRY, ENTRY_MUTATIONS[mutation]))
+    code, output = run_wrapper_bench(tmp_path, [WRAPPERS[0], copy / WRAPPERS[1].name])
+    checks, failures = logic.result(code, output, "tracking_start_tb")
+    assert failures > 0, output
 
+
+def test_tracking_entry_bench_fails_on_a_late_release(tmp_path):
+    text = WRAPPERS[0].read_text()
+    original = "    write(CTRL, 16'({2'b00, 1'b0, 5'(NDIV), 1'b1}));\n"
+    assert text.count(original) == 1
+    later = text.replace(original, "    repeat (2) @(negedge ref_clk);\n" + original)
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    (copy / WRAPPERS[0].name).write_text(later)
+    code, output = run_wrapper_bench(tmp_path, [copy / WRAPPERS[0].name, WRAPPERS[1]])
+    checks, failures = logic.result(code, output, "tracking_start_tb")
+    assert failures > 0 and "RING_HOLD fell after 7 reference falls" in output, output
+
+
+# LOGIC BENCH CASES
 
 # The first decision bench must fail on logic that keeps the first injected
 # decision or pumps at the first injected edge.
 MUTATIONS = {
-    "first decision kept": ("biome_seq.sv", "end else if (inj_en && state != ENGAGE) begin",
-                            "end else if (inj_en) begin"),
-    "first pulse not withheld": ("biome_seq.sv", "HOLD, START, ENGAGE: cp_gain <= GAIN_OFF;",
-                                 "HOLD, START: cp_gain <= GAIN_OFF;"),
+    "first decision kept": ("biome_seq.sv", "end else if (inj_en && state != ENGAGE && !withhold) begin",
+                            "end else if (inj_en && !withhold) begin"),
+    "first pulse not withheld": ("biome_seq.sv", "HOLD, SETTLE, SEARCH, FAIL, START, ENGAGE: gain_next = GAIN_OFF;",
+                                 "HOLD, SETTLE, SEARCH, FAIL, START: gain_next = GAIN_OFF;"),
 }
 
 
 @pytest.mark.parametrize("mutation", MUTATIONS)
 def test_first_decision_bench_fails_on_mutated_logic(mutation, tmp_path):
-    name, original, replacement = MUTATIONS[mutation]
-    rtl = []
-    for source in RTL:
-        text = source.read_text()
-        if source.name == name:
-            assert text.count(original) == 1, f"{original!r} is not in rtl/{name} once"
-            text = text.replace(original, replacement)
-        copy = tmp_path / source.name
-        copy.write_text(text)
-        rtl.append(copy)
-
-    code, output = run_bench("first_decision_tb", tmp_path, rtl)
-    pattern = r"^first_decision_tb: \d+ checks, (\d+) failures$"
-    failed = [int(count) for count in re.findall(pattern, output, re.M)]
-    assert code != 0, output
-    assert failed and failed[-1] > 0, output
+    rtl = copy_rtl(tmp_path, *MUTATIONS[mutation])
+    code, output = logic.run_bench("first_decision_tb", tmp_path, rtl)
+    checks, failures = logic.result(code, output, "first_decision_tb")
+    assert failures > 0, output
 
 
 # RUNNER
 
 def test_closing_line_gives_checks_and_failures():
-    output = "    1  HOLD\nfirst_decision_tb: 211 checks, 3 failures\n\n"
-    assert handover_result(output, "first_decision_tb") == (211, 3)
-    assert reset_result("reset_unknowns = 7\n") == 7
+    assert logic.result(0, "    1  HOLD\nstart_tb: 211 checks, 0 failures\n\n", "start_tb") == (211, 0)
+    failed = "FAIL at 10 ps: x\nstart_tb: 211 checks, 3 failures\nFATAL: 3 failed checks\n"
+    assert logic.result(1, failed, "start_tb") == (211, 3)
+    assert logic.failed_lines(failed) == ["FAIL at 10 ps: x"]
 
 
-@pytest.mark.parametrize("output", [
-    "",
-    "    1  HOLD          0        1       00     0      0  -\n",
-    "first_decision_tb: 211 checks, 1 failures\nFATAL: 1 failed checks\n",
-    "reversal_tb: 183 checks, 0 failures\n",
-    "first_decision_tb: 211 checks, failures\n",
+@pytest.mark.parametrize("code, output", [
+    (0, ""),
+    (0, "    1  HOLD          0        1       00     0      0  -\n"),
+    (0, "start_tb: 211 checks, 1 failures\n"),
+    (1, "start_tb: 211 checks, 0 failures\n"),
+    (0, "start_tb: 211 checks, 0 failures\nlater line\n"),
+    (0, "start_tb: 0 checks, 0 failures\n"),
+    (0, "search_tb: 211 checks, 0 failures\n"),
+    (0, "start_tb: 211 checks, failures\n"),
+    (0, "start_tb: 2 checks, 0 failures\nstart_tb: 2 checks, 0 failures\n"),
 ])
-def test_closing_line_missing_or_garbled_fails(output):
+def test_closing_line_missing_or_garbled_fails(code, output):
     with pytest.raises(BenchError):
-        handover_result(output, "first_decision_tb")
+        logic.result(code, output, "start_tb")
+
+
+def test_reset_result():
+    assert logic.reset_result(0, "reset_unknowns = 0\n") == 0
+    assert logic.reset_result(1, "t: 3 unknown output bits\nreset_unknowns = 7\nFATAL: outputs unknown\n") == 7
+
+
+@pytest.mark.parametrize("code, output", [
+    (0, ""),
+    (1, "reset_unknowns = 0\n"),
+    (0, "reset_unknowns = 7\n"),
+    (0, "reset_unknowns = 0\nreset_unknowns = 0\n"),
+    (0, "reset_unknowns = none\n"),
+])
+def test_reset_result_missing_or_garbled_fails(code, output):
+    with pytest.raises(BenchError):
+        logic.reset_result(code, output)
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="not installed"):
-        run_bench("first_decision_tb", tmp_path)
+        logic.run_bench("start_tb", tmp_path)
+
+
+def test_missing_testbench_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        logic.run_bench("absent_tb", tmp_path)
 
 
 def test_failed_build_fails(tmp_path):
-    broken = tmp_path / "biome_ctrl.sv"
-    broken.write_text("module biome_ctrl (\n")
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "biome_ctrl.sv").write_text("module biome_ctrl (\n")
     with pytest.raises(BenchError, match="iverilog failed"):
-        run_bench("first_decision_tb", tmp_path, [broken])
+        logic.run_bench("start_tb", tmp_path, rtl)
+
+
+def test_bench_list_matches_its_folder():
+    found = {path.stem for path in logic.CASES.glob("*_tb.sv")}
+    assert found == set(logic.BENCHES) | {logic.RESET_BENCH}
+    assert re.fullmatch(r"[a-z_]+", logic.RESET_BENCH)

@@ -4,12 +4,14 @@
 
 module reentry_tb;
 
-  localparam int CYCLES = 60;
+  localparam int CYCLES = 480;
   localparam int EDGES  = 20;
   localparam int REVERSAL_EDGE = 3;
   localparam int MISS_EDGE = 6;
 
   `include "handover_env.svh"
+
+  int preset_after_loss = 0;
 
   // DECISIONS
   // The first handover locks at the reversal and dithers, the second reads early
@@ -31,8 +33,13 @@ module reentry_tb;
   endtask
 
   task automatic falling_edge();
-    if (handovers == 1 && !inj_en)
-      check(lock === 1'b0 && state === ACQUIRE && cp_mode === 1'b0, "ACQUIRE without LOCK after the misses");
+    if (handovers == 1 && !inj_en) begin
+      check(lock === 1'b0, "LOCK low after the misses");
+      check(state === HOLD || state === SETTLE_STATE || state === START || state === ACQUIRE,
+            "a new start after the misses, with no band search while the band is given");
+      check(preset === (state === HOLD || state === SETTLE_STATE), "PRESET held until START");
+      if (preset === 1'b1) preset_after_loss++;
+    end
     if (handovers > 1)
       check(lock === 1'b0, "LOCK low after the loss");
     if (handovers > 1 && inj_en && injected > 0)
@@ -40,6 +47,7 @@ module reentry_tb;
   endtask
 
   task automatic final_checks();
+    check(preset_after_loss >= 192, $sformatf("PRESET held 192 cycles after the loss, saw %0d", preset_after_loss));
     check(handovers == 2, $sformatf("two handovers, saw %0d", handovers));
     check(injected >= EDGES, $sformatf("%0d injected edges in the second handover, saw %0d", EDGES, injected));
     check(lock_rises == 1 && lock_handover == 1 && lock_edge == REVERSAL_EDGE,

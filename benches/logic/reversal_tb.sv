@@ -4,7 +4,7 @@
 
 module reversal_tb;
 
-  localparam int CYCLES = 40;
+  localparam int CYCLES = 240;
   localparam int EDGES  = 24;
   localparam int REVERSAL_EDGE = 4;
 

@@ -4,7 +4,7 @@
 
 module first_decision_tb;
 
-  localparam int CYCLES = 40;
+  localparam int CYCLES = 240;
   localparam int EDGES  = 24;
 
   `include "handover_env.svh"

@@ -5,35 +5,44 @@
   localparam int SETTLE       = 100;  // outputs read after the falling edge
 
   // STATES AND GAINS
-  localparam logic [2:0] HOLD    = 3'd0;
-  localparam logic [2:0] ACQUIRE = 3'd1;
-  localparam logic [2:0] PULL_IN = 3'd2;
-  localparam logic [2:0] TRACK   = 3'd3;
-  localparam logic [2:0] SLEW    = 3'd4;
-  localparam logic [2:0] START   = 3'd5;
-  localparam logic [2:0] ENGAGE  = 3'd6;
+  localparam logic [3:0] HOLD    = 4'd0;
+  localparam logic [3:0] ACQUIRE = 4'd1;
+  localparam logic [3:0] PULL_IN = 4'd2;
+  localparam logic [3:0] TRACK   = 4'd3;
+  localparam logic [3:0] SLEW    = 4'd4;
+  localparam logic [3:0] START   = 4'd5;
+  localparam logic [3:0] ENGAGE  = 4'd6;
+  localparam logic [3:0] SEARCH  = 4'd7;
+  localparam logic [3:0] FAIL    = 4'd8;
+  localparam logic [3:0] SETTLE_STATE = 4'd9;
 
   localparam logic [1:0] GAIN_OFF  = 2'b00;
   localparam logic [1:0] GAIN_LOW  = 2'b01;
   localparam logic [1:0] GAIN_HIGH = 2'b10;
 
   // LOGIC UNDER TEST
-  logic       ref_clk = 1'b1;
-  logic       rst_n = 1'b1;
-  logic       start = 1'b0;
-  logic       start_locked = 1'b0;
-  logic       in_win = 1'b1;
-  logic       early = 1'b0;
-  logic       vc_hi = 1'b0;
-  logic       vc_lo = 1'b0;
-  logic [4:0] band_preset = 5'd16;
-  logic [5:0] trim_preset = 6'd32;
+  // The band is given through its override, so each start holds PRESET for its
+  // settling time and goes to ACQUIRE without a search. The trim is off.
+  logic        ref_clk = 1'b1;
+  logic        rst_n = 1'b1;
+  logic        fb = 1'b0;
+  logic        start_locked = 1'b0;
+  logic        in_win = 1'b1;
+  logic        early = 1'b0;
+  logic        vc_hi = 1'b0;
+  logic        vc_lo = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [3:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
 
-  logic       preset, ring_hold, inj_en, cp_mode, skip, lock;
-  logic [1:0] cp_gain;
-  logic [4:0] band;
-  logic [5:0] trim;
-  logic [2:0] state;
+  logic [15:0] prdata;
+  logic        pready, preset, ring_hold, inj_en, cp_mode, skip, lock;
+  logic [1:0]  cp_gain;
+  logic [4:0]  band, ndiv;
+  logic [5:0]  trim;
+  logic [3:0]  state;
 
   biome_ctrl dut (.*);
 
@@ -60,14 +69,31 @@
   endtask
 
   task automatic check_known();
-    logic [23:0] outputs;
-    outputs = {preset, ring_hold, inj_en, cp_mode, skip, cp_gain, lock, band, trim, state};
+    logic [50:0] outputs;
+    outputs = {prdata, pready, preset, ring_hold, inj_en, cp_mode, skip, cp_gain, lock, band, ndiv, trim, state};
     check($countbits(outputs, 1'bx, 1'bz) == 0, $sformatf("unknown output bits %b", outputs));
   endtask
 
-  function automatic string state_name(logic [2:0] code);
+  task automatic write(logic [3:0] address, logic [15:0] data);
+    @(negedge ref_clk) #SETTLE;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(negedge ref_clk) #SETTLE;
+    penable = 1'b1;
+    @(negedge ref_clk) #SETTLE;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  function automatic string state_name(logic [3:0] code);
     case (code)
       HOLD:    return "HOLD";
+      SETTLE_STATE: return "SETTLE";
+      SEARCH:  return "SEARCH";
+      FAIL:    return "FAIL";
       ACQUIRE: return "ACQUIRE";
       PULL_IN: return "PULL_IN";
       TRACK:   return "TRACK";
@@ -152,7 +178,8 @@
     repeat (2) @(posedge ref_clk);
     #(HALF_PERIOD / 2);
     rst_n = 1'b1;
-    start = 1'b1;
+    write(4'h4, 16'h8010);
+    write(4'h0, 16'h0021);
 
     repeat (CYCLES) @(negedge ref_clk);
     #(2 * SETTLE);
