@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
-.PHONY: all setup netlists rtl test check ci loop-tt loop-split-tt loop-preset-ss ring-fit block-benches \
+.PHONY: all setup netlists rtl logic test check ci loop-tt loop-split-tt loop-preset-ss ring-fit block-benches \
 	window-margins clean
 
 all: netlists rtl
@@ -34,6 +34,10 @@ $(VVP): $(RTL)
 $(BENCH_VVP): $(RTL) benches/$(RTL_TOP)_bench.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s $(RTL_TOP)_bench -o $@ $^
+
+# The logic bench: every testbench in benches/logic/ and the reset test, in Icarus
+logic:
+	$(PYTHON) benches/logic.py
 
 # The loop bench's transistor run starts the logic in tracking
 $(TRACKING_VVP): $(RTL) benches/$(RTL_TOP)_bench.sv benches/$(RTL_TOP)_tracking.sv

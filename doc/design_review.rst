@@ -32,14 +32,18 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - period error near 6 ps, spur -32 dBc
      - Read the decision at R2 and withhold R2's pump pulse. Skip only after 4 tracking
        reversals. Clear the trim's reversal count at loss of lock.
-     - logic bench around the model, with e and t_os of opposite signs (not built yet)
+     - logic bench: ``trim_tb`` (R1 always decides against the R2 after it, so a trim that
+       read R1 walks the wrong way; the planted fault of that slip is caught) and
+       ``trim_path_tb`` (SKIP only in TRACK after 4 reversals, the pump off over R2). The case
+       with e and t_os of opposite signs around the model is not built yet
    * - 3
      - 64 decisions of one sign cover only 9.6 ps at ss. A normal pull-in after handover
        exceeds that, loss of lock fires and cold start livelocks.
      - cold start fails
      - Count the run of equal decisions only after the first reversal that follows handover or
        a trim step.
-     - logic bench case with 15 ps at handover (not built yet)
+     - logic bench ``loss_tb``: 15 ps at handover pulled in at low gain without loss of lock,
+       and the run lost lock at its 128th decision in SLEW
    * - 4
      - Four inverting stages a rail with crossed feedback give the common mode eight
        inversions, so it latches. A symmetric supply ramp leaves the ring in that state.
@@ -61,13 +65,16 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - loss of lock in ordinary use
      - Count 256 cycles for the last three search steps and compare neighbours. Monitor
        thresholds 0.17 and 0.48 V, monitor inputs from repeated instances.
-     - logic bench start voltages; monitor offset over seeds in a pump bench (not built yet)
+     - logic bench ``band_tb`` (32-cycle counts for bits 4 and 3, 256 for the rest, and the
+       neighbour comparison changing the choice); the starting VCTRL at every corner's model
+       and the monitor offset over seeds are not built yet
    * - 7
      - A 5-bit trim with LSB at most 1 ps reaches 26 ps only if its LSB spreads less than 19%
        over corners. The code pins at ff.
      - period error fails with mismatch
      - 6-bit trim, LSB 0.6 to 1.0 ps at every corner, range at least 38 ps.
-     - period bench LSB and range at each corner; logic bench TRIM_FAIL case (not built yet)
+     - period bench LSB and range at each corner; logic bench TRIM_FAIL at both ends
+       (``trim_tb``) and with LOCK held (``trim_path_tb``)
    * - 8
      - A period bench with VCTRL held fixed prints T_ref - N T at the applied voltage, not the
        error at the loop's balance, and has no divider to place SEL.
@@ -99,15 +106,16 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
        or counts at the wrong VCTRL if PRESET is released.
      - band search never completes
      - Separate RING_HOLD for the stage-1 start switches. PRESET holds only VCTRL and C1.
-     - RING_HOLD and PRESET are separate pins of the design; a ring count with PRESET high is
+     - RING_HOLD and PRESET are separate pins, and the logic releases the ring before it
+       counts with PRESET high (``start_tb``); a count of FB on transistors with PRESET high is
        not run yet
    * - S2
      - In low-gain tracking a supply step of 1% makes every decision equal. 64 decisions at
        0.2 ps remove 13 ps, so loss of lock fires while the loop is only tracking.
      - loss of lock in ordinary use
-     - Return to high gain after 8 equal decisions until the next reversal, and start the
-       64-decision count only there.
-     - in the sequencer; logic bench case with a supply step (not built yet)
+     - Return to high gain after 8 equal decisions until the next reversal, and count the run
+       that declares loss of lock only there (128 long, finding 30).
+     - logic bench ``supply_step_tb`` and ``loss_tb``
    * - S3
      - Each R2 decision moves D a step, and ring jitter over two free reference periods makes
        wrong steps likely near balance, so the code sits 2.5 ps or more off for 7% of the time.
@@ -115,7 +123,8 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - After the eighth trim reversal, set D to the mean reversal code and then step only when
        an up/down count of R2 decisions reaches 8. Take the period error over the codes visited
        with noise.
-     - the background trim and the period bench with noise (not built yet)
+     - the background trim (logic bench ``trim_tb``: the mean of the eight reversal codes and
+       the up/down count of 8); the period bench with noise is not built yet
 
 Review of the first closed loop
 -------------------------------
@@ -215,8 +224,8 @@ of the simulator's Newton iterations through the loop deck.
      - false LOCK
      - A state (ENGAGE) holds CP_GAIN at 00 over the first injected edge and drops its decision,
        so that decisions start at the second injected edge.
-     - ``tests/logic/first_decision_tb.sv`` (no reversal, no LOCK), ``reversal_tb.sv``,
-       ``reentry_tb.sv``; loop bench
+     - logic bench ``first_decision_tb`` (no reversal, no LOCK), ``reversal_tb``,
+       ``reentry_tb``; loop bench
    * - 20
      - The charge per decision moves from 0.38 ps at ff with R and C high to 1.54 ps at ss with
        R and C low, and the three corners hide it.
@@ -228,8 +237,10 @@ of the simulator's Newton iterations through the loop deck.
      - PRESET settles C1 with a time constant of 90 ns at tt and 130 ns at ss, while the
        sequencer held it 16 ns.
      - cold start counts bands at the wrong voltage
-     - Not fixed yet. PRESET must be held five time constants before band search counts.
-     - model cold start and logic bench starting VCTRL (not built yet)
+     - PRESET is held 192 reference cycles (768 ns, 5.9 time constants at ss) from its
+       assertion before band search counts, at every start and after every loss of lock.
+     - logic bench ``start_tb`` and ``reentry_tb`` (PRESET high at least 192 cycles before the
+       search and after a loss); the model's cold start is not built yet
    * - 22
      - At ss_hot and 4.5 GHz, TC falls only 13 ps (1x wire) and 6 ps (2x wire) before the next
        stage-1 rise, against a planned T/8.
@@ -346,7 +357,9 @@ The revised plan was read once more, with DC operating points of the pump parked
      - loss of lock in ordinary use
      - The run of equal high-gain decisions that declares loss of lock is 128 long, and the
        model takes the ring's frequency against supply from a ring run at the corner.
-     - logic bench supply-step case around the model (not built yet, ``signoff/pending``)
+     - logic bench ``supply_step_tb``: a 44 ps step at 0.38 ps a high-gain decision was
+       followed in 115 and 116 SLEW decisions without loss of lock, and a 66 ps step lost lock
+       at the 128th. The same case around the model is not built yet
    * - 31
      - The lock rows' start is not a state that the product reaches, and a parked pump leaks
        into C1.

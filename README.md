@@ -30,7 +30,7 @@ with a trimmed strobe in every injected cycle and nulls the injected cycle's per
            └─────────┘      ┌────▼─────┐           ▲ bias
                             │ out buf  ├──► CLK_P CLK_N
                             └──────────┘
-  logic on the reference's falling edge: sequencer, lock detection, tracking gain
+  logic on the reference's falling edge: sequencer, band search, lock detection, trim, registers
 ```
 
 ## Results
@@ -54,6 +54,8 @@ corner and wire load.
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
+| Failed checks of the logic bench | 0 | 0 of 63285 | logic bench, Icarus |
+| Outputs unknown after reset | 0 | 0 | logic bench's reset test, Icarus |
 
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
 corner (divider bench, a row of the project's own configuration).
@@ -99,6 +101,7 @@ targets are:
 | `make loop-preset-ss` | the loop bench at ss_hot with the settling run alone, started with VCTRL and C1 at the corner's VMID in the band nearest 4 GHz there |
 | `make ring-fit CORNER=c` | the loop bench's ring session, balance run and oscillator fit alone at one corner, with stage 1's feedthrough and first-cycle figures (about 6 CPU-minutes) |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
+| `make logic` | the logic bench: every testbench in `benches/logic/` and the reset test in Icarus (about 6 CPU-seconds) |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 | `make window-margins` | the select window's margins at N = 18, 16 and 10, its stall cases and an early reference edge on transistors, at every corner and both wire loads, six runs at once (`benches/window.py`, 4 to 7 CPU-minutes a run, logs in `build/window/`, not part of CI) |
 
@@ -113,8 +116,8 @@ kit's OSDI model). They are not part of CI.
 | `xschem/cells/` | the ten leaf cells |
 | `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
 | `spice/` | the levels above the leaf cells (`ring.spice`, `mdll_core.spice`, `mdll.spice`), the loop bench's fixed deck (`loop.spice`), and the settling run's behavioural oscillator and divider (`ring_model.spice`, `divider_model.spice`, `mdll_model.spice`) |
-| `rtl/` | control logic (SystemVerilog) |
-| `benches/` | the ring, divider, period and loop command benches, the window bench, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
+| `rtl/` | control logic (SystemVerilog): sequencer, band search, lock detection, background trim, APB registers |
+| `benches/` | the ring, divider, period, loop and logic command benches, the logic bench's testbenches (`benches/logic/`) and the loop bench's logic wrappers, the window bench, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
 | `measure/` | the measurement code that the benches use, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |

@@ -392,32 +392,163 @@ cycle by about 0.8 ps. These are hand figures from the measured gain.
 
 ## Logic
 
-The sequencer (`rtl/biome_seq.sv`) acts on the reference's falling edge. Its state is read on the
-STATE output.
+The logic (`rtl/`, synthesisable SystemVerilog) runs on the reference's falling edge, so that no
+control changes near the rising edge where the PFD, sampler and mux act. It holds the sequencer
+(`biome_seq.sv`), band search (`biome_band.sv`) with its FB counter (`biome_fb_count.sv`), lock
+and loss-of-lock detection (`biome_lock.sv`), the background trim (`biome_trim.sv`) and the
+register block (`biome_regs.sv`), under `biome_ctrl.sv`. Reset is asserted at once and released
+on the second falling edge. Yosys (`read_slang`, `synth`) builds it into 246 flip-flops and no
+latch.
 
-| Code | State | Pump | Injection | Leaves when |
-|---|---|---|---|---|
-| 0 | HOLD | parked | off | 4 cycles after reset, with START |
-| 5 | START | parked, ring released | off | 2 cycles later |
-| 1 | ACQUIRE | PFD into VCTRL | off | IN_WIN in 4 cycles in a row |
-| 6 | ENGAGE | tracking, CP_GAIN 00 | on | next cycle, its decision dropped |
-| 2 | PULL_IN | tracking, high gain | on | first reversal of the decisions (LOCK rises) |
-| 3 | TRACK | tracking, low gain | on | 8 equal decisions |
-| 4 | SLEW | tracking, high gain | on | next reversal |
+| Port | Dir | Meaning |
+|---|---|---|
+| REF_CLK, RST_N | in | reference (falling edge), asynchronous reset |
+| FB | in | divider output, counted as a clock of its own |
+| IN_WIN, EARLY, VC_HI, VC_LO | in | from the window generator, sampler and range monitor |
+| START_LOCKED | in | strap, low in the product; keeps PRESET low and skips band search |
+| PSEL, PENABLE, PWRITE, PADDR[3:0], PWDATA[15:0], PRDATA[15:0], PREADY | | APB, synchronous to the reference |
+| PRESET, RING_HOLD, INJ_EN, CP_MODE, SKIP, CP_GAIN[1:0] | out | to the MDLL |
+| BAND[4:0], NDIV[4:0], TRIM[5:0] | out | codes to the MDLL |
+| LOCK, STATE[3:0] | out | status |
 
-Loss of lock (IN_WIN low twice in 8 cycles, 64 equal decisions in SLEW, or the range monitor)
-returns the sequencer to ACQUIRE and clears LOCK. Band search, the background trim and the
-register block are not built yet.
+### States
 
-The Icarus benches in `tests/logic/` (run by `tests/test_logic.py`) check the handover: with the
-first decision early and every later one late there is no reversal and no LOCK, and CP_GAIN is
-00 over the first injected edge; with three early decisions and then a late one, LOCK rises at
-the fourth injected edge; after a loss of lock the second handover drops its first decision too;
-and no output is unknown after reset.
-`tests/logic/tracking_start_tb.sv` checks the loop bench's wrapper for its transistor runs: ENGAGE
-after the first placed edge with the pump off, PULL_IN at high gain with LOCK low, and LOCK with
-low gain only at the first real reversal, though the dropped first decision disagrees with the
-next three.
+| Code | State | PRESET, ring | Pump | Injection | Leaves when |
+|---|---|---|---|---|---|
+| 0 | HOLD | high, held | parked | off | ENABLE and 4 cycles held |
+| 9 | SETTLE | high, running | parked | off | PRESET has been high 192 cycles (768 ns) |
+| 7 | SEARCH | high, running | parked | off | band found (START), no band (FAIL), a zero count (HOLD) |
+| 5 | START | low, running | parked | off | 2 cycles later |
+| 1 | ACQUIRE | low | PFD into VCTRL | off | IN_WIN in 4 cycles in a row |
+| 6 | ENGAGE | low | tracking, CP_GAIN 00 | on | next cycle, its decision dropped |
+| 2 | PULL_IN | low | tracking, high gain | on | first reversal of the decisions (LOCK rises) |
+| 3 | TRACK | low | tracking, low gain | on | 8 equal decisions |
+| 4 | SLEW | low | tracking, high gain | on | next reversal |
+| 8 | FAIL | high, running | parked | off | ENABLE cleared (BAND_FAIL set) |
+
+Clearing ENABLE or a loss of lock returns the sequencer to HOLD from any state. PRESET settles
+C1 through the VMID divider with a time constant of about 90 ns at tt and 130 ns at ss, so it is
+held 192 cycles (5.9 time constants at ss) from its assertion before a count. A restart after a
+stall keeps PRESET high and does not wait again. With the BAND override set, SETTLE goes straight
+to START. With START_LOCKED, HOLD goes straight to START and PRESET never rises, which is the
+loop bench's start.
+
+### Band search
+
+FB advances a 12-bit Gray counter in its own clock domain, whose reset leaves at the second FB
+edge. The Gray word crosses into the reference domain through two flops and is turned into binary
+in a third. A count is the difference of two samples, so the counter's wrap does not matter.
+Frequency falls as the band code rises, and a count above the window's length means the ring is
+fast.
+
+| Step | Code under test | Window | Settling before it |
+|---|---|---|---|
+| 1, 2 | bits 4 and 3 by successive approximation from 10000 | 32 cycles | 12 cycles for the first, 4 for the second |
+| 3 to 5 | bits 2 to 0 | 256 cycles | 4 cycles |
+| 6 to 8 | the chosen code b, then b-1 and b+1 | 256 cycles | 4 cycles |
+
+The band whose count is nearest 256 is taken (b on a tie, then the lower neighbour). A whole
+search takes 1650 cycles (6.6 µs) from SEARCH to START, or 1389 when b is 0 or 31 and has one
+neighbour (logic bench, `band_tb`). A zero count is a stalled ring: the sequencer holds the ring
+again and restarts, and after 4 stalls in a row it goes to FAIL. No band (BAND_FAIL) is a chosen
+band whose count is more than 32 (12.5%) from 256, which the VCTRL range no longer covers from
+VMID. The first count waits 12 cycles because the FB counter's reset leaves only at the second FB
+edge after the ring's first start (5 cycles at 0.4 times the reference rate) and its count
+crosses in 3. While the ring is held FB rests near mid-rail, so its first edge at the release can
+be a slow one; it falls inside that first settling and is not counted.
+
+### Background trim
+
+The trim runs only in TRACK with TRIM_EN set and the TRIM override clear.
+
+| Step | Reference cycles |
+|---|---|
+| Skipping starts | at the fourth reversal of the decisions in TRACK |
+| SKIP | high over R1 (its decision and pump pulse are ordinary) |
+| Pump withheld | over R2, the next edge, whose decision is read by the trim and not by tracking |
+| Code step | at R2's falling edge: up after an early decision, down after a late one |
+| Readings | once in 16 cycles until the code has reversed 8 times, then once in 256 |
+| After 8 reversals | code set to the mean of the 8 reversal codes, rounded, then a step only when an up/down count of R2 decisions reaches +8 or -8 |
+
+From code 32 to a balance at 26 the logic bench's stand-in loop walked one code a reading and
+held 25 or 26 from the mean on, with a reading every 256 cycles (`trim_path_tb`). A step asked
+for beyond 0 or 63 leaves the code there and sets TRIM_FAIL without dropping LOCK; the flag
+clears when the code next moves. Leaving TRACK drops a reading under way and needs 4 new
+reversals before the next one.
+
+### Lock and loss of lock
+
+LOCK rises at the first reversal after handover and falls when injection ends. Loss of lock is
+any of:
+- IN_WIN low twice within 8 cycles;
+- 128 equal decisions in SLEW at high gain, counted only once the decisions have reversed since
+  the handover or the trim's last step, because both leave a pull-in of their own (a 1% supply
+  step moves the span about 44 ps, which 0.38 ps a decision follows in 116);
+- VC_HI or VC_LO, through two flops, while injection is on.
+
+It stops injection, clears LOCK and the trim's reversal counts, keeps the trim code, counts in
+STATUS and returns to HOLD, so PRESET and band search run again.
+
+### Registers
+
+APB subset: PADDR[3:0] byte addresses, 16-bit registers at even addresses, no wait states
+(PREADY high). A write takes effect at the falling edge that ends the access phase, and PRDATA is
+valid while PSEL is high. Other addresses read 0 and ignore writes.
+
+| Address | Register | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] ENABLE | rw | 0 | start the loop; 0 holds the ring with PRESET |
+| | | [5:1] NDIV | rw | 16 | division ratio, 10 to 18 (stored as written) |
+| | | [6] TRIM_EN | rw | 1 | background trim on |
+| | | [8:7] CP_GAIN | rw | 00 | tracking gain: 00 and 11 as the sequencer sets it, 01 low only, 10 high only |
+| 0x2 | STATUS | [3:0] STATE | r | 0 | sequencer state (table above) |
+| | | [4] LOCK | r | 0 | |
+| | | [5] TRIM_FAIL | r | 0 | trim code held at an end |
+| | | [6] BAND_FAIL | r | 0 | no band, until the next search |
+| | | [15:8] LOSS_COUNT | r, cleared by any write | 0 | losses of lock, saturating at 255 |
+| 0x4 | BAND | [4:0] | w: override code, r: band in use | 0 | |
+| | | [15] OVERRIDE | rw | 0 | band from this register, no search |
+| 0x6 | TRIM | [5:0] | w: trim code, r: trim code in use | 0 | a write sets the trim code |
+| | | [15] OVERRIDE | rw | 0 | code held at this register's value, trim stopped |
+
+### Logic bench
+
+`benches/logic.py` (command bench `logic`, no corners) builds each self-checking testbench in
+`benches/logic/` with the whole of `rtl/` in Icarus, runs it, and prints the sum of their checks
+and failures and the reset test's unknown outputs. A testbench that does not end on its closing
+line, or whose exit code disagrees with it, stops the bench. The top-level benches drive FB from a
+bank table, and a stand-in for the sampler and pump: a decision is early while the ring's edge
+leads the strobe, each pump pulse moves that lead by the gain's step, a trim step moves it by the
+LSB, and R2 reads early while the trim code is below the case's balance.
+
+| Testbench | Cases |
+|---|---|
+| `band_tb` | band search and FB counter alone: 25 searches (neighbour changing the choice, ties, both ends inside and beyond the margin, stalls and restarts, a dropped run, the counter's wrap, FB from 0.2 to 2.6 times the reference, banks out of order), every count within 1 of the table |
+| `trim_tb` | trim alone: schedule, walk and mean, up/down count, both ends, clear, run dropped, load |
+| `regs_tb` | register block alone: reset values, every field with two patterns, read-backs, LOSS_COUNT, bus phases, other addresses |
+| `start_tb` | cold start to LOCK, PRESET before the search, disabled, START_LOCKED, BAND override, ENABLE cleared in lock, NDIV, CP_GAIN modes |
+| `search_tb` | a recovered stall, a stalled ring to FAIL, no band at each end, bands 0 and 31 inside the margin |
+| `first_decision_tb`, `reversal_tb`, `reentry_tb` | the handover: the first decision dropped and its pulse withheld, LOCK at the first real reversal, loss by IN_WIN and a second handover |
+| `trim_path_tb` | SKIP and the withheld pulse in the whole logic, the walk to balance and the mean, TRIM_FAIL with LOCK, TRIM override and TRIM_EN |
+| `loss_tb` | IN_WIN misses 7 and 8 cycles apart, VC_HI and VC_LO, the run of 128 in SLEW, 15 ps at handover |
+| `supply_step_tb` | a 44 ps step either way at 0.38 ps a high-gain decision (SLEW 115 and 116 cycles, no loss), and 66 ps (loss at 128) |
+| `reset_tb` | every output known after reset, through the preset, band search and acquisition and on every register read |
+
+`signoff sim signoff/biome_pulse.toml logic`: 63285 checks, 0 failures, 0 unknown outputs after
+reset, in about 6 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
+The planted fault `tests/faults/trim_reads_r1.patch` makes the trim read R1's decision in place
+of R2's; `trim_tb` fails 99 checks and `trim_path_tb` 5 on it.
+
+### Loop bench's logic
+
+The loop bench runs the product's logic in Icarus through d_cosim, inside
+`benches/biome_ctrl_bench.sv`, which ties START_LOCKED high and writes CTRL (ENABLE, NDIV 16,
+TRIM_EN low), then the BAND and TRIM overrides with the bench preset's codes, so the ring is
+released at the sixth reference fall and SKIP never rises. The trim on transistors is the period
+bench's. `benches/biome_ctrl_tracking.sv` adds the transistor runs' entry into ENGAGE at the first
+placed edge. `tests/logic/tracking_start_tb.sv` (run by `tests/test_logic.py`) checks both: the
+release at the sixth fall, ENGAGE with the pump off, PULL_IN at high gain with LOCK low, LOCK with
+low gain only at the first real reversal, and the codes equal to the presets.
 
 ## Closed loop
 

@@ -246,3 +246,15 @@ Each entry is a failure met while designing, with its cause and the fix that was
   divider bench's DC run of the bias stopped at ss_hot with an unknown subcircuit, because the
   bench's cell list held only the ring and divider. The divider and period benches now list the
   bias too.
+- **No band went unflagged inside the bank.** Band search first raised BAND_FAIL only when it
+  ended at band 0 or 31 with the count beyond the margin. In the band search bench a bank that
+  does not tune (every band at 0.4 times the reference rate, as a miswired band bit could give)
+  ended at band 1 with no failure. The verdict now holds the chosen band's count to 256 ± 32
+  wherever the band lies.
+- **First count of a slow ring came short.** The FB counter's own reset leaves at the second FB
+  edge after the ring's first start, and its count crosses in three reference cycles. With FB at
+  0.4 times the reference rate the first 32-cycle count read 5 edges against 6.3. The first count
+  of a search now waits 12 cycles in place of 4.
+- **PRESET held one cycle short.** The sequencer left SETTLE when its count reached 191, so PRESET
+  was high for 191 cycles after a loss of lock against the 192 planned (`reentry_tb`). It now
+  counts to 192.
