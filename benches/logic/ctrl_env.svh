@@ -94,10 +94,10 @@
 
   // SAMPLER AND PUMP
   // A tracking decision is early while the ring's own edge leads the strobe, and
-  // its pump pulse moves that lead by the gain's step. A trim step moves the strobe
-  // and so the lead. R2 of a trim reading, the injected edge after a skipped one,
+  // its pump pulse moves that advance by the gain's step. A trim step moves the strobe
+  // and so the advance. R2 of a trim reading, the injected edge after a skipped one,
   // reads early while the trim code is below the case's balance code.
-  real lead = 3.1;                    // ps
+  real advance = 3.1;                 // ps
   real drift = 0.0;                   // ps a reference cycle
   real high_step = 0.8;
   real low_step = 0.2;
@@ -122,17 +122,17 @@
       early = trim < balance;
       check(gain === GAIN_OFF, "pump withheld over R2");
     end else begin
-      early = lead > 0.0;
+      early = advance > 0.0;
     end
     if (inj_en === 1'b1 && cp_mode === 1'b1 && gain != GAIN_OFF)
-      lead -= (early ? 1.0 : -1.0) * (gain == GAIN_LOW ? low_step : high_step);
-    lead += drift;
+      advance -= (early ? 1.0 : -1.0) * (gain == GAIN_LOW ? low_step : high_step);
+    advance += drift;
   end
 
   int trim_seen = 32;
 
   always @(trim) if (!$isunknown(trim)) begin
-    lead += trim_lsb * (int'(trim) - trim_seen);
+    advance += trim_lsb * (int'(trim) - trim_seen);
     trim_seen = trim;
   end
 

@@ -36,7 +36,7 @@ module loss_tb;
 
   task automatic start(bit search = 1'b0);
     bank(1.6, 0.045);
-    lead = 3.1;
+    advance = 3.1;
     drift = 0.0;
     high_step = 0.8;
     low_step = 0.2;
@@ -129,7 +129,7 @@ module loss_tb;
   task automatic handover_error();
     $display("15 ps at handover");
     bank(1.6, 0.045);
-    lead = 15.0;
+    advance = 15.0;
     drift = 0.0;
     reset();
     losses = 0;

@@ -33,7 +33,7 @@ module supply_step_tb;
 
   task automatic locked();
     bank(1.6, 0.045);
-    lead = 2.0;
+    advance = 2.0;
     high_step = WEAKEST_HIGH;
     low_step = WEAKEST_LOW;
     reset();
@@ -47,7 +47,7 @@ module supply_step_tb;
 
   task automatic supply_step(real size, int settle);
     @(posedge ref_clk) #(STROBE_DELAY / 2);
-    lead += size;
+    advance += size;
     cycles(settle);
   endtask
 

@@ -43,10 +43,10 @@ module trim_path_tb;
     if (rst_n === 1'b1 && lock === 1'b1 && lock_cycle < 0) lock_cycle = cycle;
   end
 
-  task automatic start(int given_balance, real start_lead = 3.1);
+  task automatic start(int given_balance, real start_advance = 3.1);
     bank(1.6, 0.045);
     balance = given_balance;
-    lead = start_lead;
+    advance = start_advance;
     reset();
     skip_cycle.delete();
     reversals_in_track = 0;

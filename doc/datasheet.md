@@ -518,7 +518,7 @@ valid while PSEL is high. Other addresses read 0 and ignore writes.
 and failures and the reset test's unknown outputs. A testbench that does not end on its closing
 line, or whose exit code disagrees with it, stops the bench. The top-level benches drive FB from a
 bank table, and a stand-in for the sampler and pump: a decision is early while the ring's edge
-leads the strobe, each pump pulse moves that lead by the gain's step, a trim step moves it by the
+leads the strobe, each pump pulse moves that advance by the gain's step, a trim step moves it by the
 LSB, and R2 reads early while the trim code is below the case's balance.
 
 | Testbench | Cases |
