@@ -49,7 +49,7 @@ corner and wire load.
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
 | Injected-cycle period error after trim | 2 ps | 0.76 ps (tt), 1.81 ps (ss_hot), 0.53 ps (ff_cold) at nominal devices; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
 | Largest injected-cycle error after lock | 5 ps | 1.53 ps (tt), 2.45 ps (ss_hot), 1.88 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 7 at tt, 2 and 6 at ss_hot, 5 and 5 at ff_cold) | loop bench, transistor runs, schematic |
+| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 7 at tt, 2 and 6 at ss_hot, 4 and 5 at ff_cold) | loop bench, transistor runs, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.523 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
@@ -132,21 +132,22 @@ overstate the CPU time somewhat.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 27.0 (tt), 25.4 (ss_hot) and 47.5 (ff_cold) minutes |
-| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 5.5 (tt), 6.6 (ss_hot) and 8.6 (ff_cold) minutes |
-| divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.6 to 3.3 minutes a corner |
-| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 0.9 minutes a run |
-| fault (band bit miswired) | 6 ring runs, after the benches | 1.0 minute of wall time side by side, about 6 minutes in all |
+| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 32.4 (tt), 30.2 (ss_hot) and 53.1 (ff_cold) minutes |
+| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 6.2 (tt), 6.6 (ss_hot) and 10.2 (ff_cold) minutes |
+| divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.9 to 3.4 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 1.0 minutes a run |
+| logic | the testbenches of `benches/logic/` and the reset test in Icarus, once | 0.1 minutes |
+| faults | the band bit miswired (6 ring runs) and the trim reading R1 (the logic bench), after the benches | 2.1 minutes of wall time side by side, about 6 minutes in all |
 
-Within the loop bench the settling runs took 12.3 (tt), 11.4 (ss_hot) and 14.2 (ff_cold)
-minutes, and the transistor runs 5.2 and 6.0 (tt) and 4.7 and 5.4 (ss_hot). At ff_cold the
-runaway killed the long run at 2.0 and 1.7 ps and the short run at 2.0, 1.7 and 1.4 ps, so its
-transistor runs took 11.3 and 15.5 minutes with their dead attempts, and the balance run's
+Within the loop bench the settling runs took 14.4 (tt), 13.6 (ss_hot) and 16.6 (ff_cold)
+minutes, and the transistor runs 7.1 and 5.9 (tt) and 6.1 and 5.2 (ss_hot). At ff_cold the
+runaway killed both transistor runs at 2.0 and 1.7 ps and the 1.4 ps retries reached their ends,
+so its transistor runs took 13.9 and 14.3 minutes with their dead attempts, and the balance run's
 1.7 ps attempt died there too, in the loop and period benches. Every other run reached its end at
 its first step limit.
 
-In all about 140 CPU-minutes, and `.ci/run` took 24.1 minutes of wall time, within the budget of
-50 minutes and 250 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the pending list
-and the planted fault caught. The loop bench at ff_cold sets the wall time. Where the runaway
+In all about 160 CPU-minutes, and `.ci/run` took 27.0 minutes of wall time, within the budget of
+50 minutes and 260 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the pending list
+and both planted faults caught. The loop bench at ff_cold sets the wall time. Where the runaway
 strikes is chaotic, so a run's retries add 5 to 20 minutes of CPU time in some CI runs and not in
 others.

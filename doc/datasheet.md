@@ -575,7 +575,8 @@ its leakage moves C1 (table below), so even a state that the loop once held does
 `make loop-preset-ss` runs the settling run at ss_hot from VMID instead (below).
 
 The behavioural oscillator and divider are the only behavioural parts. In every run the logic
-runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
+(the product's, inside the bench wrapper of the Logic section, with the trim off and TRIM held by
+its override) runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
 at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
 their operating point at the corner, from a DC run of the bias and pump alone, because from a
 1 ns supply ramp the pump's NMOS mirror is still at 81% of its operating point 30 ns later at
@@ -583,7 +584,7 @@ tt (design failures). The logic releases the ring at the reference's sixth falli
 reference at 2 GHz until then. The reference then stays low until the bench places its edges
 against the first FB edge that the run shows, in an ngspice session paused for the purpose.
 
-In the transistor runs the logic is the product's compiled with a bench wrapper
+In the transistor runs the logic is the product's compiled with a second bench wrapper
 (`benches/biome_ctrl_tracking.sv`) that moves the sequencer to ENGAGE at the first placed edge's
 fall, as after four IN_WIN cycles. Everything after that is the product's own sequence: the first
 injected decision is dropped and its pulse withheld, because the first injected edge still finds
@@ -617,11 +618,11 @@ errors and the power from the two transistor runs.
 |---|---|---|---|---|---|---|---|
 | tt | 0.3250 V, 8, 0.3319 V, 4.92 GHz/V | 29 | 30 cycles | 16 | 1.53 ps | 0, 0 (3, 7) | 0.523 mW |
 | ss_hot | 0.3088 V, 3, 0.2639 V, 4.19 GHz/V | 33 | 31 cycles | 16 | 2.45 ps | 0, 0 (2, 6) | 0.420 mW |
-| ff_cold | 0.3412 V, 16, 0.3348 V, 5.08 GHz/V | 22 | 36 cycles | 16 | 1.88 ps | 0, 0 (5, 5) | 0.668 mW |
+| ff_cold | 0.3412 V, 16, 0.3348 V, 5.08 GHz/V | 22 | 36 cycles | 16 | 1.88 ps | 0, 0 (4, 5) | 0.668 mW |
 
 At ff_cold the balance run's 1.7 ps attempt died of the simulator's runaway and its 1.4 ps
-retry reached its end. The long transistor run there died at 2.0 and 1.7 ps and reached its end
-at 1.4 ps, and the short one died at 2.0, 1.7 and 1.4 ps and reached its end at 1.1 ps. Every
+retry reached its end. Both transistor runs there died at 2.0 and 1.7 ps and reached their ends
+at 1.4 ps (in the CI run before, the short one needed 1.1 ps). Every
 other run of the bench reached its end at its first step limit.
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
@@ -652,8 +653,8 @@ and every judged decision was right.
 | tt, short | -3.15 ps, VCTRL 0.33033 V | -5.44, -4.06, -3.68, -2.98, -2.26, -1.46, -0.67, +0.16 | rose with the reversal at 51.46 ns |
 | ss_hot, long | +3.05 ps, VCTRL 0.26454 V | -8.21, +6.96, -0.74, +3.46, +0.99 | rose with the reversal at 29.47 ns |
 | ss_hot, short | -2.95 ps, VCTRL 0.26310 V | -11.13, -5.24, -1.45, -3.20, -0.69, -1.18, +0.55 | rose with the reversal at 49.48 ns |
-| ff_cold, long | +3.15 ps, VCTRL 0.33429 V | +2.71, +2.46, +1.95, +1.32, +0.64, -0.06 | rose with the reversal at 42.43 ns |
-| ff_cold, short | -2.85 ps, VCTRL 0.33311 V | -3.19, -3.09, -2.55, -1.89, -1.18, -0.46, +0.27, +1.01 | rose with the reversal at 50.44 ns |
+| ff_cold, long | +3.15 ps, VCTRL 0.33429 V | +2.73, +2.46, +1.95, +1.32, +0.64, -0.06 | rose with the reversal at 42.43 ns |
+| ff_cold, short | -2.85 ps, VCTRL 0.33311 V | -3.45, -3.35, -2.81, -2.15, -1.44, -0.71, +0.01, +0.74 | rose with the reversal at 50.45 ns |
 
 At ss_hot the injected-cycle errors swing from one reference cycle to the next (-8.21 then +6.96 ps
 in the long run). In the window bench at ss_hot and 4 GHz the injected edge moved about 1.5 times
@@ -669,7 +670,7 @@ ss_hot (20.58 µA for 364.1 ps into 30 pF).
 |---|---|---|---|---|
 | tt | 209.8 ps | 0.78 ps | 0.20 ps | 61.1 ps |
 | ss_hot | 364.1 ps | 0.99 ps | 0.25 ps | 91.4 ps |
-| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 58.4 ps |
+| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 40.4 ps |
 
 The tracking step is the injected-cycle error that one full pulse moves, from the measured
 tracking current, PB width and ring gain, with C1 against C1 and C2 together. PB now starts from
