@@ -92,6 +92,14 @@ def test_first_decision_bench_fails_on_mutated_logic(mutation, tmp_path):
     assert failures > 0, output
 
 
+# The reset test must see a register left out of reset, even one that no output
+# follows until it is written.
+def test_reset_test_fails_on_a_register_out_of_reset(tmp_path):
+    rtl = copy_rtl(tmp_path, "biome_regs.sv", "      gain_mode   <= 2'b00;\n    end else if", "    end else if")
+    code, output = logic.run_bench(logic.RESET_BENCH, tmp_path, rtl)
+    assert logic.reset_result(code, output) > 0, output
+
+
 # RUNNER
 
 def test_closing_line_gives_checks_and_failures():

@@ -61,6 +61,17 @@ module reset_tb;
     pwrite = 1'b0;
   endtask
 
+  // Every address is read, so that a register left out of reset shows on PRDATA
+  // even where no output depends on it yet.
+  task automatic sweep(string phase);
+    psel = 1'b1;
+    for (int address = 0; address < 16; address++) begin
+      paddr = 4'(address);
+      #1000 check(phase);
+    end
+    psel = 1'b0;
+  endtask
+
   // STIMULUS
   // Reset is applied with every input known and the bus idle, then the loop is
   // enabled and run through its preset, band search and acquisition.
@@ -76,18 +87,14 @@ module reset_tb;
     repeat (8) begin
       #4000 check("after reset");
     end
+    sweep("reading before any write");
 
     write(4'h0, 16'h0061);
     repeat (2400) begin
       #4000 check("after enable");
     end
 
-    psel = 1'b1;
-    for (int address = 0; address < 16; address++) begin
-      paddr = 4'(address);
-      #1000 check("reading");
-    end
-    psel = 1'b0;
+    sweep("reading after enable");
 
     $display("reset_unknowns = %0d", unknowns);
     if (unknowns > 0) $fatal(1, "outputs unknown after reset");

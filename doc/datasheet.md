@@ -532,7 +532,7 @@ LSB, and R2 reads early while the trim code is below the case's balance.
 | `trim_path_tb` | SKIP and the withheld pulse in the whole logic, the walk to balance and the mean, TRIM_FAIL with LOCK, TRIM override and TRIM_EN |
 | `loss_tb` | IN_WIN misses 7 and 8 cycles apart, VC_HI and VC_LO, the run of 128 in SLEW, 15 ps at handover |
 | `supply_step_tb` | a 44 ps step either way at 0.38 ps a high-gain decision (SLEW 115 and 116 cycles, no loss), and 66 ps (loss at 128) |
-| `reset_tb` | every output known after reset, through the preset, band search and acquisition and on every register read |
+| `reset_tb` | every output known after reset, on every register read before any write, and through the preset, band search and acquisition |
 
 `signoff sim signoff/biome_pulse.toml logic`: 63285 checks, 0 failures, 0 unknown outputs after
 reset, in about 6 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
