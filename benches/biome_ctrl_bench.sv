@@ -57,7 +57,9 @@ module biome_ctrl_bench (
     @(negedge ref_clk);
   endtask
 
+  // rst_n may come up from x before the reset pulse, so only a rise after a low counts.
   initial begin
+    wait (rst_n === 1'b0);
     @(posedge rst_n);
     repeat (2) @(negedge ref_clk);
     write(CTRL, 16'({2'b00, 1'b0, 5'(NDIV), 1'b1}));

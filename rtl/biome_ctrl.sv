@@ -53,7 +53,6 @@ module biome_ctrl (
   logic        band_fail;
 
   logic        lose;
-  logic        handover;
   logic        leaving;
   logic        reversal;
   logic        first_reversal;
@@ -130,7 +129,6 @@ module biome_ctrl (
     .cp_gain        (cp_gain),
     .state          (state),
     .band_fail      (band_fail),
-    .handover       (handover),
     .leaving        (leaving),
     .reversal       (reversal),
     .first_reversal (first_reversal),
@@ -168,7 +166,6 @@ module biome_ctrl (
     .vc_hi          (vc_hi),
     .vc_lo          (vc_lo),
     .tracking       (inj_en),
-    .handover       (handover),
     .leaving        (leaving),
     .trim_step      (trim_step),
     .reversal       (reversal),

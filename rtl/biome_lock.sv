@@ -9,7 +9,6 @@ module biome_lock (
   input  logic vc_hi,           // range monitor, asynchronous
   input  logic vc_lo,
   input  logic tracking,        // injection on
-  input  logic handover,
   input  logic leaving,         // injection ends at this edge
   input  logic trim_step,       // the trim code moved at this edge
   input  logic reversal,
@@ -28,7 +27,7 @@ module biome_lock (
   logic [1:0] low_sync;
   logic [6:0] misses;           // IN_WIN low at each of the last 7 edges
   logic [6:0] run_count;        // equal decisions in SLEW, less one
-  logic       armed;            // a reversal since handover or the last trim step
+  logic       armed;            // a reversal since injection began or the trim last stepped
   logic       lose_window;
   logic       lose_run;
   logic       lose_range;
@@ -64,7 +63,7 @@ module biome_lock (
       if (slewing && armed && same_decision && !lose) run_count <= run_count + 7'd1;
       else if (!slewing || reversal || !armed || lose) run_count <= '0;
 
-      if (!tracking || handover || trim_step || lose) armed <= 1'b0;
+      if (!tracking || trim_step || lose) armed <= 1'b0;
       else if (reversal) armed <= 1'b1;
     end
   end

@@ -25,7 +25,6 @@ module biome_seq (
   output logic [1:0] cp_gain,
   output logic [3:0] state,
   output logic       band_fail,
-  output logic       handover,        // this edge enters ENGAGE
   output logic       leaving,         // this edge ends injection
   output logic       reversal,        // tracking decisions reversed at this edge
   output logic       first_reversal,  // the first reversal since handover
@@ -85,7 +84,6 @@ module biome_seq (
   assign first_reversal = reversal && state == PULL_IN;
   assign slewing        = state == SLEW;
   assign steady         = state == TRACK;
-  assign handover       = state != ENGAGE && state_next == ENGAGE;
   assign leaving        = inj_en && !tracking_next;
 
   // NEXT STATE

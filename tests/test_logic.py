@@ -38,7 +38,7 @@ def run_wrapper_bench(tmp_path, wrappers=WRAPPERS):
 
 def test_tracking_entry_of_the_loop_bench(tmp_path):
     code, output = run_wrapper_bench(tmp_path)
-    assert logic.result(code, output, "tracking_start_tb") == (15, 0), output
+    assert logic.result(code, output, "tracking_start_tb") == (33, 0), output
 
 
 # The entry bench must fail on a wrapper that never hands over, or that enters
@@ -57,6 +57,24 @@ def test_tracking_entry_bench_fails_on_a_mutated_entry(mutation, tmp_path):
     code, output = run_wrapper_bench(tmp_path, [WRAPPERS[0], copy / WRAPPERS[1].name])
     checks, failures = logic.result(code, output, "tracking_start_tb")
     assert failures > 0, output
+
+
+# A wrapper that leaves the trim running (TRIM_EN set, TRIM not overridden) would
+# skip edges in the loop bench's runs, while the deck holds TRIM from its sources.
+def test_tracking_entry_bench_fails_on_a_running_trim(tmp_path):
+    text = WRAPPERS[0].read_text()
+    writes = {"    write(CTRL, 16'({2'b00, 1'b0, 5'(NDIV), 1'b1}));\n":
+              "    write(CTRL, 16'({2'b00, 1'b1, 5'(NDIV), 1'b1}));\n",
+              "    write(TRIM, {1'b1, 9'd0, trim_preset});\n": "    write(TRIM, {1'b0, 9'd0, trim_preset});\n"}
+    for original, replacement in writes.items():
+        assert text.count(original) == 1
+        text = text.replace(original, replacement)
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    (copy / WRAPPERS[0].name).write_text(text)
+    code, output = run_wrapper_bench(tmp_path, [copy / WRAPPERS[0].name, WRAPPERS[1]])
+    checks, failures = logic.result(code, output, "tracking_start_tb")
+    assert failures > 0 and re.search(r"skip 1", output), output
 
 
 def test_tracking_entry_bench_fails_on_a_late_release(tmp_path):

@@ -100,16 +100,17 @@ module search_tb;
     status_is(FAIL, 1'b1, "BAND_FAIL for a fast ring");
   endtask
 
+  task automatic end_band(real first, logic [4:0] want, string what);
+    start(first, 0.045);
+    wait_state(START, 2500, $sformatf("band %0d taken within the margin", want));
+    check(band === want, $sformatf("band %0d for a ring %s in band %0d", band, what, want));
+    no_band_fail($sformatf("no BAND_FAIL within the margin at band %0d", want));
+  endtask
+
   task automatic bank_ends();
     $display("bands at the ends of the bank");
-    start(0.95, 0.045);
-    wait_state(START, 2500, "band 0 taken within the margin");
-    check(band === 5'd0, $sformatf("band %0d for a ring 5%% slow in band 0", band));
-    no_band_fail("no BAND_FAIL within the margin at band 0");
-    start(1.06 / (0.955 ** 31), 0.045);
-    wait_state(START, 2500, "band 31 taken within the margin");
-    check(band === 5'd31, $sformatf("band %0d for a ring 6%% fast in band 31", band));
-    no_band_fail("no BAND_FAIL within the margin at band 31");
+    end_band(0.95, 5'd0, "5% slow");
+    end_band(1.06 / (0.955 ** 31), 5'd31, "6% fast");
   endtask
 
   initial begin

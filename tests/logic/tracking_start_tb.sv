@@ -31,10 +31,10 @@ module tracking_start_tb;
                                 logic [1:0] want_gain);
     checks += 1;
     if (state !== want_state || inj_en !== want_inj || lock !== want_lock || cp_gain !== want_gain ||
-        ring_hold !== 1'b0) begin
+        ring_hold !== 1'b0 || skip !== 1'b0) begin
       failures += 1;
-      $display("%0t ps %s: state %0d inj_en %b lock %b cp_gain %b ring_hold %b", $time, phase, state, inj_en,
-               lock, cp_gain, ring_hold);
+      $display("%0t ps %s: state %0d inj_en %b lock %b cp_gain %b ring_hold %b skip %b", $time, phase, state,
+               inj_en, lock, cp_gain, ring_hold, skip);
     end
   endtask
 
@@ -78,7 +78,8 @@ module tracking_start_tb;
     early = 1'b0;
     pulse(4000);
     #100 expect_outputs("after the first reversal", 4'd3, 1'b1, 1'b1, 2'b01);
-    for (int k = 0; k < 6; k++) begin
+    // Dither long enough that a trim left running would have skipped an edge.
+    for (int k = 0; k < 24; k++) begin
       early = k[0];
       pulse(4000);
       #100 expect_outputs("tracking", 4'd3, 1'b1, 1'b1, 2'b01);

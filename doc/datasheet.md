@@ -542,13 +542,14 @@ of R2's; `trim_tb` fails 99 checks and `trim_path_tb` 5 on it.
 ### Loop bench's logic
 
 The loop bench runs the product's logic in Icarus through d_cosim, inside
-`benches/biome_ctrl_bench.sv`, which ties START_LOCKED high and writes CTRL (ENABLE, NDIV 16,
-TRIM_EN low), then the BAND and TRIM overrides with the bench preset's codes, so the ring is
+`benches/biome_ctrl_bench.sv`, with START_LOCKED tied high by the deck. The wrapper writes CTRL
+(ENABLE, NDIV 16, TRIM_EN low), then the BAND and TRIM overrides with the bench preset's codes, so the ring is
 released at the sixth reference fall and SKIP never rises. The trim on transistors is the period
 bench's. `benches/biome_ctrl_tracking.sv` adds the transistor runs' entry into ENGAGE at the first
 placed edge. `tests/logic/tracking_start_tb.sv` (run by `tests/test_logic.py`) checks both: the
 release at the sixth fall, ENGAGE with the pump off, PULL_IN at high gain with LOCK low, LOCK with
-low gain only at the first real reversal, and the codes equal to the presets.
+low gain only at the first real reversal, SKIP low through 24 cycles of dither after it, and the
+codes equal to the presets.
 
 ## Closed loop
 
