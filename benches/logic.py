@@ -14,7 +14,7 @@ RTL = ROOT / "rtl"
 
 # Self-checking testbenches of the logic, each ending with "NAME: N checks, M failures"
 BENCHES = ("band_tb", "trim_tb", "regs_tb", "start_tb", "search_tb", "first_decision_tb", "reversal_tb",
-           "reentry_tb", "trim_path_tb", "loss_tb", "supply_step_tb")
+           "reentry_tb", "trim_path_tb", "loss_tb", "supply_step_tb", "acquire_limit_tb", "pull_in_limit_tb")
 RESET_BENCH = "reset_tb"
 
 

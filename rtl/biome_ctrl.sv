@@ -51,6 +51,7 @@ module biome_ctrl (
   logic [4:0]  search_band;
   logic [11:0] fb_count;
   logic        band_fail;
+  logic        lock_fail;
 
   logic        lose;
   logic        leaving;
@@ -59,6 +60,8 @@ module biome_ctrl (
   logic        same_decision;
   logic        slewing;
   logic        steady;
+  logic        acquiring;
+  logic        pulling;
 
   logic        trim_run;
   logic        withhold;
@@ -100,6 +103,7 @@ module biome_ctrl (
     .lock          (lock),
     .trim_fail     (trim_fail),
     .band_fail     (band_fail),
+    .lock_fail     (lock_fail),
     .lose          (lose),
     .band          (band),
     .trim          (trim)
@@ -129,12 +133,15 @@ module biome_ctrl (
     .cp_gain        (cp_gain),
     .state          (state),
     .band_fail      (band_fail),
+    .lock_fail      (lock_fail),
     .leaving        (leaving),
     .reversal       (reversal),
     .first_reversal (first_reversal),
     .same_decision  (same_decision),
     .slewing        (slewing),
-    .steady         (steady)
+    .steady         (steady),
+    .acquiring      (acquiring),
+    .pulling        (pulling)
   );
 
   // BAND SEARCH
@@ -166,6 +173,9 @@ module biome_ctrl (
     .vc_hi          (vc_hi),
     .vc_lo          (vc_lo),
     .tracking       (inj_en),
+    .acquiring      (acquiring),
+    .pulling        (pulling),
+    .gain           (cp_gain),
     .leaving        (leaving),
     .trim_step      (trim_step),
     .reversal       (reversal),

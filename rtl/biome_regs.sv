@@ -26,6 +26,7 @@ module biome_regs (
   input  logic        lock,
   input  logic        trim_fail,
   input  logic        band_fail,
+  input  logic        lock_fail,
   input  logic        lose,           // one cycle: loss of lock
   input  logic [4:0]  band,           // read-backs, the codes in use
   input  logic [5:0]  trim
@@ -102,7 +103,7 @@ module biome_regs (
     if (psel) begin
       case (paddr)
         CTRL:    prdata = {7'd0, gain_mode, trim_enable, ndiv, enable};
-        STATUS:  prdata = {loss_count, 1'b0, band_fail, trim_fail, lock, state};
+        STATUS:  prdata = {loss_count, lock_fail, band_fail, trim_fail, lock, state};
         BAND:    prdata = {band_override, 10'd0, band};
         TRIM:    prdata = {trim_override, 9'd0, trim};
         default: prdata = '0;

@@ -25,12 +25,15 @@ module biome_seq (
   output logic [1:0] cp_gain,
   output logic [3:0] state,
   output logic       band_fail,
+  output logic       lock_fail,       // retries spent without LOCK
   output logic       leaving,         // this edge ends injection
   output logic       reversal,        // tracking decisions reversed at this edge
   output logic       first_reversal,  // the first reversal since handover
   output logic       same_decision,   // decision equal to the one before
   output logic       slewing,         // high gain again after a run of equal decisions
-  output logic       steady           // tracking at low gain
+  output logic       steady,          // tracking at low gain
+  output logic       acquiring,       // the PFD drives VCTRL
+  output logic       pulling          // PULL_IN, injecting before the first reversal
 );
 
   // STATES
@@ -42,7 +45,7 @@ module biome_seq (
   localparam logic [3:0] START   = 4'd5;  // ring running, pump parked
   localparam logic [3:0] ENGAGE  = 4'd6;  // first injected edge, decision dropped, pump off
   localparam logic [3:0] SEARCH  = 4'd7;  // band search, VCTRL at VMID
-  localparam logic [3:0] FAIL    = 4'd8;  // no band, VCTRL at VMID, until ENABLE falls
+  localparam logic [3:0] FAIL    = 4'd8;  // no band or no lock, VCTRL at VMID, until ENABLE falls
   localparam logic [3:0] SETTLE  = 4'd9;  // ring running, C1 settling to VMID
 
   localparam logic [1:0] GAIN_OFF  = 2'b00;
@@ -57,6 +60,10 @@ module biome_seq (
   localparam int WIN_CYCLES    = 4;
   localparam int SLEW_RUN      = 8;
   localparam int STALL_LIMIT   = 4;
+  // One new start rides out a passing disturbance such as a supply step. A cause that
+  // survives four starts in a row, such as a band the search misjudges or a dead pump half,
+  // gives the same loss every time, so the loop stops in FAIL rather than restart forever.
+  localparam int RETRY_LIMIT   = 4;
 
   logic [3:0] state_next;
   logic [1:0] hold_count;
@@ -64,6 +71,8 @@ module biome_seq (
   logic       start_count;
   logic [1:0] win_count;
   logic [1:0] stalls;
+  logic [1:0] retries;                // losses of lock in a row without LOCK
+  logic       retries_spent;
   logic       hold_done;
   logic       preset_done;
   logic       preset_next;
@@ -84,12 +93,16 @@ module biome_seq (
   assign first_reversal = reversal && state == PULL_IN;
   assign slewing        = state == SLEW;
   assign steady         = state == TRACK;
+  assign acquiring      = state == ACQUIRE;
+  assign pulling        = state == PULL_IN;
   assign leaving        = inj_en && !tracking_next;
 
   // NEXT STATE
   assign hold_done   = hold_count == 2'(HOLD_CYCLES - 1);
   assign preset_done = preset_count == 8'(PRESET_CYCLES);
   assign searched    = !start_locked && !band_given;
+
+  assign retries_spent = lose && retries == 2'(RETRY_LIMIT - 1);
 
   always_comb begin
     state_next = state;
@@ -108,7 +121,8 @@ module biome_seq (
       default: state_next = HOLD;
     endcase
 
-    if (lose || !enable) state_next = HOLD;
+    if (lose) state_next = retries_spent ? FAIL : HOLD;
+    if (!enable) state_next = HOLD;
   end
 
   assign tracking_next = state_next == ENGAGE || state_next == PULL_IN || state_next == TRACK ||
@@ -127,7 +141,9 @@ module biome_seq (
       start_count  <= '0;
       win_count    <= '0;
       stalls       <= '0;
+      retries      <= '0;
       band_fail    <= 1'b0;
+      lock_fail    <= 1'b0;
     end else begin
       state <= state_next;
 
@@ -147,8 +163,15 @@ module biome_seq (
       else if (state == SEARCH && search_done) stalls <= '0;
       else if (!enable) stalls <= '0;
 
-      if (state_next == FAIL) band_fail <= 1'b1;
+      if (!enable || retries_spent) retries <= '0;
+      else if (lose) retries <= retries + 2'd1;
+      else if (first_reversal) retries <= '0;
+
+      if (state == SEARCH && state_next == FAIL) band_fail <= 1'b1;
       else if (state_next == SEARCH || state_next == START) band_fail <= 1'b0;
+
+      if (retries_spent && state_next == FAIL) lock_fail <= 1'b1;
+      else if (state_next == SEARCH || state_next == START) lock_fail <= 1'b0;
     end
   end
 

@@ -98,18 +98,18 @@ module loss_tb;
     check(losses == 1, "VC_HI high for one cycle loses lock");
     window_open = 1'b0;
     wait_state(ACQUIRE, PRESET_CYCLES + 8, "acquisition after the loss");
-    vc_lo = 1'b1;
+    @(posedge ref_clk) #300 vc_lo = 1'b1;
+    @(posedge ref_clk) #300 vc_lo = 1'b0;
     cycles(3);
-    check(state === ACQUIRE && losses == 1, "the range monitor does not act in ACQUIRE");
-    vc_lo = 1'b0;
-    cycles(3);
+    check(state === HOLD && preset === 1'b1 && losses == 1, "VC_LO high for one cycle in ACQUIRE loses lock");
+    loss_count(2, "the loss in ACQUIRE counted");
     window_open = 1'b1;
-    wait_state(TRACK, 40, "relock");
+    wait_state(TRACK, PRESET_CYCLES + 40, "relock");
     @(posedge ref_clk) #300 vc_lo = 1'b1;
     @(posedge ref_clk) #300 vc_lo = 1'b0;
     cycles(3);
     check(losses == 2, "VC_LO high for one cycle loses lock");
-    loss_count(2, "two losses counted");
+    loss_count(3, "three losses counted");
   endtask
 
   // A ring that drifts faster than the high gain can follow: 8 equal decisions

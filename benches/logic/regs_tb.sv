@@ -30,6 +30,7 @@ module regs_tb;
   logic        lock = 1'b0;
   logic        trim_fail = 1'b0;
   logic        band_fail = 1'b0;
+  logic        lock_fail = 1'b0;
   logic        lose = 1'b0;
   logic [4:0]  band = 5'd9;
   logic [5:0]  trim = 6'd37;
@@ -266,16 +267,19 @@ module regs_tb;
     expect_read(TRIM, {1'b1, 9'd0, trim}, "TRIM");
     check_value(trim_value, 16'd63, "trim_value port");
 
-    {band_fail, trim_fail, lock, state} = 7'h7F;
-    expect_read(STATUS, 16'h007F, "STATUS with every status input high");
+    {lock_fail, band_fail, trim_fail, lock, state} = 8'hFF;
+    expect_read(STATUS, 16'h00FF, "STATUS with every status input high");
   endtask
 
   task automatic status_fields();
     current_case = "STATUS fields";
-    {band_fail, trim_fail, lock, state} = {1'b0, 1'b1, 1'b0, 4'b0101};
+    {lock_fail, band_fail, trim_fail, lock, state} = {1'b0, 1'b0, 1'b1, 1'b0, 4'b0101};
     expect_read(STATUS, 16'h0025, "TRIM_FAIL and STATE 0101");
 
-    {band_fail, trim_fail, lock, state} = {1'b1, 1'b0, 1'b1, 4'b1010};
+    {lock_fail, band_fail, trim_fail, lock, state} = {1'b1, 1'b0, 1'b0, 1'b0, 4'b1000};
+    expect_read(STATUS, 16'h0088, "LOCK_FAIL and STATE 1000");
+
+    {lock_fail, band_fail, trim_fail, lock, state} = {1'b0, 1'b1, 1'b0, 1'b1, 4'b1010};
     expect_read(STATUS, 16'h005A, "BAND_FAIL, LOCK and STATE 1010");
   endtask
 
