@@ -51,6 +51,7 @@ PROBES = 5
 EXTRA_PROBES = 3         # while waiting for the window to inject in
 CYCLES = 6               # injected reference cycles judged, the first included
 VERNIERS = 1
+PLACEMENTS = (5e-12, -5e-12)    # REF against the steady cycles' phase, one cycle each, for stage 1's gain
 
 # Saved as well for the loop bench, which fits its behavioural ring and divider to this run.
 FIT_COLUMNS = (tuple(f"v(xr.{rail}{k})" for k in (2, 3) for rail in "pn")
@@ -61,7 +62,7 @@ FIT_COLUMNS = (tuple(f"v(xr.{rail}{k})" for k in (2, 3) for rail in "pn")
 # BLOCKS
 # The window bench runs the same blocks and loads.
 BLOCKS = """* RING, DIVIDER, WINDOW, SAMPLER AND OUTPUT BUFFER AS IN THE MDLL
-xr ref sel ring_hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
+xr ref sel ring_hold tc vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
 xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd 0 divider
 xwin tc tn1 tp2 tn2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd 0 window_gen
 xsamp stb tp4 tn4 early done vdd 0 sampler
@@ -290,11 +291,32 @@ def injected_cycle(session, stimulus, vdd, samples, rise, period, **flags):
     count = sum(s["injected"] for s in samples)
     label = (" (first injection)" if flags.get("catch") else " (reference shifted)" if flags.get("shifted")
              else " (after the first injection)" if flags.get("settling") else "")
-    print(f"note: injected cycle {count} at code {sample['code']}{label}: strobe "
+    kind = "injected"
+    if "placed" in flags:
+        kind, label = "placed", f" (REF placed {flags['placed'] * 1e12:+.1f} ps from the steady cycles' phase)"
+    print(f"note: {kind} cycle {count} at code {sample['code']}{label}: strobe "
           f"{sample['strobe_delay'] * 1e12:.2f} ps after the reference, {sample['skew'] * 1e12:.2f} ps after the "
           f"own stage-4 edge, decision {'early' if sample['early'] else 'late'}")
     samples.append(sample)
     return found
+
+
+def place(session, stimulus, vdd, samples, period):
+    """Injected cycles with REF placed PLACEMENTS from the steady cycles' phase, after them.
+
+    Each REF is placed against the injected edge before it, since the ring and its select window
+    run free from that edge. The cycles stay out of the balance, which they would move by the
+    reference path's gain.
+    """
+    steady = [s for s in samples if balance_measure.steady(s)]
+    lead = float(np.mean([s["ref"] - s["source"] + s["reference_delay"] for s in steady]))
+    placed = []
+    for offset in PLACEMENTS:
+        rise = (placed or samples)[-1]["edge"] - lead + N_DIV * period + offset
+        stimulus.pulse(rise, N_DIV * period / 2)
+        stimulus.send(session)
+        injected_cycle(session, stimulus, vdd, placed, rise, period, placed=offset)
+    return placed
 
 
 def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
@@ -402,11 +424,12 @@ def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
 
         edges = [s["edge"] for s in samples if s["injected"]]
         span_list = balance_measure.spans(found, edges, N_DIV)
+        placed = [] if reading is not None else place(session, stimulus, vdd, samples, period)
         table = session.table()
         extra = None
         if reading is not None:
             extra = reading(session, stimulus, vdd, samples, span_list, {"rise": rise, "period": period})
-        return samples, span_list, reference_period, table, extra
+        return samples, span_list, reference_period, table, extra, placed
     finally:
         session.close()
 
@@ -417,7 +440,8 @@ def balance(env, workdir, vdd, band, vctrl, reading=None):
     """Trim code at which the sampler's decision changes sign, on transistors at this corner.
 
     Values in the result are in ps. The errors of both codes come from the measured delays and
-    the sampler's flip point, which is known within error_bound_ps.
+    the sampler's flip point, which is known within error_bound_ps. Without a reading, the
+    placed cycles follow the search in the same run (placed), and the table holds them.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -426,7 +450,7 @@ def balance(env, workdir, vdd, band, vctrl, reading=None):
         env = dict(env, KIT_CELLS=str(spicebench.kit_cells(workdir)))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    samples, spans, reference_period, table, extra = spicebench.attempts(
+    samples, spans, reference_period, table, extra, placed = spicebench.attempts(
         "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name, reading))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
@@ -461,6 +485,7 @@ def balance(env, workdir, vdd, band, vctrl, reading=None):
         "cpu_s": cpu,
         "table": table,
         "reading": extra,
+        "placed": placed,
     }
     report(result)
     return result

@@ -137,7 +137,7 @@ Vrefsrc refsrc 0 0
 xrefbuf refsrc vdd 0 ref BUFx2_ASAP7_75t_R
 
 * RING, DIVIDER ON THE STAGE-3 TAP
-xr ref sel hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
+xr ref sel hold tc vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
 xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd 0 divider
 
 * LOADS

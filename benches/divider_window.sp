@@ -40,7 +40,7 @@ xbuf ref_src vdd VSS ref BUFx2_ASAP7_75t_R
 vss VSS 0 0
 
 * RING, DIVIDER, WINDOW
-xring ref sel hold vctrl 0 0 0 0 0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd VSS ring
+xring ref sel hold tc vctrl 0 0 0 0 0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd VSS ring
 xdiv tn3 ndiv0 ndiv1 ndiv2 ndiv3 ndiv4 fb tc vdd VSS divider
 xwin tc tn1 tp2 tn2 ref inj_en skip trim0 trim1 trim2 trim3 trim4 trim5 done sel in_win stb pb vdd VSS window_gen
 xsamp stb tp4 tn4 early done vdd VSS sampler

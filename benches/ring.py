@@ -91,7 +91,7 @@ Vrefsrc refsrc 0 0
 xrefbuf refsrc vdd 0 ref BUFx2_ASAP7_75t_R
 
 * RING, TAPS LOADED AS IN THE LOOP
-xr ref sel hold vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
+xr ref sel hold 0 vctrl b0 b1 b2 b3 b4 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 vdd 0 ring
 Ctp1 tp1 0 {{0.5f*cscale}}
 Ctn1 tn1 0 {{0.5f*cscale}}
 Ctp2 tp2 0 {{0.5f*cscale}}

@@ -49,6 +49,13 @@ LEAD_GUESS = 50e-12
 ALIGNED = 3e-12                   # injected edge against the ring's own, at most
 ALIGN_WINDOWS = 5                 # injected windows at each ratio, at most
 
+# STAGE-1 GAIN
+# REF is placed at the aligned lead and this far either side of it, each in a window of its own,
+# so that every placement meets the same ring phase.
+GAIN_SHIFT = 5e-12
+GAIN_LIMITS = (0.9, 1.1)
+GAIN_RATIO = 16                   # the ratio of the command bench's row
+
 COLUMNS = margins.COLUMNS + ("v(xr.p2)", "v(inj_en)", "v(xwin.w)")
 
 
@@ -75,8 +82,8 @@ def header(corner, wire):
     return "\n".join(lines) + "\n"
 
 
-def environment(corner, wire):
-    workdir = ROOT / "build" / "window" / f"{corner['name']}_{wire}x"
+def environment(corner, wire, ratio=None):
+    workdir = ROOT / "build" / "window" / f"{corner['name']}_{wire}x{'' if ratio is None else f'_n{ratio}'}"
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(header(corner, wire))
     missing = [cell for cell in CELLS if not (ROOT / "build" / "spice" / f"{cell}.spice").exists()]
@@ -125,20 +132,21 @@ Vctrl vctrl 0 PWL(0 {vctrl:.6g})
 class Run:
     """One ngspice session over every ratio, its sources rewritten as it goes."""
 
-    def __init__(self, env, workdir, vdd, chosen, limit, name):
+    def __init__(self, env, workdir, vdd, chosen, limit, name, first):
         self.vdd = vdd
-        band, vctrl, _ = chosen[RATIOS[0]]
+        band, vctrl, _ = chosen[first]
         self.codes = {"b": [[(0.0, ((band >> bit) & 1) * vdd)] for bit in range(5)],
-                      "ndiv": [[(0.0, ((RATIOS[0] >> bit) & 1) * vdd)] for bit in range(5)]}
-        self.values = {"b": band, "ndiv": RATIOS[0]}
+                      "ndiv": [[(0.0, ((first >> bit) & 1) * vdd)] for bit in range(5)]}
+        self.values = {"b": band, "ndiv": first}
         self.vctrl = [(0.0, vctrl)]
         self.reference = [(0.0, 0.0)]
         self.inject = [(0.0, 0.0)]
         self.steady = RELEASE
         self.lead = LEAD_GUESS
         self.last = None
-        self.session = ngspice_session.Session(name, deck(env, band, vctrl, RATIOS[0]), workdir, limit, STOP_BOUND,
+        self.session = ngspice_session.Session(name, deck(env, band, vctrl, first), workdir, limit, STOP_BOUND,
                                                {column: column for column in COLUMNS})
+        self.first = first
 
     def level(self):
         return self.vdd / 2
@@ -258,8 +266,9 @@ def injected_window(run, vdd):
     ref = ref[ref > source]
     if not ref.size:
         raise BenchError(f"REF did not rise after its source at {source * 1e9:.4f} ns")
-    return found | {"own": own, "source": source, "buffer": float(ref[0]) - source,
-                    "path": found["injected"] - float(ref[0]), "offset": found["injected"] - own}
+    return found | {"own": own, "source": source, "buffer": float(ref[0]) - source, "reference": float(ref[0]),
+                    "path": found["injected"] - float(ref[0]), "offset": found["injected"] - own,
+                    "ready": margins.ready(table, vdd, found["injected"])}
 
 
 def aligned_window(run, vdd, n):
@@ -283,6 +292,49 @@ def aligned_window(run, vdd, n):
         run.lead = margins.next_lead(tried)
     run.lead = found[-1]["buffer"] + found[-1]["path"]
     return min(found, key=lambda window: abs(window["offset"])), False
+
+
+def gain_windows(run, vdd, n):
+    """Stage 1's gain: REF GAIN_SHIFT early, GAIN_SHIFT late and at the aligned lead, a window each.
+
+    The aligned placement comes last, so that the early-edge case is placed from it.
+    """
+    base = run.lead
+    windows = []
+    try:
+        for shift in (GAIN_SHIFT, -GAIN_SHIFT, 0.0):
+            run.lead = base + shift
+            window = injected_window(run, vdd)
+            windows.append(window)
+            run.last = window
+            ready = window["ready"]
+            levels = ", ".join(f"{name} {share:.2f}" for name, share in ready["levels"].items())
+            print(f"note: N = {n}, stage-1 gain window: REF {(window['reference'] - window['own']) * 1e12:+.1f} ps "
+                  f"and stage 2 {(window['stage2'] - window['own']) * 1e12:+.1f} ps from the ring's own stage-1 "
+                  f"edge, REF {window['reference_after_open'] * 1e12:.1f} ps after SEL opens; at REF's start "
+                  f"{levels} of VDD")
+    finally:
+        run.lead = base
+    found = margins.gain([(w["reference"] - w["own"], w["stage2"] - w["own"]) for w in windows])
+    worst = max(windows, key=lambda w: w["ready"]["worst_share"])["ready"]
+    return found | {"ready_worst": worst["worst"], "ready_share": worst["worst_share"]}
+
+
+def report_gain(found, n, wire):
+    low, high = GAIN_LIMITS
+    print(f"note: N = {n}, wire {wire}x: stage 1's gain from REF to stage 2 {found['gain']:.3f} over REF "
+          f"{GAIN_SHIFT * 1e12:.0f} ps either side of the operating point ({found['least']:.3f} and "
+          f"{found['greatest']:.3f} between neighbours); farthest from its rail at REF's start "
+          f"{found['ready_worst']}, {found['ready_share']:.0%} of VDD off")
+    print(f"row: N={n} gain={found['gain']:.3f} gain_least={found['least']:.3f} "
+          f"gain_greatest={found['greatest']:.3f} ready_worst={found['ready_worst']} "
+          f"ready_share={found['ready_share']:.3f}")
+    failed = []
+    if found["least"] < low or found["greatest"] > high:
+        failed.append(f"stage-1 gain {found['least']:.3f} to {found['greatest']:.3f}, outside {low} to {high}")
+    if found["ready_share"] > margins.READY_SHARE:
+        failed.append(f"{found['ready_worst']} {found['ready_share']:.0%} of VDD from its rail at REF's start")
+    return failed
 
 
 def report_window(found, n, wire, aligned):
@@ -374,25 +426,35 @@ def early_edge(run, vdd, n):
 
 # RUN
 
-def measure(env, workdir, vdd, chosen, wire, limit, name):
-    run = Run(env, workdir, vdd, chosen, limit, name)
+def measure(env, workdir, vdd, chosen, wire, limit, name, ratios=RATIOS, margins_too=True):
+    run = Run(env, workdir, vdd, chosen, limit, name, ratios[0])
     results, failed = {}, []
     try:
         run.session.run_to(RELEASE + 0.5e-9)
-        for index, n in enumerate(RATIOS):
+        for index, n in enumerate(ratios):
             if index:
                 band, vctrl, _ = chosen[n]
                 at = float(run.session.table()["time"][-1])
                 run.switch(band, vctrl, n, at)
                 run.session.run_to(at + SWITCH_SETTLE)
-            else:
+            elif margins_too:
                 found = stall_cases(run, vdd)
                 failed += [f"stall case {case}" for case in report_stall(found, n)]
                 results["stall"] = found
+            else:
+                # INJ_EN latches at a window's opening, so raising it at any time is safe.
+                run.enable(float(run.session.table()["time"][-1]))
             found, aligned = aligned_window(run, vdd, n)
-            failed += [f"N = {n}: {miss}" for miss in report_window(found, n, wire, aligned)]
+            missed = report_window(found, n, wire, aligned)
+            if margins_too:
+                failed += [f"N = {n}: {miss}" for miss in missed]
+            elif not aligned:
+                failed.append(f"N = {n}: placement, the injected edge nearest the ring's own landed "
+                              f"{found['offset'] * 1e12:+.1f} ps from it")
             results[n] = found
-            if n == EARLY_RATIO:
+            results[("gain", n)] = gain_windows(run, vdd, n)
+            failed += [f"N = {n}: {miss}" for miss in report_gain(results[("gain", n)], n, wire)]
+            if margins_too and n == EARLY_RATIO:
                 results["early"], passed = early_edge(run, vdd, n)
                 if not passed:
                     failed.append("early edge")
@@ -401,14 +463,46 @@ def measure(env, workdir, vdd, chosen, wire, limit, name):
     return results, failed
 
 
+def stage1_bench():
+    """The command bench stage1: stage 1's gain and readiness at N = GAIN_RATIO, at signoff's corner."""
+    env = spicebench.environment()
+    workdir = spicebench.workdir(env)
+    vdd = spicebench.vdd(env)
+    env["KIT_CELLS"] = str(spicebench.kit_cells(workdir))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        vmid = spicebench.corner_vmid(env, workdir)
+        chosen = divider_bench.choose(env, workdir, vdd, vmid)
+        band, vctrl, aimed = chosen[GAIN_RATIO]
+        print(f"note: VMID {vmid:.4f} V; N = {GAIN_RATIO}: band {band}, VCTRL {vctrl:.4f} V, aimed at "
+              f"{aimed / 1e9:.3f} GHz")
+        results, failed = spicebench.attempts(
+            "stage1", STEP_LIMITS, lambda limit, name: measure(env, workdir, vdd, chosen, 1, limit, name,
+                                                               (GAIN_RATIO,), False))
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"note: ngspice used {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU-s")
+    found = results[("gain", GAIN_RATIO)]
+    print(f"gain_least = {found['least']:.4f}")
+    print(f"gain_greatest = {found['greatest']:.4f}")
+    print(f"ready_off_pct = {found['ready_share'] * 100:.2f}")
+    for miss in failed:
+        print(f"note: missed: {miss}")
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == "stage1":
+        stage1_bench()
+        return
     known = corners()
     parser = argparse.ArgumentParser(description="select window margins at N = 18, 16 and 10 on transistors")
     parser.add_argument("--corner", choices=sorted(known), required=True)
     parser.add_argument("--wire", type=int, choices=(1, 2), default=1)
+    parser.add_argument("--ratio", type=int, choices=RATIOS,
+                        help="stage 1's gain at this ratio alone, without the margins")
     args = parser.parse_args()
 
-    env, workdir, vdd = environment(known[args.corner], args.wire)
+    env, workdir, vdd = environment(known[args.corner], args.wire, args.ratio)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         vmid = spicebench.corner_vmid(env, workdir)
@@ -417,12 +511,19 @@ def main():
         for n in RATIOS:
             band, vctrl, aimed = chosen[n]
             print(f"note: N = {n}: band {band}, VCTRL {vctrl:.4f} V, aimed at {aimed / 1e9:.3f} GHz")
+        ratios = RATIOS if args.ratio is None else (args.ratio,)
         results, failed = spicebench.attempts(
-            "window", STEP_LIMITS, lambda limit, name: measure(env, workdir, vdd, chosen, args.wire, limit, name))
+            "window", STEP_LIMITS, lambda limit, name: measure(env, workdir, vdd, chosen, args.wire, limit, name,
+                                                               ratios, args.ratio is None))
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"note: ngspice used {cpu:.0f} CPU-s, logs in {workdir.relative_to(ROOT)}")
+    if args.ratio is not None:
+        if failed:
+            raise BenchError("missed: " + "; ".join(failed))
+        print("stage-1 gain: pass")
+        return
 
     worst = min((margins.least(results[n])[1] - results[n]["period"] / 8, n) for n in RATIOS)
     back = min((margins.least_return(results[n])[::-1] + (n,)) for n in RATIOS)

@@ -3,7 +3,13 @@ import numpy as np
 from .edges import MeasureError, check_columns, crossings
 
 COLUMNS = ("v(xr.n1)", "v(xr.n2)", "v(xr.n4)", "v(xr.p4)", "v(xr.x1.sely)", "v(xr.x1.seld)", "v(xr.x1.reft)",
-           "v(sel)", "v(tc)", "v(ref)")
+           "v(xr.x1.refb)", "v(sel)", "v(tc)", "v(ref)")
+
+# Stage 1's REF half enables and gated REF nodes at REF's start, each with the rail it must lie near
+READY = {"seld": ("v(xr.x1.seld)", 1), "sely": ("v(xr.x1.sely)", 0), "refb": ("v(xr.x1.refb)", 1),
+         "reft": ("v(xr.x1.reft)", 0)}
+READY_SHARE = 0.1
+
 
 # Margins held to an eighth of the ring period
 EIGHTH = ("open_after_edge", "open_before_injected", "close_after_injected", "close_before_next",
@@ -131,6 +137,7 @@ def window(table, vdd, start, stop):
         "opening": opening,
         "closing": closing,
         "injected": injected,
+        "stage2": float(stage2[0]),
         "returning": returning,
         "return_node": node,
         "open_after_edge": opening - float(before[-1]),
@@ -228,3 +235,40 @@ def resting(table, columns, vdd, around, after):
         raise MeasureError(f"{', '.join(columns)} never rest {'after' if after else 'before'} "
                            f"{around * 1e9:.3f} ns")
     return float(time[found[0] if after else found[-1]])
+
+
+def ready(table, vdd, injected):
+    """Stage 1's enables and gated REF nodes, as shares of vdd, where REF last left its low rail before the
+    injected edge, with the worst distance of any of them from its rail."""
+    check_columns(table, ("time", "v(ref)") + tuple(column for column, _ in READY.values()))
+    time = table["time"]
+    starts = crossings(time, table["v(ref)"], READY_SHARE * vdd, "rise")
+    starts = starts[starts < injected]
+    if not starts.size:
+        raise MeasureError(f"REF does not leave its low rail before the injected edge at {injected * 1e9:.4f} ns")
+    start = float(starts[-1])
+    levels = {name: float(np.interp(start, time, table[column])) / vdd for name, (column, _) in READY.items()}
+    apart = {name: abs(READY[name][1] - share) for name, share in levels.items()}
+    worst = max(apart, key=apart.get)
+    return {"start": start, "levels": levels, "worst": worst, "worst_share": apart[worst]}
+
+
+def gain(placements):
+    """Stage 1's gain from REF to the injected edge over three or more REF placements at one ring phase.
+
+    placements holds (reference, edge) pairs, each time taken from the ring's own edge of its
+    window. Returns the slope of the line through them and the least and greatest slope between
+    neighbouring placements.
+    """
+    points = sorted((float(reference), float(edge)) for reference, edge in placements)
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} REF placements, at least 3 are needed for stage 1's gain")
+    reference, edge = np.array(points).T
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(edge)):
+        raise MeasureError("a REF placement or its injected edge is not a number")
+    steps = np.diff(reference)
+    if np.any(steps <= 0):
+        raise MeasureError("two REF placements coincide")
+    local = np.diff(edge) / steps
+    slope = float(np.polyfit(reference, edge, 1)[0])
+    return {"gain": slope, "least": float(local.min()), "greatest": float(local.max())}

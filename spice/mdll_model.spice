@@ -4,7 +4,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PRESET RING_HOLD INJ_EN CP_MODE SKIP G0 G1
 + CLK_P CLK_N FB EARLY IN_WIN VC_HI VC_LO VDD VSS
 
-xring REF SEL RING_HOLD VCTRL BAND0 BAND1 BAND2 BAND3 BAND4
+xring REF SEL RING_HOLD TC VCTRL BAND0 BAND1 BAND2 BAND3 BAND4
 + TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 VDD VSS ring_model
 xdiv TN3 NDIV0 NDIV1 NDIV2 NDIV3 NDIV4 FB TC VDD VSS divider_model
 xcore REF SEL TC TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 VCTRL

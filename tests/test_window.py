@@ -50,6 +50,7 @@ def deck(opening=2.030e-9, closing=2.170e-9, injected=2.125e-9, stage2=2.156e-9,
             "v(xr.x1.sely)": square(time, [opening + sely_delay, closing + sely_delay], first_high=True),
             "v(xr.x1.seld)": square(time, [opening + seld_delay, closing + seld_delay]),
             "v(xr.x1.reft)": square(time, [opening + 5e-12, ref + gate_delay], first_high=True),
+            "v(xr.x1.refb)": square(time, [opening + 5e-12, ref + gate_delay]),
             "v(sel)": square(time, [opening, closing]), "v(tc)": square(time, [tc_rise, tc_fall]),
             "v(ref)": square(time, [ref])}
 
@@ -261,3 +262,61 @@ def test_resting_points_avoid_an_edge():
     table["v(xr.n2)"] = np.full(table["time"].shape, 0.5 * VDD)
     with pytest.raises(MeasureError, match="never rest"):
         window.resting(table, ["v(xr.n1)", "v(xr.n2)"], VDD, 2.1e-9, after=True)
+
+
+def test_gain_of_known_placements():
+    found = window.gain([(-5e-12, -6e-12), (0.0, 0.0), (5e-12, 7e-12)])
+    assert found["gain"] == pytest.approx(1.3, abs=1e-9)
+    assert found["least"] == pytest.approx(1.2, abs=1e-9)
+    assert found["greatest"] == pytest.approx(1.4, abs=1e-9)
+    half = window.gain([(-5e-12, -2.5e-12), (0.0, 0.0), (5e-12, 2.5e-12)])
+    assert half["gain"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_gain_sorts_its_placements_and_keeps_the_sign():
+    # REF placed late first, as the bench places it
+    found = window.gain([(5e-12, 7e-12), (0.0, 0.0), (-5e-12, -6e-12)])
+    assert found["least"] == pytest.approx(1.2, abs=1e-9)
+    assert found["greatest"] == pytest.approx(1.4, abs=1e-9)
+    backwards = window.gain([(5e-12, -5e-12), (0.0, 0.0), (-5e-12, 5e-12)])
+    assert backwards["gain"] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_gain_needs_three_distinct_finite_placements():
+    with pytest.raises(MeasureError, match="at least 3"):
+        window.gain([(0.0, 0.0), (5e-12, 5e-12)])
+    with pytest.raises(MeasureError, match="coincide"):
+        window.gain([(0.0, 0.0), (0.0, 1e-12), (5e-12, 5e-12)])
+    with pytest.raises(MeasureError, match="not a number"):
+        window.gain([(0.0, 0.0), (5e-12, np.nan), (-5e-12, -5e-12)])
+
+
+def test_ready_levels_at_the_start_of_ref():
+    # REF leaves its low rail 0.8 ps before its 2.100 ns mid-rail crossing, on its 2 ps ramp
+    found = window.ready(deck(), VDD, 2.125e-9)
+    assert found["start"] == pytest.approx(2.0992e-9, abs=0.05e-12)
+    assert found["levels"]["seld"] == pytest.approx(1.0, abs=1e-6)
+    assert found["levels"]["sely"] == pytest.approx(0.0, abs=1e-6)
+    assert found["levels"]["refb"] == pytest.approx(1.0, abs=1e-6)
+    assert found["worst_share"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ready_names_the_enable_furthest_from_its_rail():
+    # REF starts at 2.0392 ns, 0.2 ps into a 2 ps enable edge centred on 2.040 ns
+    late = window.ready(deck(ref=2.040e-9, seld_delay=10e-12), VDD, 2.125e-9)
+    assert late["worst"] == "seld"
+    assert late["worst_share"] == pytest.approx(0.9, abs=0.01)
+    slow = window.ready(deck(ref=2.040e-9, sely_delay=10e-12, seld_delay=2e-12), VDD, 2.125e-9)
+    assert slow["worst"] == "sely"
+    assert slow["worst_share"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_ready_fails_without_ref_or_its_nodes():
+    table = deck()
+    table["v(ref)"] = np.zeros(table["time"].shape)
+    with pytest.raises(MeasureError, match="does not leave its low rail"):
+        window.ready(table, VDD, 2.125e-9)
+    table = deck()
+    del table["v(xr.x1.refb)"]
+    with pytest.raises(MeasureError, match="no column"):
+        window.ready(table, VDD, 2.125e-9)

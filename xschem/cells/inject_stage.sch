@@ -41,13 +41,13 @@ C {lab_pin.sym} -20 200 0 0 {name=l22 lab=REFT}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=QPP}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=VDD}
 C {pfet.sym} 300 200 0 0 {name=MQEP model=pmos_lvt l=20n nfin=8}
-T {REF path, matches ring path, enable} 260 245 0 0 0.2 0.2 {}
+T {REF path, matches ring path, on one gate after SEL} 260 245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 170 0 1 {name=l25 lab=QPP}
-C {lab_pin.sym} 280 200 0 0 {name=l26 lab=SELDB}
+C {lab_pin.sym} 280 200 0 0 {name=l26 lab=SELY}
 C {lab_pin.sym} 320 230 0 1 {name=l27 lab=OUTP}
 C {lab_pin.sym} 320 200 0 1 {name=l28 lab=VDD}
 C {nfet.sym} 600 200 0 0 {name=MQFP model=nmos_lvt l=20n nfin=8}
-T {REF path, matches ring path, enable} 560 245 0 0 0.2 0.2 {}
+T {REF path, matches ring path, on two gates after SEL} 560 245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 170 0 1 {name=l29 lab=OUTP}
 C {lab_pin.sym} 580 200 0 0 {name=l30 lab=SELD}
 C {lab_pin.sym} 620 230 0 1 {name=l31 lab=QNP}
@@ -101,13 +101,13 @@ C {lab_pin.sym} -20 600 0 0 {name=l62 lab=REFB}
 C {lab_pin.sym} 20 630 0 1 {name=l63 lab=QPN}
 C {lab_pin.sym} 20 600 0 1 {name=l64 lab=VDD}
 C {pfet.sym} 300 600 0 0 {name=MQEN model=pmos_lvt l=20n nfin=8}
-T {REF path, matches ring path, enable} 260 645 0 0 0.2 0.2 {}
+T {REF path, matches ring path, on one gate after SEL} 260 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 1 {name=l65 lab=QPN}
-C {lab_pin.sym} 280 600 0 0 {name=l66 lab=SELDB}
+C {lab_pin.sym} 280 600 0 0 {name=l66 lab=SELY}
 C {lab_pin.sym} 320 630 0 1 {name=l67 lab=OUTN}
 C {lab_pin.sym} 320 600 0 1 {name=l68 lab=VDD}
 C {nfet.sym} 600 600 0 0 {name=MQFN model=nmos_lvt l=20n nfin=8}
-T {REF path, matches ring path, enable} 560 645 0 0 0.2 0.2 {}
+T {REF path, matches ring path, on two gates after SEL} 560 645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 1 {name=l69 lab=OUTN}
 C {lab_pin.sym} 580 600 0 0 {name=l70 lab=SELD}
 C {lab_pin.sym} 620 630 0 1 {name=l71 lab=QNN}
@@ -136,38 +136,26 @@ C {lab_pin.sym} 320 770 0 1 {name=l1005 lab=SELX}
 C {lab_pin.sym} 280 800 0 0 {name=l1006 lab=SEL}
 C {lab_pin.sym} 320 830 0 1 {name=l1007 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l1008 lab=VSS}
-C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=2}
-T {slow to open} 560 845 0 0 0.2 0.2 {}
+C {pfet.sym} 600 800 0 0 {name=MSDP model=pmos_lvt l=20n nfin=6}
+T {REF half NMOS on, fanout under 3} 560 845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l1009 lab=VDD}
 C {lab_pin.sym} 580 800 0 0 {name=l1010 lab=SELY}
 C {lab_pin.sym} 620 830 0 1 {name=l1011 lab=SELD}
 C {lab_pin.sym} 620 800 0 1 {name=l1012 lab=VDD}
 C {nfet.sym} 900 800 0 0 {name=MSDN model=nmos_lvt l=20n nfin=4}
-T {fast to close} 860 845 0 0 0.2 0.2 {}
+T {REF half off fast at the close} 860 845 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 770 0 1 {name=l1013 lab=SELD}
 C {lab_pin.sym} 880 800 0 0 {name=l1014 lab=SELY}
 C {lab_pin.sym} 920 830 0 1 {name=l1015 lab=VSS}
 C {lab_pin.sym} 920 800 0 1 {name=l1016 lab=VSS}
-C {pfet.sym} 1200 800 0 0 {name=MSELP model=pmos_lvt l=20n nfin=2}
-T {drives two REF enables} 1160 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 770 0 1 {name=l1017 lab=VDD}
-C {lab_pin.sym} 1180 800 0 0 {name=l1018 lab=SELD}
-C {lab_pin.sym} 1220 830 0 1 {name=l1019 lab=SELDB}
-C {lab_pin.sym} 1220 800 0 1 {name=l1020 lab=VDD}
-C {nfet.sym} 1500 800 0 0 {name=MSELN model=nmos_lvt l=20n nfin=2}
-T {drives two REF enables} 1460 845 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1520 770 0 1 {name=l1021 lab=SELDB}
-C {lab_pin.sym} 1480 800 0 0 {name=l1022 lab=SELD}
-C {lab_pin.sym} 1520 830 0 1 {name=l1023 lab=VSS}
-C {lab_pin.sym} 1520 800 0 1 {name=l1024 lab=VSS}
-C {pfet.sym} 900 1000 0 0 {name=MSYP model=pmos_lvt l=20n nfin=4}
-T {fast to close, drives two ring enables} 860 1045 0 0 0.2 0.2 {}
+C {pfet.sym} 900 1000 0 0 {name=MSYP model=pmos_lvt l=20n nfin=8}
+T {ring half back fast, four enables} 860 1045 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 970 0 1 {name=l1025 lab=VDD}
 C {lab_pin.sym} 880 1000 0 0 {name=l1026 lab=SEL}
 C {lab_pin.sym} 920 1030 0 1 {name=l1027 lab=SELY}
 C {lab_pin.sym} 920 1000 0 1 {name=l1028 lab=VDD}
-C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=1}
-T {slow, enables after the latch clears} 1160 1045 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1000 0 0 {name=MSYN model=nmos_lvt l=20n nfin=6}
+T {REF half ready before REF, four enables} 1160 1045 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 970 0 1 {name=l1029 lab=SELY}
 C {lab_pin.sym} 1180 1000 0 0 {name=l1030 lab=SEL}
 C {lab_pin.sym} 1220 1030 0 1 {name=l1031 lab=VSS}
@@ -175,9 +163,6 @@ C {lab_pin.sym} 1220 1000 0 1 {name=l1032 lab=VSS}
 C {cap.sym} 1500 1000 0 0 {name=CW33 value="\{cwire\}"}
 C {lab_pin.sym} 1500 970 0 1 {name=l1033 lab=SELY}
 C {lab_pin.sym} 1500 1030 0 1 {name=l1034 lab=VSS}
-C {cap.sym} 0 1000 0 0 {name=CW9 value="\{cwire\}"}
-C {lab_pin.sym} 0 970 0 1 {name=l1035 lab=SELDB}
-C {lab_pin.sym} 0 1030 0 1 {name=l1036 lab=VSS}
 C {cap.sym} 300 1000 0 0 {name=CW29 value="\{cwire\}"}
 C {lab_pin.sym} 300 970 0 1 {name=l1037 lab=SELX}
 C {lab_pin.sym} 300 1030 0 1 {name=l1038 lab=VSS}
@@ -197,13 +182,13 @@ C {lab_pin.sym} 280 3200 0 0 {name=l1046 lab=SELX}
 C {lab_pin.sym} 320 3230 0 1 {name=l1047 lab=REF}
 C {lab_pin.sym} 320 3200 0 1 {name=l1048 lab=VDD}
 C {pfet.sym} 600 3200 0 0 {name=MCPR model=pmos_lvt l=20n nfin=3}
-T {fast clear at the opening} 560 3245 0 0 0.2 0.2 {}
+T {complement inside SEL} 560 3245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 3170 0 1 {name=l1049 lab=VDD}
 C {lab_pin.sym} 580 3200 0 0 {name=l1050 lab=REF}
 C {lab_pin.sym} 620 3230 0 1 {name=l1051 lab=CPB}
 C {lab_pin.sym} 620 3200 0 1 {name=l1052 lab=VDD}
 C {pfet.sym} 900 3200 0 0 {name=MCPE model=pmos_lvt l=20n nfin=3}
-T {fast clear at the opening} 860 3245 0 0 0.2 0.2 {}
+T {complement inside SEL} 860 3245 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 3170 0 1 {name=l1053 lab=CPB}
 C {lab_pin.sym} 880 3200 0 0 {name=l1054 lab=SELX}
 C {lab_pin.sym} 920 3230 0 1 {name=l1055 lab=REFB}
@@ -547,6 +532,7 @@ C {ipin.sym} 120 -200 0 0 {name=p2 lab=INN}
 C {ipin.sym} 240 -200 0 0 {name=p3 lab=REF}
 C {ipin.sym} 360 -200 0 0 {name=p4 lab=SEL}
 C {ipin.sym} 480 -200 0 0 {name=p5 lab=HOLD}
+C {ipin.sym} 540 -200 0 0 {name=p18 lab=TC}
 C {opin.sym} 600 -200 0 0 {name=p6 lab=OUTP}
 C {opin.sym} 720 -200 0 0 {name=p7 lab=OUTN}
 C {opin.sym} 840 -200 0 0 {name=p8 lab=TAPP}
@@ -559,3 +545,48 @@ C {ipin.sym} 1560 -200 0 0 {name=p14 lab=B3}
 C {ipin.sym} 1680 -200 0 0 {name=p15 lab=B4}
 C {iopin.sym} 1800 -200 0 0 {name=p16 lab=VDD}
 C {iopin.sym} 1920 -200 0 0 {name=p17 lab=VSS}
+C {pfet.sym} 0 3800 0 0 {name=MTBP model=pmos_lvt l=20n nfin=1}
+T {static, light TC load} -40 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 3770 0 1 {name=l1200 lab=VDD}
+C {lab_pin.sym} -20 3800 0 0 {name=l1201 lab=TC}
+C {lab_pin.sym} 20 3830 0 1 {name=l1202 lab=TCB}
+C {lab_pin.sym} 20 3800 0 1 {name=l1203 lab=VDD}
+C {nfet.sym} 300 3800 0 0 {name=MTBN model=nmos_lvt l=20n nfin=1}
+T {static, light TC load} 260 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 3770 0 1 {name=l1204 lab=TCB}
+C {lab_pin.sym} 280 3800 0 0 {name=l1205 lab=TC}
+C {lab_pin.sym} 320 3830 0 1 {name=l1206 lab=VSS}
+C {lab_pin.sym} 320 3800 0 1 {name=l1207 lab=VSS}
+C {nfet.sym} 600 3800 0 0 {name=MCLT model=nmos_lvt l=20n nfin=2}
+T {clear from TC, beats the keeper} 560 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 3770 0 1 {name=l1208 lab=REFT}
+C {lab_pin.sym} 580 3800 0 0 {name=l1209 lab=TC}
+C {lab_pin.sym} 620 3830 0 1 {name=l1210 lab=CLT}
+C {lab_pin.sym} 620 3800 0 1 {name=l1211 lab=VSS}
+C {nfet.sym} 900 3800 0 0 {name=MCLS model=nmos_lvt l=20n nfin=2}
+T {clear off while SEL is high} 860 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 3770 0 1 {name=l1212 lab=CLT}
+C {lab_pin.sym} 880 3800 0 0 {name=l1213 lab=SELX}
+C {lab_pin.sym} 920 3830 0 1 {name=l1214 lab=VSS}
+C {lab_pin.sym} 920 3800 0 1 {name=l1215 lab=VSS}
+C {pfet.sym} 1200 3800 0 0 {name=MCLB model=pmos_lvt l=20n nfin=2}
+T {clear from TC, beats the keeper} 1160 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3770 0 1 {name=l1216 lab=CLB}
+C {lab_pin.sym} 1180 3800 0 0 {name=l1217 lab=TCB}
+C {lab_pin.sym} 1220 3830 0 1 {name=l1218 lab=REFB}
+C {lab_pin.sym} 1220 3800 0 1 {name=l1219 lab=VDD}
+C {pfet.sym} 1500 3800 0 0 {name=MCLE model=pmos_lvt l=20n nfin=2}
+T {clear off while SEL is high} 1460 3845 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 3770 0 1 {name=l1220 lab=VDD}
+C {lab_pin.sym} 1480 3800 0 0 {name=l1221 lab=SEL}
+C {lab_pin.sym} 1520 3830 0 1 {name=l1222 lab=CLB}
+C {lab_pin.sym} 1520 3800 0 1 {name=l1223 lab=VDD}
+C {cap.sym} 0 3900 0 0 {name=CW35 value="\{cwire\}"}
+C {lab_pin.sym} 0 3870 0 1 {name=l1224 lab=TCB}
+C {lab_pin.sym} 0 3930 0 1 {name=l1225 lab=VSS}
+C {cap.sym} 300 3900 0 0 {name=CW36 value="\{cwire\}"}
+C {lab_pin.sym} 300 3870 0 1 {name=l1226 lab=CLT}
+C {lab_pin.sym} 300 3930 0 1 {name=l1227 lab=VSS}
+C {cap.sym} 600 3900 0 0 {name=CW37 value="\{cwire\}"}
+C {lab_pin.sym} 600 3870 0 1 {name=l1228 lab=CLB}
+C {lab_pin.sym} 600 3930 0 1 {name=l1229 lab=VSS}
