@@ -37,11 +37,13 @@ PHASE_STEP = T_REF * 30 / 360       # the settling run's reference steps this mu
 CYCLES = 60                         # longest settling run, in reference cycles from the step
 FIRST_LOOK = 32                     # cycles before the settling run is first read for lock
 LOOK_EVERY = 1                      # cycles between later reads
-# Each transistor run ends once LOCK has risen after INJECTED injected cycles, or after MOST_INJECTED.
-# The short run at tt reversed at its ninth injected cycle, and ff_cold's pump pulse is about 0.6
-# of tt's, so a run may need up to twelve.
-INJECTED = 6
-MOST_INJECTED = 12
+# Each transistor run ends once LOCK has held HELD injected cycles after its last rise, or after
+# MOST_INJECTED. LOCK rises with the first reversal, at the earliest with the third injected
+# decision. The short run at tt reversed at its ninth injected cycle, and ff_cold's pump pulse is
+# about 0.6 of tt's, so LOCK is given up to twelve.
+HELD = 8
+INJECTED = 3 + HELD                 # first read for lock
+MOST_INJECTED = 12 + HELD
 OFF_BALANCE = 3e-12                 # either side of the balance, one transistor run each
 TRANSISTOR_POWER_CYCLES = 4
 HOLD_FALLS = 6                      # reference falls from reset to the ring's release (benches/biome_ctrl_bench.sv)
@@ -448,8 +450,8 @@ def settling(env, workdir, vdd, op, trim, parameters, pump, limit, name, cycles=
 # TRANSISTOR RUNS
 
 def transistor(env, workdir, vdd, op, trim, vctrl, pump, limit, name):
-    """Handed over at the first placed edge, in phase, and ended once LOCK has risen after INJECTED
-    injected cycles, or after MOST_INJECTED."""
+    """Handed over at the first placed edge, in phase, and ended once LOCK has held HELD injected
+    cycles after its last rise, or after MOST_INJECTED injected cycles."""
     reference = Reference(vdd)
     text = loop_deck(env, "biome-pulse transistor run, handed over off balance", "transistor", reference.text(),
                      op["band"], trim, vctrl, op["bias"], logic=TRACKING_VVP)
@@ -460,17 +462,19 @@ def transistor(env, workdir, vdd, op, trim, vctrl, pump, limit, name):
         step_time = first + delay
         cycles = INJECTED
         while True:
-            table = read(run, first + (cycles + 0.55) * T_REF)
-            if table["lock"][-1] > vdd / 2 or cycles == MOST_INJECTED:
+            quick = run.run_to(first + (cycles + 0.55) * T_REF, LOCK_COLUMNS)
+            if loop_measure.lock_held(quick, vdd, step_time, HELD) or cycles == MOST_INJECTED:
                 break
             cycles += 1
+        table = drawn(run.table())
         rises = crossings(table["time"], table["ref"], vdd / 2, "rise")
         injected = int(np.sum(loop_measure.high_at(table, "inj_en", rises[rises > step_time - T_REF / 2], vdd)))
         if injected != cycles:
             raise BenchError(f"{name}: {injected} injected reference cycles of the {cycles} after the first placed "
                              "edge, so the logic did not hand over there")
-        result = loop_measure.analyse_table(table, vdd, N_DIV, cycles, step_time, pump, TRANSISTOR_POWER_CYCLES)
-        print(f"note: {name}: ended after {cycles} injected cycles, LOCK "
+        result = loop_measure.analyse_table(table, vdd, N_DIV, cycles, step_time, pump, TRANSISTOR_POWER_CYCLES,
+                                            HELD)
+        print(f"note: {name}: ended after {cycles} injected cycles of at most {MOST_INJECTED}, LOCK "
               f"{'high' if table['lock'][-1] > vdd / 2 else 'still low'} at the end")
         return {"table": table, "result": result, "cycles": cycles, "step_time": step_time}
     finally:
@@ -490,7 +494,7 @@ def fits(workdir, vdd, op, found):
     for name in ("ring_model", "divider_model"):
         (workdir / name).mkdir(exist_ok=True)
     ring_params, ring_lines = ring_fit.fit_and_check(VCTRL_POINTS, op["tuning"], table, op["vctrl"], vdd,
-                                                     workdir / "ring_model")
+                                                     workdir / "ring_model", [s["ref"] for s in found["placed"]])
     divider_params, divider_lines = divider_fit.fit_and_check(table, vdd, workdir / "divider_model")
     for line in ring_lines + divider_lines:
         print(f"note: {line}")
@@ -534,9 +538,9 @@ def acquisition_fit(run, vdd, hand):
 
 # FIGURES
 
-def report_settling(settle):
+def report_settling(settle, figures=("lock_cycles", "injected_cycles", "hold_error_ps")):
     result = settle["result"]
-    for name in ("lock_cycles", "injected_cycles", "hold_error_ps"):
+    for name in figures:
         show(name, result[name], "settling run")
     if result["locked"]:
         print(f"note: settling run: LOCK rose for the last time at {result['lock_time'] * 1e9:.3f} ns")
@@ -562,9 +566,9 @@ def report_transistor(runs, pump, vdd, op, free_period):
     margins = []
     for name, run in runs.items():
         result = run["result"]
-        # Lock and the sign of the judged decisions belong to the pair, not to one run.
+        # The sign of the judged decisions belongs to the pair, not to one run.
         for flag in result["flags"]:
-            if flag != "no lock" and not flag.startswith("LOCK") and "no sign figure" not in flag:
+            if "no sign figure" not in flag:
                 print(f"note: {name}: {flag}")
         errors = ", ".join(f"{error:+.2f}" for _, error in result["errors"])
         print(f"note: {name}: injected-cycle errors {errors} ps; {result['span_errors']} injected spans not of "
@@ -574,7 +578,10 @@ def report_transistor(runs, pump, vdd, op, free_period):
               f"{'reversed' if result['reversed'] else 'never reversed'}")
         lock = crossings(run["table"]["time"], run["table"]["lock"], vdd / 2, "rise")
         if lock.size:
-            print(f"note: {name}: LOCK rose at {lock[0] * 1e9:.3f} ns with the first reversal")
+            print(f"note: {name}: LOCK rose at {', '.join(f'{t * 1e9:.3f}' for t in lock)} ns")
+        if result["locked"]:
+            print(f"note: {name}: LOCK rose for the last time in reference cycle {result['lock_cycles']} from the "
+                  f"first placed edge, with {result['injected_cycles']} injected cycles after it")
         for gain, step in result["steps"].items():
             print(f"note: {name}: a full pulse at {gain} gain steps C1 by {step * 1e3:.4f} mV "
                   f"({pump.current(gain) * 1e6:.2f} uA for {result['widths'][gain] * 1e12:.1f} ps into "
@@ -613,6 +620,22 @@ def report_transistor(runs, pump, vdd, op, free_period):
               f"at high gain and {pump.low * width / pump.c1 * per_volt * 1e12:.3f} ps at low gain")
 
 
+def report_hold(settle, runs):
+    """hold_error_ps, the worst of the settling run's and the transistor runs' own, each given in a note."""
+    results = {"settling run": settle["result"]} | {f"{name} transistor run": run["result"]
+                                                     for name, run in runs.items()}
+    for name, result in results.items():
+        if result["hold_error_ps"] is None:
+            print(f"note: hold: the {name} gives no hold error of its own ({result['hold_reason']})")
+        else:
+            print(f"note: hold: the {name}'s largest injected-cycle error over its {result['injected_cycles']} "
+                  f"injected cycles after LOCK is {result['hold_error_ps']:.3f} ps")
+    worst, source = loop_measure.worst_hold(results)
+    if worst is not None:
+        print(f"note: hold_error_ps is the {source}'s")
+    show("hold_error_ps", worst, "settling and transistor runs together")
+
+
 def show(name, value, run):
     if value is None:
         print(f"note: the {run} does not show {name}")
@@ -638,9 +661,14 @@ def period_error(found):
     low, high = found["codes"]
     print(f"note: the balance run's code {found['code']} ({low}/{high}, {errors[low]:+.2f} and {errors[high]:+.2f} ps) "
           "is where the open deck's decision changes sign, and is the reading's start, not the trim's result")
-    print(f"error_ps = {found['reading']['error'] * 1e12:.3f}")
+    code, error, wrong = trim_bench.direct_figure(found["reading"], found["lsb_ps"] * 1e-12)
+    print(f"note: the direct error is the figure, worse at code {code}")
+    print(f"error_ps = {error * 1e12:.3f}")
     print("note: nominal devices only; the mismatch seeds are not run, so period.seeds and period.sigma_mv "
           "are not printed")
+    if wrong:
+        raise MeasureError("the trim reading and the direct injected-cycle error disagree: " + "; ".join(wrong)
+                           + f", more than one trim step ({found['lsb_ps']:.3f} ps) the other way")
 
 
 def main():
@@ -693,7 +721,8 @@ def main():
     if args.mode == "period":
         period_error(found)
         return
-    for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(found["table"], vdd)):
+    steady = ring_fit.steady_part(found["table"], [s["ref"] for s in found["placed"]])
+    for line in ring_fit.feedthrough_lines(ring_fit.feedthrough(steady, vdd)):
         print(f"note: {line}")
     if args.mode == "fit":
         fits(workdir, vdd, op, found)
@@ -746,8 +775,9 @@ def main():
     save(workdir, settle, "settle")
     for name, run in runs.items():
         save(workdir, run, name)
-    report_settling(settle)
+    report_settling(settle, ("lock_cycles", "injected_cycles"))
     report_transistor(runs, pump, vdd, op, free)
+    report_hold(settle, runs)
     acquisition_fit(settle, vdd, hand_figures(kvco))
 
 

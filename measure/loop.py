@@ -9,7 +9,7 @@ from .edges import MeasureError, check_columns, crossings, read_table
 COLUMNS = ("time", "ref", "sel", "inj_en", "cp_mode", "p1", "stb", "pb", "early", "vc1", "vctrl", "ivdd", "lock",
            "g0", "g1")
 FIGURES = ("lock_cycles", "injected_cycles", "hold_error_ps", "count_errors", "sign_errors", "power_mw")
-SETTLED_CYCLES = 16                 # injected cycles needed past the lock cycle
+SETTLED_CYCLES = 16                 # injected cycles needed past the lock cycle, settling run
 JUDGED_ERROR_PS = 1.0
 LEAST_SHARE = 0.5                   # of a full pulse's step, the right way, for a right decision
 PULSE_TAIL = 30e-12                 # C1 read this long after PB falls, once the pump has turned off
@@ -233,7 +233,9 @@ def supply_power(table, rises, vdd, cycles=POWER_CYCLES):
 
 # FIGURES
 
-def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER_CYCLES):
+def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER_CYCLES, settled=SETTLED_CYCLES):
+    """Figures of one run. Lock needs settled injected cycles after LOCK's last rise, and the hold
+    error is the largest injected-cycle error over them."""
     check_table(table)
     time = table["time"]
     rises = crossings(time, table["ref"], vdd / 2, "rise")
@@ -260,7 +262,7 @@ def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER
     # lock and hold
     lock_time, lock, reason = find_lock(table, vdd, cycle_of)
     after = edge_cycles > lock if lock_time is not None else np.zeros(edges.size, bool)
-    if reason is None and np.sum(after) < SETTLED_CYCLES:
+    if reason is None and np.sum(after) < settled:
         reason = f"LOCK rises last in cycle {lock} with {np.sum(after)} injected cycles after it"
     locked = reason is None
     hold_error_ps = None
@@ -269,7 +271,8 @@ def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER
     elif np.all(np.isfinite(errors_ps[after])):
         hold_error_ps = float(np.max(np.abs(errors_ps[after])))
     else:
-        flags.append("an injected cycle after lock holds no free cycle to compare, so there is no hold error")
+        reason = "an injected cycle after lock holds no free cycle to compare"
+        flags.append(f"{reason}, so there is no hold error")
 
     # count errors
     span_errors = int(np.sum(spans != n_div))
@@ -303,6 +306,7 @@ def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER
         "lock_cycles": lock if locked else cycles + 1,
         "injected_cycles": int(np.sum(after)) if locked else 0,
         "hold_error_ps": hold_error_ps,
+        "hold_reason": reason,
         "count_errors": count_errors,
         "span_errors": span_errors,
         "sel_errors": sel_count,
@@ -325,16 +329,16 @@ def analyse_table(table, vdd, n_div, cycles, step_time, pump, power_cycles=POWER
     }
 
 
-def read_run(path, vdd, n_div, cycles, step_time, pump=None):
+def read_run(path, vdd, n_div, cycles, step_time, pump=None, settled=SETTLED_CYCLES):
     table = read_table(path, COLUMNS)
     try:
-        return table, analyse_table(table, vdd, n_div, cycles, step_time, pump)
+        return table, analyse_table(table, vdd, n_div, cycles, step_time, pump, settled=settled)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
 
-def analyse(path, vdd, n_div, cycles, step_time, pump):
-    return read_run(path, vdd, n_div, cycles, step_time, pump)[1]
+def analyse(path, vdd, n_div, cycles, step_time, pump, settled=SETTLED_CYCLES):
+    return read_run(path, vdd, n_div, cycles, step_time, pump, settled)[1]
 
 
 # RUNS TOGETHER
@@ -366,6 +370,22 @@ def combine(results):
     return figures, notes
 
 
+def worst_hold(results):
+    """The largest hold error of several runs, each result by its run's name, and that run's name.
+
+    A run with no hold error of its own leaves the figure out, (None, None), since the check
+    that it stands for cannot run.
+    """
+    holds = {name: result["hold_error_ps"] for name, result in results.items()}
+    for name, value in holds.items():
+        if value is not None and not (np.isfinite(value) and value >= 0):
+            raise MeasureError(f"{name} gives a hold error of {value}, not a size in ps")
+    if not holds or None in holds.values():
+        return None, None
+    name = max(holds, key=holds.get)
+    return holds[name], name
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -380,6 +400,8 @@ def main(argv=None):
     parser.add_argument("--pump-high", type=float, required=True, dest="high", help="tracking current at high gain (A)")
     parser.add_argument("--pump-low", type=float, required=True, dest="low", help="tracking current at low gain (A)")
     parser.add_argument("--c1", type=float, required=True, help="C1 at the corner (F)")
+    parser.add_argument("--after-lock", type=int, default=SETTLED_CYCLES, dest="settled",
+                        help="injected cycles that lock needs after LOCK's last rise")
     parser.add_argument("--figures", default=",".join(FIGURES), help="comma-separated figures to print")
     args = parser.parse_args(argv)
     names = args.figures.split(",")
@@ -389,7 +411,7 @@ def main(argv=None):
 
     try:
         result = analyse(args.file, args.vdd, args.n_div, args.cycles, args.step_time,
-                         Pump(args.high, args.low, args.c1))
+                         Pump(args.high, args.low, args.c1), args.settled)
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

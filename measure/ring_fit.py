@@ -27,7 +27,7 @@ INPUTS = {"p1": "n4", "n1": "p4"} | {f"{rail}{k}": f"{rail}{k - 1}" for k in (2,
 P1_FALL_LOOP = {("p1", "fall"), ("p2", "rise"), ("p3", "fall"), ("p4", "rise"),
                 ("n1", "fall"), ("n2", "rise"), ("n3", "fall"), ("n4", "rise")}
 
-COLUMNS = (("time", "v(ref)", "v(sel)", "v(ring_hold)") + tuple(f"v(xr.{rail})" for rail in RAILS)
+COLUMNS = (("time", "v(ref)", "v(sel)", "v(ring_hold)", "v(tc)") + tuple(f"v(xr.{rail})" for rail in RAILS)
            + tuple(f"v(t{rail})" for rail in RAILS))
 
 # SPANS
@@ -36,6 +36,14 @@ LEAST_SPANS = 2
 LEAST_CYCLES = 4
 SETTLE = 0.5e-9                  # HOLD's fall to the first free cycle measured
 QUIET_CYCLES = 4
+TC_REACH = 2.0                   # ring periods from TC's rise to the injected REF edge, at most
+
+# REF PLACED OFF THE STEADY PHASE
+PLACED_MATCH = 1e-12             # a placed REF edge against its time in the table
+PLACED_CUT = 1e-9                # the steady part of a run ends this long before the first placed REF edge
+LEAST_PLACEMENT = 2e-12          # placed cycles on either side of the steady phase by at least this
+LEAST_STEADY = 2                 # steady injected edges before the first placed one, from the third
+RESTORE = 2                      # steady injections after each placed one in the model's runs
 
 # REF WITH SEL LOW (ring periods)
 PROBE_BEFORE = 4.5               # free run measured before a REF pulse's rise
@@ -47,6 +55,13 @@ LEAST_STEP_EDGES = 3             # ring edges on either side of a shift
 # TOLERANCES
 DELAY_TOLERANCE = 0.3e-12
 PERIOD_TOLERANCE = 5e-4
+# A gain 0.05 off hands a 5 ps injected-cycle error back 0.25 ps off the transistors' hand-back.
+GAIN_TOLERANCE = 0.05            # stage 1's gain, the model's against the transistors'
+GAIN_SPAN = 5e-12                # placement over which a gain miss is weighed in the calibration
+# The model's REF half only slows a REF that comes early, so its gain reaches 1 at most. The
+# calibration aims a transistor gain above that at 1, and the check weighs the rest.
+GAIN_REACH = 1.0
+INJECTED_EDGES = (("stage1", "crossing"), ("p1", "p1 fall"), ("n1", "n1 rise"))
 PHASE_TOLERANCE = 2e-12          # a REF pulse of the check run against the transistors' own, REF rise to p1 fall
 KVCO_TOLERANCE = 0.03
 HOLD_LOW, HOLD_HIGH = 0.2, 0.8   # shares of vdd, as in the ring bench
@@ -67,15 +82,19 @@ REF_LAG_SHARE = 0.15                         # of the ring-path delay, added to 
 SKEW_SHARE = 0.2                             # stage-4 skew lost per second of slew added on the p1-fall loop
 SPEED_SLOPE = -5e-12                         # first cycle after an injected edge, per unit of inject speed
 KICK_SLOPE = 45e-12                          # ring shift over a REF pulse, per unit of REF kick
+MUX_SHARE = 0.5                              # of REF's time after SEL opens: the REF half's ramp to full
+MUX_SLOPE = -0.05                            # injected edge's move beyond REF's over GAIN_SPAN, per second of mux lag
 
 # MODEL RUNS (s)
 # The settling run steps at up to 2 ps, and far finer on the transistors' edges, which come
 # with the ring's. The model runs at 1 ps, where its period lies within 0.02% of both.
 STEP_LIMIT = 1e-12
 RELEASE = 0.1e-9
-# The model's runs hold one span after the first injection, as long as the transistors',
-# and then the balance run's REF pulses with SEL low.
-CALIBRATION = {"first": 0.6e-9, "injections": 3}
+# The model's runs hold spans as long as the transistors' from the first injection, then the
+# placed cycles, each with RESTORE steady ones after it, and then the balance run's REF pulses
+# with SEL low. The first injection meets the ring at any phase and may miss it, so there are
+# five steady injections.
+CALIBRATION = {"first": 0.6e-9, "injections": 5}
 FREE_RUN = 2.5e-9                # the first guess alone, REF low
 CHECK_FIRST = 2.0e-9
 KVCO_GAP = 0.3e-9                # last injection to the first VCTRL step
@@ -106,6 +125,15 @@ def transitions(time, value, vdd, direction):
     index = np.searchsorted(second, first)
     kept = index < second.size
     return first[kept], second[index[kept]] - first[kept]
+
+
+def edge_duration(time, value, vdd, direction, middles):
+    """Median 20 to 80% duration of the edges of value in one direction that cross mid-rail at middles."""
+    starts, durations = transitions(time, value, vdd, direction)
+    index = np.searchsorted(starts, middles) - 1
+    if np.any(index < 0):
+        raise MeasureError(f"no whole {direction} edge at {middles[index < 0][0] * 1e9:.4f} ns")
+    return float(np.median(durations[index]))
 
 
 def preceding(inputs, outputs, limit, what):
@@ -222,6 +250,7 @@ def probes(table, vdd):
     rises = crossings(time, table["v(ref)"], level, "rise")
     falls = crossings(time, table["v(ref)"], level, "fall")
     opens = crossings(time, table["v(sel)"], level, "rise")
+    counts = crossings(time, table["v(tc)"], level, "rise")
     ring = crossings(time, rail(table, "p1"), level, "fall")
     start = release(table, vdd) + SETTLE
     free = ring[ring > start]
@@ -244,12 +273,25 @@ def probes(table, vdd):
         earliest = [rise - PROBE_BEFORE * period, start, *(falls[falls < rise][-1:] + PROBE_SETTLE * period)]
         latest = [fall + (PROBE_SETTLE + PROBE_AFTER) * period, time[-1], *rises[rises > fall][:1],
                   *opens[opens > fall][:1]]
-        before, after = (max(earliest), rise), (fall + PROBE_SETTLE * period, min(latest))
-        shift, foretold = edge_step(ring, before, after, where)
+
+        # TC's rise clears stage 1's REF latch and reloads the divider, so the free runs either side
+        # stop short of one, and a pulse that spans one, or is left too short a free run by one,
+        # is left out.
+        if np.any((counts > rise) & (counts < fall + PROBE_SETTLE * period)):
+            continue
+        bounded = ([*earliest, *counts[counts < rise][-1:]], [*latest, *counts[counts > fall][:1]])
+        before, after = (max(bounded[0]), rise), (fall + PROBE_SETTLE * period, min(bounded[1]))
+        try:
+            shift, foretold = edge_step(ring, before, after, where)
+        except MeasureError:
+            if max(bounded[0]) == max(earliest) and min(bounded[1]) == min(latest):
+                raise
+            continue
         found.append({"rise": float(rise), "phase": foretold - float(rise), "width": fall - float(rise),
                       "shift": shift})
     if not found:
-        raise MeasureError("no REF pulse rises with SEL low, so the feedthrough into stage 1 is not measured")
+        raise MeasureError("no REF pulse rises with SEL low clear of TC's rise, so the feedthrough into stage 1 "
+                           "is not measured")
     return found
 
 
@@ -400,6 +442,15 @@ def figures(table, vdd, least_spans=LEAST_SPANS):
     if np.any(opened < 0) or np.any(closed >= sel_falls.size):
         raise MeasureError("SEL does not open before and close after every injected reference edge")
     ref_starts, ref_durations = transitions(time, table["v(ref)"], vdd, "rise")
+
+    # TC, the REF latch's clear
+    tc_rises = crossings(time, table["v(tc)"], level, "rise")
+    tc_falls = crossings(time, table["v(tc)"], level, "fall")
+    tc_leads = preceding(tc_rises, sources, TC_REACH * period, "TC rise before an injected reference edge")
+    counted = sources - tc_leads
+    ends = np.searchsorted(tc_falls, counted)
+    if np.any(ends >= tc_falls.size):
+        raise MeasureError("TC does not fall after its rise before the last injected reference edge")
     return {
         "vdd": vdd,
         "period": period,
@@ -416,7 +467,92 @@ def figures(table, vdd, least_spans=LEAST_SPANS):
         "sel_hold": float(np.median(sel_falls[closed] - sources)),
         "ref_edge": float(np.median(ref_durations[np.searchsorted(ref_starts, sources) - 1])),
         "sel_edge": {edge: float(np.median(transitions(time, table["v(sel)"], vdd, edge)[1])) for edge in EDGES},
+        "tc_lead": float(np.median(tc_leads)),
+        "tc_width": float(np.median(tc_falls[ends] - counted)),
+        "tc_edge": {edge: edge_duration(time, table["v(tc)"], vdd, edge, middles)
+                    for edge, middles in (("rise", counted), ("fall", tc_falls[ends]))},
     }
+
+
+# REF PLACED OFF THE STEADY PHASE
+
+def before(table, time):
+    """The table's rows up to time."""
+    kept = table["time"] < time
+    return {name: column[kept] for name, column in table.items()}
+
+
+def steady_part(table, placed):
+    """The table up to PLACED_CUT before the first placed REF edge."""
+    if not len(placed):
+        raise MeasureError("no placed REF edges, so the steady part of the run is not known")
+    return before(table, min(placed) - PLACED_CUT)
+
+
+def gain(placements, delays):
+    """The injected edge's move over REF's, from the line through delay against placement."""
+    return 1.0 + float(np.polyfit(placements, delays, 1)[0])
+
+
+def placements(table, vdd, placed):
+    """Stage 1's injected delays against REF's placement, and the gain of each edge: REF to stage 1's
+    own crossing (p1 falling through n1, the edge that the ring carries on), to the p1 fall and to
+    the n1 rise.
+
+    A placement is REF's rise less the injected edge before it, since the ring and its select window
+    run free from that edge, and counts from the mean of the steady injected edges before the first
+    placed one (from the third, once the first injection has settled). placed holds the placed REF
+    edges' times. The gain is taken from the line through the steady mean and every placed cycle.
+    """
+    check_table(table)
+    time = table["time"]
+    level = vdd / 2
+    falls, injected = injected_edges(table, vdd)
+    if falls.size < 2:
+        raise MeasureError("p1 falls fewer than twice")
+    period = float(np.median(np.diff(falls)))
+    references = crossings(time, table["v(ref)"], level, "rise")
+    index = np.searchsorted(references, injected) - 1
+    if np.any(index < 0):
+        raise MeasureError("an injected p1 fall has no REF rise before it")
+    sources = references[index]
+
+    if len(placed) < 2:
+        raise MeasureError(f"{len(placed)} placed REF edges, fewer than the 2 that a gain needs")
+    chosen = []
+    for edge in placed:
+        found = np.nonzero(np.abs(sources - edge) <= PLACED_MATCH)[0]
+        if found.size != 1 or found[0] < 1:
+            raise MeasureError(f"the REF edge placed at {edge * 1e9:.4f} ns injected no edge of its own after "
+                               "another injected edge")
+        chosen.append(int(found[0]))
+    steady = np.arange(2, min(chosen))
+    if steady.size < LEAST_STEADY:
+        raise MeasureError(f"{steady.size} steady injected edges before the first placed one, fewer than "
+                           f"{LEAST_STEADY}")
+    used = np.r_[steady, chosen]
+
+    trains = {"stage1": crossings(time, rail(table, "p1") - rail(table, "n1"), 0.0, "fall"), "p1": injected[used],
+              "n1": crossings(time, rail(table, "n1"), level, "rise")}
+    delays = {}
+    for name, train in trains.items():
+        following = np.searchsorted(train, sources[used])
+        if np.any(following >= train.size):
+            raise MeasureError(f"no injected {name} edge after the last injected reference edge")
+        delays[name] = preceding(references, train[following], period / 2, f"injected {name} edge")
+
+    lags = sources[1:] - injected[:-1]
+    origin = float(np.mean(lags[steady - 1]))
+    shifts = np.array([lags[k - 1] - origin for k in chosen])
+    if not (shifts.min() <= -LEAST_PLACEMENT and shifts.max() >= LEAST_PLACEMENT):
+        raise MeasureError("the placed REF edges lie at " + ", ".join(f"{shift * 1e12:+.2f}" for shift in shifts)
+                           + f" ps from the steady phase, not at least {LEAST_PLACEMENT * 1e12:.0f} ps on either side")
+    found = {"placements": shifts, "spread": float(np.ptp(lags[steady - 1]))}
+    for name, values in delays.items():
+        steady_delay = float(np.mean(values[:steady.size]))
+        found[name] = {"steady": steady_delay, "placed": values[steady.size:],
+                       "gain": gain(np.r_[0.0, shifts], np.r_[steady_delay, values[steady.size:]])}
+    return found
 
 
 # TUNING TABLE
@@ -477,6 +613,7 @@ def first_guess(target, table):
         params[f"ref_{side}_lag"] = max(target[figure] - (1 - REF_LAG_SHARE) * target["stage"][edge], LEAST_LAG)
     params["inject_speed"] = 1.0
     params["ref_kick"] = float(np.clip(probe_shift(target) / KICK_SLOPE, *REF_KICKS))
+    params["mux_lag"] = MUX_SHARE * target["sel_lead"]
     return params
 
 
@@ -491,19 +628,22 @@ def rail_vector(values):
 
 
 # Rails and stage 1's REF path move together. The speed and the kick are scaled to seconds of
-# the figure that each mainly moves, so that every step of the joint fit is in like units.
-JOINT = [f"{name}_{edge}" for name in RAILS for edge in EDGES] + ["ref_p_lag", "ref_n_lag", "inject_speed", "ref_kick"]
-SCALES = np.r_[np.ones(2 * len(RAILS) + 2), abs(SPEED_SLOPE), KICK_SLOPE]
+# the figure that each mainly moves, and the gain to the injected edge's move beyond REF's over
+# GAIN_SPAN, so that every step of the joint fit is in like units.
+JOINT = ([f"{name}_{edge}" for name in RAILS for edge in EDGES]
+         + ["ref_p_lag", "ref_n_lag", "inject_speed", "ref_kick", "mux_lag"])
+SCALES = np.r_[np.ones(2 * len(RAILS) + 2), abs(SPEED_SLOPE), KICK_SLOPE, 1.0]
 BOUNDS = {"ref_p_lag": (LEAST_LAG, np.inf), "ref_n_lag": (LEAST_LAG, np.inf), "inject_speed": INJECT_SPEEDS,
-          "ref_kick": REF_KICKS}
+          "ref_kick": REF_KICKS, "mux_lag": (LEAST_LAG, np.inf)}
 
 
 def joint_figures(figures):
     """Stage delays, stage-4 skew, injected delays less the same rail's ring path, first cycle after an
-    injected edge against the rest, and the mean shift over the REF pulses with SEL low."""
+    injected edge against the rest, the mean shift over the REF pulses with SEL low, and stage 1's gain."""
     stage = figures["stage"]
     return np.r_[rail_vector(stage), figures["skew"], figures["injected_p1"] - stage["p1", "fall"],
-                 figures["injected_n1"] - stage["n1", "rise"], figures["recovery"], probe_shift(figures)]
+                 figures["injected_n1"] - stage["n1", "rise"], figures["recovery"], probe_shift(figures),
+                 (min(figures["placements"]["stage1"]["gain"], GAIN_REACH) - 1) * GAIN_SPAN]
 
 
 def joint_jacobian(params, target):
@@ -513,20 +653,23 @@ def joint_jacobian(params, target):
     other, by SKEW_SHARE of the slew. An injected delay follows its lag one for one and the slew
     share of the injected edge inversely with the speed. The first cycle after an injected edge
     gives back half the skew that the injected edges leave beyond the free one, and gains with the
-    speed. The REF kick moves the REF pulses' shift and, by about as much, the injected delays.
+    speed. The REF kick moves the REF pulses' shift and, by about as much, the injected delays. A
+    longer mux lag leaves the REF half less ready as REF arrives, which lowers the gain.
     """
     count = 2 * len(RAILS)
-    jacobian = np.zeros((count + 5, count + 4))
+    jacobian = np.zeros((count + 6, count + 5))
     jacobian[:count, :count] = np.eye(count)
     jacobian[count, :count] = [-SKEW_SHARE if (name, edge) in P1_FALL_LOOP else SKEW_SHARE
                                for name in RAILS for edge in EDGES]
     for k, (side, figure) in enumerate((("p", "injected_p1"), ("n", "injected_n1"))):
         row = count + 1 + k
         jacobian[row, count + k] = 1.0
-        jacobian[row, count + 2] = -(target[figure] - params[f"ref_{side}_lag"]) / params["inject_speed"] / SCALES[-2]
+        slew = target[figure] - params[f"ref_{side}_lag"]
+        jacobian[row, count + 2] = -slew / params["inject_speed"] / SCALES[count + 2]
         jacobian[row, count + 3] = 1.0
     jacobian[count + 3, count:count + 3] = (-0.5, 0.5, np.sign(SPEED_SLOPE))
     jacobian[count + 4, count + 3] = 1.0
+    jacobian[count + 5, count + 4] = MUX_SLOPE
     return jacobian
 
 
@@ -600,9 +743,13 @@ def pulse(middle, duration, low, high):
 
 
 def stimulus(target, vdd, vctrl, plan, points=(), probes=()):
-    """REF, SEL and VCTRL for plan's injections, then REF pulses like probes with SEL low, then a dwell
-    at each VCTRL of points. The REF period is n_div times plan's period, the transistors' free
+    """REF, SEL, TC and VCTRL for plan's injections, then REF pulses like probes with SEL low, then a
+    dwell at each VCTRL of points. The REF period is n_div times plan's period, the transistors' free
     period unless plan names another.
+
+    After the steady injections, REF is placed at each of plan's placements from its steady phase,
+    while SEL and TC keep theirs, as the ring times them. RESTORE steady injections follow each, so
+    that the next placement meets the ring at its steady phase again.
 
     Each pulse rises as long before a p1 fall as its probe did. The falls are foreseen from the last
     injected edge with the transistors' figures: the steady cycles of a span hold REF's fall in the
@@ -611,13 +758,22 @@ def stimulus(target, vdd, vctrl, plan, points=(), probes=()):
     """
     period = plan.get("period", target["period"])
     span = plan["n_div"] * period
-    reference, select = [(0.0, 0.0)], [(0.0, 0.0)]
-    for k in range(plan["injections"]):
+    shifts = [None] * plan["injections"]
+    for placement in plan.get("placements", ()):
+        shifts += [placement] + [None] * RESTORE
+    reference, select, count, placed = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], []
+    for k, shift in enumerate(shifts):
         edge = plan["first"] + k * span
-        reference += pulse(edge, target["ref_edge"], 0.0, vdd) + pulse(edge + span / 2, target["ref_edge"], vdd, 0.0)
+        rise = edge + (shift or 0.0)
+        if shift is not None:
+            placed.append(rise)
+        reference += pulse(rise, target["ref_edge"], 0.0, vdd) + pulse(rise + span / 2, target["ref_edge"], vdd, 0.0)
         select += (pulse(edge - target["sel_lead"], target["sel_edge"]["rise"], 0.0, vdd)
                    + pulse(edge + target["sel_hold"], target["sel_edge"]["fall"], vdd, 0.0))
-    last = plan["first"] + (plan["injections"] - 1) * span
+        clear = edge - target["tc_lead"]
+        count += (pulse(clear, target["tc_edge"]["rise"], 0.0, vdd)
+                  + pulse(clear + target["tc_width"], target["tc_edge"]["fall"], vdd, 0.0))
+    last = plan["first"] + (len(shifts) - 1) * span
     stop = last + KVCO_GAP
 
     # REF WITH SEL LOW
@@ -637,7 +793,8 @@ def stimulus(target, vdd, vctrl, plan, points=(), probes=()):
         control += [(stop, control[-1][1]), (stop + 20e-12, level)]
         steps.append(stop)
         stop += KVCO_DWELL
-    return {"ref": reference, "sel": select, "vctrl": control, "steps": steps + [stop], "stop": stop}
+    return {"ref": reference, "sel": select, "tc": count, "vctrl": control, "steps": steps + [stop], "stop": stop,
+            "placed": placed}
 
 
 def deck(params, vdd, sources):
@@ -650,12 +807,13 @@ def deck(params, vdd, sources):
 * SUPPLY AND CONTROLS
 Vdd vdd 0 {vdd:.9g}
 Vhold ring_hold 0 {hold}
+Vtc tc 0 {spicebench.pwl(sources['tc'])}
 Vref ref 0 {spicebench.pwl(sources['ref'])}
 Vsel sel 0 {spicebench.pwl(sources['sel'])}
 Vctrl vctrl 0 {spicebench.pwl(sources['vctrl'])}
 
 * RING, BANDS OPEN, TAPS LOADED AS IN THE RING BENCH
-xr ref sel ring_hold vctrl 0 0 0 0 0 {taps} vdd 0 ring_model
+xr ref sel ring_hold tc vctrl 0 0 0 0 0 {taps} vdd 0 ring_model
 {loads}
 
 .options method=trap abstol=1e-10
@@ -673,8 +831,8 @@ quit
 
 def free_run(params, vdd, vctrl, workdir, name):
     """The model alone with REF and SEL low throughout."""
-    sources = {"ref": [(0.0, 0.0)], "sel": [(0.0, 0.0)], "vctrl": [(0.0, vctrl)], "steps": [FREE_RUN],
-               "stop": FREE_RUN}
+    sources = {"ref": [(0.0, 0.0)], "sel": [(0.0, 0.0)], "tc": [(0.0, 0.0)], "vctrl": [(0.0, vctrl)],
+               "steps": [FREE_RUN], "stop": FREE_RUN}
     Path(workdir).mkdir(parents=True, exist_ok=True)
     return spicebench.simulate(name, deck(params, vdd, sources), FREE_RUN, Path(workdir), COLUMNS[1:])
 
@@ -730,6 +888,35 @@ def feedthrough_rows(target, found, fall):
     return rows, astray
 
 
+def gain_rows(target, model):
+    """The row for stage 1's gain, its crossing's move against REF's, the model's from its own run at the
+    transistors' placements."""
+    transistors, found = target["placements"]["stage1"]["gain"], model["placements"]["stage1"]["gain"]
+    return [("stage 1 gain, injected crossing against REF", transistors, found, found - transistors, GAIN_TOLERANCE,
+             "share")]
+
+
+def placement_lines(target, model):
+    """The injected delays at the steady phase and at each placement, transistors against model, and the
+    gain of each rail's edge."""
+    lines = []
+    for name, label in INJECTED_EDGES:
+        points = [f"steady {target['placements'][name]['steady'] * 1e12:.2f} / "
+                  f"{model['placements'][name]['steady'] * 1e12:.2f}"]
+        shifts = zip(target["placements"]["placements"], model["placements"]["placements"],
+                     target["placements"][name]["placed"], model["placements"][name]["placed"])
+        for shift, other, transistors, found in shifts:
+            points.append(f"{shift * 1e12:+.2f} ({other * 1e12:+.2f}) {transistors * 1e12:.2f} / {found * 1e12:.2f}")
+        lines.append(f"REF to the injected {label} against REF's placement from the steady phase, "
+                     "transistors / model (ps): "
+                     + ", ".join(points) + " (the model's placement in brackets, reported only)")
+    for name, label in INJECTED_EDGES[1:]:
+        lines.append(f"stage 1 gain, injected {label} alone against REF: transistors "
+                     f"{target['placements'][name]['gain']:.3f}, model {model['placements'][name]['gain']:.3f} "
+                     "(reported only)")
+    return lines
+
+
 def misses(rows):
     return [row for row in rows if not abs(row[3]) <= row[4]]
 
@@ -739,6 +926,9 @@ def format_row(row):
     if unit == "gain":
         return (f"{label}: transistors {transistors / 1e9:.3f} GHz/V, model {model / 1e9:.3f} GHz/V, "
                 f"{miss * 100:+.2f}% (within {tolerance * 100:.0f}%)")
+    if unit == "share":
+        return (f"{label}: transistors {transistors:.3f}, model {model:.3f}, {miss:+.3f} "
+                f"(within {tolerance:.2f})")
     if unit == "ratio":
         return (f"{label}: transistors {transistors * 1e12:.3f} ps, model {model * 1e12:.3f} ps, "
                 f"{miss * 100:+.4f}% (within {tolerance * 100:.2f}%)")
@@ -748,14 +938,20 @@ def format_row(row):
 
 # FIT AND CHECK
 
-def fit(op_voltages, op_frequencies, balance_table, vctrl, vdd):
-    """First-guess model parameters, the transistor figures and the scaled tuning table."""
-    target = figures(balance_table, vdd)
+def fit(op_voltages, op_frequencies, balance_table, vctrl, vdd, placed):
+    """First-guess model parameters, the transistor figures and the scaled tuning table.
+
+    placed holds the times of the balance run's placed REF edges, whose cycles give stage 1's
+    gain and stay out of every other figure.
+    """
+    steady = steady_part(balance_table, placed)
+    target = figures(steady, vdd)
     target["quiet_period"] = quiet_period(balance_table, vdd)
     target["held"] = held_levels(balance_table, vdd)
     target["probes"] = probes(balance_table, vdd)
-    target["reference_fall"] = reference_fall(balance_table, vdd)
-    target["injected_edges"] = injected_durations(balance_table, vdd)
+    target["reference_fall"] = reference_fall(steady, vdd)
+    target["injected_edges"] = injected_durations(steady, vdd)
+    target["placements"] = placements(balance_table, vdd, placed)
     table = tuning(op_voltages, op_frequencies, vctrl, target["period"])
     return first_guess(target, table), target, table
 
@@ -765,8 +961,8 @@ def calibrate(params, target, vdd, vctrl, workdir):
 
     A span of the transistors' length meets a ring a percent off at another phase, so a free run of
     the first guess scales every rail's slew to the transistors' period first, and each run's REF
-    period follows the model's own free period in the run before. The speed is set last, from the
-    last run's period.
+    period follows the model's own free period in the run before. The parameters of the run that
+    missed least are kept, and the speed is set last, from that run's period.
     """
     quiet = quiet_period(free_run(params, vdd, vctrl, workdir, "ring_model_fit_0"), vdd)
     scale = target["period"] / quiet
@@ -774,34 +970,51 @@ def calibrate(params, target, vdd, vctrl, workdir):
     lines = [f"ring fit: free run of the first guess {(quiet / target['period'] - 1) * 100:+.3f}% off the period, "
              "rail slews scaled to it"]
     calibration = Calibration(params, target)
-    plan = dict(CALIBRATION, n_div=target["cycles"], period=target["period"])
+    plan = dict(CALIBRATION, n_div=target["cycles"], period=target["period"],
+                placements=target["placements"]["placements"])
+    best = None
     for attempt in range(1, FIT_RUNS + 1):
         params = calibration.params
-        table, _ = run(params, target, vdd, vctrl, workdir, f"ring_model_fit_{attempt}", plan,
-                       probes=target["probes"])
-        model = figures(table, vdd, 1)
-        model["probes"] = probes(table, vdd)
+        table, sources = run(params, target, vdd, vctrl, workdir, f"ring_model_fit_{attempt}", plan,
+                             probes=target["probes"])
+        model = model_figures(table, vdd, sources)
         worst = calibration.correct(model)
         period = plan["period"] = model["period"]
         lines.append(f"ring fit: calibration run {attempt} missed a delay by up to {worst * 1e12:.3f} ps and the "
                      f"period by {(period / target['period'] - 1) * 100:+.4f}%")
+        if best is None or worst < best[0]:
+            best = (worst, attempt, params, period)
         if worst < FIT_CONVERGED:
             break
+    worst, attempt, params, period = best
+    lines.append(f"ring fit: the parameters of calibration run {attempt} are kept")
     return dict(params, fref=params["fref"] * target["period"] / period), lines
+
+
+def model_figures(table, vdd, sources):
+    """A model run's figures, from its steady part, its REF pulses with SEL low and its placed cycles."""
+    steady = steady_part(table, sources["placed"])
+    model = figures(steady, vdd, 1)
+    model["probes"] = probes(table, vdd)
+    model["reference_fall"] = reference_fall(steady, vdd, 1)
+    model["placements"] = placements(table, vdd, sources["placed"])
+    return model
 
 
 def check(params, target, table, vctrl, vdd, workdir):
     """Report lines of a run of the model alone, measured as the transistors were, and the rows that miss."""
-    plan = {"first": CHECK_FIRST, "n_div": target["cycles"], "injections": 3}
+    plan = {"first": CHECK_FIRST, "n_div": target["cycles"], "injections": CALIBRATION["injections"],
+            "placements": target["placements"]["placements"]}
     found, sources = run(params, target, vdd, vctrl, workdir, "ring_model_check", plan, table["points"],
                          target["probes"])
-    model = figures(found, vdd, 1)
+    model = model_figures(found, vdd, sources)
     rails = [rail(found, name) for name in RAILS]
     low, high = band_frequencies(found["time"], rails, vdd / 2, sources["steps"], KVCO_SETTLE)
     rows = compare(target, model, table, (high - low) / (table["points"][1] - table["points"][0]))
-    feedthrough, astray = feedthrough_rows(target, probes(found, vdd), reference_fall(found, vdd, 1))
-    rows += feedthrough
+    feedthrough, astray = feedthrough_rows(target, model["probes"], model["reference_fall"])
+    rows += feedthrough + gain_rows(target, model)
     lines = [f"ring check: {format_row(row)}" for row in rows]
+    lines += [f"ring check: {line}" for line in placement_lines(target, model)]
     failed = [format_row(row) for row in misses(rows)] + astray
 
     p1, n1 = held_levels(found, vdd)
@@ -821,16 +1034,16 @@ def check(params, target, table, vctrl, vdd, workdir):
     edges = [", ".join(f"{name} {value * 1e12:.2f}" for name, value in durations.items())
              for durations in (target["injected_edges"], injected_durations(found, vdd))]
     lines.append(f"ring check: injected p1 fall and n1 rise 20 to 80%, transistors {edges[0]} ps, model {edges[1]} ps, "
-                 f"the model's stage 1 slewing {params['inject_speed']:.3f} times its ring rate while SEL is high "
+                 f"the model's stage 1 slewing {params['inject_speed']:.3f} times its ring rate with the REF half on "
                  "(reported only)")
     return lines, failed
 
 
-def fit_and_check(op_voltages, op_frequencies, balance_table, vctrl, vdd, workdir):
+def fit_and_check(op_voltages, op_frequencies, balance_table, vctrl, vdd, workdir, placed):
     """Model parameters fitted to the balance run and corrected by short runs of the model, and the
     report of a check run of the model alone. Raises MeasureError when a figure misses its tolerance."""
     workdir = Path(workdir)
-    params, target, table = fit(op_voltages, op_frequencies, balance_table, vctrl, vdd)
+    params, target, table = fit(op_voltages, op_frequencies, balance_table, vctrl, vdd, placed)
     lines = [f"ring fit: tuning table scaled by {table['scale']:.5f}, so that the free period at VCTRL "
              f"{vctrl:.4f} V is the balance run's {target['period'] * 1e12:.3f} ps"]
     params, calibration_lines = calibrate(params, target, vdd, vctrl, workdir)
@@ -851,11 +1064,14 @@ def main():
                         help="VCTRL of the tuning points (V)")
     parser.add_argument("--frequencies", type=float, nargs=TABLE_POINTS, required=True, metavar="HZ",
                         help="ring frequency at each tuning point (Hz)")
+    parser.add_argument("--placed", type=float, nargs="+", required=True, metavar="S",
+                        help="times of the placed REF edges at v(ref) (s)")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--workdir", type=Path, required=True)
     args = parser.parse_args()
     table = read_table(args.balance, COLUMNS)
-    params, lines = fit_and_check(args.points, args.frequencies, table, args.vctrl, args.vdd, args.workdir)
+    params, lines = fit_and_check(args.points, args.frequencies, table, args.vctrl, args.vdd, args.workdir,
+                                  args.placed)
     print("\n".join(lines))
     print(param_text(params), end="")
 

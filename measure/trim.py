@@ -8,6 +8,8 @@ from .edges import MeasureError
 
 CODES = 64
 LIMIT = 8                # codes read at most before the reading must have reversed
+SPANS = 4                # injected spans at least behind each direct error
+MATCH = 0.05e-12         # an injected edge and its stage-1 fall agree this closely
 DECISIONS = {"early": True, "late": False}
 HEADER = ("code", "decision", "error_ps")
 
@@ -38,16 +40,14 @@ def delay_at(delays, code):
     return float(np.interp(code, codes, [delays[c] for c in codes]))
 
 
-def held_rise(first, second, second_skew, flip):
-    """Source rise of the reading edge R2 that the loop would place after R1.
+def held_rise(first, second):
+    """Source rise of the reading edge R2, one reference period after R1.
 
-    first and second are the source rises of R0 and R1. R1 should have met its own edge at the
-    sampler's flip point, and an R1 that came late by a skew error also lengthened the loop's
-    reference period by it, so R2 moves back by twice that error.
+    first and second are the source rises of R0 and R1, one held reference period apart.
     """
     if not second > first:
         raise MeasureError(f"R1 at {second * 1e9:.4f} ns does not follow R0 at {first * 1e9:.4f} ns")
-    return second + (second - first) - 2 * (second_skew - flip)
+    return second + (second - first)
 
 
 def skipped(table, vdd, start, stop):
@@ -114,6 +114,85 @@ def settled(visits):
     worst = max(pair, key=lambda visit: abs(visit["error"]))
     return {"codes": tuple(sorted(visit["code"] for visit in pair)), "code": worst["code"],
             "error": abs(worst["error"]), "errors": {visit["code"]: visit["error"] for visit in pair}}
+
+
+# DIRECT ERROR
+
+def injected_cycles(stage1, injected, n_div):
+    """Each span between consecutive injected edges: the cycle that ends at the later edge, less the free period.
+
+    The first cycle after an injected edge differs from a free one by d1, so the free period is
+    the mean of the cycles between the first and the last, and the first is given against it.
+    """
+    stage1, injected = np.asarray(stage1, dtype=float), np.asarray(injected, dtype=float)
+    if n_div < 4:
+        raise MeasureError(f"a span of {n_div} cycles leaves too few free cycles")
+    if injected.size < 2:
+        raise MeasureError(f"{injected.size} injected edges give no span")
+    if not np.all(np.isfinite(stage1)) or not np.all(np.isfinite(injected)):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(injected) <= 0):
+        raise MeasureError("the injected edges are not in order of time")
+    spans = []
+    for start, end in zip(injected[:-1], injected[1:]):
+        falls = stage1[(stage1 > start - MATCH) & (stage1 < end + MATCH)]
+        if not falls.size or abs(falls[0] - start) > MATCH or abs(falls[-1] - end) > MATCH:
+            raise MeasureError(f"the injected edges at {start * 1e9:.4f} and {end * 1e9:.4f} ns are not both "
+                               "stage-1 falls")
+        cycles = np.diff(falls)
+        if cycles.size != n_div:
+            raise MeasureError(f"{cycles.size} ring cycles between the injected edges at {start * 1e9:.4f} and "
+                               f"{end * 1e9:.4f} ns, not {n_div}")
+        free = float(np.mean(cycles[1:-1]))
+        spans.append({"error": float(cycles[-1] - free), "first": float(cycles[0] - free), "free_period": free})
+    return spans
+
+
+def direct_error(spans, least=SPANS):
+    """Mean injected-cycle error over the spans, its spread (largest less smallest) and the mean first cycle."""
+    if len(spans) < least:
+        raise MeasureError(f"{len(spans)} injected spans, fewer than {least}")
+    values = [(span.get("error"), span.get("first")) for span in spans]
+    if not all(isinstance(value, float) and math.isfinite(value) for pair in values for value in pair):
+        raise MeasureError("an injected span's error or first cycle is not a number")
+    errors, first = np.array(values).T
+    return {"error": float(np.mean(errors)), "spread": float(np.ptp(errors)), "first": float(np.mean(first)),
+            "errors": [float(value) for value in errors]}
+
+
+def worse(errors):
+    """Code whose error has the larger magnitude, and that magnitude."""
+    if not errors:
+        raise MeasureError("no code has a direct error")
+    for code, error in errors.items():
+        if not isinstance(error, float) or not math.isfinite(error):
+            raise MeasureError(f"the direct error at code {code} is {error!r}, not a number")
+    code = max(sorted(errors), key=lambda c: abs(errors[c]))
+    return code, abs(errors[code])
+
+
+def disagreements(decisions, errors, step):
+    """Codes whose direct error has the other sign from what the R2 decision there calls for, by more than step.
+
+    An early decision steps the code up, which shortens the injected cycle, so it calls for a
+    positive error, and a late one for a negative error.
+    """
+    if not isinstance(step, float) or not step > 0:
+        raise MeasureError(f"trim step {step!r} is not a positive number")
+    if not decisions:
+        raise MeasureError("no R2 decision to check")
+    found = []
+    for code, early in decisions.items():
+        if not isinstance(early, (bool, np.bool_)):
+            raise MeasureError(f"decision {early!r} at code {code} is neither early nor late")
+        if code not in errors:
+            raise MeasureError(f"code {code} has a decision but no direct error")
+        error = errors[code]
+        if not isinstance(error, float) or not math.isfinite(error):
+            raise MeasureError(f"the direct error at code {code} is {error!r}, not a number")
+        if (error < -step) if early else (error > step):
+            found.append(code)
+    return found
 
 
 # RECORD

@@ -1,28 +1,28 @@
 * biome-pulse behavioural ring for the settling run
 
 * FITTED PARAMETERS
-* These defaults are the fit at tt (band 8, VCTRL 0.3319 V). The fit's own .param lines
+* These defaults are the fit at tt (band 8, VCTRL 0.3323 V). The fit's own .param lines
 * replace them when they follow this file's .include.
-.param ring_fref=4.004377g ring_vc1=0.22 ring_f1=3.620796g ring_vc2=0.26 ring_f2=3.697547g
-+ ring_vc3=0.3 ring_f3=3.847212g ring_vc4=0.34 ring_f4=4.044013g ring_vc5=0.38
-+ ring_f5=4.232876g ring_vc6=0.42 ring_f6=4.379496g ring_vc7=0.46 ring_f7=4.484655g
-.param ring_p1_rise=18.659p ring_p1_fall=25.994p ring_n1_rise=18.409p ring_n1_fall=26.459p
-+ ring_p2_rise=23.061p ring_p2_fall=27.698p ring_n2_rise=22.651p ring_n2_fall=27.916p
-+ ring_p3_rise=20.457p ring_p3_fall=24.807p ring_n3_rise=20.317p ring_n3_fall=24.957p
-+ ring_p4_rise=21.119p ring_p4_fall=25.615p ring_n4_rise=21.054p ring_n4_fall=25.667p
-.param ring_ref_p_lag=12.642p ring_ref_n_lag=14.565p ring_inject_speed=1.1124
-+ ring_ref_kick=2.511m
-.param ring_tp1_rise_slew=7.762p ring_tp1_rise_shift=29.180m ring_tp1_fall_slew=6.613p
-+ ring_tp1_fall_shift=18.807m ring_tn1_rise_slew=9.468p ring_tn1_rise_shift=38.774m
-+ ring_tn1_fall_slew=8.183p ring_tn1_fall_shift=25.328m ring_tp2_rise_slew=12.784p
-+ ring_tp2_rise_shift=31.517m ring_tp2_fall_slew=10.032p ring_tp2_fall_shift=28.372m
-+ ring_tn2_rise_slew=13.514p ring_tn2_rise_shift=28.161m ring_tn2_fall_slew=10.466p
-+ ring_tn2_fall_shift=40.270m ring_tp3_rise_slew=7.223p ring_tp3_rise_shift=27.647m
-+ ring_tp3_fall_slew=6.063p ring_tp3_fall_shift=16.110m ring_tn3_rise_slew=13.437p
-+ ring_tn3_rise_shift=37.097m ring_tn3_fall_slew=10.698p ring_tn3_fall_shift=30.848m
-+ ring_tp4_rise_slew=11.211p ring_tp4_rise_shift=20.568m ring_tp4_fall_slew=8.556p
-+ ring_tp4_fall_shift=18.349m ring_tn4_rise_slew=11.210p ring_tn4_rise_shift=20.504m
-+ ring_tn4_fall_slew=8.561p ring_tn4_fall_shift=18.476m
+.param ring_fref=4.003587g ring_vc1=0.22 ring_f1=3.618682g ring_vc2=0.26 ring_f2=3.695382g
++ ring_vc3=0.3 ring_f3=3.844956g ring_vc4=0.34 ring_f4=4.041662g ring_vc5=0.38
++ ring_f5=4.230320g ring_vc6=0.42 ring_f6=4.376790g ring_vc7=0.46 ring_f7=4.481831g
+.param ring_p1_rise=18.446p ring_p1_fall=26.542p ring_n1_rise=18.672p ring_n1_fall=26.042p
++ ring_p2_rise=22.607p ring_p2_fall=27.886p ring_n2_rise=23.012p ring_n2_fall=27.689p
++ ring_p3_rise=20.350p ring_p3_fall=24.941p ring_n3_rise=20.454p ring_n3_fall=24.810p
++ ring_p4_rise=21.057p ring_p4_fall=25.635p ring_n4_rise=21.090p ring_n4_fall=25.609p
+.param ring_ref_p_lag=12.676p ring_ref_n_lag=15.388p ring_mux_lag=26.980p
++ ring_inject_speed=1.0206 ring_ref_kick=10.912m
+.param ring_tp1_rise_slew=7.670p ring_tp1_rise_shift=28.112m ring_tp1_fall_slew=6.598p
++ ring_tp1_fall_shift=19.515m ring_tn1_rise_slew=9.548p ring_tn1_rise_shift=39.868m
++ ring_tn1_fall_slew=8.194p ring_tn1_fall_shift=24.915m ring_tp2_rise_slew=12.770p
++ ring_tp2_rise_shift=31.582m ring_tp2_fall_slew=10.035p ring_tp2_fall_shift=29.018m
++ ring_tn2_rise_slew=14.856p ring_tn2_rise_shift=23.645m ring_tn2_fall_slew=11.327p
++ ring_tn2_fall_shift=46.033m ring_tp3_rise_slew=7.216p ring_tp3_rise_shift=27.485m
++ ring_tp3_fall_slew=6.063p ring_tp3_fall_shift=16.341m ring_tn3_rise_slew=13.435p
++ ring_tn3_rise_shift=37.284m ring_tn3_fall_slew=10.700p ring_tn3_fall_shift=30.641m
++ ring_tp4_rise_slew=11.208p ring_tp4_rise_shift=20.457m ring_tp4_fall_slew=8.558p
++ ring_tp4_fall_shift=18.373m ring_tn4_rise_slew=11.214p ring_tn4_rise_shift=20.469m
++ ring_tn4_fall_slew=8.562p ring_tn4_fall_shift=18.222m
 
 * COST
 * ngspice evaluates a B source's expression and one derivative tree for each node it
@@ -88,9 +88,10 @@ Eout OUT VSS level VSS 1
 .ends ring_model_tap
 
 * B0 to B4 are left open: the fit holds the band that the bench chose.
-.subckt ring_model REF SEL HOLD VCTRL B0 B1 B2 B3 B4 TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 VDD VSS
+.subckt ring_model REF SEL HOLD TC VCTRL B0 B1 B2 B3 B4 TP1 TN1 TP2 TN2 TP3 TN3 TP4 TN4 VDD VSS
 + own_share=0.75 vote_width=240m control_width=50m rail_width=100m ramp_end=0.1 hold_time=2p
-+ node_cap=0.1f ramp_cap=100f leak_time=1u ref_load=0.56f sel_load=1.17f hold_load=0.63f mux_lag=15p mux_close=3p
++ node_cap=0.1f ramp_cap=100f leak_time=1u ref_load=0.56f sel_load=1.17f hold_load=0.63f tc_load=0.18f
++ mux_close=3p ref_clear=10p
 
 * SUPPLY
 Gmid 0 mid VDD 0 0.5
@@ -109,29 +110,35 @@ Rgain gain 0 1
 
 * CONTROLS
 * The pins load their drivers as inject_stage's gates do: each capacitor delays a kit
-* BUFx2 at tt as much as the pin. REF reaches p1 and n1 through ramps of their own, the
-* gated REF's true and complement nodes, which follow REF while SEL is high and hold while
-* it is low. The REF half takes stage 1 mux_lag after SEL rises, so the ramps are cleared at
-* the window's opening first, and the ring half takes it back mux_close after SEL falls.
+* BUFx2 at tt as much as the pin. TC's is its four gate fins at SEL's load a fin, an
+* estimate, since the model's TC comes from a stiff source in every deck.
+* REF reaches p1 and n1 through ramps of their own, the gated REF's true and complement
+* nodes, which follow REF while SEL is high and hold while it is low. TC high with SEL low
+* clears both in ref_clear, as the REF latch's clear does, well before the window opens.
+* The REF half takes stage 1 over ring_mux_lag after SEL rises, and the ring half takes it
+* back mux_close after SEL falls.
 Cref REF VSS {ref_load}
 Csel SEL VSS {sel_load}
 Chold HOLD VSS {hold_load}
+Ctc TC VSS {tc_load}
 Bselect 0 select I=0.5*(1 + tanh((v(SEL) - v(mid))/control_width))
 Rselect select 0 1
 Bheld 0 held I=0.5*(1 + tanh((v(HOLD) - v(mid))/control_width))
 Rheld held 0 1
 Breference 0 reference I=0.5*(1 + tanh((v(REF) - v(mid))/control_width))
 Rreference reference 0 1
-Bmux 0 mux I={ramp_cap/2/mux_lag}*v(select)*tanh((1 - v(mux))/ramp_end)
+Bclear 0 clear I=0.5*(1 + tanh((v(TC) - v(mid))/control_width))*(1 - v(select))
+Rclear clear 0 1
+Bmux 0 mux I={ramp_cap/2/ring_mux_lag}*v(select)*tanh((1 - v(mux))/ramp_end)
 + - {ramp_cap/2/mux_close}*(1 - v(select))*tanh(v(mux)/ramp_end)
 Cmux mux 0 {ramp_cap}
 Rmux mux 0 {leak_time/ramp_cap}
 Brp 0 rp I={ramp_cap/2/ring_ref_p_lag}*v(select)*(v(reference)*tanh((1 - v(rp))/ramp_end)
-+ - (1 - v(reference))*tanh(v(rp)/ramp_end))
++ - (1 - v(reference))*tanh(v(rp)/ramp_end)) - {ramp_cap/2/ref_clear}*v(clear)*tanh(v(rp)/ramp_end)
 Crp rp 0 {ramp_cap}
 Rrp rp 0 {leak_time/ramp_cap}
 Brn 0 rn I={ramp_cap/2/ring_ref_n_lag}*v(select)*(v(reference)*tanh((1 - v(rn))/ramp_end)
-+ - (1 - v(reference))*tanh(v(rn)/ramp_end))
++ - (1 - v(reference))*tanh(v(rn)/ramp_end)) - {ramp_cap/2/ref_clear}*v(clear)*tanh(v(rn)/ramp_end)
 Crn rn 0 {ramp_cap}
 Rrn rn 0 {leak_time/ramp_cap}
 
@@ -145,10 +152,12 @@ Rfree free 0 1
 * The transistor ring runs the cycle after an injected edge short. Part of that is the skew
 * that the injected edges leave between p1 and n1, which the votes take back within the
 * cycle. The rest comes on both loops of edges alike, in stage 4 and in stage 1's ring path
-* just after SEL closes. The model lumps that common part into the injected edge. While SEL
-* is high stage 1 slews at inject_speed times its ring rate, and the stages after it answer
+* just after SEL closes. The model lumps that common part into the injected edge. The ring
+* half lets go of stage 1 as SEL rises, and the REF half's drive grows with mux up to
+* inject_speed times the ring rate, so a REF that comes before the REF half is fully on drives
+* a slower edge, and the injected edge moves further than REF. The stages after stage 1 answer
 * sooner.
-Binject 0 inject I=v(free)*(1 + ({ring_inject_speed - 1})*v(mux))
+Binject 0 inject I=v(free)*((1 - v(select))*(1 - v(mux)) + {ring_inject_speed}*v(mux))
 Rinject inject 0 1
 
 * FEEDTHROUGH

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.edges import MeasureError
-from measure.loop import COLUMNS, LOCK_ERROR_PS, Pump, analyse, analyse_table, combine, lock_held
+from measure.loop import COLUMNS, LOCK_ERROR_PS, Pump, analyse, analyse_table, combine, lock_held, worst_hold
 from measure.plot import plot_lock
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -643,3 +643,60 @@ def test_lock_held_needs_its_columns():
     del table["lock"]
     with pytest.raises(MeasureError):
         lock_held(table, 0.7, 1e-9)
+
+
+# TRANSISTOR RUNS PAST LOCK
+
+def figures_after(path, settled):
+    return analyse(path, VDD, N, CYCLES, STEP_TIME, PUMP, settled)
+
+
+def held(hold, reason=None):
+    return {"hold_error_ps": hold, "hold_reason": reason}
+
+
+def test_lock_of_a_transistor_run_needs_eight_injected_cycles_after(tmp_path):
+    error = {CYCLES - 8: 9.0, CYCLES - 3: -4.2}
+    path = run_file(tmp_path, error_ps=lambda c: error.get(c, 1.5), lock=((CYCLES - 8, None),))
+    result = figures_after(path, 8)
+    assert result["locked"]
+    assert result["lock_cycles"] == CYCLES - 8 and result["injected_cycles"] == 8
+    assert result["hold_error_ps"] == pytest.approx(4.2, abs=1e-3)
+
+    result = figures_after(run_file(tmp_path, lock=((CYCLES - 7, None),)), 8)
+    assert not result["locked"] and result["hold_error_ps"] is None
+    assert result["hold_reason"] == f"LOCK rises last in cycle {CYCLES - 7} with 7 injected cycles after it"
+
+
+def test_transistor_run_whose_lock_never_rises_has_no_hold(tmp_path):
+    result = figures_after(run_file(tmp_path, lock=()), 8)
+    assert result["hold_error_ps"] is None
+    assert result["hold_reason"] == "LOCK never rises with injection on"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_hold_of_the_runs_in_either_order(order):
+    runs = [("settling run", held(1.53)), ("long transistor run", held(4.21)), ("short transistor run", held(2.0))]
+    assert worst_hold(dict(runs[::order])) == (pytest.approx(4.21), "long transistor run")
+
+
+def test_a_run_without_a_hold_leaves_the_figure_out():
+    runs = {"settling run": held(1.53), "long transistor run": held(None, "LOCK never rises with injection on"),
+            "short transistor run": held(9.0)}
+    assert worst_hold(runs) == (None, None)
+    assert worst_hold({}) == (None, None)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1.0, float("inf")])
+def test_a_garbled_hold_fails(value):
+    with pytest.raises(MeasureError, match="short transistor run"):
+        worst_hold({"settling run": held(1.0), "short transistor run": held(value)})
+
+
+def test_command_takes_the_cycles_after_lock(tmp_path):
+    path = run_file(tmp_path, error_ps=lambda c: 3.0 if c % 2 else -3.0, lock=((CYCLES - 8, None),))
+    done = command(path, *options())
+    assert done.returncode != 0 and "hold_error_ps" not in done.stdout
+    done = command(path, *options(), "--after-lock", 8)
+    assert done.returncode == 0, done.stderr
+    assert "hold_error_ps = 3.000" in done.stdout and "injected_cycles = 8" in done.stdout

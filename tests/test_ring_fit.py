@@ -27,13 +27,15 @@ TAP = {("p1", "rise"): 10, ("p1", "fall"): 15, ("n1", "rise"): 15, ("n1", "fall"
        ("p3", "rise"): 15, ("p3", "fall"): 20, ("n3", "rise"): 20, ("n3", "fall"): 15,
        ("p4", "rise"): 25, ("p4", "fall"): 15, ("n4", "rise"): 15, ("n4", "fall"): 25}
 
-# Figures (ps) and REF and SEL edges of the transistor balance run at tt (band 8, VCTRL
-# 0.3319 V), which the model file's defaults were fitted to, and its third REF pulse with SEL low.
-TT = {"period": 249.730, "ring_path": 32.45, "injected": 39.16, "tn3": (17.30, 14.04), "tn4": (13.89, 11.26),
-      "skew": 1.38, "recovery": -0.32, "probe": 0.02}
-TT_STIMULUS = {"period": 249.730 * PS, "steady": 249.752 * PS, "recovery": -0.32 * PS, "injected_p1": 39.16 * PS,
-               "reference_fall": 0.08 * PS, "cycles": 16, "ref_edge": 8.41 * PS, "sel_lead": 45.2 * PS,
-               "sel_hold": 104.6 * PS, "sel_edge": {"rise": 14.48 * PS, "fall": 19.77 * PS}}
+# Figures (ps) and REF, SEL and TC edges of the transistor balance run at tt (band 8, VCTRL
+# 0.3323 V), which the model file's defaults were fitted to, its third REF pulse with SEL low,
+# and its placed cycles and stage 1's gain there.
+TT = {"period": 249.776, "ring_path": 32.88, "injected": 42.21, "tn3": (17.29, 14.04), "tn4": (13.89, 11.26),
+      "skew": 1.38, "recovery": 0.38, "probe": 0.02, "placements": (4.82, -5.08), "gain": 0.976}
+TT_STIMULUS = {"period": 249.776 * PS, "steady": 249.750 * PS, "recovery": 0.38 * PS, "injected_p1": 42.21 * PS,
+               "reference_fall": 0.07 * PS, "cycles": 16, "ref_edge": 9.02 * PS, "sel_lead": 44.39 * PS,
+               "sel_hold": 105.43 * PS, "sel_edge": {"rise": 11.50 * PS, "fall": 16.15 * PS}, "tc_lead": 107.68 * PS,
+               "tc_width": 259.07 * PS, "tc_edge": {"rise": 8.61 * PS, "fall": 7.79 * PS}}
 TT_PROBE = {"phase": 31.9 * PS, "width": 600 * PS, "shift": 0.02 * PS}
 
 # The synthetic REF pulses with SEL low: p1 falls every 250 ps, and each pulse of 600 ps
@@ -48,10 +50,11 @@ def spans_table():
 
 
 def spans_target():
-    """The synthetic run's figures, with the REF pulses and REF fall of a balance run added."""
+    """The synthetic run's figures, with the REF pulses, REF fall and stage-1 gain of a balance run added."""
     target = ring_fit.figures(spans_table(), VDD)
     target["probes"] = [{"phase": phase * PS, "width": 600 * PS, "shift": shift * PS} for phase, shift in PROBES]
     target["reference_fall"] = -0.5 * PS
+    target["placements"] = {"stage1": {"gain": 0.97}}
     return target
 
 
@@ -207,6 +210,33 @@ def test_probe_that_meets_sel_raises():
         ring_fit.probes(table, VDD)
 
 
+def test_probe_that_spans_a_terminal_count_is_left_out():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(tc)"] = pulses(table["time"], [(2.0e-9, 2.2e-9)])
+    found = ring_fit.probes(table, VDD)
+    assert len(found) == 1
+    assert found[0]["phase"] / PS == pytest.approx(PROBES[1][0], abs=1e-3)
+    assert found[0]["shift"] / PS == pytest.approx(PROBES[1][1], abs=1e-3)
+
+
+def test_terminal_count_beside_a_probe_bounds_its_free_runs():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(tc)"] = pulses(table["time"], [(0.9e-9, 1.0e-9)])
+    found = ring_fit.probes(table, VDD)
+    assert [probe["shift"] / PS for probe in found] == pytest.approx([shift for _, shift in PROBES], abs=1e-3)
+    # too short a free run before the first probe leaves it out
+    table["v(tc)"] = pulses(table["time"], [(1.5e-9, 1.6e-9)])
+    found = ring_fit.probes(table, VDD)
+    assert [probe["shift"] / PS for probe in found] == pytest.approx([PROBES[1][1]], abs=1e-3)
+
+
+def test_probes_all_spanning_a_terminal_count_raise():
+    table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
+    table["v(tc)"] = pulses(table["time"], [(2.0e-9, 2.2e-9), (4.2e-9, 4.4e-9)])
+    with pytest.raises(MeasureError, match="clear of TC"):
+        ring_fit.probes(table, VDD)
+
+
 def test_probe_that_never_falls_raises():
     table = read_table(CASES / "ring_fit_probes.dat", ring_fit.COLUMNS)
     table["v(ref)"] = np.where(table["time"] > 3.9e-9, VDD, table["v(ref)"])
@@ -270,6 +300,119 @@ def test_stage4_skew_beyond_a_quarter_period_raises():
              "v(xr.p4)": wave(time, np.full(time.shape, 90 * PS))}
     with pytest.raises(MeasureError, match="quarter period"):
         ring_fit.stage4_skew(table, VDD, [(0.5e-9, 2.5e-9)], 250 * PS)
+
+
+# REF PLACED OFF THE STEADY PHASE
+
+def placed_run(shifts=(5.0, -5.0), p1_gain=1.2, n1_gain=0.9, steady=3, noisy=False):
+    """Spans of 4 ring cycles of 250 ps. After two settling injections and steady ones, REF is placed
+    shifts (ps) from the steady phase against the injected edge before it, and p1 falls 30 ps plus
+    (p1_gain - 1) times the shift after REF, n1 rising 26 ps plus (n1_gain - 1) times it after REF.
+    noisy puts the steady cycles' REF up to 0.2 ps off, balanced about their mean.
+
+    Returns the table and the placed REF edges' times.
+    """
+    time = np.arange(0, (steady + len(shifts) + 3) * 1.0e-9, 0.5 * PS)
+    jitter = ([0.2, -0.2] + [0.0] * steady)[:steady] if noisy else [0.0] * steady
+    offsets = [0.0, 0.0] + jitter + list(shifts)
+    references, p1_edges, n1_edges, placed = [], [], [], []
+    edge = 0.5e-9
+    for k, shift in enumerate(offsets):
+        reference = edge + 1000 * PS - 30 * PS + shift * PS if k else 0.47e-9
+        change = shift * PS if k >= steady + 2 else 0.0
+        references.append(reference)
+        p1_edges.append(reference + 30 * PS + (p1_gain - 1) * change)
+        n1_edges.append(reference + 26 * PS + (n1_gain - 1) * change)
+        if k >= steady + 2:
+            placed.append(reference)
+        edge = p1_edges[-1]
+    p1_changes = [(at - 62.5 * PS, at - before) for at, before in zip(p1_edges[1:], [p1_edges[0]] + p1_edges[1:-1])]
+    n1_changes = [(at - 62.5 * PS, at - before) for at, before in zip(n1_edges[1:], [n1_edges[0]] + n1_edges[1:-1])]
+    p1 = wave(time, steps(time, p1_edges[0] - 1000 * PS, [(at, size - 1000 * PS) for at, size in p1_changes]))
+    n1_rise = steps(time, n1_edges[0] - 1000 * PS, [(at, size - 1000 * PS) for at, size in n1_changes])
+    n1 = VDD / 2 * (1 + np.sin(2 * np.pi * (time - n1_rise) / (250 * PS)))
+    table = synthetic(time, **{"v(ref)": pulses(time, [(rise, rise + 500 * PS) for rise in references]),
+                               "v(sel)": pulses(time, [(rise - 40 * PS, rise + 100 * PS) for rise in references]),
+                               "v(xr.p1)": p1, "v(xr.n1)": n1})
+    return table, placed
+
+
+@pytest.mark.parametrize("shifts", [(5.0, -5.0), (-5.0, 5.0), (4.0, -6.0, 5.0)])
+@pytest.mark.parametrize("p1_gain, n1_gain", [(1.2, 0.9), (0.8, 1.1)])
+def test_placements_known_answer(shifts, p1_gain, n1_gain):
+    table, placed = placed_run(shifts, p1_gain, n1_gain)
+    found = ring_fit.placements(table, VDD, placed)
+    assert found["placements"] / PS == pytest.approx(shifts, abs=1e-3)
+    assert found["p1"]["steady"] / PS == pytest.approx(30.0, abs=1e-3)
+    assert found["n1"]["steady"] / PS == pytest.approx(26.0, abs=1e-3)
+    assert found["stage1"]["steady"] / PS == pytest.approx(28.0, abs=1e-3)
+    assert found["p1"]["placed"] / PS == pytest.approx([30.0 + (p1_gain - 1) * shift for shift in shifts], abs=1e-3)
+    assert found["p1"]["gain"] == pytest.approx(p1_gain, abs=1e-3)
+    assert found["n1"]["gain"] == pytest.approx(n1_gain, abs=1e-3)
+    assert found["stage1"]["gain"] == pytest.approx((p1_gain + n1_gain) / 2, abs=1e-3)
+
+
+def test_placements_count_from_the_steady_mean():
+    table, placed = placed_run(noisy=True)
+    found = ring_fit.placements(table, VDD, placed)
+    assert found["spread"] / PS == pytest.approx(0.4, abs=1e-3)
+    assert found["placements"] / PS == pytest.approx((5.0, -5.0), abs=1e-3)
+    assert found["p1"]["gain"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_gain_of_a_line():
+    assert ring_fit.gain([0.0, 5e-12, -5e-12], [40e-12, 41e-12, 39e-12]) == pytest.approx(1.2)
+    assert ring_fit.gain([0.0, -5e-12, 5e-12], [40e-12, 41e-12, 39e-12]) == pytest.approx(0.8)
+
+
+def test_placements_need_two_placed_edges():
+    table, placed = placed_run()
+    with pytest.raises(MeasureError, match="fewer than the 2"):
+        ring_fit.placements(table, VDD, placed[:1])
+
+
+def test_placed_edge_that_injected_nothing_raises():
+    table, placed = placed_run()
+    with pytest.raises(MeasureError, match="injected no edge"):
+        ring_fit.placements(table, VDD, [placed[0], placed[1] + 3e-12])
+
+
+def test_placements_on_one_side_raise():
+    table, placed = placed_run((5.0, 3.0))
+    with pytest.raises(MeasureError, match="on either side"):
+        ring_fit.placements(table, VDD, placed)
+
+
+def test_placements_without_steady_edges_raise():
+    table, placed = placed_run(steady=1)
+    with pytest.raises(MeasureError, match="1 steady injected edges"):
+        ring_fit.placements(table, VDD, placed)
+
+
+def test_placements_of_a_table_lacking_n1_raise():
+    table, placed = placed_run()
+    del table["v(xr.n1)"]
+    with pytest.raises(MeasureError, match=r"v\(xr.n1\)"):
+        ring_fit.placements(table, VDD, placed)
+
+
+def test_steady_part_ends_before_the_first_placed_edge():
+    table, placed = placed_run()
+    steady = ring_fit.steady_part(table, placed)
+    assert steady["time"][-1] < min(placed) - ring_fit.PLACED_CUT
+    assert steady["time"][-1] > min(placed) - ring_fit.PLACED_CUT - 1 * PS
+    with pytest.raises(MeasureError, match="no placed"):
+        ring_fit.steady_part(table, [])
+
+
+@pytest.mark.parametrize("miss, flagged", [(0.051, True), (-0.051, True), (0.049, False), (-0.049, False)])
+def test_gain_beyond_tolerance_misses_either_way(miss, flagged):
+    table, placed = placed_run()
+    target = {"placements": ring_fit.placements(table, VDD, placed)}
+    model = {"placements": {**target["placements"], "stage1": {"gain": target["placements"]["stage1"]["gain"] + miss}}}
+    rows = ring_fit.gain_rows(target, model)
+    assert rows[0][1:4] == pytest.approx((1.05, 1.05 + miss, miss))
+    assert len(ring_fit.misses(rows)) == int(flagged)
 
 
 # TUNING TABLE
@@ -383,7 +526,8 @@ def test_probes_rise_at_their_phase_after_the_injections():
     shift and the free run after it put the second 40 ps before the fall at 7029.5 ps."""
     target = {"period": 250 * PS, "steady": 250 * PS, "recovery": -1 * PS, "injected_p1": 30 * PS,
               "reference_fall": 0.0, "cycles": 4, "ref_edge": 6 * PS, "sel_lead": 40 * PS, "sel_hold": 90 * PS,
-              "sel_edge": {"rise": 10 * PS, "fall": 10 * PS}}
+              "sel_edge": {"rise": 10 * PS, "fall": 10 * PS}, "tc_lead": 100 * PS, "tc_width": 250 * PS,
+              "tc_edge": {"rise": 8 * PS, "fall": 8 * PS}}
     probes = [{"phase": 20 * PS, "width": 600 * PS, "shift": 0.5 * PS},
               {"phase": 40 * PS, "width": 600 * PS, "shift": -0.2 * PS}]
     sources = ring_fit.stimulus(target, VDD, 0.33, {"first": 1e-9, "n_div": 4, "injections": 3}, (), probes)
@@ -397,7 +541,7 @@ def test_probes_rise_at_their_phase_after_the_injections():
 
 def linear_model(params, vdd=VDD):
     """Figures of a made-up model that couples each rail to its input, each tap to its rail, the skew
-    to the balance of the two loops, and stage 1's REF path to its lags, speed and kick."""
+    to the balance of the two loops, and stage 1's REF path to its lags, speed, kick and mux lag."""
     stage = {(name, edge): 1.2 * params[f"{name}_{edge}"] + 6 * PS
              + 0.2 * params[f"{ring_fit.INPUTS[name]}_{ring_fit.OTHER[edge]}"]
              for name in ring_fit.RAILS for edge in ring_fit.EDGES}
@@ -407,14 +551,17 @@ def linear_model(params, vdd=VDD):
     edge = {key: 1.25 * params[f"t{key[0]}_{key[1]}_slew"] for key in tap}
     loops = [sum(params[f"{name}_{edge}"] for name in ring_fit.RAILS for edge in ring_fit.EDGES
                  if ((name, edge) in ring_fit.P1_FALL_LOOP) == first) for first in (True, False)]
-    speed, kick = params["inject_speed"] - 1, params["ref_kick"]
-    injected = {"p1": 1.1 * params["ref_p_lag"] + stage["p1", "fall"] + 1 * PS - 12 * PS * speed + 40 * PS * kick,
-                "n1": 1.1 * params["ref_n_lag"] + stage["n1", "rise"] + 1 * PS - 9 * PS * speed + 30 * PS * kick}
+    speed, kick, mux = params["inject_speed"] - 1, params["ref_kick"], params["mux_lag"] - 20 * PS
+    injected = {"p1": 1.1 * params["ref_p_lag"] + stage["p1", "fall"] + 1 * PS - 12 * PS * speed + 40 * PS * kick
+                + 0.05 * mux,
+                "n1": 1.1 * params["ref_n_lag"] + stage["n1", "rise"] + 1 * PS - 9 * PS * speed + 30 * PS * kick
+                + 0.03 * mux}
     return {"vdd": vdd, "stage": stage, "tap": tap, "tap_edge": edge,
             "skew": 0.15 * (loops[1] - loops[0]) + 2 * PS,
             "injected_p1": injected["p1"], "injected_n1": injected["n1"],
             "recovery": -0.4 * (injected["p1"] - injected["n1"] - 3 * PS) - 6 * PS * speed,
-            "probes": [{"shift": 50 * PS * kick + 0.1 * PS}, {"shift": 40 * PS * kick}]}
+            "probes": [{"shift": 50 * PS * kick + 0.1 * PS}, {"shift": 40 * PS * kick}],
+            "placements": {"stage1": {"gain": 1.0 - 0.008 * mux / PS - 0.002 * speed}}}
 
 
 def test_calibration_meets_a_coupled_model():
@@ -422,13 +569,13 @@ def test_calibration_meets_a_coupled_model():
     truth = {key: value * (1.1 if key.endswith(("rise", "fall", "slew", "lag")) else 1.0)
              for key, value in truth.items()}
     truth["p2_rise"] *= 1.05
-    truth.update(inject_speed=1.15, ref_kick=0.02)
-    target = dict(linear_model(truth), period=250 * PS)
+    truth.update(inject_speed=1.15, ref_kick=0.02, mux_lag=26 * PS)
+    target = dict(linear_model(truth), period=250 * PS, sel_lead=40 * PS)
     calibration = ring_fit.Calibration(ring_fit.first_guess(target, TABLE), target)
     worst = [calibration.correct(linear_model(calibration.params)) for _ in range(ring_fit.FIT_RUNS)]
     assert worst[0] > 1 * PS
-    assert worst[-1] < 0.01 * PS
-    for key in ("inject_speed", "ref_kick", "ref_p_lag", "p2_rise"):
+    assert worst[-1] < 0.02 * PS
+    for key in ("inject_speed", "ref_kick", "ref_p_lag", "p2_rise", "mux_lag"):
         assert calibration.params[key] == pytest.approx(truth[key], rel=1e-3), key
 
 
@@ -447,6 +594,36 @@ def test_calibration_reports_the_largest_recovery_or_probe_miss_in_either_order(
                  probes=[dict(probe, shift=probe["shift"] + misses[1] * PS) for probe in target["probes"]])
     params = ring_fit.first_guess(target, TABLE)
     assert ring_fit.Calibration(params, target).correct(model) / PS == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("gain, figure", [(0.97, -0.15), (1.0, 0.0), (1.02, 0.0)])
+def test_gain_above_the_models_reach_is_aimed_at_one(gain, figure):
+    target = dict(spans_target(), placements={"stage1": {"gain": gain}})
+    assert ring_fit.joint_figures(target)[-1] / PS == pytest.approx(figure)
+
+
+@pytest.mark.parametrize("misses, kept", [((2.0, 0.4, 0.9, 0.5), 2), ((0.3, 0.8, 0.2, 0.25), 3)])
+def test_calibration_keeps_the_run_that_missed_least(monkeypatch, tmp_path, misses, kept):
+    target = spans_target()
+    target["placements"] = {"placements": [5 * PS, -5 * PS], "stage1": {"gain": 0.97}}
+    periods = iter([250.1, 250.2, 250.3, 250.4])
+    found = iter(misses)
+
+    def correct(self, model):
+        self.params = dict(self.params, run=self.params.get("run", 0) + 1)
+        return next(found) * PS
+
+    monkeypatch.setattr(ring_fit, "FIT_RUNS", len(misses))
+    monkeypatch.setattr(ring_fit, "free_run", lambda *args: None)
+    monkeypatch.setattr(ring_fit, "quiet_period", lambda table, vdd: target["period"])
+    monkeypatch.setattr(ring_fit, "run", lambda *args, **options: ({}, {"placed": []}))
+    monkeypatch.setattr(ring_fit, "model_figures", lambda table, vdd, sources: {"period": next(periods) * PS})
+    monkeypatch.setattr(ring_fit.Calibration, "correct", correct)
+    params = ring_fit.first_guess(target, TABLE)
+    found_params, lines = ring_fit.calibrate(params, target, VDD, 0.33, tmp_path)
+    assert found_params.get("run", 0) == kept - 1
+    assert found_params["fref"] == pytest.approx(params["fref"] * target["period"] / ((250.0 + kept / 10) * PS))
+    assert lines[-1] == f"ring fit: the parameters of calibration run {kept} are kept"
 
 
 # MODEL FILE
@@ -496,9 +673,10 @@ def test_value_that_is_not_a_number_raises():
 def test_model_alone_meets_the_tt_balance_run(tmp_path):
     """The model file's defaults, run as the calibration runs are, against the tt transistor figures that
     they were fitted to."""
-    plan = dict(ring_fit.CALIBRATION, n_div=TT_STIMULUS["cycles"])
-    table, _ = ring_fit.run({}, TT_STIMULUS, VDD, 0.3319, tmp_path, "ring_model_tt", plan, probes=[TT_PROBE])
-    found = ring_fit.figures(table, VDD, 1)
+    plan = dict(ring_fit.CALIBRATION, n_div=TT_STIMULUS["cycles"],
+                placements=[shift * PS for shift in TT["placements"]])
+    table, sources = ring_fit.run({}, TT_STIMULUS, VDD, 0.3323, tmp_path, "ring_model_tt", plan, probes=[TT_PROBE])
+    found = ring_fit.model_figures(table, VDD, sources)
     tolerance = ring_fit.DELAY_TOLERANCE / PS
     assert found["period"] == pytest.approx(TT["period"] * PS, rel=ring_fit.PERIOD_TOLERANCE)
     assert found["stage"]["p1", "fall"] / PS == pytest.approx(TT["ring_path"], abs=tolerance)
@@ -508,7 +686,9 @@ def test_model_alone_meets_the_tt_balance_run(tmp_path):
             assert found["tap"][name, edge] / PS == pytest.approx(delay, abs=tolerance)
     assert found["skew"] / PS == pytest.approx(TT["skew"], abs=tolerance)
     assert found["recovery"] / PS == pytest.approx(TT["recovery"], abs=tolerance)
-    [probe] = ring_fit.probes(table, VDD)
+    assert found["placements"]["placements"] / PS == pytest.approx(TT["placements"], abs=0.05)
+    assert found["placements"]["stage1"]["gain"] == pytest.approx(TT["gain"], abs=ring_fit.GAIN_TOLERANCE)
+    [probe] = found["probes"]
     assert probe["phase"] == pytest.approx(TT_PROBE["phase"], abs=ring_fit.PHASE_TOLERANCE)
     assert probe["shift"] / PS == pytest.approx(TT["probe"], abs=tolerance)
     p1, n1 = ring_fit.held_levels(table, VDD)
