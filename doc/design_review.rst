@@ -380,3 +380,64 @@ The revised plan was read once more, with DC operating points of the pump parked
        come back after the returning edge at 4.0 and 4.5 GHz at tt and ss_hot.
      - loop bench transistor runs; ``benches/sampler_window_*.sp``; window bench; the first
        cycle and the window's misses stay in ``signoff/pending``
+
+Review of the latched stage 1 and the control logic
+---------------------------------------------------
+
+The landed stage 1, select window, trim reading and control logic were reviewed with the logs of
+a clean-clone CI run by a reviewer who had no part in the design, with one deck of stage 1 at
+ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - At ss_hot stage 1 was not ready when REF came, 33.5 ps after SEL opened: the REF latch's
+       complement node was still clearing and the REF half's enables were mid-way, so the
+       injected edge moved 1.14 to 1.5 times as far as REF and the transistor run's
+       injected-cycle errors alternated (-8.21, +6.96, -0.74, +3.46 ps).
+     - the injection does not replace the ring's edge at ss_hot
+     - The REF latch is cleared from TC while SEL is low, 54 to 67 ps before the opening, in
+       skipped spans too. The REF half's PMOS enables hang on SELY, one gate after SEL, and its
+       NMOS enables on SELD, one more, with SEL's pull-up in the window generator widened so that
+       the heavier load does not delay the opening. At ss_hot and N = 16 the gain is now 1.03 to
+       1.05 and every node lies within 5.1% of its rail at REF's start. With doubled wire load at
+       ss_hot the window still opens after REF at 4.5 GHz and 9.7 ps before it at 4 GHz, and no
+       fixed-delay opening could come earlier there without opening inside T/8 at ff_cold.
+     - stage1 bench, rows ``stage1_gain_least``, ``stage1_gain_greatest`` and ``stage1_ready``
+       at every corner (N = 16, 1x wire load); ``make window-margins`` at N = 10, 16 and 18, every
+       corner and both wire loads, whose misses stay in ``signoff/pending``
+   * - 36
+     - ACQUIRE and PULL_IN had no exit but success. Every loss-of-lock term was gated by tracking
+       or by SLEW, so with a band 11% off (a BAND override, or a search misled by leakage) the
+       PFD rails VCTRL, four IN_WIN in a row never come and the state stays in ACQUIRE with no
+       flag. With a dead pump half C1 never moves, IN_WIN stays high and the decisions stay
+       equal, so PULL_IN never ends.
+     - a hang with LOCK low and no flag
+     - ACQUIRE ends in loss of lock after 1024 cycles without four IN_WIN in a row, and the
+       range monitor acts there too. PULL_IN ends in loss of lock at 64 equal decisions (256
+       with CP_GAIN at low only). Each loss counts in STATUS and reruns PRESET and band search,
+       and the fourth loss in a row without LOCK goes to FAIL with LOCK_FAIL (STATUS bit 7)
+       until ENABLE falls.
+     - logic bench: ``acquire_limit_tb`` (IN_WIN three cycles in four, band 8 given 10.7% fast
+       with and without the range monitor, a search misled by 11%, LOCK_FAIL at the fourth
+       loss) and ``pull_in_limit_tb`` (every decision early, loss at 64 and at 256 equal
+       decisions), both failing on the logic without the limits. The cases around the model
+       are not built yet
+   * - 37
+     - The window bench passed at ss_hot, 1x wire load and N = 16 with a gain of 1.5. It held REF
+       after the opening to T/8 and compared the mid-rail crossings of SELD and the gated REF,
+       both late, while SELDB still held the REF half's pull-up off.
+     - a margin check that cannot see the fault it guards
+     - The window bench places REF at the operating point and 5 ps either side at the same ring
+       phase, prints the gain between neighbouring placements and the level of SELD, SELY and the
+       gated REF nodes at REF's start, and fails outside a gain of 0.9 to 1.1 or beyond 10% of the
+       rail.
+     - window bench at N = 10, 16 and 18, every corner and both wire loads; the stage1 bench's
+       rows in CI

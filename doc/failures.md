@@ -27,6 +27,14 @@ Each entry is a failure met while designing, with its cause and the fix that was
   now a latch on SEL, cleared at the next window's opening, and the reading settles at 0.76 ps
   (tt), 1.81 ps (ss_hot) and 0.53 ps (ff_cold), with a skip that reads +0.3 to +0.4 ps at tt and
   ff_cold and -0.4 to -2.7 ps at ss_hot.
+- **Trim reading walked away from the null.** The period bench's trim reading placed the skipped
+  R1 where its own strobe met the sampler's flip point and moved R2 by twice R1's distance from
+  it. A skipped strobe comes 0.4 to 1.3 ps sooner after REF than an injected one (REF's load and
+  the latch differ), so R2 moved by twice that and the reading settled two to three codes off the
+  null: the injected-cycle error measured directly at the settled codes was -1.32 and -2.04 ps at
+  tt and -1.95 and -2.85 ps at ss_hot, against -1.05 and -1.79, and -1.38 and -2.21 ps composed
+  from the balance run's delays (period bench, stage 1 cleared from TC). The loop's reference is periodic, so R1 and R2 are now placed
+  one reference period apart after R0, R1 where an injected edge would meet its balance.
 - **Gated stage 1 lengthened the first cycle at ss_hot.** A stage 1 was built whose REF split is
   a latch on SEL (a pass gate and a clocked inverter with a weak keeper), cleared at the next
   window's opening, with the mux enables taken from SEL through two skewed inverters so that the
@@ -61,6 +69,41 @@ Each entry is a failure met while designing, with its cause and the fix that was
     (+0.8 to +1.4 ps at tt).
 
   The cause of the over-correction at ss_hot is not found. None of these was adopted.
+
+- **Stage 1 not ready when REF came at ss_hot.** The REF latch was cleared by REF's low level at
+  the window's opening, and the REF half was enabled from SELY through a slow inverter so that it
+  drove only after the clear. At ss_hot REF came 33.5 ps after the opening, while the complement
+  node was still near 0.58 V and the enables were mid-way, so the injected edge moved 1.14 to 1.5
+  times as far as REF and the transistor run's injected-cycle errors alternated. The latch is now
+  cleared from TC while SEL is low, about 60 ps before the opening in every span, skipped or not,
+  and the gain at N = 16 came to 1.04 at ss_hot and 0.99 at tt (window bench, one ratio). The
+  enables then had to be ready within 10% of the rail at REF's start. These were tried at ss_hot
+  and N = 16 (window bench, schematic, worst of the three REF placements):
+  - the REF half's PMOS enables on a new inverter of SEL and its NMOS enables one inverter later
+    loaded SEL by 9 more fins, so the window opened about 7 ps later and SELD stood at 0.30 of VDD
+    when REF started (gain 1.04);
+  - the PMOS enables on SELY itself gave 0.35;
+  - SEL's series pull-up in the window generator widened from 8 to 12 fins gave 0.81 to 0.83;
+  - the NMOS enables on SEL itself gave 0.93 (within 10%), but SELY, now loading 32 fins of
+    enables, gave the ring half back 23 ps after the edge returning from stage 4 had started to
+    move stage 1's input;
+  - a 16-fin pull-up, a 6-fin SELY pull-down and a 6-fin PH device gave 0.96 at ss_hot but opened
+    the window 0.5 ps inside T/8 at ff_cold.
+
+  The adopted stage keeps the PMOS enables on SELY (8-fin pull-up, 6-fin pull-down) and the NMOS
+  enables on SELD one inverter later, with the 16-fin pull-up and the PH device at 4 fins, and the
+  close stack widened so that SEL falls sooner after stage 2. At doubled wire load at ss_hot the
+  window still opens after REF at 4.5 GHz, and a fixed-delay opening cannot come earlier there
+  without opening inside T/8 at ff_cold, so that case stays listed.
+- **REF half on feet of its own.** With the latch cleared from TC, the REF half's inner node on the
+  complement side shares its charge into the ring's VCTRL-starved foot when the clear turns its
+  data device on, in the span after an injected edge only. A stage whose REF half had footers of
+  its own (as the ring's, 3 and 6 fins a side) brought the first cycle after an injected edge at
+  ss_hot from +1.10 to -0.49 ps (loop bench fit mode), but a skipped span then read 1.9 to 2.3 ps
+  long against an injected one at ss_hot and 0.8 ps at tt (period bench, the reading with a
+  periodic reference), so the trim would settle about 2 ps off the null. With the shared foot the
+  same reading gave +0.06 ps at tt and -0.42 ps at ss_hot. The shared foot was kept, and the first
+  cycle at ss_hot stays listed.
 
 ## Divider and window generator
 
