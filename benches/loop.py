@@ -60,7 +60,8 @@ FB_LOW = 1e-9                       # FB low at least this long before the rise 
 SETTLE = 0.5e-9                     # ring start-up left out of its free period
 PERIOD_CYCLES = 4                   # ring cycles that give the free period
 # A run that dies of the model's Newton runaway is repeated from the start at the next limit.
-STEP_LIMITS = (2.0e-12, 1.7e-12, 1.4e-12, 1.1e-12)
+# At ff_cold both transistor runs, 20 injected cycles long, once died at 2.0, 1.7 and 1.4 ps.
+STEP_LIMITS = (2.0e-12, 1.7e-12, 1.4e-12, 1.1e-12, 0.9e-12)
 # Bias and pump mirror nodes, started at their operating point
 BIAS_NODES = ("ibn", "vmid", "vth_hi", "vth_lo", "xcp.vbn", "xcp.ibp_s", "xcp.mir_s", "xcp.ibn_s",
               "xbias.ref_n", "xbias.ref_p", "xbias.ref_s", "xbias.start")

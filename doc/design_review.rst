@@ -413,6 +413,35 @@ ss_hot.
      - stage1 bench, rows ``stage1_gain_least``, ``stage1_gain_greatest`` and ``stage1_ready``
        at every corner (N = 16, 1x wire load); ``make window-margins`` at N = 10, 16 and 18, every
        corner and both wire loads, whose misses stay in ``signoff/pending``
+   * - 34
+     - The settling run's behavioural mux followed REF one for one (a fixed 15 ps lag, REF ramps
+       fitted at one placement), so it could not show finding 33, and the transistor runs, which
+       do contain it, stopped as LOCK rose and reported only counts and signs.
+     - lock and hold at ss_hot claimed from a model that hides the fault
+     - The balance run places two more injected edges 5 ps either side of the steady phase, and
+       the mux's lag and REF ramps are fitted to the three placements, its ramps cleared from TC
+       as the transistors' latch is. The fit fails where its gain differs from the transistors'
+       by more than 0.05 (tt 0.972 against 0.976, ss_hot 1.001 against 1.020, ff_cold 0.994
+       against 0.979, fit mode). Each transistor run goes on 8 injected cycles past LOCK, and
+       the hold figure is the worst of the three runs. The model's gain cannot exceed 1 and it
+       has one REF half for both rails.
+     - loop bench at every corner: the fit's gain check, and the transistor runs' hold errors in
+       ``hold_error_ps``
+   * - 35
+     - The trim's R2 decisions disagreed with the error that the period bench reported for the
+       same code, because period.error_ps was composed from the balance run's delays. At ss_hot
+       the reading walked from code 33 to 31, away from the null.
+     - period row met on a figure that the trim does not reach
+     - The period bench measures the injected-cycle error directly at the two codes where the
+       reading settles, from stage-1 intervals over four injected spans held at the sampler's
+       flip point, and that is period.error_ps. The composition is printed beside it with the
+       gap, and the bench fails where the reading and the direct error disagree in sign by more
+       than one trim step. The direct figure showed the reading itself placing its skipped edge
+       from that edge's own strobe, which comes sooner after REF, so R1 and R2 are now one
+       reference period apart. With stage 1 cleared from TC the reading settles at codes 32 and
+       33 at tt (+0.17 and -0.57 ps) and walks toward the null at ss_hot, 42 late then 41 early
+       (+0.68 and -0.19 ps).
+     - period bench at every corner (``period_error``)
    * - 36
      - ACQUIRE and PULL_IN had no exit but success. Every loss-of-lock term was gated by tracking
        or by SLEW, so with a band 11% off (a BAND override, or a search misled by leakage) the

@@ -58,7 +58,9 @@ corner and wire load.
 | Outputs unknown after reset | 0 | 0 | logic bench's reset test, Icarus |
 
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
-corner (divider bench, a row of the project's own configuration).
+corner (divider bench, a row of the project's own configuration). Stage 1 passes REF's placement
+on to the injected edge one for one, and its REF half is ready when REF arrives (stage1 bench,
+rows of the project's own configuration, STAGE1_FIGURES).
 
 The loop bench measures the closed loop in three runs at each corner, after picking the band
 nearest 4 GHz at the corner's own VMID (from a DC run of the bias). The settling run has a
@@ -66,9 +68,10 @@ behavioural oscillator and divider, fitted at the corner to the bench's own ring
 on transistors, and every other block on transistors. It steps the reference 30° late and runs
 until LOCK has held 16 injected cycles. Two transistor runs have every block on transistors and
 are handed over to injection at their first reference edge, one 3 ps long and one 3 ps short of
-the balance. Each runs at high gain until the decisions reverse and LOCK rises (6 to 12 injected
-cycles), and gives the count errors, the sign errors (a decision must move C1 at least half a
-pump step the right way, and both signs must be judged) and the power. The bench also measures
+the balance. Each runs at high gain until the decisions reverse and LOCK rises, then 8 injected
+cycles more, and gives the count errors, the sign errors (a decision must move C1 at least half a
+pump step the right way, and both signs must be judged), the power and a hold error of its own.
+The hold figure is the worst of the three runs. The bench also measures
 PB's start against EARLY in every decision and C1's drift with the pump parked. The behavioural
 oscillator and divider of the settling run are the only behavioural parts, and the logic runs in
 Icarus through d_cosim in every run. All runs start from the specification's bench preset (band,

@@ -78,36 +78,67 @@ Stage 1 takes REF through a latch that is transparent while SEL is high: a pass 
 true node and a clocked inverter the complement, held by a weak keeper while SEL is low. REF's
 edges outside the window therefore reach only the latch's input gates, and a dummy pass gate
 loads REF alike in both states of SEL. The latch holds the injected level after SEL closes and
-is cleared by REF's low level at the next window's opening, where only stage 1's own next edge,
-the one that the injection replaces, follows it. The ring half's PMOS enables follow SEL and its
-NMOS enables an inverter of SEL (SELY), so the ring half is back one gate after SEL closes. The
-REF half is enabled from SELY through one more inverter (SELD), sized to turn slowly on, so that
-the latch has cleared before the REF half drives.
+is cleared from the divider's TC while SEL is low, which pulls the true node low and the
+complement high 54 to 67 ps before the window opens (window bench). TC rises in every span, so a
+skipped span sees the same clear as an injected one, and a window's opening finds the latch
+already holding REF's low level.
 
-The loop bench's fit mode (`make ring-fit CORNER=...`: the ring session, the balance run and
-the oscillator fit alone, about 6 CPU-minutes) prints stage 1's response to REF with SEL low and
-the first cycle after an injected edge from the balance run at each corner. The loop bench prints
-the same lines in CI.
+The ring half's PMOS enables follow SEL and its NMOS enables SELY, an inverter of SEL, so the ring
+half is back one gate after SEL closes. The REF half's PMOS enables also hang on SELY, and its NMOS
+enables on SELD, one inverter of SELY, so that the REF half drives one and two gates after SEL
+opens. SEL's series pull-up in the window generator is 16 fins wide for that load.
 
-| Figure (schematic, fit mode) | tt | ss_hot | ff_cold |
+Stage 1's gain is the move of stage 2's injected edge for a move of REF. The window bench places
+REF at the operating point (the injected edge on the ring's own) and 5 ps either side, each in a
+window of its own after a free span, and gives the least and greatest gain between neighbouring
+placements, and the farthest that SELD, SELY or a latch node lies from its rail when REF starts
+to rise (10% of VDD). All figures are from `make window-margins` (schematic, one run at each
+corner and wire load):
+
+| Corner | Wire | N = 18 | N = 16 | N = 10 |
+|---|---|---|---|---|
+| tt | 1x | 0.984 to 1.009, 1.8% | 0.981 to 0.990, 1.5% | 0.980 to 0.994, 1.5% |
+| tt | 2x | 1.053 to 1.097, 44% | 1.010 to 1.031, 2.9% | 0.970 to 0.984, 1.2% |
+| ss_hot | 1x | 1.080 to 1.106, 97% | 1.027 to 1.053, 5.1% | 0.995 to 1.002, 1.4% |
+| ss_hot | 2x | 0.121 to 0.137, 100% | 0.638 to 0.935, 100% | 0.986 to 0.996, 1.2% |
+| ff_cold | 1x | 0.976 to 0.992, 1.4% | 0.982 to 0.987, 1.4% | 0.992 to 0.996, 1.2% |
+| ff_cold | 2x | 0.982 to 0.999, 1.3% | 0.965 to 0.986, 1.2% | 0.976 to 0.997, 1.1% |
+
+Where REF comes less than about 25 ps after the opening, SELD is still rising when REF starts
+(ss_hot at 4.5 GHz, and at doubled wire load tt at 4.5 GHz). At ss_hot with doubled wire load the
+window opens after REF at 4.5 GHz, so SEL rather than REF times the injected edge and the gain
+falls to 0.12, and at 4 GHz it opens only 9.7 ps before REF. The command bench `stage1` runs the
+N = 16 case at 1x wire load at every corner in CI, with the ring, divider, window generator,
+sampler and output buffer on transistors and REF through a kit buffer (rows `stage1_gain_least`,
+`stage1_gain_greatest` and `stage1_ready` of the project's own configuration, 0.9, 1.1 and 10%,
+about 2.5 CPU-minutes a corner).
+
+The loop bench prints stage 1's response to REF with SEL low and the first cycle after an
+injected edge from its balance run at each corner, in CI and in its fit mode (`make ring-fit
+CORNER=...`: the ring session, the balance run and the oscillator fit alone, about 6
+CPU-minutes).
+
+| Figure (schematic, loop bench) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| REF pulse of 0.6 ns with SEL low, ring moved (mean of 5), latch | +0.019 ps | +0.013 ps | +0.008 ps |
-| REF fall with SEL low, latch | +0.081 ps | +0.080 ps | +0.065 ps |
-| REF rise with SEL low (pulse less fall), latch | -0.062 ps | -0.067 ps | -0.057 ps |
-| First cycle after an injected edge against the rest (d1), latch | -0.32 ps | +0.04 ps | -0.48 ps |
+| REF pulse of 0.6 ns with SEL low, ring moved (mean of 4), latch cleared from TC | +0.028 ps | -0.008 ps | +0.019 ps |
+| REF fall with SEL low, latch cleared from TC | +0.066 ps | +0.058 ps | +0.055 ps |
+| REF rise with SEL low (pulse less fall), latch cleared from TC | -0.038 ps | -0.067 ps | -0.037 ps |
+| First cycle after an injected edge against the rest (d1), latch cleared from TC | +0.38 ps | +1.10 ps | -0.07 ps |
+| REF pulse with SEL low, latch cleared at the opening | +0.019 ps | +0.013 ps | +0.008 ps |
+| d1, latch cleared at the opening | -0.32 ps | +0.04 ps | -0.48 ps |
 | REF pulse with SEL low, before the latch | +0.61 ps | +0.82 ps | +0.48 ps |
-| REF fall with SEL low, before the latch | -0.53 ps | -0.54 ps | -0.54 ps |
 | d1 before the latch | -1.04 ps | -1.04 ps (band 4) | -0.83 ps |
 
-The figures before the latch are those of the earlier stage 1, whose REF tri-states took REF
-itself, from the same fit mode at 0.325 V (band 4 at ss_hot). A pulse is read as the shift of
-p1's falls from the free run before it to the one after it, and the lone fall on the own stage-4
-edges of the injected span that holds it. d1 is the first p1 interval after an injected edge less
-the mean of the later ones in its span.
+The first four rows are from the CI run of the present stage, the others from earlier CI runs
+of the stages it replaced. A pulse is read as the shift of p1's falls from the free run before it
+to the one after it, and a pulse that spans a rise of TC is left out (at ss_hot the one such
+pulse moved the ring 0.31 ps, `signoff/pending`, tc_kick). d1 is the first p1 interval after an
+injected edge less the mean of the later ones in its span, from the balance run's own spans. The
+period bench's spans, held at the sampler's flip point, give -0.13, +0.36 and -0.12 ps.
 
-REF with SEL low now moves the ring by less than 0.1 ps at every corner. The first cycle misses
-the plan's 0.3 ps at tt and ff_cold (`signoff/pending`, injection_path). Faster closes brought
-it within 0.3 ps at every corner, but their taps or their balance runs failed (design failures).
+REF with SEL low moves the ring by less than 0.1 ps at every corner. The first cycle misses the
+plan's 0.3 ps at tt and ss_hot (`signoff/pending`, injection_path). REF half feet of its own
+brought it to -0.49 ps at ss_hot, but the trim's reading then moved by 2 ps (design failures).
 
 ## Blocks
 
@@ -165,54 +196,58 @@ ring's own stage-1 edge, five at most, and reads that window at VDD/2:
 - SEL's fall and SELY's rise (the ring half's NMOS enables) before the edge returning from stage
   4 has moved stage 1's ring-path input by 10% of VDD, each held above zero;
 - REF's rise after the opening, held to T/8, and the gated REF's rise after SELD has enabled the
-  REF half, held above zero.
+  REF half, held above zero;
+- stage 1's gain and readiness (Stage 1's REF latch above), from three more windows at each N.
 
-All times are in ps, schematic, from one run at each corner and wire load (208 to 412 CPU-s a
-run, every run to its end, ff_cold at a 1.4 or 1.7 ps step limit where 2.0 ps lost its step):
+All times are in ps, schematic, from one run of `make window-margins` at each corner and wire load
+with the latch cleared from TC (462 to 606 CPU-s a run at tt and ss_hot and ff_cold with doubled
+wire load, 1216 CPU-s at ff_cold and 1x, whose runs at the 2.0 and 1.7 ps step limits lost their
+step and the 1.4 ps run reached its end):
 
 | Corner | Wire | N | f (GHz) | T/8 | Opens after edge | Closes after injected | Closes before next | Closes after stage 2 | SEL before return | SELY before return | REF after opening | REF half enabled before gated REF | Least of the T/8 margins less T/8 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1x | 18 | 4.492 | 27.8 | 39.4 | 64.3 | 50.3 | 32.8 | 2.0 | -5.4 | 32.7 | 13.6 | +11.5 |
-| tt | 1x | 16 | 4.001 | 31.2 | 39.9 | 68.2 | 59.5 | 33.7 | 6.1 | -1.2 | 44.7 | 26.0 | +8.6 |
-| tt | 1x | 10 | 2.499 | 50.0 | 42.8 | 94.0 | 111.5 | 38.3 | 26.2 | 18.8 | 103.7 | 85.7 | -7.2 |
-| tt | 2x | 18 | 4.509 | 27.7 | 49.0 | 70.1 | 43.4 | 40.0 | -4.9 | -13.4 | 20.4 | -6.4 | +15.6 |
-| tt | 2x | 16 | 4.007 | 31.2 | 49.9 | 75.1 | 51.8 | 41.2 | -1.5 | -10.0 | 32.9 | 10.3 | +18.7 |
-| tt | 2x | 10 | 2.500 | 50.0 | 54.0 | 102.1 | 103.3 | 46.3 | 17.4 | 8.9 | 89.0 | 67.2 | +4.0 |
-| ss_hot | 1x | 18 | 4.508 | 27.7 | 50.1 | 68.9 | 42.8 | 40.5 | -4.4 | -13.2 | 15.6 | none | +15.1 |
-| ss_hot | 1x | 16 | 3.979 | 31.4 | 50.3 | 76.5 | 52.6 | 41.7 | -2.0 | -10.7 | 33.5 | 7.5 | +18.9 |
-| ss_hot | 1x | 10 | 2.486 | 50.3 | 53.5 | 102.3 | 103.8 | 46.7 | 17.4 | 8.7 | 88.8 | 64.9 | +3.2 |
-| ss_hot | 2x | 18 | 4.502 | 27.8 | 61.6 | 78.3 | 41.9 | 50.2 | -14.5 | -24.9 | -12.2 | none | +14.1 |
-| ss_hot | 2x | 16 | 3.998 | 31.3 | 61.1 | 84.3 | 46.5 | 51.7 | -11.9 | -22.4 | -20.9 | none | +15.3 |
-| ss_hot | 2x | 10 | 2.492 | 50.2 | 68.6 | 112.7 | 92.1 | 57.6 | 6.5 | -3.7 | 70.8 | 41.7 | +18.4 |
-| ff_cold | 1x | 18 | 4.511 | 27.7 | 32.1 | 58.6 | 55.1 | 27.5 | 7.2 | 1.1 | 43.2 | 28.3 | +4.4 |
-| ff_cold | 1x | 16 | 4.000 | 31.2 | 32.6 | 64.0 | 64.9 | 28.4 | 10.4 | 4.3 | 56.2 | 41.4 | +1.4 |
-| ff_cold | 1x | 10 | 2.502 | 50.0 | 35.5 | 89.9 | 116.5 | 32.8 | 30.5 | 24.6 | 113.2 | 98.9 | -14.5 |
-| ff_cold | 2x | 18 | 4.507 | 27.7 | 39.6 | 64.3 | 49.7 | 32.9 | 1.4 | -5.5 | 32.7 | 15.3 | +11.9 |
-| ff_cold | 2x | 16 | 4.001 | 31.2 | 40.4 | 69.6 | 59.3 | 33.9 | 4.8 | -2.2 | 44.0 | 26.8 | +9.2 |
-| ff_cold | 2x | 10 | 2.501 | 50.0 | 43.7 | 95.7 | 110.8 | 38.5 | 24.3 | 17.4 | 102.4 | 85.4 | -6.3 |
+| tt | 1x | 18 | 4.492 | 27.8 | 37.9 | 62.1 | 53.2 | 30.6 | 4.1 | -3.1 | 32.2 | 31.9 | +10.1 |
+| tt | 1x | 16 | 4.001 | 31.2 | 38.3 | 65.9 | 61.9 | 31.5 | 8.3 | 1.0 | 46.2 | 45.6 | +7.1 |
+| tt | 1x | 10 | 2.497 | 50.1 | 41.4 | 91.7 | 113.5 | 36.0 | 28.5 | 21.1 | 103.0 | 102.8 | -8.6 |
+| tt | 2x | 18 | 4.509 | 27.7 | 47.1 | 67.0 | 46.9 | 36.6 | -1.5 | -9.3 | 17.9 | 18.0 | +19.2 |
+| tt | 2x | 16 | 4.007 | 31.2 | 47.9 | 71.7 | 56.1 | 37.8 | 1.9 | -6.0 | 32.8 | 32.8 | +16.7 |
+| tt | 2x | 10 | 2.500 | 50.0 | 51.6 | 98.5 | 106.4 | 42.8 | 20.9 | 12.9 | 88.0 | 88.0 | +1.6 |
+| ss_hot | 1x | 18 | 4.507 | 27.7 | 48.1 | 66.5 | 44.7 | 37.9 | -1.8 | -10.6 | 16.2 | 15.7 | +17.0 |
+| ss_hot | 1x | 16 | 3.975 | 31.4 | 48.4 | 74.0 | 56.3 | 38.9 | 0.7 | -8.2 | 30.1 | 29.5 | +16.9 |
+| ss_hot | 1x | 10 | 2.485 | 50.3 | 51.3 | 99.5 | 106.4 | 43.9 | 20.3 | 11.3 | 88.0 | 87.4 | +1.0 |
+| ss_hot | 2x | 18 | 4.501 | 27.8 | 59.4 | 75.5 | 37.8 | 46.1 | -9.7 | -19.5 | -8.4 | 8.4 | +10.0 |
+| ss_hot | 2x | 16 | 3.998 | 31.3 | 60.9 | 81.3 | 46.1 | 47.5 | -7.3 | -17.1 | 9.7 | 11.8 | +14.9 |
+| ss_hot | 2x | 10 | 2.492 | 50.2 | 65.2 | 108.2 | 96.9 | 53.1 | 10.9 | 1.1 | 67.3 | 67.4 | +15.0 |
+| ff_cold | 1x | 18 | 4.511 | 27.7 | 30.9 | 56.5 | 57.1 | 25.5 | 9.0 | 2.9 | 42.6 | 42.5 | +3.2 |
+| ff_cold | 1x | 16 | 4.001 | 31.2 | 31.4 | 61.9 | 66.8 | 26.3 | 12.4 | 6.3 | 55.4 | 55.3 | +0.2 |
+| ff_cold | 1x | 10 | 2.502 | 50.0 | 34.3 | 87.6 | 118.4 | 30.5 | 32.8 | 26.5 | 112.4 | 112.5 | -15.6 |
+| ff_cold | 2x | 18 | 4.506 | 27.7 | 38.0 | 61.4 | 53.2 | 30.0 | 4.3 | -2.2 | 32.1 | 32.3 | +10.3 |
+| ff_cold | 2x | 16 | 4.001 | 31.2 | 38.7 | 66.6 | 62.3 | 30.9 | 7.7 | 1.2 | 45.0 | 45.1 | +7.4 |
+| ff_cold | 2x | 10 | 2.501 | 50.0 | 42.0 | 92.5 | 113.5 | 35.4 | 27.5 | 20.8 | 101.6 | 101.9 | -8.0 |
 
-"None" is a window in which the gated REF did not cross mid-rail after the opening, because REF
-came before the latch had cleared, or before SEL opened. Every window closed after stage 2's
-edge. The misses are these (`signoff/pending`, window_margins and window_low_frequency):
+Every window closed after stage 2's edge. The misses are these (`signoff/pending`,
+window_margins and window_low_frequency):
 
-- At 2.5 GHz the opening, two gates after stage 1's tap, comes 35.5 to 43.7 ps after stage 1's
+- At 2.5 GHz the opening, two gates after stage 1's tap, comes 34.3 to 42.0 ps after stage 1's
   edge at tt and ff_cold against 50 ps.
-- At 4.0 and 4.5 GHz SELY gives the ring half back after the returning edge has started to move
-  stage 1's input at tt and ss_hot, and at every corner with doubled wire load.
-- At ss_hot and 4.5 GHz REF reaches stage 1 15.6 ps after SEL opens, before the latch has
-  cleared. With doubled wire load at ss_hot SEL opens after REF at 4.0 and 4.5 GHz, so those
-  windows inject nothing and the loop cannot track there. At tt with doubled wire load and
-  4.5 GHz the gated REF rises 6.4 ps before the REF half is enabled.
+- SELY gives the ring half back after the returning edge has started to move stage 1's input at
+  4.5 GHz at tt and at 4.0 and 4.5 GHz at ss_hot, and with doubled wire load at 4.0 and 4.5 GHz at
+  tt and ss_hot and at 4.5 GHz at ff_cold. SEL itself comes back after it at 4.5 GHz at ss_hot, at
+  4.5 GHz at tt with doubled wire load, and at both frequencies at ss_hot with doubled wire load.
+- REF comes less than T/8 after the opening at 4.0 and 4.5 GHz at ss_hot and at 4.5 GHz at tt with
+  doubled wire load, so stage 1 is still enabling its REF half (gain up to 1.106 at ss_hot and
+  4.5 GHz). With doubled wire load at ss_hot SEL opens 8.4 ps after REF at 4.5 GHz, where SEL times
+  the injected edge, and only 9.7 ps before it at 4.0 GHz.
 
-TC rises 57 to 107 ps before the opening and falls 36 to 71 ps after the close. The disarm keeps
+TC rises 54 to 104 ps before the opening and falls 39 to 76 ps after the close. The disarm keeps
 W shut from PH2's fall until TC falls, so a late TC fall cannot reopen the window. The same runs
 show the stall cases and an early reference edge at every corner and wire load:
 
 | Case | tt 1x | tt 2x | ss_hot 1x | ss_hot 2x | ff_cold 1x | ff_cold 2x |
 |---|---|---|---|---|---|---|
-| INJ_EN raised in an open window, REF low: SEL openings, longest gap between stage-1 edges | 0, 115.1 ps | 0, 114.0 ps | 0, 112.4 ps | 0, 113.4 ps | 0, 113.9 ps | 0, 114.4 ps |
-| No reference edge in the window: time open, longest gap between stage-1 edges | 574, 635 ps | 596, 670 ps | 1002, 1079 ps | 1036, 1130 ps | 328, 381 ps | 340, 403 ps |
-| Early reference: SEL openings, stage-1 edge against the ring's own | 0, -0.8 ps | 1, -20.1 ps | 1, -14.5 ps | 1, +7.5 ps | 0, -0.0 ps | 0, -0.4 ps |
+| INJ_EN raised in an open window, REF low: SEL openings, longest gap between stage-1 edges | 0, 115.1 ps | 0, 114.0 ps | 0, 112.4 ps | 0, 113.3 ps | 0, 113.9 ps | 0, 114.5 ps |
+| No reference edge in the window: time open, longest gap between stage-1 edges | 580, 647 ps | 602, 681 ps | 1008, 1094 ps | 1042, 1144 ps | 332, 391 ps | 347, 413 ps |
+| Early reference: SEL openings, stage-1 edge against the ring's own | 0, -0.3 ps | 1, -32.7 ps | 1, -30.0 ps | 1, -10.8 ps | 0, +0.0 ps | 0, +0.1 ps |
 
 In the first case INJ_EN reaches the window generator about 20 ps after W has opened with REF
 low, and SEL must stay low while the ring runs on (no gap between stage-1 edges longer than 0.75
@@ -221,7 +256,7 @@ close within 1.5 ns, and the ring must run on. In the third, REF rises about 60 
 expected opening, and SEL must open at most once while stage 2 crosses 10, 50 and 90% of VDD
 equally often. Stage 2 crossed each level three times in every run. Where REF's rise reaches the
 enable latch before W opens, SEL stays shut. At tt with doubled wire load and at ss_hot it did
-not, and the early REF was injected up to 20.1 ps ahead of the ring's own edge.
+not, and the early REF was injected up to 32.7 ps ahead of the ring's own edge.
 
 #### Strobe trim
 
@@ -229,13 +264,14 @@ The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node
 inverter. Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each
 a device of its own, 63 in all, so that every unit takes its own threshold draw in a mismatch
 run. They are drawn one by one rather than as an instance vector. The top two bits stay binary.
-The trim settles on codes 22 to 32 at nominal devices, at ss_hot on the 31 to 32 carry, where a
-mismatch seed may step backwards (`signoff/pending`, trim_monotonic).
+At nominal devices the balance run finds codes 25 (ff_cold), 32 (tt) and 42 (ss_hot), and tt's
+lies next to the 31 to 32 carry, where a mismatch seed may step backwards (`signoff/pending`,
+trim_monotonic).
 
 The background trim holds the strobe delay D where the injected cycle is as long as a free one.
-In tracking the loop holds the decision at R1 at its balance. The logic then asserts SKIP so that
-R1 is not injected, withholds the pump pulse of R2, and steps D one code up after an early R2
-decision and one code down after a late one. R2's own edge leads its balance by e + X, where X
+In tracking the loop holds the injected decisions at their balance. The logic then asserts SKIP
+so that R1 is not injected, withholds the pump pulse of R2, and steps D one code up after an early
+R2 decision and one code down after a late one. R2's own edge leads its balance by e + X, where X
 is what a skipped span adds against an injected one (the kick of a REF edge with SEL low, the
 injected edge's short first cycle), so its decision is early when e + X is positive.
 
@@ -250,42 +286,63 @@ reversed, so its code is only the reading's start and the loop bench's TRIM pres
 - R0 is injected and placed so that its strobe meets the ring's own stage-4 edge at the
   sampler's flip point, as tracking holds every injected edge. The own edge is extrapolated from
   the free-running stage-4 edges 0.3 ns before it.
-- R1 is placed the same way and skipped. SKIP rises at R0's fall and falls at R1's.
-- R2 follows R1 by the period from R0 to R1, less twice R1's measured distance from the flip
-  point, as the loop would have placed it. It is injected, and its decision steps the code at
-  its fall.
+- R1 follows one reference period later, where an injected edge would meet its balance with
+  R0's strobe delay, and is skipped. SKIP rises at R0's fall and falls at R1's. A skipped strobe
+  comes sooner after REF than an injected one, which moves only R1's own decision, since the
+  loop's reference is periodic.
+- R2 follows R1 by the same period. It is injected, and its decision steps the code at its fall.
 - The reading stops at the first reversal.
 
-period.error_ps is the larger |e| of the two codes of the reversal, with e = d_ref - d_ring - D +
-t_os from the balance run's d_ref, d_ring and t_os and the strobe delay measured at each code
-read. Every code read and its decision is written to `trim_reading.txt` in the run folder, and
-`python3 -m measure.trim FILE` prints its settled pair.
+After the reversal the same session measures the injected-cycle error directly at both codes of
+the settled pair, the last code read first. Each code takes four injected edges in a row, placed
+like R0 but with the strobe delay of that code's injected edges alone, because a skipped strobe
+comes sooner after its source edge (table below). Each edge's lateness against its aim is
+carried into the next one's placement, as tracking would remove it, and the held edges sat
+within 0.03 ps of the flip point. For each span that ends at one of these edges, the error is
+the cycle that ends at the injected edge less the mean of the span's free cycles. The first
+cycle after the previous injected edge differs from a free one by d1, so it is left out of that
+mean and printed apart. A code's direct error is the mean over its four spans, and the bench
+prints their spread.
 
-| Figure (period bench, schematic, nominal devices) | tt | ss_hot | ff_cold |
+period.error_ps is the larger magnitude of the two direct errors. Beside each the bench prints
+the composition e = d_ref - d_ring - D + t_os, from the balance run's d_ref, d_ring and t_os and
+the mean strobe delay of R0, R1 and R2 at that code, so the composition is checked against the
+direct figure at nominal devices at every corner. An early R2 decision steps the code up, which
+shortens the injected cycle, so it calls for a positive error, and a late one for a negative
+error. The bench fails where the direct error at either code of the pair has the other sign by
+more than the trim step (the balance run's mean LSB). Every code read, its decision and its
+composed error are written to `trim_reading.txt` in the run folder, and `python3 -m measure.trim
+FILE` prints its settled pair.
+
+| Figure (period bench in CI, schematic, nominal devices) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Codes read and R2 decisions (E early, L late) | 29E 30L | 33L 32L 31E | 22E 23L |
-| Settled pair, e at the pair | 29/30, -0.00 / -0.76 ps | 31/32, +1.81 / +1.00 ps | 22/23, +0.22 / -0.53 ps |
-| period.error_ps | 0.76 ps | 1.81 ps | 0.53 ps |
-| X (R2's lead on its balance, less e) | +0.27 to +0.30 ps | -2.65 to -0.39 ps | +0.35 to +0.42 ps |
-| Balance run: code (pair), e at the pair | 29 (28/29), +0.58 / -0.15 ps | 33 (33/34), +0.05 / -0.87 ps | 22 (22/23), +0.15 / -0.58 ps |
-| Trim step (mean over 0 to 63) and range | 0.777, 48.95 ps | 0.896, 56.44 ps | 0.758, 47.75 ps |
-| d_ref, d_ring, t_os | 37.71, 30.00, 39.77 ps | 37.86, 30.42, 52.66 ps | 35.89, 30.26, 32.05 ps |
-| PB start after STB, every strobe of the balance run | 124.7 to 135.1 ps | 177.3 to 196.9 ps | 89.4 to 99.4 ps |
+| Codes read and R2 decisions (E early, L late) | 32E 33L | 42L 41E | 25L 24E |
+| Settled pair, direct error at the pair | 32/33, +0.17 / -0.57 ps | 41/42, +0.68 / -0.19 ps | 24/25, +0.54 / -0.17 ps |
+| Spread of the direct error over its 4 spans | 0.00 / 0.02 ps | 0.01 / 0.01 ps | 0.01 / 0.01 ps |
+| period.error_ps | 0.573 ps | 0.677 ps | 0.541 ps |
+| Sign check | passes | passes | passes |
+| Composition at the pair, direct error less it | +0.45 / -0.32 ps, -0.28 / -0.26 ps | +1.16 / +0.30 ps, -0.49 / -0.49 ps | +0.63 / -0.10 ps, -0.09 / -0.07 ps |
+| Composition with the injected edges' strobe delay alone | +0.23 / -0.55 ps | +0.75 / -0.11 ps | +0.51 / -0.23 ps |
+| X against the direct error (R2's lead on its balance, less e) | +0.34 / +0.01 ps | +0.08 / +0.08 ps | -0.03 / +0.00 ps |
+| Source to strobe, shorter at the skipped R1 than at R0 and R2 | 0.79 to 0.80 ps | 1.29 to 1.31 ps | 0.44 to 0.46 ps |
+| First cycle after an injection against a free one (d1) | -0.13 ps | +0.36 / +0.37 ps | -0.12 ps |
+| Balance run: code (pair), e at the pair | 32 (32/33), +0.23 / -0.52 ps | 42 (41/42), +0.71 / -0.13 ps | 25 (24/25), +0.50 / -0.22 ps |
+| Trim step (mean over 0 to 63) and range | 0.777, 48.95 ps | 0.896, 56.44 ps | 0.758, 47.77 ps |
+| d_ref, d_ring, t_os | 40.77, 30.29, 39.86 ps | 46.59, 30.84, 52.75 ps | 38.01, 30.54, 32.22 ps |
+| ngspice CPU, balance run and the direct error | 551, 232 s | 544, 210 s | 842 (two attempts), 289 s |
 
-The figures come from `signoff sim signoff/biome_pulse.toml period --corner ...` on the design as
-committed, which CI's period bench repeats. The balance run and the reading ran at a 1.7 ps step
+The figures come from the CI run of `.ci/run` on a clean clone (`signoff run`, schematic, stage 1
+cleared from TC, the reading's edges one reference period apart). The session ran at a 1.7 ps step
 limit at tt and ss_hot. At ff_cold the 1.7 ps attempt died of the simulator's runaway and the
 1.4 ps retry reached its end.
 
-The trim now settles within the specification's 2 ps at every corner at nominal devices. X is
-small at tt and ff_cold, as stage 1's feedthrough and first cycle predict (stage 1's REF latch,
-above). At ss_hot it moves from code to code. There the balance run's bracket of the sampler's
-flip point is 1.21 ps wide against 0.18 to 0.20 ps at the other corners, and R0 was placed up
-to 1.21 ps off the flip point. The injected edge at ss_hot follows REF by more than one for one
-near the ring's own edge (window bench), so successive injected cycles move about each other and
-the flip point reads wider. A code read near the flip point can read either way, because R1 is
-held at the middle of the injected cycles' flip bracket, and an error there moves R2's lead by
-twice as much.
+The reading settles on the codes where the direct error changes sign at every corner, and at
+ss_hot it walks toward the null (42 late, then 41 early). The composition lies 0.07 to 0.49 ps
+from the direct error, and 0.02 to 0.08 ps with the injected edges' strobe delay alone, because
+R1's shorter strobe pulls the mean delay down. What a skipped span adds to the reading against
+the direct error (X) is -0.03 to +0.34 ps. The same bench with R1 placed at its own balance and R2
+moved by twice R1's distance from the flip point read X of +1.8, +2.8 and +0.9 ps and settled two
+to three codes off the null (design failures).
 
 The units cost simulation time in proportion to their count. In a scratch copy of the sampler
 testbench at tt (one 1.3 ns run, about 270 devices) the window generator with the units took the
@@ -397,7 +454,7 @@ control changes near the rising edge where the PFD, sampler and mux act. It hold
 (`biome_seq.sv`), band search (`biome_band.sv`) with its FB counter (`biome_fb_count.sv`), lock
 and loss-of-lock detection (`biome_lock.sv`), the background trim (`biome_trim.sv`) and the
 register block (`biome_regs.sv`), under `biome_ctrl.sv`. Reset is asserted at once and released
-on the second falling edge. Yosys (`read_slang`, `synth`) builds it into 246 flip-flops and no
+on the second falling edge. Yosys (`read_slang`, `synth`) builds it into 267 flip-flops and no
 latch.
 
 | Port | Dir | Meaning |
@@ -419,19 +476,20 @@ latch.
 | 9 | SETTLE | high, running | parked | off | PRESET has been high 192 cycles (768 ns) |
 | 7 | SEARCH | high, running | parked | off | band found (START), no band (FAIL), a zero count (HOLD) |
 | 5 | START | low, running | parked | off | 2 cycles later |
-| 1 | ACQUIRE | low | PFD into VCTRL | off | IN_WIN in 4 cycles in a row |
+| 1 | ACQUIRE | low | PFD into VCTRL | off | IN_WIN in 4 cycles in a row, or loss of lock after 1024 cycles or by the range monitor |
 | 6 | ENGAGE | low | tracking, CP_GAIN 00 | on | next cycle, its decision dropped |
-| 2 | PULL_IN | low | tracking, high gain | on | first reversal of the decisions (LOCK rises) |
+| 2 | PULL_IN | low | tracking, high gain | on | first reversal of the decisions (LOCK rises), or loss of lock at 64 equal decisions |
 | 3 | TRACK | low | tracking, low gain | on | 8 equal decisions |
 | 4 | SLEW | low | tracking, high gain | on | next reversal |
-| 8 | FAIL | high, running | parked | off | ENABLE cleared (BAND_FAIL set) |
+| 8 | FAIL | high, running | parked | off | ENABLE cleared (BAND_FAIL or LOCK_FAIL set) |
 
-Clearing ENABLE or a loss of lock returns the sequencer to HOLD from any state. PRESET settles
-C1 through the VMID divider with a time constant of about 90 ns at tt and 130 ns at ss, so it is
-held 192 cycles (5.9 time constants at ss) from its assertion before a count. A restart after a
-stall keeps PRESET high and does not wait again. With the BAND override set, SETTLE goes straight
-to START. With START_LOCKED, HOLD goes straight to START and PRESET never rises, which is the
-loop bench's start.
+Clearing ENABLE or a loss of lock returns the sequencer to HOLD from any state, except the fourth
+loss of lock in a row without LOCK, which goes to FAIL. No state waits on success alone. PRESET
+settles C1 through the VMID divider with a time constant of about 90 ns at tt and 130 ns at ss,
+so it is held 192 cycles (5.9 time constants at ss) from its assertion before a count. A restart
+after a stall keeps PRESET high and does not wait again. With the BAND override set, SETTLE goes
+straight to START. With START_LOCKED, HOLD goes straight to START and PRESET never rises, which is
+the loop bench's start.
 
 ### Band search
 
@@ -484,10 +542,22 @@ any of:
 - 128 equal decisions in SLEW at high gain, counted only once the decisions have reversed since
   the handover or the trim's last step, because both leave a pull-in of their own (a 1% supply
   step moves the span about 44 ps, which 0.38 ps a decision follows in 116);
-- VC_HI or VC_LO, through two flops, while injection is on.
+- VC_HI or VC_LO, through two flops, while injection is on or in ACQUIRE;
+- 1024 cycles in ACQUIRE without IN_WIN in 4 cycles in a row (the PFD settles in about 1 µs,
+  250 cycles at 250 MHz);
+- 64 equal decisions in PULL_IN, twice the handover excursion (up to about 11 ps) at the weakest
+  high-gain step of 0.38 ps, or 256 with CP_GAIN at 01, whose step is a quarter as large.
 
 It stops injection, clears LOCK and the trim's reversal counts, keeps the trim code, counts in
-STATUS and returns to HOLD, so PRESET and band search run again.
+STATUS and returns to HOLD, so PRESET and band search run again (band search only without the
+BAND override).
+
+We limit the retries. The fourth loss of lock in a row without LOCK rising between them sends the
+sequencer to FAIL with LOCK_FAIL set, where PRESET holds VCTRL at VMID with the ring running and
+the pump parked until ENABLE falls. One new start rides out a passing disturbance such as a supply
+step, while a cause that survives four starts (a band the search misjudges, a dead pump half)
+gives the same loss every time. LOCK_FAIL reads until the next start, so software can read it
+after clearing ENABLE. A loss after LOCK counts as the first of a new series.
 
 ### Registers
 
@@ -505,6 +575,7 @@ valid while PSEL is high. Other addresses read 0 and ignore writes.
 | | | [4] LOCK | r | 0 | |
 | | | [5] TRIM_FAIL | r | 0 | trim code held at an end |
 | | | [6] BAND_FAIL | r | 0 | no band, until the next search |
+| | | [7] LOCK_FAIL | r | 0 | four losses of lock in a row without LOCK, until the next start |
 | | | [15:8] LOSS_COUNT | r, cleared by any write | 0 | losses of lock, saturating at 255 |
 | 0x4 | BAND | [4:0] | w: override code, r: band in use | 0 | |
 | | | [15] OVERRIDE | rw | 0 | band from this register, no search |
@@ -530,12 +601,14 @@ LSB, and R2 reads early while the trim code is below the case's balance.
 | `search_tb` | a recovered stall, a stalled ring to FAIL, no band at each end, bands 0 and 31 inside the margin |
 | `first_decision_tb`, `reversal_tb`, `reentry_tb` | the handover: the first decision dropped and its pulse withheld, LOCK at the first real reversal, loss by IN_WIN and a second handover |
 | `trim_path_tb` | SKIP and the withheld pulse in the whole logic, the walk to balance and the mean, TRIM_FAIL with LOCK, TRIM override and TRIM_EN |
-| `loss_tb` | IN_WIN misses 7 and 8 cycles apart, VC_HI and VC_LO, the run of 128 in SLEW, 15 ps at handover |
+| `loss_tb` | IN_WIN misses 7 and 8 cycles apart, VC_HI and VC_LO in tracking, VC_LO in ACQUIRE, the run of 128 in SLEW, 15 ps at handover at CP_GAIN 01 |
 | `supply_step_tb` | a 44 ps step either way at 0.38 ps a high-gain decision (SLEW 115 and 116 cycles, no loss), and 66 ps (loss at 128) |
+| `acquire_limit_tb` | with a PFD and VCTRL stand-in: IN_WIN three cycles in four (loss at the 1024th ACQUIRE cycle), band 8 given 10.7% fast (VC_LO ends ACQUIRE after 13 cycles), the same with the range monitor silent (loss at 1024, VCTRL at the rail), a search misled by 11% (band search rerun at every loss), FAIL with LOCK_FAIL at the fourth loss, LOCK_FAIL until the next start, a lock starting the series afresh |
+| `pull_in_limit_tb` | every decision early as with a dead pump half: loss at 64 equal decisions, four times, then FAIL with LOCK_FAIL and LOSS_COUNT 4, and 256 equal decisions with CP_GAIN at 01 |
 | `reset_tb` | every output known after reset, on every register read before any write, and through the preset, band search and acquisition |
 
-`signoff sim signoff/biome_pulse.toml logic`: 63285 checks, 0 failures, 0 unknown outputs after
-reset, in about 6 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
+`signoff sim signoff/biome_pulse.toml logic`: 70069 checks, 0 failures, 0 unknown outputs after
+reset, in about 10 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
 The planted fault `tests/faults/trim_reads_r1.patch` makes the trim read R1's decision in place
 of R2's; `trim_tb` fails 99 checks and `trim_path_tb` 5 on it.
 
@@ -549,7 +622,12 @@ bench's. `benches/biome_ctrl_tracking.sv` adds the transistor runs' entry into E
 placed edge. `tests/logic/tracking_start_tb.sv` (run by `tests/test_logic.py`) checks both: the
 release at the sixth fall, ENGAGE with the pump off, PULL_IN at high gain with LOCK low, LOCK with
 low gain only at the first real reversal, SKIP low through 24 cycles of dither after it, and the
-codes equal to the presets.
+codes equal to the presets. The settling run places 64 reference edges after the release, so its
+logic spends at most 62 cycles in ACQUIRE and reads at most 56 equal decisions in PULL_IN, and the
+transistor runs enter ENGAGE from START and place 13 edges. Neither the ACQUIRE limit nor the
+PULL_IN limit can be reached there. The range monitor now acts in ACQUIRE too, and the loop bench
+has not been run since, so no run yet shows VCTRL inside 0.17 to 0.48 V through the settling
+run's ACQUIRE.
 
 ## Closed loop
 
@@ -565,8 +643,8 @@ TRIM is preset to it. The period and divider benches pick their bands at the sam
 
 | Run | Blocks | Start | End | Figures |
 |---|---|---|---|---|
-| Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, loop.hold_error_ps, natural frequency and damping |
-| Transistor, long | every block transistors | reference in phase on the second FB edge, handed over to injection at that edge's fall, VCTRL preset for 3 ps of injected-cycle error above the balance code's own | LOCK has risen after at least 6 injected cycles, or 12 injected cycles | loop.count_errors, loop.sign_errors, loop.power_mw, PB against EARLY |
+| Settling | oscillator and divider behavioural, fitted at the corner; every other block transistors | reference 30° (333 ps) late on the second FB edge after the ring's release | LOCK has held 16 injected cycles, or 60 cycles | loop.lock_cycles, loop.injected_cycles, its own hold error, natural frequency and damping |
+| Transistor, long | every block transistors | reference in phase on the second FB edge, handed over to injection at that edge's fall, VCTRL preset for 3 ps of injected-cycle error above the balance code's own | LOCK has held 8 injected cycles after its last rise, or 20 injected cycles | loop.count_errors, loop.sign_errors, loop.power_mw, its own hold error, PB against EARLY |
 | Transistor, short | the same | the same, 3 ps below the balance code's own error | the same | the same |
 
 The lock rows start from the specification's bench preset: band, TRIM and VCTRL at the corner's
@@ -594,13 +672,19 @@ with LOCK low until the decisions first reverse, when LOCK rises and the gain dr
 cross the balance and reverse, so a sampler that keeps its first decision or a pump with one dead
 half cannot pass. The three runs have no part in common, so the bench runs them side by side.
 All use trapezoidal integration at a 2 ps step limit, and a loop run that dies of the simulator's
-runaway is repeated from its start at 1.7, 1.4 and 1.1 ps in turn. The balance run starts at 1.7 ps, since at ff_cold
+runaway is repeated from its start at 1.7, 1.4, 1.1 and 0.9 ps in turn. The balance run starts at 1.7 ps, since at ff_cold
 it lost its time step at 2.0 ps.
 
 Lock is the reference cycle, counted from the stepped edge, in which the IP's LOCK output rises for
-the last time with injection on. The hold error is the largest injected-cycle error after it. A
-count error is an injected span other than 16 ring cycles, or a reference cycle with injection on
-in which SEL did not open exactly once. A tracking decision is judged where its own injected
+the last time with injection on. A run's hold error is the largest injected-cycle error after it,
+over the 16 injected cycles that end the settling run and the 8 that end each transistor run
+(counted there from the first placed edge). loop.hold_error_ps is the worst of the three runs'
+hold errors, and the bench prints each run's own and names the run that gave the figure. A run
+whose LOCK has not held its cycles when its budget ends has no hold error, and the bench then
+prints no loop.hold_error_ps, so the hold row fails.
+
+A count error is an injected span other than 16 ring cycles, or a reference cycle with injection
+on in which SEL did not open exactly once. A tracking decision is judged where its own injected
 cycle's measured error is above 1 ps, and it is right only if its pulse moves C1 the way that
 shortens that error by at least half a step. A step is the change of C1 that a full pulse makes
 at that gain: the tracking current into C1 with PB held high (a DC run of the bias and pump at the
@@ -611,9 +695,10 @@ mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From one CI run of `.ci/run` on a clean clone of the present benches (`signoff run`, schematic).
-Lock, the cycles after it and the hold error come from the settling run, the count and sign
-errors and the power from the two transistor runs.
+From one CI run of `.ci/run` on a clean clone (`signoff run`, schematic), with the benches as they
+were before the transistor runs went on past LOCK and before stage 1's mux was fitted at three
+REF placements. Lock, the cycles after it and the hold error there came from the settling run,
+the count and sign errors and the power from the two transistor runs.
 
 | Corner | VMID, band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged down, up) | Power |
 |---|---|---|---|---|---|---|---|
@@ -636,17 +721,51 @@ back near +0.3 ps. The settling run's own count of wrong decisions (0 of 15 judg
 at ss_hot, 7 of 31 at ff_cold) is not a figure, since decisions within a picosecond of its
 balance can read wrong where it settles off the transistor deck's.
 
+#### Loop bench at tt with the transistor runs past LOCK
+
+We ran the present loop bench once at tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`,
+schematic, stage 1 with its REF latch cleared from TC). The oscillator fit passed its check, with
+stage 1's gain 0.976 on transistors and 0.972 in the model. Every row that the bench feeds was
+met except the model agreement, which has no model run yet.
+
+| Run (tt, schematic) | Lock | Injected cycles after LOCK | Hold error | Decisions judged (wrong) |
+|---|---|---|---|---|
+| Settling, behavioural oscillator and divider | cycle 31 | 16 | 1.616 ps | 21 (1, not a figure) |
+| Transistor, long (+3.23 ps preset) | cycle 8 from the first placed edge (43.44 ns) | 8, 15 injected cycles in all | 0.852 ps | 4 (0) |
+| Transistor, short (-2.77 ps preset) | cycle 10 (51.46 ns) | 8, 17 injected cycles in all | 0.878 ps | 6 (0) |
+
+The bench printed lock_cycles = 31, injected_cycles = 16, hold_error_ps = 1.616 (the settling
+run's), count_errors = 0, sign_errors = 0 (4 decisions judged calling for C1 to fall and 6 to
+rise) and power_mw = 0.522. The long run died of the simulator's runaway at 33.47 ns at 2.0 ps and
+reached its end at 1.7 ps, and the other two reached theirs at 2.0 ps. The bench took 23.6
+minutes of wall time and 52.4 CPU-minutes, the dead attempt included. After LOCK the long run's
+errors were -0.85, -0.85, -0.75, -0.59, -0.40, -0.20, -0.08 and -0.11 ps, and the short run's
++0.82, +0.88, +0.78, +0.62, +0.46, +0.27, +0.07 and -0.13 ps, and neither alternated. The
+settling run settled near +0.9 to +1.6 ps after LOCK, above the transistor runs, as
+`settle_model_offset` records.
+
+We did not run the loop bench at ss_hot. With the present stage 1 its oscillator fit fails its
+check there on one REF pulse with SEL low (below, under the fitted oscillator), so the bench
+would stop before its three runs.
+
 ### Transistor runs
 
 Two runs at each corner, on transistors alone, are handed over to injection at their first placed
 reference edge, one preset 3 ps long and one 3 ps short of the balance code's own error. The
 bench wrapper (`benches/biome_ctrl_tracking.sv`) puts the sequencer in ENGAGE there, so the first
 injected decision is dropped and its pump pulse withheld as in the product, and PULL_IN follows at
-high gain with LOCK low. Each run ends once LOCK has risen after at least 6 injected cycles. A
+high gain with LOCK low. Each run goes on past LOCK until LOCK has held 8 injected cycles after
+its last rise with injection on, and ends there, or after 20 injected cycles, so LOCK must rise
+by the twelfth. The run is read for LOCK after every reference cycle from the eleventh injected
+cycle on, since LOCK rises at the earliest with the third injected decision. Its largest
+injected-cycle error over those 8 cycles is its hold error, which enters loop.hold_error_ps. A
 decision counts as right only if it moves C1 at least half a full pump step the right way, and
 the sign figure is given only when decisions of both signs were judged (cycles with an error
-above 1 ps). In the CI run every injected span held 16 ring cycles with one SEL opening a cycle,
-and every judged decision was right.
+above 1 ps).
+
+The table below is from the CI run of the results above, in which each run still ended as LOCK
+rose (after at least 6 injected cycles) and gave no hold error. In it every injected span held
+16 ring cycles with one SEL opening a cycle, and every judged decision was right.
 
 | Corner, run | Preset | Injected-cycle errors (ps) | LOCK |
 |---|---|---|---|
@@ -763,7 +882,49 @@ These are the fit and check of the CI run in the results above, in which the fit
 at every corner. The divider counted exactly N at N = 10, 11, 16, 17 and 18 in its check run at
 every corner. The model's free period at the settling run's 2 ps step limit is 0.022% longer than
 at the 1 ps of its fit and check (tt), which the loop takes up in VCTRL. The fit and check cost
-about one CPU-minute a corner.
+about one CPU-minute a corner before the placed cycles, and about two with them (93 s at tt and
+130 s at ss_hot, each fit run alone on one core).
+
+Stage 1's mux is fitted at three REF placements at every corner. In the model the ring half lets
+go of stage 1 as SEL rises and the REF half takes it over a fitted mux lag, the stage slewing
+meanwhile at the REF half's share of its injected rate, so a REF that comes while the REF half is
+still turning on drives a slower edge. The gated REF's ramps clear from TC while SEL is low, as
+stage 1's latch does, and the fit drives the model's TC at the balance run's own TC timing before
+each injected edge (TC rises 108 ps before REF at tt). Without a trim reading to follow it, the
+balance run ends with two placed cycles, REF 5 ps after and 5 ps before its steady phase, each
+placed against the injected edge before it, since the ring and its select window run free from
+that edge. They stay out of the balance itself and cost about one CPU-minute a corner (two 4 ns
+cycles of the balance deck at 25 to 29 CPU-s each, at tt and ss_hot). The fit moves the mux lag
+with the REF ramps, the injected speed and the REF kick until the model's injected delays and its
+gain meet the transistors', in runs of the model that place REF where the transistors'
+placements landed, each after two steady cycles. The gain is that of stage 1's crossing (p1
+falling through n1, the edge that the ring carries on), taken from the line through the steady
+cycles' mean and the two placed cycles. The check fails where the model's gain misses the
+transistors' by more than 0.05, which would hand a 5 ps injected-cycle error back 0.25 ps off.
+The model has one REF half for both rails, and its REF half can only slow a REF that comes early,
+so it carries gains up to 1 and not the split between p1's and n1's gains, which the check prints
+beside the crossing's, unchecked. The calibration aims a gain above 1 at 1, so at ss_hot the mux
+lag stays at its first guess, half of REF's time after SEL opens.
+
+| Stage 1 against REF's placement (schematic, `make ring-fit`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| REF after SEL opens, steady cycles | 44.4 ps | 28.2 ps | 53.7 ps |
+| Placements from the steady phase | +4.82, -5.08 ps | +4.93, -5.14 ps | +4.83, -5.06 ps |
+| Gain of the crossing, transistors / model | 0.976 / 0.972 | 1.020 / 1.001 | 0.979 / 0.994 |
+| Gain of the p1 fall, transistors / model | 0.953 / 0.958 | 0.988 / 1.000 | 0.958 / 0.990 |
+| Gain of the n1 rise, transistors / model | 0.997 / 0.982 | 1.050 / 1.002 | 0.999 / 0.998 |
+| Fitted mux lag | 27.0 ps | 14.1 ps | 26.9 ps |
+| Check | passed | failed (REF pulse 4 with SEL low) | passed |
+
+All three columns are from the same stage 1. The tt and ff_cold columns are the fit mode's own
+runs, which took 6.4 and 7.7 CPU-minutes (at ff_cold the balance run died of the runaway at
+1.7 ps and reached its end at 1.4 ps). At
+ss_hot the fit mode's balance run passed, but its check failed on one REF pulse with SEL low that
+moved the transistor ring by 0.33 ps against the model's 0.00 ps (0.3 ps allowed), a pulse whose
+measurement window holds a TC rise 392 ps after REF's; the other four pulses moved it by 0.09 ps
+or less. The ss_hot column's model figures come from the same balance table refitted alone with a
+straight-line tuning table through the measured gain, which moves only the KVCO row. The same
+pulse at tt and ff_cold, also with a TC rise in its window, moved the ring by 0.08 and 0.05 ps.
 
 ### Acquisition
 
