@@ -44,23 +44,24 @@ corner and wire load.
 | Lowest ring frequency, every corner, 1x and 2x wire load | at most 2.5 GHz | 2.25 GHz (ff_cold, 1x) | ring bench, schematic |
 | Highest ring frequency, same | at least 4.5 GHz | 5.42 GHz (ss_hot, 2x) | ring bench, schematic |
 | Least overlap of neighbouring bands, same | at least 10% | 16.0% (ss_hot, 1x) | ring bench, schematic |
-| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 30 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
-| Lock, every corner | 40 cycles | 30 (tt), 31 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`, run before stage 1's REF latch) | settling run |
+| Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 31 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
+| Lock, every corner | 40 cycles | 31 (tt), 31 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`, run before stage 1's REF latch) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Injected-cycle period error after trim | 2 ps | 0.76 ps (tt), 1.81 ps (ss_hot), 0.53 ps (ff_cold) at nominal devices; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
-| Largest injected-cycle error after lock | 5 ps | 1.53 ps (tt), 2.45 ps (ss_hot), 1.88 ps (ff_cold) | settling run |
-| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 3 and 7 at tt, 2 and 6 at ss_hot, 4 and 5 at ff_cold) | loop bench, transistor runs, schematic |
-| Power at 4 GHz in injection mode, typical | 12 mW | 0.523 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.573 ps (tt), 0.677 ps (ss_hot), 0.541 ps (ff_cold) at nominal devices, measured directly at the two codes where the trim's own reading settles; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
+| Largest injected-cycle error after lock | 5 ps | 1.59 ps (tt), 3.01 ps (ss_hot), 1.48 ps (ff_cold), each the settling run's, the worst of three runs; the transistor runs' own 0.85 and 0.88 ps (tt), 1.51 and 0.57 ps (ss_hot), 0.64 and 0.74 ps (ff_cold) | settling run and the two transistor runs |
+| Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 4 and 6 at tt, 1 and 12 at ss_hot, 4 and 6 at ff_cold) | loop bench, transistor runs, schematic |
+| Power at 4 GHz in injection mode, typical | 12 mW | 0.522 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
 | Reference spur, typical | -35 dBc | not built | model bench |
 | Cold start | 20 µs | not built | model bench |
-| Failed checks of the logic bench | 0 | 0 of 63285 | logic bench, Icarus |
+| Failed checks of the logic bench | 0 | 0 of 70069 | logic bench, Icarus |
 | Outputs unknown after reset | 0 | 0 | logic bench's reset test, Icarus |
 
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
 corner (divider bench, a row of the project's own configuration). Stage 1 passes REF's placement
 on to the injected edge one for one, and its REF half is ready when REF arrives (stage1 bench,
-rows of the project's own configuration, STAGE1_FIGURES).
+rows of the project's own configuration: gain 0.985 to 0.987 at tt, 1.023 to 1.061 at ss_hot and
+0.983 to 0.984 at ff_cold, every enable within 4.2% of its rail when REF starts).
 
 The loop bench measures the closed loop in three runs at each corner, after picking the band
 nearest 4 GHz at the corner's own VMID (from a DC run of the bias). The settling run has a
@@ -76,7 +77,7 @@ PB's start against EARLY in every decision and C1's drift with the pump parked. 
 oscillator and divider of the settling run are the only behavioural parts, and the logic runs in
 Icarus through d_cosim in every run. All runs start from the specification's bench preset (band,
 TRIM and VCTRL at the corner's 4 GHz values, the bias at its operating point), which the product
-never holds itself. The settling run at tt locks in 30 cycles (`doc/lock.png`). `make loop-tt`
+never holds itself. The settling run at tt locks in 31 cycles (`doc/lock.png`). `make loop-tt`
 runs the whole transistor deck for up to 60 cycles in its place (lock in 29 cycles, hold 1.63 ps,
 before stage 1's REF latch),
 and `make loop-preset-ss` runs the settling run at ss_hot from VMID, the product's own start.
@@ -129,28 +130,28 @@ kit's OSDI model). They are not part of CI.
 
 Measured in one CI run of the present benches (`.ci/run` on a clean clone with an empty HOME,
 this 8-core machine, one ngspice thread a run). Each ngspice run keeps one core busy, so the
-times below are the wall times of the runs, taken from the times of their files. Runs that
-overlap are each counted. Early in the run more runs than cores were going, so these times
-overstate the CPU time somewhat.
+times below are the wall times of the runs, taken from the times of their files, dead attempts
+included. Runs that overlap are each counted. Early in the run more runs than cores were going,
+so these times overstate the CPU time somewhat.
 
 | Bench | Runs | CPU time |
 |---|---|---|
-| loop | 3 corners: VMID, ring session, bias runs, balance run, fits, then the settling run and the two transistor runs side by side | 32.4 (tt), 30.2 (ss_hot) and 53.1 (ff_cold) minutes |
-| period | 3 corners: VMID, the ring session, the balance run and the trim reading in one session | 6.2 (tt), 6.6 (ss_hot) and 10.2 (ff_cold) minutes |
-| divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.9 to 3.4 minutes a corner |
-| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.8 to 1.0 minutes a run |
-| logic | the testbenches of `benches/logic/` and the reset test in Icarus, once | 0.1 minutes |
-| faults | the band bit miswired (6 ring runs) and the trim reading R1 (the logic bench), after the benches | 2.1 minutes of wall time side by side, about 6 minutes in all |
+| loop | 3 corners: VMID, ring session, bias runs, balance run with two placed REF edges, fits, then the settling run and the two transistor runs side by side, each past LOCK | 63.2 (tt), 54.0 (ss_hot) and 99.2 (ff_cold) minutes |
+| period | 3 corners: VMID, the ring session, the balance run, the trim reading and the direct error in one session | 11.3 (tt), 11.1 (ss_hot) and 17.9 (ff_cold) minutes |
+| stage1 | 3 corners: VMID, a band run and one window session at N = 16 | 3.1 (tt), 4.1 (ss_hot) and 10.9 (ff_cold) minutes |
+| divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.9 to 3.5 minutes a corner |
+| ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.9 to 1.0 minutes a run |
+| logic | the testbenches of `benches/logic/` and the reset test in Icarus, once | 0.2 minutes |
+| faults | the band bit miswired (6 ring runs) and the trim reading R1 (the logic bench), after the benches | 3.3 minutes of wall time side by side |
 
-Within the loop bench the settling runs took 14.4 (tt), 13.6 (ss_hot) and 16.6 (ff_cold)
-minutes, and the transistor runs 7.1 and 5.9 (tt) and 6.1 and 5.2 (ss_hot). At ff_cold the
-runaway killed both transistor runs at 2.0 and 1.7 ps and the 1.4 ps retries reached their ends,
-so its transistor runs took 13.9 and 14.3 minutes with their dead attempts, and the balance run's
-1.7 ps attempt died there too, in the loop and period benches. Every other run reached its end at
-its first step limit.
+At ff_cold the runaway killed runs at the larger step limits: the balance run died at 1.7 ps in
+the loop and period benches and reached its end at 1.4 ps, the stage1 session reached its end at
+1.4 ps, and both transistor runs of the loop bench died at 2.0, 1.7 and 1.4 ps and reached their
+ends at 1.1 ps (0.9 ps has since been added to the list). Every other run reached its end at its
+first step limit.
 
-In all about 160 CPU-minutes, and `.ci/run` took 27.0 minutes of wall time, within the budget of
-50 minutes and 260 CPU-minutes. It ended `SIGNOFF OPEN`, with every failure on the pending list
-and both planted faults caught. The loop bench at ff_cold sets the wall time. Where the runaway
-strikes is chaotic, so a run's retries add 5 to 20 minutes of CPU time in some CI runs and not in
-others.
+In all about 290 CPU-minutes by file times (257 minutes of user time), and `.ci/run` took 61.5
+minutes of wall time, over the aim of 50 minutes and 250 CPU-minutes. The loop bench at ff_cold,
+with its transistor runs' four attempts each, set the wall time. It ended `SIGNOFF OPEN`, with
+every failure on the pending list and both planted faults caught. Where the runaway strikes is
+chaotic, so a run's retries add 5 to 40 minutes of CPU time in some CI runs and not in others.

@@ -695,58 +695,36 @@ mean over each run's last 4 reference cycles, all with injection on.
 
 ### Results
 
-From one CI run of `.ci/run` on a clean clone (`signoff run`, schematic), with the benches as they
-were before the transistor runs went on past LOCK and before stage 1's mux was fitted at three
-REF placements. Lock, the cycles after it and the hold error there came from the settling run,
-the count and sign errors and the power from the two transistor runs.
+From one CI run of `.ci/run` on a clean clone (`signoff run`, schematic, stage 1 cleared from TC).
+Lock and the cycles after it came from the settling run, the hold error is the worst of the
+settling run and the two transistor runs, and the count and sign errors and the power came from
+the two transistor runs.
 
-| Corner | VMID, band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error | Count, sign errors (judged down, up) | Power |
+| Corner | VMID, band, VCTRL for 4 GHz, ring gain | TRIM | Lock | After lock | Hold error (settling, long, short) | Count, sign errors (judged down, up) | Power |
 |---|---|---|---|---|---|---|---|
-| tt | 0.3250 V, 8, 0.3319 V, 4.92 GHz/V | 29 | 30 cycles | 16 | 1.53 ps | 0, 0 (3, 7) | 0.523 mW |
-| ss_hot | 0.3088 V, 3, 0.2639 V, 4.19 GHz/V | 33 | 31 cycles | 16 | 2.45 ps | 0, 0 (2, 6) | 0.420 mW |
-| ff_cold | 0.3412 V, 16, 0.3348 V, 5.08 GHz/V | 22 | 36 cycles | 16 | 1.88 ps | 0, 0 (4, 5) | 0.668 mW |
+| tt | 0.3250 V, 8, 0.3323 V, 4.91 GHz/V | 32 | 31 cycles | 16 | 1.59 ps (1.59, 0.85, 0.88) | 0, 0 (4, 6) | 0.522 mW |
+| ss_hot | 0.3088 V, 3, 0.2644 V, 4.19 GHz/V | 42 | 31 cycles | 16 | 3.01 ps (3.01, 1.51, 0.57) | 0, 0 (1, 12) | 0.420 mW |
+| ff_cold | 0.3412 V, 16, 0.3351 V, 5.08 GHz/V | 25 | 36 cycles | 16 | 1.48 ps (1.48, 0.64, 0.74) | 0, 0 (4, 6) | 0.668 mW |
 
-At ff_cold the balance run's 1.7 ps attempt died of the simulator's runaway and its 1.4 ps
-retry reached its end. Both transistor runs there died at 2.0 and 1.7 ps and reached their ends
-at 1.4 ps (in the CI run before, the short one needed 1.1 ps). Every
-other run of the bench reached its end at its first step limit.
+At ff_cold the balance run's 1.7 ps attempt died of the simulator's runaway and its 1.4 ps retry
+reached its end. Both transistor runs there died at 2.0, 1.7 and 1.4 ps and reached their ends
+at 1.1 ps, and at tt the long run died at 2.0 ps and reached its end at 1.7 ps. Every other run of
+the bench reached its end at its first step limit. The oscillator fit passed its checks at every
+corner, with stage 1's gain (its crossing against REF over the three placements) 0.976 on
+transistors and 0.972 in the model at tt, 1.020 and 1.001 at ss_hot, and 0.979 and 0.993 at
+ff_cold.
 
 In the settling run at tt the first injected-cycle error that the run shows after handover, in
-cycle 19, was 9.6 ps short. High-gain tracking pulled it in by about 0.9 ps a cycle until the
-decisions reversed and LOCK rose in cycle 30. After lock the error settled between +0.6 and
-+1.5 ps. At ff_cold the first error, in cycle 19, was 11.2 ps short and was pulled in by about
-0.7 ps a cycle, where the pump pulse is narrowest (finding 18 of the design review), until LOCK
-rose in cycle 36. At ss_hot the error overshot to +2.45 ps after LOCK rose in cycle 31 and came
-back near +0.3 ps. The settling run's own count of wrong decisions (0 of 15 judged at tt, 0 of 20
-at ss_hot, 7 of 31 at ff_cold) is not a figure, since decisions within a picosecond of its
-balance can read wrong where it settles off the transistor deck's.
-
-#### Loop bench at tt with the transistor runs past LOCK
-
-We ran the present loop bench once at tt (`signoff sim signoff/biome_pulse.toml loop --corner tt`,
-schematic, stage 1 with its REF latch cleared from TC). The oscillator fit passed its check, with
-stage 1's gain 0.976 on transistors and 0.972 in the model. Every row that the bench feeds was
-met except the model agreement, which has no model run yet.
-
-| Run (tt, schematic) | Lock | Injected cycles after LOCK | Hold error | Decisions judged (wrong) |
-|---|---|---|---|---|
-| Settling, behavioural oscillator and divider | cycle 31 | 16 | 1.616 ps | 21 (1, not a figure) |
-| Transistor, long (+3.23 ps preset) | cycle 8 from the first placed edge (43.44 ns) | 8, 15 injected cycles in all | 0.852 ps | 4 (0) |
-| Transistor, short (-2.77 ps preset) | cycle 10 (51.46 ns) | 8, 17 injected cycles in all | 0.878 ps | 6 (0) |
-
-The bench printed lock_cycles = 31, injected_cycles = 16, hold_error_ps = 1.616 (the settling
-run's), count_errors = 0, sign_errors = 0 (4 decisions judged calling for C1 to fall and 6 to
-rise) and power_mw = 0.522. The long run died of the simulator's runaway at 33.47 ns at 2.0 ps and
-reached its end at 1.7 ps, and the other two reached theirs at 2.0 ps. The bench took 23.6
-minutes of wall time and 52.4 CPU-minutes, the dead attempt included. After LOCK the long run's
-errors were -0.85, -0.85, -0.75, -0.59, -0.40, -0.20, -0.08 and -0.11 ps, and the short run's
-+0.82, +0.88, +0.78, +0.62, +0.46, +0.27, +0.07 and -0.13 ps, and neither alternated. The
-settling run settled near +0.9 to +1.6 ps after LOCK, above the transistor runs, as
-`settle_model_offset` records.
-
-We did not run the loop bench at ss_hot. With the present stage 1 its oscillator fit fails its
-check there on one REF pulse with SEL low (below, under the fitted oscillator), so the bench
-would stop before its three runs.
+cycle 19, was 9.6 ps short. High-gain tracking pulled it in by about 0.85 ps a cycle until the
+decisions reversed and LOCK rose in cycle 31. After lock the error settled between +1.0 and
++1.6 ps. At ss_hot the first error, in cycle 18, was 14.1 ps short and was pulled in by about
+1.1 ps a cycle, then overshot to +3.01 ps after LOCK rose in cycle 31. At ff_cold the first error,
+in cycle 19, was 11.2 ps short and was pulled in by about 0.7 ps a cycle, where the pump pulse is
+narrowest (finding 18 of the design review), until LOCK rose in cycle 36. The transistor runs
+settled within 1.5 ps of their balance after LOCK at every corner, below the settling run, as
+`settle_model_offset` records. The settling run's own count of wrong decisions (1 of 21 judged at
+tt, 0 of 22 at ss_hot, 0 of 19 at ff_cold) is not a figure, since decisions within a picosecond
+of its balance can read wrong where it settles off the transistor deck's.
 
 ### Transistor runs
 
@@ -763,34 +741,28 @@ decision counts as right only if it moves C1 at least half a full pump step the 
 the sign figure is given only when decisions of both signs were judged (cycles with an error
 above 1 ps).
 
-The table below is from the CI run of the results above, in which each run still ended as LOCK
-rose (after at least 6 injected cycles) and gave no hold error. In it every injected span held
-16 ring cycles with one SEL opening a cycle, and every judged decision was right.
+The table below is from the CI run of the results above. Every injected span held 16 ring cycles
+with one SEL opening a cycle, and every judged decision was right. No run alternated from one
+reference cycle to the next, where the earlier stage 1 at ss_hot swung from -8.21 to +6.96 ps.
 
-| Corner, run | Preset | Injected-cycle errors (ps) | LOCK |
-|---|---|---|---|
-| tt, long | +2.85 ps, VCTRL 0.33156 V | +1.06, +1.49, +1.05, +0.39, -0.30, -1.09 | rose with the reversal at 43.45 ns |
-| tt, short | -3.15 ps, VCTRL 0.33033 V | -5.44, -4.06, -3.68, -2.98, -2.26, -1.46, -0.67, +0.16 | rose with the reversal at 51.46 ns |
-| ss_hot, long | +3.05 ps, VCTRL 0.26454 V | -8.21, +6.96, -0.74, +3.46, +0.99 | rose with the reversal at 29.47 ns |
-| ss_hot, short | -2.95 ps, VCTRL 0.26310 V | -11.13, -5.24, -1.45, -3.20, -0.69, -1.18, +0.55 | rose with the reversal at 49.48 ns |
-| ff_cold, long | +3.15 ps, VCTRL 0.33429 V | +2.73, +2.46, +1.95, +1.32, +0.64, -0.06 | rose with the reversal at 42.43 ns |
-| ff_cold, short | -2.85 ps, VCTRL 0.33311 V | -3.45, -3.35, -2.81, -2.15, -1.44, -0.71, +0.01, +0.74 | rose with the reversal at 50.45 ns |
-
-At ss_hot the injected-cycle errors swing from one reference cycle to the next (-8.21 then +6.96 ps
-in the long run). In the window bench at ss_hot and 4 GHz the injected edge moved about 1.5 times
-as far as REF near the ring's own edge (1.0 to 1.3 times at tt), so that each injection would
-overcorrect the last. The cause is not found (`signoff/pending`, injection_gain_ss). The decisions
-were still right, and both runs reversed.
+| Corner, run | Injected-cycle errors (ps), LOCK's last rise marked \| | Hold error |
+|---|---|---|
+| tt, long | +2.17, +2.10, +1.67, +1.06, +0.36, -0.40 \| -0.85, -0.85, -0.75, -0.59, -0.40, -0.20, -0.08, -0.11 | 0.85 ps |
+| tt, short | -4.07, -3.93, -3.44, -2.81, -2.04, -1.28, -0.47, +0.34 \| +0.82, +0.88, +0.78, +0.62, +0.46, +0.27, +0.07, -0.13 | 0.88 ps |
+| ss_hot, long | +0.48, +1.36, +0.94, +0.41, -0.23, -0.93 \| -1.43, -1.51, -1.48, -1.38, -1.21, -1.03, -0.82, -0.67 | 1.51 ps |
+| ss_hot, short | -4.97, -3.45, -3.14, -2.55, -1.85, -1.09, -0.27 \| +0.36, +0.51, +0.57, +0.54, +0.45, +0.32, +0.17, +0.00 | 0.57 ps |
+| ff_cold, long | +2.49, +2.17, +1.66, +1.02, +0.34, -0.36 \| -0.64, -0.48, -0.29, -0.09, -0.01, -0.09, -0.24, -0.30 | 0.64 ps |
+| ff_cold, short | -3.64, -3.65, -3.12, -2.46, -1.75, -1.03, -0.30, +0.43 \| +0.74, +0.58, +0.39, +0.20, +0.01, -0.17, -0.25, -0.16 | 0.74 ps |
 
 The first steps are small because VCTRL follows C1 through R with C2 (about 6.5 ns at tt). A full
 pulse at high gain steps C1 by 0.169 mV at tt (20.11 µA for 209.8 ps into 25 pF) and 0.250 mV at
-ss_hot (20.58 µA for 364.1 ps into 30 pF).
+ss_hot (20.59 µA for 364.1 ps into 30 pF).
 
 | Corner | PB width | Tracking step, high gain | Tracking step, low gain | PB after EARLY settled, least |
 |---|---|---|---|---|
-| tt | 209.8 ps | 0.78 ps | 0.20 ps | 61.1 ps |
-| ss_hot | 364.1 ps | 0.99 ps | 0.25 ps | 91.4 ps |
-| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 40.4 ps |
+| tt | 209.8 ps | 0.78 ps | 0.20 ps | 61.0 ps |
+| ss_hot | 364.1 ps | 0.99 ps | 0.25 ps | 91.3 ps |
+| ff_cold | 120.6 ps | 0.63 ps | 0.16 ps | 40.3 ps |
 
 The tracking step is the injected-cycle error that one full pulse moves, from the measured
 tracking current, PB width and ring gain, with C1 against C1 and C2 together. PB now starts from
@@ -840,10 +812,10 @@ so VMID can leave the ring up to 8% off. This stands in `signoff/pending` (`pres
 run took 22.6 minutes of wall time (the settling run about 18 of them).
 
 The behavioural oscillator models the two effects of stage 1 that an earlier cut left out (design
-failures): the first cycle after an injected edge against the rest (-0.32, +0.04 and -0.48 ps at
+failures): the first cycle after an injected edge against the rest (+0.38, +1.10 and -0.07 ps at
 tt, ss_hot and ff_cold), and the gated REF, which follows REF only while SEL is high, so a REF edge
 with SEL low moves the ring by under 0.1 ps. The fit also holds the skew between the ring's two
-loops of edges at stage 4 (1.38, 1.82 and 2.23 ps), which sets where the sampler balances. One offset is left.
+loops of edges at stage 4 (1.38, 1.82 and 2.22 ps), which sets where the sampler balances. One offset is left.
 The model loads REF with a plain capacitor, so in the settling deck REF rises in 5.6 ps against
 7.45 ps on transistors and the window generator strobes about 0.7 ps early, which holds the
 settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `signoff/pending`).
@@ -851,8 +823,8 @@ settling run about 0.6 ps above the whole deck at tt (`settle_model_offset` in `
 ![Lock transient, settling run at tt](lock.png)
 
 `doc/lock.png` was drawn by `python3 -m measure.plot` from the tt settling run of the CI run in
-the results above (lock in 30 cycles, hold 1.53 ps); `make loop-split-tt` repeats the run and the
-plot.
+the results above (lock in 31 cycles, its own hold error 1.59 ps); `make loop-split-tt` repeats the
+run and the plot.
 
 ### Fitted oscillator and divider
 
@@ -867,19 +839,20 @@ failing beyond 0.05% on the free period, 3% on the gain and 0.3 ps on any delay.
 
 | Figure (transistors / model) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| free period between injected edges (ps) | 249.730 / 249.730 | 250.035 / 250.037 | 249.647 / 249.647 |
-| ring gain (GHz/V) | 4.915 / 4.919 | 4.187 / 4.186 | 5.082 / 5.088 |
-| REF to p1 fall, injected (ps) | 39.16 / 39.16 | 39.32 / 39.35 | 38.08 / 38.09 |
-| n4 to p1 fall, ring path (ps) | 32.45 / 32.45 | 33.59 / 33.59 | 33.35 / 33.36 |
-| n3 to TN3 rise, tap (ps) | 17.30 / 17.30 | 20.40 / 20.40 | 14.81 / 14.82 |
-| n4 rise to p4 fall, stage-4 skew (ps) | 1.38 / 1.37 | 1.82 / 1.83 | 2.23 / 2.23 |
-| cycle after an injected edge against the rest (ps) | -0.32 / -0.37 | +0.04 / +0.07 | -0.47 / -0.47 |
-| largest miss of the 42 checked ring delays and shifts (ps) | 0.081 | 0.104 | 0.065 |
-| TN3 rise to FB rise, divider (ps) | 29.96 / 29.97 | 38.95 / 38.95 | 24.13 / 24.15 |
-| largest miss of the 4 divider delays (ps) | 0.015 | 0.016 | 0.025 |
+| free period between injected edges (ps) | 249.776 / 249.776 | 250.123 / 250.123 | 249.668 / 249.667 |
+| ring gain (GHz/V) | 4.913 / 4.917 | 4.185 / 4.184 | 5.080 / 5.086 |
+| REF to p1 fall, injected (ps) | 42.21 / 42.21 | 48.36 / 48.37 | 40.15 / 40.17 |
+| n4 to p1 fall, ring path (ps) | 32.88 / 32.88 | 34.20 / 34.20 | 33.77 / 33.75 |
+| n3 to TN3 rise, tap (ps) | 17.29 / 17.29 | 20.40 / 20.39 | 14.81 / 14.81 |
+| n4 rise to p4 fall, stage-4 skew (ps) | 1.38 / 1.37 | 1.82 / 1.83 | 2.22 / 2.15 |
+| cycle after an injected edge against the rest (ps) | +0.38 / +0.39 | +1.10 / +1.08 | -0.07 / -0.06 |
+| stage 1's gain, its crossing against REF | 0.976 / 0.972 | 1.020 / 1.001 | 0.979 / 0.993 |
+| largest miss of the 41 checked ring delays and shifts (ps) | 0.068 | 0.087 | 0.076 |
+| TN3 rise to FB rise, divider (ps) | 29.96 / 29.96 | 38.97 / 38.97 | 24.12 / 24.14 |
+| largest miss of the 4 divider delays at N = 16 (ps) | 0.015 | 0.016 | 0.025 |
 
 These are the fit and check of the CI run in the results above, in which the fit passed its check
-at every corner. The divider counted exactly N at N = 10, 11, 16, 17 and 18 in its check run at
+at every corner, a REF pulse that spans a rise of TC left out (below). The divider counted exactly N at N = 10, 11, 16, 17 and 18 in its check run at
 every corner. The model's free period at the settling run's 2 ps step limit is 0.022% longer than
 at the 1 ps of its fit and check (tt), which the loop takes up in VCTRL. The fit and check cost
 about one CPU-minute a corner before the placed cycles, and about two with them (93 s at tt and
@@ -914,17 +887,19 @@ lag stays at its first guess, half of REF's time after SEL opens.
 | Gain of the p1 fall, transistors / model | 0.953 / 0.958 | 0.988 / 1.000 | 0.958 / 0.990 |
 | Gain of the n1 rise, transistors / model | 0.997 / 0.982 | 1.050 / 1.002 | 0.999 / 0.998 |
 | Fitted mux lag | 27.0 ps | 14.1 ps | 26.9 ps |
-| Check | passed | failed (REF pulse 4 with SEL low) | passed |
 
-All three columns are from the same stage 1. The tt and ff_cold columns are the fit mode's own
-runs, which took 6.4 and 7.7 CPU-minutes (at ff_cold the balance run died of the runaway at
-1.7 ps and reached its end at 1.4 ps). At
-ss_hot the fit mode's balance run passed, but its check failed on one REF pulse with SEL low that
-moved the transistor ring by 0.33 ps against the model's 0.00 ps (0.3 ps allowed), a pulse whose
-measurement window holds a TC rise 392 ps after REF's; the other four pulses moved it by 0.09 ps
-or less. The ss_hot column's model figures come from the same balance table refitted alone with a
-straight-line tuning table through the measured gain, which moves only the KVCO row. The same
-pulse at tt and ff_cold, also with a TC rise in its window, moved the ring by 0.08 and 0.05 ps.
+All three columns are from the same stage 1, from the fit mode's own runs, which took 6.4, 6.1 and
+7.7 CPU-minutes (at ff_cold the balance run died of the runaway at 1.7 ps and reached its end at
+1.4 ps). The ss_hot column's model figures come from the balance table refitted alone with a
+straight-line tuning table through the measured gain, which moves only the KVCO row; the CI run
+gave 1.020 and 1.001 there too.
+
+In the first ss_hot fit one REF pulse with SEL low moved the transistor ring by 0.33 ps against
+the model's 0.00 ps (0.3 ps allowed), a pulse that spanned a rise of TC 392 ps after REF's; the
+other four moved it by 0.09 ps or less, and at tt and ff_cold the pulse with a TC rise in it moved
+it by 0.08 and 0.05 ps. TC's rise reloads the divider and clears stage 1's latch, so a pulse that
+spans one, or whose free runs either side would hold one, is now left out of the feedthrough
+figures and the check (`signoff/pending`, tc_kick).
 
 ### Acquisition
 
