@@ -107,7 +107,7 @@ targets are:
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
 | `make logic` | the logic bench: every testbench in `benches/logic/` and the reset test in Icarus (about 6 CPU-seconds) |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
-| `make window-margins` | the select window's margins at N = 18, 16 and 10, its stall cases and an early reference edge on transistors, at every corner and both wire loads, six runs at once (`benches/window.py`, 4 to 7 CPU-minutes a run, logs in `build/window/`, not part of CI) |
+| `make window-margins` | the select window's margins and stage 1's gain at N = 18, 16 and 10, its stall cases and an early reference edge on transistors, at every corner and both wire loads, six runs at once (`benches/window.py`, 8 to 20 CPU-minutes a run, logs in `build/window/`, not part of CI) |
 
 Each block also has a testbench of its own in `benches/*.sp` (plain ngspice decks, run from
 `benches/` with `ngspice -b` after `make block-benches`, with a `.spiceinit` that loads the
