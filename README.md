@@ -151,7 +151,9 @@ ends at 1.1 ps (0.9 ps has since been added to the list). Every other run reache
 first step limit.
 
 In all about 290 CPU-minutes by file times (257 minutes of user time), and `.ci/run` took 61.5
-minutes of wall time, over the aim of 50 minutes and 250 CPU-minutes. The loop bench at ff_cold,
+minutes of wall time, over the aim of 50 minutes and 250 CPU-minutes. A second clean-clone run
+with the 0.9 ps retry in the list gave the same figures and retries, in 65.2 minutes and 287
+minutes of user time. The loop bench at ff_cold,
 with its transistor runs' four attempts each, set the wall time. It ended `SIGNOFF OPEN`, with
 every failure on the pending list and both planted faults caught. Where the runaway strikes is
 chaotic, so a run's retries add 5 to 40 minutes of CPU time in some CI runs and not in others.
