@@ -452,6 +452,7 @@ def measure(env, workdir, vdd, chosen, wire, limit, name, ratios=RATIOS, margins
                 failed.append(f"N = {n}: placement, the injected edge nearest the ring's own landed "
                               f"{found['offset'] * 1e12:+.1f} ps from it")
             results[n] = found
+            results[("aligned", n)] = aligned
             results[("gain", n)] = gain_windows(run, vdd, n)
             failed += [f"N = {n}: {miss}" for miss in report_gain(results[("gain", n)], n, wire)]
             if margins_too and n == EARLY_RATIO:
@@ -482,6 +483,10 @@ def stage1_bench():
     finally:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"note: ngspice used {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} CPU-s")
+    # Placements around an edge that never landed on the ring's own would read the gain elsewhere.
+    if not results[("aligned", GAIN_RATIO)]:
+        raise BenchError("no injected edge landed within "
+                         f"{ALIGNED * 1e12:.0f} ps of the ring's own, so the operating point is not found")
     found = results[("gain", GAIN_RATIO)]
     print(f"gain_least = {found['least']:.4f}")
     print(f"gain_greatest = {found['greatest']:.4f}")
