@@ -68,7 +68,9 @@ def reading(session, stimulus, vdd, samples, span_list, state):
 
     Each code takes three reference edges one reference period apart. R0 is injected, placed so
     that its strobe meets the ring's own edge at the sampler's flip point, as tracking holds it. R1
-    is skipped and R2 injected, and R2's decision steps the code as the logic does.
+    is skipped and R2 injected, and R2's decision steps the code as the logic does. state may name
+    the last injected sample ("last") where it is not the search's, and leave out the direct error
+    ("direct" false).
     """
     found = balance_measure.summary(samples, span_list)
     flip = found["offset"]
@@ -77,7 +79,7 @@ def reading(session, stimulus, vdd, samples, span_list, state):
     period = state["period"]
     code = found["code"]
     rise = state["rise"]
-    last = samples[-1]
+    last = state.get("last", samples[-1])
     cpu_start = cpu_seconds(session)
 
     # The balance run's vernier cycle already sits inside the flip bracket, so at the start code
@@ -141,6 +143,8 @@ def reading(session, stimulus, vdd, samples, span_list, state):
 
     # DIRECT ERROR AT THE SETTLED PAIR
     # The last code read comes first, so that its first span starts at R2, injected at that code.
+    if not state.get("direct", True):
+        return result
     result["direct"] = direct(session, stimulus, vdd, visits[::-1][:2], third, third_rise, period, balance)
     return result
 
