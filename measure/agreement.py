@@ -31,32 +31,6 @@ def lags(rises, feedback, period=4e-9):
     return np.asarray(found)
 
 
-def read_model_track(path):
-    """Lag and VCTRL at each reference edge from the model's step run: lines "cycle lag_s vctrl_v"."""
-    try:
-        text = open(path).read()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file, so the model's step run wrote no track") from None
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            cycle, lag, vctrl = int(fields[0]), float(fields[1]), float(fields[2])
-        except (IndexError, ValueError):
-            raise MeasureError(f"{path}:{number}: not 'cycle lag vctrl': {line!r}") from None
-        if len(fields) != 3 or not (np.isfinite(lag) and np.isfinite(vctrl)):
-            raise MeasureError(f"{path}:{number}: not 'cycle lag vctrl': {line!r}")
-        if cycle != len(rows):
-            raise MeasureError(f"{path}:{number}: cycle {cycle} where {len(rows)} was due")
-        rows.append((lag, vctrl))
-    if len(rows) < LEAST_EDGES:
-        raise MeasureError(f"{path}: {len(rows)} reference edges, fewer than {LEAST_EDGES}")
-    table = np.asarray(rows)
-    return table[:, 0], table[:, 1]
-
-
 # AGREEMENT
 
 def gaps(transistor, model, step):

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import agreement  # noqa: E402
+from measure import agreement, model  # noqa: E402
 from measure.edges import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -71,7 +71,7 @@ def test_refuses_a_still_vctrl_and_too_few_edges():
 
 
 def test_model_track_file():
-    lag, vctrl = agreement.read_model_track(CASES / "model_track.txt")
+    lag, vctrl = model.read_step(CASES / "model_track.txt")
     assert lag.size == 12
     assert lag[0] == pytest.approx(333e-12)
     assert vctrl[0] == pytest.approx(0.34)
@@ -80,7 +80,7 @@ def test_model_track_file():
 @pytest.mark.parametrize("name", ["model_track_garbled.txt", "model_track_gap.txt", "missing_track.txt"])
 def test_model_track_file_that_must_fail(name):
     with pytest.raises(MeasureError):
-        agreement.read_model_track(CASES / name)
+        model.read_step(CASES / name)
 
 
 def test_transistor_track_from_waveforms():
