@@ -5,7 +5,7 @@ RTL := $(wildcard rtl/*.sv)
 PYTHON ?= python3
 
 .PHONY: all setup netlists rtl logic test check ci loop-tt loop-split-tt loop-preset-ss ring-fit block-benches \
-	window-margins clean
+	window-margins model-params loop-settle clean
 
 all: netlists rtl
 
@@ -102,6 +102,23 @@ CORNER ?= tt
 
 ring-fit: all
 	LOOP_FIT=1 signoff sim signoff/biome_pulse.toml loop --corner $(CORNER) --out build/ring_fit_$(CORNER)
+
+# MODEL PARAMETERS
+# The model bench writes the model's parameters at each corner into its run folder. The loop and
+# logic benches take the committed copies in model/params/, which this target writes from a fresh
+# run (make model-params CORNER=ss_hot).
+MODEL_RUN = build/model_$(CORNER)/spec/model/$(CORNER)
+
+model-params: all
+	status=0; signoff sim signoff/biome_pulse.toml model --corner $(CORNER) --out build/model_$(CORNER) || status=$$?; \
+	$(PYTHON) -m measure.model $(MODEL_RUN)/params.json model/params/$(CORNER).json \
+		"make model-params CORNER=$(CORNER) (model bench)" && exit $$status
+
+# SETTLING RUN AND THE MODEL
+# The loop bench's settling run and the model's step run from the same start, without the
+# transistor runs, at one corner (make loop-settle CORNER=ss_hot).
+loop-settle: all
+	LOOP_SETTLE=1 signoff sim signoff/biome_pulse.toml loop --corner $(CORNER) --out build/loop_settle_$(CORNER)
 
 # SELECT WINDOW MARGINS
 # Not part of CI. Every corner and wire load runs at once, each with one ngspice at a time,

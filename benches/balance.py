@@ -301,28 +301,33 @@ def injected_cycle(session, stimulus, vdd, samples, rise, period, **flags):
     return found
 
 
-def place(session, stimulus, vdd, samples, period):
+def place(session, stimulus, vdd, samples, period, held=False):
     """Injected cycles with REF placed PLACEMENTS from the steady cycles' phase, after them.
 
     Each REF is placed against the injected edge before it, since the ring and its select window
     run free from that edge. The cycles stay out of the balance, which they would move by the
-    reference path's gain.
+    reference path's gain. Held samples follow each other one reference period apart, and their
+    phase is the mean time from each injected edge to the next source rise, which stays true
+    whatever the injected-cycle error.
     """
     steady = [s for s in samples if balance_measure.steady(s)]
     lead = float(np.mean([s["ref"] - s["source"] + s["reference_delay"] for s in steady]))
+    lag = float(np.mean([after["source"] - before["edge"] for before, after in zip(samples, samples[1:])])) \
+        if held else N_DIV * period - lead
     placed = []
     for offset in PLACEMENTS:
-        rise = (placed or samples)[-1]["edge"] - lead + N_DIV * period + offset
+        rise = (placed or samples)[-1]["edge"] + lag + offset
         stimulus.pulse(rise, N_DIV * period / 2)
         stimulus.send(session)
         injected_cycle(session, stimulus, vdd, placed, rise, period, placed=offset)
     return placed
 
 
-def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
+def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None, placing=False):
     """One session: probes while the ring runs free, then injected cycles at the codes around the balance.
 
-    reading, where given, goes on in the same session from the last injected cycle.
+    reading, where given, goes on in the same session from the last injected cycle, and with placing set
+    the placed cycles follow the reading's direct error.
     """
     session = Session(name, deck(env, band, vctrl), workdir, step_limit)
     try:
@@ -424,11 +429,20 @@ def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
 
         edges = [s["edge"] for s in samples if s["injected"]]
         span_list = balance_measure.spans(found, edges, N_DIV)
-        placed = [] if reading is not None else place(session, stimulus, vdd, samples, period)
+        placed = place(session, stimulus, vdd, samples, period) if reading is None else []
         table = session.table()
         extra = None
         if reading is not None:
+            search_end = float(table["time"][-1])
             extra = reading(session, stimulus, vdd, samples, span_list, {"rise": rise, "period": period})
+
+            # Placed after the direct error, whose last code's edges are held steady at one code, so
+            # that a trim that cannot reach the balance still leaves a steady phase to place from.
+            if placing:
+                direct = extra["direct"]
+                placed = place(session, stimulus, vdd, direct["held"], direct["period"], held=True)
+                table = session.table()
+                extra |= {"search_end": search_end}
         return samples, span_list, reference_period, table, extra, placed
     finally:
         session.close()
@@ -436,12 +450,13 @@ def search(env, workdir, vdd, band, vctrl, step_limit, name, reading=None):
 
 # BALANCE
 
-def balance(env, workdir, vdd, band, vctrl, reading=None):
+def balance(env, workdir, vdd, band, vctrl, reading=None, placing=False):
     """Trim code at which the sampler's decision changes sign, on transistors at this corner.
 
     Values in the result are in ps. The errors of both codes come from the measured delays and
-    the sampler's flip point, which is known within error_bound_ps. Without a reading, the
-    placed cycles follow the search in the same run (placed), and the table holds them.
+    the sampler's flip point, which is known within error_bound_ps. Without a reading the placed
+    cycles follow the search in the same run (placed), with a reading and placing set they follow its
+    direct error, and the table holds them.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -451,7 +466,7 @@ def balance(env, workdir, vdd, band, vctrl, reading=None):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     samples, spans, reference_period, table, extra, placed = spicebench.attempts(
-        "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name, reading))
+        "balance", STEP_LIMITS, lambda limit, name: search(env, workdir, vdd, band, vctrl, limit, name, reading, placing))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -486,6 +501,7 @@ def balance(env, workdir, vdd, band, vctrl, reading=None):
         "table": table,
         "reading": extra,
         "placed": placed,
+        "samples": samples,
     }
     report(result)
     return result

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,15 +14,21 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import balance as balance_bench  # noqa: E402
+import band_table  # noqa: E402
 import ring as ring_bench  # noqa: E402
+import strobe_sweep  # noqa: E402
 import session as ngspice_session  # noqa: E402
 import spicebench  # noqa: E402
 import trim as trim_bench  # noqa: E402
 from spicebench import BenchError, pwl  # noqa: E402
 from measure import acquisition  # noqa: E402
+from measure import agreement  # noqa: E402
+from measure import blocks  # noqa: E402
 from measure import divider_fit  # noqa: E402
+from measure import model as model_measure  # noqa: E402
 from measure import loop as loop_measure  # noqa: E402
 from measure import ring as ring_measure  # noqa: E402
+from measure import balance as balance_measure  # noqa: E402
 from measure import ring_fit  # noqa: E402
 from measure.edges import MeasureError, crossings  # noqa: E402
 
@@ -172,21 +178,7 @@ def bias_deck(env, vctrl, vdd):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 
-vdd vdd 0 {{vdd}}
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-vearly early 0 0
-vpb pb 0 0
-vcp_mode cp_mode 0 {{vdd}}
-vg0 g0 0 0
-vg1 g1 0 0
-vpreset preset 0 0
-vvctrl vctrl 0 {vctrl:.6g}
-vvc1 vc1 0 {vctrl:.6g}
-xcp up upb dn dnb early pb cp_mode g0 g1 preset ibn vmid vth_hi vth_lo vctrl vc1 vc_hi vc_lo vdd 0 charge_pump
-xbias ibn vmid vth_hi vth_lo vdd 0 bias
+{spicebench.pump_fixture(vctrl, tracking=True)}
 
 .options abstol=1e-10
 .control
@@ -202,16 +194,7 @@ quit
 
 def bias_sections(text):
     """The printed text of each case of the bias run, by name."""
-    parts = re.split(r"^CASE (\w+)$", text, flags=re.M)
-    sections = {}
-    for name, body in zip(parts[1::2], parts[2::2]):
-        if name in sections:
-            raise BenchError(f"the bias operating point printed case {name} twice")
-        sections[name] = body
-    missing = [name for name in ("parked", *PUMP_CASES) if name not in sections]
-    if missing:
-        raise BenchError(f"the bias operating point printed no case {', '.join(missing)}")
-    return sections
+    return blocks.cases(text, ("parked", *PUMP_CASES))
 
 
 def bias_values(text):
@@ -671,13 +654,256 @@ def period_error(found):
         raise MeasureError("the trim reading and the direct injected-cycle error disagree: " + "; ".join(wrong)
                            + f", more than one trim step ({found['lsb_ps']:.3f} ps) the other way")
 
+# MODEL
+COLD_START_RATIOS = (10, 16, 18)
+ALIGNED = 0.1e-12          # model's settled error against the direct one, at most, once the flip is moved
+SPUR_RECORD = "lock_edges.txt"
+MODEL_PARAMS = ROOT / "model" / "params"     # written by the model bench, one file a corner
+
+
+def strobe_aligned(sweep, measured):
+    """The sweep's strobe delays moved onto the balance run's, which carry the ring's own loads.
+
+    measured holds the balance run's delays by code; the sweep gives every code's step.
+    """
+    gaps = [measured[code] - sweep[code] for code in measured]
+    if not gaps:
+        raise MeasureError("the balance run measured the strobe at no code")
+    offset = float(np.mean(gaps))
+    return [value + offset for value in sweep], offset, float(np.ptp(gaps))
+
+
+def ring_gain(tuning, vmid):
+    """Fractional change of frequency per volt at VMID, from the tuning curve's segment there."""
+    frequency = float(np.interp(vmid, VCTRL_POINTS, tuning))
+    return target_voltage(VCTRL_POINTS, tuning, frequency)[1] / frequency
+
+
+def model_parameters(env, workdir, vdd, vmid, corner):
+    """The model's parameters from this corner's block runs on transistors, the runs that measured
+    them, and the directly measured injected-cycle error where the trim settles."""
+    band, vctrl, kvco, tuning = operating_point(env, workdir, vdd, vmid)
+    print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
+    bias, (currents, _, _, _) = bias_point(env, workdir, vctrl, vdd)
+    vc_low, vc_high = bias["vth_lo"], bias["vth_hi"]
+    points = [vc_low, vmid, vc_high]
+
+    # The runs share nothing, so they run side by side.
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        jobs = {
+            "balance": pool.submit(balance_bench.balance, env, workdir, vdd, band, vctrl, trim_bench.reading, True),
+            "bands": pool.submit(band_table.band_table, env, workdir, vdd, points),
+            "supply": pool.submit(band_table.supply_per_volt, env, workdir, vdd, band, vctrl),
+            "strobe": pool.submit(strobe_sweep.strobe_table, env, workdir, vdd),
+            "settle": pool.submit(strobe_sweep.bias_settle, env, workdir, vdd, vmid),
+        }
+        found = {name: job.result() for name, job in jobs.items()}
+    acquire_up, acquire_down = band_table.acquire_currents(env, workdir, vdd, vctrl)
+    balance = found["balance"]
+    reading_result = balance["reading"]
+    trim_bench.report(reading_result)
+
+    # STAGE 1
+    # The feedthrough comes from the search's probes and spans. The placed cycles follow the
+    # direct error's last held edges, which give the steady phase they are placed from.
+    table = balance["table"]
+    search = ring_fit.before(table, reading_result["search_end"])
+    feed = ring_fit.feedthrough(search, vdd)
+    for line in ring_fit.feedthrough_lines(feed):
+        print(f"note: {line}")
+    held = reading_result["direct"]["held"]
+    placed = [sample["ref"] for sample in balance["placed"]]
+    gain = ring_fit.placements(ring_fit.after(table, held[0]["source"] - T_REF / 2), vdd, placed)["stage1"]["gain"]
+    print(f"note: stage 1 passes REF's placement on with gain {gain:.3f} (REF placed 5 ps either side of the "
+          f"direct error's {len(held)} held edges at code {held[-1]['code']})")
+
+    # SAMPLER, WINDOW AND PUMP PULSE
+    steady = [sample for sample in balance["samples"] if balance_measure.steady(sample)]
+    ring_delay = balance["ring_delay_ps"] * 1e-12
+    sel_lead, sel_width = blocks.select_window(search, vdd, steady, ring_delay)
+    decision = float(np.median(blocks.decision_delays(search, vdd)))
+    pb_delay = float(np.median([sample["pb_delay"] for sample in balance["samples"]]))
+    measured = {code: value * 1e-12 for code, value in balance["strobe_delay_ps"].items()}
+    for visit in reading_result["visits"]:
+        measured[visit["code"]] = visit["strobe_delay"]
+    strobe, offset, spread = strobe_aligned(found["strobe"]["strobe"], measured)
+    print(f"note: the strobe sweep moved {offset * 1e12:+.2f} ps onto the balance run's delays at codes "
+          f"{', '.join(map(str, sorted(measured)))} (spread {spread * 1e12:.2f} ps)")
+
+    rscale, cscale = corner_scale("rscale"), corner_scale("cscale")
+    runs = {
+        "vdd": "corner supply", "vmid": "DC run of the bias",
+        "vctrl_points": "bias operating point (VTH_LO, VTH_HI) and VMID",
+        "band_hz": "ring band sweeps at the three VCTRL points",
+        "supply_per_volt": f"ring at band {band} and {vctrl:.4f} V, supply 1% either side",
+        "ring_gain": f"ring session, band {band} at {len(VCTRL_POINTS)} VCTRL points, slope at VMID",
+        "d_ref": "balance run", "d_ring": "balance run", "flip": "balance run",
+        "decision_delay": "balance run, STB to EARLY", "strobe": "strobe sweep, moved onto the balance run",
+        "pb_delay": "balance run", "pb_width": "strobe sweep",
+        "kick": "balance run, probes with SEL low", "first_cycle": "balance run, spans after injected edges",
+        "injection_gain": "balance run, REF placed 5 ps either side",
+        "r2_offset": "trim reading on transistors, settled pair",
+        "sel_lead": "balance run, steady injected cycles", "sel_width": "balance run, steady injected cycles",
+        "icp_acquire_up": "pump operating point in acquisition", "icp_acquire_down": "pump operating point in acquisition",
+        "icp_track": "pump operating point with PB held high", "r": "filter at the corner's rscale",
+        "c1": "filter at the corner's cscale", "c2": "filter at the corner's cscale",
+        "preset_tau": "bias, pump and filter with PRESET rising 0.1 V either side of VMID, slowest fit",
+        "bias_start": "bias from a 1 ns supply ramp",
+        "vc_high": "bias operating point", "vc_low": "bias operating point",
+    }
+    params = {
+        "corner": corner, "vdd": vdd, "vmid": vmid, "vctrl_points": points, "band_hz": found["bands"],
+        "supply_per_volt": found["supply"], "ring_gain": ring_gain(tuning, vmid),
+        "d_ref": balance["reference_delay_ps"] * 1e-12, "d_ring": ring_delay, "flip": balance["offset_ps"] * 1e-12,
+        "decision_delay": decision, "strobe": strobe,
+        "pb_delay": pb_delay, "pb_width": found["strobe"]["pb_width"],
+        "kick": feed["pulse"], "first_cycle": feed["recovery"], "injection_gain": gain,
+        "r2_offset": blocks.r2_offset(reading_result["visits"]),
+        "sel_lead": sel_lead, "sel_width": sel_width,
+        "icp_acquire_up": acquire_up, "icp_acquire_down": acquire_down,
+        "icp_track": {gain_name: [abs(currents[f"{gain_name}_push"]), abs(currents[f"{gain_name}_pull"])]
+                      for gain_name in ("high", "low")},
+        "r": FILTER_R * rscale, "c1": FILTER_C1 * cscale, "c2": FILTER_C2 * cscale,
+        "preset_tau": found["settle"]["preset_tau"], "bias_start": found["settle"]["bias_start"],
+        "vc_high": vc_high, "vc_low": vc_low, "runs": runs,
+    }
+    code, _, wrong = trim_bench.direct_figure(reading_result, balance["lsb_ps"] * 1e-12)
+    measured_error = {"code": code, "error": reading_result["direct"]["codes"][code]["error"]}
+    print(f"note: injected-cycle error {measured_error['error'] * 1e12:+.3f} ps measured directly at code {code}, "
+          "the worse of the settled pair")
+    for line in wrong:
+        print(f"note: {line}")
+    return model_measure.check_parameters(params), measured_error
+
+
+def model_runs(params, workdir, measured=None):
+    """Cold start at each ratio, and the spur where the direct error is given (its code and error), from
+    the output's edges in lock with the trim held at that code and the model's error moved onto the
+    measured one."""
+    folder = Path(workdir) / "model"
+    package = model_measure.write_parameters(params, folder / "biome_params.sv")
+    images = {top: model_measure.build(top, package, folder) for top in ("cold_start_tb", "lock_tb")}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {divide: pool.submit(model_measure.run, images["cold_start_tb"], folder, {"ndiv": divide},
+                                    ["cold_start_us", "locked", "last_error_ps"])
+                for divide in COLD_START_RATIOS}
+        starts = {divide: job.result() for divide, job in jobs.items()}
+    fired = sum(found["assert_failures"] for found in starts.values())
+    for divide, found in starts.items():
+        print(f"note: model cold start at N = {divide}: lock at {found['cold_start_us']} us, band "
+              f"{found.get('band')}, trim {found.get('trim')}, VCTRL {found.get('vctrl_v')} V, "
+              f"{found['assert_failures']} assertions fired")
+        print(f"note: model states at N = {divide}: {found.get('state_history')}")
+        for line in found["asserts"][:10]:
+            print(f"note: model at N = {divide}: {line}")
+    unlocked = [divide for divide, found in starts.items() if found["locked"] != 1]
+    figures = {"assert_failures": fired}
+    if unlocked:
+        print(f"note: the model did not lock at N = {', '.join(map(str, unlocked))} within its run")
+    else:
+        figures["cold_start_us"] = max(found["cold_start_us"] for found in starts.values())
+
+    if measured is not None:
+        code, error = measured["code"], measured["error"]
+        held = {"hold_trim": code}
+        own = model_measure.run(images["lock_tb"], folder, held | {"edges": "own_" + SPUR_RECORD},
+                                ["mean_error_ps", "error_spread_ps"])
+        shift = error * 1e12 - own["mean_error_ps"]
+        fed = model_measure.run(images["lock_tb"], folder, held | {"edges": SPUR_RECORD, "flip_shift_ps": f"{shift:.4f}"},
+                                ["mean_error_ps", "error_spread_ps", "locked", "lock_dropped"])
+        figures["assert_failures"] += own["assert_failures"] + fed["assert_failures"]
+        print(f"note: model in lock at N = 16 with the trim held at code {code}: {own['mean_error_ps']:+.3f} ps of "
+              f"injected-cycle error on average; with the sampler's flip moved {shift:+.3f} ps, "
+              f"{fed['mean_error_ps']:+.3f} ps (spread {fed['error_spread_ps']:.3f} ps) against {error * 1e12:+.3f} ps "
+              "measured directly there")
+        if fed["locked"] != 1 or fed["lock_dropped"]:
+            raise MeasureError("the model lost lock while its output's edges were recorded")
+        if abs(fed["mean_error_ps"] * 1e-12 - error) > ALIGNED:
+            raise MeasureError(f"the model settled {fed['mean_error_ps'] - error * 1e12:+.3f} ps from the direct "
+                               f"error, more than {ALIGNED * 1e12:.1f} ps")
+        edges = model_measure.read_edges(folder / SPUR_RECORD)
+        figures["spur_dbc"] = model_measure.spur_dbc(edges, F_TARGET / N_DIV)
+        print(f"note: spur from {edges.size} output edges over the recorded reference cycles, the trim held at the "
+              "worse code of the settled pair rather than stepping between the two")
+    return figures
+
+
+def model_bench(env, workdir, vdd, vmid):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("environment lacks SIGNOFF_CORNER")
+    params, measured = model_parameters(env, workdir, vdd, vmid, corner)
+    path = Path(workdir) / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    print(f"note: the model's parameters are in {path.name} of the run folder")
+    figures = model_runs(params, workdir, measured)
+    for name in ("cold_start_us", "spur_dbc"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.3f}")
+    print(f"assert_failures = {figures['assert_failures']}")
+    if "cold_start_us" not in figures:
+        raise MeasureError("the model did not lock at every ratio, so no cold-start time is printed")
+
+
+def step_agreement(workdir, vdd, op, trim, settle, corner):
+    """The model's run from the settling run's start against the settling run itself.
+
+    The model takes this corner's committed parameters, which the model bench writes, with the
+    settling run's band, trim and starting VCTRL.
+    """
+    source = MODEL_PARAMS / f"{corner}.json"
+    if not source.is_file():
+        raise BenchError(f"{source.relative_to(ROOT)} is missing, so the model cannot run at {corner}")
+    params = json.loads(source.read_text())
+    folder = Path(workdir) / "model"
+    package = model_measure.write_parameters(params, folder / "biome_params.sv")
+    image = model_measure.build("step_tb", package, folder)
+    cycles = settle["cycles"]
+    found = model_measure.run(image, folder, {"band": op["band"], "trim": trim, "vctrl": f"{op['vctrl']:.6f}",
+                                              "cycles": cycles, "track": "step_track.txt"},
+                              ["cycles_written", "lock_cycles"])
+    model_track = model_measure.read_step(folder / "step_track.txt")
+    table = settle["table"]
+    transistor_track = agreement.transistor_track(table["time"], table["ref"], table["fb"], table["vctrl"], vdd,
+                                                  settle["step_time"], min(cycles, model_track[0].size))
+    gaps = agreement.gaps(transistor_track, model_track, PHASE_STEP)
+    print(f"note: model step run from {source.relative_to(ROOT)}: lock at cycle {found['lock_cycles']:.0f}, "
+          f"{found['assert_failures']} assertions fired")
+    print(f"note: model against the settling run over {gaps['edges']} reference edges: phase gap "
+          f"{gaps['phase_pct']:.1f}% of the step at edge {gaps['phase_edge']}, VCTRL gap {gaps['vctrl_pct']:.1f}% of "
+          f"the settling run's {gaps['excursion'] * 1e3:.2f} mV excursion at edge {gaps['vctrl_edge']}")
+
+    # Both fits take the edges from the settling run's first PFD-driven one to its handover.
+    try:
+        t, lags, first = acquisition.phase_errors(table["time"], table["ref"], table["fb"], table["inj_en"],
+                                                  table["cp_mode"], vdd, settle["step_time"])
+        fitted = {"settling run": acquisition.fit(t, lags, FILTER_C2 / FILTER_C1)}
+        model_lags = model_track[0][first:first + t.size]
+        fitted["model"] = acquisition.fit(t[:model_lags.size], model_lags, FILTER_C2 / FILTER_C1)
+        for name, (omega, damping, rms) in fitted.items():
+            print(f"note: {name}: natural frequency {omega / 1e6:.2f} Mrad/s, damping {damping:.3f}, "
+                  f"{rms * 1e12:.1f} ps rms off the fit over {t.size} edges from edge {first}")
+    except MeasureError as error:
+        print(f"note: no natural frequency or damping fitted to both runs: {error}")
+    print(f"step_agreement_pct = {agreement.agreement_pct(gaps):.2f}")
+    return found["assert_failures"]
+
+
+def model_step(workdir, vdd, op, trim, settle):
+    """The agreement with the model, whose failure leaves its row unmeasured and the rest of the bench standing."""
+    try:
+        step_agreement(workdir, vdd, op, trim, settle, os.environ.get("SIGNOFF_CORNER", ""))
+    except (BenchError, MeasureError, model_measure.ModelError) as error:
+        print(f"note: no step_agreement_pct, because the model's step run failed: {error}")
+
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench of biome-pulse")
-    parser.add_argument("mode", choices=["loop", "period", "whole", "fit", "preset"],
+    parser.add_argument("mode", choices=["loop", "period", "whole", "fit", "preset", "model"],
                         help="loop: the settling and transistor runs; whole: the settling run on transistors alone; "
                              "fit: the oscillator's fit to the balance run and stage 1's feedthrough figures; "
-                             "preset: the settling run alone from VMID")
+                             "preset: the settling run alone from VMID; model: the model's parameters from block "
+                             "runs, then the model's cold start, lock and spur")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args()
     if args.mode == "loop" and os.environ.get("LOOP_WHOLE") == "1":
@@ -686,6 +912,10 @@ def main():
     if args.mode == "loop" and os.environ.get("LOOP_FIT") == "1":
         args.mode = "fit"
         print("note: LOOP_FIT=1, so only the ring session, the balance run and the fits are run")
+    if args.mode == "loop" and os.environ.get("LOOP_SETTLE") == "1":
+        args.mode = "settle"
+        print("note: LOOP_SETTLE=1, so the settling run and the model's step run are run and the transistor runs "
+              "are left out")
     if args.mode == "loop" and os.environ.get("LOOP_PRESET") == "1":
         args.mode = "preset"
         print("note: LOOP_PRESET=1, so the settling run starts with VCTRL and C1 at the corner's VMID and the "
@@ -703,6 +933,11 @@ def main():
 
     vmid = spicebench.corner_vmid(env, workdir)
     print(f"note: VMID {vmid:.4f} V at this corner, from a DC run of the bias")
+    if args.mode == "model":
+        model_bench(env, workdir, vdd, vmid)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"note: the model bench used {(used.ru_utime + used.ru_stime) / 60:.1f} CPU-minutes")
+        return
     band, vctrl, kvco, tuning = operating_point(env, workdir, vdd, vmid)
     op = {"band": band, "vctrl": vctrl, "kvco": kvco, "tuning": tuning}
     print(f"note: band {band}, VCTRL {vctrl:.4f} V for {F_TARGET / 1e9:.3f} GHz, KVCO {kvco / 1e9:.3f} GHz/V")
@@ -755,6 +990,15 @@ def main():
         print("note: no acquisition fit, since this run starts with a frequency error and not a phase step alone")
         return
 
+    if args.mode == "settle":
+        settle = attempts("settle", lambda limit, attempt: settling(env, workdir, vdd, op, trim, parameters, pump,
+                                                                     limit, attempt, args.cycles))
+        save(workdir, settle, "settle")
+        report_settling(settle)
+        acquisition_fit(settle, vdd, hand_figures(kvco))
+        model_step(workdir, vdd, op, trim, settle)
+        return
+
     balanced = found["errors_ps"][trim] * 1e-12
     free = found["free_period_ps"] * 1e-12
     presets = {}
@@ -780,11 +1024,12 @@ def main():
     report_transistor(runs, pump, vdd, op, free)
     report_hold(settle, runs)
     acquisition_fit(settle, vdd, hand_figures(kvco))
+    model_step(workdir, vdd, op, trim, settle)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, model_measure.ModelError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)

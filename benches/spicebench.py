@@ -202,6 +202,27 @@ def printed(text, vectors, what):
     return values
 
 
+def pump_fixture(vctrl, tracking):
+    """The charge pump and the bias with every input from a source, PB and the PFD low, and VCTRL and C1
+    held at vctrl, for operating points that alter the sources."""
+    mode = "{vdd}" if tracking else "0"
+    return f"""vdd vdd 0 {{vdd}}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vearly early 0 0
+vpb pb 0 0
+vcp_mode cp_mode 0 {mode}
+vg0 g0 0 0
+vg1 g1 0 0
+vpreset preset 0 0
+vvctrl vctrl 0 {vctrl:.6g}
+vvc1 vc1 0 {vctrl:.6g}
+xcp up upb dn dnb early pb cp_mode g0 g1 preset ibn vmid vth_hi vth_lo vctrl vc1 vc_hi vc_lo vdd 0 charge_pump
+xbias ibn vmid vth_hi vth_lo vdd 0 bias"""
+
+
 def vmid_deck(env):
     return f"""bias alone, VMID at this corner
 .include {env['SIGNOFF_HEADER']}

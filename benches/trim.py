@@ -68,9 +68,8 @@ def reading(session, stimulus, vdd, samples, span_list, state):
 
     Each code takes three reference edges one reference period apart. R0 is injected, placed so
     that its strobe meets the ring's own edge at the sampler's flip point, as tracking holds it. R1
-    is skipped and R2 injected, and R2's decision steps the code as the logic does. state may name
-    the last injected sample ("last") where it is not the search's, and leave out the direct error
-    ("direct" false).
+    is skipped and R2 injected, and R2's decision steps the code as the logic does. state may leave
+    out the direct error ("direct" false).
     """
     found = balance_measure.summary(samples, span_list)
     flip = found["offset"]
@@ -79,7 +78,7 @@ def reading(session, stimulus, vdd, samples, span_list, state):
     period = state["period"]
     code = found["code"]
     rise = state["rise"]
-    last = state.get("last", samples[-1])
+    last = samples[-1]
     cpu_start = cpu_seconds(session)
 
     # The balance run's vernier cycle already sits inside the flip bracket, so at the start code
@@ -151,7 +150,7 @@ def reading(session, stimulus, vdd, samples, span_list, state):
 
 def direct(session, stimulus, vdd, visits, last, rise, period, balance):
     """Injected-cycle error at each visit's code from the stage-1 intervals of SPANS spans, every edge held at its
-    balance.
+    balance, with the samples of the last code's held edges and the free period at the end.
 
     last is the sample of the injected edge before the first span and rise its source rise.
     """
@@ -167,20 +166,23 @@ def direct(session, stimulus, vdd, visits, last, rise, period, balance):
         if code != stimulus.code:
             stimulus.set_code(code, rise + stimulus.width + EDGE)
         delays = list(visit["injected_delays"])
-        edges, held, early = [last["edge"]], [], 0
+        edges, held, early, samples = [last["edge"]], [], 0, []
         for _ in range(trim_measure.SPANS):
             rise, last, period = at_balance(session, stimulus, vdd, last, rise, period, code, balance, True,
                                             float(np.mean(delays)), float(np.mean(aims)) if aims else 0.0)
+            last["source"] = rise
             edges.append(last["edge"])
             held.append(last["skew"] - balance["flip"])
             early += bool(last["early"])
             delays.append(last["strobe_delay"])
             aims.append(last["aim"])
             table = last.pop("table")
+            samples.append(dict(last, code=code))
         runs[code] = {"edges": edges, "held": (min(held), max(held)), "early": early}
 
     stage1 = balance_measure.edges(table, vdd)["stage1"]
-    found = {"codes": {}}
+    # The last code's held edges are steady at one code, from which further cycles can be placed.
+    found = {"codes": {}, "held": samples, "period": period}
     for code, run in runs.items():
         spans = trim_measure.injected_cycles(stage1, run["edges"], N_DIV)
         found["codes"][code] = trim_measure.direct_error(spans) | {"held": run["held"], "early": run["early"]}
@@ -213,6 +215,9 @@ def report(result):
         print(f"note: the trim reading used {result['cpu_s']:.0f} CPU-s of ngspice")
 
     # DIRECT ERROR
+    if "direct" not in result:
+        print("note: the direct error was not measured in this run")
+        return
     direct = result["direct"]
     visits = {v["code"]: v for v in result["visits"]}
     for code in (low, high):

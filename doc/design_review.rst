@@ -34,8 +34,9 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
        reversals. Clear the trim's reversal count at loss of lock.
      - logic bench: ``trim_tb`` (R1 always decides against the R2 after it, so a trim that
        read R1 walks the wrong way; the planted fault of that slip is caught) and
-       ``trim_path_tb`` (SKIP only in TRACK after 4 reversals, the pump off over R2). The case
-       with e and t_os of opposite signs around the model is not built yet
+       ``trim_path_tb`` (SKIP only in TRACK after 4 reversals, the pump off over R2);
+       ``model_trim_tb`` around the model (t_os of 4 ps either way against e, the trim settles
+       within one code of the model's best)
    * - 3
      - 64 decisions of one sign cover only 9.6 ps at ss. A normal pull-in after handover
        exceeds that, loss of lock fires and cold start livelocks.
@@ -66,8 +67,9 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - Count 256 cycles for the last three search steps and compare neighbours. Monitor
        thresholds 0.17 and 0.48 V, monitor inputs from repeated instances.
      - logic bench ``band_tb`` (32-cycle counts for bits 4 and 3, 256 for the rest, and the
-       neighbour comparison changing the choice); the starting VCTRL at every corner's model
-       and the monitor offset over seeds are not built yet
+       neighbour comparison changing the choice); ``model_start_tb`` with every corner's model
+       (VCTRL at LOCK 86 to 243 mV from either monitor threshold at N = 10, 16 and 18); the
+       monitor offset over seeds is not run yet
    * - 7
      - A 5-bit trim with LSB at most 1 ps reaches 26 ps only if its LSB spreads less than 19%
        over corners. The code pins at ff.
@@ -88,7 +90,8 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - wrong model feeds cold start and jitter
      - Agreement is the larger of the phase gap and the VCTRL gap over the whole run, and both
        fitted natural frequencies and dampings are printed.
-     - loop bench comparison with the model (not built yet)
+     - loop bench at every corner (``loop.step_agreement_pct``, with both fits printed; 15.0% at
+       tt in a settling run by hand, the CI figures in the datasheet)
    * - 10
      - 128 ring runs a corner from supply ramps, and a 60-cycle run of the 500-transistor loop,
        may pass 30 minutes a corner.
@@ -115,7 +118,8 @@ added three cases (S1 to S3). Where the covering bench does not exist yet, the f
      - loss of lock in ordinary use
      - Return to high gain after 8 equal decisions until the next reversal, and count the run
        that declares loss of lock only there (128 long, finding 30).
-     - logic bench ``supply_step_tb`` and ``loss_tb``
+     - logic bench ``supply_step_tb`` and ``loss_tb``; around the model ``model_supply_tb``,
+       where a 1% drop still loses lock by IN_WIN (finding 30, ``signoff/pending``)
    * - S3
      - Each R2 decision moves D a step, and ring jitter over two free reference periods makes
        wrong steps likely near balance, so the code sits 2.5 ps or more off for 7% of the time.
@@ -216,7 +220,9 @@ of the simulator's Newton iterations through the loop deck.
        shows whether it matters.
      - loop bench, settling run: pull-in of 0.7 ps a cycle at ff_cold against 0.8 at tt and
        1.0 at ss_hot, and lock in 40 cycles at ff_cold, on the limit (part of it the behavioural
-       oscillator's offset, listed in ``signoff/pending``); model bench (not built yet)
+       oscillator's offset, listed in ``signoff/pending``); the model bench takes PB's width at
+       each corner (120 ps at ff_cold, 210 at tt, 351 at ss_hot) and locks from cold start in
+       7.7 to 7.9 µs at every corner
    * - 19
      - The first decision after handover read where the PFD left the ring's own edge, so EARLY
        was 1 whatever the error, and LOCK rose at the second injected edge with the handover
@@ -240,7 +246,8 @@ of the simulator's Newton iterations through the loop deck.
      - PRESET is held 192 reference cycles (768 ns, 5.9 time constants at ss) from its
        assertion before band search counts, at every start and after every loss of lock.
      - logic bench ``start_tb`` and ``reentry_tb`` (PRESET high at least 192 cycles before the
-       search and after a loss); the model's cold start is not built yet
+       search and after a loss); the model bench's cold start with the measured PRESET time
+       constant (54, 90 and 138 ns at ff_cold, tt and ss_hot)
    * - 22
      - At ss_hot and 4.5 GHz, TC falls only 13 ps (1x wire) and 6 ps (2x wire) before the next
        stage-1 rise, against a planned T/8.
@@ -359,7 +366,10 @@ The revised plan was read once more, with DC operating points of the pump parked
        model takes the ring's frequency against supply from a ring run at the corner.
      - logic bench ``supply_step_tb``: a 44 ps step at 0.38 ps a high-gain decision was
        followed in 115 and 116 SLEW decisions without loss of lock, and a 66 ps step lost lock
-       at the 128th. The same case around the model is not built yet
+       at the 128th. Around the model (``model_supply_tb``) a 1% rise is followed (SLEW 95
+       cycles at tt's gain, 123 at the weakest crossing's), but a 1% drop loses lock by IN_WIN
+       within 4 cycles, because the span slips 47 ps in one period while REF sits 44 ps into the
+       window (``signoff/pending``)
    * - 31
      - The lock rows' start is not a state that the product reaches, and a parked pump leaks
        into C1.
@@ -426,7 +436,8 @@ ss_hot.
        the hold figure is the worst of the three runs. The model's gain cannot exceed 1 and it
        has one REF half for both rails.
      - loop bench at every corner: the fit's gain check, and the transistor runs' hold errors in
-       ``hold_error_ps``
+       ``hold_error_ps``; the real-number model takes stage 1's gain measured at each corner
+       (0.977, 1.023 and 0.975 at tt, ss_hot and ff_cold, model bench)
    * - 35
      - The trim's R2 decisions disagreed with the error that the period bench reported for the
        same code, because period.error_ps was composed from the balance run's delays. At ss_hot
@@ -457,8 +468,9 @@ ss_hot.
      - logic bench: ``acquire_limit_tb`` (IN_WIN three cycles in four, band 8 given 10.7% fast
        with and without the range monitor, a search misled by 11%, LOCK_FAIL at the fourth
        loss) and ``pull_in_limit_tb`` (every decision early, loss at 64 and at 256 equal
-       decisions), both failing on the logic without the limits. The cases around the model
-       are not built yet
+       decisions), both failing on the logic without the limits; ``model_limits_tb`` around the
+       model (band 8 11% slow and fast end by the range monitor and rerun band search, a dead pump
+       half ends PULL_IN at 64 decisions)
    * - 37
      - The window bench passed at ss_hot, 1x wire load and N = 16 with a gain of 1.5. It held REF
        after the opening to T/8 and compared the mid-rail crossings of SELD and the gated REF,

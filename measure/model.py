@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import subprocess
@@ -26,6 +27,7 @@ SCALARS = {
     "vdd": ("VDD", False),
     "vmid": ("VMID", False),
     "supply_per_volt": ("SUPPLY_PER_VOLT", True),
+    "ring_gain": ("RING_GAIN", False),
     "d_ref": ("D_REF", False),
     "d_ring": ("D_RING", False),
     "flip": ("FLIP", False),
@@ -49,6 +51,7 @@ SCALARS = {
     "vc_low": ("VC_LOW", False),
 }
 KEYS = ("corner", *SCALARS, "vctrl_points", "band_hz", "strobe", "icp_track", "runs")
+GENERATED = "generated"    # optional: the command that wrote a committed parameter file
 
 
 class ModelError(RuntimeError):
@@ -78,12 +81,14 @@ def check_parameters(params):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise MeasureError(f"model parameters missing: {', '.join(missing)}")
-    extra = [key for key in params if key not in KEYS]
+    extra = [key for key in params if key not in KEYS and key != GENERATED]
     if extra:
         raise MeasureError(f"unknown model parameters: {', '.join(map(str, extra))}")
 
     if not isinstance(params["corner"], str) or not params["corner"].isidentifier():
         raise MeasureError(f"corner is {params['corner']!r}, not a corner name")
+    if GENERATED in params and (not isinstance(params[GENERATED], str) or not params[GENERATED].strip()):
+        raise MeasureError(f"{GENERATED} is {params[GENERATED]!r}, not the command that wrote the file")
     for key, (_, signed) in SCALARS.items():
         _number(params[key], key, signed)
     points = _numbers(params["vctrl_points"], POINTS, "vctrl_points", signed=False)
@@ -322,3 +327,31 @@ def read_step(path, least=8):
         raise MeasureError(f"{path}: {len(rows)} reference edges, fewer than {least}")
     table = np.asarray(rows)
     return table[:, 0], table[:, 1]
+
+
+# COMMITTED COPY
+
+def commit_copy(source, target, generator):
+    """Writes a bench run's parameters to a committed file that names its generator."""
+    try:
+        params = json.loads(Path(source).read_text())
+    except FileNotFoundError:
+        raise MeasureError(f"{source}: no such file, so the model bench wrote no parameters") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{source}: not JSON ({error})") from None
+    params = {GENERATED: generator, **{key: value for key, value in params.items() if key != GENERATED}}
+    check_parameters(params)
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(params, indent=1) + "\n")
+    return target
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m measure.model RUN_PARAMS.json COMMITTED.json GENERATOR")
+    try:
+        print(f"wrote {commit_copy(*sys.argv[1:])}")
+    except MeasureError as error:
+        sys.exit(f"model parameters: {error}")

@@ -482,6 +482,12 @@ def before(table, time):
     return {name: column[kept] for name, column in table.items()}
 
 
+def after(table, time):
+    """The table's rows from time on."""
+    kept = table["time"] >= time
+    return {name: column[kept] for name, column in table.items()}
+
+
 def steady_part(table, placed):
     """The table up to PLACED_CUT before the first placed REF edge."""
     if not len(placed):

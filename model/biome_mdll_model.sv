@@ -32,7 +32,7 @@ module biome_mdll_model (
   );
 
   mdll_inject inject (
-    .ref_clk, .sel, .ring_hold, .stage4, .own4, .period,
+    .ref_clk, .sel, .ring_hold, .stage4, .own4, .period, .expected,
     .clk_out, .injected, .kick, .error, .late_edges
   );
 

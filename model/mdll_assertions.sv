@@ -66,6 +66,7 @@ module mdll_assertions
     if (!(vctrl_point(0) < vctrl_point(1) && vctrl_point(1) < vctrl_point(2)))
       fire("vctrl_points", "the band table's VCTRL points do not rise");
     if (vctrl_point(1) != VMID) fire("vctrl_points", $sformatf("middle point %.4f V is not vmid %.4f V", vctrl_point(1), VMID));
+    if (!(RING_GAIN > 0.0)) fire("ring_gain", $sformatf("ring gain %.3f /V at VMID does not rise with VCTRL", RING_GAIN));
     if (!(VC_LOW < VMID && VMID < VC_HIGH))
       fire("monitor", $sformatf("vmid %.3f V not between vc_low %.3f and vc_high %.3f V", VMID, VC_LOW, VC_HIGH));
 

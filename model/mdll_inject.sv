@@ -11,6 +11,7 @@ module mdll_inject
   input  logic stage4,
   input  real  own4,                  // ps
   input  real  period,                // ps
+  input  real  expected,              // own stage-1 edge that the ring heads for (ps)
   output logic clk_out = 1'b0,        // stage 1
   output logic injected = 1'b0,       // the last stage-1 edge was REF's
   output logic kick = 1'b0,           // toggles at each REF rise with SEL low
@@ -23,6 +24,8 @@ module mdll_inject
   real ref_shift = 0.0;               // s added to d_ref
 
   bit  ref_seen = 1'b0;               // REF rose in the present SEL
+  bit  busy = 1'b0;                   // stage 4 rose and its stage-1 edge is not out yet
+  bit  taken = 1'b0;                  // REF's edge went out ahead of stage 4's rise
   real ref_time;
 
   // REF
@@ -38,6 +41,7 @@ module mdll_inject
   end
 
   // STAGE-1 EDGE
+  // The fall waits one delta so that the ring has taken this cycle's period first.
   task automatic launch(real place, bit from_ref);
     if (place < $realtime) begin
       late_edges++;
@@ -46,36 +50,55 @@ module mdll_inject
     #(place - $realtime);
     injected = from_ref;
     clk_out = 1'b1;
+    #0;
     clk_out <= #(0.5 * period) 1'b0;
   endtask
+
+  function automatic real injected_at(real own, real ref_rise);
+    return own + INJECTION_GAIN * ((ref_rise + PS * (D_REF + ref_shift)) - own);
+  endfunction
 
   // Releasing the start switches launches one edge.
   always @(negedge ring_hold) launch($realtime + PS * D_RING, 1'b0);
 
+  // EARLY REF
+  // REF early in the window can place its edge ahead of stage 4's own rise, so that
+  // edge goes out from REF, placed against the own edge that the ring heads for.
+  always @(posedge ref_clk) if (sel && ring_hold !== 1'b1 && !busy && !taken) begin : early_out
+    real placed;
+    placed = injected_at(expected, $realtime);
+    if (placed < expected - PS * D_RING) begin
+      taken = 1'b1;
+      error = placed - expected;
+      launch(placed, 1'b1);
+    end
+  end
+
+  always @(posedge sel or posedge ring_hold) taken = 1'b0;
+
+  // OWN EDGE
   // While SEL is open the ring half is off, so an own edge that finds no REF in the
-  // window passes only when SEL closes.
+  // window passes only when SEL closes. Stage 4's rise after an early REF edge is lost.
   always @(posedge stage4) if (ring_hold !== 1'b1) begin : edge_out
     real own, placed;
-    bit  from_ref;
     own = own4 + PS * D_RING;
-    from_ref = 1'b0;
-    if (sel) begin
-      if (ref_seen) begin
-        from_ref = 1'b1;
-      end else begin
-        @(posedge ref_clk or negedge sel);
-        if (sel && ref_clk) begin
-          from_ref = 1'b1;
-          ref_time = $realtime;
-        end
-      end
-    end
-    if (from_ref) begin
-      placed = own + INJECTION_GAIN * ((ref_time + PS * (D_REF + ref_shift)) - own);
-      error = placed - own;
-      launch(placed, 1'b1);
+    if (taken) begin
+      taken = 1'b0;
     end else begin
-      launch(own, 1'b0);
+      busy = 1'b1;
+      if (sel && !ref_seen) begin
+        @(posedge ref_clk or negedge sel);
+        if (sel) ref_time = $realtime;
+        else if (own < $realtime) own = $realtime;
+      end
+      if (sel) begin
+        placed = injected_at(own, ref_time);
+        error = placed - own;
+        launch(placed, 1'b1);
+      end else begin
+        launch(own, 1'b0);
+      end
+      busy = 1'b0;
     end
   end
 

@@ -42,28 +42,27 @@ module mdll_ring
     if (vctrl_tau > 0.0) vctrl_at += vctrl_decay * $exp(-elapsed / vctrl_tau);
   endfunction
 
-  // Quadratic through the three points of the band table, and straight on with the end
-  // slope outside them, so that the curve never turns back.
+  // Each side of VMID is a quadratic that leaves the middle point with the measured gain
+  // and meets the table's end point, and the curve runs straight on with the end slope
+  // outside the ends. Where the gain would make a side turn back before its end, that side
+  // leaves with the steepest slope that keeps it rising.
+  function automatic real side_slope(real f1, real f_end, real h, real k);
+    real most;
+    most = 2.0 * (f_end - f1) / h;
+    return k < most ? k : most;
+  endfunction
+
   function automatic real band_frequency(int code, real v);
-    real x0, x1, x2, f0, f1, f2, slope;
-    x0 = vctrl_point(0);
+    real x1, f1, x_end, f_end, h, k, bend;
     x1 = vctrl_point(1);
-    x2 = vctrl_point(2);
-    f0 = band_hz(code, 0);
     f1 = band_hz(code, 1);
-    f2 = band_hz(code, 2);
-    if (v < x0) begin
-      slope = f0 * (2.0 * x0 - x1 - x2) / ((x0 - x1) * (x0 - x2)) + f1 * (x0 - x2) / ((x1 - x0) * (x1 - x2))
-            + f2 * (x0 - x1) / ((x2 - x0) * (x2 - x1));
-      return f0 + slope * (v - x0);
-    end
-    if (v > x2) begin
-      slope = f0 * (x2 - x1) / ((x0 - x1) * (x0 - x2)) + f1 * (x2 - x0) / ((x1 - x0) * (x1 - x2))
-            + f2 * (2.0 * x2 - x0 - x1) / ((x2 - x0) * (x2 - x1));
-      return f2 + slope * (v - x2);
-    end
-    return f0 * (v - x1) * (v - x2) / ((x0 - x1) * (x0 - x2)) + f1 * (v - x0) * (v - x2) / ((x1 - x0) * (x1 - x2))
-         + f2 * (v - x0) * (v - x1) / ((x2 - x0) * (x2 - x1));
+    x_end = v < x1 ? vctrl_point(0) : vctrl_point(2);
+    f_end = v < x1 ? band_hz(code, 0) : band_hz(code, 2);
+    h = x_end - x1;
+    k = side_slope(f1, f_end, h, RING_GAIN * f1);
+    bend = (f_end - f1 - k * h) / (h * h);
+    if ((v - x1) / h > 1.0) return f_end + (k + 2.0 * bend * h) * (v - x_end);
+    return f1 + k * (v - x1) + bend * (v - x1) * (v - x1);
   endfunction
 
   function automatic real frequency(real time_ps);
@@ -139,7 +138,23 @@ module mdll_ring
   end
 
   // CYCLE
+  // An injected edge ahead of stage 4's own rise starts the next cycle, while that rise
+  // is already on its way through stages 2 to 4 and still reaches stage 4.
+  task automatic in_flight(real at);
+    fork
+      begin
+        #(at - $realtime);
+        if (ring_hold !== 1'b1 && !stalled) begin
+          own4 = $realtime;
+          stage4 = 1'b1;
+          stage4 <= #(PULSE) 1'b0;
+        end
+      end
+    join_none
+  endtask
+
   always @(posedge clk_out) if (ring_hold !== 1'b1 && !stalled) begin
+    if (running && finish > $realtime) in_flight(finish);
     phase = 0.0;
     segment_start = $realtime;
     period = PS / frequency($realtime);

@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -181,5 +182,130 @@ def test_failed_build_fails(tmp_path):
 
 def test_bench_list_matches_its_folder():
     found = {path.stem for path in logic.CASES.glob("*_tb.sv")}
-    assert found == set(logic.BENCHES) | {logic.RESET_BENCH}
+    assert found == set(logic.BENCHES) | set(logic.MODEL_BENCHES) | set(logic.CORNER_BENCHES) | {logic.RESET_BENCH}
+    assert not set(logic.BENCHES) & (set(logic.MODEL_BENCHES) | set(logic.CORNER_BENCHES))
     assert re.fullmatch(r"[a-z_]+", logic.RESET_BENCH)
+
+
+# MODEL CASES
+
+CASE_FILES = ROOT / "tests" / "cases"
+
+
+def corner_file(folder, corner, name=None):
+    params = json.loads(logic.PARAMETERS_CASE.read_text())
+    params["corner"] = corner
+    path = folder / f"{name or corner}.json"
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_parameter_files_are_the_folder_in_order(tmp_path):
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        corner_file(tmp_path, corner)
+    found = logic.parameter_files(tmp_path, tmp_path / "absent.json")
+    assert [path.name for path in found] == ["ff_cold.json", "ss_hot.json", "tt.json"]
+
+
+def test_parameter_files_fall_back_to_the_stand_in(tmp_path, capsys):
+    assert logic.parameter_files(tmp_path, logic.PARAMETERS_CASE) == [logic.PARAMETERS_CASE]
+    assert "holds no parameter file" in capsys.readouterr().out
+
+
+def test_no_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no model parameter file"):
+        logic.parameter_files(tmp_path, tmp_path / "absent.json")
+
+
+def test_parameters_by_corner(tmp_path):
+    files = [corner_file(tmp_path, "ss_hot"), logic.PARAMETERS_CASE]
+    for order in (files, files[::-1]):
+        corners = logic.load_parameters(order)
+        assert sorted(corners) == ["ss_hot", "tt"]
+        assert corners["ss_hot"]["d_ref"] == corners["tt"]["d_ref"] == 4.077e-11
+
+
+@pytest.mark.parametrize("files, message", [
+    ([], "empty"),
+    ([CASE_FILES / "model_params_garbled.json"], "model_params_garbled"),
+    ([CASE_FILES / "absent.json"], "absent"),
+    ([logic.PARAMETERS_CASE, logic.PARAMETERS_CASE], "given twice"),
+])
+def test_parameters_missing_or_garbled_fail(files, message):
+    with pytest.raises(BenchError, match=message):
+        logic.load_parameters(files)
+
+
+def test_parameters_without_a_key_fail(tmp_path):
+    params = json.loads(logic.PARAMETERS_CASE.read_text())
+    del params["r2_offset"]
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(params))
+    with pytest.raises(BenchError, match="r2_offset"):
+        logic.load_parameters([path])
+
+
+def test_parameters_without_the_typical_corner_fail(tmp_path):
+    with pytest.raises(BenchError, match="no tt parameters"):
+        logic.load_parameters([corner_file(tmp_path, "ss_hot"), corner_file(tmp_path, "ff_cold")])
+
+
+def test_packages_are_written_a_corner(tmp_path):
+    corners = logic.load_parameters([logic.PARAMETERS_CASE, corner_file(tmp_path, "ff_cold")])
+    packages = logic.write_packages(corners, tmp_path)
+    assert sorted(packages) == ["ff_cold", "tt"]
+    assert 'localparam string CORNER = "ff_cold";' in packages["ff_cold"].read_text()
+    assert packages["tt"].name == "biome_params_tt.sv"
+
+
+# A corner bench is built once with each corner's package and closes under its own
+# name and the corner's, so a bench that names the wrong corner fails.
+CORNER_PROBE = """`timescale 1ps/1fs
+module probe_tb;
+  initial begin
+    $display("%s: 3 checks, 0 failures", NAME);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def probe_cases(tmp_path, name):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    for source in ("ctrl_env.svh", f"{logic.RESET_BENCH}.sv"):
+        (cases / source).write_text((logic.CASES / source).read_text())
+    (cases / "probe_tb.sv").write_text(CORNER_PROBE.replace("NAME", name))
+    return cases
+
+
+def test_corner_bench_runs_at_every_corner(tmp_path, capsys):
+    cases = probe_cases(tmp_path, '$sformatf("probe_tb_%s", biome_params::CORNER)')
+    files = [logic.PARAMETERS_CASE, corner_file(tmp_path, "ss_hot")]
+    totals = logic.run(tmp_path, (), cases=cases, model_benches=(), corner_benches=("probe_tb",), files=files)
+    assert totals == {"checks": 6, "failures": 0, "reset_unknowns": 0}
+    output = capsys.readouterr().out
+    assert "note: probe_tb_tt: 3 checks" in output and "note: probe_tb_ss_hot: 3 checks" in output
+
+
+def test_corner_bench_naming_another_corner_fails(tmp_path):
+    cases = probe_cases(tmp_path, '"probe_tb_tt"')
+    files = [logic.PARAMETERS_CASE, corner_file(tmp_path, "ss_hot")]
+    with pytest.raises(BenchError, match="probe_tb_ss_hot printed 0 closing lines"):
+        logic.run(tmp_path, (), cases=cases, model_benches=(), corner_benches=("probe_tb",), files=files)
+
+
+def test_missing_model_source_fails(tmp_path):
+    with pytest.raises(BenchError, match="no model source"):
+        logic.model_sources(tmp_path)
+
+
+# The trim's cases around the model must fail on a trim that reads the skipped
+# edge's decision in place of R2's.
+def test_model_trim_bench_fails_on_a_trim_reading_r1(tmp_path):
+    rtl = copy_rtl(tmp_path, "biome_trim.sv", "assign read          = active && withhold;",
+                   "assign read          = active && skip;")
+    package = logic.write_packages(logic.load_parameters([logic.PARAMETERS_CASE]), tmp_path)["tt"]
+    code, output = logic.run_bench("model_trim_tb", tmp_path, rtl, package=package)
+    checks, failures = logic.result(code, output, "model_trim_tb")
+    assert failures > 0 and "the model's best code is" in output, output

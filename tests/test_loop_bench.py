@@ -235,7 +235,7 @@ def test_pump_figures_refuse_a_current_the_wrong_way(old, new):
     "",
 ])
 def test_bias_sections_missing_or_twice_fail(text):
-    with pytest.raises(loop.BenchError, match="case"):
+    with pytest.raises(loop.MeasureError, match="case"):
         loop.bias_sections(text)
 
 
@@ -244,3 +244,37 @@ def test_bias_sections_missing_or_twice_fail(text):
 def test_pump_figures_garbled_or_missing_print_fail(old, new):
     with pytest.raises(loop.BenchError, match="bias operating point"):
         loop.pump_figures(loop.bias_sections(PUMP_PRINT.replace(old, new)), 1.0)
+
+
+# MODEL PARAMETERS
+
+def test_strobe_sweep_moves_onto_the_balance_run():
+    sweep = [20e-12 + 0.75e-12 * code for code in range(64)]
+    measured = {0: 21e-12, 32: 21e-12 + 24e-12, 63: 21e-12 + 0.75e-12 * 63 + 0.2e-12}
+    strobe, offset, spread = loop.strobe_aligned(sweep, measured)
+    assert offset == pytest.approx(1.0e-12 + 0.2e-12 / 3)
+    assert spread == pytest.approx(0.2e-12)
+    assert strobe[10] == pytest.approx(sweep[10] + offset)
+
+
+def test_strobe_offset_keeps_its_sign():
+    sweep = [30e-12 + 0.75e-12 * code for code in range(64)]
+    strobe, offset, _ = loop.strobe_aligned(sweep, {5: sweep[5] - 2e-12, 6: sweep[6] - 2e-12})
+    assert offset == pytest.approx(-2e-12)
+    assert strobe[0] == pytest.approx(28e-12)
+
+
+def test_strobe_alignment_needs_a_measured_code():
+    with pytest.raises(loop.MeasureError):
+        loop.strobe_aligned([1e-12] * 64, {})
+
+
+def test_ring_gain_is_the_slope_at_vmid_over_the_frequency():
+    tuning = [3.0e9, 3.4e9, 3.9e9, 4.5e9, 4.8e9, 5.0e9, 5.1e9]
+    assert loop.ring_gain(tuning, 0.28) == pytest.approx((3.9e9 - 3.4e9) / 0.04 / 3.65e9)
+    assert loop.ring_gain(tuning, 0.32) == pytest.approx((4.5e9 - 3.9e9) / 0.04 / 4.2e9)
+
+
+def test_ring_gain_refuses_a_falling_curve():
+    with pytest.raises(loop.BenchError):
+        loop.ring_gain([5.0e9, 4.8e9, 4.5e9, 4.0e9, 3.5e9, 3.0e9, 2.5e9], 0.32)

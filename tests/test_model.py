@@ -96,12 +96,20 @@ def test_a_missing_key_raises(key, tmp_path):
     lambda p: p.__setitem__("vctrl_points", [0.2, 0.3, 0.45]),
     lambda p: p["runs"].pop("kick"),
     lambda p: p.__setitem__("spare", 1.0),
+    lambda p: p.__setitem__("generated", ""),
+    lambda p: p.__setitem__("generated", 3),
 ])
 def test_a_garbled_value_raises(change):
     params = load()
     change(params)
     with pytest.raises(MeasureError):
         model.check_parameters(params)
+
+
+def test_a_committed_file_may_name_its_generator():
+    params = load()
+    params["generated"] = "make model-params"
+    assert model.check_parameters(params) is params
 
 
 # OUTPUT AND FILES
@@ -174,6 +182,19 @@ def test_step_run_writes_its_track(tmp_path):
     assert abs(lag[-1]) < 2e-12
 
 
+def test_a_moved_flip_moves_the_settled_error_with_it(tmp_path):
+    params_file = model.write_parameters(load(), tmp_path / "biome_params.sv")
+    image = model.build("lock_tb", params_file, tmp_path)
+    settled = {}
+    for shift in (0.0, 0.5):
+        found = model.run(image, tmp_path, {"edges": f"edges_{shift}.txt", "flip_shift_ps": shift},
+                          ["mean_error_ps", "lock_dropped", "flip_shift_ps"])
+        assert found["assert_failures"] == 0 and found["lock_dropped"] == 0
+        assert found["flip_shift_ps"] == pytest.approx(shift)
+        settled[shift] = found["mean_error_ps"]
+    assert settled[0.5] - settled[0.0] == pytest.approx(0.5, abs=0.1)
+
+
 def test_a_build_error_fails_loudly(tmp_path):
     with pytest.raises(ModelError):
         model.build("cold_start_tb", tmp_path / "missing.sv", tmp_path)
@@ -181,3 +202,29 @@ def test_a_build_error_fails_loudly(tmp_path):
     broken.write_text("package biome_params;\n  localparam real VDD = ;\nendpackage\n")
     with pytest.raises(ModelError):
         model.build("cold_start_tb", broken, tmp_path)
+
+
+# COMMITTED COPY
+
+def test_commit_copy_names_its_generator(tmp_path):
+    source = tmp_path / "params.json"
+    source.write_text(json.dumps(load()))
+    target = model.commit_copy(source, tmp_path / "params" / "tt.json", "make model-params CORNER=tt")
+    written = json.loads(target.read_text())
+    assert written["generated"] == "make model-params CORNER=tt"
+    assert written["d_ref"] == load()["d_ref"]
+
+
+def test_commit_copy_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model.commit_copy(tmp_path / "none.json", tmp_path / "tt.json", "make model-params")
+    garbled = tmp_path / "params.json"
+    garbled.write_text("{\"corner\": \"tt\",")
+    with pytest.raises(MeasureError):
+        model.commit_copy(garbled, tmp_path / "tt.json", "make model-params")
+    params = load()
+    del params["flip"]
+    garbled.write_text(json.dumps(params))
+    with pytest.raises(MeasureError):
+        model.commit_copy(garbled, tmp_path / "tt.json", "make model-params")
+    assert not (tmp_path / "tt.json").exists()

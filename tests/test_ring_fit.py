@@ -405,6 +405,14 @@ def test_steady_part_ends_before_the_first_placed_edge():
         ring_fit.steady_part(table, [])
 
 
+def test_before_and_after_split_a_table_at_a_time():
+    table = {"time": np.array([0.0, 1.0, 2.0, 3.0]), "v(ref)": np.array([0.0, 0.7, 0.0, 0.7])}
+    early, late = ring_fit.before(table, 2.0), ring_fit.after(table, 2.0)
+    assert list(early["time"]) == [0.0, 1.0] and list(early["v(ref)"]) == [0.0, 0.7]
+    assert list(late["time"]) == [2.0, 3.0] and list(late["v(ref)"]) == [0.0, 0.7]
+    assert ring_fit.after(table, 5.0)["time"].size == 0
+
+
 @pytest.mark.parametrize("miss, flagged", [(0.051, True), (-0.051, True), (0.049, False), (-0.049, False)])
 def test_gain_beyond_tolerance_misses_either_way(miss, flagged):
     table, placed = placed_run()

@@ -6,6 +6,7 @@
 
   localparam logic [3:0] CTRL = 4'h0;
   localparam logic [3:0] STATUS = 4'h2;
+  localparam logic [3:0] TRIM = 4'h6;
 
   // LOGIC AND MODEL
   logic        ref_clk = 1'b0;
@@ -21,7 +22,7 @@
   logic [4:0]  band, ndiv;
   logic [5:0]  trim;
   logic [3:0]  state;
-  real         vdd = 0.7, phase_noise = 0.0, vctrl, vc1;
+  real         vdd = biome_params::VDD, phase_noise = 0.0, vctrl, vc1;
 
   biome_ctrl ctrl (
     .ref_clk, .rst_n, .fb, .start_locked(1'b0), .in_win, .early, .vc_hi, .vc_lo,

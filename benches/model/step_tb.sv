@@ -31,7 +31,7 @@ module step_tb;
   logic [4:0]  band_preset = 5'd8;
   logic [5:0]  trim_preset = 6'd32;
   logic [4:0]  ndiv = 5'(DIVIDE);
-  real         vdd = 0.7, phase_noise = 0.0, vctrl, vc1;
+  real         vdd = biome_params::VDD, phase_noise = 0.0, vctrl, vc1;
 
 `ifdef TRACKING
   biome_ctrl_tracking ctrl (

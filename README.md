@@ -52,9 +52,11 @@ corner and wire load.
 | Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 4 and 6 at tt, 1 and 12 at ss_hot, 4 and 6 at ff_cold) | loop bench, transistor runs, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.522 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |
 | Integrated jitter, typical | 3 ps (2.5 stretch) | not built | model bench |
-| Reference spur, typical | -35 dBc | not built | model bench |
-| Cold start | 20 µs | not built | model bench |
-| Failed checks of the logic bench | 0 | 0 of 70069 | logic bench, Icarus |
+| Reference spur, typical | -35 dBc | -59.6 dBc, fed by the directly measured -0.57 ps | model bench: parameters from the schematic, then the model |
+| Cold start, worst of N = 10, 16 and 18 | 20 µs | 7.74 µs (tt), 7.94 µs (ss_hot), 7.74 µs (ff_cold) | model bench, the model at the corner's measured parameters |
+| Model against transistors, 30° step | 20% | 15.0% (tt), 67.2% (ss_hot), 3.9% (ff_cold) (`signoff/pending`) | loop bench: settling run against the model's step run |
+| Assertions of the model | 0 | 10 (tt), 60 (ss_hot), 0 (ff_cold): d1 and the strobe step at low codes (`signoff/pending`) | model bench |
+| Failed checks of the logic bench | 0 | 2 of 70202: a 1% supply drop loses lock by IN_WIN around the model (`signoff/pending`) | logic bench, Icarus, around the model |
 | Outputs unknown after reset | 0 | 0 | logic bench's reset test, Icarus |
 
 The divider counts exactly N from the ring's own clock for N = 10, 11, 16, 17 and 18 at every
@@ -84,6 +86,18 @@ and `make loop-preset-ss` runs the settling run at ss_hot from VMID, the product
 `doc/datasheet.md` gives the runs by corner, each fitted figure beside its transistor run, and
 the acquisition's natural frequency and damping beside the hand figures.
 
+The model bench (`python3 benches/loop.py model`) measures the real-number model's parameters at
+each corner from short block runs on transistors: the band table at VC_LO, VMID and VC_HI, the
+ring's gain and its frequency against supply, the strobe at every trim code, the pump's currents,
+the bias's start and PRESET's settling, and, from one balance run with the trim reading, its
+direct error and REF placed 5 ps either side, the reference and ring paths, the sampler's flip
+point and delay, the select window, stage 1's gain, K, d1 and the offset of the trim's reading.
+It then runs the model (`model/`, SystemVerilog, around the product's logic in Icarus): cold start
+at N = 10, 16 and 18 and the reference spur fed by the directly measured error. The loop bench
+runs the model's step response from the settling run's start and prints the agreement, and the
+logic bench closes its loops around the model at every corner's parameters. `make model-params
+CORNER=c` writes the committed parameters in `model/params/` from a fresh run.
+
 Rows not met, and parts of the specification not built yet, stand in `signoff/pending`, which CI
 prints.
 
@@ -104,8 +118,10 @@ targets are:
 | `make loop-tt` | the same, but the settling run is the whole transistor deck for up to 60 cycles and the transistor runs are left out; writes `doc/lock_whole.png` (about 43 CPU-minutes) |
 | `make loop-preset-ss` | the loop bench at ss_hot with the settling run alone, started with VCTRL and C1 at the corner's VMID in the band nearest 4 GHz there |
 | `make ring-fit CORNER=c` | the loop bench's ring session, balance run and oscillator fit alone at one corner, with stage 1's feedthrough and first-cycle figures (about 6 CPU-minutes) |
+| `make model-params CORNER=c` | the model bench at one corner, then writes `model/params/c.json` from its parameters (about 12 to 15 CPU-minutes) |
+| `make loop-settle CORNER=c` | the loop bench's settling run and the model's step run from the same start, without the transistor runs |
 | `make test` | installs, builds the netlists and the logic, and runs the tests in `tests/` |
-| `make logic` | the logic bench: every testbench in `benches/logic/` and the reset test in Icarus (about 6 CPU-seconds) |
+| `make logic` | the logic bench: every testbench in `benches/logic/` and the reset test in Icarus (about 70 CPU-seconds) |
 | `make block-benches` | prepares the block testbenches in `benches/*.sp` |
 | `make window-margins` | the select window's margins and stage 1's gain at N = 18, 16 and 10, its stall cases and an early reference edge on transistors, at every corner and both wire loads, six runs at once (`benches/window.py`, 8 to 20 CPU-minutes a run, logs in `build/window/`, not part of CI) |
 
@@ -121,7 +137,8 @@ kit's OSDI model). They are not part of CI.
 | `xschem/symbols/` | FinFET, resistor and capacitor symbols for ASAP7 |
 | `spice/` | the levels above the leaf cells (`ring.spice`, `mdll_core.spice`, `mdll.spice`), the loop bench's fixed deck (`loop.spice`), and the settling run's behavioural oscillator and divider (`ring_model.spice`, `divider_model.spice`, `mdll_model.spice`) |
 | `rtl/` | control logic (SystemVerilog): sequencer, band search, lock detection, background trim, APB registers |
-| `benches/` | the ring, divider, period, loop and logic command benches, the logic bench's testbenches (`benches/logic/`) and the loop bench's logic wrappers, the window bench, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
+| `model/` | the real-number model of the analog loop, one module a block, and its parameters by corner (`model/params/`, written by `make model-params`) |
+| `benches/` | the ring, divider, period, loop, model and logic command benches, the logic bench's testbenches (`benches/logic/`), the model's testbenches (`benches/model/`), the model bench's block runs (`band_table.py`, `strobe_sweep.py`) and the loop bench's logic wrappers, the window bench, the balance run they share, the trim reading of the period bench (`trim.py`), the module for environment, sources, runs and kit cells that they share (`spicebench.py`), the ngspice session module, and block testbenches |
 | `measure/` | the measurement code that the benches use, tested in `tests/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design failures |
@@ -138,11 +155,12 @@ so these times overstate the CPU time somewhat.
 |---|---|---|
 | loop | 3 corners: VMID, ring session, bias runs, balance run with two placed REF edges, fits, then the settling run and the two transistor runs side by side, each past LOCK | 63.2 (tt), 54.0 (ss_hot) and 99.2 (ff_cold) minutes |
 | period | 3 corners: VMID, the ring session, the balance run, the trim reading and the direct error in one session | 11.3 (tt), 11.1 (ss_hot) and 17.9 (ff_cold) minutes |
+| model | 3 corners: VMID, the ring session, the bias runs, then side by side the balance run with the trim reading, its direct error and two placed REF edges, three band sweeps, the supply run, the strobe sweep and the bias settling runs, then the model in Icarus | 11.8 (tt), 12.4 (ss_hot) and 15.7 (ff_cold) minutes in `make model-params` runs, over the aim of 8 a corner |
 | stage1 | 3 corners: VMID, a band run and one window session at N = 16 | 3.1 (tt), 4.1 (ss_hot) and 10.9 (ff_cold) minutes |
 | divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.9 to 3.5 minutes a corner |
 | ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.9 to 1.0 minutes a run |
 | logic | the testbenches of `benches/logic/` and the reset test in Icarus, once | 0.2 minutes |
-| faults | the band bit miswired (6 ring runs) and the trim reading R1 (the logic bench), after the benches | 3.3 minutes of wall time side by side |
+| faults | the band bit miswired (6 ring runs), the trim reading R1 (the logic bench) and trim bit 4 on bit 5's code line (the model bench at tt, 12.8 CPU-minutes in a run outside CI, over the aim of 5), after the benches | 3.3 minutes of wall time side by side before the third was added |
 
 At ff_cold the runaway killed runs at the larger step limits: the balance run died at 1.7 ps in
 the loop and period benches and reached its end at 1.4 ps, the stage1 session reached its end at

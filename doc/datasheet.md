@@ -323,7 +323,7 @@ FILE` prints its settled pair.
 | Sign check | passes | passes | passes |
 | Composition at the pair, direct error less it | +0.45 / -0.32 ps, -0.28 / -0.26 ps | +1.16 / +0.30 ps, -0.49 / -0.49 ps | +0.63 / -0.10 ps, -0.09 / -0.07 ps |
 | Composition with the injected edges' strobe delay alone | +0.23 / -0.55 ps | +0.75 / -0.11 ps | +0.51 / -0.23 ps |
-| X against the direct error (R2's lead on its balance, less e) | +0.34 / +0.01 ps | +0.08 / +0.08 ps | -0.03 / +0.00 ps |
+| X against the direct error (R2's own edge ahead of its balance, less e) | +0.34 / +0.01 ps | +0.08 / +0.08 ps | -0.03 / +0.00 ps |
 | Source to strobe, shorter at the skipped R1 than at R0 and R2 | 0.79 to 0.80 ps | 1.29 to 1.31 ps | 0.44 to 0.46 ps |
 | First cycle after an injection against a free one (d1) | -0.13 ps | +0.36 / +0.37 ps | -0.12 ps |
 | Balance run: code (pair), e at the pair | 32 (32/33), +0.23 / -0.52 ps | 42 (41/42), +0.71 / -0.13 ps | 25 (24/25), +0.50 / -0.22 ps |
@@ -607,8 +607,8 @@ LSB, and R2 reads early while the trim code is below the case's balance.
 | `pull_in_limit_tb` | every decision early as with a dead pump half: loss at 64 equal decisions, four times, then FAIL with LOCK_FAIL and LOSS_COUNT 4, and 256 equal decisions with CP_GAIN at 01 |
 | `reset_tb` | every output known after reset, on every register read before any write, and through the preset, band search and acquisition |
 
-`signoff sim signoff/biome_pulse.toml logic`: 70069 checks, 0 failures, 0 unknown outputs after
-reset, in about 10 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
+With the testbenches around the model (Loop model), `python3 benches/logic.py` gives 70202 checks,
+2 failures (the 1% supply drop) and 0 unknown outputs after reset, in about 65 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
 The planted fault `tests/faults/trim_reads_r1.patch` makes the trim read R1's decision in place
 of R2's; `trim_tb` fails 99 checks and `trim_path_tb` 5 on it.
 
@@ -948,5 +948,173 @@ VCTRL and the C1 node, the lower one the error of each injected cycle and the cy
 rose. Power is the MDLL's mean supply power over the last 8 reference cycles, with the output
 buffer and its 50 fF loads, in injection mode.
 
-The comparison with the real-number model is not built. No random jitter is given: these runs are
-noiseless.
+The comparison with the real-number model is under Loop model. No random jitter is given: these
+runs are noiseless.
+
+## Loop model
+
+The real-number model (`model/`, SystemVerilog, one module a block, top `biome_mdll_model`)
+closes the product's own logic (`rtl/`) around the analog loop for the runs that transistors
+cannot afford: cold start with band search and trim, lock over many reference cycles, and the
+logic bench's loops. It decides from edge times alone. Every event (a REF rise, a ring edge, a
+strobe, a pump pulse) is scheduled at its own time, and VCTRL is carried between events by the
+exact solution of the filter, so there is no time step.
+
+### Equations
+
+| Block | Model |
+|---|---|
+| Ring | stage 4's own edge follows stage 1's after the phase integral of 1 / (1/f - d_ring) reaches 1, with f = f_band(VCTRL) (1 + k_vdd (VDD - VDD0)) and VCTRL on its closed-form path |
+| Tuning | each side of VMID is a quadratic that leaves the band's VMID frequency with slope g f_band(VMID) and meets the band's frequency at VC_LO or VC_HI, and the curve runs straight on beyond them |
+| Stage 1 | with SEL open and REF in it, the next edge is t_own + G (t_REF + d_ref - t_own), else t_own = t_4 + d_ring; each REF rise with SEL low adds K to the cycle, and the first cycle after an injected edge is d1 longer |
+| Window | SEL opens sel_lead before the expected own edge and stays open sel_width; STB follows REF by strobe(TRIM); PB follows STB by pb_delay for pb_width |
+| Sampler | EARLY if 0 < t_STB - t_4 - flip < T/2, after decision_delay; at R2 the margin t_STB - t_4 - flip carries r2_offset - d1 + K |
+| PFD | UP and DN from the REF and FB rises, reset 30 ps after both |
+| Pump | acquisition: I_up or I_down into VCTRL; tracking: I_track(gain) into C1 while PB is high, pushing unless EARLY |
+| Filter | R in series with C1, C2 across: the charge rises at I/(C1 + C2) and the voltage across R relaxes with R C1 C2/(C1 + C2) towards R (I_v C1 - I_c1 C2)/(C1 + C2) |
+| Bias | VMID after bias_start, PRESET pulls VCTRL and C1 to VMID with preset_tau, VC_HI and VC_LO compare VCTRL with vc_high and vc_low |
+
+The ring has a phase-noise input in seconds a cycle, held at zero here. The assertions check every
+parameter against the specification and the plan (bands monotonic in code and VCTRL, 10% overlap,
+2.5 to 4.5 GHz covered, pump halves within 10%, trim range 38 ps and every step 0.6 to 1.0 ps
+and rising, stage 1's gain 0.9 to 1.1, d1 within 0.3 ps, PB after EARLY has settled, the select
+window around the ring's edge) and the loop's invariants in every run (one SEL a reference cycle,
+one injected edge per SEL, edges in order, the filter's charge equal to the charge delivered, VDD
+inside its range). `model.assert_failures` counts every firing of every run.
+
+### Parameters by corner
+
+The model bench (`python3 benches/loop.py model`, command bench `model`) measures the parameters
+at each corner on transistors through the corner's header and netlist, then runs the model. The
+table gives them from one run at each corner (`make model-params CORNER=c`, schematic), which
+wrote `model/params/<corner>.json`. The loop and logic benches take those committed files.
+
+| Parameter | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| VMID (V) | 0.3250 | 0.3088 | 0.3412 | DC run of the bias |
+| VC_LO, VC_HI (V) | 0.170, 0.480 | 0.162, 0.456 | 0.178, 0.504 | bias operating point |
+| Ring gain at VMID (/V) | 1.239 | 1.108 | 1.315 | ring session, band nearest 4 GHz, 7 VCTRL points, slope at VMID |
+| Frequency against supply (/V) | 1.664 | 1.827 | 1.418 | ring at that band and 4 GHz, supply 1% either side |
+| Reference path d_ref (ps) | 40.77 | 46.59 | 38.01 | balance run |
+| Ring path d_ring (ps) | 30.29 | 30.84 | 30.54 | balance run |
+| Sampler flip after the own stage-4 edge (ps) | 39.86 | 52.75 | 32.22 | balance run |
+| Sampler decision delay (ps) | 40.7 | 59.6 | 27.4 | balance run, STB to EARLY |
+| Strobe at code 0 and 63 (ps) | 23.22, 72.06 | 28.76, 85.38 | 18.89, 66.65 | strobe sweep, moved onto the balance run |
+| Largest strobe step (ps) | 1.068 | 1.184 | 0.994 | strobe sweep |
+| PB after STB, PB width (ps) | 128.8, 209.6 | 183.4, 350.7 | 92.7, 120.5 | balance run (delay), strobe sweep (width) |
+| SEL opening ahead of the own edge, and width (ps) | 84.9, 149.6 | 74.6, 146.9 | 91.5, 151.5 | balance run, steady injected cycles |
+| Stage 1's gain G | 0.976 | 1.022 | 0.978 | balance run, REF placed 5 ps either side |
+| K (REF with SEL low) (ps) | +0.028 | -0.008 | +0.019 | balance run, probes with SEL low |
+| First cycle d1 (ps) | +0.38 | +1.10 | -0.07 | balance run, spans after injected edges |
+| R2 reading's offset (ps) | -0.09 | -0.41 | -0.09 | trim reading on transistors, settled pair |
+| Acquisition pump up, down (µA) | 20.11, 20.36 | 20.95, 20.59 | 21.87, 22.16 | pump operating point, acquisition |
+| Tracking high, push and pull (µA) | 20.11, 20.36 | 20.95, 20.59 | 21.87, 22.16 | pump operating point, PB high |
+| Tracking low, push and pull (µA) | 5.03, 5.09 | 5.26, 5.15 | 5.47, 5.54 | pump operating point, PB high |
+| R, C1, C2 | 4.60 kΩ, 25.0 pF, 1.50 pF | 5.52 kΩ, 30.0 pF, 1.80 pF | 3.68 kΩ, 20.0 pF, 1.20 pF | the corner's rscale and cscale |
+| PRESET time constant (ns) | 90.3 | 137.7 | 54.4 | bias, pump and filter with PRESET rising 0.1 V either side of VMID, slowest fit |
+| Bias start (ns) | 0.99 | 0.99 | 0.99 | bias from a 1 ns supply ramp |
+
+The band table holds all 32 bands at VC_LO, VMID and VC_HI (ring band sweeps at the 4 ps limit).
+The strobe table holds all 64 codes from one sweep of the window generator with stage 1's mux and
+the sampler, moved onto the balance run's strobe delays at the codes that run measured, since
+that run carries the ring's own loads. The pump's tracking and acquisition currents come from
+operating points of the pump and bias. R, C1 and C2 are the corner's scaled ideal values.
+
+### Cold start, spur and assertions
+
+Each corner's model runs from power-up: PRESET, band search at VMID with the measured band table,
+acquisition, handover, pull-in and the background trim, until LOCK and the settled trim have
+held 16 injected cycles.
+
+| N | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 10 | 7.54 µs (band 16) | 7.89 µs (band 8) | 7.74 µs (band 31) |
+| 16 | 7.74 µs (band 8) | 7.89 µs (band 3) | 7.56 µs (band 16) |
+| 18 | 7.73 µs (band 6) | 7.94 µs (band 3) | 7.70 µs (band 14) |
+
+`model.cold_start_us`, the slowest of the three, is 7.74 µs at tt, 7.94 µs at ss_hot and 7.74 µs
+at ff_cold against the specification's 20 µs (model at the corner's supply, with the committed
+parameters in `model/params/` from the schematic, run outside CI; CI's model bench measures the
+parameters afresh). The time is LOCK's last rise, and each run went on until
+the trim had settled and held 16 injected cycles.
+
+Band search takes most of it (about 6.6 µs from SEARCH to START at every corner and N). After
+lock the logic moves between TRACK and SLEW every 80 to 120 ns at every corner: each step of the
+trim's dither moves the balance by one code, about 0.75 ps, which the low tracking gain follows
+in more than 8 equal decisions. LOCK stays high through it.
+
+The spur is taken at N = 16 in lock, with the trim held at the worse code of the pair on which
+the period bench's reading settles and the model's sampler flip moved until the model's
+injected-cycle error there equals the one measured directly on transistors. It is the component
+at 250 MHz of the output edges' time error over 72 reference cycles, as phase modulation in dBc.
+Holding the code is the worse case, because a trim that steps between the two codes averages
+their errors.
+
+| Corner | Settled pair, worse code | Direct error there | Model's own error at that code | Spur |
+|---|---|---|---|---|
+| tt | 32 and 33, code 33 | -0.573 ps | -0.101 ps | -59.6 dBc |
+| ss_hot | 41 and 42, code 41 | +0.677 ps | +1.493 ps | -43.1 dBc |
+| ff_cold | 24 and 25, code 24 | +0.541 ps | +0.747 ps | -54.5 dBc |
+
+The specification states the spur at tt, where it is -59.6 dBc against -35 dBc. The model's own
+error at the held code differs from the direct one by up to 0.8 ps (ss_hot), which is the part
+that the composition from block delays misses. The spur is lower than a sawtooth of the same error
+would give (about -43 dBc at 0.57 ps), because the short first cycle d1 after each injected
+edge partly offsets it. With trim bit 4's varactors planted on bit 5's code line
+(`tests/faults/trim_bit_miswired.patch`), the reading settles between codes 31 and 32 at +13.8
+and -10.8 ps, and the spur rises to -24.9 dBc, so the row fails (model bench at tt, 12.8
+CPU-minutes).
+
+`model.assert_failures` is 10 at tt, 60 at ss_hot and 0 at ff_cold, counting every firing in the
+five runs of each corner. Every firing is a parameter assertion, and no loop invariant fired. At tt
+they are d1 (+0.38 ps against 0.3 ps) and the strobe step from code 0 to 1 (1.07 ps against the
+plan's 0.6 to 1.0 ps), and at ss_hot d1 (+1.10 ps) and the strobe steps over codes 0 to 18 (1.02
+to 1.18 ps). Both stand in `signoff/pending`.
+
+### Agreement with the transistors
+
+The loop bench runs the model's step response from the settling run's own start (band, TRIM and
+VCTRL of the bench preset, the reference 30° late on the second FB edge) with the corner's
+committed parameters, and compares REF's lag behind the ring's FB edge and VCTRL at each
+reference edge. The phase gap is taken against each run's final lag, as a share of the 333 ps
+step, and the VCTRL gap as a share of the settling run's largest VCTRL excursion.
+`loop.step_agreement_pct` is the larger. Natural frequency and damping are fitted to both runs
+over the same edges, from the first that the PFD drives to the settling run's handover.
+
+| Corner | Agreement | Phase gap | VCTRL gap | Settling run: natural frequency, damping | Model: natural frequency, damping |
+|---|---|---|---|---|---|
+| tt | 15.0% | 15.0% (edge 17) | 11.8% of 7.95 mV | 16.65 Mrad/s, 0.683 | 16.65 Mrad/s, 0.667 |
+| ss_hot | 67.2% | 57.6% (edge 17) | 67.2% of 7.86 mV | 19.42 Mrad/s, 0.494 | 8.38 Mrad/s, 0.762 |
+| ff_cold | 3.9% | 3.9% (edge 18) | 2.9% of 8.57 mV | 17.18 Mrad/s, 0.628 | 16.09 Mrad/s, 0.604 |
+
+The settling runs are the loop bench's at tt (`make loop-split-tt`) and its settling run alone at
+ss_hot and ff_cold (`make loop-settle`), schematic with the behavioural oscillator and divider, and
+the model ran from the same start with the committed parameters, outside CI. The specification
+allows 20%, so tt and ff_cold meet it and ss_hot does not. At ss_hot the loop sits at 0.264 V,
+45 mV below VMID, where the model's tuning (the table's three points and the gain at VMID) runs
+0.25% fast and 18% low in gain. Started at the VCTRL where its own frequency is 4 GHz, the model
+fits 13.7 Mrad/s and 0.58, near the hand figures' 12.8 Mrad/s, and still agrees only within 59%, because the settling run itself fits 19.4 Mrad/s there,
+43% above the hand figures (the acquisition_gain row of `signoff/pending`).
+
+### Logic bench around the model
+
+The logic bench runs the product's logic closed around the model in Icarus, with each corner's
+committed parameters.
+
+| Testbench | Cases and outcome |
+|---|---|
+| `model_trim_tb` | no offset (settles on the model's best code), t_os +4 ps with e -4 ps and t_os -4 ps with e +4 ps (each settles within one code of the best), t_os putting the null three steps past code 63 (TRIM_FAIL at 63 with LOCK held) |
+| `model_handover_tb` | 15 ps late and 15 ps early at handover: pulled in within 18 and 15 decisions, no loss of lock |
+| `model_supply_tb` | a 1% supply step up and down after lock at the corner's decision gain and at the weakest crossing's 0.38 ps a decision |
+| `model_band_tb` | a bank too slow everywhere (BAND_FAIL), a stalled ring from the start and in lock (no LOCK, FAIL after four searches), a ring 8% slow in lock (loss, band search again, lock in the next band) |
+| `model_limits_tb` | band 8 11% slow and 11% fast (acquisition ends by the range monitor, band search reruns), bands past VC_HI and VC_LO, a pump half that never moves C1 in PULL_IN with the balance moved 10 ps (loss at 64 decisions) |
+| `model_start_tb_<corner>` | VCTRL from START to LOCK inside VC_LO to VC_HI at N = 10, 16 and 18, for each corner's parameters |
+
+`python3 benches/logic.py` (outside CI, committed parameters): 70202 checks and 2 failures, both
+in `model_supply_tb`. A 1% rise is followed in SLEW (61 cycles at tt's 0.76 ps a high-gain
+decision, 120 of the 128 allowed at the weakest crossing's 0.38 ps). A 1% drop loses lock by
+IN_WIN within 4 cycles at both gains: the ring's span slips 47.1 ps in one reference period while
+REF sits 44 ps into the select window, so the next windows open after REF. This stays in
+`signoff/pending` (design failures). In `model_trim_tb` the trim settles on the model's best code
+with no offset and within one code of it with 4 ps of t_os either way, and with the null three
+steps past code 63 it ends in TRIM_FAIL at 63 with LOCK held after 39 pull-in decisions.

@@ -301,3 +301,33 @@ Each entry is a failure met while designing, with its cause and the fix that was
 - **PRESET held one cycle short.** The sequencer left SETTLE when its count reached 191, so PRESET
   was high for 191 cycles after a loss of lock against the 192 planned (`reentry_tb`). It now
   counts to 192.
+
+## Loop model
+
+- **Model's loop too slow around 4 GHz.** The model's tuning curve was a quadratic through the
+  band table's three points (VC_LO, VMID, VC_HI). At tt in band 8 it gave 3.06 GHz/V at 4 GHz
+  against 4.91 GHz/V on transistors, and ran 0.34% slow there, because the real curve is steepest
+  near VMID. The model's step run from the settling run's start never locked in 46 cycles and
+  agreed within 42.7% only. The ring's gain at VMID, from the tuning curve of the band nearest
+  4 GHz, is now a parameter, and each side of VMID is a quadratic that leaves the middle point
+  with that gain and meets the end point. The same step run then agreed within 15.0%, with the
+  natural frequency and damping within 0.3% and 2.4% of the settling run's fit.
+- **Spur not fed by the measured error.** Moving the model's sampler flip to bring its error to
+  the direct one moved the mean error by a fraction of the shift, because the trim kept stepping
+  between two codes. The spur run now holds the trim at the worse code of the pair through the
+  TRIM register, where the error follows the flip one for one.
+- **Stage 1's gain lost with a broken trim.** The placed REF edges took their phase from the
+  balance search's steady cycles. With a trim bit on the wrong code line those cycles sat up to
+  25 ps apart, and both placed edges landed on one side of the phase, so the model bench stopped.
+  The placed edges now follow the direct error's four edges held at one code, and their phase is
+  the mean time from each held edge to the next REF.
+- **Edge order asserted on good edges.** The model launched an injected edge only from stage 4's
+  own rise, so a REF that came early in the window placed its edge in the past, and an own edge
+  held until SEL closed was counted as out of order. A REF inside SEL now launches its own edge
+  when it is due first, and a held edge leaves at SEL's close without a count. The stage-1 pulse
+  width is taken from the present cycle.
+- **1% supply drop loses lock (open).** Around the tt model a supply step from 0.700 to 0.693 V
+  after lock slips the ring's span 47.1 ps in one reference period, while REF sits 44 ps into the
+  select window, so the next windows open after REF and IN_WIN drops twice. A wider lead of the
+  window over REF would cure it, but the window already opens inside T/8 at 2.5 GHz (the
+  window_low_frequency row), so it is not fixed.
