@@ -207,6 +207,7 @@ def run(workdir, benches=BENCHES, rtl=RTL, cases=CASES, model_benches=MODEL_BENC
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench: the self-checking testbenches, directed and closed around the model, and the reset test")
     parser.add_argument("--only", nargs="*", default=None, help="testbenches to run")
+    parser.add_argument("--strict", action="store_true", help="exit 1 on any failed check, as a test does")
     args = parser.parse_args(argv)
 
     chosen = {"benches": BENCHES, "model_benches": MODEL_BENCHES, "corner_benches": CORNER_BENCHES}
@@ -229,6 +230,9 @@ def main(argv=None):
     print(f"checks = {totals['checks']}")
     print(f"failures = {totals['failures']}")
     print(f"reset_unknowns = {totals['reset_unknowns']}")
+    if args.strict and (totals["failures"] or totals["reset_unknowns"]):
+        print(f"logic bench: {totals['failures']} failed checks, {totals['reset_unknowns']} unknown outputs after reset")
+        return 1
     return 0
 
 

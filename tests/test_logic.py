@@ -309,3 +309,17 @@ def test_model_trim_bench_fails_on_a_trim_reading_r1(tmp_path):
     code, output = logic.run_bench("model_trim_tb", tmp_path, rtl, package=package)
     checks, failures = logic.result(code, output, "model_trim_tb")
     assert failures > 0 and "the model's best code is" in output, output
+
+
+def test_strict_run_fails_on_a_failed_check_or_an_unknown_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    totals = {"checks": 12, "failures": 0, "reset_unknowns": 0}
+    monkeypatch.setattr(logic, "run", lambda folder, **chosen: dict(totals))
+    assert logic.main(["--strict"]) == 0
+    assert logic.main([]) == 0
+    for key in ("failures", "reset_unknowns"):
+        totals.update({"failures": 0, "reset_unknowns": 0, key: 3})
+        capsys.readouterr()
+        assert logic.main(["--strict"]) == 1
+        assert "logic bench: " in capsys.readouterr().out
+        assert logic.main([]) == 0

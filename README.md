@@ -155,12 +155,12 @@ so these times overstate the CPU time somewhat.
 |---|---|---|
 | loop | 3 corners: VMID, ring session, bias runs, balance run with two placed REF edges, fits, then the settling run and the two transistor runs side by side, each past LOCK | 63.2 (tt), 54.0 (ss_hot) and 99.2 (ff_cold) minutes |
 | period | 3 corners: VMID, the ring session, the balance run, the trim reading and the direct error in one session | 11.3 (tt), 11.1 (ss_hot) and 17.9 (ff_cold) minutes |
-| model | 3 corners: VMID, the ring session, the bias runs, then side by side the balance run with the trim reading, its direct error and two placed REF edges, three band sweeps, the supply run, the strobe sweep and the bias settling runs, then the model in Icarus | 11.8 (tt), 12.4 (ss_hot) and 15.7 (ff_cold) minutes in `make model-params` runs, over the aim of 8 a corner |
+| model | 3 corners: VMID, the ring session, the bias runs, then side by side the balance run with the trim reading, its direct error and two placed REF edges, three band sweeps, the supply run, the strobe sweep and the bias settling runs, then the model in Icarus | 13.1 (tt), 13.6 (ss_hot) and 16.9 (ff_cold) minutes by the bench's own count, over the aim of 8 a corner |
 | stage1 | 3 corners: VMID, a band run and one window session at N = 16 | 3.1 (tt), 4.1 (ss_hot) and 10.9 (ff_cold) minutes |
 | divider | 3 corners: VMID, a band run and one 70 ns count run each | 2.9 to 3.5 minutes a corner |
 | ring | 6 (3 corners, 2 wire loads), each a start run and two band sweeps at 4 ps | 0.9 to 1.0 minutes a run |
 | logic | the testbenches of `benches/logic/` and the reset test in Icarus, once | 0.2 minutes |
-| faults | the band bit miswired (6 ring runs), the trim reading R1 (the logic bench) and trim bit 4 on bit 5's code line (the model bench at tt, 12.8 CPU-minutes in a run outside CI, over the aim of 5), after the benches | 3.3 minutes of wall time side by side before the third was added |
+| faults | the band bit miswired (6 ring runs), the trim reading R1 (the trim's own testbenches as a test) and trim bit 4 on bit 5's code line (the model bench at tt, 12.8 CPU-minutes, over the aim of 5), after the benches | 9.3 minutes of wall time side by side |
 
 At ff_cold the runaway killed runs at the larger step limits: the balance run died at 1.7 ps in
 the loop and period benches and reached its end at 1.4 ps, the stage1 session reached its end at
@@ -168,10 +168,11 @@ the loop and period benches and reached its end at 1.4 ps, the stage1 session re
 ends at 1.1 ps (0.9 ps has since been added to the list). Every other run reached its end at its
 first step limit.
 
-In all about 290 CPU-minutes by file times (257 minutes of user time), and `.ci/run` took 61.5
-minutes of wall time, over the aim of 50 minutes and 250 CPU-minutes. A second clean-clone run
-with the 0.9 ps retry in the list gave the same figures and retries, in 65.2 minutes and 287
-minutes of user time. The loop bench at ff_cold,
-with its transistor runs' four attempts each, set the wall time. It ended `SIGNOFF OPEN`, with
-every failure on the pending list and both planted faults caught. Where the runaway strikes is
+With the model bench, the clean-clone `.ci/run` took 59.9 minutes of wall time and 270 minutes of
+user time, over the aim of 50 minutes and within 280 CPU-minutes. The loop bench at ff_cold, whose
+short transistor run reached its end only at its fourth attempt (1.1 ps), set the wall time, and
+the faults took the last 9.3 minutes. In that run the R1 fault still aimed at the logic_failures
+row, which the supply-drop cases now fail without it, so it caught nothing; it now runs the trim's
+own testbenches as a test, which fail 110 checks on it. Earlier runs without the model bench took
+61.5 and 65.2 minutes and 257 and 287 minutes of user time. Where the runaway strikes is
 chaotic, so a run's retries add 5 to 40 minutes of CPU time in some CI runs and not in others.

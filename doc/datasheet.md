@@ -610,7 +610,9 @@ LSB, and R2 reads early while the trim code is below the case's balance.
 With the testbenches around the model (Loop model), `python3 benches/logic.py` gives 70202 checks,
 2 failures (the 1% supply drop) and 0 unknown outputs after reset, in about 65 s of CPU time. Most checks are `band_tb`'s every-edge checks of its outputs.
 The planted fault `tests/faults/trim_reads_r1.patch` makes the trim read R1's decision in place
-of R2's; `trim_tb` fails 99 checks and `trim_path_tb` 5 on it.
+of R2's; `trim_tb`, `trim_path_tb` and `model_trim_tb` fail 110 checks on it, and sign-off runs
+the three as a test (`python3 benches/logic.py --strict`), since the logic_failures row already
+counts the supply-drop misses.
 
 ### Loop bench's logic
 
@@ -925,8 +927,8 @@ response from the same start fitted 19.4 Mrad/s and 0.47, 7.1 ps rms off, and an
 freed a dead time of 2.4 to 6.5 ns in place of C2's pole fitted 17.9 Mrad/s and 0.72 at tt. At
 ss_hot the fit lies 43% above the hand figures in natural frequency and 51% below them in
 damping, though it holds the run within 1.1 ps rms, so the loop there is not the one that the
-hand figures describe (cause not found). The row stays in `signoff/pending`, and the real-number
-model will take its gains from the block runs, not from these hand figures.
+hand figures describe (cause not found). The row stays in `signoff/pending`. The real-number model
+takes its gains from the block runs and lands near the hand figures at ss_hot (Loop model).
 
 ### Whole transistor deck at tt
 
