@@ -173,6 +173,9 @@ user time, over the aim of 50 minutes and within 280 CPU-minutes. The loop bench
 short transistor run reached its end only at its fourth attempt (1.1 ps), set the wall time, and
 the faults took the last 9.3 minutes. In that run the R1 fault still aimed at the logic_failures
 row, which the supply-drop cases now fail without it, so it caught nothing; it now runs the trim's
-own testbenches as a test, which fail 110 checks on it. Earlier runs without the model bench took
+own testbenches as a test, which fail 110 checks on it. A second clean-clone run with that change
+ended `SIGNOFF OPEN` with all three faults caught, in 68.6 minutes and 318 minutes of user time,
+over both aims, with more transistor-run retries at ff_cold (the loop bench's short run at its
+fourth attempt, the model bench's balance run at its second). Earlier runs without the model bench took
 61.5 and 65.2 minutes and 257 and 287 minutes of user time. Where the runaway strikes is
 chaotic, so a run's retries add 5 to 40 minutes of CPU time in some CI runs and not in others.
