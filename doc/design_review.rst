@@ -482,3 +482,9 @@ ss_hot.
        rail.
      - window bench at N = 10, 16 and 18, every corner and both wire loads; the stage1 bench's
        rows in CI
+   * - 38
+     - Every strobe-trim figure had TRIM from ideal sources. A cell-driven TRIM line follows the
+       trim node's edge through the units.
+     - held codes err more than the datasheet said
+     - The datasheet names the ideal drive.
+     - no bench yet (``signoff/pending``, trim_drive)

@@ -47,7 +47,7 @@ corner and wire load.
 | Lock in injection mode from preset band, trim and voltage, 30° late, typical | 40 cycles | 31 cycles | loop bench, settling run, schematic with behavioural oscillator and divider |
 | Lock, every corner | 40 cycles | 31 (tt), 31 (ss_hot), 36 (ff_cold); no lock in 60 cycles from VMID at ss_hot (`make loop-preset-ss`, run before stage 1's REF latch) | settling run |
 | Injected cycles after lock | at least 10 | 16 at every corner | settling run |
-| Injected-cycle period error after trim | 2 ps | 0.573 ps (tt), 0.677 ps (ss_hot), 0.541 ps (ff_cold) at nominal devices, measured directly at the two codes where the trim's own reading settles; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
+| Injected-cycle period error after trim | 2 ps | 0.573 ps (tt), 0.677 ps (ss_hot), 0.541 ps (ff_cold) at nominal devices, TRIM from ideal sources, measured directly at the two codes where the trim's own reading settles; the mismatch seeds are not run (`signoff/pending`) | period bench, the trim read on transistors, schematic |
 | Largest injected-cycle error after lock | 5 ps | 1.59 ps (tt), 3.01 ps (ss_hot), 1.48 ps (ff_cold), each the settling run's, the worst of three runs; the transistor runs' own 0.85 and 0.88 ps (tt), 1.51 and 0.57 ps (ss_hot), 0.64 and 0.74 ps (ff_cold) | settling run and the two transistor runs |
 | Count and sign errors | 0 | 0 and 0 at every corner (judged decisions calling for C1 to fall and to rise: 4 and 6 at tt, 1 and 12 at ss_hot, 4 and 6 at ff_cold) | loop bench, transistor runs, schematic |
 | Power at 4 GHz in injection mode, typical | 12 mW | 0.522 mW (0.420 mW at ss_hot, 0.668 mW at ff_cold) | transistor runs, schematic |

@@ -37,7 +37,7 @@ one from a latch on REF, selected by SEL.
 Ring bench (`benches/ring.py`, command bench `ring` of `signoff/biome_pulse.toml`), VCTRL 0.20 V
 for the lowest and 0.45 V for the highest frequency:
 
-| Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap |
+| Corner | Wire load | Lowest (GHz) | Highest (GHz) | Least band overlap (share of the narrower band's span) |
 |---|---|---|---|---|
 | tt | 0.15 fF | 1.340 | 9.262 | 41.1% |
 | tt | 0.30 fF | 1.325 | 7.422 | 58.1% |
@@ -260,12 +260,17 @@ not, and the early REF was injected up to 32.7 ps ahead of the ring's own edge.
 
 #### Strobe trim
 
-The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node, then an
-inverter. Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each
-a device of its own, 63 in all, so that every unit takes its own threshold draw in a mismatch
-run. They are drawn one by one rather than as an instance vector. The top two bits stay binary.
-At nominal devices the balance run finds codes 25 (ff_cold), 32 (tt) and 42 (ss_hot), and tt's
-lies next to the 31 to 32 carry, where a mismatch seed may step backwards (`signoff/pending`,
+The strobe is REF through an inverter and a 5.6 kOhm resistor into the trim node, then an inverter.
+Trim bit k loads the trim node with 2^k unit varactors (PMOS, 1 fin, l = 170 nm), each a device of
+its own, 63 in all, so that every unit takes its own threshold draw in a mismatch run. They are
+drawn one by one rather than as an instance vector. The trim figures of this section are with TRIM
+driven from ideal sources. Each unit's source, drain and bulk are its TRIM line, so a line driven
+through a cell follows the trim node's edge. The top bits then weigh less, the delay steps back at
+the 31 to 32 carry, and the trim settles at other codes than those below. This was seen in
+schematic runs with each TRIM bit through two kit INVx2, which no committed bench repeats yet
+(`signoff/pending`, trim_drive). At nominal devices, with TRIM from ideal sources, the balance run
+finds codes 25 (ff_cold), 32 (tt) and 42 (ss_hot). They are not codes to hold by the TRIM override.
+tt's lies next to the 31 to 32 carry, where a mismatch seed may step backwards (`signoff/pending`,
 trim_monotonic).
 
 The background trim holds the strobe delay D where the injected cycle is as long as a free one.
@@ -314,7 +319,7 @@ more than the trim step (the balance run's mean LSB). Every code read, its decis
 composed error are written to `trim_reading.txt` in the run folder, and `python3 -m measure.trim
 FILE` prints its settled pair.
 
-| Figure (period bench in CI, schematic, nominal devices) | tt | ss_hot | ff_cold |
+| Figure (period bench in CI, schematic, nominal devices, TRIM from ideal sources) | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Codes read and R2 decisions (E early, L late) | 32E 33L | 42L 41E | 25L 24E |
 | Settled pair, direct error at the pair | 32/33, +0.17 / -0.57 ps | 41/42, +0.68 / -0.19 ps | 24/25, +0.54 / -0.17 ps |
@@ -655,15 +660,16 @@ set VMID and every enable and every loss of lock goes through band search. With 
 its leakage moves C1 (table below), so even a state that the loop once held does not keep.
 `make loop-preset-ss` runs the settling run at ss_hot from VMID instead (below).
 
-The behavioural oscillator and divider are the only behavioural parts. In every run the logic
-(the product's, inside the bench wrapper of the Logic section, with the trim off and TRIM held by
-its override) runs in Icarus through d_cosim and its outputs reach the MDLL through kit buffers. The MDLL starts
-at full supply with VCTRL and C1 at the preset voltage and the bias and the pump's mirrors at
-their operating point at the corner, from a DC run of the bias and pump alone, because from a
-1 ns supply ramp the pump's NMOS mirror is still at 81% of its operating point 30 ns later at
-tt (design failures). The logic releases the ring at the reference's sixth falling edge, with the
-reference at 2 GHz until then. The reference then stays low until the bench places its edges
-against the first FB edge that the run shows, in an ngspice session paused for the purpose.
+The behavioural oscillator and divider are the only behavioural parts. In every run the logic (the
+product's, inside the bench wrapper of the Logic section, with the trim off and TRIM held by its
+override) runs in Icarus through d_cosim, its control outputs reach the MDLL through kit buffers,
+and NDIV, BAND and TRIM come from ideal sources. The MDLL starts at full supply with VCTRL and C1
+at the preset voltage and the bias and the pump's mirrors at their operating point at the corner,
+from a DC run of the bias and pump alone, because from a 1 ns supply ramp the pump's NMOS mirror is
+still at 81% of its operating point 30 ns later at tt (design failures). The logic releases the
+ring at the reference's sixth falling edge, with the reference at 2 GHz until then. The reference
+then stays low until the bench places its edges against the first FB edge that the run shows, in an
+ngspice session paused for the purpose.
 
 In the transistor runs the logic is the product's compiled with a second bench wrapper
 (`benches/biome_ctrl_tracking.sv`) that moves the sequencer to ENGAGE at the first placed edge's
@@ -1001,8 +1007,8 @@ wrote `model/params/<corner>.json`. The loop and logic benches take those commit
 | Ring path d_ring (ps) | 30.29 | 30.84 | 30.54 | balance run |
 | Sampler flip after the own stage-4 edge (ps) | 39.86 | 52.75 | 32.22 | balance run |
 | Sampler decision delay (ps) | 40.7 | 59.6 | 27.4 | balance run, STB to EARLY |
-| Strobe at code 0 and 63 (ps) | 23.22, 72.06 | 28.76, 85.38 | 18.89, 66.65 | strobe sweep, moved onto the balance run |
-| Largest strobe step (ps) | 1.068 | 1.184 | 0.994 | strobe sweep |
+| Strobe at code 0 and 63 (ps) | 23.22, 72.06 | 28.76, 85.38 | 18.89, 66.65 | strobe sweep, moved onto the balance run, TRIM from ideal sources |
+| Largest strobe step (ps) | 1.068 | 1.184 | 0.994 | strobe sweep, TRIM from ideal sources |
 | PB after STB, PB width (ps) | 128.8, 209.6 | 183.4, 350.7 | 92.7, 120.5 | balance run (delay), strobe sweep (width) |
 | SEL opening ahead of the own edge, and width (ps) | 84.9, 149.6 | 74.6, 146.9 | 91.5, 151.5 | balance run, steady injected cycles |
 | Stage 1's gain G | 0.976 | 1.022 | 0.978 | balance run, REF placed 5 ps either side |
