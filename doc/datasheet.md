@@ -266,12 +266,12 @@ its own, 63 in all, so that every unit takes its own threshold draw in a mismatc
 drawn one by one rather than as an instance vector. The trim figures of this section are with TRIM
 driven from ideal sources. Each unit's source, drain and bulk are its TRIM line, so a line driven
 through a cell follows the trim node's edge. The top bits then weigh less, the delay steps back at
-the 31 to 32 carry, and the trim settles at other codes than those below. This was seen in
-schematic runs with each TRIM bit through two kit INVx2, which no committed bench repeats yet
-(`signoff/pending`, trim_drive). At nominal devices, with TRIM from ideal sources, the balance run
-finds codes 25 (ff_cold), 32 (tt) and 42 (ss_hot). They are not codes to hold by the TRIM override.
-tt's lies next to the 31 to 32 carry, where a mismatch seed may step backwards (`signoff/pending`,
-trim_monotonic).
+the 31 to 32 carry at every corner and at 15 to 16 at tt, and the trim settles at other codes than
+those below. This was seen in schematic runs with each TRIM bit through two kit INVx2, which no
+committed bench repeats yet (`signoff/pending`, trim_drive). At nominal devices, with TRIM from
+ideal sources, the balance run finds codes 25 (ff_cold), 32 (tt) and 42 (ss_hot). They are not
+codes to hold by the TRIM override. tt's lies next to the 31 to 32 carry, where a mismatch seed may
+step backwards (`signoff/pending`, trim_monotonic).
 
 The background trim holds the strobe delay D where the injected cycle is as long as a free one.
 In tracking the loop holds the injected decisions at their balance. The logic then asserts SKIP
